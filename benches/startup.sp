@@ -1,0 +1,31 @@
+* startup: from the EN-low operating point, EN up at 1 ns, a seeded thermal-level kick (benches/dut.sp),
+* 262 ns of transient at the end codes lo 00 and hi FF (row startup at slow_cold and fast_hot).
+* Post script benches/startup_post.tcl: t90_ns, from EN to the first cycle whose amplitude reaches 90%
+* of the settled one (the last 20 cycles), worst of the two codes; settle_err_pct, the change of the
+* 20-cycle amplitude over the last 200 ns (settled: under 0.1%, DR7), worst of the two.
+* Runs: 2 transients of 262 ns, one ngspice thread.
+.param band=0 code=0
+.include benches/dut.sp
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+alterparam band=0
+alterparam code=0
+reset
+save v(xdut.da) v(xdut.db)
+tran 4p 262n
+linearize v(xdut.da) v(xdut.db)
+wrdata su_lo_0 v(xdut.da) v(xdut.db)
+destroy all
+alterparam band=1
+alterparam code=255
+reset
+save v(xdut.da) v(xdut.db)
+tran 4p 262n
+linearize v(xdut.da) v(xdut.db)
+wrdata su_hi_255 v(xdut.da) v(xdut.db)
+.endc
+.end

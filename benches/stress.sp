@@ -1,0 +1,39 @@
+* stress: peak voltages on the gm pair at 1.26 V (rows vgd_pk, vdg_pk, vgs_pk, run at vdd = 1.26 V at
+* every corner), from the EN-low operating point through EN and 60 ns of oscillation, at the end
+* codes of both ranges (lo 00, lo FF, hi 00, hi FF). Also the design figures sw_pk_v (bank switches)
+* and lv_pk_v (every sg13_lv device), and lv_jfwd_v (largest junction forward bias on any lv device).
+* Post script benches/stress_post.tcl reads the four raw files.
+* Runs: 4 transients of 60 ns, one ngspice thread; measured cost: in the bench's header of the README.
+.param band=0 code=0
+.include benches/dut.sp
+.options method=gear
+.control
+set num_threads=1
+set filetype=binary
+alterparam band=0
+alterparam code=0
+reset
+save all
+tran 4p 60n
+write stress_lo_0.raw
+destroy all
+alterparam code=255
+reset
+save all
+tran 4p 60n
+write stress_lo_255.raw
+destroy all
+alterparam band=1
+alterparam code=0
+reset
+save all
+tran 4p 60n
+write stress_hi_0.raw
+destroy all
+alterparam code=255
+reset
+save all
+tran 4p 60n
+write stress_hi_255.raw
+.endc
+.end

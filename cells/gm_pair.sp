@@ -1,0 +1,11 @@
+* gm_pair: the cross-coupled sg13_hv NMOS pair of the DCO (drawn core).
+* M1 and M2 are separate instances so that each carries its own mismatch draw.
+* L = 0.6 um: the least length at which the process specification (section 2.4) rates the hv NMOS
+*   for VGS up to 3.3 V; the gates swing to about VB + 1.8 V.
+* W = 160 um (16 fingers of 10 um): start-up at slow_cold (DR1) wants a DM loop gain >= 3 at the EN
+*   operating point; 160 um gives gm of about 17 mS at VGS 0.95 V (typ) for a Cgs of about 0.3 pF,
+*   which the gate-side budget (DR5) can carry.
+.subckt gm_pair DA DB GA GB T VSS
+XM1 DA GA T VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=20
+XM2 DB GB T VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=20
+.ends gm_pair

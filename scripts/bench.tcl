@@ -1,0 +1,167 @@
+# bench.tcl: post-processing shared by the bench scripts: spectra, impedance peaks, loop gain.
+# Sources spice.tcl for reading ngspice's wrdata files and for the one-line error.
+
+source [file join [file dirname [info script]] spice.tcl]
+
+namespace eval bench {}
+
+# Read an AC wrdata file (wr_singlescale, wr_vecnames): a header "frequency name ..." and then, per
+# row, the frequency followed by a real and an imaginary part for each vector. Returns a dict:
+# freq -> list, and for each vector name a list of {re im} pairs.
+proc bench::read_ac {file need} {
+    if {![file exists $file]} { spice::die "missing ngspice output [file tail $file]" }
+    set f [open $file]; set lines [split [string trim [read $f]] \n]; close $f
+    if {[llength $lines] < 3} { spice::die "truncated ngspice output [file tail $file]" }
+    set names [string tolower [lindex $lines 0]]
+    if {[lindex $names 0] ne "frequency"} { spice::die "garbled ngspice output [file tail $file]: no header" }
+    # the header names each complex vector twice (real and imaginary columns)
+    set vecs {}
+    foreach {re im} [lrange $names 1 end] {
+        if {$re ne $im} { spice::die "garbled ngspice output [file tail $file]: header '$re $im' is not one complex vector" }
+        lappend vecs $re
+    }
+    set n [expr {1 + 2 * [llength $vecs]}]
+    set out [dict create freq {}]
+    foreach v $vecs { dict set out $v {} }
+    set lineno 1
+    foreach line [lrange $lines 1 end] {
+        incr lineno
+        # a frequency column repeats before each vector when wr_singlescale is off; refuse that too
+        if {[llength $line] != $n} {
+            spice::die "garbled ngspice output [file tail $file]: line $lineno has [llength $line] fields, expected $n"
+        }
+        foreach x $line {
+            if {![string is double -strict $x] || [string match -nocase *nan* $x]} {
+                spice::die "garbled ngspice output [file tail $file]: line $lineno holds '$x'"
+            }
+        }
+        dict lappend out freq [lindex $line 0]
+        set i 1
+        foreach v $vecs {
+            dict lappend out $v [list [lindex $line $i] [lindex $line [expr {$i + 1}]]]
+            incr i 2
+        }
+    }
+    foreach v $need {
+        if {![dict exists $out [string tolower $v]]} { spice::die "ngspice output [file tail $file] misses '$v'" }
+    }
+    return $out
+}
+
+# complex arithmetic on {re im} pairs
+proc bench::cadd {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar + $br}] [expr {$ai + $bi}] }
+proc bench::csub {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar - $br}] [expr {$ai - $bi}] }
+proc bench::cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}] }
+proc bench::cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    if {$d == 0} { spice::die "division by zero in a complex ratio" }
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+proc bench::cabs {a} { lassign $a r i; expr {hypot($r, $i)} }
+proc bench::carg {a} { lassign $a r i; expr {atan2($i, $r)} }
+
+# Frequencies of the local maxima of a magnitude list, lowest first (refined by a parabola through
+# the three points around each, on a log-frequency axis).
+proc bench::peaks {freq mag} {
+    set out {}
+    for {set i 1} {$i < [llength $mag] - 1} {incr i} {
+        set m0 [lindex $mag [expr {$i - 1}]]; set m1 [lindex $mag $i]; set m2 [lindex $mag [expr {$i + 1}]]
+        if {$m1 > $m0 && $m1 >= $m2} {
+            set x0 [expr {log([lindex $freq [expr {$i - 1}]])}]
+            set x1 [expr {log([lindex $freq $i])}]
+            set x2 [expr {log([lindex $freq [expr {$i + 1}]])}]
+            set den [expr {$m0 - 2*$m1 + $m2}]
+            set dx [expr {$den == 0 ? 0 : 0.5 * ($m0 - $m2) / $den}]
+            lappend out [list [expr {exp($x1 + $dx * ($x2 - $x0) / 2.0)}] $m1]
+        }
+    }
+    return $out
+}
+
+# Loop gain by Middlebrook's double injection at a probe between x (forward side) and y (return
+# side). Voltage run: vx, vy; current run: ix (into the forward side), iy (into the return side).
+# Returns A = -T, the gain around the loop, so that a positive feedback loop at resonance gives a
+# real A above 1.  T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -vy/vx, Ti = -iy/ix.
+proc bench::middlebrook {vx vy ix iy} {
+    set one {1.0 0.0}
+    set tv [cdiv [cmul {-1.0 0.0} $vy] $vx]
+    set ti [cdiv [cmul {-1.0 0.0} $iy] $ix]
+    set num [csub [cmul $tv $ti] $one]
+    set den [cadd [cadd $tv $ti] {2.0 0.0}]
+    return [cmul {-1.0 0.0} [cdiv $num $den]]
+}
+
+# In-place radix-2 FFT of lists re, im (length a power of two). Returns {re im}.
+proc bench::fft {re im} {
+    set n [llength $re]
+    set j 0
+    for {set i 0} {$i < $n - 1} {incr i} {
+        if {$i < $j} {
+            set t [lindex $re $i]; lset re $i [lindex $re $j]; lset re $j $t
+            set t [lindex $im $i]; lset im $i [lindex $im $j]; lset im $j $t
+        }
+        set k [expr {$n >> 1}]
+        while {$k <= $j} { set j [expr {$j - $k}]; set k [expr {$k >> 1}] }
+        set j [expr {$j + $k}]
+    }
+    set pi 3.14159265358979
+    for {set len 2} {$len <= $n} {set len [expr {$len << 1}]} {
+        set ang [expr {-2.0 * $pi / $len}]
+        set half [expr {$len >> 1}]
+        for {set s 0} {$s < $n} {incr s $len} {
+            for {set k 0} {$k < $half} {incr k} {
+                set wr [expr {cos($ang * $k)}]; set wi [expr {sin($ang * $k)}]
+                set a [expr {$s + $k}]; set b [expr {$a + $half}]
+                set br [lindex $re $b]; set bi [lindex $im $b]
+                set tr [expr {$wr*$br - $wi*$bi}]; set ti [expr {$wr*$bi + $wi*$br}]
+                set ar [lindex $re $a]; set ai [lindex $im $a]
+                lset re $b [expr {$ar - $tr}]; lset im $b [expr {$ai - $ti}]
+                lset re $a [expr {$ar + $tr}]; lset im $a [expr {$ai + $ti}]
+            }
+        }
+    }
+    return [list $re $im]
+}
+
+# Largest spectral line of v (uniformly sampled at dt) that is not a harmonic of f0, in dB below the
+# carrier. Blackman window on the last 2^k samples; the main lobe spans +-3 bins, so bins within 4
+# of DC or of any k f0 are left out.
+proc bench::other_tone_dbc {v dt f0} {
+    set n 1
+    while {2 * $n <= [llength $v]} { set n [expr {2 * $n}] }
+    if {$n < 512} { spice::die "too few samples for a spectrum ([llength $v])" }
+    set v [lrange $v end-[expr {$n - 1}] end]
+    set m [spice::mean $v]
+    set re {}; set im {}
+    set pi 3.14159265358979
+    for {set i 0} {$i < $n} {incr i} {
+        set w [expr {0.42 - 0.5*cos(2*$pi*$i/($n-1)) + 0.08*cos(4*$pi*$i/($n-1))}]
+        lappend re [expr {([lindex $v $i] - $m) * $w}]
+        lappend im 0.0
+    }
+    lassign [fft $re $im] re im
+    set df [expr {1.0 / ($n * $dt)}]
+    set mag {}
+    for {set i 0} {$i < $n / 2} {incr i} { lappend mag [expr {hypot([lindex $re $i], [lindex $im $i])}] }
+    set kc [expr {int(round($f0 / $df))}]
+    set carrier 0.0
+    for {set i [expr {max(1, $kc - 3)}]} {$i <= $kc + 3} {incr i} { set carrier [expr {max($carrier, [lindex $mag $i])}] }
+    set worst 0.0
+    for {set i 5} {$i < $n / 2} {incr i} {
+        set h [expr {$i * $df / $f0}]
+        if {abs($i - round($h) * $f0 / $df) <= 4} { continue }
+        set worst [expr {max($worst, [lindex $mag $i])}]
+    }
+    if {$carrier <= 0} { spice::die "no carrier line near $f0 Hz" }
+    return [expr {$worst > 0 ? 20.0 * log10($worst / $carrier) : -400.0}]
+}
+
+# Frequency (rising zero crossings of vd, first to last) and the list of crossings.
+proc bench::freq {t vd} {
+    set c [spice::crossings $t $vd 1]
+    if {[llength $c] < 20} { spice::die "only [llength $c] rising crossings: the oscillator does not run" }
+    return [expr {([llength $c] - 1) / ([lindex $c end] - [lindex $c 0])}]
+}
+
+proc bench::fig {name value {fmt %.6g}} { puts "$name = [format $fmt $value]" }

@@ -1,0 +1,126 @@
+# dco.tcl: what the make targets and command benches share: checked arguments (RANGE, CODE,
+# CORNER), the kit header of a corner (read from the locked corners in signoff/bhandclip.limits.toml),
+# and the circuit file of the DCO at one range and code (header, cells, tank, top, bench fixture).
+
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
+namespace eval dco {
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+    variable cells {gm_pair tail gbias bank_pri bank_sec buffer div2}
+    # process letters to the kit's MOS corner sections; passives: typ, wcs, bcs
+    variable mos {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
+}
+
+# RANGE: lo or hi -> band 0 or 1
+proc dco::band {range} {
+    switch -- $range {
+        lo { return 0 }
+        hi { return 1 }
+        default { spice::die "unknown RANGE '$range'; valid: lo hi" }
+    }
+}
+
+# CODE: 0x00 to 0xFF (or a decimal 0 to 255) -> integer
+proc dco::code {text} {
+    if {[regexp -nocase {^0x([0-9a-f]{1,2})$} $text -> h]} { return [expr {"0x$h" + 0}] }
+    if {[string is integer -strict $text] && $text >= 0 && $text <= 255} { return [expr {$text + 0}] }
+    spice::die "CODE '$text' out of range; valid: 0x00 to 0xFF"
+}
+
+# The locked corners: dict name -> dict of process vdd temp res cap
+proc dco::corners {} {
+    variable root
+    set text [spice::read_file [file join $root signoff bhandclip.limits.toml]]
+    set out [dict create]
+    foreach block [lrange [regsplit $text {\[\[corner\]\]}] 1 end] {
+        set block [lindex [regsplit $block {\n\[}] 0]
+        set c [dict create res typ cap typ iref 50e-6]
+        regexp {iref\s*=\s*([0-9.eE+-]+)} $block -> iref
+        if {[info exists iref]} { dict set c iref $iref; unset iref }
+        foreach key {name process vdd temp res cap} {
+            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"#\\s\]+)\"?" $block -> v]} { dict set c $key $v }
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $c $key]} { spice::die "signoff/bhandclip.limits.toml: a corner without $key" }
+        }
+        dict set out [dict get $c name] $c
+    }
+    if {![dict size $out]} { spice::die "signoff/bhandclip.limits.toml holds no corner" }
+    return $out
+}
+
+proc dco::regsplit {text re} {
+    set out {}
+    set start 0
+    while {[regexp -start $start -indices $re $text m]} {
+        lappend out [string range $text $start [expr {[lindex $m 0] - 1}]]
+        set start [expr {[lindex $m 1] + 1}]
+    }
+    lappend out [string range $text $start end]
+    return $out
+}
+
+# CORNER: one of the locked corners, or tt ss ff for that process at 1.20 V, 27 C with the passives
+# of the same side (typ, wcs, bcs). Returns the corner dict.
+proc dco::corner {name} {
+    set all [corners]
+    set alias {tt {tt typ} ss {ss wcs} ff {ff bcs}}
+    if {[dict exists $all $name]} { return [dict get $all $name] }
+    if {[dict exists $alias $name]} {
+        lassign [dict get $alias $name] p rc
+        return [dict create name $name process $p vdd 1.20 temp 27 res $rc cap $rc iref 50e-6]
+    }
+    spice::die "unknown CORNER '$name'; valid: [join [concat [dict keys $all] tt ss ff] { }]"
+}
+
+# ngspice header lines of a corner (what signoff's own header gives: kit sections, temperature,
+# supply, reference current, seed)
+proc dco::header {c} {
+    variable mos
+    set m [dict get $c process]
+    if {![dict exists $mos $m]} { spice::die "corner [dict get $c name]: unknown process '$m'; valid: [dict keys $mos]" }
+    set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set r [dict get $c res]; set k [dict get $c cap]
+    return [join [list \
+        "* corner [dict get $c name]" \
+        ".lib $lib/cornerMOSlv.lib [dict get $mos $m]" \
+        ".lib $lib/cornerMOShv.lib [dict get $mos $m]" \
+        ".lib $lib/cornerRES.lib res_$r" \
+        ".lib $lib/cornerCAP.lib cap_$k" \
+        ".option seed=1" \
+        ".temp [dict get $c temp]" \
+        ".param vdd=[dict get $c vdd]" \
+        ".param iref=[dict get $c iref]"] \n]
+}
+
+# The circuit file of the DCO at band and code, with the fixture's relative includes made absolute.
+# header: a file to include (signoff's $SIGNOFF_HEADER) or "" with the corner dict c for our own;
+# cells: a file holding the cells (signoff's $SIGNOFF_NETLIST) or "" for cells/*.sp.
+proc dco::circuit {path band code {header ""} {cellfile ""} {c ""}} {
+    variable root
+    variable cells
+    set lines [list "* bhandclip at band $band, code $code"]
+    if {$header ne ""} { lappend lines ".include $header" } else { lappend lines [dco::header $c] }
+    if {$cellfile ne ""} {
+        lappend lines ".include $cellfile"
+    } else {
+        foreach cell $cells { lappend lines ".include $root/cells/$cell.sp" }
+    }
+    lappend lines ".param band=$band code=$code"
+    foreach line [split [spice::read_file [file join $root benches dut.sp]] \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> f] && [file pathtype $f] ne "absolute"} {
+            set line ".include [file join $root $f]"
+        }
+        lappend lines $line
+    }
+    spice::write_file $path [join $lines \n]\n
+}
+
+# A run folder with the kit's .spiceinit, so that ngspice started there loads the OSDI models.
+proc dco::rundir {dir} {
+    file mkdir $dir
+    set src $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+    if {![file readable $src]} { spice::die "no kit .spiceinit at $src; is PDK_ROOT set?" }
+    set text [string map [list {$PDK_ROOT/$PDK} $::env(PDK_ROOT)/ihp-sg13g2 {$PDK_ROOT} $::env(PDK_ROOT)] [spice::read_file $src]]
+    spice::write_file [file join $dir .spiceinit] "$text\nset num_threads=1\n"
+}

@@ -1,0 +1,69 @@
+#!/usr/bin/env tclsh
+# tune.tcl: one code of the DCO at one corner (make tune RANGE=lo CODE=0x5A CORNER=ss).
+# A transient from the EN-low operating point (EN up at 1 ns, seeded thermal-level kick), 60 ns,
+# every node saved. Prints the frequency and the drain and gate swing over the last 20 ns, then the
+# peak VGS, VGD, VDS and junction forward bias of every transistor, and the worst of each by type.
+#   tclsh scripts/tune.tcl RANGE CODE CORNER [OUTDIR]
+source [file join [file dirname [file normalize [info script]]] dco.tcl]
+source [file join [file dirname [file normalize [info script]]] peaks.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+set spice::prog tune
+if {[llength $argv] < 3 || [llength $argv] > 4} { spice::die "usage: tune.tcl RANGE CODE CORNER \[OUTDIR\]; RANGE lo|hi, CODE 0x00 to 0xFF" }
+lassign $argv range ctext cname outdir
+set band [dco::band $range]
+set code [dco::code $ctext]
+set c [dco::corner $cname]
+if {$outdir eq ""} { set outdir [file join $dco::root build tune ${range}_[format %02X $code]_$cname] }
+dco::rundir $outdir
+dco::circuit [file join $outdir circuit.cir] $band $code "" "" $c
+spice::write_file [file join $outdir tune.sp] [join [list \
+    "* tune: range $range, code [format 0x%02X $code], corner $cname" \
+    ".include circuit.cir" \
+    ".options method=gear" \
+    ".control" \
+    "set num_threads=1" \
+    "set filetype=binary" \
+    "save all" \
+    "tran 4p 60n" \
+    "write tune.raw" \
+    "linearize v(xdut.da) v(xdut.db) v(xdut.ga) v(xdut.gb) v(xdut.t)" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "option numdgt=10" \
+    "wrdata tune.txt v(xdut.da) v(xdut.db) v(xdut.ga) v(xdut.gb) v(xdut.t)" \
+    ".endc" ".end"] \n]\n
+set cwd [pwd]
+cd $outdir
+spice::run tune.sp
+cd $cwd
+set d [spice::read_wrdata [file join $outdir tune.txt] 60e-9 {v(xdut.da) v(xdut.db) v(xdut.ga) v(xdut.gb) v(xdut.t)}]
+set t [dict get $d time]
+set i0 [lsearch -real -sorted -bisect $t 40e-9]
+foreach k {v(xdut.da) v(xdut.db) v(xdut.ga) v(xdut.gb) v(xdut.t)} { set w($k) [lrange [dict get $d $k] $i0 end] }
+set tw [lrange $t $i0 end]
+set f [bench::freq $tw [spice::diff $w(v(xdut.da)) $w(v(xdut.db))]]
+puts "range = $range"
+puts "code = [format 0x%02X $code]"
+puts "corner = $cname"
+bench::fig f_ghz [expr {$f / 1e9}]
+bench::fig drain_swing_v [spice::amplitude $tw $w(v(xdut.da)) 40e-9 60e-9]
+bench::fig gate_swing_v [spice::amplitude $tw $w(v(xdut.ga)) 40e-9 60e-9]
+bench::fig t_mean_v [spice::mean $w(v(xdut.t))]
+set nets {VDD 0 IBIAS EN BAND C3 C2 C1 C0 F3 F2 F1 F0 LOIP LOIN LOQP LOQN}
+set files [list {*}[lmap x $dco::cells {file join $dco::root cells $x.sp}] [file join $dco::root cells tank.sp] [file join $dco::root cells bhandclip.sp]]
+set devs [peaks::devices $files bhandclip xdut $nets]
+puts [format "%-34s %-13s %7s %7s %7s %7s %7s" device kind vgs_pk vgd_pk vds_pk pair_pk jfwd_pk]
+foreach p [peaks::device_peaks $devs [file join $outdir tune.raw]] {
+    lassign $p path kind vgs vgd vds pair jf
+    puts [format "%-34s %-13s %7.3f %7.3f %7.3f %7.3f %7.3f" $path $kind $vgs $vgd $vds $pair $jf]
+    foreach q {vgs vgd vds pair jf} {
+        if {![info exists worst($kind,$q)] || [set $q] > [lindex $worst($kind,$q) 0]} { set worst($kind,$q) [list [set $q] $path] }
+    }
+}
+puts "worst by type (V, device):"
+foreach kind [lsort -unique [lmap p $devs {lindex $p 1}]] {
+    foreach q {vgs vgd vds pair jf} {
+        lassign $worst($kind,$q) v path
+        puts [format "  %-13s %-5s %7.3f  %s" $kind $q $v $path]
+    }
+}

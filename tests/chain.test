@@ -1,0 +1,40 @@
+# Bad input to pn_chain.tcl and fom.tcl: exit status 1, one line on stderr naming the valid values,
+# no figure on stdout. Each is refused before any simulation (no ngspice run, no output folder).
+source [file join [file dirname [file normalize [info script]]] fixtures common.tcl]
+
+# outside signoff whatever the caller's environment holds
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} { unset -nocomplain ::env($v) }
+set nofolder [file join $::work chain_out]
+
+test bad-chain-range {pn_chain.tcl: unknown range} -body {
+    list [one_line_error [run_script pn_chain.tcl --range mid --code 0xFF --out $nofolder] {unknown RANGE 'mid'; valid: lo hi}] \
+        [file exists $nofolder]
+} -result {1 0}
+test bad-chain-code {pn_chain.tcl: code 0x100} -body {
+    list [one_line_error [run_script pn_chain.tcl --range hi --code 0x100 --out $nofolder] {CODE '0x100' out of range; valid: 0x00 to 0xFF}] \
+        [file exists $nofolder]
+} -result {1 0}
+test bad-chain-corner {pn_chain.tcl: unknown corner} -body {
+    list [one_line_error [run_script pn_chain.tcl --range hi --code 0xFF --corner nokit --out $nofolder] {unknown CORNER 'nokit'; valid: typ slow_cold slow_hot fast_cold fast_hot}] \
+        [file exists $nofolder]
+} -result {1 0}
+test bad-chain-option {pn_chain.tcl: unknown option} -body {
+    one_line_error [run_script pn_chain.tcl --range hi --code 0xFF --nokit 1] {unknown option '--nokit'.*valid options}
+} -result 1
+test bad-chain-missing {pn_chain.tcl: no code} -body {
+    one_line_error [run_script pn_chain.tcl --range hi] {missing option --code}
+} -result 1
+test bad-chain-signoff {pn_chain.tcl: a missing signoff header file} -body {
+    set ::env(SIGNOFF_HEADER) /nonexistent/nokit.spice
+    set ::env(SIGNOFF_NETLIST) /nonexistent/nokit_cells.spice
+    set ::env(SIGNOFF_DIR) $nofolder
+    set ::env(SIGNOFF_CORNER) typ
+    set r [run_script pn_chain.tcl --range hi --code 0xFF]
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} { unset ::env($v) }
+    list [one_line_error $r {no readable file '/nonexistent/nokit.spice'}] [file exists $nofolder]
+} -result {1 0}
+test bad-fom-corner {fom.tcl: unknown corner} -body {
+    one_line_error [run_script fom.tcl --corner nokit] {unknown CORNER 'nokit'; valid:}
+} -result 1
+
+cleanupTests

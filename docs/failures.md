@@ -1,0 +1,64 @@
+# Design failures met
+
+Each entry: what failed, its cause, its fix, and the run that showed it. Runs named "design run" were
+ngspice decks outside the project's benches, made while sizing a block; their figures are kept here so
+that the reasoning can be followed, and no bench reproduces them.
+
+## Core
+
+1. **No oscillation at typ with the first gm pair.** Design run (broken-loop AC at typ, stand-in banks):
+   DM loop gain 0.83 at 3.9 GHz with two 160 um sg13_hv_nmos (one instance of 24 fingers each) and VB at
+   0.92 VDD. Cause: see 2, and too little gm with the tail in triode at VGS about 1.0 V. Fix: W 200 um as
+   20 fingers of 10 um (m = 20, see 2) and VB at 0.97 VDD: loop gain 3.9 at typ in the same run.
+2. **The hv gate is a lossy capacitor when drawn as one many-finger instance.** Design run (AC of one
+   gate at 4 GHz, typ): a 240 um sg13_hv_nmos with ng = 24 showed 5.2 mS of gate conductance (Q about 2)
+   and cut the drain impedance from 145 ohm to 34 ohm. Cause: the kit's hv card (rfmode = 0) carries a
+   gate resistance (rgo = 35 ohm) per instance that ng does not divide. Fix: each gm device is m = 20
+   fingers of 10 um; the gate conductance falls to 0.6 mS at the same width.
+3. **EN disturbed the tail's filtered gate.** Design run (60 and 200 ns transients at typ): with the EN
+   switch on the tail device's source, the mirror gate NG fell 55 mV when EN rose and recovered with the
+   filter's 0.84 us time constant (current 35% low at 40 ns). Cause: the tail device's channel charge
+   moves onto NG when its source is released. Fix: the EN switch moved to the drain side; NG now moves
+   +23 mV (tail current about 5% high) and relaxes with the same time constant. Still open: this is what
+   `startup`'s settle_err_pct measures (DR7).
+4. **The first benches started from the wrong operating point.** ngspice took EN's DC value (high) for
+   the transient's operating point ("dc value used for op instead of transient time=0 value"), so the
+   runs started from the EN operating point, not from EN low. Fix: EN's DC level comes from a
+   controlled source (en_ac), 0 for transients, 1 for .op and .ac.
+5. **The tune bench cost 2.7 minutes a code.** Cause: one switch and three rppd instances for every one
+   of the 51 bank units; the banks took three quarters of the simulation time. Fix: the identical units
+   of one bit share their switch nodes, and the bit's switch and resistors are one instance with m =
+   unit count (the MIMs stay one instance a unit). Design run (12 ns at typ, code hi FF): 22.2 s to
+   12.9 s, frequency unchanged (3.88210 to 3.88203 GHz). The m-instance shares one mismatch draw
+   across a bit's units, which issue 2's mismatch runs must keep in mind.
+
+## Banks (first cut, from the bank block's own unit and bank benches)
+
+6. **A 500 kohm off-node bias resistor inflated Coff.** Its own capacitance gave Coff 55 fF and Con/Coff
+   3.05. Fix: 50 kohm (off-unit Q still 55).
+7. **Con/Coff of the primary units is 5.3 at typ (4.9 at fast_cold), under the 6 aimed at.** Cause: with
+   an lv switch, Q times (Con/Coff - 1) stays near 200 to 225, and Q >= 30 at slow_hot needs W >= 56 um.
+   Kept Q (W = 60 um); the ratio stays open.
+8. **Bank capacitance to ground above budget and code-dependent:** bank_pri 0.35 to 0.41 pF a drain,
+   bank_sec 97 to 158 fF a gate (all of the DR4 units is ground-referred). The 10 kohm switch-gate
+   resistor (gate follows the common mode) halved the primary units' share; the rest is open.
+9. **Fine units' Q under 30 at slow_hot at some codes** (common-mode Q 27 to 30). Open.
+
+## Buffer and divider (from their own benches)
+
+10. **The divider stayed metastable at typ.** Latch loop gain too low with 12 um pairs and 250 ohm
+    loads. Fix: hold pair 32 um, track pair 24 um, loads 280 ohm.
+11. **The divider free-ran at 2.49 GHz (fast_hot, 3.3 GHz input).** The clock pair sat in triode. Fix:
+    wider track and hold pairs raise its source node.
+12. **EN dumped charge into NB.** 240 um and 160 um tails on NB moved it and the currents overshot 25%
+    for over 20 ns. Fix: NB drives one 4/1 um copy with a drain-side EN switch, feeding a local PMOS
+    mirror and diode.
+
+## ISF chain
+
+13. **Restart error of 2e-3 of a period on the ideal LC.** The settling run's step and the injection
+    runs' step gave different numerical frequency. Fix: one step for every run of a chain.
+14. **Restart by .ic and uic missed the PSP devices' internal nodes** (1.5e-3 to 5e-2 of a period on a
+    kit oscillator): ngspice's .ic cannot name OSDI internal nodes. Fix: ngspice's snapshot (snsave,
+    snload), 1e-9 of a period.
+15. **A broken circuit line passed silently** (ngspice only warns). Fix: such warnings fail the run.

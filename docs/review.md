@@ -1,0 +1,28 @@
+# bhandclip: the project's review table
+
+Findings of the design review of the plan (DR1 to DR10) and the cases of its second review, each with
+the test, run or figure that covers it in this project, and its status. "Open" items stand in
+`signoff/pending` with their best figure. Figures name the run that made them; runs named "signoff sim"
+are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the schematic (no layout exists yet).
+
+## Design review (DR1 to DR10)
+
+| id | finding | covered by | status (issue 1) |
+|---|---|---|---|
+| DR1 | gate bias below threshold, no start at slow_cold | `tune_lo`, `tune_hi` figure loopgain_en (Middlebrook's double injection at the loop probes VPRA/VPRB, EN operating point) at every corner, project rows loopgain_en_lo/hi (min 3); `startup` from the EN-low op with a seeded thermal-level kick | VB at 0.97 VDD (gbias), gm pair 2 x 200 um as m = 20 fingers; see the results table for the figures |
+| DR2 | gate gain and amplitude budget | `stress` rows vgd_pk, vdg_pk, vgs_pk at every corner at 1.26 V, from EN through steady state, end codes of both ranges | see the results table |
+| DR3 | the largest swing lies in no corner | the locked corner fast_cold; every bench runs it | covered |
+| DR4 | thin-oxide fine switches overstressed | bank_sec units gate-MIM-node-MIM-ground with the switch across the lower MIM; `stress` figures sw_pk_v, lv_pk_v, lv_jfwd_v and project rows sw_pk, lv_pk, lv_jfwd; `make tune` prints every device's peaks | see the results table |
+| DR5 | gate-side capacitance budget | gm pair sized first (Cgg about 0.49 pF), tank Lp 0.35 nH from it; the four range rows; `tune_*` figure mode2_ratio (project rows mode2_lo/hi, min 2.5) | the secondary's own resonance is 5.6 GHz, 1.27 f_max, under the plan's 1.4 (the gate side carries the fine bank's 0.1 to 0.16 pF to ground) |
+| DR6 | the CM peak cannot sit at 2 f0 as planned | `tune_*` figures cm_peak_ratio (project rows cm_peak_lo/hi, 0.85 to 1.15) and cm_loopgain (rows cm_loopgain_lo/hi, under 1) | open: see second review case 1 |
+| DR7 | enable steps slow bias nodes; settling judged too early | EN switch in the tail's drain path, VB and the mirror gate biased while EN is low; `startup` figures t90_ns and settle_err_pct (project row settle, 0.1%) | open: the tail device's channel charge still moves the filtered gate at EN (failures, entry 3) |
+| DR8 | noise step mis-weights the tank, misses correlations | tcltests pn-series-r (4kT/Rp at f0, not 4kT/Rs) and pn-floating-r (a per-node sum would read 3 dB low) against the analytic phase noise within 1 dB | covered by those tests |
+| DR9 | ISF linearity fails at the clipped phases | linearity on the whole ISF: one node's runs repeated at 2 dq, rms(Gamma) within max(2%, 0.005); tcltest isf-double; the chain fails a run that breaks it | covered |
+| DR10 | simulation budget | each bench's header states its runs; measured costs are in the README's bench table; the CI log prints the time of `make test` | see the README: the tune benches exceed the plan's 6 core-minutes a corner |
+
+## Second review (cases found by reading the plan; nothing had been simulated)
+
+| case | what | covered by | status (issue 1) |
+|---|---|---|---|
+| 1 | the bank's off capacitance breaks the CM resonance budget | bank units differential (Con/Coff 5.3 at typ, unit bench), the fixed part a differential MIM across DA-DB; unit Q on 46 at typ, 34 at slow_hot (>= 30) measured on one unit before the tank was sized; `tune_*` cm_peak_ratio, project rows cm_peak_lo/hi | the case held: the CM root sits at 0.65 to 0.82 of 2 f0 at typ (signoff sim tune_hi, tune_lo, typ); still open and listed |
+| 2 | the extracted core leaves out the wiring between its blocks | not built yet (layout is issue 2); rule written into the plan of the drawn core: one drawn cell `core` holding gm_pair, tail, bank_pri, bank_sec and their routes up to the transformer terminals, LVS and extraction on it, and the phase-noise benches on its extracted netlist | not built yet, listed under `core` in signoff/pending |
