@@ -3,6 +3,8 @@
 #                                                     peak voltages of every device and the worst by type
 #   make isf   [RANGE=hi] [CODE=0xFF] [CORNER=tt]    impulse sensitivity function at 32 phases
 #   make pn    [RANGE=hi] [CODE=0xFF] [CORNER=typ]   phase noise at 100 kHz, 1 MHz, 3 MHz (an estimate)
+#   make fom   [CORNER=typ]                          FoM at the end codes of both ranges and its spread
+#                                                     (four phase-noise chains, about 70 core-minutes)
 #   make test                                        tcltests, then signoff run (the sign-off)
 #   make signoff                                     signoff run alone
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
@@ -14,7 +16,7 @@ CORNER ?= typ
 TCLSH ?= tclsh
 export PDK ?= ihp-sg13g2
 
-.PHONY: tune isf pn test tcltest signoff layout lvs pex model
+.PHONY: tune isf pn fom test tcltest signoff layout lvs pex model
 
 tune:
 	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
@@ -29,6 +31,9 @@ pn: RANGE = hi
 pn: CODE = 0xFF
 pn:
 	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER)
+
+fom:
+	$(TCLSH) scripts/fom.tcl --corner $(CORNER)
 
 tcltest:
 	$(TCLSH) tests/all.tcl

@@ -3,7 +3,8 @@
 * Post script benches/startup_post.tcl: t90_ns, from EN to the first cycle whose amplitude reaches 90%
 * of the settled one (the last 20 cycles), worst of the two codes; settle_err_pct, the change of the
 * 20-cycle amplitude over the last 200 ns (settled: under 0.1%, DR7), worst of the two.
-* Runs: 2 transients of 262 ns, one ngspice thread.
+* Runs: 2 transients of 262 ns, one ngspice thread. Measured cost (signoff run of 2026-12-20, eight
+* runs side by side on 8 cores): about 700 s a corner.
 .param band=0 code=0
 .include benches/dut.sp
 .options method=gear

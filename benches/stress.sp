@@ -3,7 +3,8 @@
 * codes of both ranges (lo 00, lo FF, hi 00, hi FF). Also the design figures sw_pk_v (bank switches)
 * and lv_pk_v (every sg13_lv device), and lv_jfwd_v (largest junction forward bias on any lv device).
 * Post script benches/stress_post.tcl reads the four raw files.
-* Runs: 4 transients of 60 ns, one ngspice thread; measured cost: in the bench's header of the README.
+* Runs: 4 transients of 60 ns, one ngspice thread, and the peak scan of every device. Measured cost
+* (signoff run of 2026-12-20, eight runs side by side on 8 cores): 400 to 590 s a corner.
 .param band=0 code=0
 .include benches/dut.sp
 .options method=gear

@@ -5,17 +5,20 @@
 # tclsh scripts/isf.tcl --circuit FILE --pos NODE --neg NODE --inject "NODE=C ..."
 #     [--mirror "DA=DB ..."] --settle-ns N [--cycles 20] [--phases 32] --dq CHARGE --out DIR
 #     [--step-ps 1] [--options "method=gear reltol=1e-4"] [--lin-phases N] [--settle-check fail|report]
-#     [--supply VSOURCE=NODE]
+#     [--supply VSOURCE=NODE] [--reuse-settle 1]
 #
 # 1. Settles for N ns; settled means the amplitude of v(pos,neg) over two 20-cycle windows 200 ns
 #    apart agrees within 0.1% (settle_err_pct). The same ngspice session then runs on to within about
 #    a time step of the next rising zero crossing of v(pos,neg), saves the whole simulator state there
 #    with snsave (node voltages, branch currents and device states, OSDI internal nodes included),
 #    and runs on, unperturbed, for cycles+3 periods. Every later run restarts from that snapshot
-#    (snload) with the settling run's time step. The reference run must repeat the unperturbed
-#    crossings within 1e-4 of a period, else the run fails.
+#    (snload) with the settling run's time step. Every run, the continuation included, stops once
+#    0.4 period after the snapshot and resumes (see tpre below). A plain restored run must repeat
+#    the unperturbed crossings within 1e-4 of a period, else the run fails.
 # 2. One reference run, then for each injection node `phases` runs, each injecting charge dq (a
 #    trapezoidal current pulse T/100 wide) at phase k/phases of the second cycle, cycles+2 cycles a run.
+#    The reference and every injection run carry the corners of all the phases' pulses (charge in
+#    one pulse, or none), so that all of them land on the same breakpoints.
 #    dphi is the mean shift of the last 5 rising crossings; Gamma = dphi q_max / dq, q_max = C V_amp.
 #    Mirrored nodes get the same ISF half a period later: the symmetry is assumed, not measured.
 # 3. Linearity on the whole Gamma (DR9): the first node's runs repeated at 2 dq; rms(Gamma) must move
@@ -28,6 +31,8 @@
 #    settle check's later 20-cycle window.
 # The injection sources (one a node, zero until a run sets its PWL) are in the circuit from the
 # settling run on, so the restored circuit is the saved one.
+# --reuse-settle 1: a settling deck identical to one already run in DIR is not run again; its output,
+#    snapshot and cost (settle.cost) are taken (for re-running a chain's later steps; benches never).
 # Writes DIR/isf.tsv, DIR/dphi.tsv, DIR/state, DIR/state.snap, DIR/circuit_snap.cir; prints
 # name = number.
 
@@ -50,6 +55,8 @@ set spec {
     {lin-phases posint 0 "phases repeated at 2 dq for the linearity check (0: all)"}
     {settle-check string fail "fail or report: what an unsettled circuit does"}
     {supply string "" "VSOURCE=NODE: print the supply power over the settled window"}
+    {pulse-frac posnumber 0.01 "injection pulse width as a fraction of the period"}
+    {reuse-settle int 0 "1: reuse the settling run already in --out if its deck is the same"}
 }
 set o [spice::parse_opts $argv $spec]
 set dq [dict get $o dq]
@@ -139,7 +146,6 @@ set tbound [expr {max(1.2 * $settle, $settle + ($cycles + 5) * ($settle - 200e-9
 set td [expr {0.9 * $settle}]
 set d [file join $out settle.cir]
 set sfile [file join $out settle.txt]
-file delete $sfile $snap
 set body "set numdgt=15
 save [join $saves { }]
 stop when time > $settle
@@ -165,13 +171,38 @@ let isf_tsave = time\[length(time) - 1\]
 echo isfmark saved
 print isf_tsave
 let isf_tend = isf_tsave + [expr {$cycles + 3}] * isf_per
+let isf_tpre = isf_tsave + 0.4 * isf_per
+print isf_tpre
+delete all
+stop when time > \$&isf_tpre
+resume
 delete all
 stop when time > \$&isf_tend
 resume
 wrdata $sfile $saves
 quit"
-spice::write_file $d "[header settle][control $body]"
-set log [spice::run $d {measure .* out of interval|meas tran .* failed}]
+set deck "[header settle][control $body]"
+set costf [file join $out settle.cost]
+# the circuit as it is now, includes inlined: a reused snapshot must come from this very circuit
+set ckttext [join [spice::expand $snapckt] \n]
+set cktf [file join $out settle.circuit]
+if {[dict get $o reuse-settle] && [file readable $d] && [spice::read_file $d] eq $deck
+        && [file readable $cktf] && [spice::read_file $cktf] eq $ckttext
+        && [file readable $sfile] && [file readable $snap] && [file readable $costf]} {
+    # the same deck already ran in this folder: its output, snapshot and cost are taken as they are
+    set log [spice::read_file [file rootname $d].log]
+    lassign [spice::read_file $costf] r0 s0
+    incr spice::runs $r0
+    set spice::seconds [expr {$spice::seconds + $s0}]
+} else {
+    file delete $costf $sfile $snap $cktf
+    spice::write_file $cktf $ckttext
+    spice::write_file $d $deck
+    set r0 $spice::runs
+    set s0 $spice::seconds
+    set log [spice::run $d {measure .* out of interval|meas tran .* failed}]
+    spice::write_file $costf "[expr {$spice::runs - $r0}] [expr {$spice::seconds - $s0}]\n"
+}
 set settle_runs $spice::runs
 set settle_secs $spice::seconds
 set s [spice::read_wrdata $sfile $settle $saves]
@@ -215,6 +246,14 @@ if {![regexp {isfmark saved\s+isf_tsave\s*=\s*(\S+)} $log -> tsave] || ![file re
     spice::die "settling run: no snapshot saved (log [file tail [file rootname $d]].log)"
 }
 spice::need_number "snapshot time" $tsave 1
+# Every run, the unperturbed continuation above included, stops once at tpre, 0.4 period after the
+# snapshot, and resumes. A stop lands on its time as a breakpoint; a source sets its next breakpoint
+# only at a time point that is one, and after the restart none was pending, so without this stop an
+# injection pulse shorter than the step was passed over or cut (at 4 ps, 21 of 32 phases of a
+# 4.4 GHz oscillator got no charge). At tpre the injection source sets its first corner, and its
+# corners then follow one another. All runs stop there, so they take the same steps up to the pulse.
+if {![regexp {isf_tpre\s*=\s*(\S+)} $log -> tpre]} { spice::die "settling run: no restart stop time (log [file tail [file rootname $d]].log)" }
+spice::need_number "restart stop time" $tpre 1
 # the unperturbed crossings after the snapshot
 set cont [lmap c $rc_all {if {$c > $tsave} {set c} else continue}]
 set tcont [lindex $t end]
@@ -224,7 +263,8 @@ unset s t vd
 set tstop [expr {$tsave + ($cycles + 2) * $T}]
 if {$tstop >= $tcont} { spice::die "settling run: the unperturbed run ends at $tcont s, before the reference run's end $tstop s" }
 proc one_run {tag alters} {
-    global out tstop pos neg snapckt snap
+    global out tstop pos neg snapckt snap tpre
+    append alters "\nstop when time > $tpre\nresume\ndelete all"
     set sv "v($pos)"
     if {$neg ne "0"} { lappend sv "v($neg)" }
     set r [spice::restored [file join $out $tag.cir] "$tag (written by isf.tcl)" $snapckt $snap $tstop $alters $sv]
@@ -232,12 +272,12 @@ proc one_run {tag alters} {
     if {$neg ne "0"} { set v [spice::diff $v [dict get $r v($neg)]] }
     return [spice::crossings [dict get $r time] $v 1]
 }
-set ref [one_run ref ""]
-if {[llength $ref] < $cycles} { spice::die "reference run: [llength $ref] rising crossings in [expr {$tstop - $tsave}] s, expected about [expr {$cycles + 2}] (truncated transient?)" }
+set rst [one_run restart ""]
+if {[llength $rst] < $cycles} { spice::die "restart run: [llength $rst] rising crossings in [expr {$tstop - $tsave}] s, expected about [expr {$cycles + 2}] (truncated transient?)" }
 # crossing m of the restored run against crossing m of the unperturbed run
 set restart_err 0.0
 set m 0
-foreach c $ref {
+foreach c $rst {
     set u [lindex $cont $m]
     if {$u eq ""} { spice::die "restart check: the unperturbed run has [llength $cont] crossings after the snapshot, the reference run more" }
     set e [expr {abs($c - $u) / $T}]
@@ -247,21 +287,32 @@ foreach c $ref {
 if {$restart_err > 1e-4} {
     spice::die "restart does not repeat the settled crossings: error [format %.2e $restart_err] of a period (limit 1e-4); the snapshot does not restore the circuit's state"
 }
-set c1 [lindex $ref [lsearch -exact [lmap c $ref {expr {$c > $tsave + 0.5 * $T}}] 1]]
-set tail [lrange $ref end-5 end-1]
+set c1 [lindex $rst [lsearch -exact [lmap c $rst {expr {$c > $tsave + 0.5 * $T}}] 1]]
+if {$c1 - 0.5 * $T * [dict get $o pulse-frac] <= $tpre} { spice::die "the first injection would come before the restart's first stop (internal error)" }
 
 # --- injection runs ------------------------------------------------------------------------------
-set width [expr {$T / 100.0}]
+set width [expr {$T * [dict get $o pulse-frac]}]
+if {$width * $phases > $T} { spice::die "--pulse-frac: pulses of [dict get $o pulse-frac] of a period overlap at $phases phases; give at most [expr {1.0 / $phases}]" }
+# The injection source of a run carries the corners of all the phases' pulses, with charge in pulse
+# k alone (none in the reference run), so that every run lands on the same breakpoints and takes the
+# same steps: the phase shifts are of order 1e-4 of a period, the size of the numerical difference
+# that different breakpoints make at a 4 ps step (rms(Gamma) moved 39% from dq to 2 dq on the DCO
+# with one pulse's corners a run). The first corner is set at the stop at tpre (a PWL source sets its
+# first corner while the time is before it, then each next one on landing).
 proc pulse {node k q} {
     global c1 T phases width
-    set tc [expr {$c1 + $k * $T / double($phases)}]
     set ipk [expr {$q / (0.75 * $width)}]
-    set ta [expr {$tc - $width / 2}]
-    set tb [expr {$ta + $width / 4}]
-    set tcc [expr {$tc + $width / 4}]
-    set td [expr {$tc + $width / 2}]
-    return "alter @iisf_[ikey $node]\[pwl\] = \[ 0 0 $ta 0 $tb $ipk $tcc $ipk $td 0 \]"
+    set pts {}
+    for {set j 0} {$j < $phases} {incr j} {
+        set tc [expr {$c1 + $j * $T / double($phases)}]
+        set a [expr {$j == $k ? $ipk : 0}]
+        lappend pts [expr {$tc - $width / 2}] 0 [expr {$tc - $width / 4}] $a [expr {$tc + $width / 4}] $a [expr {$tc + $width / 2}] 0
+    }
+    return "alter @iisf_[ikey $node]\[pwl\] = \[ [join $pts { }] \]"
 }
+set ref [one_run ref [pulse [lindex [dict keys $inject] 0] -1 0]]
+if {[llength $ref] < $cycles} { spice::die "reference run: [llength $ref] rising crossings (truncated transient?)" }
+set tail [lrange $ref end-5 end-1]
 proc shift_of {tag node k q} {
     global tail T
     set c [one_run $tag [pulse $node $k $q]]
@@ -292,6 +343,21 @@ dict for {n C} $inject {
     dict set gamma $n $g
     dict set dphi $n $p
 }
+# the tables (written again with the mirrored nodes; first here, so that a failed check leaves them)
+proc write_tables {} {
+    global gamma dphi phases out
+    set nodes [dict keys $gamma]
+    foreach {file src} [list isf.tsv $gamma dphi.tsv $dphi] {
+        set txt "phase\t[join $nodes \t]\n"
+        for {set k 0} {$k < $phases} {incr k} {
+            set row [format %.6f [expr {double($k) / $phases}]]
+            foreach n $nodes { append row \t[format %.6e [lindex [dict get $src $n] $k]] }
+            append txt $row\n
+        }
+        spice::write_file [file join $out $file] $txt
+    }
+}
+write_tables
 # linearity on the whole Gamma (DR9), over every (phases/linph)-th phase
 set n1 [lindex [dict keys $inject] 0]
 set q1 [lindex [dict get $cnode $n1] 2]
@@ -324,16 +390,8 @@ dict for {a b} $mirror {
 }
 
 # --- outputs -----------------------------------------------------------------------------------
+write_tables
 set nodes [dict keys $gamma]
-foreach {file src} [list isf.tsv $gamma dphi.tsv $dphi] {
-    set txt "phase\t[join $nodes \t]\n"
-    for {set k 0} {$k < $phases} {incr k} {
-        set row [format %.6f [expr {double($k) / $phases}]]
-        foreach n $nodes { append row \t[format %.6e [lindex [dict get $src $n] $k]] }
-        append txt $row\n
-    }
-    spice::write_file [file join $out $file] $txt
-}
 set runs $spice::runs
 set short_runs [expr {$runs - $settle_runs}]
 set secs [expr {($spice::seconds - $settle_secs) / $short_runs}]

@@ -51,6 +51,7 @@ set spec {
     {op-check string fail "fail or report: what a held op outside the tolerance does"}
     {value-of string "" "NODE=VECTOR: hold or feed NODE at VECTOR's transient value"}
     {free string "" "nodes left to the op and not checked"}
+    {feed-henry posnumber 100 "inductance of each DC feed in H (1e-12: the fed nodes held at every frequency, for comparison)"}
 }
 set o [spice::parse_opts $argv $spec]
 set offsets [dict get $o offsets]
@@ -190,6 +191,7 @@ set sw {}
 set sm0 {}
 set smf [dict create]
 set worst_op 0.0
+set worst_each [dict create]
 for {set k 0} {$k < $phases} {incr k} {
     set tk [expr {$c1 + $k * $T / double($phases)}]
     set net ""
@@ -215,7 +217,7 @@ for {set k 0} {$k < $phases} {incr k} {
     set j 0
     foreach n $fed {
         incr j
-        append net "vpnf$j pnf$j 0 DC [spice::at3 $t [dict get $r [src_of $n]] $tk]\nrpnf$j pnf$j pnfr$j 1m\nlpnf$j pnfr$j $n 100\n"
+        append net "vpnf$j pnf$j 0 DC [spice::at3 $t [dict get $r [src_of $n]] $tk]\nrpnf$j pnf$j pnfr$j 1m\nlpnf$j pnfr$j $n [dict get $o feed-henry]\n"
     }
     set ctl ""
     foreach l $inductors {
@@ -266,6 +268,9 @@ for {set k 0} {$k < $phases} {incr k} {
         set isdev [expr {[string index $v 0] eq "@"}]
         set scale [expr {max(abs($vt), [dict get $swing $v], $isdev ? 1e-6 : 1e-3)}]
         set e [expr {abs($vo - $vt) / $scale}]
+        if {![dict exists $worst_each $v] || $e > [lindex [dict get $worst_each $v] 0]} {
+            dict set worst_each $v [list $e $k $vo $vt $scale]
+        }
         if {$e > $worst_op} {
             set worst_op $e
             set worst_what [format "state %d, %s: %.5g %s in the held op, %.5g in the transient" $k $v $vo [expr {$isdev ? "A" : "V"}] $vt]
@@ -278,6 +283,14 @@ for {set k 0} {$k < $phases} {incr k} {
     lappend sm0 [expr {[dict get $dens m0] ** 2}]
     for {set i 0} {$i < [llength $offsets]} {incr i} { dict lappend smf $i [expr {[dict get $dens f$i] ** 2}] }
 }
+
+# the held-op check, each checked node and device at its worst state
+set txt "vector\tworst_pct\tstate\theld_op\ttransient\tscale\n"
+foreach {v w} [lsort -stride 2 -index {1 0} -real -decreasing $worst_each] {
+    lassign $w e k vo vt sc
+    append txt "$v\t[format %.3f [expr {100 * $e}]]\t$k\t$vo\t[format %.6g $vt]\t[format %.4g $sc]\n"
+}
+spice::write_file [file join $out op_check.tsv] $txt
 
 # --- phase noise -------------------------------------------------------------------------------------
 proc oname {f} {

@@ -39,16 +39,16 @@ cd $cwd
 set d [spice::read_wrdata [file join $outdir tune.txt] 60e-9 {v(xdut.da) v(xdut.db) v(xdut.ga) v(xdut.gb) v(xdut.t)}]
 set t [dict get $d time]
 set i0 [lsearch -real -sorted -bisect $t 40e-9]
-foreach k {v(xdut.da) v(xdut.db) v(xdut.ga) v(xdut.gb) v(xdut.t)} { set w($k) [lrange [dict get $d $k] $i0 end] }
+foreach k {da db ga gb t} { set w($k) [lrange [dict get $d v(xdut.$k)] $i0 end] }
 set tw [lrange $t $i0 end]
-set f [bench::freq $tw [spice::diff $w(v(xdut.da)) $w(v(xdut.db))]]
+set f [bench::freq $tw [spice::diff $w(da) $w(db)]]
 puts "range = $range"
 puts "code = [format 0x%02X $code]"
 puts "corner = $cname"
 bench::fig f_ghz [expr {$f / 1e9}]
-bench::fig drain_swing_v [spice::amplitude $tw $w(v(xdut.da)) 40e-9 60e-9]
-bench::fig gate_swing_v [spice::amplitude $tw $w(v(xdut.ga)) 40e-9 60e-9]
-bench::fig t_mean_v [spice::mean $w(v(xdut.t))]
+bench::fig drain_swing_v [spice::amplitude $tw $w(da) 40e-9 60e-9]
+bench::fig gate_swing_v [spice::amplitude $tw $w(ga) 40e-9 60e-9]
+bench::fig t_mean_v [spice::mean $w(t)]
 set nets {VDD 0 IBIAS EN BAND C3 C2 C1 C0 F3 F2 F1 F0 LOIP LOIN LOQP LOQN}
 set files [list {*}[lmap x $dco::cells {file join $dco::root cells $x.sp}] [file join $dco::root cells tank.sp] [file join $dco::root cells bhandclip.sp]]
 set devs [peaks::devices $files bhandclip xdut $nets]

@@ -52,6 +52,14 @@ test isf-double {doubling the charge doubles the shift (within 2% of the largest
     expr {[lindex $dbl 0] == 0 && $worst < 0.02 * $mx}
 } -result 1
 
+test isf-coarse-step {a step longer than the injection pulse (4 ps against 2.4 ps) still injects the whole charge: ISF rms 1/sqrt(2) within 2%} -body {
+    lassign [run_script isf.tcl --circuit [file join $::fix lc_lossless.sp] --pos a --neg 0 \
+        --inject a=1.5e-12 --settle-ns 210 --cycles 10 --phases 16 --dq 1e-14 --lin-phases 4 \
+        --out [file join $::work coarse] --step-ps 4] status out err
+    if {$status} { return $err }
+    expr {abs([dict get [figures $out] isf_rms_a] / sqrt(0.5) - 1) < 0.02}
+} -result 1
+
 test isf-restart {the restart repeats the settled crossings within 1e-4 of a period} -body {
     expr {[dict get [figures [lindex $base 1]] restart_err_period] < 1e-4}
 } -result 1

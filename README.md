@@ -35,7 +35,48 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic (no layout is drawn yet), from `signoff run` of the configuration
+without its three phase-noise benches on 2026-12-20 (the run "dry2" below), unless a row names another
+run. "Worst" is the worst corner of the five (typ, slow_cold, slow_hot, fast_cold, fast_hot); the stress
+rows run at 1.26 V at each corner.
+
+| row (specification) | limit | worst | at | typ | status |
+|---|---|---|---|---|---|
+| phase noise at 1 MHz, hi 00 and hi FF, normalised to 4 GHz | <= -116 dBc/Hz | no valid estimate | | -114.7 dBc/Hz at hi FF, flagged invalid (not settled: 0.38%), from `pn_chain.tcl --range hi --code 0xFF --corner typ` | open |
+| low range reaches down (lo 00) | <= 3.50 GHz | 3.428 GHz | fast_hot | 3.351 GHz | met |
+| low range reaches up (lo FF) | >= 3.85 GHz | 3.948 GHz | slow_cold | 4.04 GHz | met |
+| high range reaches down (hi 00) | <= 3.80 GHz | 3.620 GHz | fast_hot | 3.56 GHz | met |
+| high range reaches up (hi FF) | >= 4.20 GHz | 4.272 GHz | fast_cold | 4.38 GHz | met |
+| fine span over the coarse steps, low / high range | >= 1 | 1.32 / 1.69 | slow_cold | | met |
+| largest non-harmonic tone, low / high range | <= -20 dBc | -58.4 / -58.5 dBc | typ / slow_hot | | met |
+| carrier against the AC main resonance, low / high | <= 10 % | 1.69 / 2.66 % | slow_hot / fast_cold | | met |
+| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.0 ns | slow_cold | | met |
+| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.09 / 3.26 / 3.14 V | slow_cold | | met |
+| power, hi FF, typ | <= 30 mW | | | 26.3 mW | met |
+| model against transistors; model's fine cover | <= 0.5 %; >= 1 | | | | not built (issue 3) |
+| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | | | as above | stretch, unmet |
+| stretch: FoM spread, typ | <= 2 dB | | | not run (`make fom`; not in CI, see Costs) | stretch |
+
+Design figures of the plan (the project's own rows in `signoff/bhandclip.toml`):
+
+| figure | budget | worst | at | status |
+|---|---|---|---|---|
+| DM loop gain at the EN operating point (DR1), lo / hi | >= 3 at slow_cold | 3.72 / 3.75 | slow_cold | met |
+| CM peak over 2 f0 (DR6, second review case 1), lo / hi | 0.85 to 1.15 | 0.702 / 0.647 | fast_hot / slow_hot | open |
+| CM loop gain (DR6), lo / hi | < 1 | 0.90 / 0.90 | typ | met |
+| second DM mode over f0, lo / hi | >= 2.5 | 2.97 / 2.96 | slow_hot | met |
+| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.41 % | slow_cold (signoff sim startup, after the tail's charge compensation; fast_hot 0.27 %, typ 0.18 %) | open |
+| bank switches' / every lv device's peak terminal pair (DR4) | <= 1.65 V | 1.618 / 1.634 V | slow_cold, 1.26 V | met |
+| lv junction forward bias | <= 0.3 V | 0.260 V | slow_cold, 1.26 V | met |
+| divider: carrier over LO frequency, hi FF, typ | 2 | | | 2.00002 (power bench) |
+
+Costs (DR10), wall seconds of one run on the 8-core machine with seven others running beside it (dry2):
+tune_lo and tune_hi 410 to 550 s a corner (11 transients of 28 or 45 ns and 12 AC sweeps), stress 400
+to 590 s a corner (4 transients of 60 ns and the peak scan of every device), startup about 700 s a
+corner (2 transients of 262 ns), power 86 s. The plan's budget of 6 core-minutes for a tune corner is
+exceeded by up to half. The phase-noise chain (pn_hi_00, pn_hi_ff) makes 142 runs and cost 1031
+core-seconds at typ (17 minutes, one run of `pn_chain.tcl` alone), against the plan's 6 core-minutes: its
+short runs cost 7 s each on this design. The FoM bench would be four such chains, so CI does not run it.
 
 ## Use
 

@@ -32,33 +32,50 @@ that the reasoning can be followed, and no bench reproduces them.
    12.9 s, frequency unchanged (3.88210 to 3.88203 GHz). The m-instance shares one mismatch draw
    across a bit's units, which issue 2's mismatch runs must keep in mind.
 
+6. **VDG reached 3.34 V at fast_cold** (signoff sim stress, fast_cold, 1.26 V) with VB at 0.96 VDD and
+   a 14 mA tail: the gate swings about 2.1 times the drain, and VDG = VDD + A_d - VB + A_g. Fix: VB at
+   0.99 VDD (gbias) and the tail at 13.3 mA (266 x the reference): 3.23 V in the same run.
+7. **The fine bank's off switches forward-biased their junctions by 0.34 V** (signoff run, stress,
+   slow_cold, 1.26 V, code FF): the off node n swung 0.39 of the gate swing about VDD/2. Fix: Ca 12.6 fF,
+   Cb 16 fF, so n swings a third of the gate: 0.26 V in the same run; the fine step stays near 4 fF.
+8. **The top of the high range fell to 4.246 GHz at fast_cold after that resize** (signoff sim tune_hi,
+   fast_cold), 1.1% above the row. Fix: the fixed differential capacitor across DA-DB from 0.20 to
+   0.17 pF.
+9. **A code reached while running is not settled for tens of ns.** A first tune bench stepped the 11
+   codes through one transient: at hi FF it read 4.452 GHz 22 ns after the switch, where a fresh start
+   settles at 4.380 GHz and stays there to 100 ns (design runs at typ). Cause: a bank unit switched off
+   leaves its switch nodes at 0 V; the swing then forward-biases the switch junction and the nodes
+   return to VDD/2 through 50 kohm (about 10 ns). Fix in the bench: each code starts afresh. For the
+   loop around the DCO this is a code-change settling time of some tens of ns; it is written down for
+   the logic and the model (issue 3).
+
 ## Banks (first cut, from the bank block's own unit and bank benches)
 
-6. **A 500 kohm off-node bias resistor inflated Coff.** Its own capacitance gave Coff 55 fF and Con/Coff
+10. **A 500 kohm off-node bias resistor inflated Coff.** Its own capacitance gave Coff 55 fF and Con/Coff
    3.05. Fix: 50 kohm (off-unit Q still 55).
-7. **Con/Coff of the primary units is 5.3 at typ (4.9 at fast_cold), under the 6 aimed at.** Cause: with
+11. **Con/Coff of the primary units is 5.3 at typ (4.9 at fast_cold), under the 6 aimed at.** Cause: with
    an lv switch, Q times (Con/Coff - 1) stays near 200 to 225, and Q >= 30 at slow_hot needs W >= 56 um.
    Kept Q (W = 60 um); the ratio stays open.
-8. **Bank capacitance to ground above budget and code-dependent:** bank_pri 0.35 to 0.41 pF a drain,
+12. **Bank capacitance to ground above budget and code-dependent:** bank_pri 0.35 to 0.41 pF a drain,
    bank_sec 97 to 158 fF a gate (all of the DR4 units is ground-referred). The 10 kohm switch-gate
    resistor (gate follows the common mode) halved the primary units' share; the rest is open.
-9. **Fine units' Q under 30 at slow_hot at some codes** (common-mode Q 27 to 30). Open.
+13. **Fine units' Q under 30 at slow_hot at some codes** (common-mode Q 27 to 30). Open.
 
 ## Buffer and divider (from their own benches)
 
-10. **The divider stayed metastable at typ.** Latch loop gain too low with 12 um pairs and 250 ohm
+14. **The divider stayed metastable at typ.** Latch loop gain too low with 12 um pairs and 250 ohm
     loads. Fix: hold pair 32 um, track pair 24 um, loads 280 ohm.
-11. **The divider free-ran at 2.49 GHz (fast_hot, 3.3 GHz input).** The clock pair sat in triode. Fix:
+15. **The divider free-ran at 2.49 GHz (fast_hot, 3.3 GHz input).** The clock pair sat in triode. Fix:
     wider track and hold pairs raise its source node.
-12. **EN dumped charge into NB.** 240 um and 160 um tails on NB moved it and the currents overshot 25%
+16. **EN dumped charge into NB.** 240 um and 160 um tails on NB moved it and the currents overshot 25%
     for over 20 ns. Fix: NB drives one 4/1 um copy with a drain-side EN switch, feeding a local PMOS
     mirror and diode.
 
 ## ISF chain
 
-13. **Restart error of 2e-3 of a period on the ideal LC.** The settling run's step and the injection
+17. **Restart error of 2e-3 of a period on the ideal LC.** The settling run's step and the injection
     runs' step gave different numerical frequency. Fix: one step for every run of a chain.
-14. **Restart by .ic and uic missed the PSP devices' internal nodes** (1.5e-3 to 5e-2 of a period on a
+18. **Restart by .ic and uic missed the PSP devices' internal nodes** (1.5e-3 to 5e-2 of a period on a
     kit oscillator): ngspice's .ic cannot name OSDI internal nodes. Fix: ngspice's snapshot (snsave,
     snload), 1e-9 of a period.
-15. **A broken circuit line passed silently** (ngspice only warns). Fix: such warnings fail the run.
+19. **A broken circuit line passed silently** (ngspice only warns). Fix: such warnings fail the run.
