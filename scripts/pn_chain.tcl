@@ -4,7 +4,7 @@
 # scripts/fom.tcl.
 #
 #   tclsh scripts/pn_chain.tcl --range lo|hi --code 0x00..0xFF [--corner NAME] [--isf-only 1] [--out DIR]
-#       [--step-ps 4] [--settle-ns 230] [--dq 2e-14] [--lin-phases 8] [--pulse-frac 0.03125] [--power 1]
+#       [--step-ps 2] [--settle-ns 230] [--dq 2e-14] [--lin-phases 8] [--pulse-frac 0.01] [--power 1]
 #       [--reuse-settle 1]
 #
 # Under signoff (a command bench; SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set,
@@ -24,10 +24,12 @@
 #    the tank's inductors made 1 H (open at 4 GHz): C = Im(Y)/w of the node, DA and GA driven in
 #    antiphase with DB and GB (the per-side capacitance of the differential mode), T alone. Only the
 #    printed ISF scale depends on them: the noise weights Gamma/q_max are dphi/dq.
-# 2. isf.tcl: settle from the EN-low op (230 ns), snapshot at a rising crossing of v(DA,DB),
-#    1 reference and 32 injection runs for each of xdut.da, xdut.ga, xdut.t (DB and GB mirrored,
-#    half a period later), 20 cycles a run; linearity (DR9) judged on the rms over every 4th phase of
-#    DA, repeated at 2 dq (8 runs instead of 32).
+# 2. isf.tcl: settle from the EN-low op (230 ns), snapshot at a rising crossing of v(DA,DB), one
+#    plain restored run for the restart check (1e-4 of a period), one reference run and 32 injection
+#    runs (dq in a T/100 pulse) for each of xdut.da, xdut.ga, xdut.t (DB and GB mirrored, half a
+#    period later), 22 periods a run; the reference and injection runs carry all 32 pulses' corners
+#    so that they take the same steps. Linearity (DR9) judged on the rms over every 4th phase of DA,
+#    repeated at 2 dq (8 runs instead of 32).
 # 3. pn.tcl (unless --isf-only): at each of the 32 phases DA DB GA GB T are held by ideal sources
 #    whose currents, weighted by Gamma/q_max, make the output. Every other node (the bank switch
 #    nodes x, y, n, the switch gates, the buffer's gates, VB, NB, the tail's filtered gate NG, the
@@ -44,15 +46,25 @@
 #    microamperes coupled through the gates they hold; 5 to 11% off), the device models' other inner
 #    nodes (only through the currents), resistors, capacitive currents, junction currents.
 #
-# Measured on this machine (hi 0xFF, typ, cells of 19:35; ngspice 45, one thread):
-#   step   isf_rms_da  isf_rms_ga  isf_rms_t  pn_1m_dbc  chain core-seconds
-#   STEP_TABLE
+# Step, measured on this machine (hi 0xFF, typ, cells of 19:35, dq 2e-14 C, pulses T/100; ngspice 45,
+# one thread, 2 to 10 other simulations on the 8 cores):
+#   step  isf_rms_da      isf_rms_ga      isf_rms_t        pn_1m_dbc         f0_ghz  core-s  lin %  restart
+#   1 ps  0.1291          0.3371          0.00736          -114.71           4.3921  2772    0.22   1.3e-6
+#   2 ps  0.1284 -0.05dB  0.3388 +0.04dB  0.00730 -0.07dB  -114.65 +0.06dB   4.3900  1480    0.12   7.3e-6
+#   4 ps  0.1222 -0.48dB  0.3388 +0.04dB  0.00674 -0.76dB  -114.70 +0.01dB   4.3812  1031    0.03   4.9e-5
+# 2 ps is the largest step whose figures all stay within 0.3 dB of 1 ps: the default. (At 4 ps, on
+# the cells of 20:21, DA's ISF was ragged by about +-0.05 and the linearity check failed: 4.5% at
+# dq 5e-15, 7.3% at 2e-14, 3.6% with pulses T/32.)
 # Budget (DR10): about 100 short runs and <= 6 core-minutes at a corner was the aim. This chain makes
-# 141 runs (1 capacitance, 107 ISF, 33 noise) costing about COST core-seconds at 4 ps: a run of
-# 22 periods costs about 6 s, the 230 ns settling run about 260 s. It does not hold; the phases (32),
-# the cycles (20) and the settling window (two 20-cycle windows 200 ns apart) are fixed by the method.
-# Settling: with 230 ns, settle_err_pct comes out near 0.33% against 0.1%: the tail's filtered gate
-# NG keeps drifting with the filter's time constant (about 0.8 us); a 1 us transient still read 0.20%.
+# 142 runs (1 capacitance, names, settling, restart check, reference, 96 injections, 8 linearity,
+# 33 noise) and costs about 1480 core-seconds (25 core-minutes) at 2 ps: a run of 22 periods about
+# 10 s, the 230 ns settling run about 390 s, the 33 noise runs about 30 s. It does not hold; the
+# phases (32), the cycles (20) and the settling window (two 20-cycle windows 200 ns apart) are fixed
+# by the method, the linearity runs are cut to 8, and 4 ps, 1031 core-seconds, misses the ISF by
+# 0.5 to 0.8 dB.
+# Settling: with 230 ns, settle_err_pct comes out at 0.38 to 0.47% against 0.1%: the tail's filtered
+# gate NG keeps drifting with the filter's time constant (about 0.8 us); a 1 us transient (cells of
+# 19:09) still read 0.20%, NG 13 mV lower than at 25 ns. The chain then prints its figures and exits 2.
 #
 # Prints: pn_100k_dbc pn_1m_dbc pn_3m_dbc (normalised to 4 GHz) f0_ghz isf_rms_da isf_rms_ga isf_rms_t
 # settle_err_pct chain_runs chain_core_seconds (and p_mw with --power 1), then the "# estimate" line.
@@ -71,11 +83,11 @@ set spec {
     {corner string "" "corner name (not under signoff)"}
     {isf-only int 0 "1: the ISF alone"}
     {out dir "" "output folder"}
-    {step-ps posnumber 4 "largest time step of every transient in ps"}
+    {step-ps posnumber 2 "largest time step of every transient in ps"}
     {settle-ns posnumber 230 "settling transient in ns"}
     {dq posnumber 2e-14 "injected charge in C"}
     {lin-phases posint 8 "phases of the linearity check"}
-    {pulse-frac posnumber 0.03125 "injection pulse width as a fraction of the period"}
+    {pulse-frac posnumber 0.01 "injection pulse width as a fraction of the period"}
     {power int 0 "1: also print p_mw, the supply power over the settled window"}
     {reuse-settle int 0 "1: rerun in the same --out reusing its settling run (isf.tcl --reuse-settle)"}
 }

@@ -42,7 +42,7 @@ rows run at 1.26 V at each corner.
 
 | row (specification) | limit | worst | at | typ | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 and hi FF, normalised to 4 GHz | <= -116 dBc/Hz | no valid estimate | | -114.7 dBc/Hz at hi FF, flagged invalid (not settled: 0.38%), from `pn_chain.tcl --range hi --code 0xFF --corner typ` | open |
+| phase noise at 1 MHz, hi 00 and hi FF, normalised to 4 GHz | <= -116 dBc/Hz | no valid estimate | | -114.65 dBc/Hz at hi FF, flagged invalid (not settled: 0.45%), from `pn_chain.tcl --range hi --code 0xFF --corner typ` at a 2 ps step on the cells before their last three changes (see `signoff/pending`) | open |
 | low range reaches down (lo 00) | <= 3.50 GHz | 3.428 GHz | fast_hot | 3.351 GHz | met |
 | low range reaches up (lo FF) | >= 3.85 GHz | 3.948 GHz | slow_cold | 4.04 GHz | met |
 | high range reaches down (hi 00) | <= 3.80 GHz | 3.620 GHz | fast_hot | 3.56 GHz | met |
@@ -74,9 +74,10 @@ Costs (DR10), wall seconds of one run on the 8-core machine with seven others ru
 tune_lo and tune_hi 410 to 550 s a corner (11 transients of 28 or 45 ns and 12 AC sweeps), stress 400
 to 590 s a corner (4 transients of 60 ns and the peak scan of every device), startup about 700 s a
 corner (2 transients of 262 ns), power 86 s. The plan's budget of 6 core-minutes for a tune corner is
-exceeded by up to half. The phase-noise chain (pn_hi_00, pn_hi_ff) makes 142 runs and cost 1031
-core-seconds at typ (17 minutes, one run of `pn_chain.tcl` alone), against the plan's 6 core-minutes: its
-short runs cost 7 s each on this design. The FoM bench would be four such chains, so CI does not run it.
+exceeded by up to half. The phase-noise chain (pn_hi_00, pn_hi_ff) makes 142 runs and costs about
+1480 core-seconds at typ at its 2 ps step (25 minutes; 1031 at 4 ps, which misses the ISF by 0.5 to
+0.8 dB), against the plan's 6 core-minutes: a short run of 22 periods costs about 10 s on this design.
+The FoM bench would be four such chains, so CI does not run it.
 
 ## Use
 

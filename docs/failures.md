@@ -79,3 +79,17 @@ that the reasoning can be followed, and no bench reproduces them.
     kit oscillator): ngspice's .ic cannot name OSDI internal nodes. Fix: ngspice's snapshot (snsave,
     snload), 1e-9 of a period.
 19. **A broken circuit line passed silently** (ngspice only warns). Fix: such warnings fail the run.
+20. **Injections went missing after a snapshot reload.** No breakpoint was pending after snload, so a
+    pulse shorter than the time step was skipped or cut (21 of 32 phases got no charge at 4 ps). Fix:
+    every restored run stops once 0.4 period after the snapshot, and the reference and injection runs
+    carry all 32 pulses' corners, so that they take the same steps; a tcltest covers a step longer
+    than the pulse.
+21. **The restart error rose to 1.2e-4 of a period on the DCO.** The fixture's trrandom kick drew other
+    values in the reloaded runs. Fix: the chain replaces it with a seeded PWL kick of the same size
+    that ends at 20 ns, long before the snapshot.
+22. **Holding the outer gates left the gm devices 19% off their transient current** at the fastest
+    phases: an operating point carries no displacement current through the kit's gate resistance.
+    Fix: GA and GB are held at the devices' inner gate voltage; within 0.7%.
+23. **At a 4 ps step the ISF of DA was ragged** (about +-0.05) and the linearity check failed (4.5 to
+    7.3%). Fix: 2 ps, the largest step whose figures stay within 0.3 dB of 1 ps (pn_chain.tcl header).
+
