@@ -86,6 +86,8 @@ The FoM bench would be four such chains, so CI does not run it.
     make tune RANGE=hi CODE=0xFF CORNER=fast_cold
     make isf RANGE=hi CORNER=tt
     make pn RANGE=hi CODE=0xFF    # phase noise at 100 kHz, 1 MHz, 3 MHz: an estimate (ISF method)
+    make fom                  # FoM at the end codes of both ranges and its spread (four chains;
+                              # not in CI, see Costs; checked so far only with a stand-in chain)
     make test                 # the tcltests, then the sign-off: signoff run signoff/bhandclip.toml
 
 RANGE is lo or hi, CODE 0x00 to 0xFF, CORNER one of typ, slow_cold, slow_hot, fast_cold, fast_hot
