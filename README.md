@@ -35,49 +35,56 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 
 ## Results
 
-All figures are on the schematic (no layout is drawn yet), from `signoff run` of the configuration
-without its three phase-noise benches on 2026-12-20 (the run "dry2" below), unless a row names another
-run. "Worst" is the worst corner of the five (typ, slow_cold, slow_hot, fast_cold, fast_hot); the stress
-rows run at 1.26 V at each corner.
+All figures are on the schematic (no layout is drawn yet), from the clean-clone run of `.ci/run`
+(`make test`, which ends with `signoff run signoff/bhandclip.toml`) on commit b0ce654, 2026-12-20,
+verdict SIGNOFF OPEN; its phase-noise chain then ran at a 4 ps step (now 2 ps, see Costs). "Worst" is
+the worst of the five corners (typ, slow_cold, slow_hot, fast_cold, fast_hot); the stress rows run at
+1.26 V at each corner.
 
 | row (specification) | limit | worst | at | typ | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 and hi FF, normalised to 4 GHz | <= -116 dBc/Hz | no valid estimate | | -114.65 dBc/Hz at hi FF, flagged invalid (not settled: 0.45%), from `pn_chain.tcl --range hi --code 0xFF --corner typ` at a 2 ps step on the cells before their last three changes (see `signoff/pending`) | open |
-| low range reaches down (lo 00) | <= 3.50 GHz | 3.428 GHz | fast_hot | 3.351 GHz | met |
-| low range reaches up (lo FF) | >= 3.85 GHz | 3.948 GHz | slow_cold | 4.04 GHz | met |
-| high range reaches down (hi 00) | <= 3.80 GHz | 3.620 GHz | fast_hot | 3.56 GHz | met |
-| high range reaches up (hi FF) | >= 4.20 GHz | 4.272 GHz | fast_cold | 4.38 GHz | met |
-| fine span over the coarse steps, low / high range | >= 1 | 1.32 / 1.69 | slow_cold | | met |
-| largest non-harmonic tone, low / high range | <= -20 dBc | -58.4 / -58.5 dBc | typ / slow_hot | | met |
-| carrier against the AC main resonance, low / high | <= 10 % | 1.69 / 2.66 % | slow_hot / fast_cold | | met |
-| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.0 ns | slow_cold | | met |
-| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.09 / 3.26 / 3.14 V | slow_cold | | met |
-| power, hi FF, typ | <= 30 mW | | | 26.3 mW | met |
+| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz | <= -116 dBc/Hz | no valid estimate | | -117.3 / -111.4 dBc/Hz, flagged invalid (not settled: 0.13 / 0.20 %) | open |
+| low range reaches down (lo 00) | <= 3.50 GHz | 3.438 GHz | fast_hot | 3.350 GHz | met |
+| low range reaches up (lo FF) | >= 3.85 GHz | 3.962 GHz | slow_cold | 4.014 GHz | met |
+| high range reaches down (hi 00) | <= 3.80 GHz | 3.632 GHz | fast_hot | 3.555 GHz | met |
+| high range reaches up (hi FF) | >= 4.20 GHz | 4.321 GHz | fast_cold | 4.356 GHz | met |
+| fine span over the coarse steps, low / high range | >= 1 | 1.38 / 1.71 | slow_cold | 1.47 / 1.79 | met |
+| largest non-harmonic tone, low / high range | <= -20 dBc | -58.4 / -58.4 dBc | fast_hot | -62.3 / -59.2 dBc | met |
+| carrier against the AC main resonance, low / high | <= 10 % | 2.46 / 3.82 % | fast_cold | 1.69 / 2.25 % | met |
+| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 10.8 ns | slow_cold | | met |
+| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 2.86 / 3.11 / 2.92 V | slow_cold | 2.62 / 2.87 / 2.70 V | met |
+| power, hi FF, typ | <= 30 mW | | | 25.1 mW | met |
 | model against transistors; model's fine cover | <= 0.5 %; >= 1 | | | | not built (issue 3) |
 | stretch: phase noise at 1 MHz | <= -121 dBc/Hz | | | as above | stretch, unmet |
 | stretch: FoM spread, typ | <= 2 dB | | | not run (`make fom`; not in CI, see Costs) | stretch |
 
-Design figures of the plan (the project's own rows in `signoff/bhandclip.toml`):
+The phase-noise chain gives no estimate at the four corners other than typ: there its restart check
+finds the restored runs 0.17 to 0.23 of a period off, because ngspice's snapshot (snload) rebuilds the
+devices at 27 C (the tank resistor reads its 27 C value after snload at fast_cold). At typ, where the
+restart holds, the chain refuses its figures because the amplitude has not settled to 0.1% (DR7).
+
+Design figures of the plan (the project's own rows in `signoff/bhandclip.toml`), same run:
 
 | figure | budget | worst | at | status |
 |---|---|---|---|---|
 | DM loop gain at the EN operating point (DR1), lo / hi | >= 3 at slow_cold | 3.72 / 3.75 | slow_cold | met |
-| CM peak over 2 f0 (DR6, second review case 1), lo / hi | 0.85 to 1.15 | 0.702 / 0.647 | fast_hot / slow_hot | open |
+| CM peak over 2 f0 (DR6, second review case 1), lo / hi | 0.85 to 1.15 | 0.699 / 0.645 | fast_hot / slow_hot | open |
 | CM loop gain (DR6), lo / hi | < 1 | 0.90 / 0.90 | typ | met |
 | second DM mode over f0, lo / hi | >= 2.5 | 2.97 / 2.96 | slow_hot | met |
-| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.41 % | slow_cold (signoff sim startup, after the tail's charge compensation; fast_hot 0.27 %, typ 0.18 %) | open |
-| bank switches' / every lv device's peak terminal pair (DR4) | <= 1.65 V | 1.618 / 1.634 V | slow_cold, 1.26 V | met |
-| lv junction forward bias | <= 0.3 V | 0.260 V | slow_cold, 1.26 V | met |
-| divider: carrier over LO frequency, hi FF, typ | 2 | | | 2.00002 (power bench) |
+| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.41 % | slow_cold (fast_hot 0.27 %) | open |
+| bank switches' / every lv device's peak terminal pair (DR4) | <= 1.65 V | 1.569 / 1.591 V | fast_cold / slow_cold, 1.26 V | met |
+| lv junction forward bias | <= 0.3 V | 0.219 V | slow_cold, 1.26 V | met |
+| divider: carrier over LO frequency, hi FF, typ (power bench) | 2 | | | 1.99999 |
 
-Costs (DR10), wall seconds of one run on the 8-core machine with seven others running beside it (dry2):
-tune_lo and tune_hi 410 to 550 s a corner (11 transients of 28 or 45 ns and 12 AC sweeps), stress 400
-to 590 s a corner (4 transients of 60 ns and the peak scan of every device), startup about 700 s a
-corner (2 transients of 262 ns), power 86 s. The plan's budget of 6 core-minutes for a tune corner is
-exceeded by up to half. The phase-noise chain (pn_hi_00, pn_hi_ff) makes 142 runs and costs about
-1480 core-seconds at typ at its 2 ps step (25 minutes; 1031 at 4 ps, which misses the ISF by 0.5 to
-0.8 dB), against the plan's 6 core-minutes: a short run of 22 periods costs about 10 s on this design.
-The FoM bench would be four such chains, so CI does not run it.
+Costs (DR10), wall seconds of one run on the 8-core machine with up to seven others beside it (from an
+earlier signoff run of the same benches on 2026-12-20): tune_lo and tune_hi 410 to 550 s a corner (11
+transients of 28 or 45 ns and 12 AC sweeps), stress 400 to 590 s a corner (4 transients of 60 ns and
+the peak scan of every device), startup about 700 s a corner (2 transients of 262 ns), power 86 s. The
+plan's 6 core-minutes for a tune corner is exceeded by up to half. The phase-noise chain (pn_hi_00,
+pn_hi_ff) makes 142 runs: about 1000 core-seconds at typ at a 4 ps step (the CI run above) and about
+1480 at the 2 ps step it now takes by default (25 minutes; 4 ps misses the ISF by 0.5 to 0.8 dB),
+against the plan's 6 core-minutes. The FoM bench would be four such chains, so CI does not run it. The
+whole `make test` took 1446 s in the CI run above.
 
 ## Use
 

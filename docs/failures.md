@@ -92,4 +92,9 @@ that the reasoning can be followed, and no bench reproduces them.
     Fix: GA and GB are held at the devices' inner gate voltage; within 0.7%.
 23. **At a 4 ps step the ISF of DA was ragged** (about +-0.05) and the linearity check failed (4.5 to
     7.3%). Fix: 2 ps, the largest step whose figures stay within 0.3 dB of 1 ps (pn_chain.tcl header).
+24. **The phase-noise chain's restart fails at every corner but typ** (CI run of b0ce654: 0.17 to 0.23
+    of a period at fast_cold and slow_cold). Cause: ngspice's snload rebuilds the devices at 27 C,
+    whatever the deck's .temp (the tank resistor reads 0.586 ohm after snload at fast_cold, its 27 C
+    value); `option temp` after snload does not change it. Open: the restart check catches it, and
+    the corners other than typ give no estimate.
 

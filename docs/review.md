@@ -15,14 +15,14 @@ are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the schematic 
 | DR4 | thin-oxide fine switches overstressed | bank_sec units gate-MIM-node-MIM-ground with the switch across the lower MIM; `stress` figures sw_pk_v, lv_pk_v, lv_jfwd_v and project rows sw_pk, lv_pk, lv_jfwd; `make tune` prints every device's peaks | see the results table |
 | DR5 | gate-side capacitance budget | gm pair sized first (Cgg about 0.49 pF), tank Lp 0.35 nH from it; the four range rows; `tune_*` figure mode2_ratio (project rows mode2_lo/hi, min 2.5) | the secondary's own resonance is 5.6 GHz, 1.27 f_max, under the plan's 1.4 (the gate side carries the fine bank's 0.1 to 0.16 pF to ground) |
 | DR6 | the CM peak cannot sit at 2 f0 as planned | `tune_*` figures cm_peak_ratio (project rows cm_peak_lo/hi, 0.85 to 1.15) and cm_loopgain (rows cm_loopgain_lo/hi, under 1) | open: see second review case 1 |
-| DR7 | enable steps slow bias nodes; settling judged too early | EN switch in the tail's drain path, VB and the mirror gate biased while EN is low; `startup` figures t90_ns and settle_err_pct (project row settle, 0.1%) | open: the tail device's channel charge still moves the filtered gate at EN (failures, entry 3) |
+| DR7 | enable steps slow bias nodes; settling judged too early | EN switch in the tail's drain path, VB and the mirror gate biased while EN is low; `startup` figures t90_ns and settle_err_pct (project row settle, 0.1%) | open: 0.41% at slow_cold, 0.27% at fast_hot (CI run of b0ce654) after a charge-compensating capacitor on the filtered gate (was 1.0% at fast_hot); the residual relaxes with the filter's 0.84 us (failures, entry 3) |
 | DR8 | noise step mis-weights the tank, misses correlations | tcltests pn-series-r (4kT/Rp at f0, not 4kT/Rs) and pn-floating-r (a per-node sum would read 3 dB low) against the analytic phase noise within 1 dB; on the DCO the held operating point is checked against the transient's channel currents of 49 transistors (1.78% at typ, hi FF, limit 2%; 1.85% at the 2 ps step) | covered by those tests and that check |
 | DR9 | ISF linearity fails at the clipped phases | linearity on the whole ISF: DA's rms over every 4th phase repeated at 2 dq, within max(2%, 0.005); tcltest isf-double; the chain fails a run that breaks it | covered: 0.12% on the DCO at typ, hi FF, 2 ps step (pn_chain.tcl) |
-| DR10 | simulation budget | each bench's header states its runs; measured costs are in the README; the CI log prints the time of `make test` | open: a tune corner costs 7 to 9 minutes, a phase-noise chain 25 at its 2 ps step (142 runs, about 10 s a short run on this design), against 6; the FoM bench (four chains) is left out of CI for it |
+| DR10 | simulation budget | each bench's header states its runs; measured costs are in the README; the CI log prints the time of `make test` | open: a tune corner costs 7 to 9 minutes, a phase-noise chain 25 at its 2 ps step (142 runs, about 10 s a short run on this design), against 6; the FoM bench (four chains) is left out of CI for it; the whole `make test` took 1446 s in the CI run of b0ce654 |
 
 ## Second review (cases found by reading the plan; nothing had been simulated)
 
 | case | what | covered by | status (issue 1) |
 |---|---|---|---|
-| 1 | the bank's off capacitance breaks the CM resonance budget | bank units differential (Con/Coff 5.3 at typ, unit bench), the fixed part a differential MIM across DA-DB; unit Q on 46 at typ, 34 at slow_hot (>= 30) measured on one unit before the tank was sized; `tune_*` cm_peak_ratio, project rows cm_peak_lo/hi | the case held: the CM root sits at 0.65 to 0.82 of 2 f0 at typ (signoff sim tune_hi, tune_lo, typ); still open and listed |
+| 1 | the bank's off capacitance breaks the CM resonance budget | bank units differential (Con/Coff 5.3 at typ, unit bench), the fixed part a differential MIM across DA-DB; unit Q on 46 at typ, 34 at slow_hot (>= 30) measured on one unit before the tank was sized; `tune_*` cm_peak_ratio, project rows cm_peak_lo/hi | the case held: the CM root sits at 0.645 to 0.708 of 2 f0 at every corner (CI run of b0ce654); the drain side's 0.53 to 0.59 pF to ground is within the plan, the gate side's about 0.4 pF is not (T's 1.5 pF through Cgs, and the fine bank); still open and listed |
 | 2 | the extracted core leaves out the wiring between its blocks | not built yet (layout is issue 2); rule written into the plan of the drawn core: one drawn cell `core` holding gm_pair, tail, bank_pri, bank_sec and their routes up to the transformer terminals, LVS and extraction on it, and the phase-noise benches on its extracted netlist | not built yet, listed under `core` in signoff/pending |
