@@ -9,7 +9,7 @@ class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled through two 1
 transformers clips the drain waveform, and the tank's common-mode peak near the second harmonic
 restores it (the clip-and-restore oscillator).
 
-This is issue 1's first cut: every block as transistors at the typical corner, every bench, and the
+This is the plan's first issue, a first cut: every block as transistors at the typical corner, every bench, and the
 sign-off in CI. Nothing is drawn yet. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
@@ -25,7 +25,7 @@ sign-off in CI. Nothing is drawn yet. What is not met or not built stands in `si
                                       |
                                     tail: EN switch in the current path, lv mirror from IBIAS,
                                           cap_cmim-filtered mirror gate          <-- IBIAS 50 uA
-   gbias: rppd divider, VB = 0.97 VDD, cap_cmim decoupling, feeds both secondaries' cold ends
+   gbias: rppd divider, VB = 0.99 VDD, cap_cmim decoupling, feeds both secondaries' cold ends
    DA, DB --MIM--> buffer (CS, rppd loads) -- CKP, CKN --> div2 (CML /2) --> LOIP LOIN LOQP LOQN
 ```
 

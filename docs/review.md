@@ -9,7 +9,7 @@ are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the schematic 
 
 | id | finding | covered by | status (issue 1) |
 |---|---|---|---|
-| DR1 | gate bias below threshold, no start at slow_cold | `tune_lo`, `tune_hi` figure loopgain_en (Middlebrook's double injection at the loop probes VPRA/VPRB, EN operating point) at every corner, project rows loopgain_en_lo/hi (min 3); `startup` from the EN-low op with a seeded thermal-level kick | VB at 0.97 VDD (gbias), gm pair 2 x 200 um as m = 20 fingers; see the results table for the figures |
+| DR1 | gate bias below threshold, no start at slow_cold | `tune_lo`, `tune_hi` figure loopgain_en (Middlebrook's double injection at the loop probes VPRA/VPRB, EN operating point) at every corner, project rows loopgain_en_lo/hi (min 3); `startup` from the EN-low op with a seeded thermal-level kick | VB at 0.99 VDD (gbias), gm pair 2 x 200 um as m = 20 fingers: loop gain 3.72 (lo) and 3.75 (hi) at slow_cold (CI run of b0ce654); start-up 10.8 ns worst |
 | DR2 | gate gain and amplitude budget | `stress` rows vgd_pk, vdg_pk, vgs_pk at every corner at 1.26 V, from EN through steady state, end codes of both ranges | see the results table |
 | DR3 | the largest swing lies in no corner | the locked corner fast_cold; every bench runs it | covered |
 | DR4 | thin-oxide fine switches overstressed | bank_sec units gate-MIM-node-MIM-ground with the switch across the lower MIM; `stress` figures sw_pk_v, lv_pk_v, lv_jfwd_v and project rows sw_pk, lv_pk, lv_jfwd; `make tune` prints every device's peaks | see the results table |
