@@ -13,7 +13,7 @@ are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the schematic 
 | DR2 | gate gain and amplitude budget | `stress` rows vgd_pk, vdg_pk, vgs_pk at every corner at 1.26 V, from EN through steady state, end codes of both ranges | see the results table |
 | DR3 | the largest swing lies in no corner | the locked corner fast_cold; every bench runs it | covered |
 | DR4 | thin-oxide fine switches overstressed | bank_sec units gate-MIM-node-MIM-ground with the switch across the lower MIM; `stress` figures sw_pk_v, lv_pk_v, lv_jfwd_v and project rows sw_pk, lv_pk, lv_jfwd; `make tune` prints every device's peaks | see the results table |
-| DR5 | gate-side capacitance budget | gm pair sized first (Cgg about 0.49 pF), tank Lp 0.35 nH from it; the four range rows; `tune_*` figure mode2_ratio (project rows mode2_lo/hi, min 2.5) | the secondary's own resonance is 5.6 GHz, 1.27 f_max, under the plan's 1.4 (the gate side carries the fine bank's 0.1 to 0.16 pF to ground) |
+| DR5 | gate-side capacitance budget | gm pair sized first (Cgg about 0.49 pF), tank Lp 0.35 nH from it; the four range rows; `tune_*` figure mode2_ratio (project rows mode2_lo/hi, min 2.5) | the four range rows and mode2 rows are met (results table); the secondary's own resonance, estimated from Ls and about 0.58 pF on the gate side (a hand estimate, no bench prints it), is near 5.6 GHz, 1.27 f_max, under the plan's 1.4: the gate side also carries the fine bank's 0.1 to 0.19 pF |
 | DR6 | the CM peak cannot sit at 2 f0 as planned | `tune_*` figures cm_peak_ratio (project rows cm_peak_lo/hi, 0.85 to 1.15) and cm_loopgain (rows cm_loopgain_lo/hi, under 1) | open: see second review case 1 |
 | DR7 | enable steps slow bias nodes; settling judged too early | EN switch in the tail's drain path, VB and the mirror gate biased while EN is low; `startup` figures t90_ns and settle_err_pct (project row settle, 0.1%) | open: 0.41% at slow_cold, 0.27% at fast_hot (CI run of b0ce654) after a charge-compensating capacitor on the filtered gate (was 1.0% at fast_hot); the residual relaxes with the filter's 0.84 us (failures, entry 3) |
 | DR8 | noise step mis-weights the tank, misses correlations | tcltests pn-series-r (4kT/Rp at f0, not 4kT/Rs) and pn-floating-r (a per-node sum would read 3 dB low) against the analytic phase noise within 1 dB; on the DCO the held operating point is checked against the transient's channel currents of 49 transistors (1.78% at typ, hi FF, limit 2%; 1.85% at the 2 ps step) | covered by those tests and that check |
