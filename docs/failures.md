@@ -95,6 +95,8 @@ that the reasoning can be followed, and no bench reproduces them.
 24. **The phase-noise chain's restart fails at every corner but typ** (CI run of b0ce654: 0.17 to 0.23
     of a period at fast_cold and slow_cold). Cause: ngspice's snload rebuilds the devices at 27 C,
     whatever the deck's .temp (the tank resistor reads 0.586 ohm after snload at fast_cold, its 27 C
-    value); `option temp` after snload does not change it. Open: the restart check catches it, and
-    the corners other than typ give no estimate.
+    value); neither `option temp` before snload nor `.options temp` in place of `.temp` changes it
+    (shown on a one-resistor circuit as well). Open: the restart check catches it, and the corners
+    other than typ give no estimate. A way not yet tried: run the chain's circuit at 27 C with each
+    device's own temperature offset (the kit's trise, a resistor's dtemp).
 
