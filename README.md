@@ -37,13 +37,14 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 
 All figures are on the schematic (no layout is drawn yet), from the clean-clone run of `.ci/run`
 (`make test`, which ends with `signoff run signoff/bhandclip.toml`) on commit b0ce654, 2026-12-20,
-verdict SIGNOFF OPEN; its phase-noise chain then ran at a 4 ps step (now 2 ps, see Costs). "Worst" is
+verdict SIGNOFF OPEN; the phase-noise figures come from the next clean-clone run, on commit 3741480
+(same cells, the chain at its 2 ps step; SIGNOFF OPEN, make test 2001 s). "Worst" is
 the worst of the five corners (typ, slow_cold, slow_hot, fast_cold, fast_hot); the stress rows run at
 1.26 V at each corner.
 
 | row (specification) | limit | worst | at | typ | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz | <= -116 dBc/Hz | no valid estimate | | -117.3 / -111.4 dBc/Hz, flagged invalid (not settled: 0.13 / 0.20 %) | open |
+| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | no estimate at the other corners | | -114.6 / -111.9 dBc/Hz (87 / 94 % flicker) | unmet at typ; open |
 | low range reaches down (lo 00) | <= 3.50 GHz | 3.438 GHz | fast_hot | 3.350 GHz | met |
 | low range reaches up (lo FF) | >= 3.85 GHz | 3.962 GHz | slow_cold | 4.014 GHz | met |
 | high range reaches down (hi 00) | <= 3.80 GHz | 3.632 GHz | fast_hot | 3.555 GHz | met |
@@ -58,10 +59,14 @@ the worst of the five corners (typ, slow_cold, slow_hot, fast_cold, fast_hot); t
 | stretch: phase noise at 1 MHz | <= -121 dBc/Hz | | | as above | stretch, unmet |
 | stretch: FoM spread, typ | <= 2 dB | | | not run (`make fom`; not in CI, see Costs) | stretch |
 
-The phase-noise chain gives no estimate at the four corners other than typ: there its restart check
-finds the restored runs 0.17 to 0.23 of a period off, because ngspice's snapshot (snload) rebuilds the
-devices at 27 C (the tank resistor reads its 27 C value after snload at fast_cold). At typ, where the
-restart holds, the chain refuses its figures because the amplitude has not settled to 0.1% (DR7).
+The phase-noise chain gives an estimate at typ only: there the restart repeats the settled crossings
+within 2e-6 of a period, its settling window reads 0.01 and 0.03 %, the held operating points stay
+within 1.9 % of the transient's device currents and doubling the charge moves the ISF's rms by 0.2 to
+0.3 %. At the four other corners its restart check finds the restored runs 0.10 to 0.24 of a period
+off, because ngspice's snapshot (snload) rebuilds the devices at 27 C (the tank resistor reads its 27 C
+value after snload at fast_cold), so those corners give no figure. Flicker noise, through the mean of
+the gate's ISF (about -0.13), is most of L(1 MHz). The earlier run at a 4 ps step read -117.3 and
+-111.4 dBc/Hz at typ; 4 ps is too coarse for this ISF (see Costs).
 
 Design figures of the plan (the project's own rows in `signoff/bhandclip.toml`), same run:
 
@@ -83,8 +88,9 @@ the peak scan of every device), startup about 700 s a corner (2 transients of 26
 plan's 6 core-minutes for a tune corner is exceeded by up to half. The phase-noise chain (pn_hi_00,
 pn_hi_ff) makes 142 runs: about 1000 core-seconds at typ at a 4 ps step (the CI run above) and about
 1480 at the 2 ps step it now takes by default (25 minutes; 4 ps misses the ISF by 0.5 to 0.8 dB),
-against the plan's 6 core-minutes. The FoM bench would be four such chains, so CI does not run it. The
-whole `make test` took 1446 s in the CI run above.
+against the plan's 6 core-minutes (1650 and 1890 core-seconds at typ in the second CI run). The FoM
+bench would be four such chains, so CI does not run it. The whole `make test` took 1446 s in the
+first CI run and 2001 s in the second.
 
 ## Use
 

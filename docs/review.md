@@ -16,9 +16,9 @@ are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the schematic 
 | DR5 | gate-side capacitance budget | gm pair sized first (Cgg about 0.49 pF), tank Lp 0.35 nH from it; the four range rows; `tune_*` figure mode2_ratio (project rows mode2_lo/hi, min 2.5) | the four range rows and mode2 rows are met (results table); the secondary's own resonance, estimated from Ls and about 0.58 pF on the gate side (a hand estimate, no bench prints it), is near 5.6 GHz, 1.27 f_max, under the plan's 1.4: the gate side also carries the fine bank's 0.1 to 0.19 pF |
 | DR6 | the CM peak cannot sit at 2 f0 as planned | `tune_*` figures cm_peak_ratio (project rows cm_peak_lo/hi, 0.85 to 1.15) and cm_loopgain (rows cm_loopgain_lo/hi, under 1) | open: see second review case 1 |
 | DR7 | enable steps slow bias nodes; settling judged too early | EN switch in the tail's drain path, VB and the mirror gate biased while EN is low; `startup` figures t90_ns and settle_err_pct (project row settle, 0.1%) | open: 0.41% at slow_cold, 0.27% at fast_hot (CI run of b0ce654) after a charge-compensating capacitor on the filtered gate (was 1.0% at fast_hot); the residual relaxes with the filter's 0.84 us (failures, entry 3) |
-| DR8 | noise step mis-weights the tank, misses correlations | tcltests pn-series-r (4kT/Rp at f0, not 4kT/Rs) and pn-floating-r (a per-node sum would read 3 dB low) against the analytic phase noise within 1 dB; on the DCO the held operating point is checked against the transient's channel currents of 49 transistors (1.78% at typ, hi FF, limit 2%; 1.85% at the 2 ps step) | covered by those tests and that check |
-| DR9 | ISF linearity fails at the clipped phases | linearity on the whole ISF: DA's rms over every 4th phase repeated at 2 dq, within max(2%, 0.005); tcltest isf-double; the chain fails a run that breaks it | covered: 0.12% on the DCO at typ, hi FF, 2 ps step (pn_chain.tcl) |
-| DR10 | simulation budget | each bench's header states its runs; measured costs are in the README; the CI log prints the time of `make test` | open: a tune corner costs 7 to 9 minutes, a phase-noise chain 25 at its 2 ps step (142 runs, about 10 s a short run on this design), against 6; the FoM bench (four chains) is left out of CI for it; the whole `make test` took 1446 s in the CI run of b0ce654 |
+| DR8 | noise step mis-weights the tank, misses correlations | tcltests pn-series-r (4kT/Rp at f0, not 4kT/Rs) and pn-floating-r (a per-node sum would read 3 dB low) against the analytic phase noise within 1 dB; on the DCO the held operating point is checked against the transient's channel currents of 49 transistors (1.78% at typ, hi FF, limit 2%; 1.08 and 1.84% at typ in the CI run of 3741480) | covered by those tests and that check |
+| DR9 | ISF linearity fails at the clipped phases | linearity on the whole ISF: DA's rms over every 4th phase repeated at 2 dq, within max(2%, 0.005); tcltest isf-double; the chain fails a run that breaks it | covered: 0.18 and 0.33% on the DCO at typ, hi 00 and hi FF (CI run of 3741480) |
+| DR10 | simulation budget | each bench's header states its runs; measured costs are in the README; the CI log prints the time of `make test` | open: a tune corner costs 7 to 9 minutes, a phase-noise chain 25 at its 2 ps step (142 runs, about 10 s a short run on this design), against 6; the FoM bench (four chains) is left out of CI for it; the whole `make test` took 1446 s in the CI run of b0ce654 and 2001 s in that of 3741480 (chain at 2 ps) |
 
 ## Second review (cases found by reading the plan; nothing had been simulated)
 
