@@ -6,13 +6,13 @@
 #   sw_pk_v    bank switches (XM_* of bank_pri and bank_sec), largest terminal pair, bulk included
 #   lv_pk_v    every sg13_lv device, largest terminal pair, bulk included
 #   lv_jfwd_v  every sg13_lv device, largest forward bias of a source or drain junction
+source [file join [file dirname [info script]] .. scripts dco.tcl]
 source [file join [file dirname [info script]] .. scripts peaks.tcl]
 set spice::prog stress_post
 set dir [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set nets {VDD 0 IBIAS EN BAND C3 C2 C1 C0 F3 F2 F1 F0 LOIP LOIN LOQP LOQN}
 set devs [peaks::devices [list [file join $dir cells.spice] [file join $root cells tank.sp] \
-    [file join $root cells bhandclip.sp]] bhandclip xdut $nets]
+    [file join $root cells bhandclip.sp]] bhandclip xdut [dco::dut_nets]]
 set gd 0; set dg 0; set gs 0; set sw 0; set lv 0; set jf -1e9
 foreach run {lo_0 lo_255 hi_0 hi_255} {
     foreach p [peaks::device_peaks $devs [file join $dir stress_$run.raw]] {

@@ -17,8 +17,9 @@ XCF NG VSS cap_cmim w=115u l=115u
 * tail device: 266 x the diode (1064 um, L = 1 um) for 13.3 mA: 14 mA drove VDG to 3.34 V at
 * fast_cold (stress bench); saturated above about 0.25 V
 XMT ND NG VSS VSS sg13_lv_nmos w=1064u l=1u ng=112
-* EN switch in series on the drain side: 320 um at L 0.13 um, about 2 ohm on, 30 mV at 14 mA.
-* On the drain side MT's source never moves, so EN disturbs NG only through MT's Cgd.
+* EN switch in series on the drain side: 320 um at L 0.13 um, about 2 ohm on, 30 mV at 13.3 mA.
+* On the drain side MT's source never moves; EN still moves NG through MT's Cgd and its channel
+* charge (compensated by XCC below).
 XME T ENB2 ND VSS sg13_lv_nmos w=320u l=0.13u ng=32
 * EN buffer: two inverters drive the switch's 0.3 pF gate in well under 1 ns
 XI1P ENB1 EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1

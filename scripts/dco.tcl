@@ -116,6 +116,17 @@ proc dco::circuit {path band code {header ""} {cellfile ""} {c ""}} {
     spice::write_file $path [join $lines \n]\n
 }
 
+# The top-level nets that the bench fixture (benches/dut.sp) wires to the DUT xdut, in port order:
+# read from its XDUT line, so that the device scans follow the fixture.
+proc dco::dut_nets {} {
+    variable root
+    set fixture [file join $root benches dut.sp]
+    foreach line [split [spice::read_file $fixture] \n] {
+        if {[regexp -nocase {^\s*xdut\s+(.*\S)\s+bhandclip\s*$} $line -> nets]} { return $nets }
+    }
+    spice::die "benches/dut.sp has no 'XDUT ... bhandclip' line"
+}
+
 # A run folder with the kit's .spiceinit, so that ngspice started there loads the OSDI models.
 proc dco::rundir {dir} {
     file mkdir $dir

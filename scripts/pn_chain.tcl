@@ -135,7 +135,7 @@ proc device_list {} {
         foreach cell $dco::cells { lappend cellfiles [file join $out cells $cell.sp] }
     }
     foreach f {tank bhandclip} { lappend cellfiles [file join $out cells $f.sp] }
-    return [peaks::devices $cellfiles bhandclip xdut {VDD 0 IBIAS EN BAND C3 C2 C1 C0 F3 F2 F1 F0 LOIP LOIN LOQP LOQN}]
+    return [peaks::devices $cellfiles bhandclip xdut [dco::dut_nets]]
 }
 
 dco::rundir $out
@@ -148,7 +148,7 @@ file mkdir [file join $out cells]
 set ctext ""
 set kicked 0
 foreach line [split [spice::read_file $circuit] \n] {
-    # The fixture's kick, a trrandom current of 5 uA rms in 10 ps steps for the whole run, becomes the
+    # The fixture's kick, a trrandom current of 5 uA rms in 10 ps steps for the whole run, becomes
     # a seeded Gaussian sequence of the same size and step as a PWL over the first 20 ns: a restored run restarts the random
     # sequence while the unperturbed continuation goes on drawing, and the two drifted apart by up to
     # 1.2e-4 of a period at a 1 ps step (restart limit 1e-4). A kick that ends long before the

@@ -49,9 +49,8 @@ bench::fig f_ghz [expr {$f / 1e9}]
 bench::fig drain_swing_v [spice::amplitude $tw $w(da) 40e-9 60e-9]
 bench::fig gate_swing_v [spice::amplitude $tw $w(ga) 40e-9 60e-9]
 bench::fig t_mean_v [spice::mean $w(t)]
-set nets {VDD 0 IBIAS EN BAND C3 C2 C1 C0 F3 F2 F1 F0 LOIP LOIN LOQP LOQN}
 set files [list {*}[lmap x $dco::cells {file join $dco::root cells $x.sp}] [file join $dco::root cells tank.sp] [file join $dco::root cells bhandclip.sp]]
-set devs [peaks::devices $files bhandclip xdut $nets]
+set devs [peaks::devices $files bhandclip xdut [dco::dut_nets]]
 puts [format "%-34s %-13s %7s %7s %7s %7s %7s" device kind vgs_pk vgd_pk vds_pk pair_pk jfwd_pk]
 foreach p [peaks::device_peaks $devs [file join $outdir tune.raw]] {
     lassign $p path kind vgs vgd vds pair jf
