@@ -5,6 +5,8 @@
 #   make pn    [RANGE=hi] [CODE=0xFF] [CORNER=typ]   phase noise at 100 kHz, 1 MHz, 3 MHz (an estimate)
 #   make fom   [CORNER=typ]                          FoM at the end codes of both ranges and its spread
 #                                                     (four phase-noise chains, about 70 core-minutes)
+#   make stress-scan [RANGE=lo] [CORNER=slow_cold] [VDD=1.26] [JOBS=4]
+#                                                    peak gm stress at every coarse code, both fine ends
 #   make test                                        tcltests, then signoff run (the sign-off)
 #   make signoff                                     signoff run alone
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
@@ -16,7 +18,7 @@ CORNER ?= typ
 TCLSH ?= tclsh
 export PDK ?= ihp-sg13g2
 
-.PHONY: tune isf pn fom test tcltest signoff layout lvs pex model
+.PHONY: tune isf pn fom stress-scan test tcltest signoff layout lvs pex model
 
 tune:
 	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
@@ -31,6 +33,10 @@ pn: RANGE = hi
 pn: CODE = 0xFF
 pn:
 	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER)
+
+stress-scan: CORNER = slow_cold
+stress-scan:
+	$(TCLSH) scripts/stress_scan.tcl $(RANGE) $(CORNER) $(or $(VDD),1.26) $(or $(JOBS),4)
 
 fom:
 	$(TCLSH) scripts/fom.tcl --corner $(CORNER)

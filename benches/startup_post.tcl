@@ -13,25 +13,8 @@ foreach run {lo_0 hi_255} {
     set d [spice::read_wrdata [file join $dir su_$run] 262e-9 {v(xdut.da) v(xdut.db)}]
     set t [dict get $d time]
     set vd [spice::diff [dict get $d v(xdut.da)] [dict get $d v(xdut.db)]]
-    set cr [spice::crossings $t $vd 1]
+    lassign [bench::cycle_amps $t $vd] mids amps cr
     if {[llength $cr] < 100} { spice::die "$run: only [llength $cr] rising crossings: the oscillator does not start" }
-    # cycle amplitudes, one per pair of rising crossings
-    set amps {}; set mids {}
-    set i 0
-    foreach ta [lrange $cr 0 end-1] tb [lrange $cr 1 end] {
-        set mx -1e9; set mn 1e9
-        while {$i < [llength $t] && [lindex $t $i] < $ta} { incr i }
-        set j $i
-        while {$j < [llength $t] && [lindex $t $j] <= $tb} {
-            set v [lindex $vd $j]
-            if {$v > $mx} { set mx $v }; if {$v < $mn} { set mn $v }
-            incr j
-        }
-        lappend amps [expr {($mx - $mn) / 2.0}]
-        lappend mids $tb
-    }
-    set n [llength $amps]
-    set period [expr {([lindex $cr end] - [lindex $cr 0]) / ([llength $cr] - 1)}]
     set settled [spice::mean [lrange $amps end-19 end]]
     # the 20-cycle window that ends 200 ns before the last crossing
     set tend [expr {[lindex $mids end] - 200e-9}]
@@ -39,9 +22,7 @@ foreach run {lo_0 hi_255} {
     if {$k < 19} { spice::die "$run: the run is too short for a window 200 ns before its end" }
     set earlier [spice::mean [lrange $amps [expr {$k - 19}] $k]]
     set err [expr {abs($settled - $earlier) / $settled * 100.0}]
-    set t90 ""
-    foreach a $amps m $mids { if {$a >= 0.9 * $settled} { set t90 [expr {($m - $ten) * 1e9}]; break } }
-    if {$t90 eq ""} { spice::die "$run: never reaches 90% of its settled amplitude" }
+    set t90 [bench::t_reach_ns $mids $amps $settled $ten]
     puts "t90_${run}_ns = [format %.3f $t90]"
     puts "settle_err_${run}_pct = [format %.4f $err]"
     puts "amp_${run}_v = [format %.4f $settled]"

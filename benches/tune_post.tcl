@@ -9,6 +9,8 @@
 #   mode2_ratio          second DM peak / f0, least of 00 88 FF
 #   cm_peak_ratio        lowest CM impedance peak / (2 f0), the one furthest from 1 of 00 88 FF
 #   loopgain_en          DM loop gain at its zero-phase frequency next to f0, least of 00 88 FF
+#   sec_res_ghz          the secondaries' own resonance (primaries open), least of 00 88 FF (DR5);
+#                        sec_res_ratio, that over f at 0xFF (the plan keeps it >= 1.4)
 #   cm_loopgain          CM loop gain at its zero-phase frequencies, largest; where its phase never
 #                        crosses zero, its size at the CM impedance peak
 source [file join [file dirname [info script]] .. scripts bench.tcl]
@@ -66,48 +68,23 @@ foreach c {0 136 255} {
     bench::fig cm_peak_ratio_$c $r
     if {abs($r - 1.0) > abs($cmr - 1.0)} { set cmr $r }
     # loop gains (Middlebrook) in DM and CM
-    foreach mode {d c} {
-        set v [bench::read_ac [file join $dir lg${mode}v_$c] {v(xdut.ga) v(xdut.gat) v(xdut.gb) v(xdut.gbt)}]
-        set i [bench::read_ac [file join $dir lg${mode}i_$c] {i(v.xdut.vpra) i(v.xdut.vprb)}]
-        set sgn [expr {$mode eq "d" ? -1.0 : 1.0}]
-        set gain {}
-        foreach ga [dict get $v v(xdut.ga)] gat [dict get $v v(xdut.gat)] gb [dict get $v v(xdut.gb)] \
-                gbt [dict get $v v(xdut.gbt)] ia [dict get $i i(v.xdut.vpra)] ib [dict get $i i(v.xdut.vprb)] {
-            # side B enters with the sign of the mode: DM differences, CM sums
-            set vx [bench::cadd $ga [bench::cmul [list $sgn 0] $gb]]
-            set vy [bench::cadd $gat [bench::cmul [list $sgn 0] $gbt]]
-            # the injected current (1 A into GA, +-1 A into GB) splits: iy = -i(probe) into the
-            # return side, ix = injected - iy into the gate
-            set iya [bench::cmul {-1.0 0.0} $ia]
-            set iyb [bench::cmul {-1.0 0.0} $ib]
-            set iy [bench::cadd $iya [bench::cmul [list $sgn 0] $iyb]]
-            set ix [bench::csub [list [expr {1.0 + 1.0}] 0.0] $iy]
-            lappend gain [bench::middlebrook $vx $vy $ix $iy]
-        }
-        set zero {}
-        for {set k 1} {$k < [llength $fr]} {incr k} {
-            set a0 [lindex $gain [expr {$k - 1}]]; set a1 [lindex $gain $k]
-            # zero-phase crossing: imaginary part changes sign where the real part is positive
-            if {[lindex $a0 1] * [lindex $a1 1] <= 0 && [lindex $a1 0] > 0} {
-                lappend zero [list [lindex $fr $k] [bench::cabs $a1]]
-            }
-        }
-        if {$mode eq "d"} {
-            if {![llength $zero]} { spice::die "code $c: DM loop gain never reaches zero phase" }
-            set best {}
-            foreach z $zero { if {$best eq "" || abs([lindex $z 0] - $f($c)) < abs([lindex $best 0] - $f($c))} { set best $z } }
-            bench::fig loopgain_en_$c [lindex $best 1]
-            set lg [expr {min($lg, [lindex $best 1])}]
-        } else {
-            if {[llength $zero]} {
-                foreach z $zero { set cmlg [expr {max($cmlg, [lindex $z 1])}] }
-            } else {
-                set k [lsearch -real -sorted -bisect $fr $fcm]
-                set cmlg [expr {max($cmlg, [bench::cabs [lindex $gain $k]])}]
-            }
-        }
+    set g [bench::dm_loopgain $dir $c $f($c)]
+    bench::fig loopgain_en_$c $g
+    set lg [expr {min($lg, $g)}]
+    lassign [bench::loopgain $dir c $c] frc gain
+    set zero [bench::zero_phase $frc $gain]
+    if {[llength $zero]} {
+        foreach z $zero { set cmlg [expr {max($cmlg, [lindex $z 1])}] }
+    } else {
+        set k [lsearch -real -sorted -bisect $frc $fcm]
+        set cmlg [expr {max($cmlg, [bench::cabs [lindex $gain $k]])}]
     }
 }
+# the secondaries' own resonance (DR5, kept >= 1.4 f_max): least over the codes, over f at 0xFF
+set fs 1e99
+foreach c {0 136 255} { set fs [expr {min($fs, [bench::dm_peak [file join $dir sec_$c] v(xdut.ga) v(xdut.gb)])}] }
+bench::fig sec_res_ghz [expr {$fs / 1e9}]
+bench::fig sec_res_ratio [expr {$fs / $f(255)}]
 bench::fig other_tone_dbc $tone
 bench::fig mode_err_pct $moderr
 if {$mode2 < 1e9} { bench::fig mode2_ratio $mode2 } else { puts "# mode2_ratio: no second DM peak below 20 GHz" }

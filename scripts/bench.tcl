@@ -165,3 +165,87 @@ proc bench::freq {t vd} {
 }
 
 proc bench::fig {name value {fmt %.6g}} { puts "$name = [format $fmt $value]" }
+
+# Loop gain of one mode (d: DM, c: CM) at code c from the files lg{mode}v_C and lg{mode}i_C that the
+# tune and mc_ac decks write (Middlebrook's double injection at the loop probes VPRA, VPRB). Returns
+# {freq gain}: the sweep's frequencies and the complex loop gain A at each.
+proc bench::loopgain {dir mode c} {
+    set v [read_ac [file join $dir lg${mode}v_$c] {v(xdut.ga) v(xdut.gat) v(xdut.gb) v(xdut.gbt)}]
+    set i [read_ac [file join $dir lg${mode}i_$c] {i(v.xdut.vpra) i(v.xdut.vprb)}]
+    set sgn [expr {$mode eq "d" ? -1.0 : 1.0}]
+    set gain {}
+    foreach ga [dict get $v v(xdut.ga)] gat [dict get $v v(xdut.gat)] gb [dict get $v v(xdut.gb)] \
+            gbt [dict get $v v(xdut.gbt)] ia [dict get $i i(v.xdut.vpra)] ib [dict get $i i(v.xdut.vprb)] {
+        # side B enters with the sign of the mode: DM differences, CM sums
+        set vx [cadd $ga [cmul [list $sgn 0] $gb]]
+        set vy [cadd $gat [cmul [list $sgn 0] $gbt]]
+        # the injected current (1 A into GA, +-1 A into GB) splits: iy = -i(probe) into the
+        # return side, ix = injected - iy into the gate
+        set iy [cadd [cmul {-1.0 0.0} $ia] [cmul [list $sgn 0] [cmul {-1.0 0.0} $ib]]]
+        set ix [csub {2.0 0.0} $iy]
+        lappend gain [middlebrook $vx $vy $ix $iy]
+    }
+    return [list [dict get $v freq] $gain]
+}
+
+# Zero-phase points of a loop gain: {freq |A|} where the imaginary part changes sign with a
+# positive real part.
+proc bench::zero_phase {fr gain} {
+    set zero {}
+    for {set k 1} {$k < [llength $fr]} {incr k} {
+        set a0 [lindex $gain [expr {$k - 1}]]; set a1 [lindex $gain $k]
+        if {[lindex $a0 1] * [lindex $a1 1] <= 0 && [lindex $a1 0] > 0} {
+            lappend zero [list [lindex $fr $k] [cabs $a1]]
+        }
+    }
+    return $zero
+}
+
+# DM loop gain at its zero-phase frequency nearest f0 (the EN operating point's start-up gain).
+proc bench::dm_loopgain {dir c f0} {
+    lassign [loopgain $dir d $c] fr gain
+    set best {}
+    foreach z [zero_phase $fr $gain] {
+        if {$best eq "" || abs([lindex $z 0] - $f0) < abs([lindex $best 0] - $f0)} { set best $z }
+    }
+    if {$best eq ""} { spice::die "code $c: DM loop gain never reaches zero phase" }
+    return [lindex $best 1]
+}
+
+# Lowest DM impedance peak, |v(a) - v(b)|, in an AC wrdata file (by default a current into DA alone,
+# as the files ac_C).
+proc bench::dm_peak {file {a v(xdut.da)} {b v(xdut.db)}} {
+    set ac [read_ac $file [list $a $b]]
+    set zd {}
+    foreach x [dict get $ac $a] y [dict get $ac $b] { lappend zd [cabs [csub $x $y]] }
+    set pd [peaks [dict get $ac freq] $zd]
+    if {![llength $pd]} { spice::die "[file tail $file]: no DM impedance peak in the sweep" }
+    return [lindex $pd 0 0]
+}
+
+# Cycle amplitudes of a differential oscillation: one per pair of rising crossings, half the
+# peak-to-peak between them. Returns {ends amps crossings}: each cycle's end time and amplitude.
+proc bench::cycle_amps {t vd} {
+    set cr [spice::crossings $t $vd 1]
+    set amps {}; set ends {}
+    set i 0
+    foreach ta [lrange $cr 0 end-1] tb [lrange $cr 1 end] {
+        set mx -1e9; set mn 1e9
+        while {$i < [llength $t] && [lindex $t $i] < $ta} { incr i }
+        set j $i
+        while {$j < [llength $t] && [lindex $t $j] <= $tb} {
+            set v [lindex $vd $j]
+            if {$v > $mx} { set mx $v }; if {$v < $mn} { set mn $v }
+            incr j
+        }
+        lappend amps [expr {($mx - $mn) / 2.0}]
+        lappend ends $tb
+    }
+    return [list $ends $amps $cr]
+}
+
+# Time from EN (ten) to the end of the first cycle whose amplitude reaches frac of settled, in ns.
+proc bench::t_reach_ns {ends amps settled ten {frac 0.9}} {
+    foreach a $amps m $ends { if {$a >= $frac * $settled} { return [expr {($m - $ten) * 1e9}] } }
+    spice::die "never reaches [expr {$frac * 100}]% of its settled amplitude"
+}

@@ -1,0 +1,33 @@
+* mc_startup: the mismatch bench of start-up (architecture, "Benches and rows", Mismatch). Run 30 times
+* at slow_cold by the row startup_mc (samples = 30, fixed seeds), each run one mismatch draw.
+* As the startup bench, but short: from the EN-low operating point, EN up at 1 ns, the seeded
+* thermal-level kick (benches/dut.sp), 40 ns at lo 00 and hi FF. Post script benches/mc_startup_post.tcl:
+* t90_ns from EN to the first cycle at 90% of the amplitude of the last 20 cycles (35 to 40 ns; the
+* startup bench finds 90% at 11 ns at slow_cold, and the amplitude within 0.5% of its 262 ns value by
+* 40 ns), worst of the two codes.
+* Runs: 2 transients of 40 ns, one ngspice thread.
+.param band=0 code=0
+.include benches/dut.sp
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+alterparam band=0
+alterparam code=0
+reset
+save v(xdut.da) v(xdut.db)
+tran 4p 40n
+linearize v(xdut.da) v(xdut.db)
+wrdata su_lo_0 v(xdut.da) v(xdut.db)
+destroy all
+alterparam band=1
+alterparam code=255
+reset
+save v(xdut.da) v(xdut.db)
+tran 4p 40n
+linearize v(xdut.da) v(xdut.db)
+wrdata su_hi_255 v(xdut.da) v(xdut.db)
+.endc
+.end

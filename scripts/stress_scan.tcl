@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# stress_scan.tcl: which codes swing the gm devices hardest (FC6). For one range at one corner and
+# supply, every coarse code C = 0 to 15 at both ends of the fine code (F = 0 and F = 15): a transient
+# from the EN-low operating point (EN up at 1 ns, seeded thermal-level kick), 40 ns at 4 ps, start-up
+# included, and the peak VDG, VGD and VGS of the gm pair over it. Prints one line a code, sorted by
+# VDG, and the code of largest VDG. The stress bench runs the codes this scan finds beside the end
+# codes; the scan itself is a design run (32 transients a range), not a CI bench.
+#   make stress-scan [RANGE=lo] [CORNER=slow_cold] [VDD=1.26] [JOBS=4]
+#   tclsh scripts/stress_scan.tcl RANGE CORNER VDD JOBS         (driver: runs the codes, JOBS at once)
+#   tclsh scripts/stress_scan.tcl --one RANGE CODE CORNER VDD DIR   (one code; used by the driver)
+source [file join [file dirname [file normalize [info script]]] dco.tcl]
+source [file join [file dirname [file normalize [info script]]] peaks.tcl]
+set spice::prog stress_scan
+
+proc one {range ctext cname vdd dir} {
+    set c [dco::corner $cname]
+    dict set c vdd [spice::need_number VDD $vdd 1]
+    set code [dco::code $ctext]
+    dco::rundir $dir
+    dco::circuit [file join $dir circuit.cir] [dco::band $range] $code "" "" $c
+    spice::write_file [file join $dir scan.sp] [join [list \
+        "* stress scan: range $range, code [format 0x%02X $code], corner $cname, VDD $vdd" \
+        ".include circuit.cir" ".options method=gear" ".control" "set num_threads=1" \
+        "set filetype=binary" "save v(xdut.da) v(xdut.db) v(xdut.ga) v(xdut.gb) v(xdut.t)" \
+        "tran 4p 40n" "write scan.raw" ".endc" ".end"] \n]\n
+    set cwd [pwd]; cd $dir; spice::run scan.sp; cd $cwd
+    set gm {}
+    foreach d [peaks::devices [concat [lmap x $dco::cells {file join $dco::root cells $x.sp}] \
+            [list [file join $dco::root cells tank.sp] [file join $dco::root cells bhandclip.sp]]] bhandclip xdut [dco::dut_nets]] {
+        if {[string match *.xgm.* [lindex $d 0]] && [lindex $d 1] eq "sg13_hv_nmos"} { lappend gm $d }
+    }
+    if {![llength $gm]} { spice::die "no gm device found under xdut.xgm" }
+    set gd 0; set dg 0; set gs 0
+    foreach p [peaks::device_peaks $gm [file join $dir scan.raw]] {
+        lassign $p path kind vgs vgd vds pair jfwd gdp dgp
+        set gd [expr {max($gd, $gdp)}]; set dg [expr {max($dg, $dgp)}]; set gs [expr {max($gs, $vgs)}]
+    }
+    spice::write_file [file join $dir result] "[format 0x%02X $code] $dg $gd $gs\n"
+    file delete [file join $dir scan.raw]
+}
+
+if {[lindex $argv 0] eq "--one"} {
+    if {[llength $argv] != 6} { spice::die "usage: stress_scan.tcl --one RANGE CODE CORNER VDD DIR" }
+    one {*}[lrange $argv 1 end]
+    exit 0
+}
+if {[llength $argv] != 4} { spice::die "usage: stress_scan.tcl RANGE CORNER VDD JOBS; RANGE lo|hi" }
+lassign $argv range cname vdd jobs
+dco::band $range
+dco::corner $cname
+spice::need_number VDD $vdd 1
+if {![string is integer -strict $jobs] || $jobs < 1} { spice::die "JOBS '$jobs' is not a whole number >= 1" }
+set out [file join $dco::root build stress_scan ${range}_${cname}_$vdd]
+file mkdir $out
+set args {}
+for {set cc 0} {$cc < 16} {incr cc} {
+    foreach f {0 15} {
+        set code [expr {16 * $cc + $f}]
+        file delete [file join $out [format %02X $code] result]
+        append args "--one $range $code $cname $vdd [file join $out [format %02X $code]]\n"
+    }
+}
+set script [info script]
+catch {exec xargs -P $jobs -L 1 tclsh [file normalize $script] << $args 2>@1} err
+set rows {}
+for {set cc 0} {$cc < 16} {incr cc} {
+    foreach f {0 15} {
+        set r [file join $out [format %02X [expr {16 * $cc + $f}]] result]
+        if {![file exists $r]} { spice::die "code [format 0x%02X [expr {16 * $cc + $f}]] gave no result: $err" }
+        lappend rows [string trim [spice::read_file $r]]
+    }
+}
+puts "# range $range, corner $cname at $vdd V: code vdg_pk vgd_pk vgs_pk (V), largest VDG first"
+foreach r [lsort -real -decreasing -index 1 $rows] {
+    lassign $r code dg gd gs
+    puts [format "%s %.4f %.4f %.4f" $code $dg $gd $gs]
+}
+set top [lindex [lsort -real -decreasing -index 1 $rows] 0]
+puts "worst_vdg_code = [lindex $top 0]"
+puts "worst_vdg_v = [format %.4f [lindex $top 1]]"

@@ -100,3 +100,12 @@ that the reasoning can be followed, and no bench reproduces them.
     other than typ give no estimate. A way not yet tried: run the chain's circuit at 27 C with each
     device's own temperature offset (the kit's trise, a resistor's dtemp).
 
+
+## Benches (second issue)
+
+25. **The tune benches read the carrier 0.22% low** (FC8). Cause: gear integration at 4 ps (hi FF, typ,
+    the 45 ns run: 4.355961 GHz at 4 ps, 4.365031 at 2 ps, 4.365435 at 1 ps). Fix: every tune code at
+    2 ps, within 0.01% of 1 ps; the measurement stands in benches/tune.inc.
+26. **A first fix ran only 00, 88 and FF at 2 ps and read the fine cover 15% high** (hi typ, step 0 to
+    1: 2.016 against 1.759 with every code at 2 ps). Cause: f(0x00) at 2 ps against f(0x0F) and
+    f(0x10) at 4 ps, each 9 MHz low, on a step of about 40 MHz. Fix: one step for every code.
