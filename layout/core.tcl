@@ -1,46 +1,55 @@
-# core.tcl: draws `core` (cells/core.sp) from the IHP SG13G2 kit's Magic device generators, writes
-# build/gds/core.gds and the route parasitics cells/core_routes.sp.
+# core.tcl: draws `core` (cells/core.sp) from the IHP SG13G2 kit's Magic device generators and writes
+# build/gds/core.gds, and the route parasitics of DA DB GA GB into cells/core_routes.sp.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# (make layout). Run from the project's root.
+# (make layout), from the project's root.
 #
-# Plan: devices stand in rows, fingers vertical. Above and below each row runs a channel of Metal3
-# tracks, one a net; each device terminal drops a Metal2 stub to its net's track (gates, resistor tops
-# and capacitor top plates up, sources, drains, bulks, resistor bottoms and bottom plates down). A net
-# that spans channels gets a Metal4 spine on the left, tied to its tracks by Via3. DA, DB, GA, GB are
-# wide: each bank's capacitor units on one of them share a TopMetal1 strap a row, the straps of a net
-# are joined by a TopMetal2 bar at the arrays' centre, and that bar carries the port (the transformer
-# terminal). Sizes and counts are in the table below; a resize is an edit of that table.
+# Plan. Devices stand in rows, fingers vertical, each row centred on one axis. Above and below each row
+# runs a channel of Metal3 tracks, one a net; each terminal drops a Metal2 stub to its net's track
+# (gates, resistor tops and capacitor top plates up; sources, drains, n-wells, resistor bottoms and
+# bottom plates down). A net on more than one track, or a port, gets a Metal4 spine on the left, tied
+# to its tracks by Via3. The tank nets are wide and mirrored about the axis: the gate-side units of GA
+# (left) and GB (right) share one row, the drain-side units of DA (left) and DB (right) share rows, and
+# each net's units in a row sit under one TopMetal1 strap. The gm pair's row carries DA and DB as
+# TopMetal1 bands over its fingers, T as a Metal4 band between them, and GA, GB as TopMetal1 straps
+# above it. A TopMetal2 bar at the centre of each net's units joins its straps and bands and carries
+# the port (the transformer terminal) at its middle. Sizes and counts are in the table; a resize is an
+# edit of the table.
 
 # ---------------------------------------------------------------- sizes (um) and counts
 # gm pair (cells/gm_pair.sp): 20 fingers of 10u x 0.6u a side, drawn as units of 2 fingers (drain in
-# the middle, source T outside), ABBA...ABBA with a dummy at each end
+# the middle, source T outside), ABBA ... ABBA, a dummy unit at each end (all its terminals on VSS)
 set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_units) 10;  set S(gm_nf) 2
-# tail (cells/core_tail in cells/core.sp)
+# tail (core_tail in cells/core.sp): mirror MT in units about the diode MD, a dummy at each end; the
+# EN switch ME in units at both ends of the gm row, so that T stays on the gm row's band
 set S(md_w) 4;    set S(md_l) 1
 set S(mt_w) 9.5;  set S(mt_l) 1;    set S(mt_units) 8;   set S(mt_nf) 14   ;# 112 fingers, 1064u
 set S(me_w) 10;   set S(me_l) 0.13; set S(me_units) 4;   set S(me_nf) 8    ;# 32 fingers, 320u
-set S(cf_w) 28.75; set S(cf_n) 16;  set S(cf_row) 8      ;# XCF, 115u x 115u as 16 units
+set S(cf_w) 28.75; set S(cf_n) 16;  set S(cf_row) 4      ;# XCF, 115u x 115u as 16 units
 set S(cn_w) 18;   set S(cn_n) 4                           ;# XCN, 36u x 36u as 4 units
 set S(cc_w) 21.9
 set S(rn_l) 19;   set S(rf_l) 57
-# primary bank (cells/bank_pri.sp): units a bit, switch, capacitors, resistors
+# primary bank (cells/bank_pri.sp): units a bit (weights by unit count), switch a unit
 set S(bp_bits) {band 6 c3 8 c2 4 c1 2 c0 1}
-set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 8
-set S(bp_sw_w) 7.5; set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13           ;# 60u in 8 fingers
+set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 7   ;# units a side a row
+set S(bp_sw_w) 7.5; set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13                  ;# 60u in 8 fingers
 set S(bp_rg_l) 19.2; set S(bp_rx_l) 96; set S(bp_rvm_l) 77
 # secondary bank (cells/bank_sec.sp): units a bit on each side
 set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
-set S(bs_ca) 2.9; set S(bs_cb) 3.27; set S(bs_vm) 10
-set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13             ;# 8u in 2 fingers
+set S(bs_ca) 2.9; set S(bs_cb) 3.27; set S(bs_vm) 10; set S(bs_row) 8        ;# units a side a row
+set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 8u in 2 fingers
 set S(bs_rn_l) 96; set S(bs_rvm_l) 77
+# drivers of both banks
+set S(drv_w) {p1 2 n1_bp 1 n1_bs 2 p2 2 n2 1}
 # routing
-set S(pitch) 0.9;  set S(trk_w) 0.38; set S(stub_w) 0.2; set S(via) 0.28; set S(pad) 0.38
-set S(spine_pitch) 1.2; set S(spine_w) 0.5; set S(gap) 1.2; set S(row_gap) 1.5
-set S(strap_max) 28; set S(bar_w) 12
-# route parasitics: sheet resistance (ohm/sq) and thickness (um) of TopMetal1 and TopMetal2 (process
-# specification, metallisation), and of Metal3, Metal4
-set S(rs_m6) 0.021; set S(t_m6) 2.0; set S(rs_m7) 0.0145; set S(t_m7) 3.0
-set S(rs_m3) 0.088; set S(rs_m4) 0.088; set S(t_m3) 0.49
+set S(pitch_gap) 0.52; set S(trk_w) 0.38; set S(stub_w) 0.2; set S(via) 0.28; set S(pad) 0.38
+set S(spine_gap) 0.7; set S(gap) 1.2; set S(row_gap) 1.5; set S(tap_every) 15; set S(ntie) 2.4
+set S(wide_trk) {VSS 1.2 ND 1.6 VDD 0.8 ENB2 0.5}     ;# track and spine widths of the current nets
+set S(strap_max) 28; set S(bar_w) 20
+set S(band) 3.2;  set S(band_h) 2.6; set S(tband_h) 2.0                  ;# gm row bands from its centre
+set S(gstrap_h) 2.0; set S(gstrap_gap) 1.8
+# route parasitics: sheet resistance (ohm/sq, typical, the kit's extraction rules) and thickness (um)
+# of TopMetal1 and TopMetal2
+set S(rs_m6) 0.018; set S(t_m6) 2.0; set S(rs_m7) 0.011; set S(t_m7) 3.0
 
 set PORTS {VDD VSS IBIAS EN NB BAND C3 C2 C1 C0 F3 F2 F1 F0 DA DB GA GB T}
 set WIDE {DA DB GA GB}
@@ -58,253 +67,284 @@ proc pmos {inst w l nf d g s b} {
 proc res {inst l a b} { list $inst rppd [list w 0.5 l $l] [list R1 $a R2 $b] }
 proc cap {inst w top bot} { list $inst cap_cmim [list w $w l $w] [list C1 $top C2 $bot] }
 proc tap {inst} { list $inst tap {} {T VSS} }
+proc gap {w} { list gap$w gap [list w $w] {} }
 
 set ROWS {}
-proc row {name devs {strap ""}} { lappend ::ROWS [list $name $devs $strap] }
+# opts: bands {net offset layer ...} (strips of these nets join a band at that offset from the row's
+# centre line), gstraps {net ...} (gates of these nets join straps above the row)
+proc row {name devs {opts {}}} { lappend ::ROWS [list $name $devs $opts] }
+# mirrored halves: left units in order, a gap on the axis, right units in reverse
+proc mirror {left right} { concat $left [list [gap 3.0]] [lreverse $right] }
+proc chunks {l n} { set o {}; for {set i 0} {$i < [llength $l]} {incr i $n} { lappend o [lrange $l $i [expr {$i + $n - 1}]] }; return $o }
 
-# gm pair: ABBA units, dummies (every terminal on VSS, which LVS drops) at both ends
-set d [list [tap tgm] [nmos gmdl $S(gm_w) $S(gm_l) $S(gm_nf) VSS VSS VSS 1]]
+# gate-side units: GA left, GB right, under their straps
+foreach side {a b} net {GA GB} {
+    set u($side) {}
+    foreach {b n} $S(bs_bits) {
+        for {set i 0} {$i < $n} {incr i} { lappend u($side) [cap ca_${b}${side}$i $S(bs_ca) $net n_$b$side] }
+    }
+}
+foreach l [chunks $u(a) $S(bs_row)] r [chunks $u(b) $S(bs_row)] { row bs_ca[llength $ROWS] [mirror $l $r] }
+
+# gm pair with the EN switch units at its ends
+set d {}
+for {set i 0} {$i < $S(me_units) / 2} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
+lappend d [tap tgm] [nmos gmdl $S(gm_w) $S(gm_l) $S(gm_nf) VSS VSS VSS 1]
 for {set i 0} {$i < $S(gm_units)} {incr i} {
-    set pair [expr {$i % 2 ? {B A} : {A B}}]
-    foreach s $pair {
+    foreach s [expr {$i % 2 ? {B A} : {A B}}] {
         if {$s eq "A"} { lappend d [nmos gm1_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GA DA 1]
         } else {         lappend d [nmos gm2_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GB DB 1] }
     }
 }
-lappend d [nmos gmdr $S(gm_w) $S(gm_l) $S(gm_nf) VSS VSS VSS 1]
-row gm $d
+lappend d [nmos gmdr $S(gm_w) $S(gm_l) $S(gm_nf) VSS VSS VSS 1] [tap tgm2]
+for {set i [expr {$S(me_units) / 2}]} {$i < $S(me_units)} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
+row gm $d [list bands [list DA $S(band) metal6 T 0 metal4 DB -$S(band) metal6] gstraps {GA GB}]
 
-# tail mirror: the diode in the middle of the tail units, a dummy at each end; the EN switch units
+# drain-side units: DA left, DB right; the fixed capacitor (DA to DB) ends the last DA row
+set units {}
+foreach {b n} $S(bp_bits) { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
+foreach side {a b} net {DA DB} {
+    set u($side) {}
+    foreach un $units { lassign $un b i; lappend u($side) [cap c${side}_${b}$i $S(bp_cw) $net x${side}_$b] }
+}
+set rl [chunks $u(a) $S(bp_row)]; set rr [chunks $u(b) $S(bp_row)]
+lset rl end [concat [lindex $rl end] [list [cap cfix $S(bp_fix) DA DB]]]
+foreach l $rl r $rr { row bp_c[llength $ROWS] [mirror $l $r] }
+
+# primary bank: switches, gate resistors, off-node resistors, drivers
+set d [list [tap tbs] [nmos bpdl $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS]]
+foreach un $units {
+    lassign $un b i
+    lappend d [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b]
+}
+lappend d [nmos bpdr $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS] [tap tbs2]
+row bp_sw $d
+set d {}
+foreach un $units { lassign $un b i; lappend d [res rg_${b}$i $S(bp_rg_l) g_$b gi_$b] }
+row bp_rg $d
+set d [list [res rvm1 $S(bp_rvm_l) VDD VMP] [res rvm2 $S(bp_rvm_l) VMP VSS]]
+foreach un $units {
+    lassign $un b i
+    lappend d [res ra_${b}$i $S(bp_rx_l) bx_$b xa_$b] [res rb_${b}$i $S(bp_rx_l) bx_$b xb_$b]
+}
+row bp_rx $d
+dict with S(drv_w) {}
+set d [list [tap tbd] [cap cvmp $S(bp_vm) VMP VSS]]
+foreach {b n} $S(bp_bits) {
+    set in [string toupper $b]
+    lappend d [pmos p1_$b $p1 0.13 1 g_$b $in VDD VDD] [nmos n1_$b $n1_bp 0.13 1 g_$b $in VSS] \
+              [pmos p2_$b $p2 0.13 1 bx_$b g_$b VMP VMP] [nmos n2_$b $n2 0.13 1 bx_$b g_$b VSS]
+}
+lappend d [tap tbd2]
+row bp_drv $d
+
+# secondary bank: lower capacitors, switches, resistors, drivers
+foreach side {a b} {
+    set u($side) {}
+    foreach {b n} $S(bs_bits) {
+        for {set i 0} {$i < $n} {incr i} { lappend u($side) [cap cb_${b}${side}$i $S(bs_cb) n_$b$side VSS] }
+    }
+}
+foreach l [chunks $u(a) $S(bs_row)] r [chunks $u(b) $S(bs_row)] { row bs_cb[llength $ROWS] [mirror $l $r] }
+foreach side {a b} {
+    set u($side) {}
+    foreach {b n} $S(bs_bits) {
+        for {set i 0} {$i < $n} {incr i} {
+            lappend u($side) [nmos sn_${b}${side}$i $S(bs_sw_w) $S(bs_sw_l) $S(bs_sw_nf) n_$b$side g_$b VSS]
+        }
+    }
+}
+row bs_sw [concat [list [tap tss] [nmos bsdl $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS]] \
+    [mirror $u(a) $u(b)] [list [nmos bsdr $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS] [tap tss2]]]
+foreach side {a b} {
+    set u($side) {}
+    foreach {b n} $S(bs_bits) {
+        for {set i 0} {$i < $n} {incr i} { lappend u($side) [res rn_${b}${side}$i $S(bs_rn_l) bn_$b n_$b$side] }
+    }
+}
+row bs_rn [concat [list [res svm1 $S(bs_rvm_l) VDD VMS] [res svm2 $S(bs_rvm_l) VMS VSS]] [mirror $u(a) $u(b)]]
+set d [list [tap tsd] [cap cvms $S(bs_vm) VMS VSS]]
+foreach {b n} $S(bs_bits) {
+    set in [string toupper $b]
+    lappend d [pmos p1_$b $p1 0.13 1 g_$b $in VDD VDD] [nmos n1_$b $n1_bs 0.13 1 g_$b $in VSS] \
+              [pmos p2_$b $p2 0.13 1 bn_$b g_$b VMS VMS] [nmos n2_$b $n2 0.13 1 bn_$b g_$b VSS]
+}
+lappend d [tap tsd2]
+row bs_drv $d
+
+# tail: mirror units about the diode, dummies at the ends; EN buffer and the bias resistors
 set d [list [tap tt] [nmos mtdl $S(mt_w) $S(mt_l) 2 VSS VSS VSS]]
 for {set i 0} {$i < $S(mt_units)} {incr i} {
     if {$i == $S(mt_units) / 2} { lappend d [nmos md $S(md_w) $S(md_l) 1 IBIAS IBIAS VSS] }
     lappend d [nmos mt$i $S(mt_w) $S(mt_l) $S(mt_nf) ND NG VSS]
 }
-lappend d [nmos mtdr $S(mt_w) $S(mt_l) 2 VSS VSS VSS]
+lappend d [nmos mtdr $S(mt_w) $S(mt_l) 2 VSS VSS VSS] [tap tt2]
 row tail $d
-set d [list [tap te]]
-for {set i 0} {$i < $S(me_units)} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
-lappend d [nmos i1n 2 0.13 1 ENB1 EN VSS] [nmos i2n 6 0.13 2 ENB2 ENB1 VSS]
-lappend d [pmos i1p 4 0.13 1 ENB1 EN VDD VDD] [pmos i2p 6 0.13 4 ENB2 ENB1 VDD VDD]
-lappend d [res rn $S(rn_l) IBIAS NB] [res rf $S(rf_l) IBIAS NG]
-row en $d
+row en [list [tap te] [nmos i1n 2 0.13 1 ENB1 EN VSS] [nmos i2n 6 0.13 2 ENB2 ENB1 VSS] \
+    [pmos i1p 4 0.13 1 ENB1 EN VDD VDD] [pmos i2p 6 0.13 4 ENB2 ENB1 VDD VDD] \
+    [res rn $S(rn_l) IBIAS NB] [res rf $S(rf_l) IBIAS NG]]
 set d {}
 for {set i 0} {$i < $S(cn_n)} {incr i} { lappend d [cap cn$i $S(cn_w) NB VSS] }
 lappend d [cap cc $S(cc_w) NG ENB1]
 row tailc $d
-for {set r 0} {$r < $S(cf_n) / $S(cf_row)} {incr r} {
-    set d {}
-    for {set i 0} {$i < $S(cf_row)} {incr i} { lappend d [cap cf${r}_$i $S(cf_w) NG VSS] }
-    row cf$r $d
-}
-
-# primary bank: unit capacitors on DA and on DB in rows under TopMetal1 straps, the fixed capacitor
-# with the DA units; switches and resistors a unit; the bit drivers
-set units {}
-foreach {b n} $S(bp_bits) { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
-foreach side {a b} net {DA DB} {
-    set d {}
-    if {$side eq "a"} { lappend d [cap cfix $S(bp_fix) DA DB] }
-    foreach u $units {
-        lassign $u b i
-        lappend d [cap c${side}_${b}$i $S(bp_cw) $net x${side}_$b]
-        if {[llength $d] == $S(bp_row)} { row bp_c$side[llength $::ROWS] $d $net; set d {} }
-    }
-    if {[llength $d]} { row bp_c$side[llength $::ROWS] $d $net }
-}
-set d [list [tap tbs] [nmos bpdl $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS]]
-foreach u $units {
-    lassign $u b i
-    lappend d [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b]
-}
-lappend d [nmos bpdr $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS]
-row bp_sw $d
 set d {}
-foreach u $units {
-    lassign $u b i
-    lappend d [res rg_${b}$i $S(bp_rg_l) g_$b gi_$b]
-}
-row bp_rg $d
-set d [list [res rvm1 $S(bp_rvm_l) VDD VMP] [res rvm2 $S(bp_rvm_l) VMP VSS]]
-foreach u $units {
-    lassign $u b i
-    lappend d [res ra_${b}$i $S(bp_rx_l) bx_$b xa_$b] [res rb_${b}$i $S(bp_rx_l) bx_$b xb_$b]
-}
-row bp_rx $d
-set d [list [tap tbd] [cap cvmp $S(bp_vm) VMP VSS]]
-foreach {b n} $S(bp_bits) {
-    set in [string toupper $b]
-    lappend d [pmos p1_$b 2 0.13 1 g_$b $in VDD VDD] [nmos n1_$b 1 0.13 1 g_$b $in VSS] \
-              [pmos p2_$b 2 0.13 1 bx_$b g_$b VMP VMP] [nmos n2_$b 1 0.13 1 bx_$b g_$b VSS]
-}
-row bp_drv $d
-
-# secondary bank: GA and GB units in rows under TopMetal1 straps, the lower capacitors, switches,
-# resistors and drivers
-foreach side {a b} net {GA GB} {
-    set d {}
-    foreach {b n} $S(bs_bits) {
-        for {set i 0} {$i < $n} {incr i} { lappend d [cap ca_${b}${side}$i $S(bs_ca) $net n_$b$side] }
-    }
-    row bs_ca$side $d $net
-}
-foreach side {a b} {
-    set d {}
-    foreach {b n} $S(bs_bits) {
-        for {set i 0} {$i < $n} {incr i} { lappend d [cap cb_${b}${side}$i $S(bs_cb) n_$b$side VSS] }
-    }
-    row bs_cb$side $d
-}
-set d [list [tap tss] [nmos bsdl $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS]]
-foreach side {a b} {
-    foreach {b n} $S(bs_bits) {
-        for {set i 0} {$i < $n} {incr i} {
-            lappend d [nmos sn_${b}${side}$i $S(bs_sw_w) $S(bs_sw_l) $S(bs_sw_nf) n_$b$side g_$b VSS]
-        }
-    }
-}
-lappend d [nmos bsdr $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS]
-row bs_sw $d
-set d [list [res svm1 $S(bs_rvm_l) VDD VMS] [res svm2 $S(bs_rvm_l) VMS VSS]]
-foreach side {a b} {
-    foreach {b n} $S(bs_bits) {
-        for {set i 0} {$i < $n} {incr i} { lappend d [res rn_${b}${side}$i $S(bs_rn_l) bn_$b n_$b$side] }
-    }
-}
-row bs_rn $d
-set d [list [tap tsd] [cap cvms $S(bs_vm) VMS VSS]]
-foreach {b n} $S(bs_bits) {
-    set in [string toupper $b]
-    lappend d [pmos p1_$b 2 0.13 1 g_$b $in VDD VDD] [nmos n1_$b 2 0.13 1 g_$b $in VSS] \
-              [pmos p2_$b 2 0.13 1 bn_$b g_$b VMS VMS] [nmos n2_$b 1 0.13 1 bn_$b g_$b VSS]
-}
-row bs_drv $d
+for {set i 0} {$i < $S(cf_n)} {incr i} { lappend d [cap cf$i $S(cf_w) NG VSS] }
+foreach c [chunks $d $S(cf_row)] { row cf[llength $ROWS] $c }
 
 # ---------------------------------------------------------------- drawing helpers
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
+# every coordinate on the 5 nm grid, centres first, so that a width never rounds below its value
+proc snap {v} { expr {round($v * 200.0) / 200.0} }
+proc um {v} { format %.3fum [snap $v] }
+# the box in um (Magic reports its internal 5 nm units; its micron report rounds to 10 nm)
+proc bv {} { lmap v [box values] {expr {$v * 0.005}} }
+proc rect {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
+proc box2 {layer x y a b} {
+    set x [snap $x]; set y [snap $y]; set a [expr {$a / 2.0}]; set b [expr {$b / 2.0}]
+    rect $layer [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
 }
-proc sq {layer x y a} { set h [expr {$a / 2.0}]; rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-# via of Metal(n) to Metal(n+1) at x y with pads
-proc via {n x y} {
+proc sq {layer x y a} { box2 $layer $x $y $a $a }
+# Via(n) from Metal(n) to Metal(n+1) at x y, with pads long enough for the least metal area
+proc via {n x y {a 0}} {
     global S
-    sq metal$n $x $y $S(pad); sq metal[expr {$n+1}] $x $y $S(pad); sq via$n $x $y $S(via)
+    set p [expr {max($S(pad), $a + 0.1)}]
+    box2 metal$n $x $y $p [expr {max($p, 0.5)}]; box2 metal[expr {$n+1}] $x $y $p [expr {max($p, 0.5)}]
+    sq via$n $x $y [expr {max($S(via), $a)}]
 }
-# Metal5 down to Metal2 at x y
-proc stack52 {x y} { foreach n {4 3 2} { via $n $x $y } }
+proc stack {from to x y} { for {set n $from} {$n < $to} {incr n} { via $n $x $y } }
 # TopMetal1 down to Metal5 (TopVia1)
 proc via5 {x y} { sq metal6 $x $y 1.64; sq metal5 $x $y 0.82; sq via5 $x $y 0.62 }
+proc trkw {net} { global S; expr {[dict exists $S(wide_trk) $net] ? [dict get $S(wide_trk) $net] : $S(trk_w)} }
 
-# generate a device at x y (lower left); return its size and terminals {name x y} in the layout
+# generate a device with its lower left at x y; return its cell and box
 proc gen {inst gen par x y} {
     set p [dict merge {m 1} $par]
     if {[string match *mos $gen]} {
-        dict set p guard 1; dict set p botc 0; dict set p conn_gates 1; dict set p viagate 100
+        # gates joined on Metal1 at the top only (the gate's Via1 goes above); no guard ring: the rows
+        # carry their own substrate taps, and each PMOS its own n-well tie
+        dict set p guard 0; dict set p botc 0; dict set p conn_gates 1; dict set p viagate 0
     }
     if {$gen eq "rppd"} { dict set p bar 0; dict set p guard 0 }
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$gen $inst {*}$p
+    dict lappend ::INSTS $::RNAME $inst
     select cell $inst
-    lassign [box values] ix1 iy1 ix2 iy2
-    set child [instance list celldef $inst]
-    return [list $child $ix1 $iy1 $ix2 $iy2]
+    return [list [instance list celldef $inst] {*}[bv]]
 }
 proc labelpos {cell name} {
     global TOP
     load $cell
     select top cell
-    lassign [box values] cx1 cy1
-    if {[catch {findlabel $name}]} { load $TOP; return {} }
-    lassign [box values] lx1 ly1 lx2 ly2
+    lassign [bv] cx1 cy1
+    if {[catch {findlabel $name}]} { load $TOP; error "no label $name in $cell" }
+    lassign [bv] lx1 ly1 lx2 ly2
     load $TOP
-    return [list [expr {($lx1+$lx2)/2.0 - $cx1}] [expr {($ly1+$ly2)/2.0 - $cy1}]]
+    # a label's box may span one internal unit: take its lower left corner
+    return [list [expr {$lx1 - $cx1}] [expr {$ly1 - $cy1}]]
 }
 
 # ---------------------------------------------------------------- place the rows
 set TOP core
 load $TOP
-box 0 0 0 0
-set ::TERMS {}        ;# {net x y dir row}
-set ::CAPS {}         ;# {net x1 y1 x2 y2 row} of strapped capacitor plates
-set ::EXTB {}
-
-# spine area on the left: its width is fixed after counting nets, so count first
-proc netsof {devs} { set n {}; foreach dv $devs { foreach {t net} [lindex $dv 3] { lappend n $net } }; return $n }
-set allnets {}
-foreach r $ROWS { lappend allnets {*}[netsof [lindex $r 1]] }
-set allnets [lsort -unique $allnets]
-set ::SPX {}
-set k 0
-foreach n $allnets { dict set ::SPX $n [expr {$S(spine_pitch) * ($k + 0.5)}]; incr k }
-set X0 [expr {$S(spine_pitch) * $k + 3.0}]
-
+units internal
+set ::TERMS {}      ;# {net x y kind row}: kind up, down (stub to a track), band LAYER, gstrap
+set ::CAPS {}       ;# {net x1 y1 x2 y2 row}: plates under a tank net's strap
+set ::EXTB {}       ;# {x1 y1 x2 y2 row}: EXTBlock over each rppd
+set ::BANDS {}      ;# {net layer y h row}
+set ::GSTRAP {}     ;# row -> net -> y
+set ::ROWINFO {}    ;# {row ytop_channel ybot_channel x_end}
+set X0 0.0
 set y 0.0
-set ::ROWINFO {}
 foreach r $ROWS {
-    lassign $r rname devs strap
-    # channel above: nets of up terminals; below: down terminals (known from the terminal kinds)
+    lassign $r rname devs opts
+    set ::RNAME $rname
+    set bands [expr {[dict exists $opts bands] ? [dict get $opts bands] : {}}]
+    set bandnets [lmap {n o l} $bands {set n}]
+    set gstr [expr {[dict exists $opts gstraps] ? [dict get $opts gstraps] : {}}]
     set up {}; set dn {}
     foreach dv $devs {
         lassign $dv inst gen par tm
         foreach {t net} $tm {
-            if {$net in $WIDE && ($t eq "C1")} continue
+            if {$net in $::WIDE && $t eq "C1"} continue
+            if {$net in $bandnets && $t in {D S}} continue
+            if {$net in $gstr && $t eq "G"} continue
             if {$t in {G R1 C1}} { lappend up $net } else { lappend dn $net }
         }
     }
     set up [lsort -unique $up]; set dn [lsort -unique $dn]
-    set hA [expr {[llength $up] * $S(pitch) + 1.0}]
-    set ytop [expr {$y - $hA}]
-    # place each device with its top at ytop
+    # channel above: tracks from the row upward, then the gate straps
+    set hA 1.0
+    foreach n $up { set hA [expr {$hA + [trkw $n] + $S(pitch_gap)}] }
+    set hA [expr {$hA + [llength $gstr] * ($S(gstrap_h) + $S(gstrap_gap))}]
+    set ytop [snap [expr {$y - $hA}]]
+    # a row of bands is aligned on its centre line, any other on its top
     set x $X0
+    set lasttap -1e9
     set terms {}
+    dict set ::INSTS $rname {}
     set ybot $ytop
+    set yc {}
     foreach dv $devs {
         lassign $dv inst gen par tm
+        if {$gen eq "gap"} { set x [expr {$x + [dict get $par w]}]; continue }
         if {$gen eq "tap"} {
-            set cx [expr {$x + 0.5}]; set cy [expr {$ytop - 0.5}]
+            set cx [expr {$x + 0.5}]; set cy [expr {$ytop - 0.6}]
             sq psubdiff $cx $cy 0.8; sq psubdiffcont $cx $cy 0.36
             sq metal1 $cx $cy 0.5; sq via1 $cx $cy 0.28; sq metal2 $cx $cy 0.38
             lappend terms [list VSS $cx $cy down]
             set x [expr {$x + 1.0 + $S(gap)}]
-            set ybot [expr {min($ybot, $ytop - 1.0)}]
+            set ybot [expr {min($ybot, $ytop - 1.2)}]
+            set lasttap $cx
             continue
         }
         if {$gen eq "cap_cmim"} {
-            # bottom-plate tab on the left, top-plate via stack on the right (unless strapped)
-            set w [dict get $par w]
+            # bottom plate: a Metal5 tab on the left with Via4-Via2 down; top plate: a TopMetal1 tab on
+            # the right with TopVia1 and Via4-Via2 down, unless the plate sits under a tank net's strap
             set lead 2.2
             lassign [gen $inst $gen $par [expr {$x + $lead}] 0] child ix1 iy1 ix2 iy2
             set h [expr {$iy2 - $iy1}]; set wd [expr {$ix2 - $ix1}]
-            select cell $inst; move to [format %.3fum [expr {$x + $lead}]] [format %.3fum [expr {$ytop - $h}]]
             set px1 [expr {$x + $lead}]; set px2 [expr {$px1 + $wd}]
-            set py1 [expr {$ytop - $h}]; set py2 $ytop; set pcy [expr {($py1 + $py2) / 2.0}]
+            set py1 [snap [expr {$ytop - $h}]]; set py2 $ytop; set pcy [snap [expr {($py1 + $py2) / 2.0}]]
+            select cell $inst; move to [um $px1] [um $py1]
             rect metal5 [expr {$x + 0.3}] [expr {$pcy - 0.6}] $px1 [expr {$pcy + 0.6}]
-            stack52 [expr {$x + 0.7}] $pcy
+            stack 2 5 [expr {$x + 0.7}] $pcy
             lappend terms [list [dict get $tm C2] [expr {$x + 0.7}] $pcy down]
             set top [dict get $tm C1]
-            if {$top in $WIDE} {
+            if {$top in $::WIDE} {
                 lappend ::CAPS [list $top $px1 $py1 $px2 $py2 $rname]
                 set x [expr {$px2 + $S(gap)}]
             } else {
                 set sx [expr {$px2 + 1.6}]
                 rect metal6 [expr {($px1 + $px2) / 2.0}] [expr {$pcy - 0.82}] $sx [expr {$pcy + 0.82}]
-                via5 $sx $pcy; stack52 $sx $pcy
+                via5 $sx $pcy; stack 2 5 $sx $pcy
                 lappend terms [list $top $sx $pcy up]
                 set x [expr {$sx + 0.82 + 2.0}]
             }
             set ybot [expr {min($ybot, $py1)}]
             continue
         }
+        if {[string match *nmos $gen] && $x - $lasttap > $S(tap_every)} {
+            # substrate tap (VSS) at most tap_every apart along a row of NMOS
+            set cx [expr {$x + 0.5}]; set cy [expr {$ytop - 0.6}]
+            sq psubdiff $cx $cy 0.8; sq psubdiffcont $cx $cy 0.36
+            sq metal1 $cx $cy 0.5; sq via1 $cx $cy 0.28; sq metal2 $cx $cy 0.38
+            lappend terms [list VSS $cx $cy down]
+            set x [expr {$x + 1.0 + $S(gap)}]
+            set lasttap $cx
+        }
+        if {[string match *pmos $gen]} { set x [expr {$x + $S(ntie)}] }
         lassign [gen $inst $gen $par $x 0] child ix1 iy1 ix2 iy2
         set h [expr {$iy2 - $iy1}]; set wd [expr {$ix2 - $ix1}]
-        select cell $inst; move to [format %.3fum $x] [format %.3fum [expr {$ytop - $h}]]
-        set ox $x; set oy [expr {$ytop - $h}]
+        if {[llength $bands]} {
+            if {$yc eq ""} { set yc [snap [expr {$ytop - 7.0}]] }
+            set oy [snap [expr {$yc - $h / 2.0}]]
+        } else { set oy [snap [expr {$ytop - $h}]] }
+        set ox $x
+        select cell $inst; move to [um $ox] [um $oy]
         if {$gen eq "rppd"} {
             # EXTBlock (111/0) over the body, as the kit's pSD: Magic leaves it out of the GDS
             set cx [expr {$ox + $wd / 2.0}]; set cy [expr {$oy + $h / 2.0}]
             set hl [expr {[dict get $par l] / 2.0 + 0.61}]
-            lappend ::EXTB [list [expr {$cx - 0.43}] [expr {$cy - $hl}] [expr {$cx + 0.43}] [expr {$cy + $hl}]]
+            lappend ::EXTB [list [expr {$cx - 0.43}] [expr {$cy - $hl}] [expr {$cx + 0.43}] [expr {$cy + $hl}] $rname]
             foreach t {R1 R2} dir {up down} {
                 lassign [labelpos $child $t] lx ly
                 lappend terms [list [dict get $tm $t] [expr {$ox + $lx}] [expr {$oy + $ly}] $dir]
@@ -317,78 +357,162 @@ foreach r $ROWS {
             set pitch [expr {$x1 - $x0}]
             for {set i 0} {$i <= $nf} {incr i} {
                 set net [dict get $tm [expr {$i % 2 ? "S" : "D"}]]
-                lappend terms [list $net [expr {$ox + $x0 + $i * $pitch}] [expr {$oy + $sy}] down]
+                set sx [expr {$ox + $x0 + $i * $pitch}]
+                set k [lsearch -exact $bands $net]
+                if {$k >= 0 && $k % 3 == 0} {
+                    lassign [lrange $bands $k [expr {$k + 2}]] - off layer
+                    lappend terms [list $net $sx [expr {$yc + $off}] [list band $layer]]
+                } else {
+                    lappend terms [list $net $sx [expr {$oy + $sy}] down]
+                }
             }
+            # gate: the top gate bar (Metal1, fingers joined) gets a Via1 just above its centre line,
+            # where the guard ring has no contact
             lassign [labelpos $child G] gx gy
-            lappend terms [list [dict get $tm G] [expr {$ox + $gx}] [expr {$oy + $gy}] up]
+            set gx [expr {$ox + $gx}]; set gy [expr {$oy + $gy}]
+            rect metal1 [expr {$gx - 0.2}] [expr {$gy - 0.08}] [expr {$gx + 0.2}] [expr {$gy + 0.34}]
+            sq via1 $gx [expr {$gy + 0.13}] 0.2; sq metal2 $gx [expr {$gy + 0.13}] 0.3
+            set gn [dict get $tm G]
+            lappend terms [list $gn $gx [expr {$gy + 0.13}] [expr {$gn in $gstr ? "gstrap" : "up"}]]
             if {[dict exists $tm B]} {
-                # n-well tie: a Via1 on the guard ring's left side, below the strips
-                lassign [labelpos $child B] bx by
-                set rx [expr {$ox + $x0 - 0.51}]; set ry [expr {$oy + $by + 0.5}]
-                sq metal1 $rx $ry 0.36; sq via1 $rx $ry 0.28; sq metal2 $rx $ry 0.38
+                # n-well tie: the device's n-well widened to the left over an N+ tap
+                rect nwell [expr {$ox - $S(ntie)}] $oy [expr {$ox + 0.3}] [expr {$oy + $h}]
+                set rx [snap [expr {$ox - $S(ntie) / 2.0}]]; set ry [snap [expr {$oy + $h / 2.0}]]
+                sq nsubdiff $rx $ry 0.6; sq nsubdiffcont $rx $ry 0.36
+                sq metal1 $rx $ry 0.5; sq via1 $rx $ry 0.28; sq metal2 $rx $ry 0.38
                 lappend terms [list [dict get $tm B] $rx $ry down]
             }
         }
         set x [expr {$x + $wd + $S(gap) + ([string match *pmos $gen] ? 1.0 : 0) + ([string match *hv* $gen] ? 1.0 : 0)}]
+        if {[string match *pmos $gen]} { set lasttap -1e9 }
         set ybot [expr {min($ybot, $oy)}]
     }
-    set hB [expr {[llength $dn] * $S(pitch) + 1.0}]
-    # tracks: up nets above the row, down nets below
-    set k 0
+    # tracks: up nets above the row (nearest first), gate straps above them; down nets below
+    set ty [expr {$ytop + 1.0}]
     foreach n $up {
-        dict set trk $rname up $n [expr {$ytop + 0.8 + $k * $S(pitch)}]; incr k
+        set w [trkw $n]
+        dict set ::TRK $rname up $n [expr {$ty + $w / 2.0}]
+        set ty [expr {$ty + $w + $S(pitch_gap)}]
     }
-    set k 0
+    foreach n $gstr {
+        dict set ::GSTRAP $rname $n [expr {$ty + $S(gstrap_gap) / 2.0 + $S(gstrap_h) / 2.0}]
+        set ty [expr {$ty + $S(gstrap_h) + $S(gstrap_gap)}]
+    }
+    set ty [expr {$ybot - 1.0}]
     foreach n $dn {
-        dict set trk $rname dn $n [expr {$ybot - 0.8 - $k * $S(pitch)}]; incr k
+        set w [trkw $n]
+        dict set ::TRK $rname dn $n [expr {$ty - $w / 2.0}]
+        set ty [expr {$ty - $w - $S(pitch_gap)}]
     }
+    foreach {n off layer} $bands { lappend ::BANDS [list $n $layer [expr {$yc + $off}] $rname] }
     foreach t $terms { lappend ::TERMS [linsert $t end $rname] }
-    lappend ::ROWINFO [list $rname $ytop $ybot $x]
-    set y [expr {$ybot - $hB - $S(row_gap)}]
+    lappend ::ROWINFO [list $rname $y $ty $x]
+    set y [expr {$ty - $S(row_gap)}]
 }
+
+# ---------------------------------------------------------------- centre the rows on one axis
+set wmax 0.0
+foreach ri $::ROWINFO { set wmax [expr {max($wmax, [lindex $ri 3] - $X0)}] }
+set XMID [expr {$X0 + $wmax / 2.0}]
+set SHIFT {}
+foreach ri $::ROWINFO {
+    lassign $ri rname ya yb xe
+    set dx [expr {round(($wmax - ($xe - $X0)) / 2.0 / 0.01) * 0.01}]
+    dict set SHIFT $rname $dx
+    if {$dx > 0} {
+        box [um [expr {$X0 - 0.5}]] [um [expr {$yb - 0.5}]] [um [expr {$xe + 5.0}]] [um [expr {$ya + 0.5}]]
+        select area
+        foreach inst [dict get $::INSTS $rname] { select more cell $inst }
+        move e [um $dx]
+    }
+}
+proc sx {x rname} { expr {$x + [dict get $::SHIFT $rname]} }
 
 # ---------------------------------------------------------------- stubs, tracks and spines
 set h [expr {$S(stub_w) / 2.0}]
-set span {}      ;# net -> row -> dir -> {xmin xmax}
+set span {}          ;# {net row dir} -> {xmin xmax}
+set padx {}          ;# {row dir net} -> Via2 pads on that track
+set bandx {}         ;# {net row} -> {xmin xmax}
 foreach t $::TERMS {
-    lassign $t net x ty dir rname
-    set ty2 [dict get $trk $rname [expr {$dir eq "up" ? "up" : "dn"}] $net]
-    rect metal2 [expr {$x - $h}] [expr {min($ty, $ty2)}] [expr {$x + $h}] [expr {max($ty, $ty2)}]
-    via 2 $x $ty2
-    set key [list $net $rname $dir]
+    lassign $t net x ty kind rname
+    set x [sx $x $rname]
+    if {[lindex $kind 0] eq "band"} {
+        # a strip onto its band: Via2 (and up to TopVia1 for a TopMetal1 band)
+        if {[lindex $kind 1] eq "metal6"} { stack 2 5 $x $ty; via5 $x $ty } else { stack 2 4 $x $ty }
+        set key [list $net $rname]
+    } elseif {$kind eq "gstrap"} {
+        set ty2 [dict get $::GSTRAP $rname $net]
+        rect metal2 [expr {$x - $h}] $ty [expr {$x + $h}] $ty2
+        stack 2 5 $x $ty2; via5 $x $ty2
+        set key [list $net $rname]
+    } else {
+        set ty2 [dict get $::TRK $rname [expr {$kind eq "up" ? "up" : "dn"}] $net]
+        rect metal2 [expr {$x - $h}] [expr {min($ty, $ty2)}] [expr {$x + $h}] [expr {max($ty, $ty2)}]
+        via 2 $x $ty2
+        dict lappend padx [list $rname $kind $net] [list $x $ty2]
+        set key [list $net $rname $kind]
+    }
     if {[dict exists $span $key]} {
         lassign [dict get $span $key] a b
         dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
     } else { dict set span $key [list $x $x] }
 }
-# which nets need a spine: on more than one track, or a port
+# pads of one track closer than their spacing allows: joined
+dict for {k pl} $padx {
+    set pl [lsort -real -index 0 $pl]
+    foreach p1 [lrange $pl 0 end-1] p2 [lrange $pl 1 end] {
+        lassign $p1 x1 y1; lassign $p2 x2
+        if {$x2 - $x1 < 0.8} { rect metal2 $x1 [expr {$y1 - 0.25}] $x2 [expr {$y1 + 0.25}] }
+    }
+}
+# spines: nets on more than one track, and ports (the tank nets and T have their own wiring)
 set ntr {}
-dict for {key v} $span { dict lappend ntr [lindex $key 0] $key }
+dict for {key v} $span { if {[llength $key] == 3} { dict lappend ntr [lindex $key 0] $key } }
 set spined {}
 dict for {net keys} $ntr {
+    if {$net in $WIDE || $net eq "T"} continue
     if {[llength $keys] > 1 || $net in $PORTS} { lappend spined $net }
+}
+set SPX {}
+set xs [expr {$X0 - 3.0}]
+foreach net [lreverse [lsort $spined]] {
+    set w [trkw $net]
+    set xs [expr {$xs - $w / 2.0}]
+    dict set SPX $net $xs
+    set xs [expr {$xs - $w / 2.0 - $S(spine_gap)}]
 }
 set ty_of {}
 dict for {key v} $span {
+    if {[llength $key] != 3} continue
     lassign $key net rname dir
     lassign $v a b
-    set ty [dict get $trk $rname [expr {$dir eq "up" ? "up" : "dn"}] $net]
+    set ty [dict get $::TRK $rname [expr {$dir eq "up" ? "up" : "dn"}] $net]
+    set w [trkw $net]
     if {$net in $spined} {
-        set sx [dict get $::SPX $net]
-        set a $sx
-        via 3 $sx $ty
+        set a [dict get $SPX $net]
+        via 3 $a $ty [expr {$w - 0.1}]
         dict lappend ty_of $net $ty
     }
-    set hw [expr {$S(trk_w) / 2.0}]
-    rect metal3 [expr {$a - 0.2}] [expr {$ty - $hw}] [expr {$b + 0.2}] [expr {$ty + $hw}]
+    rect metal3 [expr {$a - $w / 2.0}] [expr {$ty - $w / 2.0}] [expr {$b + max(0.2, $w / 2.0)}] [expr {$ty + $w / 2.0}]
+}
+foreach net $spined {
+    set x [dict get $SPX $net]; set w [trkw $net]
+    set ys [dict get $ty_of $net]
+    set a [tcl::mathfunc::min {*}$ys]; set b [tcl::mathfunc::max {*}$ys]
+    rect metal4 [expr {$x - $w / 2.0}] [expr {$a - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {$b + $w / 2.0}]
+    dict set PORTXY $net [list $x [expr {($a + $b) / 2.0}] metal4]
 }
 
-# ---------------------------------------------------------------- straps and bars of DA DB GA GB
-set ::ROUTES {}
+# ---------------------------------------------------------------- tank nets: straps, bands, bars
+# TopMetal2 bar of each tank net at the centre of its units (the capacitor plates under its straps)
+set hits {}         ;# net -> {y half-height x1 x2} of each strap or band the bar must take
 foreach net $WIDE {
     set rows {}
-    foreach c $::CAPS { if {[lindex $c 0] eq $net} { dict lappend rows [lindex $c 5] [lrange $c 1 4] } }
-    set xs {}; set ylist {}
+    foreach c $::CAPS {
+        lassign $c n x1 y1 x2 y2 rname
+        if {$n eq $net} { dict lappend rows $rname [list [sx $x1 $rname] $y1 [sx $x2 $rname] $y2] }
+    }
+    set allx {}
     dict for {rname plates} $rows {
         set x1 1e9; set x2 -1e9; set y1 1e9; set y2 -1e9
         foreach p $plates {
@@ -397,48 +521,79 @@ foreach net $WIDE {
             set y1 [expr {min($y1, $b)}]; set y2 [expr {max($y2, $d)}]
         }
         set cy [expr {($y1 + $y2) / 2.0}]
-        set hw [expr {min($S(strap_max), max(4.0, $y2 - $y1 - 1.2)) / 2.0}]
-        # the strap reaches left to the net's spine, where TopVia1 and Via4 join it to Metal4
-        set sx [dict get $::SPX $net]
-        rect metal6 [expr {$sx - 0.82}] [expr {$cy - $hw}] [expr {$x2 - 0.6}] [expr {$cy + $hw}]
-        via5 $sx $cy; via 4 $sx $cy
-        dict lappend ty_of $net $cy
-        lappend xs $x1 $x2; lappend ylist [list $cy $hw $x1 $x2]
+        set hh [expr {min($S(strap_max), max(4.0, $y2 - $y1 - 1.2)) / 2.0}]
+        rect metal6 [expr {$x1 + 0.6}] [expr {$cy - $hh}] [expr {$x2 - 0.6}] [expr {$cy + $hh}]
+        dict lappend hits $net [list $cy $hh [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]
+        lappend allx $x1 $x2
     }
-    # TopMetal2 bar across the straps at the arrays' centre; TopVia2 on each strap; the port on it
-    set xc [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    dict set BARX $net [expr {([tcl::mathfunc::min {*}$allx] + [tcl::mathfunc::max {*}$allx]) / 2.0}]
+}
+# bands of the gm row (DA, DB on TopMetal1, T on Metal4) and its gate straps: across the row's
+# strips, and out to the bars
+foreach b $::BANDS {
+    lassign $b net layer y rname
+    lassign [dict get $span [list $net $rname]] a c
+    if {$net in $WIDE} {
+        set a [expr {min($a, [dict get $BARX $net] - $S(bar_w) / 2.0)}]
+        set c [expr {max($c, [dict get $BARX $net] + $S(bar_w) / 2.0)}]
+    }
+    set hh [expr {($layer eq "metal6" ? $S(band_h) : $S(tband_h)) / 2.0}]
+    rect $layer [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
+    if {$net in $WIDE} { dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]] }
+    if {$net eq "T"} { dict set PORTXY T [list [expr {($a + $c) / 2.0}] $y metal4] }
+}
+dict for {rname gs} $::GSTRAP {
+    dict for {net y} $gs {
+        lassign [dict get $span [list $net $rname]] a c
+        set a [expr {min($a, [dict get $BARX $net] - $S(bar_w) / 2.0)}]
+        set c [expr {max($c, [dict get $BARX $net] + $S(bar_w) / 2.0)}]
+        set hh [expr {$S(gstrap_h) / 2.0}]
+        rect metal6 [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
+        dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]]
+    }
+}
+# a tank net on a Metal3 track (the fixed capacitor's bottom plate on DB): the track runs to the bar,
+# climbs to TopMetal1 there and joins the nearest strap of its net on TopMetal1
+dict for {key v} $span {
+    if {[llength $key] != 3} continue
+    lassign $key net rname dir
+    if {$net ni $WIDE} continue
+    set ty [dict get $::TRK $rname [expr {$dir eq "up" ? "up" : "dn"}] $net]
+    set xc [dict get $BARX $net]
+    lassign $v a b
+    set w [trkw $net]
+    rect metal3 [expr {min($a, $xc) - $w / 2.0}] [expr {$ty - $w / 2.0}] [expr {max($b, $xc) + $w / 2.0}] [expr {$ty + $w / 2.0}]
+    stack 3 5 $xc $ty; via5 $xc $ty
+    set best ""
+    foreach hit [dict get $hits $net] {
+        lassign $hit cy hh x1 x2
+        if {$xc < $x1 || $xc > $x2} continue
+        if {$best eq "" || abs($cy - $ty) < abs([lindex $best 0] - $ty)} { set best $hit }
+    }
+    lassign $best cy hh
+    rect metal6 [expr {$xc - 1.0}] [expr {min($ty, $cy)}] [expr {$xc + 1.0}] [expr {max($ty, $cy)}]
+}
+set bw [expr {$S(bar_w) / 2.0}]
+foreach net $WIDE {
+    set xc [dict get $BARX $net]
     set ys {}
-    foreach yl $ylist { lappend ys [lindex $yl 0] }
-    set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
-    set bw [expr {$S(bar_w) / 2.0}]
-    rect metal7 [expr {$xc - $bw}] [expr {$ya - 1.5}] [expr {$xc + $bw}] [expr {$yb + 1.5}]
-    foreach yl $ylist {
-        lassign $yl cy hw
-        rect via6 [expr {$xc - $bw + 0.5}] [expr {$cy - $hw + 0.5}] [expr {$xc + $bw - 0.5}] [expr {$cy + $hw - 0.5}]
+    foreach hit [dict get $hits $net] {
+        lassign $hit cy hh
+        lappend ys [expr {$cy - $hh}] [expr {$cy + $hh}]
+        # TopVia2 where the bar crosses its own strap or band (1.9 um at least)
+        rect via6 [expr {$xc - $bw + 0.5}] [expr {$cy - max($hh - 0.05, 0.95)}] [expr {$xc + $bw - 0.5}] [expr {$cy + max($hh - 0.05, 0.95)}]
     }
-    set ym [expr {($ya + $yb) / 2.0}]
-    dict set ::ROUTES $net [list xc $xc ya $ya yb $yb rows $ylist]
-    dict set ::PORTXY $net [list $xc $ym metal7]
+    set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
+    rect metal7 [expr {$xc - $bw}] $ya [expr {$xc + $bw}] $yb
+    dict set PORTXY $net [list $xc [expr {($ya + $yb) / 2.0}] metal7]
 }
 
-# spines
-set hw [expr {$S(spine_w) / 2.0}]
-foreach net $spined {
-    set sx [dict get $::SPX $net]
-    set ys [dict get $ty_of $net]
-    set a [tcl::mathfunc::min {*}$ys]; set b [tcl::mathfunc::max {*}$ys]
-    rect metal4 [expr {$sx - $hw}] [expr {$a - 0.3}] [expr {$sx + $hw}] [expr {$b + 0.3}]
-    if {$net in $PORTS && $net ni $WIDE} {
-        set ym [expr {($a + $b) / 2.0}]
-        dict set ::PORTXY $net [list $sx $ym metal4]
-    }
-}
-# ports in the subcircuit's order
+# ports in the subcircuit's order, labelled on their metal in the top cell
 set i 1
 foreach p $PORTS {
-    if {![dict exists $::PORTXY $p]} { puts "core.tcl: port $p has no net in the layout"; continue }
-    lassign [dict get $::PORTXY $p] px py layer
-    box [format %.3fum [expr {$px - 0.1}]] [format %.3fum [expr {$py - 0.1}]] [format %.3fum [expr {$px + 0.1}]] [format %.3fum [expr {$py + 0.1}]]
+    if {![dict exists $PORTXY $p]} { puts "core.tcl: port $p has no net in the layout"; continue }
+    lassign [dict get $PORTXY $p] px py layer
+    box [um [expr {$px - 0.1}]] [um [expr {$py - 0.1}]] [um [expr {$px + 0.1}]] [um [expr {$py + 0.1}]]
     label $p c $layer
     port make $i
     port use [expr {$p eq "VDD" ? "power" : ($p eq "VSS" ? "ground" : "signal")}]
@@ -446,37 +601,40 @@ foreach p $PORTS {
 }
 
 # ---------------------------------------------------------------- route parasitics (PR5)
-# Straight conductor (Grover): L = 2e-7 l [ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)] H, l, w, t in m.
-# R = Rs l / w. Each net's route: the TopMetal2 bar from the port to its farthest strap, then that
-# strap from the bar to its farthest unit (each part a straight conductor; no mutual term).
+# Straight conductor (Grover): L = 2e-7 l [ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)] H (l, w, t in m);
+# R = Rs l / w. A side's route runs from its port (the middle of its bar) along the bar to a strap or
+# band, then along that to its farthest unit; the worst of these is written (parts in series, no
+# mutual term).
 proc lstraight {l w t} {
-    set l [expr {$l * 1e-6}]; set wt [expr {($w + $t) * 1e-6}]
     if {$l <= 0} { return 0.0 }
-    return [expr {2e-7 * $l * (log(2.0 * $l / $wt) + 0.5 + $wt / (3.0 * $l))}]
+    set l [expr {$l * 1e-6}]; set wt [expr {($w + $t) * 1e-6}]
+    expr {2e-7 * $l * (log(2.0 * $l / $wt) + 0.5 + $wt / (3.0 * $l))}
 }
 set out [open cells/core_routes.sp w]
-puts $out "* core_routes: route inductance and resistance of DA, DB, GA, GB between the transformer"
-puts $out "* terminals and the drawn core. Generated by layout/core.tcl from the drawn geometry (make layout);"
-puts $out "* do not edit. Each side: TopMetal2 bar from the port to its farthest TopMetal1 strap, then that"
-puts $out "* strap from the bar to its farthest unit (straight-conductor inductance, sheet resistance)."
+puts $out "* core_routes: inductance and resistance of the DA, DB, GA, GB routes between the transformer"
+puts $out "* terminals and the drawn core's farthest unit. Generated by layout/core.tcl from the drawn geometry"
+puts $out "* (make layout); not edited by hand. Each side: its TopMetal2 bar from the port to the farthest strap"
+puts $out "* or band, then that TopMetal1 strap to its farthest unit (straight-conductor L, sheet resistance R)."
 puts $out "* Pins: the tank side (DA_T DB_T GA_T GB_T), then the core side (DA DB GA GB)."
 puts $out ".subckt core_routes DA_T DB_T GA_T GB_T DA DB GA GB"
 foreach net $WIDE {
-    set r [dict get $::ROUTES $net]
-    set xc [dict get $r xc]; set ym [expr {([dict get $r ya] + [dict get $r yb]) / 2.0}]
-    set lbar 0.0; set lstrap 0.0; set wstrap 1.0
-    foreach yl [dict get $r rows] {
-        lassign $yl cy hw x1 x2
-        set lbar [expr {max($lbar, abs($cy - $ym))}]
+    set xc [dict get $BARX $net]
+    lassign [dict get $PORTXY $net] - ym
+    set best {0 0 0 0 0 0}
+    foreach hit [dict get $hits $net] {
+        lassign $hit cy hh x1 x2
+        set lb [expr {abs($cy - $ym)}]
         set ls [expr {max($xc - $x1, $x2 - $xc)}]
-        if {$ls > $lstrap} { set lstrap $ls; set wstrap [expr {2.0 * $hw}] }
+        set ws [expr {2.0 * $hh}]
+        set L [expr {[lstraight $lb $S(bar_w) $S(t_m7)] + [lstraight $ls $ws $S(t_m6)]}]
+        set R [expr {$S(rs_m7) * $lb / $S(bar_w) + $S(rs_m6) * $ls / $ws}]
+        if {$L > [lindex $best 0]} { set best [list $L $R $lb $ls $ws $cy] }
     }
-    set L [expr {[lstraight $lbar $S(bar_w) $S(t_m7)] + [lstraight $lstrap $wstrap $S(t_m6)]}]
-    set R [expr {$S(rs_m7) * $lbar / $S(bar_w) + $S(rs_m6) * $lstrap / $wstrap}]
-    puts $out [format "* %s: bar %.1f um x %.1f um, strap %.1f um x %.1f um" $net $lbar $S(bar_w) $lstrap $wstrap]
+    lassign $best L R lb ls ws
+    puts $out [format "* %s: bar %.1f um (%.0f um wide), strap %.1f um (%.1f um wide)" $net $lb $S(bar_w) $ls $ws]
     puts $out [format "L%s %s_T %s_M %.3fp" $net $net $net [expr {$L * 1e12}]]
     puts $out [format "R%s %s_M %s %.4f" $net $net $net $R]
-    puts [format "core.tcl: route %s L = %.2f pH, R = %.4f ohm" $net [expr {$L * 1e12}] $R]
+    puts [format "core.tcl: route %s L = %.2f pH, R = %.4f ohm (bar %.1f um, strap %.1f um x %.1f um)" $net [expr {$L * 1e12}] $R $lb $ls $ws]
 }
 puts $out ".ends core_routes"
 close $out
@@ -508,8 +666,13 @@ proc gds_rects {file name layer dt rects} {
     gds_rec $f 0x0400 ""
     close $f
 }
-file mkdir build/gds
-gds_rects build/gds/core_extblock.gds core_extblock 111 0 $::EXTB
+file mkdir build/gds build/mag
+set eb {}
+foreach e $::EXTB {
+    lassign $e x1 y1 x2 y2 rname
+    lappend eb [list [sx $x1 $rname] $y1 [sx $x2 $rname] $y2]
+}
+gds_rects build/gds/core_extblock.gds core_extblock 111 0 $eb
 gds readonly true
 gds read build/gds/core_extblock.gds
 load $TOP
@@ -518,8 +681,7 @@ getcell core_extblock child 0 0 parent 0 0
 
 # ---------------------------------------------------------------- write
 select top cell
-puts "core.tcl: [llength $::TERMS] terminals, [llength $spined] spines, size [box size]"
-file mkdir build/gds build/mag
+puts "core.tcl: [llength $::TERMS] terminals, [llength $spined] spines, size [lmap v [box size] {expr {$v * 0.005}}] um"
 cd build/mag
 writeall force
 cd ../..
