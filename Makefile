@@ -8,7 +8,11 @@
 #   make test                                        tcltests, then signoff run (the sign-off)
 #   make signoff                                     signoff run alone
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
-# (that process at 1.20 V, 27 C). Not built yet: layout lvs pex (issue 2), model (issue 3).
+# (that process at 1.20 V, 27 C). Not built yet: model (issue 3).
+#   make layout                                      draw the core (layout/core.tcl): build/gds/core.gds,
+#                                                     cells/core_routes.sp, docs/core_layout.png
+#   make drc | lvs | pex                              the core's KLayout DRC, LVS (Magic and netgen), C-only
+#                                                     extraction, through signoff (signoff/core.toml)
 
 RANGE ?= lo
 CODE ?= 0x5A
@@ -16,7 +20,10 @@ CORNER ?= typ
 TCLSH ?= tclsh
 export PDK ?= ihp-sg13g2
 
-.PHONY: tune isf pn fom test tcltest signoff layout lvs pex model
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: tune isf pn fom test tcltest signoff layout drc lvs pex model
 
 tune:
 	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
@@ -45,6 +52,25 @@ signoff:
 
 test: tcltest signoff
 
-layout lvs pex model:
-	@echo "make $@: not built yet (layout, lvs and pex come with issue 2, model with issue 3; see signoff/pending)" >&2
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/core_layout.log 2>&1
+	@grep "^core.tcl:" build/core_layout.log
+	@grep -q "^core.tcl: written" build/core_layout.log || (tail -20 build/core_layout.log; exit 1)
+	$(PYTHON_EXE) layout/core_png.py build/gds/core.gds docs/core_layout.png
+
+build/gds/core.gds:
+	$(MAKE) layout
+
+drc: build/gds/core.gds
+	signoff run signoff/core.toml --only drc
+
+lvs: build/gds/core.gds
+	signoff run signoff/core.toml --only lvs
+
+pex: build/gds/core.gds
+	signoff run signoff/core.toml --only pex
+
+model:
+	@echo "make $@: not built yet (model with issue 3; see signoff/pending)" >&2
 	@exit 1

@@ -686,4 +686,5 @@ cd build/mag
 writeall force
 cd ../..
 gds write build/gds/core.gds
+puts "core.tcl: written build/gds/core.gds and cells/core_routes.sp"
 quit -noprompt

@@ -37,8 +37,9 @@ VGB_G1 GB_G1 0 dc {0.99*vdd} ac 1
 XG1 VDD 0 IB_G1 HI NB_G1 HI HI HI HI HI HI HI HI HI DA_G1 DB_G1 GA_G1 GB_G1 T_G1 core
 .control
 set num_threads=1
-ac lin 1 {fcm} {fcm}
-let w = 2*pi*frequency
+* 7.5 GHz as fcm above (a .control line takes no parameter)
+ac lin 1 7.5e9 7.5e9
+let w = 2*pi*real(frequency)
 let cda0 = abs(imag(i(vda_d0)))/w
 let cdb0 = abs(imag(i(vdb_d0)))/w
 let cda1 = abs(imag(i(vda_d1)))/w
@@ -47,17 +48,35 @@ let cga0 = abs(imag(i(vga_g0)))/w
 let cgb0 = abs(imag(i(vgb_g0)))/w
 let cga1 = abs(imag(i(vga_g1)))/w
 let cgb1 = abs(imag(i(vgb_g1)))/w
-let cm_drain = max(max(cda0, cdb0), max(cda1, cdb1))
-let cm_gate = max(max(cga0, cgb0), max(cga1, cgb1))
-let cm_drain_pf = cm_drain[0]*1e12
-let cm_gate_pf = cm_gate[0]*1e12
-let cm_drain_on_pf = max(cda0, cdb0)*1e12
-let cm_drain_off_pf = max(cda1, cdb1)*1e12
-let cm_gate_on_pf = max(cga0, cgb0)*1e12
-let cm_gate_off_pf = max(cga1, cgb1)*1e12
-let cm_drain_mismatch_ff = abs(cda0 - cdb0)*1e15
-let cm_gate_mismatch_ff = abs(cga0 - cgb0)*1e15
+* each side at code 0 (every unit on) and all ones (every unit off); the row takes the largest
+let cm_drain_on_pf = cda0*1e12
+if cdb0 > cda0
+  let cm_drain_on_pf = cdb0*1e12
+end
+let cm_drain_off_pf = cda1*1e12
+if cdb1 > cda1
+  let cm_drain_off_pf = cdb1*1e12
+end
+let cm_gate_on_pf = cga0*1e12
+if cgb0 > cga0
+  let cm_gate_on_pf = cgb0*1e12
+end
+let cm_gate_off_pf = cga1*1e12
+if cgb1 > cga1
+  let cm_gate_off_pf = cgb1*1e12
+end
+let cm_drain_pf = cm_drain_on_pf
+if cm_drain_off_pf > cm_drain_on_pf
+  let cm_drain_pf = cm_drain_off_pf
+end
+let cm_gate_pf = cm_gate_on_pf
+if cm_gate_off_pf > cm_gate_on_pf
+  let cm_gate_pf = cm_gate_off_pf
+end
+* the two sides' difference at code 0 (the layout's mismatch of A and B)
+let cm_drain_ab_ff = abs(cda0 - cdb0)*1e15
+let cm_gate_ab_ff = abs(cga0 - cgb0)*1e15
 print cm_drain_pf cm_gate_pf cm_drain_on_pf cm_drain_off_pf cm_gate_on_pf cm_gate_off_pf
-print cm_drain_mismatch_ff cm_gate_mismatch_ff
+print cm_drain_ab_ff cm_gate_ab_ff
 .endc
 .end
