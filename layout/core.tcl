@@ -17,8 +17,8 @@
 
 # ---------------------------------------------------------------- sizes (um) and counts
 # gm pair (cells/gm_pair.sp): 20 fingers of 10u x 0.6u a side, drawn as units of 2 fingers (drain in
-# the middle, source T outside), ABBA ... ABBA, a dummy unit at each end (all its terminals on VSS)
-set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_units) 10;  set S(gm_nf) 2
+# the middle, source T outside) of 10 fingers, A B B A, a dummy unit at each end (all on VSS)
+set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_units) 2;   set S(gm_nf) 10
 # tail (core_tail in cells/core.sp): mirror MT in units about the diode MD, a dummy at each end; the
 # EN switch ME in units at both ends of the gm row, so that T stays on the gm row's band
 set S(md_w) 4;    set S(md_l) 1
@@ -44,7 +44,11 @@ set S(drv_w) {p1 2 n1_bp 1 n1_bs 2 p2 2 n2 1}
 set S(pitch_gap) 0.52; set S(trk_w) 0.38; set S(stub_w) 0.2; set S(via) 0.28; set S(pad) 0.38
 set S(spine_gap) 0.7; set S(gap) 1.2; set S(row_gap) 1.5; set S(tap_every) 15; set S(ntie) 2.4
 set S(wide_trk) {VSS 1.2 ND 1.6 VDD 0.8 ENB2 0.5}     ;# track and spine widths of the current nets
-set S(strap_max) 28; set S(bar_w) 20
+set S(strap_max) 28
+# TopMetal2 bars: x from the axis and width; rows of a net's units are centred on its bar
+set S(bar) {DA {0 24} DB {0 24} GA {-21 12} GB {-21 12}}
+# the drain side's straps and bands carry TopMetal2 over their TopMetal1 (the bars cross no other)
+set S(tm2) {DA DB}
 set S(band) 3.2;  set S(band_h) 2.6; set S(tband_h) 2.0                  ;# gm row bands from its centre
 set S(gstrap_h) 2.0; set S(gstrap_gap) 1.8
 # route parasitics: sheet resistance (ohm/sq, typical, the kit's extraction rules) and thickness (um)
@@ -77,39 +81,44 @@ proc row {name devs {opts {}}} { lappend ::ROWS [list $name $devs $opts] }
 proc mirror {left right} { concat $left [list [gap 3.0]] [lreverse $right] }
 proc chunks {l n} { set o {}; for {set i 0} {$i < [llength $l]} {incr i $n} { lappend o [lrange $l $i [expr {$i + $n - 1}]] }; return $o }
 
-# gate-side units: GA left, GB right, under their straps
+# The tank's rows, mirrored about the gm row: DA units, GA units, the gm row, GB units, DB units.
+# Each unit row sits under its net's strap, centred on that net's bar.
 foreach side {a b} net {GA GB} {
-    set u($side) {}
+    set u($net) {}
     foreach {b n} $S(bs_bits) {
-        for {set i 0} {$i < $n} {incr i} { lappend u($side) [cap ca_${b}${side}$i $S(bs_ca) $net n_$b$side] }
+        for {set i 0} {$i < $n} {incr i} { lappend u($net) [cap ca_${b}${side}$i $S(bs_ca) $net n_$b$side] }
     }
 }
-foreach l [chunks $u(a) $S(bs_row)] r [chunks $u(b) $S(bs_row)] { row bs_ca[llength $ROWS] [mirror $l $r] }
-
-# gm pair with the EN switch units at its ends
-set d {}
-for {set i 0} {$i < $S(me_units) / 2} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
-lappend d [tap tgm] [nmos gmdl $S(gm_w) $S(gm_l) $S(gm_nf) VSS VSS VSS 1]
-for {set i 0} {$i < $S(gm_units)} {incr i} {
-    foreach s [expr {$i % 2 ? {B A} : {A B}}] {
-        if {$s eq "A"} { lappend d [nmos gm1_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GA DA 1]
-        } else {         lappend d [nmos gm2_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GB DB 1] }
-    }
-}
-lappend d [nmos gmdr $S(gm_w) $S(gm_l) $S(gm_nf) VSS VSS VSS 1] [tap tgm2]
-for {set i [expr {$S(me_units) / 2}]} {$i < $S(me_units)} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
-row gm $d [list bands [list DA $S(band) metal6 T 0 metal4 DB -$S(band) metal6] gstraps {GA GB}]
-
-# drain-side units: DA left, DB right; the fixed capacitor (DA to DB) ends the last DA row
 set units {}
 foreach {b n} $S(bp_bits) { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
 foreach side {a b} net {DA DB} {
-    set u($side) {}
-    foreach un $units { lassign $un b i; lappend u($side) [cap c${side}_${b}$i $S(bp_cw) $net x${side}_$b] }
+    set u($net) {}
+    foreach un $units { lassign $un b i; lappend u($net) [cap c${side}_${b}$i $S(bp_cw) $net x${side}_$b] }
 }
-set rl [chunks $u(a) $S(bp_row)]; set rr [chunks $u(b) $S(bp_row)]
+# the fixed capacitor (DA to DB) ends the DA row next to the gm row, its bottom plate (DB) on a track
+set rl [chunks $u(DA) $S(bp_row)]
 lset rl end [concat [lindex $rl end] [list [cap cfix $S(bp_fix) DA DB]]]
-foreach l $rl r $rr { row bp_c[llength $ROWS] [mirror $l $r] }
+foreach c $rl { row da[llength $ROWS] $c [list strap DA] }
+foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] $c [list strap GA] }
+
+# gm pair, ABBA (A: M1, drain DA, gate GA at the top; B: M2, drain DB, gate GB at the bottom), a dummy
+# unit at each end, the EN switch units at both ends on the same T band
+set d {}
+for {set i 0} {$i < $S(me_units) / 2} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
+lappend d [nmos gmdl $S(gm_w) $S(gm_l) 2 VSS VSS VSS 1]
+for {set i 0} {$i < $S(gm_units)} {incr i} {
+    foreach s [expr {$i % 2 ? {B A} : {A B}}] {
+        if {$s eq "A"} { lappend d [nmos gm1_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GA DA 1]
+        } else {         lappend d [lreplace [nmos gm2_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GB DB 1] 2 2 \
+                             [list w $S(gm_w) l $S(gm_l) nf $S(gm_nf) topc 0 botc 1]] }
+    }
+}
+lappend d [nmos gmdr $S(gm_w) $S(gm_l) 2 VSS VSS VSS 1]
+for {set i [expr {$S(me_units) / 2}]} {$i < $S(me_units)} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
+row gm $d [list bands [list DA $S(band) metal6 T 0 metal4 DB -$S(band) metal6] gstraps {GA up GB dn}]
+
+foreach c [lreverse [chunks $u(GB) $S(bs_row)]] { row gb[llength $ROWS] $c [list strap GB] }
+foreach c [lreverse [chunks $u(DB) $S(bp_row)]] { row db[llength $ROWS] $c [list strap DB] }
 
 # primary bank: switches, gate resistors, off-node resistors, drivers
 set d [list [tap tbs] [nmos bpdl $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS]]
@@ -197,7 +206,10 @@ proc snap {v} { expr {round($v * 200.0) / 200.0} }
 proc um {v} { format %.3fum [snap $v] }
 # the box in um (Magic reports its internal 5 nm units; its micron report rounds to 10 nm)
 proc bv {} { lmap v [box values] {expr {$v * 0.005}} }
-proc rect {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
 proc box2 {layer x y a b} {
     set x [snap $x]; set y [snap $y]; set a [expr {$a / 2.0}]; set b [expr {$b / 2.0}]
     rect $layer [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
@@ -217,12 +229,13 @@ proc trkw {net} { global S; expr {[dict exists $S(wide_trk) $net] ? [dict get $S
 
 # generate a device with its lower left at x y; return its cell and box
 proc gen {inst gen par x y} {
-    set p [dict merge {m 1} $par]
+    set p {m 1}
     if {[string match *mos $gen]} {
-        # gates joined on Metal1 at the top only (the gate's Via1 goes above); no guard ring: the rows
-        # carry their own substrate taps, and each PMOS its own n-well tie
-        dict set p guard 0; dict set p botc 0; dict set p conn_gates 1; dict set p viagate 0
+        # gates joined on Metal1 at the top (unless a unit asks for the bottom), where the gate's Via1
+        # goes; no guard ring: the rows carry their own substrate taps, and each PMOS its own n-well tie
+        set p [dict merge $p {guard 0 topc 1 botc 0 conn_gates 1 viagate 0}]
     }
+    set p [dict merge $p $par]
     if {$gen eq "rppd"} { dict set p bar 0; dict set p guard 0 }
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$gen $inst {*}$p
@@ -259,12 +272,14 @@ foreach r $ROWS {
     set ::RNAME $rname
     set bands [expr {[dict exists $opts bands] ? [dict get $opts bands] : {}}]
     set bandnets [lmap {n o l} $bands {set n}]
-    set gstr [expr {[dict exists $opts gstraps] ? [dict get $opts gstraps] : {}}]
+    set gsd [expr {[dict exists $opts gstraps] ? [dict get $opts gstraps] : {}}]
+    set gstr [dict keys $gsd]
+    set strap [expr {[dict exists $opts strap] ? [dict get $opts strap] : ""}]
     set up {}; set dn {}
     foreach dv $devs {
         lassign $dv inst gen par tm
         foreach {t net} $tm {
-            if {$net in $::WIDE && $t eq "C1"} continue
+            if {$net eq $strap && $t eq "C1"} continue
             if {$net in $bandnets && $t in {D S}} continue
             if {$net in $gstr && $t eq "G"} continue
             if {$t in {G R1 C1}} { lappend up $net } else { lappend dn $net }
@@ -274,7 +289,7 @@ foreach r $ROWS {
     # channel above: tracks from the row upward, then the gate straps
     set hA 1.0
     foreach n $up { set hA [expr {$hA + [trkw $n] + $S(pitch_gap)}] }
-    set hA [expr {$hA + [llength $gstr] * ($S(gstrap_h) + $S(gstrap_gap))}]
+    foreach {n side} $gsd { if {$side eq "up"} { set hA [expr {$hA + $S(gstrap_h) + $S(gstrap_gap)}] } }
     set ytop [snap [expr {$y - $hA}]]
     # a row of bands is aligned on its centre line, any other on its top
     set x $X0
@@ -309,7 +324,7 @@ foreach r $ROWS {
             stack 2 5 [expr {$x + 0.7}] $pcy
             lappend terms [list [dict get $tm C2] [expr {$x + 0.7}] $pcy down]
             set top [dict get $tm C1]
-            if {$top in $::WIDE} {
+            if {$top eq $strap} {
                 lappend ::CAPS [list $top $px1 $py1 $px2 $py2 $rname]
                 set x [expr {$px2 + $S(gap)}]
             } else {
@@ -366,14 +381,16 @@ foreach r $ROWS {
                     lappend terms [list $net $sx [expr {$oy + $sy}] down]
                 }
             }
-            # gate: the top gate bar (Metal1, fingers joined) gets a Via1 just above its centre line,
-            # where the guard ring has no contact
+            # gate: the gate bar (Metal1, fingers joined, at the top unless the unit asks for the
+            # bottom) gets a Via1 just outside its centre line
             lassign [labelpos $child G] gx gy
             set gx [expr {$ox + $gx}]; set gy [expr {$oy + $gy}]
-            rect metal1 [expr {$gx - 0.2}] [expr {$gy - 0.08}] [expr {$gx + 0.2}] [expr {$gy + 0.34}]
-            sq via1 $gx [expr {$gy + 0.13}] 0.2; sq metal2 $gx [expr {$gy + 0.13}] 0.3
+            set sg [expr {[dict exists $par botc] && [dict get $par botc] ? -1 : 1}]
+            rect metal1 [expr {$gx - 0.2}] [expr {$gy - $sg * 0.04}] [expr {$gx + 0.2}] [expr {$gy + $sg * 0.40}]
+            set vy [expr {$gy + $sg * 0.18}]
+            sq via1 $gx $vy 0.2; sq metal2 $gx $vy 0.3
             set gn [dict get $tm G]
-            lappend terms [list $gn $gx [expr {$gy + 0.13}] [expr {$gn in $gstr ? "gstrap" : "up"}]]
+            lappend terms [list $gn $gx $vy [expr {$gn in $gstr ? "gstrap" : ($sg > 0 ? "up" : "down")}]]
             if {[dict exists $tm B]} {
                 # n-well tie: the device's n-well widened to the left over an N+ tap
                 rect nwell [expr {$ox - $S(ntie)}] $oy [expr {$ox + 0.3}] [expr {$oy + $h}]
@@ -394,7 +411,8 @@ foreach r $ROWS {
         dict set ::TRK $rname up $n [expr {$ty + $w / 2.0}]
         set ty [expr {$ty + $w + $S(pitch_gap)}]
     }
-    foreach n $gstr {
+    foreach {n side} $gsd {
+        if {$side ne "up"} continue
         dict set ::GSTRAP $rname $n [expr {$ty + $S(gstrap_gap) / 2.0 + $S(gstrap_h) / 2.0}]
         set ty [expr {$ty + $S(gstrap_h) + $S(gstrap_gap)}]
     }
@@ -404,20 +422,26 @@ foreach r $ROWS {
         dict set ::TRK $rname dn $n [expr {$ty - $w / 2.0}]
         set ty [expr {$ty - $w - $S(pitch_gap)}]
     }
+    foreach {n side} $gsd {
+        if {$side ne "dn"} continue
+        dict set ::GSTRAP $rname $n [expr {$ty - $S(gstrap_gap) / 2.0 - $S(gstrap_h) / 2.0}]
+        set ty [expr {$ty - $S(gstrap_h) - $S(gstrap_gap)}]
+    }
     foreach {n off layer} $bands { lappend ::BANDS [list $n $layer [expr {$yc + $off}] $rname] }
     foreach t $terms { lappend ::TERMS [linsert $t end $rname] }
-    lappend ::ROWINFO [list $rname $y $ty $x]
+    lappend ::ROWINFO [list $rname $y $ty $x [expr {$strap eq "" ? 0.0 : [lindex [dict get $S(bar) $strap] 0]}]]
     set y [expr {$ty - $S(row_gap)}]
 }
 
 # ---------------------------------------------------------------- centre the rows on one axis
+# (a row of a tank net's units on that net's bar)
 set wmax 0.0
-foreach ri $::ROWINFO { set wmax [expr {max($wmax, [lindex $ri 3] - $X0)}] }
+foreach ri $::ROWINFO { set wmax [expr {max($wmax, [lindex $ri 3] - $X0 + 2.0 * abs([lindex $ri 4]))}] }
 set XMID [expr {$X0 + $wmax / 2.0}]
 set SHIFT {}
 foreach ri $::ROWINFO {
-    lassign $ri rname ya yb xe
-    set dx [expr {round(($wmax - ($xe - $X0)) / 2.0 / 0.01) * 0.01}]
+    lassign $ri rname ya yb xe off
+    set dx [expr {round(($XMID + $off - ($X0 + $xe) / 2.0) / 0.01) * 0.01}]
     dict set SHIFT $rname $dx
     if {$dx > 0} {
         box [um [expr {$X0 - 0.5}]] [um [expr {$yb - 0.5}]] [um [expr {$xe + 5.0}]] [um [expr {$ya + 0.5}]]
@@ -504,8 +528,13 @@ foreach net $spined {
 }
 
 # ---------------------------------------------------------------- tank nets: straps, bands, bars
-# TopMetal2 bar of each tank net at the centre of its units (the capacitor plates under its straps)
+# TopMetal2 bar of each tank net, at the centre of its units (the capacitor plates under its straps)
 set hits {}         ;# net -> {y half-height x1 x2} of each strap or band the bar must take
+foreach net $WIDE {
+    lassign [dict get $S(bar) $net] off w
+    dict set BARX $net [expr {$XMID + $off}]
+    dict set BARW $net $w
+}
 foreach net $WIDE {
     set rows {}
     foreach c $::CAPS {
@@ -523,10 +552,12 @@ foreach net $WIDE {
         set cy [expr {($y1 + $y2) / 2.0}]
         set hh [expr {min($S(strap_max), max(4.0, $y2 - $y1 - 1.2)) / 2.0}]
         rect metal6 [expr {$x1 + 0.6}] [expr {$cy - $hh}] [expr {$x2 - 0.6}] [expr {$cy + $hh}]
+        if {$net in $S(tm2)} {
+            rect metal7 [expr {$x1 + 0.6}] [expr {$cy - $hh}] [expr {$x2 - 0.6}] [expr {$cy + $hh}]
+            rect via6 [expr {$x1 + 1.1}] [expr {$cy - $hh + 0.5}] [expr {$x2 - 1.1}] [expr {$cy + $hh - 0.5}]
+        }
         dict lappend hits $net [list $cy $hh [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]
-        lappend allx $x1 $x2
     }
-    dict set BARX $net [expr {([tcl::mathfunc::min {*}$allx] + [tcl::mathfunc::max {*}$allx]) / 2.0}]
 }
 # bands of the gm row (DA, DB on TopMetal1, T on Metal4) and its gate straps: across the row's
 # strips, and out to the bars
@@ -534,52 +565,62 @@ foreach b $::BANDS {
     lassign $b net layer y rname
     lassign [dict get $span [list $net $rname]] a c
     if {$net in $WIDE} {
-        set a [expr {min($a, [dict get $BARX $net] - $S(bar_w) / 2.0)}]
-        set c [expr {max($c, [dict get $BARX $net] + $S(bar_w) / 2.0)}]
+        set a [expr {min($a, [dict get $BARX $net] - [dict get $BARW $net] / 2.0)}]
+        set c [expr {max($c, [dict get $BARX $net] + [dict get $BARW $net] / 2.0)}]
     }
     set hh [expr {($layer eq "metal6" ? $S(band_h) : $S(tband_h)) / 2.0}]
     rect $layer [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
+    if {$net in $S(tm2)} {
+        rect metal7 [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
+        rect via6 [expr {$a - 0.5}] [expr {$y - $hh + 0.35}] [expr {$c + 0.5}] [expr {$y + $hh - 0.35}]
+    }
     if {$net in $WIDE} { dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]] }
     if {$net eq "T"} { dict set PORTXY T [list [expr {($a + $c) / 2.0}] $y metal4] }
 }
 dict for {rname gs} $::GSTRAP {
     dict for {net y} $gs {
         lassign [dict get $span [list $net $rname]] a c
-        set a [expr {min($a, [dict get $BARX $net] - $S(bar_w) / 2.0)}]
-        set c [expr {max($c, [dict get $BARX $net] + $S(bar_w) / 2.0)}]
+        set a [expr {min($a, [dict get $BARX $net] - [dict get $BARW $net] / 2.0)}]
+        set c [expr {max($c, [dict get $BARX $net] + [dict get $BARW $net] / 2.0)}]
         set hh [expr {$S(gstrap_h) / 2.0}]
         rect metal6 [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
         dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]]
     }
 }
-# a tank net on a Metal3 track (the fixed capacitor's bottom plate on DB): the track runs to the bar,
-# climbs to TopMetal1 there and joins the nearest strap of its net on TopMetal1
+# a tank net on a Metal3 track (the fixed capacitor's bottom plate, DB): past the track's end it climbs
+# to TopMetal1, which runs down to the nearest band or strap of its net, lengthened to meet it
 dict for {key v} $span {
     if {[llength $key] != 3} continue
     lassign $key net rname dir
     if {$net ni $WIDE} continue
     set ty [dict get $::TRK $rname [expr {$dir eq "up" ? "up" : "dn"}] $net]
-    set xc [dict get $BARX $net]
     lassign $v a b
+    set xf [expr {$b + 3.0}]
     set w [trkw $net]
-    rect metal3 [expr {min($a, $xc) - $w / 2.0}] [expr {$ty - $w / 2.0}] [expr {max($b, $xc) + $w / 2.0}] [expr {$ty + $w / 2.0}]
-    stack 3 5 $xc $ty; via5 $xc $ty
+    rect metal3 [expr {$a - $w / 2.0}] [expr {$ty - $w / 2.0}] $xf [expr {$ty + $w / 2.0}]
+    # down on Metal5 first, clear of the strap over the row above
+    set sy [expr {$ty + ($dir eq "up" ? 2.2 : -2.2)}]
+    stack 3 5 $xf $ty; rect metal5 [expr {$xf - 0.41}] $ty [expr {$xf + 0.41}] $sy; via5 $xf $sy
+    set ty $sy
     set best ""
     foreach hit [dict get $hits $net] {
         lassign $hit cy hh x1 x2
-        if {$xc < $x1 || $xc > $x2} continue
         if {$best eq "" || abs($cy - $ty) < abs([lindex $best 0] - $ty)} { set best $hit }
     }
-    lassign $best cy hh
-    rect metal6 [expr {$xc - 1.0}] [expr {min($ty, $cy)}] [expr {$xc + 1.0}] [expr {max($ty, $cy)}]
+    lassign $best cy hh x1 x2
+    rect metal6 [expr {$xf - 1.0}] $ty [expr {$xf + 1.0}] $cy
+    rect metal6 $x2 [expr {$cy - $hh}] [expr {$xf + 1.0}] [expr {$cy + $hh}]
+    set i [lsearch -exact [dict get $hits $net] $best]
+    dict set hits $net [lreplace [dict get $hits $net] $i $i [list $cy $hh $x1 [expr {$xf + 1.0}]]]
 }
-set bw [expr {$S(bar_w) / 2.0}]
 foreach net $WIDE {
     set xc [dict get $BARX $net]
+    set bw [expr {[dict get $BARW $net] / 2.0}]
     set ys {}
     foreach hit [dict get $hits $net] {
-        lassign $hit cy hh
+        lassign $hit cy hh x1 x2 kind
         lappend ys [expr {$cy - $hh}] [expr {$cy + $hh}]
+        if {$kind eq "track"} continue
         # TopVia2 where the bar crosses its own strap or band (1.9 um at least)
         rect via6 [expr {$xc - $bw + 0.5}] [expr {$cy - max($hh - 0.05, 0.95)}] [expr {$xc + $bw - 0.5}] [expr {$cy + max($hh - 0.05, 0.95)}]
     }
@@ -620,21 +661,28 @@ puts $out ".subckt core_routes DA_T DB_T GA_T GB_T DA DB GA GB"
 foreach net $WIDE {
     set xc [dict get $BARX $net]
     lassign [dict get $PORTXY $net] - ym
-    set best {0 0 0 0 0 0}
+    set bl {0 0 0 0 0}; set br {0 0 0 0 0}
     foreach hit [dict get $hits $net] {
         lassign $hit cy hh x1 x2
         set lb [expr {abs($cy - $ym)}]
         set ls [expr {max($xc - $x1, $x2 - $xc)}]
         set ws [expr {2.0 * $hh}]
-        set L [expr {[lstraight $lb $S(bar_w) $S(t_m7)] + [lstraight $ls $ws $S(t_m6)]}]
-        set R [expr {$S(rs_m7) * $lb / $S(bar_w) + $S(rs_m6) * $ls / $ws}]
-        if {$L > [lindex $best 0]} { set best [list $L $R $lb $ls $ws $cy] }
+        set bwn [dict get $BARW $net]
+        if {$net in $S(tm2)} {
+            # TopMetal1 and TopMetal2 together: sheets in parallel, one conductor of both thicknesses
+            set rs [expr {1.0 / (1.0 / $S(rs_m6) + 1.0 / $S(rs_m7))}]; set ts [expr {$S(t_m6) + $S(t_m7)}]
+        } else { set rs $S(rs_m6); set ts $S(t_m6) }
+        set L [expr {[lstraight $lb $bwn $S(t_m7)] + [lstraight $ls $ws $ts]}]
+        set R [expr {$S(rs_m7) * $lb / $bwn + $rs * $ls / $ws}]
+        if {$L > [lindex $bl 0]} { set bl [list $L $R $lb $ls $ws] }
+        if {$R > [lindex $br 1]} { set br [list $L $R $lb $ls $ws] }
     }
-    lassign $best L R lb ls ws
-    puts $out [format "* %s: bar %.1f um (%.0f um wide), strap %.1f um (%.1f um wide)" $net $lb $S(bar_w) $ls $ws]
+    set L [lindex $bl 0]; set R [lindex $br 1]
+    puts $out [format "* %s: L to the farthest unit by inductance: bar %.1f um (%.0f um wide), then %.1f um of a %.1f um strap" $net [lindex $bl 2] [dict get $BARW $net] [lindex $bl 3] [lindex $bl 4]]
+    puts $out [format "* %s: R to the farthest unit by resistance: bar %.1f um, then %.1f um of a %.1f um strap" $net [lindex $br 2] [lindex $br 3] [lindex $br 4]]
     puts $out [format "L%s %s_T %s_M %.3fp" $net $net $net [expr {$L * 1e12}]]
     puts $out [format "R%s %s_M %s %.4f" $net $net $net $R]
-    puts [format "core.tcl: route %s L = %.2f pH, R = %.4f ohm (bar %.1f um, strap %.1f um x %.1f um)" $net [expr {$L * 1e12}] $R $lb $ls $ws]
+    puts [format "core.tcl: route %s L = %.2f pH (bar %.1f um, strap %.1f x %.1f um), R = %.4f ohm (bar %.1f um, strap %.1f x %.1f um)" $net [expr {$L * 1e12}] {*}[lrange $bl 2 4] $R {*}[lrange $br 2 4]]
 }
 puts $out ".ends core_routes"
 close $out
