@@ -427,7 +427,7 @@ foreach r $ROWS {
         dict set ::GSTRAP $rname $n [expr {$ty - $S(gstrap_gap) / 2.0 - $S(gstrap_h) / 2.0}]
         set ty [expr {$ty - $S(gstrap_h) - $S(gstrap_gap)}]
     }
-    foreach {n off layer} $bands { lappend ::BANDS [list $n $layer [expr {$yc + $off}] $rname] }
+    foreach {n off layer} $bands { lappend ::BANDS [list $n $layer [expr {$yc + $off}] $rname $yc] }
     foreach t $terms { lappend ::TERMS [linsert $t end $rname] }
     lappend ::ROWINFO [list $rname $y $ty $x [expr {$strap eq "" ? 0.0 : [lindex [dict get $S(bar) $strap] 0]}]]
     set y [expr {$ty - $S(row_gap)}]
@@ -562,13 +562,25 @@ foreach net $WIDE {
 # bands of the gm row (DA, DB on TopMetal1, T on Metal4) and its gate straps: across the row's
 # strips, and out to the bars
 foreach b $::BANDS {
-    lassign $b net layer y rname
+    lassign $b net layer y rname yc
     lassign [dict get $span [list $net $rname]] a c
     if {$net in $WIDE} {
         set a [expr {min($a, [dict get $BARX $net] - [dict get $BARW $net] / 2.0)}]
         set c [expr {max($c, [dict get $BARX $net] + [dict get $BARW $net] / 2.0)}]
     }
     set hh [expr {($layer eq "metal6" ? $S(band_h) : $S(tband_h)) / 2.0}]
+    if {$layer eq "metal6" && [dict exists $::GSTRAP $rname]} {
+        # a drain band on TopMetal: from the row's centre line (TopMetal2 spacing to the other band) out
+        # over the channel to TopMetal2's spacing from the gate strap on that side
+        set gs [dict get $::GSTRAP $rname]
+        set sgn [expr {$y > $yc ? 1 : -1}]
+        set edge [expr {$sgn * 1e9}]
+        dict for {gn gy} $gs { if {($gy - $yc) * $sgn > 0} { set edge [expr {$gy - $sgn * ($S(gstrap_h) / 2.0 + 2.1)}] } }
+        if {abs($edge) < 1e8} {
+            set y1 [expr {$yc + $sgn * 1.05}]
+            set y [expr {($y1 + $edge) / 2.0}]; set hh [expr {abs($edge - $y1) / 2.0}]
+        }
+    }
     rect $layer [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
     if {$net in $S(tm2)} {
         rect metal7 [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
@@ -587,6 +599,8 @@ dict for {rname gs} $::GSTRAP {
         dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]]
     }
 }
+# the routes run to the units (the lengthening below carries the fixed capacitor's current alone)
+set rhits $hits
 # a tank net on a Metal3 track (the fixed capacitor's bottom plate, DB): past the track's end it climbs
 # to TopMetal1, which runs down to the nearest band or strap of its net, lengthened to meet it
 dict for {key v} $span {
@@ -662,7 +676,7 @@ foreach net $WIDE {
     set xc [dict get $BARX $net]
     lassign [dict get $PORTXY $net] - ym
     set bl {0 0 0 0 0}; set br {0 0 0 0 0}
-    foreach hit [dict get $hits $net] {
+    foreach hit [dict get $rhits $net] {
         lassign $hit cy hh x1 x2
         set lb [expr {abs($cy - $ym)}]
         set ls [expr {max($xc - $x1, $x2 - $xc)}]
