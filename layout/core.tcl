@@ -38,6 +38,7 @@ set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
 set S(bs_ca) 2.9; set S(bs_cb) 3.27; set S(bs_vm) 10; set S(bs_row) 8        ;# units a side a row
 set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 8u in 2 fingers
 set S(bs_rn_l) 96; set S(bs_rvm_l) 77
+set S(cap_dummy) 1                                                        ;# dummy units at row ends
 # drivers of both banks
 set S(drv_w) {p1 2 n1_bp 1 n1_bs 2 p2 2 n2 1}
 # routing
@@ -46,7 +47,7 @@ set S(spine_gap) 0.7; set S(gap) 1.2; set S(row_gap) 1.5; set S(tap_every) 15; s
 set S(wide_trk) {VSS 1.2 ND 1.6 VDD 0.8 ENB2 0.5}     ;# track and spine widths of the current nets
 set S(strap_max) 28
 # TopMetal2 bars: x from the axis and width; rows of a net's units are centred on its bar
-set S(bar) {DA {0 24} DB {0 24} GA {-21 12} GB {-21 12}}
+set S(bar) {DA {0 28} DB {0 28} GA {-23 12} GB {-23 12}}
 # the drain side's straps and bands carry TopMetal2 over their TopMetal1 (the bars cross no other)
 set S(tm2) {DA DB}
 set S(band) 3.2;  set S(band_h) 2.6; set S(tband_h) 2.0                  ;# gm row bands from its centre
@@ -76,7 +77,15 @@ proc gap {w} { list gap$w gap [list w $w] {} }
 set ROWS {}
 # opts: bands {net offset layer ...} (strips of these nets join a band at that offset from the row's
 # centre line), gstraps {net ...} (gates of these nets join straps above the row)
-proc row {name devs {opts {}}} { lappend ::ROWS [list $name $devs $opts] }
+proc row {name devs {opts {}}} {
+    # a row of a tank net's units gets a dummy unit (both plates on VSS) at each end
+    if {[dict exists $opts strap] && $::S(cap_dummy)} {
+        lassign [lindex $devs 0] - - par
+        set w [dict get $par w]
+        set devs [concat [list [cap ${name}_dl $w VSS VSS]] $devs [list [cap ${name}_dr $w VSS VSS]]]
+    }
+    lappend ::ROWS [list $name $devs $opts]
+}
 # mirrored halves: left units in order, a gap on the axis, right units in reverse
 proc mirror {left right} { concat $left [list [gap 3.0]] [lreverse $right] }
 proc chunks {l n} { set o {}; for {set i 0} {$i < [llength $l]} {incr i $n} { lappend o [lrange $l $i [expr {$i + $n - 1}]] }; return $o }
@@ -282,7 +291,8 @@ foreach r $ROWS {
             if {$net eq $strap && $t eq "C1"} continue
             if {$net in $bandnets && $t in {D S}} continue
             if {$net in $gstr && $t eq "G"} continue
-            if {$t in {G R1 C1}} { lappend up $net } else { lappend dn $net }
+            # (a dummy capacitor, both plates on one net, takes one track below)
+            if {$t in {G R1} || ($t eq "C1" && $net ne [dict get $tm C2])} { lappend up $net } else { lappend dn $net }
         }
     }
     set up [lsort -unique $up]; set dn [lsort -unique $dn]
@@ -331,7 +341,7 @@ foreach r $ROWS {
                 set sx [expr {$px2 + 1.6}]
                 rect metal6 [expr {($px1 + $px2) / 2.0}] [expr {$pcy - 0.82}] $sx [expr {$pcy + 0.82}]
                 via5 $sx $pcy; stack 2 5 $sx $pcy
-                lappend terms [list $top $sx $pcy up]
+                lappend terms [list $top $sx $pcy [expr {$top eq [dict get $tm C2] ? "down" : "up"}]]
                 set x [expr {$sx + 0.82 + 2.0}]
             }
             set ybot [expr {min($ybot, $py1)}]
