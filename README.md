@@ -10,7 +10,8 @@ transformers clips the drain waveform, and the tank's common-mode peak near the 
 restores it (the clip-and-restore oscillator).
 
 This is the plan's first issue, a first cut: every block as transistors at the typical corner, every bench, and the
-sign-off in CI. Nothing is drawn yet. What is not met or not built stands in `signoff/pending`.
+sign-off in CI. The drawn core (issue 2) has its first layout, checked on its own (see Layout); the
+rows below are still judged on the schematic. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -35,7 +36,7 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 
 ## Results
 
-All figures are on the schematic (no layout is drawn yet), from the clean-clone run of `.ci/run`
+All figures are on the schematic (the core's layout is not yet in `signoff/bhandclip.toml`), from the clean-clone run of `.ci/run`
 (`make test`, which ends with `signoff run signoff/bhandclip.toml`) on commit b0ce654, 2026-12-20,
 verdict SIGNOFF OPEN; the phase-noise figures come from the next clean-clone run, on commit 3741480
 (same cells, the chain at its 2 ps step; SIGNOFF OPEN, make test 2001 s). "Worst" is
@@ -92,6 +93,75 @@ against the plan's 6 core-minutes (1650 and 1890 core-seconds at typ in the seco
 bench would be four such chains, so CI does not run it. The whole `make test` took 1446 s in the
 first CI run and 2001 s in the second.
 
+## Layout (drawn core)
+
+`core` (`cells/core.sp`) holds the four drawn leaves: `gm_pair`, `bank_pri` and `bank_sec` as instances
+of their own cells, and the tail written out (`core_tail`) because its two large filter capacitors
+exceed the 30 um a side that the kit's `cap_cmim` generator draws: XCF is 16 units of 28.75 um, XCN 4 of
+18 um (same area), drawn and compared unit by unit. Pins: `VDD VSS IBIAS EN NB BAND C3..C0 F3..F0 DA DB
+GA GB T`. `layout/core.tcl` draws it with the kit's Magic generators in about 25 s; its sizes and counts
+are a table at its top.
+
+- Rows of devices, fingers vertical, each row centred on one axis; a Metal3 channel above and below
+  each row, one track a net, every terminal a Metal2 stub to its track; a net on more than one track
+  gets a Metal4 spine on the left. No general router: the channel order is the net list's.
+- The tank rows are mirrored about the gm row: DA units, GA units, the gm row, GB units, DB units.
+  Each row of one net's capacitor units sits under one TopMetal1 strap (TopMetal2 too on the drain
+  side), with a dummy unit at each end; a TopMetal2 bar at the centre of each net's units joins its
+  straps and carries the port (the transformer terminal) at its middle.
+- gm pair: A B B A units of 10 fingers of 10 um x 0.6 um (one instance a finger after extraction, as the
+  schematic's m = 20), a dummy unit at each end; drains DA and DB as TopMetal1 and TopMetal2 bands over
+  the fingers, the sources T as a Metal4 band between them, gates on TopMetal1 straps (GA above, GB
+  below). The EN switch units sit at both ends of the gm row on the same T band.
+- Tail mirror: 8 units of 14 fingers about the diode, a dummy at each end. Bank switches in one row a
+  bank (dummies at the ends), weights by unit count; resistors in rows; substrate taps at most 15 um
+  apart along every NMOS row, an n-well tie beside each PMOS.
+- Magic writes rppd without EXTBlock (111/0): the script writes those rectangles into a small GDS of
+  their own and places it, read with `gds readonly true`, in the top cell.
+
+Checks (`signoff run signoff/core.toml`; commit of this section, 2026-12-21): KLayout DRC with the
+kit's deck, no violation; LVS, 195 devices and 19 ports match; extraction 6.46 pF of wiring
+capacitance; area 236,000 um2 (270 x 878 um, most of it the bank's 96 um rppd rows and the tail's
+filter capacitor).
+
+Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
+route from its port to its farthest unit (straight-conductor L, sheet-resistance R, the kit's typical
+TopMetal sheet resistances) and writes them as lumped elements into `cells/core_routes.sp` (generated;
+to go between the tank and the core in the benches once the core's layout key is set):
+
+| side | L | R | budget |
+|---|---|---|---|
+| DA / DB | 39.2 / 38.0 pH | 0.049 / 0.048 ohm | <= 10 pH, <= 0.05 ohm |
+| GA / GB | 30.4 / 19.4 pH | 0.36 / 0.25 ohm | <= 10 pH, <= 0.05 ohm |
+
+The drain routes meet the resistance budget and miss the inductance budget by four times: the DA
+units alone (21 plates of 11.7 um) span about 100 x 45 um, and the path from the bar's middle to the
+farthest unit runs 40 um of bar and 51 um of strap. The gate routes' straps over the gm row are 2 um
+TopMetal1 (the drain bands take the fingers' height); GA is longer than GB because the A units are the
+outer ones of A B B A.
+
+Common-mode capacitance of the core alone (bench `layout/core_cm.sp`, 7.5 GHz, drains or gates
+driven together with the other side held, largest of all bits 0 and all bits 1; rows `cm_drain`,
+`cm_gate` of `signoff/core.toml`):
+
+| figure | budget | extracted, 3 corners | schematic, typ |
+|---|---|---|---|
+| a drain | about 0.55 pF | 0.734 to 0.767 pF (typ 0.751) | 0.545 pF |
+| a gate | about 0.22 pF | 0.613 to 0.633 pF (typ 0.622) | 0.613 pF |
+
+Both are open: the gate side's 0.61 pF is the schematic's own (Cgs in series with T, the fine units;
+second review case 1), and the layout adds 0.2 pF a drain. Of that, the extracted netlist puts about
+0.11 pF of wiring on DA itself (27 fF to VSS, 24 fF to T under the drain bands, 16 fF to GA, 43 fF to
+the bank's inner nodes); the rest comes through the devices' drawn geometry and the units' inner nodes,
+not yet split. The gate's AC conductance at 4 GHz reads 0.17 mS a side extracted against 0.03 mS on
+the schematic (the gate's susceptance is 15.6 mS), not yet explained; the gm fingers come back as 20
+instances of 10 um a side, as in the schematic.
+
+![core layout](docs/core_layout.png)
+
+`docs/core_layout.png` is made by `layout/core_png.py` (KLayout's view of build/gds/core.gds) in
+`make layout`.
+
 ## Use
 
     make tune                 # low range, code 0x5A, typical corner: frequency, drain and gate swing,
@@ -105,8 +175,12 @@ first CI run and 2001 s in the second.
 
 RANGE is lo or hi, CODE 0x00 to 0xFF, CORNER one of typ, slow_cold, slow_hot, fast_cold, fast_hot
 (the specification's corners) or tt, ss, ff (that process at 1.20 V and 27 C). A bad value ends with a
-one-line error that names the valid ones. `make layout lvs pex` (issue 2) and `make model` (issue 3) are
-not built yet and say so.
+one-line error that names the valid ones. `make model` (issue 3) is not built yet and says so.
+
+    make layout               # draw the core: build/gds/core.gds, cells/core_routes.sp, docs/core_layout.png
+    make drc                  # the core's KLayout DRC with the kit's deck (signoff run signoff/core.toml --only drc)
+    make lvs                  # Magic extraction and netgen against cells/core.sp (--only lvs)
+    make pex                  # C-only extraction, the netlist other checks simulate (--only pex)
 
 ## Tools it needs
 
@@ -120,9 +194,10 @@ not built yet and say so.
 
 | path | what |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE: `gm_pair`, `tail`, `gbias`, `bank_pri`, `bank_sec`, `buffer`, `div2` (leaf cells), `tank` (lumped transformers), `bhandclip` (top) |
+| `cells/` | one block a file, hand-written SPICE: `gm_pair`, `tail`, `gbias`, `bank_pri`, `bank_sec`, `buffer`, `div2` (leaf cells), `tank` (lumped transformers), `bhandclip` (top), `core` (the drawn core); `core_routes.sp` is generated by `layout/core.tcl` |
+| `layout/` | `core.tcl` (Magic: draws the core), `core_png.py` (its picture), `core_cm.sp` (the core's common-mode capacitance bench) |
 | `benches/` | plain ngspice decks (`tune_lo`, `tune_hi`, `stress`, `startup`, `power`) with their fixture `dut.sp` and Tcl post scripts |
 | `scripts/` | Tcl: the ISF and phase-noise chain (`isf.tcl`, `pn.tcl`, `pn_chain.tcl`, `fom.tcl`), `tune.tcl`, shared helpers |
 | `tests/` | tcltests of the ISF and phase-noise chain and of bad input |
-| `signoff/` | `bhandclip.limits.toml` (an equal copy of the locked rows), `bhandclip.toml` (benches, cells, the project's own design rows), `pending` |
+| `signoff/` | `bhandclip.limits.toml` (an equal copy of the locked rows), `bhandclip.toml` (benches, cells, the project's own design rows), `core.toml` (the drawn core alone: DRC, LVS, extraction, its CM capacitance rows), `pending` |
 | `docs/` | `review.md` (the review table, DR1 to DR10 and the second review), `failures.md` (design failures met, cause and fix) |

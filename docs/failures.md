@@ -100,3 +100,31 @@ that the reasoning can be followed, and no bench reproduces them.
     other than typ give no estimate. A way not yet tried: run the chain's circuit at 27 C with each
     device's own temperature offset (the kit's trise, a resistor's dtemp).
 
+
+## Layout (drawn core, layout/core.tcl; each checked by `signoff run signoff/core.toml --only drc,lvs`)
+
+25. **Every port shorted to the substrate in the first LVS.** Cause: the gate's Via1 pad above the top
+    gate bar touched the guard ring's top Metal1, which the kit's MOS generator draws even with no
+    contacts on that side (gtc 0). Fix: no guard rings; each NMOS row carries its own VSS taps at most
+    15 um apart and each PMOS its own n-well tie beside it.
+26. **pSD spacing errors around every MOS (pSD.j, 450 places) with a guard ring and no bottom gate
+    contact.** Cause: the generator then draws the ring's diffusion 0.09 um from the channel, over the
+    gate poly's end. Fix: as 25.
+27. **The generator's own gate Metal2 failed the deck (M2.b).** With conn_gates and viagate 100 the gate
+    bar's Metal2 sits 0.15 um from the strips' Metal2. Fix: viagate 0 and the script's own gate via.
+28. **rppd absent from the layout in LVS (0 against 29).** Cause: Magic writes rppd without EXTBlock
+    (111/0). Fix: the script writes the rectangles into a small GDS, reads it back with 'gds readonly
+    true' and places it in the top cell.
+29. **Metal2 stubs 0.195 um wide (M2.a, 111 to 234 places).** Cause: Magic's micron box report rounds
+    to 10 nm, so offsets read from it put stubs 2.5 to 5 nm off the strips. Fix: boxes read in Magic's
+    internal 5 nm units, a label's lower-left corner, every centre on the 5 nm grid.
+30. **Via2 pads of one net 0.13 um apart (M2.b)** on dummies whose strips all go to VSS at 0.51 um
+    pitch. Fix: pads of one track closer than 0.8 um are joined.
+31. **The second gm device's fingers came back unconnected (LVS: 21 hv devices against 2).** Cause: the
+    script merged its generator defaults after the unit's own parameters, so the B units' 'botc 1'
+    was overwritten and they had no gate contact. Fix: defaults first, the unit's parameters last.
+32. **First floorplan: tank routes of 100 pH and 0.73 ohm a side** (DA and DB units left and right of
+    the axis, the gm pair's drains on 2.6 um TopMetal1 bands 100 um long). Fix: the tank rows mirrored
+    about the gm row (DA, GA, gm, GB, DB), the gm pair as four 10-finger units, TopMetal2 over the
+    drain straps and bands, the bands widened over the channels: 39 pH and 0.049 ohm (still 4 times
+    the 10 pH budget; see README, Layout).
