@@ -42,7 +42,7 @@ set S(cap_dummy) 1                                                        ;# dum
 # drivers of both banks
 set S(drv_w) {p1 2 n1_bp 1 n1_bs 2 p2 2 n2 1}
 # routing
-set S(pitch_gap) 0.52; set S(trk_w) 0.38; set S(stub_w) 0.2; set S(via) 0.28; set S(pad) 0.38
+set S(pitch_gap) 0.45; set S(trk_w) 0.38; set S(stub_w) 0.2; set S(via) 0.28; set S(pad) 0.38
 set S(spine_gap) 0.7; set S(gap) 1.2; set S(row_gap) 1.5; set S(tap_every) 15; set S(ntie) 2.4
 set S(wide_trk) {VSS 1.2 ND 1.6 VDD 0.8 ENB2 0.5}     ;# track and spine widths of the current nets
 set S(strap_max) 28
@@ -100,9 +100,47 @@ foreach side {a b} net {GA GB} {
 }
 set units {}
 foreach {b n} $S(bp_bits) { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
+# the drain-side units on a common centroid: slots taken in point-mirrored pairs from the array's centre
+# outward, each bit's units in pairs (an odd one on the centre slot), bits in turn
+proc centroid {bits ncol} {
+    set n 0; foreach {b k} $bits { incr n $k }
+    set nrow [expr {($n + $ncol - 1) / $ncol}]
+    set slots {}
+    for {set r 0} {$r < $nrow} {incr r} { for {set c 0} {$c < $ncol} {incr c} {
+        lappend slots [list [expr {hypot($r - ($nrow - 1) / 2.0, ($c - ($ncol - 1) / 2.0) / 2.0)}] $r $c]
+    } }
+    set grid {}; set left {}; set odd {}
+    foreach {b k} $bits { dict set left $b [expr {$k / 2}]; if {$k % 2} { lappend odd $b } }
+    set used {}; set idx {}
+    foreach {b k} $bits { dict set idx $b 0 }
+    foreach s [lsort -real -index 0 $slots] {
+        lassign $s - r c
+        if {[dict exists $used "$r $c"]} continue
+        set r2 [expr {$nrow - 1 - $r}]; set c2 [expr {$ncol - 1 - $c}]
+        if {$r == $r2 && $c == $c2} {
+            if {[llength $odd]} { set b [lindex $odd 0]; set odd [lrange $odd 1 end]
+                dict set grid "$r $c" [list $b [dict get $idx $b]]; dict incr idx $b; dict set used "$r $c" 1 }
+            continue
+        }
+        set pick ""
+        foreach {b k} $bits { if {[dict get $left $b] > 0 && ($pick eq "" || [dict get $left $b] > [dict get $left $pick])} { set pick $b } }
+        if {$pick eq ""} break
+        dict incr left $pick -1
+        foreach {rr cc} [list $r $c $r2 $c2] {
+            dict set grid "$rr $cc" [list $pick [dict get $idx $pick]]; dict incr idx $pick; dict set used "$rr $cc" 1
+        }
+    }
+    set out {}
+    for {set r 0} {$r < $nrow} {incr r} { for {set c 0} {$c < $ncol} {incr c} {
+        if {[dict exists $grid "$r $c"]} { lappend out [dict get $grid "$r $c"] }
+    } }
+    foreach b $odd { lappend out [list $b [dict get $idx $b]]; dict incr idx $b }
+    return $out
+}
+set cunits [centroid $S(bp_bits) $S(bp_row)]
 foreach side {a b} net {DA DB} {
     set u($net) {}
-    foreach un $units { lassign $un b i; lappend u($net) [cap c${side}_${b}$i $S(bp_cw) $net x${side}_$b] }
+    foreach un $cunits { lassign $un b i; lappend u($net) [cap c${side}_${b}$i $S(bp_cw) $net x${side}_$b] }
 }
 # the fixed capacitor (DA to DB) ends the DA row next to the gm row, its bottom plate (DB) on a track
 set rl [chunks $u(DA) $S(bp_row)]
