@@ -272,6 +272,8 @@ proc via {n x y {a 0}} {
 proc stack {from to x y} { for {set n $from} {$n < $to} {incr n} { via $n $x $y } }
 # TopMetal1 down to Metal5 (TopVia1)
 proc via5 {x y} { sq metal6 $x $y 1.64; sq metal5 $x $y 0.82; sq via5 $x $y 0.62 }
+# Metal2 down to a substrate contact (VSS) at x y
+proc subtie {x y} { sq via1 $x $y 0.28; sq metal1 $x $y 0.5; sq psubdiffcont $x $y 0.36; sq psubdiff $x $y 0.8 }
 proc trkw {net} { global S; expr {[dict exists $S(wide_trk) $net] ? [dict get $S(wide_trk) $net] : $S(trk_w)} }
 
 # generate a device with its lower left at x y; return its cell and box
@@ -327,10 +329,10 @@ foreach r $ROWS {
         lassign $dv inst gen par tm
         foreach {t net} $tm {
             if {$net eq $strap && $t eq "C1"} continue
+            if {$gen eq "cap_cmim" && [dict get $tm C1] eq "VSS" && [dict get $tm C2] eq "VSS"} continue
             if {$net in $bandnets && $t in {D S}} continue
             if {$net in $gstr && $t eq "G"} continue
-            # (a dummy capacitor, both plates on one net, takes one track below)
-            if {$t in {G R1} || ($t eq "C1" && $net ne [dict get $tm C2])} { lappend up $net } else { lappend dn $net }
+            if {$t in {G R1 C1}} { lappend up $net } else { lappend dn $net }
         }
     }
     set up [lsort -unique $up]; set dn [lsort -unique $dn]
@@ -370,8 +372,12 @@ foreach r $ROWS {
             select cell $inst; move to [um $px1] [um $py1]
             rect metal5 [expr {$x + 0.3}] [expr {$pcy - 0.6}] $px1 [expr {$pcy + 0.6}]
             stack 2 5 [expr {$x + 0.7}] $pcy
-            lappend terms [list [dict get $tm C2] [expr {$x + 0.7}] $pcy down]
             set top [dict get $tm C1]
+            # a dummy unit (both plates on VSS) ties each plate to the substrate beside it: no track
+            set dummy [expr {$top eq "VSS" && [dict get $tm C2] eq "VSS"}]
+            if {$dummy} { subtie [expr {$x + 0.7}] $pcy } else {
+                lappend terms [list [dict get $tm C2] [expr {$x + 0.7}] $pcy down]
+            }
             if {$top eq $strap} {
                 lappend ::CAPS [list $top $px1 $py1 $px2 $py2 $rname]
                 set x [expr {$px2 + $S(gap)}]
@@ -379,7 +385,7 @@ foreach r $ROWS {
                 set sx [expr {$px2 + 1.6}]
                 rect metal6 [expr {($px1 + $px2) / 2.0}] [expr {$pcy - 0.82}] $sx [expr {$pcy + 0.82}]
                 via5 $sx $pcy; stack 2 5 $sx $pcy
-                lappend terms [list $top $sx $pcy [expr {$top eq [dict get $tm C2] ? "down" : "up"}]]
+                if {$dummy} { subtie $sx $pcy } else { lappend terms [list $top $sx $pcy up] }
                 set x [expr {$sx + 0.82 + 2.0}]
             }
             set ybot [expr {min($ybot, $py1)}]
