@@ -107,8 +107,10 @@ are a table at its top.
   gets a Metal4 spine on the left. No general router: the channel order is the net list's.
 - The tank rows are mirrored about the gm row: DA units, GA units, the gm row, GB units, DB units.
   Each row of one net's capacitor units sits under one TopMetal1 strap (TopMetal2 too on the drain
-  side), with a dummy unit at each end; a TopMetal2 bar at the centre of each net's units joins its
-  straps and carries the port (the transformer terminal) at its middle.
+  side), with a dummy unit at each end (both plates tied to the substrate beside it); a TopMetal2 bar
+  at the centre of each net's units joins its straps and carries the port (the transformer terminal)
+  at its middle. The drain-side units stand on a common centroid: each bit's units in point-mirrored
+  pairs about the array's centre (the one unit of C0 on it), DB's rows the mirror of DA's.
 - gm pair: A B B A units of 10 fingers of 10 um x 0.6 um (one instance a finger after extraction, as the
   schematic's m = 20), a dummy unit at each end; drains DA and DB as TopMetal1 and TopMetal2 bands over
   the fingers, the sources T as a Metal4 band between them, gates on TopMetal1 straps (GA above, GB
@@ -120,9 +122,9 @@ are a table at its top.
   their own and places it, read with `gds readonly true`, in the top cell.
 
 Checks (`signoff run signoff/core.toml`; commit of this section, 2026-12-21): KLayout DRC with the
-kit's deck, no violation; LVS, 195 devices and 19 ports match; extraction 6.46 pF of wiring
-capacitance; area 236,000 um2 (270 x 878 um, most of it the bank's 96 um rppd rows and the tail's
-filter capacitor).
+kit's deck, no violation; LVS, 195 devices and 19 ports match; extraction 6.62 pF of wiring
+capacitance; area 230,000 um2 (270 x 855 um, most of it the banks' 96 um rppd rows and the tail's
+filter capacitor). Verdict SIGNOFF OPEN: the two rows below are on `signoff/pending`.
 
 Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
 route from its port to its farthest unit (straight-conductor L, sheet-resistance R, the kit's typical
@@ -131,14 +133,15 @@ to go between the tank and the core in the benches once the core's layout key is
 
 | side | L | R | budget |
 |---|---|---|---|
-| DA / DB | 39.2 / 38.0 pH | 0.049 / 0.048 ohm | <= 10 pH, <= 0.05 ohm |
-| GA / GB | 30.4 / 19.4 pH | 0.36 / 0.25 ohm | <= 10 pH, <= 0.05 ohm |
+| DA / DB | 37.7 / 36.6 pH | 0.048 / 0.047 ohm | <= 10 pH, <= 0.05 ohm |
+| GA / GB | 29.8 / 19.0 pH | 0.36 / 0.25 ohm | <= 10 pH, <= 0.05 ohm |
 
 The drain routes meet the resistance budget and miss the inductance budget by four times: the DA
 units alone (21 plates of 11.7 um) span about 100 x 45 um, and the path from the bar's middle to the
-farthest unit runs 40 um of bar and 51 um of strap. The gate routes' straps over the gm row are 2 um
-TopMetal1 (the drain bands take the fingers' height); GA is longer than GB because the A units are the
-outer ones of A B B A.
+farthest unit runs 37 um of bar and 51 um of strap. The gate routes miss both: their straps over the
+gm row are 2 um TopMetal1 (the drain bands take the fingers' height and TopMetal2), though 0.36 ohm is
+small beside the secondary's own series resistance (about 80 ohm at Qs = 22); GA is longer than GB
+because the A units are the outer ones of A B B A.
 
 Common-mode capacitance of the core alone (bench `layout/core_cm.sp`, 7.5 GHz, drains or gates
 driven together with the other side held, largest of all bits 0 and all bits 1; rows `cm_drain`,
@@ -146,12 +149,12 @@ driven together with the other side held, largest of all bits 0 and all bits 1; 
 
 | figure | budget | extracted, 3 corners | schematic, typ |
 |---|---|---|---|
-| a drain | about 0.55 pF | 0.734 to 0.767 pF (typ 0.751) | 0.545 pF |
-| a gate | about 0.22 pF | 0.613 to 0.633 pF (typ 0.622) | 0.613 pF |
+| a drain | about 0.55 pF | 0.709 to 0.741 pF (typ 0.725) | 0.545 pF |
+| a gate | about 0.22 pF | 0.611 to 0.631 pF (typ 0.620) | 0.613 pF |
 
 Both are open: the gate side's 0.61 pF is the schematic's own (Cgs in series with T, the fine units;
-second review case 1), and the layout adds 0.2 pF a drain. Of that, the extracted netlist puts about
-0.11 pF of wiring on DA itself (27 fF to VSS, 24 fF to T under the drain bands, 16 fF to GA, 43 fF to
+second review case 1), and the layout adds 0.18 pF a drain. Of that, the extracted netlist puts about
+0.13 pF of wiring on DA itself (40 fF to VSS, 25 fF to T under the drain bands, 17 fF to GA, 44 fF to
 the bank's inner nodes); the rest comes through the devices' drawn geometry and the units' inner nodes,
 not yet split. The gate's AC conductance at 4 GHz reads 0.17 mS a side extracted against 0.03 mS on
 the schematic (the gate's susceptance is 15.6 mS), not yet explained; the gm fingers come back as 20

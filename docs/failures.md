@@ -126,5 +126,8 @@ that the reasoning can be followed, and no bench reproduces them.
 32. **First floorplan: tank routes of 100 pH and 0.73 ohm a side** (DA and DB units left and right of
     the axis, the gm pair's drains on 2.6 um TopMetal1 bands 100 um long). Fix: the tank rows mirrored
     about the gm row (DA, GA, gm, GB, DB), the gm pair as four 10-finger units, TopMetal2 over the
-    drain straps and bands, the bands widened over the channels: 39 pH and 0.049 ohm (still 4 times
-    the 10 pH budget; see README, Layout).
+    drain straps and bands, the bands widened over the channels: 38 pH and 0.048 ohm (still nearly 4
+    times the 10 pH budget; see README, Layout).
+33. **Capacitor dummies added 25 fF to each drain's CM capacitance** (DA to VSS from 27 to 52 fF,
+    extracted): their VSS track ran the whole row under the drain straps. Fix: each dummy plate is tied
+    to the substrate beside its own via stack; 40 fF remain (the bars and straps over VSS wiring).
