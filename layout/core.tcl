@@ -45,13 +45,13 @@ set S(drv_w) {p1 2 n1_bp 1 n1_bs 2 p2 2 n2 1}
 set S(pitch_gap) 0.45; set S(trk_w) 0.38; set S(stub_w) 0.2; set S(via) 0.28; set S(pad) 0.38
 set S(spine_gap) 0.7; set S(gap) 1.2; set S(row_gap) 1.5; set S(tap_every) 15; set S(ntie) 2.4
 set S(wide_trk) {VSS 1.2 ND 1.6 VDD 0.8 ENB2 0.5}     ;# track and spine widths of the current nets
-set S(strap_max) 28
+set S(strap_max) 28; set S(strap_min) 6.0          ;# TopMetal1 straps over a row of units
 # TopMetal2 bars: x from the axis and width; rows of a net's units are centred on its bar
 set S(bar) {DA {0 28} DB {0 28} GA {-23 12} GB {-23 12}}
 # the drain side's straps and bands carry TopMetal2 over their TopMetal1 (the bars cross no other)
 set S(tm2) {DA DB}
 set S(band) 3.2;  set S(band_h) 2.6; set S(tband_h) 2.0                  ;# gm row bands from its centre
-set S(gstrap_h) 2.0; set S(gstrap_gap) 1.8
+set S(gstrap_h) 5.0; set S(gstrap_gap) 1.8
 # route parasitics: sheet resistance (ohm/sq, typical, the kit's extraction rules) and thickness (um)
 # of TopMetal1 and TopMetal2
 set S(rs_m6) 0.018; set S(t_m6) 2.0; set S(rs_m7) 0.011; set S(t_m7) 3.0
@@ -604,7 +604,7 @@ foreach net $WIDE {
             set y1 [expr {min($y1, $b)}]; set y2 [expr {max($y2, $d)}]
         }
         set cy [expr {($y1 + $y2) / 2.0}]
-        set hh [expr {min($S(strap_max), max(4.0, $y2 - $y1 - 1.2)) / 2.0}]
+        set hh [expr {min($S(strap_max), max($S(strap_min), $y2 - $y1 - 1.2)) / 2.0}]
         rect metal6 [expr {$x1 + 0.6}] [expr {$cy - $hh}] [expr {$x2 - 0.6}] [expr {$cy + $hh}]
         if {$net in $S(tm2)} {
             rect metal7 [expr {$x1 + 0.6}] [expr {$cy - $hh}] [expr {$x2 - 0.6}] [expr {$cy + $hh}]
