@@ -116,32 +116,33 @@ are a table at its top.
   the fingers, the sources T as a Metal4 band between them, gates on TopMetal1 straps (GA above, GB
   below). The EN switch units sit at both ends of the gm row on the same T band.
 - Tail mirror: 8 units of 14 fingers about the diode, a dummy at each end. Bank switches in one row a
-  bank (dummies at the ends), weights by unit count; resistors in rows; substrate taps at most 15 um
-  apart along every NMOS row, an n-well tie beside each PMOS.
+  bank (dummies at the ends), weights by unit count; resistors in rows; a substrate tap before any
+  NMOS placed more than 15 um past the last tap, an n-well tie beside each PMOS.
 - Magic writes rppd without EXTBlock (111/0): the script writes those rectangles into a small GDS of
   their own and places it, read with `gds readonly true`, in the top cell.
 
 Checks (`signoff run signoff/core.toml`; commit of this section, 2026-12-21): KLayout DRC with the
-kit's deck, no violation; LVS, 195 devices and 19 ports match; extraction 6.62 pF of wiring
-capacitance; area 230,000 um2 (270 x 855 um, most of it the banks' 96 um rppd rows and the tail's
+kit's deck, no violation; LVS, 195 devices and 19 ports match; extraction 6.63 pF of wiring
+capacitance; area 232,000 um2 (270 x 861 um, most of it the banks' 96 um rppd rows and the tail's
 filter capacitor). Verdict SIGNOFF OPEN: the two rows below are on `signoff/pending`.
 
 Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
-route from its port to its farthest unit (straight-conductor L, sheet-resistance R, the kit's typical
-TopMetal sheet resistances) and writes them as lumped elements into `cells/core_routes.sp` (generated;
+route from its port to its farthest unit (straight-conductor L, sheet-resistance R with the typical
+TopMetal sheet resistances of the kit's extraction rules) and writes them as lumped elements into `cells/core_routes.sp` (generated;
 to go between the tank and the core in the benches once the core's layout key is set):
 
 | side | L | R | budget |
 |---|---|---|---|
-| DA / DB | 37.7 / 36.6 pH | 0.048 / 0.047 ohm | <= 10 pH, <= 0.05 ohm |
-| GA / GB | 29.8 / 19.0 pH | 0.36 / 0.25 ohm | <= 10 pH, <= 0.05 ohm |
+| DA / DB | 38.5 / 37.3 pH | 0.048 / 0.048 ohm | <= 10 pH, <= 0.05 ohm |
+| GA / GB | 25.7 / 16.5 pH | 0.15 / 0.11 ohm | <= 10 pH, <= 0.05 ohm |
 
-The drain routes meet the resistance budget and miss the inductance budget by four times: the DA
-units alone (21 plates of 11.7 um) span about 100 x 45 um, and the path from the bar's middle to the
-farthest unit runs 37 um of bar and 51 um of strap. The gate routes miss both: their straps over the
-gm row are 2 um TopMetal1 (the drain bands take the fingers' height and TopMetal2), though 0.36 ohm is
-small beside the secondary's own series resistance (about 80 ohm at Qs = 22); GA is longer than GB
-because the A units are the outer ones of A B B A.
+The drain routes meet the resistance budget and miss the inductance budget by nearly four times: the
+DA units are three rows of seven 11.7 um plates, each row about 106 um long, and the path from the
+bar's middle to the farthest unit runs 39 um of bar and 51 um of strap. The gate routes miss both: their straps over the
+gm row are 5 um of TopMetal1 alone (TopMetal2 there would meet the drain bars), and GA's runs 39 um
+from its bar, offset from the axis by the drain bar, to the outer A unit; 0.15 ohm is about a tenth of
+the secondary's own series resistance (1.6 ohm at Qs = 22, 4 GHz). GA is longer than GB because the A
+units are the outer ones of A B B A.
 
 Common-mode capacitance of the core alone (bench `layout/core_cm.sp`, 7.5 GHz, drains or gates
 driven together with the other side held, largest of all bits 0 and all bits 1; rows `cm_drain`,
@@ -149,12 +150,12 @@ driven together with the other side held, largest of all bits 0 and all bits 1; 
 
 | figure | budget | extracted, 3 corners | schematic, typ |
 |---|---|---|---|
-| a drain | about 0.55 pF | 0.709 to 0.741 pF (typ 0.725) | 0.545 pF |
-| a gate | about 0.22 pF | 0.611 to 0.631 pF (typ 0.620) | 0.613 pF |
+| a drain | about 0.55 pF | 0.711 to 0.743 pF (typ 0.728) | 0.545 pF |
+| a gate | about 0.22 pF | 0.619 to 0.639 pF (typ 0.628) | 0.613 pF |
 
 Both are open: the gate side's 0.61 pF is the schematic's own (Cgs in series with T, the fine units;
-second review case 1), and the layout adds 0.18 pF a drain. Of that, the extracted netlist puts about
-0.13 pF of wiring on DA itself (40 fF to VSS, 25 fF to T under the drain bands, 17 fF to GA, 44 fF to
+second review case 1), and the layout adds 0.18 pF a drain and 15 fF a gate. Of the drain's, the
+extracted netlist puts about 0.13 pF of wiring on DA itself (38 fF to VSS, 25 fF to T under the drain bands, 20 fF to GA, 44 fF to
 the bank's inner nodes); the rest comes through the devices' drawn geometry and the units' inner nodes,
 not yet split. The gate's AC conductance at 4 GHz reads 0.17 mS a side extracted against 0.03 mS on
 the schematic (the gate's susceptance is 15.6 mS), not yet explained; the gm fingers come back as 20
