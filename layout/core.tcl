@@ -7,17 +7,18 @@
 # runs a channel of Metal3 tracks, one a net; each terminal drops a Metal2 stub to its net's track
 # (gates, resistor tops and capacitor top plates up; sources, drains, n-wells, resistor bottoms and
 # bottom plates down). A net on more than one track, or a port, gets a Metal4 spine on the left, tied
-# to its tracks by Via3. The tank nets are wide and mirrored about the axis: the gate-side units of GA
-# (left) and GB (right) share one row, the drain-side units of DA (left) and DB (right) share rows, and
-# each net's units in a row sit under one TopMetal1 strap. The gm pair's row carries DA and DB as
-# TopMetal1 bands over its fingers, T as a Metal4 band between them, and GA, GB as TopMetal1 straps
-# above it. A TopMetal2 bar at the centre of each net's units joins its straps and bands and carries
-# the port (the transformer terminal) at its middle. Sizes and counts are in the table; a resize is an
-# edit of the table.
+# to its tracks by Via3. The tank nets are wide and mirrored about the gm row: rows of DA units, GA
+# units, the gm row, GB units, DB units; each row of one net's units sits under one TopMetal1 strap
+# (with TopMetal2 on the drain side), a dummy unit at each end. The gm row carries DA and DB as
+# TopMetal bands over its fingers, T as a Metal4 band between them, GA on a TopMetal1 strap above it
+# and GB below. A TopMetal2 bar at the centre of each net's units joins its straps and bands and
+# carries the port (the transformer terminal) at its middle. The route of each tank net from its port
+# to its farthest unit is written as lumped L and R (PR5). Sizes and counts are in the table; a resize
+# is an edit of the table (and of the row lists below it where a cell's structure changes).
 
 # ---------------------------------------------------------------- sizes (um) and counts
-# gm pair (cells/gm_pair.sp): 20 fingers of 10u x 0.6u a side, drawn as units of 2 fingers (drain in
-# the middle, source T outside) of 10 fingers, A B B A, a dummy unit at each end (all on VSS)
+# gm pair (cells/gm_pair.sp): 20 fingers of 10u x 0.6u a side, drawn as units of 10 fingers (sources T
+# on the outer strips), A B B A, a dummy unit of 2 fingers at each end (all its terminals on VSS)
 set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_units) 2;   set S(gm_nf) 10
 # tail (core_tail in cells/core.sp): mirror MT in units about the diode MD, a dummy at each end; the
 # EN switch ME in units at both ends of the gm row, so that T stays on the gm row's band
@@ -30,12 +31,12 @@ set S(cc_w) 21.9
 set S(rn_l) 19;   set S(rf_l) 57
 # primary bank (cells/bank_pri.sp): units a bit (weights by unit count), switch a unit
 set S(bp_bits) {band 6 c3 8 c2 4 c1 2 c0 1}
-set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 7   ;# units a side a row
+set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 7   ;# units a row
 set S(bp_sw_w) 7.5; set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13                  ;# 60u in 8 fingers
 set S(bp_rg_l) 19.2; set S(bp_rx_l) 96; set S(bp_rvm_l) 77
 # secondary bank (cells/bank_sec.sp): units a bit on each side
 set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
-set S(bs_ca) 2.9; set S(bs_cb) 3.27; set S(bs_vm) 10; set S(bs_row) 8        ;# units a side a row
+set S(bs_ca) 2.9; set S(bs_cb) 3.27; set S(bs_vm) 10; set S(bs_row) 8        ;# units a row
 set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 8u in 2 fingers
 set S(bs_rn_l) 96; set S(bs_rvm_l) 77
 set S(cap_dummy) 1                                                        ;# dummy units at row ends
