@@ -101,11 +101,42 @@ that the reasoning can be followed, and no bench reproduces them.
     device's own temperature offset (the kit's trise, a resistor's dtemp).
 
 
+## Layout (drawn core, layout/core.tcl; each checked by `signoff run signoff/core.toml --only drc,lvs`)
+
+25. **Every port shorted to the substrate in the first LVS.** Cause: the gate's Via1 pad above the top
+    gate bar touched the guard ring's top Metal1, which the kit's MOS generator draws even with no
+    contacts on that side (gtc 0). Fix: no guard rings; each NMOS row carries its own VSS taps at most
+    15 um apart and each PMOS its own n-well tie beside it.
+26. **pSD spacing errors around every MOS (pSD.j, 450 places) with a guard ring and no bottom gate
+    contact.** Cause: the generator then draws the ring's diffusion 0.09 um from the channel, over the
+    gate poly's end. Fix: as 25.
+27. **The generator's own gate Metal2 failed the deck (M2.b).** With conn_gates and viagate 100 the gate
+    bar's Metal2 sits 0.15 um from the strips' Metal2. Fix: viagate 0 and the script's own gate via.
+28. **rppd absent from the layout in LVS (0 against 29).** Cause: Magic writes rppd without EXTBlock
+    (111/0). Fix: the script writes the rectangles into a small GDS, reads it back with 'gds readonly
+    true' and places it in the top cell.
+29. **Metal2 stubs 0.195 um wide (M2.a, 111 to 234 places).** Cause: Magic's micron box report rounds
+    to 10 nm, so offsets read from it put stubs 2.5 to 5 nm off the strips. Fix: boxes read in Magic's
+    internal 5 nm units, a label's lower-left corner, every centre on the 5 nm grid.
+30. **Via2 pads of one net 0.13 um apart (M2.b)** on dummies whose strips all go to VSS at 0.51 um
+    pitch. Fix: pads of one track closer than 0.8 um are joined.
+31. **The second gm device's fingers came back unconnected (LVS: 21 hv devices against 2).** Cause: the
+    script merged its generator defaults after the unit's own parameters, so the B units' 'botc 1'
+    was overwritten and they had no gate contact. Fix: defaults first, the unit's parameters last.
+32. **First floorplan: tank routes of 100 pH and 0.73 ohm a side** (DA and DB units left and right of
+    the axis, the gm pair's drains on 2.6 um TopMetal1 bands 100 um long). Fix: the tank rows mirrored
+    about the gm row (DA, GA, gm, GB, DB), the gm pair as four 10-finger units, TopMetal2 over the
+    drain straps and bands, the bands widened over the channels: 38 pH and 0.048 ohm (still nearly 4
+    times the 10 pH budget; see README, Layout).
+33. **Capacitor dummies added 25 fF to each drain's CM capacitance** (DA to VSS from 27 to 52 fF,
+    extracted): their VSS track ran the whole row under the drain straps. Fix: each dummy plate is tied
+    to the substrate beside its own via stack; 40 fF remain (the bars and straps over VSS wiring).
+
 ## Benches (second issue)
 
-25. **The tune benches read the carrier 0.22% low** (FC8). Cause: gear integration at 4 ps (hi FF, typ,
+34. **The tune benches read the carrier 0.22% low** (FC8). Cause: gear integration at 4 ps (hi FF, typ,
     the 45 ns run: 4.355961 GHz at 4 ps, 4.365031 at 2 ps, 4.365435 at 1 ps). Fix: every tune code at
     2 ps, within 0.01% of 1 ps; the measurement stands in benches/tune.inc.
-26. **A first fix ran only 00, 88 and FF at 2 ps and read the fine cover 15% high** (hi typ, step 0 to
+35. **A first fix ran only 00, 88 and FF at 2 ps and read the fine cover 15% high** (hi typ, step 0 to
     1: 2.016 against 1.759 with every code at 2 ps). Cause: f(0x00) at 2 ps against f(0x0F) and
     f(0x10) at 4 ps, each 9 MHz low, on a step of about 40 MHz. Fix: one step for every code.
