@@ -5,7 +5,8 @@
 * t90_ns from EN to the first cycle at 90% of the amplitude of the last 20 cycles (35 to 40 ns; the
 * startup bench finds 90% at 11 ns at slow_cold, and the amplitude within 0.5% of its 262 ns value by
 * 40 ns), worst of the two codes.
-* Runs: 2 transients of 40 ns, one ngspice thread.
+* Runs: 2 transients of 40 ns, one ngspice thread. Measured (signoff sim, 2 samples, slow_cold, first
+* cut's cells): t90 9.72 and 10.30 ns at lo 00, 5.31 and 5.79 ns at hi FF.
 .param band=0 code=0
 .include benches/dut.sp
 .options method=gear
