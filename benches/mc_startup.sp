@@ -3,8 +3,7 @@
 * As the startup bench, but short: from the EN-low operating point, EN up at 1 ns, the seeded
 * thermal-level kick (benches/dut.sp), 40 ns at lo 00 and hi FF. Post script benches/mc_startup_post.tcl:
 * t90_ns from EN to the first cycle at 90% of the amplitude of the last 20 cycles (35 to 40 ns; the
-* startup bench finds 90% at 11 ns at slow_cold, and the amplitude within 0.5% of its 262 ns value by
-* 40 ns), worst of the two codes.
+* startup bench, 262 ns, finds 90% at about 11 ns at slow_cold), worst of the two codes.
 * Runs: 2 transients of 40 ns, one ngspice thread. Measured (signoff sim, 2 samples, slow_cold, first
 * cut's cells): t90 9.72 and 10.30 ns at lo 00, 5.31 and 5.79 ns at hi FF.
 .param band=0 code=0
