@@ -7,14 +7,16 @@
 #                                                     (four phase-noise chains, about 70 core-minutes)
 #   make stress-scan [RANGE=lo] [CORNER=slow_cold] [VDD=1.26] [JOBS=4]
 #                                                    peak gm stress at every coarse code, both fine ends
-#   make test                                        tcltests, then signoff run (the sign-off)
-#   make signoff                                     signoff run alone
+#   make test                                        tcltests, then the sign-off (make signoff)
+#   make signoff                                     draws and extracts the core, then signoff run of the
+#                                                     core alone (signoff/core.toml) and of the DCO
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
 # (that process at 1.20 V, 27 C). Not built yet: model (issue 3).
 #   make layout                                      draw the core (layout/core.tcl): build/gds/core.gds,
 #                                                     cells/core_routes.sp, docs/core_layout.png
 #   make drc | lvs | pex                              the core's KLayout DRC, LVS (Magic and netgen), C-only
-#                                                     extraction, through signoff (signoff/core.toml)
+#                                                     extraction, through signoff (signoff/core.toml); pex
+#                                                     also writes the merged netlist the benches simulate
 
 RANGE ?= lo
 CODE ?= 0x5A
@@ -25,7 +27,7 @@ export PDK ?= ihp-sg13g2
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: tune isf pn fom stress-scan test tcltest signoff layout drc lvs pex model
+.PHONY: tune isf pn fom stress-scan test tcltest signoff layout drc lvs pex extracted model
 
 tune:
 	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
@@ -51,9 +53,12 @@ fom:
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff:
+# The sign-off: the core alone (its DRC, LVS, extraction and row), then the DCO, whose benches simulate
+# the core's extraction merged (make pex). The core is drawn afresh first.
+signoff: layout extracted
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/core.toml
 	signoff run signoff/bhandclip.toml
 
 test: tcltest signoff
@@ -76,6 +81,13 @@ lvs: build/gds/core.gds
 
 pex: build/gds/core.gds
 	signoff run signoff/core.toml --only pex
+	$(MAKE) extracted
+
+# the netlist that the DCO's benches simulate: signoff's extraction of the core with its parallel
+# fingers merged (layout/pex_merge.tcl)
+extracted: build/gds/core.gds
+	signoff extract signoff/core.toml core
+	$(TCLSH) layout/pex_merge.tcl build/extracted/core.spice build/extracted/core_merged.spice
 
 model:
 	@echo "make $@: not built yet (model with issue 3; see signoff/pending)" >&2

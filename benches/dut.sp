@@ -2,6 +2,7 @@
 * Parameters the deck sets: band (0 low range, 1 high range), code (0 to 255: CODE[7:4] = C3..C0,
 * CODE[3:0] = F3..F0). vdd and iref come from the corner.
 .include cells/tank.sp
+.include cells/core_routes.sp
 .include cells/bhandclip.sp
 * (band and code have no default here: each deck sets them)
 VDD VDD 0 {vdd}

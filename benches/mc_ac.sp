@@ -16,6 +16,8 @@
 * benches), one ngspice thread.
 .param band=0 code=0
 .include benches/dut.sp
+* KLU, as the transient benches (the extracted core's wiring capacitances)
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -7,7 +7,9 @@
 * (signoff run of 2026-12-20, eight runs side by side on 8 cores): 400 to 590 s a corner.
 .param band=0 code=0
 .include benches/dut.sp
-.options method=gear
+* KLU: with the extracted core's wiring capacitances the default sparse solver spent 40 s factoring
+* where KLU spends 1.9 (power bench, 12 ns: 60 s in all against 16 s; the schematic 13.5 s)
+.options method=gear klu
 .control
 set num_threads=1
 set filetype=binary

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval dco {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
-    variable cells {gm_pair tail gbias bank_pri bank_sec buffer div2}
+    variable cells {core gm_pair tail gbias bank_pri bank_sec buffer div2}
     # process letters to the kit's MOS corner sections; passives: typ, wcs, bcs
     variable mos {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
 }
