@@ -1,10 +1,11 @@
 * stress: peak voltages on the gm pair at 1.26 V (rows vgd_pk, vdg_pk, vgs_pk, run at vdd = 1.26 V at
 * every corner), from the EN-low operating point through EN and 60 ns of oscillation, at the end
-* codes of both ranges (lo 00, lo FF, hi 00, hi FF). Also the design figures sw_pk_v (bank switches)
-* and lv_pk_v (every sg13_lv device), and lv_jfwd_v (largest junction forward bias on any lv device).
-* Post script benches/stress_post.tcl reads the four raw files.
-* Runs: 4 transients of 60 ns, one ngspice thread, and the peak scan of every device. Measured cost
-* (signoff run of 2026-12-20, eight runs side by side on 8 cores): 400 to 590 s a corner.
+* codes of both ranges (lo 00, lo FF, hi 00, hi FF) and at the codes of largest swing (FC6): lo C3
+* and hi 80, where the first cut's review read 27 mV more VDG than at the end codes (ss, 1.26 V,
+* -40 C); `make stress-scan` scans every coarse code at both fine ends for them. Also the design
+* figures sw_pk_v (bank switches), lv_pk_v (every sg13_lv device) and lv_jfwd_v (largest junction
+* forward bias on any lv device). Post script benches/stress_post.tcl reads the raw files.
+* Runs: 6 transients of 60 ns, one ngspice thread, and the peak scan of every device.
 .param band=0 code=0
 .include benches/dut.sp
 * KLU: with the extracted core's wiring capacitances the default sparse solver spent 40 s factoring
@@ -14,29 +15,22 @@
 set num_threads=1
 set filetype=binary
 alterparam band=0
-alterparam code=0
-reset
-save all
-tran 4p 60n
-write stress_lo_0.raw
-destroy all
-alterparam code=255
-reset
-save all
-tran 4p 60n
-write stress_lo_255.raw
-destroy all
+foreach c 0 255 195
+  alterparam code=$c
+  reset
+  save all
+  tran 4p 60n
+  write stress_lo_$c.raw
+  destroy all
+end
 alterparam band=1
-alterparam code=0
-reset
-save all
-tran 4p 60n
-write stress_hi_0.raw
-destroy all
-alterparam code=255
-reset
-save all
-tran 4p 60n
-write stress_hi_255.raw
+foreach c 0 255 128
+  alterparam code=$c
+  reset
+  save all
+  tran 4p 60n
+  write stress_hi_$c.raw
+  destroy all
+end
 .endc
 .end

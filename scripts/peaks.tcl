@@ -168,3 +168,21 @@ proc peaks::device_peaks {devices file} {
     }
     return $out
 }
+
+# Device classes by their nets, so that the schematic (hierarchical names, xdut.xcore.xgm.xm1) and the
+# core's flat extraction (renumbered devices, nets named xbp_xu_c3_xa for xbp/xu_c3/xa) read alike.
+# A gm device: an sg13_hv_nmos whose gate is not ground (the drawn dummies have every terminal at VSS).
+proc peaks::is_gm {dev} {
+    lassign $dev path kind d g s b
+    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0"}
+}
+# A bank switch: an sg13_lv_nmos whose drain and source are both bank nodes (under bank_pri xbp or
+# bank_sec xbs) and neither the banks' mid rail VM: the drivers have a terminal on VDD, VSS or VM.
+proc peaks::is_bank_switch {dev} {
+    lassign $dev path kind d g s b
+    if {$kind ne "sg13_lv_nmos"} { return 0 }
+    foreach n [list $d $s] {
+        if {![regexp {\.xb[ps][._]} $n] || [regexp {[._]vm$} $n]} { return 0 }
+    }
+    return 1
+}

@@ -26,10 +26,10 @@ proc one {range ctext cname vdd dir} {
     set cwd [pwd]; cd $dir; spice::run scan.sp; cd $cwd
     set gm {}
     foreach d [peaks::devices [concat [lmap x $dco::cells {file join $dco::root cells $x.sp}] \
-            [list [file join $dco::root cells tank.sp] [file join $dco::root cells bhandclip.sp]]] bhandclip xdut [dco::dut_nets]] {
-        if {[string match *.xgm.* [lindex $d 0]] && [lindex $d 1] eq "sg13_hv_nmos"} { lappend gm $d }
+            [lmap x {tank core_routes bhandclip} {file join $dco::root cells $x.sp}]] bhandclip xdut [dco::dut_nets]] {
+        if {[peaks::is_gm $d]} { lappend gm $d }
     }
-    if {![llength $gm]} { spice::die "no gm device found under xdut.xgm" }
+    if {![llength $gm]} { spice::die "no gm device found (an sg13_hv_nmos with its gate off ground)" }
     set gd 0; set dg 0; set gs 0
     foreach p [peaks::device_peaks $gm [file join $dir scan.raw]] {
         lassign $p path kind vgs vgd vds pair jfwd gdp dgp

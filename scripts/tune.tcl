@@ -49,7 +49,7 @@ bench::fig f_ghz [expr {$f / 1e9}]
 bench::fig drain_swing_v [spice::amplitude $tw $w(da) 40e-9 60e-9]
 bench::fig gate_swing_v [spice::amplitude $tw $w(ga) 40e-9 60e-9]
 bench::fig t_mean_v [spice::mean $w(t)]
-set files [list {*}[lmap x $dco::cells {file join $dco::root cells $x.sp}] [file join $dco::root cells tank.sp] [file join $dco::root cells bhandclip.sp]]
+set files [list {*}[lmap x $dco::cells {file join $dco::root cells $x.sp}] {*}[lmap x {tank core_routes bhandclip} {file join $dco::root cells $x.sp}]]
 set devs [peaks::devices $files bhandclip xdut [dco::dut_nets]]
 puts [format "%-34s %-13s %7s %7s %7s %7s %7s" device kind vgs_pk vgd_pk vds_pk pair_pk jfwd_pk]
 foreach p [peaks::device_peaks $devs [file join $outdir tune.raw]] {
