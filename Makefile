@@ -3,6 +3,9 @@
 #                                                     peak voltages of every device and the worst by type
 #   make isf   [RANGE=hi] [CODE=0xFF] [CORNER=tt]    impulse sensitivity function at 32 phases
 #   make pn    [RANGE=hi] [CODE=0xFF] [CORNER=typ]   phase noise at 100 kHz, 1 MHz, 3 MHz (an estimate)
+#   make push  [RANGE=hi] [CODE=0xFF] [CORNER=typ]  frequency pushing of the largest low-frequency source
+#                                                     against the chain's share (after make pn)
+#   make tempcheck [RANGE=hi] [CODE=0xFF] [CORNER=typ]  the chain's temperature check alone
 #   make fom   [CORNER=typ]                          FoM at the end codes of both ranges and its spread
 #                                                     (four phase-noise chains, about 70 core-minutes)
 #   make test                                        tcltests, then signoff run (the sign-off)
@@ -16,7 +19,7 @@ CORNER ?= typ
 TCLSH ?= tclsh
 export PDK ?= ihp-sg13g2
 
-.PHONY: tune isf pn fom test tcltest signoff layout lvs pex model
+.PHONY: tune isf pn push tempcheck fom test tcltest signoff layout lvs pex model
 
 tune:
 	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
@@ -31,6 +34,16 @@ pn: RANGE = hi
 pn: CODE = 0xFF
 pn:
 	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER)
+
+push: RANGE = hi
+push: CODE = 0xFF
+push:
+	$(TCLSH) scripts/push.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER)
+
+tempcheck: RANGE = hi
+tempcheck: CODE = 0xFF
+tempcheck:
+	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER) --temp-check-only 1
 
 fom:
 	$(TCLSH) scripts/fom.tcl --corner $(CORNER)

@@ -5,7 +5,7 @@
 # tclsh scripts/isf.tcl --circuit FILE --pos NODE --neg NODE --inject "NODE=C ..."
 #     [--mirror "DA=DB ..."] --settle-ns N [--cycles 20] [--phases 32] --dq CHARGE --out DIR
 #     [--step-ps 1] [--options "method=gear reltol=1e-4"] [--lin-phases N] [--settle-check fail|report]
-#     [--supply VSOURCE=NODE] [--reuse-settle 1]
+#     [--supply VSOURCE=NODE] [--reuse-settle 1] [--coarse-ps C --fine-ns 20] [--node-cycles "NODE=N ..."]
 #
 # 1. Settles for N ns; settled means the amplitude of v(pos,neg) over two 20-cycle windows 200 ns
 #    apart agrees within 0.1% (settle_err_pct). The same ngspice session then runs on to within about
@@ -31,6 +31,17 @@
 #    settle check's later 20-cycle window.
 # The injection sources (one a node, zero until a run sets its PWL) are in the circuit from the
 # settling run on, so the restored circuit is the saved one.
+# --coarse-ps C: settling in two stages, C ps up to --settle-ns (the settle check there), then
+#    --fine-ns at --step-ps before the snapshot (see "settle, save, run on unperturbed" below); prints
+#    settle_fine_err_pct (the fine stage's last 20 cycles against 20 cycles half the stage earlier) and
+#    settle_fine_vs_coarse_pct (its amplitude against the coarse stage's last 20 cycles).
+# --node-cycles NODE=N: that node's injection runs end after N + 2 periods (N from 8 to --cycles) and
+#    its shift is the mean of the 5 crossings before the last; for nodes whose shift has settled by
+#    then (measured on the DCO: pn_chain.tcl's header). The linearity runs take the first node's N.
+# --phase-step 2: injection runs at the even phases only; each odd phase's shift is the periodic cubic
+#    through its four injected neighbours, (-a + 9 b + 9 c - d) / 16 (all runs still carry the corners
+#    of every phase's pulse). The linearity check repeats injected phases only (--lin-phases must
+#    pick even ones). Measured on the DCO in pn_chain.tcl's header.
 # --reuse-settle 1: a settling deck identical to one already run in DIR is not run again; its output,
 #    snapshot and cost (settle.cost) are taken (for re-running a chain's later steps; benches never).
 # Writes DIR/isf.tsv, DIR/dphi.tsv, DIR/state, DIR/state.snap, DIR/circuit_snap.cir; prints
@@ -57,6 +68,10 @@ set spec {
     {supply string "" "VSOURCE=NODE: print the supply power over the settled window"}
     {pulse-frac posnumber 0.01 "injection pulse width as a fraction of the period"}
     {reuse-settle int 0 "1: reuse the settling run already in --out if its deck is the same"}
+    {node-cycles string "" "NODE=N list: fewer cycles (8 to --cycles) for the runs of these injection nodes"}
+    {phase-step posint 1 "1: inject at every phase; 2: at every other phase, the rest interpolated"}
+    {coarse-ps number 0 "step of the settling transient in ps (0: --step-ps throughout; else two stages)"}
+    {fine-ns posnumber 20 "with --coarse-ps: the fine stage before the snapshot in ns"}
 }
 set o [spice::parse_opts $argv $spec]
 set dq [dict get $o dq]
@@ -75,6 +90,16 @@ if {[dict size $supply] > 1} { spice::die "--supply: give one VSOURCE=NODE pair"
 set inject [spice::parse_pairs --inject [dict get $o inject] 1]
 if {[dict size $inject] == 0} { spice::die "--inject: empty; give NODE=CAPACITANCE pairs" }
 set mirror [spice::parse_pairs --mirror [dict get $o mirror] 0]
+set pstep [dict get $o phase-step]
+if {$pstep ni {1 2}} { spice::die "--phase-step: '$pstep' is not valid; valid: 1 2" }
+if {$pstep == 2 && ($phases % 2 || $phases < 8)} { spice::die "--phase-step 2: --phases must be even and 8 or more" }
+if {$pstep == 2 && ($phases / $linph) % 2} { spice::die "--phase-step 2: --lin-phases $linph would repeat phases that are not injected; give at most [expr {$phases / 2}]" }
+set ncyc [spice::parse_pairs --node-cycles [dict get $o node-cycles] 1]
+dict for {n nc} $ncyc {
+    if {![dict exists $inject $n]} { spice::die "--node-cycles: '$n' is not an --inject node; valid: [dict keys $inject]" }
+    if {$nc != int($nc) || $nc < 8 || $nc > $cycles} { spice::die "--node-cycles: $n=$nc; give a whole number of cycles from 8 to --cycles ($cycles)" }
+    dict set ncyc $n [expr {int($nc)}]
+}
 dict for {a b} $mirror {
     if {![dict exists $inject $a]} { spice::die "--mirror: '$a' is not an --inject node; valid: [dict keys $inject]" }
     if {$phases % 2} { spice::die "--phases: must be even when --mirror is given" }
@@ -142,14 +167,39 @@ dict for {vs node} $supply {
 # time step after the predicted next rising crossing (as ngspice rounds it, to 6 digits) and snsave
 # there, then run on (cycles+3) periods. tstop only bounds the session: the settling check below
 # allows T < (settle - 200 ns) / 21.
-set tbound [expr {max(1.2 * $settle, $settle + ($cycles + 5) * ($settle - 200e-9) / 21.0 + 1e-9)}]
-set td [expr {0.9 * $settle}]
+# --coarse-ps C (two stages): the settling transient up to --settle-ns runs at the coarse step C, and
+# the settle check reads its two windows there; it ends with a snapshot (coarse.snap), whose largest
+# time step is then set to --step-ps (a copy, coarse_fine.snap: ngspice keeps the transient's final
+# time, print step and largest step as three doubles in a row, found by their values; every
+# occurrence is rewritten, and none found ends the run). The second stage restores that copy and
+# runs --fine-ns at the fine step before the period measurement, the snapshot and the unperturbed
+# continuation above, so that every later run restores a state settled at the fine step. Its largest
+# time step is checked from its output (at most the fine step). The ISF's amplitudes and the
+# supply's power are read over the last 20 cycles of the fine stage.
+set coarse [expr {[dict get $o coarse-ps] * 1e-12}]
+set two [expr {$coarse > 0}]
+set fine [expr {$two ? [dict get $o fine-ns] * 1e-9 : 0.0}]
+set send [expr {$settle + $fine}]
+set tbound [expr {max(1.2 * $send, $send + ($cycles + 5) * ($settle - 200e-9) / 21.0 + 1e-9)}]
+set td [expr {$two ? $send - 0.5 * $fine : 0.9 * $settle}]
 set d [file join $out settle.cir]
 set sfile [file join $out settle.txt]
-set body "set numdgt=15
-save [join $saves { }]
+set csnap [file join $out coarse.snap]
+set cfsnap [file join $out coarse_fine.snap]
+set cfile [file join $out settle_coarse.txt]
+if {$two} {
+    set start "setcs isf_ckt = \"$snapckt\"
+setcs isf_csnap = \"$cfsnap\"
+snload \$isf_ckt \$isf_csnap
+stop when time > $send
+resume"
+} else {
+    set start "save [join $saves { }]
 stop when time > $settle
-tran $step $tbound 0 $step
+tran $step $tbound 0 $step"
+}
+set body "set numdgt=15
+$start
 let isf_vd = [vdiff_expr]
 let isf_t1 = -1
 let isf_t2 = -1
@@ -181,12 +231,25 @@ stop when time > \$&isf_tend
 resume
 wrdata $sfile $saves
 quit"
-set deck "[header settle][control $body]"
+set deck [expr {$two ? "*ng_script: settle, fine stage (written by isf.tcl)\n[control $body]" : "[header settle][control $body]"}]
+set cdeck ""
+if {$two} {
+    set cdeck "[header {settle, coarse stage}][control "set numdgt=15
+save [join $saves { }]
+stop when time > $settle
+tran $coarse $tbound 0 $coarse
+wrdata $cfile $saves
+setcs isf_csnap = \"$csnap\"
+snsave \$isf_csnap
+quit"]"
+}
 set costf [file join $out settle.cost]
 # the circuit as it is now, includes inlined: a reused snapshot must come from this very circuit
 set ckttext [join [spice::expand $snapckt] \n]
 set cktf [file join $out settle.circuit]
+set cd [file join $out settle_coarse.cir]
 if {[dict get $o reuse-settle] && [file readable $d] && [spice::read_file $d] eq $deck
+        && (!$two || ([file readable $cd] && [spice::read_file $cd] eq $cdeck && [file readable $cfile]))
         && [file readable $cktf] && [spice::read_file $cktf] eq $ckttext
         && [file readable $sfile] && [file readable $snap] && [file readable $costf]} {
     # the same deck already ran in this folder: its output, snapshot and cost are taken as they are
@@ -195,43 +258,85 @@ if {[dict get $o reuse-settle] && [file readable $d] && [spice::read_file $d] eq
     incr spice::runs $r0
     set spice::seconds [expr {$spice::seconds + $s0}]
 } else {
-    file delete $costf $sfile $snap $cktf
+    file delete $costf $sfile $snap $cktf $cfile $csnap $cfsnap
     spice::write_file $cktf $ckttext
-    spice::write_file $d $deck
     set r0 $spice::runs
     set s0 $spice::seconds
+    if {$two} {
+        spice::write_file $cd $cdeck
+        spice::run $cd
+        if {![file readable $csnap]} { spice::die "coarse settling run: no snapshot saved (log [file tail [file rootname $cd]].log)" }
+        # the snapshot's largest step (and print step) set to the fine step: the triple final time,
+        # print step, largest step of the coarse transient, wherever it stands
+        set f [open $csnap rb]; set bin [read $f]; close $f
+        set pat [binary format q3 [list $tbound $coarse $coarse]]
+        set rep [binary format q3 [list $tbound $step $step]]
+        set hits 0
+        set at 0
+        while {[set i [string first $pat $bin $at]] >= 0} {
+            set bin [string replace $bin $i [expr {$i + 23}] $rep]
+            set at [expr {$i + 24}]
+            incr hits
+        }
+        if {$hits == 0} { spice::die "coarse settling run: the snapshot holds no (final time, step, largest step) of its transient; the fine step cannot be set" }
+        set f [open $cfsnap wb]; puts -nonewline $f $bin; close $f
+    }
+    spice::write_file $d $deck
     set log [spice::run $d {measure .* out of interval|meas tran .* failed}]
     spice::write_file $costf "[expr {$spice::runs - $r0}] [expr {$spice::seconds - $s0}]\n"
 }
 set settle_runs $spice::runs
 set settle_secs $spice::seconds
-set s [spice::read_wrdata $sfile $settle $saves]
+# the settle check on the (coarse) settling transient
+set s [spice::read_wrdata [expr {$two ? $cfile : $sfile}] $settle $saves]
 set t [dict get $s time]
 set vd [dict get $s v($pos)]
 if {$neg ne "0"} { set vd [spice::diff $vd [dict get $s v($neg)]] }
-set rc_all [spice::crossings $t $vd 1]
-set rc [lmap c $rc_all {if {$c <= $settle} {set c} else continue}]
+set rc [lmap c [spice::crossings $t $vd 1] {if {$c <= $settle} {set c} else continue}]
 if {[llength $rc] < 25} { spice::die "no oscillation: [llength $rc] rising crossings of [vdiff_expr] in $settle s (need 25)" }
 set T [expr {([lindex $rc end] - [lindex $rc end-20]) / 20.0}]
-set f0 [expr {1.0 / $T}]
 if {$settle < 200e-9 + 21 * $T} {
     spice::die "--settle-ns: [dict get $o settle-ns] is too short; settling compares two 20-cycle windows 200 ns apart, give more than [format %.0f [expr {(200e-9 + 21 * $T) * 1e9}]]"
 }
-set w2a [expr {$settle - 20 * $T}]
-set a2 [spice::amplitude $t $vd $w2a $settle]
-set a1 [spice::amplitude $t $vd [expr {$w2a - 200e-9}] [expr {$settle - 200e-9}]]
+set a2 [spice::amplitude $t $vd [expr {$settle - 20 * $T}] $settle]
+set a1 [spice::amplitude $t $vd [expr {$settle - 200e-9 - 20 * $T}] [expr {$settle - 200e-9}]]
 set settle_err [expr {100.0 * abs($a2 - $a1) / $a2}]
 if {$settle_err > 0.1 && $scheck eq "fail"} {
     spice::die "not settled: amplitude windows 200 ns apart differ by [format %.3f $settle_err]% (limit 0.1%); give a longer --settle-ns"
 }
+set a_coarse $a2
+# the fine stage (or the one stage): period, amplitudes, power, the continuation's crossings
+if {$two} {
+    set s [spice::read_wrdata $sfile $send $saves]
+    set t [dict get $s time]
+    set vd [dict get $s v($pos)]
+    if {$neg ne "0"} { set vd [spice::diff $vd [dict get $s v($neg)]] }
+    set maxdt 0.0
+    for {set j 1} {$j < [llength $t]} {incr j} { set maxdt [expr {max($maxdt, [lindex $t $j] - [lindex $t [expr {$j - 1}]])}] }
+    if {$maxdt > 1.001 * $step} { spice::die "fine settling stage: time steps up to [format %.3g $maxdt] s, above the fine step $step s; the snapshot's step was not set" }
+}
+set rc_all [spice::crossings $t $vd 1]
+set rc [lmap c $rc_all {if {$c <= $send} {set c} else continue}]
+if {[llength $rc] < 22} { spice::die "no oscillation: [llength $rc] rising crossings of [vdiff_expr] before $send s (need 22)" }
+set T [expr {([lindex $rc end] - [lindex $rc end-20]) / 20.0}]
+set f0 [expr {1.0 / $T}]
+set w2a [expr {$send - 20 * $T}]
+set a2 [spice::amplitude $t $vd $w2a $send]
+# the fine stage's last 20 cycles against the coarse stage's last 20 (the step's bias)
+set fine_vs_coarse [expr {100.0 * ($a2 - $a_coarse) / $a2}]
+if {$two} {
+    # settling of the fine stage itself: its last 20 cycles against 20 cycles half the stage earlier
+    set a_mid [spice::amplitude $t $vd [expr {$send - 0.5 * $fine - 20 * $T}] [expr {$send - 0.5 * $fine}]]
+    set fine_err [expr {100.0 * abs($a2 - $a_mid) / $a2}]
+}
 set power ""
 dict for {vs node} $supply {
-    # time averages (trapezoid) over the later settle window
+    # time averages (trapezoid) over the last 20 cycles before the snapshot
     set ia 0.0; set va 0.0; set tw 0.0
     set ii [dict get $s i($vs)]; set vv [dict get $s v($node)]
     for {set j 1} {$j < [llength $t]} {incr j} {
         set ta [lindex $t [expr {$j - 1}]]; set tb [lindex $t $j]
-        if {$ta < $w2a || $tb > $settle} { continue }
+        if {$ta < $w2a || $tb > $send} { continue }
         set dt [expr {$tb - $ta}]
         set ia [expr {$ia + 0.5 * $dt * ([lindex $ii [expr {$j - 1}]] + [lindex $ii $j])}]
         set va [expr {$va + 0.5 * $dt * ([lindex $vv [expr {$j - 1}]] + [lindex $vv $j])}]
@@ -241,7 +346,7 @@ dict for {vs node} $supply {
     set power [expr {-($ia / $tw) * ($va / $tw)}]
 }
 set vamp [dict create]
-foreach n $watch { dict set vamp $n [spice::amplitude $t [dict get $s v($n)] $w2a $settle] }
+foreach n $watch { dict set vamp $n [spice::amplitude $t [dict get $s v($n)] $w2a $send] }
 if {![regexp {isfmark saved\s+isf_tsave\s*=\s*(\S+)} $log -> tsave] || ![file readable $snap]} {
     spice::die "settling run: no snapshot saved (log [file tail [file rootname $d]].log)"
 }
@@ -262,12 +367,13 @@ unset s t vd
 # --- reference run and restart check -----------------------------------------------------------
 set tstop [expr {$tsave + ($cycles + 2) * $T}]
 if {$tstop >= $tcont} { spice::die "settling run: the unperturbed run ends at $tcont s, before the reference run's end $tstop s" }
-proc one_run {tag alters} {
+proc one_run {tag alters {tend ""}} {
     global out tstop pos neg snapckt snap tpre
+    if {$tend eq ""} { set tend $tstop }
     append alters "\nstop when time > $tpre\nresume\ndelete all"
     set sv "v($pos)"
     if {$neg ne "0"} { lappend sv "v($neg)" }
-    set r [spice::restored [file join $out $tag.cir] "$tag (written by isf.tcl)" $snapckt $snap $tstop $alters $sv]
+    set r [spice::restored [file join $out $tag.cir] "$tag (written by isf.tcl)" $snapckt $snap $tend $alters $sv]
     set v [dict get $r v($pos)]
     if {$neg ne "0"} { set v [spice::diff $v [dict get $r v($neg)]] }
     return [spice::crossings [dict get $r time] $v 1]
@@ -312,10 +418,19 @@ proc pulse {node k q} {
 }
 set ref [one_run ref [pulse [lindex [dict keys $inject] 0] -1 0]]
 if {[llength $ref] < $cycles} { spice::die "reference run: [llength $ref] rising crossings (truncated transient?)" }
-set tail [lrange $ref end-5 end-1]
+# a node's runs end after its own cycles (--node-cycles) + 2 periods; the shift is the mean over the
+# 5 crossings before the last one the reference has by then (with cycles: its last 5 but one)
+proc node_end {node} {
+    global ncyc cycles tsave T
+    set nc [expr {[dict exists $ncyc $node] ? [dict get $ncyc $node] : $cycles}]
+    return [expr {$tsave + ($nc + 2) * $T}]
+}
 proc shift_of {tag node k q} {
-    global tail T
-    set c [one_run $tag [pulse $node $k $q]]
+    global ref T
+    set tend [node_end $node]
+    set m [llength [lmap x $ref {if {$x < $tend} {set x} else continue}]]
+    set tail [lrange $ref [expr {$m - 6}] [expr {$m - 2}]]
+    set c [one_run $tag [pulse $node $k $q] $tend]
     if {[llength $c] < 5} { spice::die "$tag: [llength $c] rising crossings (truncated transient?)" }
     set sum 0.0
     foreach r $tail {
@@ -333,14 +448,23 @@ set cnode [dict create]
 dict for {n C} $inject {
     set q [expr {$C * [dict get $vamp $n]}]
     dict set cnode $n [list $C [dict get $vamp $n] $q]
-    set g {}
     set p {}
     for {set k 0} {$k < $phases} {incr k} {
-        set ph [shift_of inj_[regsub -all {[^a-z0-9]} $n _]_$k $n $k $dq]
-        lappend p $ph
-        lappend g [expr {$ph * $q / $dq}]
+        if {$k % $pstep} { lappend p ""; continue }
+        lappend p [shift_of inj_[regsub -all {[^a-z0-9]} $n _]_$k $n $k $dq]
     }
-    dict set gamma $n $g
+    # --phase-step 2: the phases between two injected ones from the periodic cubic through the four
+    # injected neighbours, (-a + 9 b + 9 c - d) / 16
+    if {$pstep == 2} {
+        for {set k 1} {$k < $phases} {incr k 2} {
+            set a [lindex $p [expr {($k - 3 + $phases) % $phases}]]
+            set b [lindex $p [expr {($k - 1) % $phases}]]
+            set c [lindex $p [expr {($k + 1) % $phases}]]
+            set d [lindex $p [expr {($k + 3) % $phases}]]
+            lset p $k [expr {(-$a + 9 * $b + 9 * $c - $d) / 16.0}]
+        }
+    }
+    dict set gamma $n [lmap ph $p {expr {$ph * $q / $dq}}]
     dict set dphi $n $p
 }
 # the tables (written again with the mirrored nodes; first here, so that a failed check leaves them)
@@ -413,6 +537,10 @@ foreach n $nodes {
     lappend lines "isf_mean_[key $n] = [format %.6f [spice::mean [dict get $gamma $n]]]"
 }
 lappend lines "settle_err_pct = [format %.5f $settle_err]"
+if {$two} {
+    lappend lines "settle_fine_err_pct = [format %.5f $fine_err]"
+    lappend lines "settle_fine_vs_coarse_pct = [format %.4f $fine_vs_coarse]"
+}
 if {$settle_err > 0.1} { lappend lines "# not settled: amplitude windows 200 ns apart differ by [format %.3f $settle_err]% (limit 0.1%)" }
 if {$power ne ""} { lappend lines "supply_power_mw = [format %.4f [expr {$power * 1e3}]]" }
 lappend lines "restart_err_period = [format %.3e $restart_err]"

@@ -17,6 +17,15 @@
 #   flicker: .noise at the offset with the weights mean(Gamma_n) / q_max,n, less the same at f0
 #            (only the low-frequency excess is added, the white part being counted once)
 # L(df) = 10 log10( mean over phases / (2 (2 pi df)^2) ) - 20 log10(f0 / 4 GHz).
+# Attribution (FC5): every .noise carries a points-per-summary count, so each device's contribution
+# (and its sources') is read too and averaged over the phases as the total: pn_<1m>_white_dbc,
+# pn_<1m>_flicker_dbc (true 1/f sources only), pn_<1m>_lf_excess_dbc (white sources' density at the
+# offset over their density near f0: a white source behind a low-pass filter), the five largest
+# contributors at the offset nearest 1 MHz (pn_1m_top1_dbc ...) and near f0 (pn_f0_top1_dbc ..., the
+# white part as L at that offset), each named on a "# pn_1m_topN:" line, -999 where fewer contribute;
+# pn_attribution_sum_ratio (the devices' white parts over the total's, 1 when every source is
+# counted); pn_lf_share_<f> and pn_flicker_share_<f> (the low-frequency excess and its true 1/f part
+# as shares of L). Every contributor's densities go to OUT/attribution.tsv.
 # Fed nodes (--feed): held in DC only, through 100 H (and 1 mohm, so that a node already tied to a
 # source by a zero-volt path makes no source loop) from a source at the node's instantaneous voltage.
 # The operating point then sits at the transient's node voltages, while above a few hundred Hz the
@@ -181,6 +190,51 @@ foreach v [concat $unheld $idvecs] {
     dict set swing $v [spice::amplitude $t [dict get $r $v] $c1 [expr {$c1 + $T}]]
 }
 
+# --- per-device attribution (FC5) ---------------------------------------------------------------------
+# .noise with a points-per-summary count prints, for each noise device, its total and each of its
+# sources: onoise_<device> and onoise_<device>_<source>, V/sqrt(Hz) at the output. A contributor is
+# the device as the cells name it: n.xdut.xtail.xmt.nsg13_lv_nmos (an OSDI device inside a kit
+# subcircuit) is xdut.xtail.xmt, r.xdut.xtank.rpa is xdut.xtank.rpa. Its true 1/f part is the sum of
+# its sources named flicker (PSP), "body 1/f noise" (r3_cmc) or 1overf (ngspice's R); every other
+# source (thermal, shot, induced gate noise) is white at its origin.
+# Sums over the phases, of squares: att_tot(SECTION,CONTRIBUTOR), att_fl(SECTION,CONTRIBUTOR).
+array set att_tot {}
+array set att_fl {}
+set att_contribs [dict create]
+proc contributor {nm} {
+    if {[regexp {^([a-z])\.(.*)$} $nm -> letter path]} {
+        if {$letter eq "n" && [string first . $path] > 0} { set path [join [lrange [split $path .] 0 end-1] .] }
+        return $path
+    }
+    return $nm
+}
+proc attribute {k} {
+    upvar parts parts
+    global att_tot att_fl att_contribs
+    dict for {sect lst} $parts {
+        set names [dict create]
+        foreach {nm v} $lst { dict set names $nm 1 }
+        foreach {nm v} $lst {
+            # a source: a listed device's name, then _ and the source's name; else a device's total
+            set dev ""
+            set idx [string length $nm]
+            while {[set idx [string last _ $nm [expr {$idx - 1}]]] > 0} {
+                if {[dict exists $names [string range $nm 0 [expr {$idx - 1}]]]} { set dev [string range $nm 0 [expr {$idx - 1}]]; break }
+            }
+            if {$dev eq ""} {
+                set c [contributor $nm]
+                dict set att_contribs $c 1
+                if {![info exists att_tot($sect,$c)]} { set att_tot($sect,$c) 0.0; set att_fl($sect,$c) 0.0 }
+                set att_tot($sect,$c) [expr {$att_tot($sect,$c) + $v * $v}]
+            } elseif {[regexp -nocase {flicker|1/f|1overf} [string range $nm [string length $dev] end]]} {
+                set c [contributor $dev]
+                if {![info exists att_fl($sect,$c)]} { set att_tot($sect,$c) 0.0; set att_fl($sect,$c) 0.0 }
+                set att_fl($sect,$c) [expr {$att_fl($sect,$c) + $v * $v}]
+            }
+        }
+    }
+}
+
 # --- one held .op and .noise run per phase -------------------------------------------------------------
 set wgt_mean [dict create]
 foreach n $cols {
@@ -236,11 +290,13 @@ for {set k 0} {$k < $phases} {incr k} {
     }
     append ctl "op\necho pnmark op\nprint all\n"
     foreach iv $idvecs { append ctl "print $iv\n" }
-    append ctl "noise v($prev_w) vpnin lin 1 $f0 $f0\necho pnmark w\nprint onoise_spectrum\n"
-    append ctl "noise v($prev_m) vpnin lin 1 $f0 $f0\necho pnmark m0\nprint onoise_spectrum\n"
+    # each .noise with a points-per-summary count of 1: the noise plot then holds every device's
+    # contribution (onoise_<device> and onoise_<device>_<source>, V/sqrt(Hz) at the output)
+    append ctl "noise v($prev_w) vpnin lin 1 $f0 $f0 1\necho pnmark w\nprint all\n"
+    append ctl "noise v($prev_m) vpnin lin 1 $f0 $f0 1\necho pnmark m0\nprint all\n"
     set fi 0
     foreach f $offsets {
-        append ctl "noise v($prev_m) vpnin lin 1 $f $f\necho pnmark f$fi\nprint onoise_spectrum\n"
+        append ctl "noise v($prev_m) vpnin lin 1 $f $f 1\necho pnmark f$fi\nprint all\n"
         incr fi
     }
     set d [file join $out held_$k.cir]
@@ -250,14 +306,19 @@ for {set k 0} {$k < $phases} {incr k} {
     set sect ""
     set opv [dict create]
     set dens [dict create]
+    set parts [dict create]
     foreach line [split $log \n] {
         if {[regexp {^pnmark (\S+)} $line -> sect]} { continue }
         if {$sect eq "op" && [regexp {^\s*(?:v\()?([^\s()=]+)\)?\s*=\s*(\S+)\s*$} $line -> nm val]} {
             dict set opv [string tolower $nm] $val
         } elseif {$sect ne "op" && $sect ne "" && [regexp {^\s*onoise_spectrum\s*=\s*(\S+)} $line -> val]} {
             dict set dens $sect [spice::need_number "noise density at state $k" $val]
+        } elseif {$sect ne "op" && $sect ne "" && [regexp {^\s*onoise_(.+?)\s*=\s*(\S+)\s*$} $line -> nm val]} {
+            # a device's total or one of its sources (names may hold blanks: r3_cmc's "body 1/f noise")
+            dict lappend parts $sect [string tolower $nm] [spice::need_number "noise of $nm at state $k" $val]
         }
     }
+    attribute $k
     foreach s [concat w m0 [lmap i [lsort -integer [lsearch -all $offsets *]] {string cat f $i}]] {
         if {![dict exists $dens $s]} { spice::die "held state $k: missing noise density '$s' (truncated ngspice log [file tail [file rootname $d]].log)" }
     }
@@ -301,6 +362,15 @@ proc oname {f} {
 }
 set white [spice::mean $sw]
 set lines {}
+set stot [dict create]
+# an attribution sum over the phases, as a mean (0 for a contributor that a section lacks)
+proc att_get {kind sect c} {
+    global att_tot att_fl phases
+    if {$kind eq "tot"} {
+        return [expr {[info exists att_tot($sect,$c)] ? $att_tot($sect,$c) / double($phases) : 0.0}]
+    }
+    return [expr {[info exists att_fl($sect,$c)] ? $att_fl($sect,$c) / double($phases) : 0.0}]
+}
 set norm [expr {-20.0 * log10($f0 / 4e9)}]
 for {set i 0} {$i < [llength $offsets]} {incr i} {
     set f [lindex $offsets $i]
@@ -309,7 +379,72 @@ for {set i 0} {$i < [llength $offsets]} {incr i} {
     if {$s <= 0} { spice::die "zero ISF-weighted noise density: no noise source reaches the held nodes" }
     set L [expr {10.0 * log10($s / (2.0 * (2 * acos(-1) * $f) ** 2)) + $norm}]
     lappend lines "pn_[oname $f]_dbc = [format %.2f $L]"
-    lappend lines "pn_flicker_share_[oname $f] = [format %.4f [expr {$flick / $s}]]"
+    # the low-frequency excess (every source's density at the offset over its density near f0) and
+    # of it the true 1/f part alone (the sources named flicker or 1/f, below)
+    lappend lines "pn_lf_share_[oname $f] = [format %.4f [expr {$flick / $s}]]"
+    set fl 0.0
+    dict for {c -} $att_contribs { set fl [expr {$fl + [att_get fl f$i $c] - [att_get fl m0 $c]}] }
+    lappend lines "pn_flicker_share_[oname $f] = [format %.4f [expr {max(0.0, $fl) / $s}]]"
+    dict set stot $i $s
+}
+
+# --- attribution: each contributor's share, averaged over the phases as the total ----------------------
+#   white near f0:  W = mean of its Gamma-weighted density at f0
+#   flicker:        its 1/f sources' mean-weighted density at the offset less the same at f0
+#   lf excess:      its white sources' mean-weighted density at the offset less the same at f0 (a
+#                   white source behind a low-pass filter, e.g. a bias resistor into a filtered gate)
+#   total at the offset: W + flicker + lf excess; each as L at the offset, normalised as pn_*_dbc.
+proc dbc {S f} {
+    global norm
+    if {$S <= 0} { return -999.0 }
+    return [expr {10.0 * log10($S / (2.0 * (2 * acos(-1) * $f) ** 2)) + $norm}]
+}
+set atsv "contributor\twhite_f0"
+foreach f $offsets { append atsv "\tflicker_[oname $f]\tlf_excess_[oname $f]\ttotal_[oname $f]" }
+append atsv "\t(mean ISF-weighted densities, V^2/Hz of the weighted output; L = 10 log10(S / (2 (2 pi f)^2)) - 20 log10(f0 / 4 GHz))\n"
+set arows {}
+set isum 0.0
+dict for {c -} $att_contribs {
+    set W [att_get tot w $c]
+    set row [list $c $W]
+    for {set i 0} {$i < [llength $offsets]} {incr i} {
+        set fl [expr {[att_get fl f$i $c] - [att_get fl m0 $c]}]
+        set lw [expr {([att_get tot f$i $c] - [att_get fl f$i $c]) - ([att_get tot m0 $c] - [att_get fl m0 $c])}]
+        lappend row $fl $lw [expr {$W + $fl + $lw}]
+    }
+    lappend arows $row
+    set isum [expr {$isum + $W}]
+}
+set tsv $atsv
+foreach r $arows { append tsv [lindex $r 0]\t[join [lmap x [lrange $r 1 end] {format %.4e $x}] \t]\n }
+spice::write_file [file join $out attribution.tsv] $tsv
+# the offset nearest 1 MHz carries the tops; near f0 the white part, as L at the same offset
+set i1 0
+for {set i 0} {$i < [llength $offsets]} {incr i} {
+    if {abs(log10([lindex $offsets $i]) - 6) < abs(log10([lindex $offsets $i1]) - 6)} { set i1 $i }
+}
+set f1 [lindex $offsets $i1]
+set on [oname $f1]
+set col [expr {2 + 3 * $i1}]
+set fls 0.0; set lws 0.0
+foreach r $arows { set fls [expr {$fls + [lindex $r $col]}]; set lws [expr {$lws + [lindex $r [expr {$col + 1}]]}] }
+lappend lines "pn_${on}_white_dbc = [format %.2f [dbc $white $f1]]"
+lappend lines "pn_${on}_flicker_dbc = [format %.2f [dbc $fls $f1]]"
+lappend lines "pn_${on}_lf_excess_dbc = [format %.2f [dbc $lws $f1]]"
+# the device sum against the total (each device's parts add in power at the output)
+lappend lines "pn_attribution_sum_ratio = [format %.4f [expr {$white > 0 ? $isum / $white : 0}]]"
+set j 0
+foreach r [lsort -real -decreasing -index [expr {$col + 2}] $arows] {
+    if {[incr j] > 5} { break }
+    lassign [lrange $r $col end] fl lw tot
+    lappend lines "pn_${on}_top${j}_dbc = [format %.2f [dbc $tot $f1]]"
+    lappend lines "# pn_${on}_top${j}: [lindex $r 0]: [format %.2f [dbc $tot $f1]] dBc/Hz = white near f0 [format %.2f [dbc [lindex $r 1] $f1]], flicker (1/f) [format %.2f [dbc $fl $f1]], low-frequency excess of white sources [format %.2f [dbc $lw $f1]]"
+}
+set j 0
+foreach r [lsort -real -decreasing -index 1 $arows] {
+    if {[incr j] > 5} { break }
+    lappend lines "pn_f0_top${j}_dbc = [format %.2f [dbc [lindex $r 1] $f1]]"
+    lappend lines "# pn_f0_top${j}: [lindex $r 0]: white density near f0, as L at $on: [format %.2f [dbc [lindex $r 1] $f1]] dBc/Hz"
 }
 set runs $spice::runs
 lappend lines "pn_f0_ghz = [format %.6f [expr {$f0 / 1e9}]]"

@@ -5,7 +5,8 @@
 #
 #   tclsh scripts/pn_chain.tcl --range lo|hi --code 0x00..0xFF [--corner NAME] [--isf-only 1] [--out DIR]
 #       [--step-ps 2] [--settle-ns 230] [--dq 2e-14] [--lin-phases 8] [--pulse-frac 0.01] [--power 1]
-#       [--reuse-settle 1]
+#       [--reuse-settle 1] [--coarse-ps 8] [--fine-ns 20] [--node-cycles "xdut.da=12 xdut.t=12"]
+#       [--temp-check-ns 25] [--temp-check-only 1]
 #
 # Under signoff (a command bench; SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set,
 # cwd the project root): the kit header is $SIGNOFF_HEADER, the cells $SIGNOFF_NETLIST, the output
@@ -20,16 +21,36 @@
 #    The fixture's trrandom kick is replaced by a seeded Gaussian PWL of the same size and step over
 #    the first 20 ns (see below): it ends long before the snapshot, so restored runs and the
 #    unperturbed continuation see the same circuit.
+#    Temperature (FC4): ngspice's snload rebuilds the circuit at 27 C whatever the deck's .temp, so
+#    the chain's circuit runs at 27 C (.temp 27, also in a copy of signoff's header) with each
+#    device's own offset dt = T_corner - 27 C in the cell copies (trise.tcl): trise on the kit's MOS
+#    and rppd, dtemp on ngspice's R (the tank's series R, tc1 3.8e-3/K). No offset: cap_cmim (tc1
+#    3.6e-6/K, tc2 2e-9/K^2, inside the kit's subcircuit: at -40 C its C moves by -0.023%, f0 by about
+#    +0.012% where the MIM is all of the tank's C), the windings' plain C and L (no tc). The corner's
+#    temperature: SIGNOFF_TEMP under signoff (the header's .temp must agree), else dco.tcl's corner.
+#    Check, at a corner away from 27 C: the same 25 ns transient of the DCO from the EN-low op, same
+#    kick and step, once plain at the corner's .temp (circuit_plain.cir, cells_plain) and once at
+#    27 C with the offsets; frequency and amplitude of v(DA,DB) over the last 20 cycles:
+#    temp_check_freq_pct and temp_check_amp_pct, limits 0.05% and 0.5% (exit 3, no estimate).
+#    Measured (make tempcheck, hi 0xFF, 2 ps, 2026-12-21):
+#      fast_cold (-40 C, dt -67 K): 4.321036 GHz 1.825283 V plain, 4.320946 GHz 1.825279 V offsets:
+#        -0.0021% and -0.0002%
+#      slow_hot (85 C, dt +58 K): 4.402343 GHz 1.440307 V plain, 4.402454 GHz 1.440309 V offsets:
+#        +0.0025% and +0.0001%
+#    (the residual, 2e-5, is about the MIM's tc1 x 67 K / 2, the part with no offset).
 # 1. Node capacitances for q_max = C V_amp: one .op and .ac at 4 GHz at the EN operating point with
 #    the tank's inductors made 1 H (open at 4 GHz): C = Im(Y)/w of the node, DA and GA driven in
 #    antiphase with DB and GB (the per-side capacitance of the differential mode), T alone. Only the
 #    printed ISF scale depends on them: the noise weights Gamma/q_max are dphi/dq.
-# 2. isf.tcl: settle from the EN-low op (230 ns), snapshot at a rising crossing of v(DA,DB), one
-#    plain restored run for the restart check (1e-4 of a period), one reference run and 32 injection
-#    runs (dq in a T/100 pulse) for each of xdut.da, xdut.ga, xdut.t (DB and GB mirrored, half a
-#    period later), 22 periods a run; the reference and injection runs carry all 32 pulses' corners
-#    so that they take the same steps. Linearity (DR9) judged on the rms over every 4th phase of DA,
-#    repeated at 2 dq (8 runs instead of 32).
+# 2. isf.tcl: settle from the EN-low op (230 ns at the coarse step, 8 ps; the settle check's two
+#    20-cycle windows 200 ns apart read there), then 20 ns at the fine step (2 ps) from the coarse
+#    stage's snapshot with its largest step set to 2 ps (isf.tcl), snapshot at a rising crossing of
+#    v(DA,DB), one plain restored run for the restart check (1e-4 of a period), one reference run and
+#    32 injection runs (dq in a T/100 pulse) for each of xdut.da, xdut.ga, xdut.t (DB and GB
+#    mirrored, half a period later): 22 periods a run for GA, 14 for DA and T (--node-cycles, below);
+#    the reference and injection runs carry all 32 pulses' corners so that they take the same
+#    steps. Linearity (DR9) judged on the rms over every 4th phase of DA, repeated at 2 dq (8 runs
+#    instead of 32).
 # 3. pn.tcl (unless --isf-only): at each of the 32 phases DA DB GA GB T are held by ideal sources
 #    whose currents, weighted by Gamma/q_max, make the output. Every other node (the bank switch
 #    nodes x, y, n, the switch gates, the buffer's gates, VB, NB, the tail's filtered gate NG, the
@@ -45,6 +66,14 @@
 #    holds the bank switch gates and the tail's EN buffer (40 devices, whose channels carry only
 #    microamperes coupled through the gates they hold; 5 to 11% off), the device models' other inner
 #    nodes (only through the currents), resistors, capacitive currents, junction currents.
+#    Attribution (FC5, pn.tcl): every .noise carries a points-per-summary count, so each device's
+#    contribution is read at every phase and averaged as the total is: pn_1m_white_dbc (near f0),
+#    pn_1m_flicker_dbc (the true 1/f sources: PSP's flicker, r3_cmc's body 1/f, R's 1overf),
+#    pn_1m_lf_excess_dbc (white sources' density at 1 MHz over their density near f0: a white source
+#    behind a low-pass filter), the five largest contributors at 1 MHz (pn_1m_top1_dbc ..
+#    pn_1m_top5_dbc) and near f0 (pn_f0_top1_dbc .., the white part as L at 1 MHz), all normalised as
+#    pn_1m_dbc; the "# pn_1m_topN:" lines name each and split it. pn/attribution.tsv holds them all;
+#    scripts/push.tcl (make push) checks the largest low-frequency one by frequency pushing.
 #
 # Step, measured on this machine (hi 0xFF, typ, cells of 19:35, dq 2e-14 C, pulses T/100; ngspice 45,
 # one thread, 2 to 10 other simulations on the 8 cores):
@@ -55,26 +84,54 @@
 # 2 ps is the largest step whose figures all stay within 0.3 dB of 1 ps: the default. (At 4 ps, on
 # the cells of 20:21, DA's ISF was ragged by about +-0.05 and the linearity check failed: 4.5% at
 # dq 5e-15, 7.3% at 2e-14, 3.6% with pulses T/32.)
-# Budget (DR10): about 100 short runs and <= 6 core-minutes at a corner was the aim. This chain makes
-# 142 runs (1 capacitance, names, settling, restart check, reference, 96 injections, 8 linearity,
-# 33 noise) and costs about 1480 core-seconds (25 core-minutes) at 2 ps: a run of 22 periods about
-# 10 s, the 230 ns settling run about 390 s, the 33 noise runs about 30 s. It does not hold; the
-# phases (32), the cycles (20) and the settling window (two 20-cycle windows 200 ns apart) are fixed
-# by the method, the linearity runs are cut to 8, and 4 ps, 1031 core-seconds, misses the ISF by
-# 0.5 to 0.8 dB.
+# Budget (DR10, PR4: <= 600 core-seconds a chain). Before this cut the chain made 142 runs (1
+# capacitance, names, settling, restart check, reference, 96 injections, 8 linearity, 33 noise): about
+# 1480 core-seconds at 2 ps when measured first, 1856.5 on 2026-12-21 with 10 to 16 other simulations
+# on the 8 cores (the settling run 482 s, a run of 22 periods 12.6 s). Levers, each measured on hi 0xFF
+# at typ against that run (core-seconds are wall seconds of the ngspice runs, so they grow with the
+# machine's load):
+#   - settling at 8 ps up to 230 ns (the settle check's windows read there), then 20 ns at 2 ps from
+#     the coarse snapshot (isf.tcl --coarse-ps): 211 + 40 s against 482. 8 ps damps the amplitude by
+#     10.7% (settle_fine_vs_coarse_pct); the fine stage's last 20 cycles match 20 cycles 10 ns earlier
+#     within 0.001% (settle_fine_err_pct), and the restart check holds (5.2e-6 of a period).
+#   - fewer cycles where the shift has settled (measured from the crossings of the 22-period runs,
+#     the shift taken over the 5 crossings before the last of a shorter run): rms of DA's ISF at 8,
+#     10, 12, 14, 16 cycles against 20: -3.3, -1.4, -0.5, -0.1, +0.1%; T's: -5.8, -2.0, -0.8, -0.2,
+#     +0.2% (its mean alike); GA's: -7.9, -4.8, -3.2, -2.1, -1.3%, and its mean -45, -32, -22, -15, -9%: GA has not
+#     settled at 20 cycles either (docs/failures.md), so GA keeps 20 and DA and T take 12
+#     (--node-cycles).
+#   - injections at the 16 even phases, the odd ones interpolated (isf.tcl --phase-step 2): on the
+#     22-period runs' ISF, rms -0.024 dB (DA), -0.017 dB (T), -0.003 dB (GA), the means unchanged
+#     within 0.1%.
+#   - the noise runs stay at five frequencies (100 kHz, 1 MHz, 3 MHz and two at f0): 33 runs, 100 s
+#     with the attribution's per-device output (54 s before it).
+# Measured (pn_chain.tcl --range hi --code C --corner typ, 2026-12-21, cells of this commit):
+#   code  method                         pn_1m_dbc  isf_rms_da  isf_rms_ga  isf_rms_t  f0_ghz    core-s  runs
+#   0xFF  before (2 ps, 22 periods)      -111.90    0.125866    0.352229    0.011357   4.363219  1856.5  142
+#   0xFF  8 ps settle, DA/T 12 cycles    -111.97    0.124985    0.352051    0.011269   4.363098  1292.0  143
+#                                        -0.07 dB   -0.06 dB    -0.00 dB    -0.07 dB
+#   PHASESTEP_ROWS
+# Runs of the second row: settling 211 + 40, DA 32 x 6.4, GA 32 x 13.6, T 32 x 8.2, linearity 8 x 8.5,
+# restart and reference 19, noise 33 runs 100 s.
+# The 600 core-seconds do not hold: GA's 22-period runs alone (16 of them) cost about 220 s, and a
+# shorter GA run reads its ISF low (above).
 # Settling: with 230 ns, settle_err_pct comes out at 0.38 to 0.47% against 0.1%: the tail's filtered
 # gate NG keeps drifting with the filter's time constant (about 0.8 us); a 1 us transient (cells of
 # 19:09) still read 0.20%, NG 13 mV lower than at 25 ns. The chain then prints its figures and exits 2.
 #
-# Prints: pn_100k_dbc pn_1m_dbc pn_3m_dbc (normalised to 4 GHz) f0_ghz isf_rms_da isf_rms_ga isf_rms_t
-# settle_err_pct chain_runs chain_core_seconds (and p_mw with --power 1), then the "# estimate" line.
+# Prints: pn_100k_dbc pn_1m_dbc pn_3m_dbc (normalised to 4 GHz), the attribution figures above,
+# f0_ghz isf_rms_da isf_rms_ga isf_rms_t settle_err_pct, temp_check_freq_pct temp_check_amp_pct (at
+# corners away from 27 C), chain_runs chain_core_seconds (and p_mw with --power 1), then comment lines
+# and the "# estimate" line.
 # Exit status: 0; 1 on bad input or a failed simulation (one line on stderr, no figure); 2 when the
 # figures are printed but the circuit did not settle (settle_err_pct > 0.1) or the held op departs
-# from the transient by more than 2% (the run is then not a valid estimate).
+# from the transient by more than 2% (the run is then not a valid estimate); 3 when the temperature
+# check fails (its two figures printed, no estimate).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here dco.tcl]
 source [file join $here peaks.tcl]
+source [file join $here trise.tcl]
 set spice::prog pn_chain.tcl
 
 set spec {
@@ -90,6 +147,12 @@ set spec {
     {pulse-frac posnumber 0.01 "injection pulse width as a fraction of the period"}
     {power int 0 "1: also print p_mw, the supply power over the settled window"}
     {reuse-settle int 0 "1: rerun in the same --out reusing its settling run (isf.tcl --reuse-settle)"}
+    {coarse-ps number 8 "step of the settling transient in ps (0: --step-ps throughout)"}
+    {fine-ns posnumber 20 "fine-step stage before the snapshot in ns (with --coarse-ps)"}
+    {node-cycles string "xdut.da=12 xdut.t=12" "fewer cycles for these injection nodes (isf.tcl --node-cycles)"}
+    {phase-step posint 2 "1: inject at all 32 phases; 2: at the 16 even ones, the odd interpolated (isf.tcl)"}
+    {temp-check-ns posnumber 25 "transient of the temperature check in ns (corners away from 27 C)"}
+    {temp-check-only int 0 "1: the temperature check alone"}
 }
 set o [spice::parse_opts $argv $spec]
 set band [dco::band [dict get $o range]]
@@ -111,10 +174,21 @@ if {$signoff} {
     }
     set c ""
     set out [file normalize $::env(SIGNOFF_DIR)]
+    # the corner's temperature: SIGNOFF_TEMP, which the header's own .temp (if any) must repeat
+    set htemp [trise::temp_of [spice::read_file $header]]
+    if {[info exists ::env(SIGNOFF_TEMP)] && $::env(SIGNOFF_TEMP) ne ""} {
+        set ctemp [spice::need_number SIGNOFF_TEMP $::env(SIGNOFF_TEMP)]
+        if {$htemp ne "" && abs($htemp - $ctemp) > 1e-9} { spice::die "SIGNOFF_TEMP $ctemp and the header's temperature $htemp differ" }
+    } elseif {$htemp ne ""} {
+        set ctemp [spice::need_number "the header's temperature" $htemp]
+    } else {
+        spice::die "under signoff SIGNOFF_TEMP must be set (the header sets no .temp)"
+    }
 } else {
     set cname [dict get $o corner]
     if {$cname eq ""} { set cname typ }
     set c [dco::corner $cname]
+    set ctemp [dict get $c temp]
     set header ""
     set cellfile ""
     set out [file join $dco::root build pn [format %s_%02X_%s $range $code $cname]]
@@ -144,8 +218,24 @@ dco::circuit $circuit $band $code $header $cellfile $c
 # the chain runs on copies of the cells taken now (out/cells), so that a cell edited while the chain
 # runs cannot reach its later runs: every run restarts from a snapshot of the settled circuit, which
 # only loads into the circuit it was taken from
-file mkdir [file join $out cells]
+# The circuit runs at 27 C with each device's offset to the corner's temperature (trise.tcl): every
+# run after the settling one restarts from a snapshot, and snload rebuilds the circuit at 27 C. The
+# same circuit at the corner's own .temp without offsets (circuit_plain.cir, cells_plain) is kept for
+# the temperature check below.
+set dtemp [expr {double($ctemp) - 27.0}]
+set cellsrc {}
+foreach line [split [spice::read_file $circuit] \n] {
+    if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> f]} {
+        set f [file normalize $f]
+        if {[string match [file join $dco::root cells]/* $f] || $f eq $cellfile} { lappend cellsrc $f }
+    }
+}
+set alltext ""
+foreach f $cellsrc { append alltext [spice::read_file $f] \n }
+set defined [trise::defined $alltext]
+file mkdir [file join $out cells] [file join $out cells_plain]
 set ctext ""
+set ptext ""
 set kicked 0
 foreach line [split [spice::read_file $circuit] \n] {
     # The fixture's kick, a trrandom current of 5 uA rms in 10 ps steps for the whole run, becomes
@@ -169,18 +259,42 @@ foreach line [split [spice::read_file $circuit] \n] {
         append line " )"
         set kicked 1
     }
+    set pline $line
     if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> f]} {
         set f [file normalize $f]
-        if {[string match [file join $dco::root cells]/* $f] || $f eq $cellfile} {
+        if {$f in $cellsrc} {
             set copy [file join $out cells [file tail $f]]
-            file copy -force $f $copy
+            set ftext [spice::read_file $f]
+            if {$dtemp != 0} { set ftext [trise::cells $ftext $dtemp $defined] }
+            spice::write_file $copy $ftext
             set line ".include $copy"
+            set pcopy [file join $out cells_plain [file tail $f]]
+            file copy -force $f $pcopy
+            set pline ".include $pcopy"
+        } elseif {$header ne "" && $f eq $header} {
+            # signoff's header at 27 C, its relative paths made absolute
+            set htext {}
+            foreach hl [split [spice::read_file $header] \n] {
+                if {[regexp -nocase {^(\s*\.(?:include|inc|lib)\s+)(["']?)([^"'\s]+)(["']?)(.*)$} $hl -> pre q1 hf q2 rest]
+                        && [file pathtype $hf] eq "relative"} {
+                    set hl "$pre$q1[file join [file dirname $header] $hf]$q2$rest"
+                }
+                lappend htext $hl
+            }
+            set hcopy [file join $out header_27.spice]
+            spice::write_file $hcopy "[trise::at27 [join $htext \n]]\n"
+            set line ".include $hcopy"
         }
+    } else {
+        set line [trise::at27 $line]
     }
     append ctext $line\n
+    append ptext $pline\n
 }
 if {!$kicked} { spice::die "the bench fixture's kick (IKICK ... dc 0 trrandom(2 TS 0 SIGMA)) is not in the circuit; pn_chain.tcl replaces it" }
 spice::write_file $circuit $ctext
+set circuit_plain [file join $out circuit_plain.cir]
+spice::write_file $circuit_plain $ptext
 cd $out
 # checked: the gm pair, the tail, the bank switches, the buffer and the divider; left out: the static
 # CMOS that drives the bank switch gates and the tail's EN buffer, whose channels carry only the
@@ -190,6 +304,49 @@ foreach d [device_list] {
     set path [lindex $d 0]
     if {[regexp {^xdut\.(xbp|xbs)\.xm[np][12]_} $path] || [regexp {^xdut\.xtail\.xi} $path]} { continue }
     lappend devnames "n.$path.n[lindex $d 1]"
+}
+
+# --- 0. temperature check (corners away from 27 C) ------------------------------------------------------
+# The same short transient of the DCO twice, from the EN-low operating point with the same seeded kick
+# and step: the plain circuit at the corner's .temp, and the chain's circuit at 27 C with offsets.
+# Frequency and amplitude of v(DA,DB) over the last 20 cycles of each must agree within 0.05% and 0.5%,
+# else the run ends here (exit 3) with the two figures printed and no estimate.
+set tcheck {}
+if {$dtemp != 0} {
+    set tck [expr {[dict get $o temp-check-ns] * 1e-9}]
+    set sv {v(xdut.da) v(xdut.db)}
+    foreach {tag ckt} [list plain $circuit_plain offset $circuit] {
+        set d [file join $out temp_$tag.cir]
+        set txt [file join $out temp_$tag.txt]
+        spice::write_file $d "* temperature check, $tag (written by pn_chain.tcl)\n.include $ckt\n.options method=gear\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\nsave [join $sv { }]\ntran [expr {$step * 1e-12}] $tck 0 [expr {$step * 1e-12}]\nwrdata $txt [join $sv { }]\nquit\n.endc\n.end\n"
+        set log [spice::run $d]
+        if {![regexp {Doing analysis at TEMP = (\S+)} $log -> tlog]} { spice::die "temperature check: no analysis temperature in [file tail [file rootname $d]].log" }
+        set want [expr {$tag eq "plain" ? $ctemp : 27.0}]
+        if {abs($tlog - $want) > 1e-6} { spice::die "temperature check: the $tag run ran at $tlog C, not $want C" }
+        set w [spice::read_wrdata $txt $tck $sv]
+        set t [dict get $w time]
+        set vd [spice::diff [dict get $w v(xdut.da)] [dict get $w v(xdut.db)]]
+        set cr [spice::crossings $t $vd 1]
+        if {[llength $cr] < 25} { spice::die "temperature check: [llength $cr] rising crossings in the $tag run (need 25); give a longer --temp-check-ns" }
+        set per [expr {([lindex $cr end] - [lindex $cr end-20]) / 20.0}]
+        dict set tcheck $tag [list [expr {1.0 / $per}] [spice::amplitude $t $vd [lindex $cr end-20] [lindex $cr end]]]
+        file delete $txt
+    }
+    lassign [dict get $tcheck plain] fp ap
+    lassign [dict get $tcheck offset] fo ao
+    set tc_f [expr {100.0 * ($fo - $fp) / $fp}]
+    set tc_a [expr {100.0 * ($ao - $ap) / $ap}]
+    set tclines [list "temp_check_freq_pct = [format %.4f $tc_f]" "temp_check_amp_pct = [format %.4f $tc_a]" \
+        "# temperature check: corner $cname at $ctemp C; plain .temp [format %.6f [expr {$fp / 1e9}]] GHz [format %.6f $ap] V, 27 C with offsets ([format %+g $dtemp] K) [format %.6f [expr {$fo / 1e9}]] GHz [format %.6f $ao] V; last 20 cycles of [dict get $o temp-check-ns] ns at [dict get $o step-ps] ps"]
+    if {abs($tc_f) > 0.05 || abs($tc_a) > 0.5} {
+        puts [join $tclines \n]
+        puts stderr "pn_chain.tcl: temperature check failed: the circuit at 27 C with offsets departs from the plain .temp run by [format %.4f $tc_f]% in frequency (limit 0.05%) and [format %.4f $tc_a]% in amplitude (limit 0.5%); no estimate"
+        exit 3
+    }
+}
+if {[dict get $o temp-check-only]} {
+    if {[llength $tcheck]} { puts [join $tclines \n] } else { puts "# temperature: corner $cname at 27 C, no offsets, no temperature check" }
+    exit 0
 }
 
 # --- 1. node capacitances ------------------------------------------------------------------------------
@@ -265,6 +422,9 @@ set isfargs [list --circuit $circuit --pos xdut.da --neg xdut.db --inject $injec
     --mirror "xdut.da=xdut.db xdut.ga=xdut.gb" --settle-ns [dict get $o settle-ns] --cycles 20 \
     --phases 32 --dq [dict get $o dq] --out $isfdir --step-ps $step --options "method=gear" \
     --lin-phases [dict get $o lin-phases] --settle-check report --pulse-frac [dict get $o pulse-frac]]
+if {[dict get $o coarse-ps] > 0} { lappend isfargs --coarse-ps [dict get $o coarse-ps] --fine-ns [dict get $o fine-ns] }
+if {[dict get $o node-cycles] ne ""} { lappend isfargs --node-cycles [dict get $o node-cycles] }
+lappend isfargs --phase-step [dict get $o phase-step]
 if {$power} { lappend isfargs --supply vdd=vdd }
 if {[dict get $o reuse-settle]} { lappend isfargs --reuse-settle 1 }
 lassign [child isf.tcl {*}$isfargs] fi notes
@@ -292,20 +452,34 @@ if {!$isfonly} {
         lappend lines "$name = [dict get $fp $k]"
     }
 }
+if {!$isfonly} {
+    # attribution (FC5): each at 1 MHz, normalised as pn_1m_dbc; names in the "# pn_1m_topN" lines
+    foreach k {pn_1m_white_dbc pn_1m_flicker_dbc pn_1m_lf_excess_dbc pn_1m_top1_dbc pn_1m_top2_dbc pn_1m_top3_dbc
+            pn_1m_top4_dbc pn_1m_top5_dbc pn_f0_top1_dbc pn_f0_top2_dbc pn_f0_top3_dbc pn_f0_top4_dbc pn_f0_top5_dbc
+            pn_attribution_sum_ratio} {
+        if {[dict exists $fp $k]} { lappend lines "$k = [dict get $fp $k]" }
+    }
+}
 lappend lines "f0_ghz = [dict get $fi f0_ghz]"
 foreach n {da ga t} { lappend lines "isf_rms_$n = [dict get $fi isf_rms_xdut_$n]" }
 lappend lines "settle_err_pct = [dict get $fi settle_err_pct]"
 if {$power} { lappend lines "p_mw = [dict get $fi supply_power_mw]" }
+if {[llength $tcheck]} { lappend lines {*}[lrange $tclines 0 1] }
 lappend lines "chain_runs = $runs"
 lappend lines "chain_core_seconds = [format %.1f $secs]"
 # the rest as comments (never name = number, which signoff would take as figures)
-lappend lines "# chain: range $range, code [format 0x%02X $code], corner $cname, step [dict get $o step-ps] ps, settle [dict get $o settle-ns] ns, dq [dict get $o dq] C"
+lappend lines "# chain: range $range, code [format 0x%02X $code], corner $cname, step [dict get $o step-ps] ps, settle [dict get $o settle-ns] ns[expr {[dict get $o coarse-ps] > 0 ? " at [dict get $o coarse-ps] ps, then [dict get $o fine-ns] ns at the step" : ""}], node cycles '[dict get $o node-cycles]' of 20, dq [dict get $o dq] C"
 lappend lines "# node capacitance (pF): DA [format %.4f [expr {[dict get $cnode da] * 1e12}]], GA [format %.4f [expr {[dict get $cnode ga] * 1e12}]], T [format %.4f [expr {[dict get $cnode t] * 1e12}]]"
-foreach k {vamp_v isf_mean_xdut_da isf_mean_xdut_ga isf_mean_xdut_t restart_err_period isf_lin_change_pct isf_sec_per_short_run isf_settle_seconds} {
+foreach k {settle_fine_err_pct settle_fine_vs_coarse_pct vamp_v isf_mean_xdut_da isf_mean_xdut_ga isf_mean_xdut_t restart_err_period isf_lin_change_pct isf_sec_per_short_run isf_settle_seconds} {
     if {[dict exists $fi $k]} { lappend lines "# isf: $k [dict get $fi $k]" }
 }
-foreach k {pn_held_op_err_pct pn_flicker_share_100k pn_flicker_share_1m pn_flicker_share_3m pn_fed_nodes pn_free_nodes pn_checked_devices pn_sec_per_run} {
+foreach k {pn_held_op_err_pct pn_lf_share_100k pn_lf_share_1m pn_lf_share_3m pn_flicker_share_100k pn_flicker_share_1m pn_flicker_share_3m pn_fed_nodes pn_free_nodes pn_checked_devices pn_sec_per_run} {
     if {[dict exists $fp $k]} { lappend lines "# pn: $k [dict get $fp $k]" }
+}
+if {[llength $tcheck]} {
+    lappend lines [lindex $tclines 2]
+} else {
+    lappend lines "# temperature: corner $cname at 27 C, no offsets, no temperature check"
 }
 foreach n $notes { if {![string match "# estimate*" $n]} { lappend lines $n } }
 set bad {}

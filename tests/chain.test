@@ -33,6 +33,25 @@ test bad-chain-signoff {pn_chain.tcl: a missing signoff header file} -body {
     foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} { unset ::env($v) }
     list [one_line_error $r {no readable file '/nonexistent/nokit.spice'}] [file exists $nofolder]
 } -result {1 0}
+test bad-push-nochain {push.tcl: no chain output in the given folder} -body {
+    one_line_error [run_script push.tcl --range hi --code 0xFF --chain $nofolder] {no chain output '.*circuit.cir'; run make pn}
+} -result 1
+test bad-push-range {push.tcl: unknown range} -body {
+    one_line_error [run_script push.tcl --range mid --code 0xFF] {unknown RANGE 'mid'; valid: lo hi}
+} -result 1
+test bad-chain-signoff-temp {pn_chain.tcl: under signoff, no SIGNOFF_TEMP and a header without .temp} -body {
+    set h [file join $::work hdr.spice]
+    set n [file join $::work cells.spice]
+    foreach f [list $h $n] { set fh [open $f w]; puts $fh "* empty"; close $fh }
+    set ::env(SIGNOFF_HEADER) $h
+    set ::env(SIGNOFF_NETLIST) $n
+    set ::env(SIGNOFF_DIR) $nofolder
+    set ::env(SIGNOFF_CORNER) fast_cold
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+    set r [run_script pn_chain.tcl --range hi --code 0xFF]
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} { unset ::env($v) }
+    list [one_line_error $r {SIGNOFF_TEMP must be set}] [file exists $nofolder]
+} -result {1 0}
 test bad-fom-corner {fom.tcl: unknown corner} -body {
     one_line_error [run_script fom.tcl --corner nokit] {unknown CORNER 'nokit'; valid:}
 } -result 1

@@ -62,6 +62,16 @@ test pn-floating-r {floating R across a differential tank: analytic phase noise 
     expr {[check $fi $fp [expr {4 * $kT / 774.6}] 1.0 da] < 1.0}
 } -result 1
 
+test pn-attribution {floating R: the devices add up to the total, the resistor is the top contributor, no flicker} -body {
+    lassign [run_script pn.tcl --circuit [file join $::fix lc_floating_r.sp] --isf [file join $::work flo] \
+        --hold "da db" --out [file join $::work flo_pn_att]] st out err
+    if {$st} { return $err }
+    set f [figures $out]
+    list [expr {abs([dict get $f pn_attribution_sum_ratio] - 1) < 0.01}] \
+        [expr {abs([dict get $f pn_1m_top1_dbc] - [dict get $f pn_1m_dbc]) < 0.05}] \
+        [regexp -line {^# pn_1m_top1: rf: } $out] [dict get $f pn_1m_flicker_dbc] [dict get $f pn_flicker_share_1m]
+} -result {1 1 1 -999.00 0.0000}
+
 test pn-estimate-line {the output says it is an estimate} -body {
     set f [file join $::work par_pn circuit_held.sp]
     lassign [run_script pn.tcl --circuit [file join $::fix lc_parallel_r.sp] --isf [file join $::work par] \

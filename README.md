@@ -98,7 +98,12 @@ first CI run and 2001 s in the second.
                               # peak voltages of every device and the worst by type
     make tune RANGE=hi CODE=0xFF CORNER=fast_cold
     make isf RANGE=hi CORNER=tt
-    make pn RANGE=hi CODE=0xFF    # phase noise at 100 kHz, 1 MHz, 3 MHz: an estimate (ISF method)
+    make pn RANGE=hi CODE=0xFF    # phase noise at 100 kHz, 1 MHz, 3 MHz: an estimate (ISF method),
+                                  # with each device's share (attribution)
+    make push RANGE=hi CODE=0xFF  # after make pn: frequency pushing of the largest low-frequency
+                                  # source against the chain's share of it (within 2 dB)
+    make tempcheck CORNER=fast_cold   # the chain's temperature check alone (27 C with offsets
+                                      # against a plain .temp transient)
     make fom                  # FoM at the end codes of both ranges and its spread (four chains;
                               # not in CI, see Costs; checked so far only with a stand-in chain)
     make test                 # the tcltests, then the sign-off: signoff run signoff/bhandclip.toml

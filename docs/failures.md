@@ -96,7 +96,22 @@ that the reasoning can be followed, and no bench reproduces them.
     of a period at fast_cold and slow_cold). Cause: ngspice's snload rebuilds the devices at 27 C,
     whatever the deck's .temp (the tank resistor reads 0.586 ohm after snload at fast_cold, its 27 C
     value); neither `option temp` before snload nor `.options temp` in place of `.temp` changes it
-    (shown on a one-resistor circuit as well). Open: the restart check catches it, and the corners
-    other than typ give no estimate. A way not yet tried: run the chain's circuit at 27 C with each
-    device's own temperature offset (the kit's trise, a resistor's dtemp).
+    (shown on a one-resistor circuit as well). Fix: the chain runs its circuit at 27 C with each
+    device's own offset to the corner (trise on the kit's MOS and rppd, dtemp on the tank's R; the
+    MIM's 3.6 ppm/K has none), and checks it at every corner away from 27 C against a plain .temp
+    transient: -0.0021% in frequency and -0.0002% in amplitude at fast_cold, +0.0025% and +0.0001% at
+    slow_hot (hi 0xFF; limits 0.05% and 0.5%).
+25. **The gate's injections had not settled in 20 cycles.** The phase shift of a charge on GA keeps
+    growing for the whole run (about 10% of it over cycles 10 to 20, a slow mode with a time
+    constant near 10 cycles, likely the gate bias VB's decoupling taking the charge back), so the
+    chain's GA ISF, and most of all its mean (-2.67e-4, -3.13e-4, -3.44e-4 rad a 2e-14 C charge at 12,
+    16, 20 cycles, hi 0xFF typ), reads low; the mean carries the low-frequency noise. DA and T settle
+    within 10 to 12 cycles (their rms within 0.6% at 12). Open: the chain keeps 20 cycles on GA so as
+    to stay comparable with its earlier figures; longer GA runs, or a fit of the slow mode, are the
+    fix, at a cost of about 13 s a run.
+26. **The settling run was a third of the chain's cost** (480 core-seconds of 2000 at 2 ps on the
+    loaded machine). Fix: settle at 8 ps and run only the last 20 ns at 2 ps, restored from the
+    coarse stage's snapshot with its largest step set to 2 ps (ngspice takes the step from the
+    snapshot and no command changes it; the chain finds the three doubles in the snapshot and checks
+    the fine stage's steps): 251 core-seconds.
 
