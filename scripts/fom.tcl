@@ -7,9 +7,9 @@
 # the project root; --corner not given); outside signoff the corner is --corner (default typ) and
 # the output build/fom/CORNER. For each of lo 0x00, lo 0xFF, hi 0x00, hi 0xFF it runs
 # scripts/pn_chain.tcl --power 1 in its own subfolder: the phase-noise chain, and the power of the
-# whole IP, -mean(i(VDD)) x VDD over the settle check's later 20-cycle window of the chain's settling
-# transient (EN up at 1 ns from the EN-low operating point, as in benches/power.sp; the window ends
-# at the settling time, 230 ns by default, against 40 to 60 ns in power.sp).
+# whole IP, -mean(i(VDD)) x VDD over the last 20 cycles of the chain's settling transient before its
+# snapshot (EN up at 1 ns from the EN-low operating point, as in benches/power.sp; the window ends at
+# 250 ns by default, the end of the 2 ps stage after 230 ns at 8 ps, against 40 to 60 ns in power.sp).
 #   fom_<range>_<code> = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW)
 # with L at the code's own f0 (pn_1m_dbc is normalised to 4 GHz, so L = pn_1m_dbc + 20 log10(f0/4 GHz)).
 #   spread_db = highest fom less lowest.

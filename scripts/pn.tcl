@@ -26,6 +26,14 @@
 # pn_attribution_sum_ratio (the devices' white parts over the total's, 1 when every source is
 # counted); pn_lf_share_<f> and pn_flicker_share_<f> (the low-frequency excess and its true 1/f part
 # as shares of L). Every contributor's densities go to OUT/attribution.tsv.
+# What the kit's devices give in ngspice 45 (a .noise with points-per-summary 1 on sg13_lv_nmos, rppd,
+# cap_cmim and an R): the PSP MOS (OSDI) onoise_n.X.nsg13_lv_nmos with _flicker (listed twice, one of
+# them zero), _idid (channel thermal), _ididedge, _igig (induced gate), _igs, _igd (gate current),
+# _ibs, _ibd (junctions), _rgate, _rsource, _rdrain, _rbulk, _rwell, _rjuns, _rjund; the rppd
+# (r3_cmc, OSDI) onoise_n.X.nr1 with "_body thermal noise", "_body 1/f noise", "_end 1 resistance
+# thermal noise", "_end 1 parasitic shot noise" (and end 2); ngspice's R _thermal and _1overf (the
+# MIM's 55 mohm series R among them). The squares of a device's sources add up to its total, and the
+# devices' to onoise_spectrum.
 # Fed nodes (--feed): held in DC only, through 100 H (and 1 mohm, so that a node already tied to a
 # source by a zero-volt path makes no source loop) from a source at the node's instantaneous voltage.
 # The operating point then sits at the transient's node voltages, while above a few hundred Hz the

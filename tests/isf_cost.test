@@ -21,7 +21,9 @@ test isf-cost-interp {the odd phases are the cubic through their injected neighb
     set p [lmap row $rows {lindex $row 1}]
     set k 5
     set want [expr {(-[lindex $p 2] + 9 * [lindex $p 4] + 9 * [lindex $p 6] - [lindex $p 8]) / 16.0}]
-    list [expr {abs([lindex $p $k] - $want) < 1e-12 * max(1.0, abs($want))}] \
+    # dphi.tsv holds 7 digits
+    set big [tcl::mathfunc::max {*}[lmap x $p {expr {abs($x)}}]]
+    list [expr {abs([lindex $p $k] - $want) < 1e-5 * $big}] \
         [llength [glob -nocomplain -directory [file join $::work cost] inj_da_*.cir]]
 } -result {1 16}
 
