@@ -97,12 +97,12 @@
 #   - fewer cycles where the shift has settled (measured from the crossings of the 22-period runs,
 #     the shift taken over the 5 crossings before the last of a shorter run): rms of DA's ISF at 8,
 #     10, 12, 14, 16 cycles against 20: -3.3, -1.4, -0.5, -0.1, +0.1%; T's: -5.8, -2.0, -0.8, -0.2,
-#     +0.2% (its mean alike); GA's: -7.9, -4.8, -3.2, -2.1, -1.3%, and its mean -45, -32, -22, -15, -9%: GA has not
-#     settled at 20 cycles either (docs/failures.md), so GA keeps 20 and DA and T take 12
-#     (--node-cycles).
+#     +0.2% (its mean alike); GA's: -7.9, -4.8, -3.2, -2.1, -1.3%, and its mean -45, -32, -22, -15,
+#     -9%: GA has not settled at 20 cycles either (docs/failures.md), so GA keeps 20 and DA and T
+#     take 12 (--node-cycles).
 #   - injections at the 16 even phases, the odd ones interpolated (isf.tcl --phase-step 2): on the
-#     22-period runs' ISF, rms -0.024 dB (DA), -0.017 dB (T), -0.003 dB (GA), the means unchanged
-#     within 0.1%.
+#     22-period runs' ISF, rms -0.024 dB (DA), -0.017 dB (T), -0.003 dB (GA), GA's and T's means
+#     within 0.1% (DA's is near zero); at hi 0x00 -0.029, -0.002, +0.000 dB.
 #   - the noise runs stay at five frequencies (100 kHz, 1 MHz, 3 MHz and two at f0): 33 runs, 100 s
 #     with the attribution's per-device output (54 s before it).
 # Measured (pn_chain.tcl --range hi --code C --corner typ, 2026-12-21, cells of this commit):
@@ -110,11 +110,19 @@
 #   0xFF  before (2 ps, 22 periods)      -111.90    0.125866    0.352229    0.011357   4.363219  1856.5  142
 #   0xFF  8 ps settle, DA/T 12 cycles    -111.97    0.124985    0.352051    0.011269   4.363098  1292.0  143
 #                                        -0.07 dB   -0.06 dB    -0.00 dB    -0.07 dB
-#   PHASESTEP_ROWS
+#   0xFF  all three levers (the default) -111.99    0.124604    0.351999    0.011245   4.363098  879.2   95
+#                                        -0.09 dB   -0.09 dB    -0.01 dB    -0.09 dB
+#   0x00  before (2 ps, 22 periods)      -114.61    0.244608    0.247871    0.004380   3.561718  2254    142
+#   0x00  all three levers (the default) -114.79    0.241880    0.247886    0.004286   3.561653  1054.6  95
+#                                        -0.18 dB   -0.10 dB    +0.00 dB    -0.19 dB
+# (0x00 before: 3622.3 core-seconds printed, less 1368 s for which its run was stopped.) At 0x00 T's
+# ISF settles more slowly: at 12 cycles its rms reads -1.9% (-0.17 dB), DA's -0.8%, GA's -5.7%.
 # Runs of the second row: settling 211 + 40, DA 32 x 6.4, GA 32 x 13.6, T 32 x 8.2, linearity 8 x 8.5,
-# restart and reference 19, noise 33 runs 100 s.
-# The 600 core-seconds do not hold: GA's 22-period runs alone (16 of them) cost about 220 s, and a
-# shorter GA run reads its ISF low (above).
+# restart and reference 19, noise 33 runs 100 s. Of the third: settling 234 + 49, DA 16 x 8.2, GA
+# 16 x 12.0, T 16 x 9.0, linearity 8 x 8.9, restart and reference 29, noise 33 runs about 110 s.
+# The 600 core-seconds do not hold (879 and 1055 on the loaded machine): the settling stays near
+# 280 s, GA's 22-period runs cost about 190 s, and a shorter GA run reads its ISF low (above). The
+# linearity check (8 runs, DR9) and the noise frequencies were kept.
 # Settling: with 230 ns, settle_err_pct comes out at 0.38 to 0.47% against 0.1%: the tail's filtered
 # gate NG keeps drifting with the filter's time constant (about 0.8 us); a 1 us transient (cells of
 # 19:09) still read 0.20%, NG 13 mV lower than at 25 ns. The chain then prints its figures and exits 2.
