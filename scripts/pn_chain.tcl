@@ -38,6 +38,12 @@
 #      slow_hot (85 C, dt +58 K): 4.402343 GHz 1.440307 V plain, 4.402454 GHz 1.440309 V offsets:
 #        +0.0025% and +0.0001%
 #    (the residual, 2e-5, is about the MIM's tc1 x 67 K / 2, the part with no offset).
+#    Whole chains at those corners (hi 0xFF, 2026-12-21): fast_cold restarts within 1.3e-5 of a
+#    period (0.10 to 0.24 of a period before the offsets), settle_err_pct 0.0044, pn_1m_dbc -105.09
+#    (the tail filter's rppd -105.99 of it), 1130 core-seconds; its held op reads 2.03% off (the
+#    buffer's M1 at phase 0, limit 2%), so it exits 2 (not a valid estimate). slow_hot restarts
+#    within 6.2e-6, settle_err_pct 0.071, held op 1.48%: pn_1m_dbc -117.79 (rppd -120.02 of it),
+#    1135 core-seconds, a valid estimate.
 # 1. Node capacitances for q_max = C V_amp: one .op and .ac at 4 GHz at the EN operating point with
 #    the tank's inductors made 1 H (open at 4 GHz): C = Im(Y)/w of the node, DA and GA driven in
 #    antiphase with DB and GB (the per-side capacitance of the differential mode), T alone. Only the

@@ -34,6 +34,9 @@
 #   1.211e-17 V^2/Hz of 1.458e-17 in all: L_push -112.55 dBc/Hz, 0.62 dB above the chain's share;
 #   the node's total -111.74 against the chain's whole -111.97. 400 core-seconds (two 67 ns
 #   transients at 2 ps, 8 noise runs).
+#   hi 0x00, typ (make push CODE=0x00): the same source (-116.08 dBc/Hz in the chain), K = -0.607
+#   GHz/V (f+ 3.560281 GHz at 0.515790 V, f- 3.563296 GHz at 0.510823 V), S_x 1.206e-17 of
+#   1.452e-17 V^2/Hz: L_push -115.53 dBc/Hz, 0.56 dB above; node total -114.72 against -114.79.
 # Prints push_k_mhz_per_mv, push_sx_v2_hz, push_node_sx_v2_hz, push_l_dbc, push_node_l_dbc,
 # push_chain_share_dbc, push_diff_db, push_core_seconds. Exit: 0; 1 on bad input or a failed
 # simulation; 2 when the figures are printed and the two differ by more than 2 dB.

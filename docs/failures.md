@@ -113,5 +113,16 @@ that the reasoning can be followed, and no bench reproduces them.
     loaded machine). Fix: settle at 8 ps and run only the last 20 ns at 2 ps, restored from the
     coarse stage's snapshot with its largest step set to 2 ps (ngspice takes the step from the
     snapshot and no command changes it; the chain finds the three doubles in the snapshot and checks
-    the fine stage's steps): 251 core-seconds.
+    the fine stage's steps): 251 core-seconds. With DA and T at 12 cycles and injections at the 16
+    even phases (the odd ones interpolated) the chain costs 879 core-seconds at hi 0xFF and 1055 at hi
+    0x00 (typ, loaded machine) against 1857 and 2254, within 0.2 dB on pn_1m_dbc and the ISF rms.
+    Open: PR4's 600 core-seconds (pn_chain.tcl header).
+27. **The chain's "flicker" was mostly filtered thermal noise** (FC5). The per-device attribution
+    (hi 0xFF, typ): the tail filter's rppd xdut.xtail.xrf gives -113.2 of the -112.0 dBc/Hz at 1 MHz,
+    all of it its thermal noise through the 190 kHz filter into the tail device's gate (its 1/f part
+    -186); the true 1/f part of the whole is 13% (pn_1m_flicker_dbc -120.7; the diode MD's 1/f -122.1
+    the largest), the white part near f0 -124.1. Frequency pushing of the tail device's gate (K =
+    -1.045 GHz/V) with the rppd's density at that gate reads -112.55 dBc/Hz, 0.62 dB from the chain's
+    share. Fix (of the label): the chain prints flicker only for 1/f sources and the rest as
+    low-frequency excess; the design's lever is the filter (larger CF and RF, or a second pole).
 
