@@ -3,6 +3,9 @@
 #                                                     peak voltages of every device and the worst by type
 #   make isf   [RANGE=hi] [CODE=0xFF] [CORNER=tt]    impulse sensitivity function at 32 phases
 #   make pn    [RANGE=hi] [CODE=0xFF] [CORNER=typ]   phase noise at 100 kHz, 1 MHz, 3 MHz (an estimate)
+#   make push  [RANGE=hi] [CODE=0xFF] [CORNER=typ]  frequency pushing of the largest low-frequency source
+#                                                     against the chain's share (after make pn)
+#   make tempcheck [RANGE=hi] [CODE=0xFF] [CORNER=typ]  the chain's temperature check alone
 #   make fom   [CORNER=typ]                          FoM at the end codes of both ranges and its spread
 #                                                     (four phase-noise chains, about 70 core-minutes)
 #   make stress-scan [RANGE=lo] [CORNER=slow_cold] [VDD=1.26] [JOBS=4]
@@ -27,7 +30,7 @@ export PDK ?= ihp-sg13g2
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: tune isf pn fom stress-scan test tcltest signoff layout drc lvs pex extracted model
+.PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff layout drc lvs pex extracted model
 
 tune:
 	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
@@ -46,6 +49,16 @@ pn:
 stress-scan: CORNER = slow_cold
 stress-scan:
 	$(TCLSH) scripts/stress_scan.tcl $(RANGE) $(CORNER) $(or $(VDD),1.26) $(or $(JOBS),4)
+
+push: RANGE = hi
+push: CODE = 0xFF
+push:
+	$(TCLSH) scripts/push.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER)
+
+tempcheck: RANGE = hi
+tempcheck: CODE = 0xFF
+tempcheck:
+	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER) --temp-check-only 1
 
 fom:
 	$(TCLSH) scripts/fom.tcl --corner $(CORNER)

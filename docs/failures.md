@@ -96,9 +96,35 @@ that the reasoning can be followed, and no bench reproduces them.
     of a period at fast_cold and slow_cold). Cause: ngspice's snload rebuilds the devices at 27 C,
     whatever the deck's .temp (the tank resistor reads 0.586 ohm after snload at fast_cold, its 27 C
     value); neither `option temp` before snload nor `.options temp` in place of `.temp` changes it
-    (shown on a one-resistor circuit as well). Open: the restart check catches it, and the corners
-    other than typ give no estimate. A way not yet tried: run the chain's circuit at 27 C with each
-    device's own temperature offset (the kit's trise, a resistor's dtemp).
+    (shown on a one-resistor circuit as well). Fix: the chain runs its circuit at 27 C with each
+    device's own offset to the corner (trise on the kit's MOS and rppd, dtemp on the tank's R; the
+    MIM's 3.6 ppm/K has none), and checks it at every corner away from 27 C against a plain .temp
+    transient: -0.0021% in frequency and -0.0002% in amplitude at fast_cold, +0.0025% and +0.0001% at
+    slow_hot (hi 0xFF; limits 0.05% and 0.5%).
+25. **The gate's injections had not settled in 20 cycles.** The phase shift of a charge on GA keeps
+    growing for the whole run (about 10% of it over cycles 10 to 20, a slow mode with a time
+    constant near 10 cycles, likely the gate bias VB's decoupling taking the charge back), so the
+    chain's GA ISF, and most of all its mean (-2.67e-4, -3.13e-4, -3.44e-4 rad a 2e-14 C charge at 12,
+    16, 20 cycles, hi 0xFF typ), reads low; the mean carries the low-frequency noise. DA and T settle
+    within 10 to 12 cycles (their rms within 0.6% at 12). Open: the chain keeps 20 cycles on GA so as
+    to stay comparable with its earlier figures; longer GA runs, or a fit of the slow mode, are the
+    fix, at a cost of about 13 s a run.
+26. **The settling run was a third of the chain's cost** (480 core-seconds of 2000 at 2 ps on the
+    loaded machine). Fix: settle at 8 ps and run only the last 20 ns at 2 ps, restored from the
+    coarse stage's snapshot with its largest step set to 2 ps (ngspice takes the step from the
+    snapshot and no command changes it; the chain finds the three doubles in the snapshot and checks
+    the fine stage's steps): 251 core-seconds. With DA and T at 12 cycles and injections at the 16
+    even phases (the odd ones interpolated) the chain costs 879 core-seconds at hi 0xFF and 1055 at hi
+    0x00 (typ, loaded machine) against 1857 and 2254, within 0.2 dB on pn_1m_dbc and the ISF rms.
+    Open: PR4's 600 core-seconds (pn_chain.tcl header).
+27. **The chain's "flicker" was mostly filtered thermal noise** (FC5). The per-device attribution
+    (hi 0xFF, typ): the tail filter's rppd xdut.xtail.xrf gives -113.2 of the -112.0 dBc/Hz at 1 MHz,
+    all of it its thermal noise through the 190 kHz filter into the tail device's gate (its 1/f part
+    -186); the true 1/f part of the whole is 13% (pn_1m_flicker_dbc -120.7; the diode MD's 1/f -122.1
+    the largest), the white part near f0 -124.1. Frequency pushing of the tail device's gate (K =
+    -1.045 GHz/V) with the rppd's density at that gate reads -112.55 dBc/Hz, 0.62 dB from the chain's
+    share. Fix (of the label): the chain prints flicker only for 1/f sources and the rest as
+    low-frequency excess; the design's lever is the filter (larger CF and RF, or a second pole).
 
 
 ## Layout (drawn core, layout/core.tcl; each checked by `signoff run signoff/core.toml --only drc,lvs`)
