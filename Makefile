@@ -1,7 +1,9 @@
 # bhandclip: make targets. Every target runs from the project's root; runs go under build/.
 #   make tune  [RANGE=lo] [CODE=0x5A] [CORNER=typ]  one code at one corner: frequency, swings,
 #                                                     peak voltages of every device and the worst by type
-#   make isf   [RANGE=hi] [CODE=0xFF] [CORNER=tt]    impulse sensitivity function at 32 phases
+#   make isf   [RANGE=hi] [CODE=0xFF] [CORNER=tt]    impulse sensitivity function, charges injected at
+#                                                     all 32 phases (the pn benches inject at 16, see
+#                                                     scripts/pn_chain.tcl)
 #   make pn    [RANGE=hi] [CODE=0xFF] [CORNER=typ]   phase noise at 100 kHz, 1 MHz, 3 MHz (an estimate)
 #   make push  [RANGE=hi] [CODE=0xFF] [CORNER=typ]  frequency pushing of the largest low-frequency source
 #                                                     against the chain's share (after make pn)
@@ -39,7 +41,7 @@ isf: RANGE = hi
 isf: CODE = 0xFF
 isf: CORNER = tt
 isf:
-	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER) --isf-only 1
+	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER) --isf-only 1 --phase-step 1
 
 pn: RANGE = hi
 pn: CODE = 0xFF

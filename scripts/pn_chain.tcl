@@ -312,12 +312,24 @@ spice::write_file $circuit_plain $ptext
 cd $out
 # checked: the gm pair, the tail, the bank switches, the buffer and the divider; left out: the static
 # CMOS that drives the bank switch gates and the tail's EN buffer, whose channels carry only the
-# microampere currents coupled through the gates they hold (5 to 11% departures, of up to 80 uA)
+# microampere currents coupled through the gates they hold (5 to 11% departures, of up to 80 uA).
+# They are told apart by their gate's net (a control pin, the bank drivers' g_*, the EN buffer's
+# enb*), so that the schematic and the core's flat extraction read alike; the drawn dummies (every
+# terminal on one net) carry no current and are left out too.
 set devnames {}
+set gmgate {}
 foreach d [device_list] {
-    set path [lindex $d 0]
-    if {[regexp {^xdut\.(xbp|xbs)\.xm[np][12]_} $path] || [regexp {^xdut\.xtail\.xi} $path]} { continue }
-    lappend devnames "n.$path.n[lindex $d 1]"
+    lassign $d path kind dn g sn bn
+    if {[peaks::is_gm $d]} { dict set gmgate $g "n.$path.n$kind#gp" }
+    if {[regexp {(^|[._])(band|c[0-3]|f[0-3]|en|enb[0-9]|g_[a-z0-9]+)$} $g]} { continue }
+    if {$dn eq $g && $g eq $sn} { continue }
+    lappend devnames "n.$path.n$kind"
+}
+# the gm devices' inner gates (behind the model's gate resistance), one a side: GA and GB are held at
+# them (below); the side is the device's gate net, the core's pin behind the gate route
+foreach {side net} {ga xdut.gac gb xdut.gbc} {
+    if {![dict exists $gmgate $net]} { spice::die "no gm device with its gate on $net: [dict keys $gmgate]" }
+    set inner($side) [dict get $gmgate $net]
 }
 
 # --- 0. temperature check (corners away from 27 C) ------------------------------------------------------
@@ -332,7 +344,7 @@ if {$dtemp != 0} {
     foreach {tag ckt} [list plain $circuit_plain offset $circuit] {
         set d [file join $out temp_$tag.cir]
         set txt [file join $out temp_$tag.txt]
-        spice::write_file $d "* temperature check, $tag (written by pn_chain.tcl)\n.include $ckt\n.options method=gear\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\nsave [join $sv { }]\ntran [expr {$step * 1e-12}] $tck 0 [expr {$step * 1e-12}]\nwrdata $txt [join $sv { }]\nquit\n.endc\n.end\n"
+        spice::write_file $d "* temperature check, $tag (written by pn_chain.tcl)\n.include $ckt\n.options method=gear klu\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\nsave [join $sv { }]\ntran [expr {$step * 1e-12}] $tck 0 [expr {$step * 1e-12}]\nwrdata $txt [join $sv { }]\nquit\n.endc\n.end\n"
         set log [spice::run $d]
         if {![regexp {Doing analysis at TEMP = (\S+)} $log -> tlog]} { spice::die "temperature check: no analysis temperature in [file tail [file rootname $d]].log" }
         set want [expr {$tag eq "plain" ? $ctemp : 27.0}]
@@ -434,7 +446,7 @@ set isfdir [file join $out isf]
 set inject "xdut.da=[dict get $cnode da] xdut.ga=[dict get $cnode ga] xdut.t=[dict get $cnode t]"
 set isfargs [list --circuit $circuit --pos xdut.da --neg xdut.db --inject $inject \
     --mirror "xdut.da=xdut.db xdut.ga=xdut.gb" --settle-ns [dict get $o settle-ns] --cycles 20 \
-    --phases 32 --dq [dict get $o dq] --out $isfdir --step-ps $step --options "method=gear" \
+    --phases 32 --dq [dict get $o dq] --out $isfdir --step-ps $step --options "method=gear klu" \
     --lin-phases [dict get $o lin-phases] --settle-check report --pulse-frac [dict get $o pulse-frac]]
 if {[dict get $o coarse-ps] > 0} { lappend isfargs --coarse-ps [dict get $o coarse-ps] --fine-ns [dict get $o fine-ns] }
 if {[dict get $o node-cycles] ne ""} { lappend isfargs --node-cycles [dict get $o node-cycles] }
@@ -451,7 +463,7 @@ set fp [dict create]
 if {!$isfonly} {
     lassign [child pn.tcl --circuit $circuit --isf $isfdir --hold "xdut.da xdut.db xdut.ga xdut.gb xdut.t" \
         --feed all --free "xdut.gat xdut.gbt" --devices $devnames --offsets "1e5 1e6 3e6" \
-        --value-of "xdut.ga=n.xdut.xgm.xm1.nsg13_hv_nmos#gp xdut.gb=n.xdut.xgm.xm2.nsg13_hv_nmos#gp" \
+        --value-of "xdut.ga=$inner(ga) xdut.gb=$inner(gb)" \
         --out [file join $out pn] --op-check report] fp pnotes
     set notes [concat $notes $pnotes]
 }

@@ -20,7 +20,7 @@ proc one {range ctext cname vdd dir} {
     dco::circuit [file join $dir circuit.cir] [dco::band $range] $code "" "" $c
     spice::write_file [file join $dir scan.sp] [join [list \
         "* stress scan: range $range, code [format 0x%02X $code], corner $cname, VDD $vdd" \
-        ".include circuit.cir" ".options method=gear" ".control" "set num_threads=1" \
+        ".include circuit.cir" ".options method=gear klu" ".control" "set num_threads=1" \
         "set filetype=binary" "save v(xdut.da) v(xdut.db) v(xdut.ga) v(xdut.gb) v(xdut.t)" \
         "tran 4p 40n" "write scan.raw" ".endc" ".end"] \n]\n
     set cwd [pwd]; cd $dir; spice::run scan.sp; cd $cwd

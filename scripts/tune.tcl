@@ -19,7 +19,7 @@ dco::circuit [file join $outdir circuit.cir] $band $code "" "" $c
 spice::write_file [file join $outdir tune.sp] [join [list \
     "* tune: range $range, code [format 0x%02X $code], corner $cname" \
     ".include circuit.cir" \
-    ".options method=gear" \
+    ".options method=gear klu" \
     ".control" \
     "set num_threads=1" \
     "set filetype=binary" \
