@@ -16,7 +16,7 @@
 * benches), one ngspice thread.
 .param band=0 code=0
 .include benches/dut.sp
-* KLU, as the transient benches (the extracted core's wiring capacitances)
+* KLU, as the transient benches
 .options klu
 .control
 set num_threads=1

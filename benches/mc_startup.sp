@@ -8,8 +8,9 @@
 * cut's cells): t90 9.72 and 10.30 ns at lo 00, 5.31 and 5.79 ns at hi FF.
 .param band=0 code=0
 .include benches/dut.sp
-* KLU: with the extracted core's wiring capacitances the default sparse solver spent 40 s factoring
-* where KLU spends 1.9 (power bench, 12 ns: 60 s in all against 16 s; the schematic 13.5 s)
+* KLU: on the extracted core the power bench's first 12 ns take 16.2 s with KLU, 20.4 s with the
+* default sparse solver (the schematic 13.5 s). The phase-noise chain keeps the sparse solver: its
+* snapshot reload crashed under KLU.
 .options method=gear klu
 .control
 set num_threads=1

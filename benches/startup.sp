@@ -7,8 +7,9 @@
 * runs side by side on 8 cores): about 700 s a corner.
 .param band=0 code=0
 .include benches/dut.sp
-* KLU: with the extracted core's wiring capacitances the default sparse solver spent 40 s factoring
-* where KLU spends 1.9 (power bench, 12 ns: 60 s in all against 16 s; the schematic 13.5 s)
+* KLU: on the extracted core the power bench's first 12 ns take 16.2 s with KLU, 20.4 s with the
+* default sparse solver (the schematic 13.5 s). The phase-noise chain keeps the sparse solver: its
+* snapshot reload crashed under KLU.
 .options method=gear klu
 .control
 set num_threads=1

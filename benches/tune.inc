@@ -12,8 +12,9 @@
 * At 00, 88 and FF, after the transients: AC at the EN operating point of that code with a current
 * into DA (DM and CM impedance), and the DM and CM loop gains by Middlebrook's double injection at the
 * loop probes, and the secondaries' own resonance with the primaries opened and the drains at AC ground.
-* KLU: with the extracted core's wiring capacitances the default sparse solver spent 40 s factoring
-* where KLU spends 1.9 (power bench, 12 ns: 60 s in all against 16 s; the schematic 13.5 s)
+* KLU: on the extracted core the power bench's first 12 ns take 16.2 s with KLU, 20.4 s with the
+* default sparse solver (the schematic 13.5 s). The phase-noise chain keeps the sparse solver: its
+* snapshot reload crashed under KLU.
 .options method=gear klu
 .control
 set num_threads=1

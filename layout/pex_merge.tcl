@@ -8,8 +8,9 @@
 # with one device model instead of many (the gm pair's 2 x 20 fingers, the tail's 110 fingers, the bank
 # switches' fingers), which is what made the raw extraction several times slower than the schematic.
 # A merged MOS takes the mean of its instances' junction areas and perimeters (ad as pd ps), so that m
-# times them is their sum. Capacitors, resistors and every other line pass through unchanged: no
-# parasitic is dropped or lumped. Run by `make pex`; the output stays under build/ (never committed).
+# times them is their sum. Resistors and every other line pass through unchanged, and so do the
+# capacitors but for the smallest couplings (below). Run by `make pex`; the output stays under build/
+# (never committed).
 proc die {msg} { puts stderr "pex_merge: $msg"; exit 1 }
 if {[llength $argv] != 2} { die "usage: pex_merge.tcl IN.spice OUT.spice" }
 lassign $argv in out
@@ -82,9 +83,29 @@ foreach key $order {
     lappend outl $line
     incr i
 }
+# coupling capacitances under 1 fF between two signal nets (neither VSS nor VDD) are split to ground,
+# each net keeping the whole value: of 1286 couplings, 1143 are that small and together they made the
+# default sparse solver's matrix fill in (factoring 45 times slower than the schematic's), which the
+# phase-noise chain must use (ngspice's snapshot reload crashed under KLU). The 143 couplings of 1 fF
+# and more stay as they are.
+set kept {}; set split 0
+foreach line $body {
+    set w [regexp -all -inline {\S+} $line]
+    if {[string toupper [string index $line 0]] eq "C" && [llength $w] == 4} {
+        lassign $w name a b v
+        set rails {VSS VDD 0}
+        if {$a ni $rails && $b ni $rails && [num $v] < 1e-15} {
+            lappend kept "${name}a $a VSS $v" "${name}b $b VSS $v"
+            incr split
+            continue
+        }
+    }
+    lappend kept $line
+}
+set body $kept
 set outl [concat $outl $body $tail]
 set o [open $out w]
-puts $o "* [file tail $out]: [file tail $in] with its $ndev devices merged into $i (layout/pex_merge.tcl; generated, not committed)"
+puts $o "* [file tail $out]: [file tail $in] with its $ndev devices merged into $i and $split couplings under 1 fF split to ground (layout/pex_merge.tcl; generated, not committed)"
 puts $o [join $outl \n]
 close $o
-puts "pex_merge: $ndev devices in, $i out, written $out"
+puts "pex_merge: $ndev devices in, $i out, $split couplings under 1 fF split to ground, written $out"

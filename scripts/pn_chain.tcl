@@ -344,7 +344,7 @@ if {$dtemp != 0} {
     foreach {tag ckt} [list plain $circuit_plain offset $circuit] {
         set d [file join $out temp_$tag.cir]
         set txt [file join $out temp_$tag.txt]
-        spice::write_file $d "* temperature check, $tag (written by pn_chain.tcl)\n.include $ckt\n.options method=gear klu\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\nsave [join $sv { }]\ntran [expr {$step * 1e-12}] $tck 0 [expr {$step * 1e-12}]\nwrdata $txt [join $sv { }]\nquit\n.endc\n.end\n"
+        spice::write_file $d "* temperature check, $tag (written by pn_chain.tcl)\n.include $ckt\n.options method=gear\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\nsave [join $sv { }]\ntran [expr {$step * 1e-12}] $tck 0 [expr {$step * 1e-12}]\nwrdata $txt [join $sv { }]\nquit\n.endc\n.end\n"
         set log [spice::run $d]
         if {![regexp {Doing analysis at TEMP = (\S+)} $log -> tlog]} { spice::die "temperature check: no analysis temperature in [file tail [file rootname $d]].log" }
         set want [expr {$tag eq "plain" ? $ctemp : 27.0}]
@@ -446,7 +446,7 @@ set isfdir [file join $out isf]
 set inject "xdut.da=[dict get $cnode da] xdut.ga=[dict get $cnode ga] xdut.t=[dict get $cnode t]"
 set isfargs [list --circuit $circuit --pos xdut.da --neg xdut.db --inject $inject \
     --mirror "xdut.da=xdut.db xdut.ga=xdut.gb" --settle-ns [dict get $o settle-ns] --cycles 20 \
-    --phases 32 --dq [dict get $o dq] --out $isfdir --step-ps $step --options "method=gear klu" \
+    --phases 32 --dq [dict get $o dq] --out $isfdir --step-ps $step --options "method=gear" \
     --lin-phases [dict get $o lin-phases] --settle-check report --pulse-frac [dict get $o pulse-frac]]
 if {[dict get $o coarse-ps] > 0} { lappend isfargs --coarse-ps [dict get $o coarse-ps] --fine-ns [dict get $o fine-ns] }
 if {[dict get $o node-cycles] ne ""} { lappend isfargs --node-cycles [dict get $o node-cycles] }
