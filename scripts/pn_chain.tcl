@@ -43,7 +43,9 @@
 #    (the tail filter's rppd -105.99 of it), 1130 core-seconds; its held op reads 2.03% off (the
 #    buffer's M1 at phase 0, limit 2%), so it exits 2 (not a valid estimate). slow_hot restarts
 #    within 6.2e-6, settle_err_pct 0.071, held op 1.48%: pn_1m_dbc -117.79 (rppd -120.02 of it),
-#    1135 core-seconds, a valid estimate.
+#    1135 core-seconds, a valid estimate. Under signoff (signoff sim signoff/bhandclip.toml pn_hi_ff
+#    --corner slow_hot: its header's .temp 85 copied as .temp 27, 129 trise and 4 dtemp in the cell
+#    copies) the same figures: temp check +0.0025% and +0.0001%, pn_1m_dbc -117.79.
 # 1. Node capacitances for q_max = C V_amp: one .op and .ac at 4 GHz at the EN operating point with
 #    the tank's inductors made 1 H (open at 4 GHz): C = Im(Y)/w of the node, DA and GA driven in
 #    antiphase with DB and GB (the per-side capacitance of the differential mode), T alone. Only the
