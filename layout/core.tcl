@@ -20,28 +20,35 @@
 # gm pair (cells/gm_pair.sp): 20 fingers of 10u x 0.6u a side, drawn as units of 10 fingers (sources T
 # on the outer strips), A B B A, a dummy unit of 2 fingers at each end (all its terminals on VSS)
 set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_units) 2;   set S(gm_nf) 10
-# tail (core_tail in cells/core.sp): mirror MT in units about the diode MD, a dummy at each end; the
-# EN switch ME in units at both ends of the gm row, so that T stays on the gm row's band
+# tail (cells/tail.sp): mirror MT in units about the diode MD, a dummy at each end; the EN switch ME in
+# units at both ends of the gm row, so that T stays on the gm row's band; the charge-compensation device
+# MCC in units beside the mirror; RF (rhigh, b bends) as b + 1 straight segments in series
 set S(md_w) 4;    set S(md_l) 1
-set S(mt_w) 9.5;  set S(mt_l) 1;    set S(mt_units) 8;   set S(mt_nf) 14   ;# 112 fingers, 1064u
+set S(mt_w) 10;   set S(mt_l) 1;    set S(mt_units) 10;  set S(mt_nf) 11   ;# 110 fingers, 1100u
 set S(me_w) 10;   set S(me_l) 0.13; set S(me_units) 4;   set S(me_nf) 8    ;# 32 fingers, 320u
-set S(cf_w) 28.75; set S(cf_n) 16;  set S(cf_row) 4      ;# XCF, 115u x 115u as 16 units
-set S(cn_w) 18;   set S(cn_n) 4                           ;# XCN, 36u x 36u as 4 units
-set S(cc_w) 21.9
-set S(rn_l) 19;   set S(rf_l) 57
+set S(mcc_w) 10;  set S(mcc_l) 1;   set S(mcc_units) 3;  set S(mcc_nf) 9   ;# 27 fingers, 270u
+set S(cf_w) 30;   set S(cf_n) 48;   set S(cf_row) 8      ;# XCF, 48 units of 30 um
+set S(cn_w) 25.5; set S(cn_n) 2                           ;# XCN, 2 units of 25.5 um
+set S(rn_l) 19;   set S(rf_l) 34;   set S(rf_seg) 10      ;# XRF rhigh l = 34u b = 9: 10 segments
+# EN buffers: {instance type finger-width fingers drain gate source}
+set S(en_devs) {
+    i1n n 2 1 ENB1 EN VSS   i2n n 6 2 ENB2 ENB1 VSS   i3n n 5 4 ENB3 EN VSS
+    i1p p 4 1 ENB1 EN VDD   i2p p 6 4 ENB2 ENB1 VDD   i3p p 4 2 ENB3 EN VDD
+}
 # primary bank (cells/bank_pri.sp): units a bit (weights by unit count), switch a unit
 set S(bp_bits) {band 6 c3 8 c2 4 c1 2 c0 1}
 set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 7   ;# units a row
 set S(bp_sw_w) 7.5; set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13                  ;# 60u in 8 fingers
 set S(bp_rg_l) 19.2; set S(bp_rx_l) 96; set S(bp_rvm_l) 77
-# secondary bank (cells/bank_sec.sp): units a bit on each side
+# secondary bank (cells/bank_sec.sp): differential units, GA - Ca - na - switch - nb - Ca - GB, Cs across
+# the switch; units a bit
 set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
-set S(bs_ca) 2.9; set S(bs_cb) 3.27; set S(bs_vm) 10; set S(bs_row) 8        ;# units a row
+set S(bs_ca) 2.9; set S(bs_cs) 2.31; set S(bs_vm) 10; set S(bs_row) 8      ;# units a row
 set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 8u in 2 fingers
-set S(bs_rn_l) 96; set S(bs_rvm_l) 77
+set S(bs_rg_l) 96; set S(bs_rn_l) 96; set S(bs_rvm_l) 77
 set S(cap_dummy) 1                                                        ;# dummy units at row ends
 # drivers of both banks
-set S(drv_w) {p1 2 n1_bp 1 n1_bs 2 p2 2 n2 1}
+set S(drv_w) {p1 2 n1_bp 1 n1_bs 1 p2 2 n2 1}
 # routing
 set S(pitch_gap) 0.45; set S(trk_w) 0.38; set S(stub_w) 0.2; set S(via) 0.28; set S(pad) 0.38
 set S(spine_gap) 0.7; set S(gap) 1.2; set S(row_gap) 1.5; set S(tap_every) 15; set S(ntie) 2.4
@@ -51,8 +58,10 @@ set S(strap_max) 28; set S(strap_min) 6.0          ;# TopMetal1 straps over a ro
 set S(bar) {DA {0 28} DB {0 28} GA {-23 12} GB {-23 12}}
 # the drain side's straps and bands carry TopMetal2 over their TopMetal1 (the bars cross no other)
 set S(tm2) {DA DB}
+# nets whose straps are joined into one sheet over their units (TopMetal1, and TopMetal2 where above)
+set S(sheet) {DA DB GA GB}
 set S(band) 3.2;  set S(band_h) 2.6; set S(tband_h) 2.0                  ;# gm row bands from its centre
-set S(gstrap_h) 5.0; set S(gstrap_gap) 1.8
+set S(gstrap_h) 8.0; set S(gstrap_gap) 1.8
 # route parasitics: sheet resistance (ohm/sq, typical, the kit's extraction rules) and thickness (um)
 # of TopMetal1 and TopMetal2
 set S(rs_m6) 0.018; set S(t_m6) 2.0; set S(rs_m7) 0.011; set S(t_m7) 3.0
@@ -70,7 +79,7 @@ proc nmos {inst w l nf d g s {hv 0}} {
 proc pmos {inst w l nf d g s b} {
     list $inst sg13_lv_pmos [list w $w l $l nf $nf] [list D $d S $s G $g B $b]
 }
-proc res {inst l a b} { list $inst rppd [list w 0.5 l $l] [list R1 $a R2 $b] }
+proc res {inst l a b {gen rppd}} { list $inst $gen [list w 0.5 l $l] [list R1 $a R2 $b] }
 proc cap {inst w top bot} { list $inst cap_cmim [list w $w l $w] [list C1 $top C2 $bot] }
 proc tap {inst} { list $inst tap {} {T VSS} }
 proc gap {w} { list gap$w gap [list w $w] {} }
@@ -176,15 +185,17 @@ foreach un $units {
 }
 lappend d [nmos bpdr $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS] [tap tbs2]
 row bp_sw $d
-set d {}
-foreach un $units { lassign $un b i; lappend d [res rg_${b}$i $S(bp_rg_l) g_$b gi_$b] }
-row bp_rg $d
 set d [list [res rvm1 $S(bp_rvm_l) VDD VMP] [res rvm2 $S(bp_rvm_l) VMP VSS]]
 foreach un $units {
     lassign $un b i
-    lappend d [res ra_${b}$i $S(bp_rx_l) bx_$b xa_$b] [res rb_${b}$i $S(bp_rx_l) bx_$b xb_$b]
+    lappend d [res ra_${b}$i $S(bp_rx_l) xa_$b bx_$b] [res rb_${b}$i $S(bp_rx_l) xb_$b bx_$b]
 }
 row bp_rx $d
+# the off-node resistors with xa, xb at their tops, the gate resistors below them: the switches' nodes
+# xa, xb (on the tank through the units) stay short, the gate nets gi (behind 10 kohm) run the longer way
+set d {}
+foreach un $units { lassign $un b i; lappend d [res rg_${b}$i $S(bp_rg_l) g_$b gi_$b] }
+row bp_rg $d
 dict with S(drv_w) {}
 set d [list [tap tbd] [cap cvmp $S(bp_vm) VMP VSS]]
 foreach {b n} $S(bp_bits) {
@@ -195,31 +206,29 @@ foreach {b n} $S(bp_bits) {
 lappend d [tap tbd2]
 row bp_drv $d
 
-# secondary bank: lower capacitors, switches, resistors, drivers
-foreach side {a b} {
-    set u($side) {}
-    foreach {b n} $S(bs_bits) {
-        for {set i 0} {$i < $n} {incr i} { lappend u($side) [cap cb_${b}${side}$i $S(bs_cb) n_$b$side VSS] }
-    }
+# secondary bank: the capacitors across the switches, switches, gate and off-node resistors, drivers
+set units {}
+foreach {b n} $S(bs_bits) { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
+set d {}
+foreach un $units { lassign $un b i; lappend d [cap cs_${b}$i $S(bs_cs) n_${b}a n_${b}b] }
+foreach c [chunks $d $S(bs_row)] { row bs_cs[llength $ROWS] $c }
+set d [list [tap tss] [nmos bsdl $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS]]
+foreach un $units {
+    lassign $un b i
+    lappend d [nmos sn_${b}$i $S(bs_sw_w) $S(bs_sw_l) $S(bs_sw_nf) n_${b}a gi_$b n_${b}b]
 }
-foreach l [chunks $u(a) $S(bs_row)] r [chunks $u(b) $S(bs_row)] { row bs_cb[llength $ROWS] [mirror $l $r] }
-foreach side {a b} {
-    set u($side) {}
-    foreach {b n} $S(bs_bits) {
-        for {set i 0} {$i < $n} {incr i} {
-            lappend u($side) [nmos sn_${b}${side}$i $S(bs_sw_w) $S(bs_sw_l) $S(bs_sw_nf) n_$b$side g_$b VSS]
-        }
-    }
+lappend d [nmos bsdr $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS] [tap tss2]
+row bs_sw $d
+set d [list [res svm1 $S(bs_rvm_l) VDD VMS] [res svm2 $S(bs_rvm_l) VMS VSS]]
+foreach un $units {
+    lassign $un b i
+    lappend d [res rna_${b}$i $S(bs_rn_l) n_${b}a bn_$b] [res rnb_${b}$i $S(bs_rn_l) n_${b}b bn_$b]
 }
-row bs_sw [concat [list [tap tss] [nmos bsdl $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS]] \
-    [mirror $u(a) $u(b)] [list [nmos bsdr $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS] [tap tss2]]]
-foreach side {a b} {
-    set u($side) {}
-    foreach {b n} $S(bs_bits) {
-        for {set i 0} {$i < $n} {incr i} { lappend u($side) [res rn_${b}${side}$i $S(bs_rn_l) bn_$b n_$b$side] }
-    }
-}
-row bs_rn [concat [list [res svm1 $S(bs_rvm_l) VDD VMS] [res svm2 $S(bs_rvm_l) VMS VSS]] [mirror $u(a) $u(b)]]
+row bs_rn $d
+# as in the primary bank: na, nb at the resistors' tops, the gate resistors below
+set d {}
+foreach un $units { lassign $un b i; lappend d [res rgs_${b}$i $S(bs_rg_l) g_$b gi_$b] }
+row bs_rg $d
 set d [list [tap tsd] [cap cvms $S(bs_vm) VMS VSS]]
 foreach {b n} $S(bs_bits) {
     set in [string toupper $b]
@@ -229,7 +238,7 @@ foreach {b n} $S(bs_bits) {
 lappend d [tap tsd2]
 row bs_drv $d
 
-# tail: mirror units about the diode, dummies at the ends; EN buffer and the bias resistors
+# tail: mirror units about the diode, dummies at the ends; MCC's units; EN buffers and the bias resistors
 set d [list [tap tt] [nmos mtdl $S(mt_w) $S(mt_l) 2 VSS VSS VSS]]
 for {set i 0} {$i < $S(mt_units)} {incr i} {
     if {$i == $S(mt_units) / 2} { lappend d [nmos md $S(md_w) $S(md_l) 1 IBIAS IBIAS VSS] }
@@ -237,12 +246,23 @@ for {set i 0} {$i < $S(mt_units)} {incr i} {
 }
 lappend d [nmos mtdr $S(mt_w) $S(mt_l) 2 VSS VSS VSS] [tap tt2]
 row tail $d
-row en [list [tap te] [nmos i1n 2 0.13 1 ENB1 EN VSS] [nmos i2n 6 0.13 2 ENB2 ENB1 VSS] \
-    [pmos i1p 4 0.13 1 ENB1 EN VDD VDD] [pmos i2p 6 0.13 4 ENB2 ENB1 VDD VDD] \
-    [res rn $S(rn_l) IBIAS NB] [res rf $S(rf_l) IBIAS NG]]
+set d [list [tap tm]]
+for {set i 0} {$i < $S(mcc_units)} {incr i} { lappend d [nmos mcc$i $S(mcc_w) $S(mcc_l) $S(mcc_nf) ENB3 NG ENB3] }
+lappend d [tap tm2]
+row mcc $d
+set d [list [tap te]]
+foreach {inst ty w nf dn gn sn} $S(en_devs) {
+    if {$ty eq "n"} { lappend d [nmos $inst $w 0.13 $nf $dn $gn $sn] } else { lappend d [pmos $inst $w 0.13 $nf $dn $gn $sn $sn] }
+}
+lappend d [res rn $S(rn_l) IBIAS NB]
+# RF: segments in series, IBIAS - rf_1 - ... - NG
+for {set i 0} {$i < $S(rf_seg)} {incr i} {
+    set a [expr {$i == 0 ? "IBIAS" : "rf_$i"}]; set b [expr {$i == $S(rf_seg) - 1 ? "NG" : "rf_[expr {$i + 1}]"}]
+    lappend d [res rf$i $S(rf_l) $a $b rhigh]
+}
+row en $d
 set d {}
 for {set i 0} {$i < $S(cn_n)} {incr i} { lappend d [cap cn$i $S(cn_w) NB VSS] }
-lappend d [cap cc $S(cc_w) NG ENB1]
 row tailc $d
 set d {}
 for {set i 0} {$i < $S(cf_n)} {incr i} { lappend d [cap cf$i $S(cf_w) NG VSS] }
@@ -286,7 +306,7 @@ proc gen {inst gen par x y} {
         set p [dict merge $p {guard 0 topc 1 botc 0 conn_gates 1 viagate 0}]
     }
     set p [dict merge $p $par]
-    if {$gen eq "rppd"} { dict set p bar 0; dict set p guard 0 }
+    if {$gen in {rppd rhigh}} { dict set p bar 0; dict set p guard 0 }
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$gen $inst {*}$p
     dict lappend ::INSTS $::RNAME $inst
@@ -311,7 +331,8 @@ load $TOP
 units internal
 set ::TERMS {}      ;# {net x y kind row}: kind up, down (stub to a track), band LAYER, gstrap
 set ::CAPS {}       ;# {net x1 y1 x2 y2 row}: plates under a tank net's strap
-set ::EXTB {}       ;# {x1 y1 x2 y2 row}: EXTBlock over each rppd
+set ::EXTB {}       ;# {x1 y1 x2 y2 row}: EXTBlock over each rppd and rhigh
+set ::NSD {}        ;# {x1 y1 x2 y2 row}: nSD over each rhigh body
 set ::BANDS {}      ;# {net layer y h row}
 set ::GSTRAP {}     ;# row -> net -> y
 set ::ROWINFO {}    ;# {row ytop_channel ybot_channel x_end}
@@ -410,11 +431,16 @@ foreach r $ROWS {
         } else { set oy [snap [expr {$ytop - $h}]] }
         set ox $x
         select cell $inst; move to [um $ox] [um $oy]
-        if {$gen eq "rppd"} {
-            # EXTBlock (111/0) over the body, as the kit's pSD: Magic leaves it out of the GDS
+        if {$gen in {rppd rhigh}} {
+            # EXTBlock (111/0) over the body, as the kit's pSD: Magic leaves it out of the GDS; rhigh
+            # also without nSD (7/0), which covers its body as the salicide block does
             set cx [expr {$ox + $wd / 2.0}]; set cy [expr {$oy + $h / 2.0}]
             set hl [expr {[dict get $par l] / 2.0 + 0.61}]
             lappend ::EXTB [list [expr {$cx - 0.43}] [expr {$cy - $hl}] [expr {$cx + 0.43}] [expr {$cy + $hl}] $rname]
+            if {$gen eq "rhigh"} {
+                set hb [expr {[dict get $par l] / 2.0}]
+                lappend ::NSD [list [expr {$cx - 0.45}] [expr {$cy - $hb}] [expr {$cx + 0.45}] [expr {$cy + $hb}] $rname]
+            }
             foreach t {R1 R2} dir {up down} {
                 lassign [labelpos $child $t] lx ly
                 lappend terms [list [dict get $tm $t] [expr {$ox + $lx}] [expr {$oy + $ly}] $dir]
@@ -484,19 +510,22 @@ foreach r $ROWS {
     }
     foreach {n off layer} $bands { lappend ::BANDS [list $n $layer [expr {$yc + $off}] $rname $yc] }
     foreach t $terms { lappend ::TERMS [linsert $t end $rname] }
-    lappend ::ROWINFO [list $rname $y $ty $x [expr {$strap eq "" ? 0.0 : [lindex [dict get $S(bar) $strap] 0]}]]
+    lappend ::ROWINFO [list $rname $y $ty $x [expr {$strap eq "" ? 0.0 : [lindex [dict get $S(bar) $strap] 0]}] \
+        [expr {$strap ne "" || [llength $bands]}]]
     set y [expr {$ty - $S(row_gap)}]
 }
 
 # ---------------------------------------------------------------- centre the rows on one axis
-# (a row of a tank net's units on that net's bar)
+# (a row of a tank net's units on that net's bar; a row wider than the tank's from the left edge)
 set wmax 0.0
-foreach ri $::ROWINFO { set wmax [expr {max($wmax, [lindex $ri 3] - $X0 + 2.0 * abs([lindex $ri 4]))}] }
+# the axis from the tank's rows alone: wider rows stay at the left edge, next to the spines, so that the
+# tank rows' inner nets (the bank units' bottom plates) run short tracks to them
+foreach ri $::ROWINFO { if {[lindex $ri 5]} { set wmax [expr {max($wmax, [lindex $ri 3] - $X0 + 2.0 * abs([lindex $ri 4]))}] } }
 set XMID [expr {$X0 + $wmax / 2.0}]
 set SHIFT {}
 foreach ri $::ROWINFO {
     lassign $ri rname ya yb xe off
-    set dx [expr {round(($XMID + $off - ($X0 + $xe) / 2.0) / 0.01) * 0.01}]
+    set dx [expr {max(0.0, round(($XMID + $off - ($X0 + $xe) / 2.0) / 0.01) * 0.01)}]
     dict set SHIFT $rname $dx
     if {$dx > 0} {
         box [um [expr {$X0 - 0.5}]] [um [expr {$yb - 0.5}]] [um [expr {$xe + 5.0}]] [um [expr {$ya + 0.5}]]
@@ -582,9 +611,42 @@ foreach net $spined {
     dict set PORTXY $net [list $x [expr {($a + $b) / 2.0}] metal4]
 }
 
+# route inductance and resistance (PR5; the formulas are stated where they are written out)
+proc lstraight {l w t} {
+    if {$l <= 0} { return 0.0 }
+    set l [expr {$l * 1e-6}]; set wt [expr {($w + $t) * 1e-6}]
+    expr {2e-7 * $l * (log(2.0 * $l / $wt) + 0.5 + $wt / (3.0 * $l))}
+}
+# the worst route of a net with its port at y = ym: {L R lb ls ws} by inductance, then by resistance
+proc route {net ym} {
+    global S BARX BARW FAR HALF rhits
+    set xc [dict get $BARX $net]; set bwn [dict get $BARW $net]
+    set bl {0 0 0 0 0}; set br {0 0 0 0 0}
+    foreach hit [dict get $rhits $net] {
+        lassign $hit cy hh x1 x2
+        set lb [expr {abs($cy - $ym)}]
+        set ls [expr {[dict exists $FAR $net $cy] ? [dict get $FAR $net $cy] : max($xc - $x1, $x2 - $xc)}]
+        set ws [expr {2.0 * $hh}]; set wf 0.0
+        foreach d {up dn} { if {[dict exists $HALF $net $cy $d]} { set wf [expr {$wf + [dict get $HALF $net $cy $d]}] } }
+        if {$net in $S(tm2)} {
+            # TopMetal1 and TopMetal2 together: sheets in parallel, one conductor of both thicknesses
+            set rs [expr {1.0 / (1.0 / $S(rs_m6) + 1.0 / $S(rs_m7))}]; set ts [expr {$S(t_m6) + $S(t_m7)}]
+        } else { set rs $S(rs_m6); set ts $S(t_m6) }
+        # the fill beside a strap is TopMetal1 alone
+        set R [expr {$S(rs_m7) * $lb / $bwn + $ls / ($ws / $rs + $wf / $S(rs_m6))}]
+        set ws [expr {$ws + $wf}]
+        set L [expr {[lstraight $lb $bwn $S(t_m7)] + [lstraight $ls $ws $ts]}]
+        if {$L > [lindex $bl 0]} { set bl [list $L $R $lb $ls $ws] }
+        if {$R > [lindex $br 1]} { set br [list $L $R $lb $ls $ws] }
+    }
+    list $bl $br
+}
 # ---------------------------------------------------------------- tank nets: straps, bands, bars
 # TopMetal2 bar of each tank net, at the centre of its units (the capacitor plates under its straps)
 set hits {}         ;# net -> {y half-height x1 x2} of each strap or band the bar must take
+set FAR {}          ;# net -> y -> distance from the bar's centre line to the farthest unit on that strap
+set SROWS {}        ;# net -> {y half-height x1 x2} of each strap over units
+set HALF {}         ;# net -> y -> up|dn -> half of the sheet's fill beside that strap
 foreach net $WIDE {
     lassign [dict get $S(bar) $net] off w
     dict set BARX $net [expr {$XMID + $off}]
@@ -612,6 +674,26 @@ foreach net $WIDE {
             rect via6 [expr {$x1 + 1.1}] [expr {$cy - $hh + 0.5}] [expr {$x2 - 1.1}] [expr {$cy + $hh - 0.5}]
         }
         dict lappend hits $net [list $cy $hh [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]
+        # the row's farthest unit from the bar: its plate's centre
+        set far 0.0
+        foreach p $plates { lassign $p a - c; set far [expr {max($far, abs(($a + $c) / 2.0 - [dict get $BARX $net]))}] }
+        dict set FAR $net $cy $far
+        dict lappend SROWS $net [list $cy $hh [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]
+    }
+}
+# a sheet net: the gaps between its rows' straps filled with TopMetal1 over the x range the two rows
+# share, so that its straps are one sheet; each row's conductor is then its strap and half of each fill
+# beside it. TopMetal2 stays on the straps: a sheet of it 30 um wide would need slits (Slt.c.TM2).
+foreach net $S(sheet) {
+    set rl [lsort -real -index 0 [dict get $SROWS $net]]
+    foreach r1 [lrange $rl 0 end-1] r2 [lrange $rl 1 end] {
+        lassign $r1 c1 h1 a1 b1; lassign $r2 c2 h2 a2 b2
+        set ya [expr {$c1 + $h1}]; set yb [expr {$c2 - $h2}]
+        set xa [expr {max($a1, $a2)}]; set xb [expr {min($b1, $b2)}]
+        if {$yb <= $ya || $xb - $xa < 4.0} continue
+        rect metal6 $xa [expr {$ya - 0.1}] $xb [expr {$yb + 0.1}]
+        dict set HALF $net $c1 up [expr {($yb - $ya) / 2.0}]
+        dict set HALF $net $c2 dn [expr {($yb - $ya) / 2.0}]
     }
 }
 # bands of the gm row (DA, DB on TopMetal1, T on Metal4) and its gate straps: across the row's
@@ -641,7 +723,11 @@ foreach b $::BANDS {
         rect metal7 [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
         rect via6 [expr {$a - 0.5}] [expr {$y - $hh + 0.35}] [expr {$c + 0.5}] [expr {$y + $hh - 0.35}]
     }
-    if {$net in $WIDE} { dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]] }
+    if {$net in $WIDE} {
+        dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]]
+        lassign [dict get $span [list $net $rname]] sa sc
+        dict set FAR $net $y [expr {max(abs($sa - [dict get $BARX $net]), abs($sc - [dict get $BARX $net]))}]
+    }
     if {$net eq "T"} { dict set PORTXY T [list [expr {($a + $c) / 2.0}] $y metal4] }
 }
 dict for {rname gs} $::GSTRAP {
@@ -652,6 +738,8 @@ dict for {rname gs} $::GSTRAP {
         set hh [expr {$S(gstrap_h) / 2.0}]
         rect metal6 [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
         dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]]
+        lassign [dict get $span [list $net $rname]] sa sc
+        dict set FAR $net $y [expr {max(abs($sa - [dict get $BARX $net]), abs($sc - [dict get $BARX $net]))}]
     }
 }
 # the routes run to the units (the lengthening below carries the fixed capacitor's current alone)
@@ -695,7 +783,13 @@ foreach net $WIDE {
     }
     set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
     rect metal7 [expr {$xc - $bw}] $ya [expr {$xc + $bw}] $yb
-    dict set PORTXY $net [list $xc [expr {($ya + $yb) / 2.0}] metal7]
+    # the port where the worst route (by inductance) is least
+    set best ""
+    for {set ym $ya} {$ym <= $yb} {set ym [expr {$ym + 0.5}]} {
+        set L [lindex [route $net $ym] 0 0]
+        if {$best eq "" || $L < [lindex $best 1]} { set best [list $ym $L] }
+    }
+    dict set PORTXY $net [list $xc [snap [lindex $best 0]] metal7]
 }
 
 # ports in the subcircuit's order, labelled on their metal in the top cell
@@ -712,40 +806,23 @@ foreach p $PORTS {
 
 # ---------------------------------------------------------------- route parasitics (PR5)
 # Straight conductor (Grover): L = 2e-7 l [ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)] H (l, w, t in m);
-# R = Rs l / w. A side's route runs from its port (the middle of its bar) along the bar to a strap or
-# band, then along that to its farthest unit; the worst of these is written (parts in series, no
-# mutual term).
-proc lstraight {l w t} {
-    if {$l <= 0} { return 0.0 }
-    set l [expr {$l * 1e-6}]; set wt [expr {($w + $t) * 1e-6}]
-    expr {2e-7 * $l * (log(2.0 * $l / $wt) + 0.5 + $wt / (3.0 * $l))}
-}
+# R = Rs l / w. A side's route runs from its port along its bar (the bar's width) to a strap or band,
+# then along that strap or band to the centre of its farthest unit (a capacitor plate's centre, or the
+# farthest finger strip of the gm row); on a sheet net that strap's conductor is the strap and half of
+# the fill on each side. The worst of these is written (parts in series, no mutual term).
 set out [open cells/core_routes.sp w]
 puts $out "* core_routes: inductance and resistance of the DA, DB, GA, GB routes between the transformer"
 puts $out "* terminals and the drawn core's farthest unit. Generated by layout/core.tcl from the drawn geometry"
-puts $out "* (make layout); not edited by hand. Each side: its TopMetal2 bar from the port to the farthest strap"
-puts $out "* or band, then that TopMetal1 strap to its farthest unit (straight-conductor L, sheet resistance R)."
+puts $out "* (make layout); not edited by hand. Each side: its TopMetal2 bar from the port to a strap or band,"
+puts $out "* then along that to the centre of its farthest unit (a capacitor plate, or the gm row's farthest"
+puts $out "* finger); the worst such path by inductance gives L, by resistance R. Straight-conductor L (Grover),"
+puts $out "* sheet-resistance R; on a sheet (the drain side) a strap's conductor is the strap with half of the"
+puts $out "* fill to each neighbouring strap."
 puts $out "* Pins: the tank side (DA_T DB_T GA_T GB_T), then the core side (DA DB GA GB)."
 puts $out ".subckt core_routes DA_T DB_T GA_T GB_T DA DB GA GB"
 foreach net $WIDE {
-    set xc [dict get $BARX $net]
     lassign [dict get $PORTXY $net] - ym
-    set bl {0 0 0 0 0}; set br {0 0 0 0 0}
-    foreach hit [dict get $rhits $net] {
-        lassign $hit cy hh x1 x2
-        set lb [expr {abs($cy - $ym)}]
-        set ls [expr {max($xc - $x1, $x2 - $xc)}]
-        set ws [expr {2.0 * $hh}]
-        set bwn [dict get $BARW $net]
-        if {$net in $S(tm2)} {
-            # TopMetal1 and TopMetal2 together: sheets in parallel, one conductor of both thicknesses
-            set rs [expr {1.0 / (1.0 / $S(rs_m6) + 1.0 / $S(rs_m7))}]; set ts [expr {$S(t_m6) + $S(t_m7)}]
-        } else { set rs $S(rs_m6); set ts $S(t_m6) }
-        set L [expr {[lstraight $lb $bwn $S(t_m7)] + [lstraight $ls $ws $ts]}]
-        set R [expr {$S(rs_m7) * $lb / $bwn + $rs * $ls / $ws}]
-        if {$L > [lindex $bl 0]} { set bl [list $L $R $lb $ls $ws] }
-        if {$R > [lindex $br 1]} { set br [list $L $R $lb $ls $ws] }
-    }
+    lassign [route $net $ym] bl br
     set L [lindex $bl 0]; set R [lindex $br 1]
     puts $out [format "* %s: L to the farthest unit by inductance: bar %.1f um (%.0f um wide), then %.1f um of a %.1f um strap" $net [lindex $bl 2] [dict get $BARW $net] [lindex $bl 3] [lindex $bl 4]]
     puts $out [format "* %s: R to the farthest unit by resistance: bar %.1f um, then %.1f um of a %.1f um strap" $net [lindex $br 2] [lindex $br 3] [lindex $br 4]]
@@ -757,7 +834,8 @@ puts $out ".ends core_routes"
 close $out
 
 # ---------------------------------------------------------------- EXTBlock
-# Magic writes rppd without EXTBlock (111/0): the rectangles go into a small GDS of their own, read back
+# Magic writes rppd and rhigh without EXTBlock (111/0), rhigh without nSD (7/0): the rectangles go into
+# a small GDS a layer, read back
 # with 'gds readonly true' (which keeps layers that Magic has no type for) and placed in the top cell.
 proc gds_rec {f type data} { puts -nonewline $f [binary format SS [expr {4 + [string length $data]}] $type]$data }
 proc gds_str {s} { if {[string length $s] % 2} { append s "\0" }; return $s }
@@ -784,17 +862,20 @@ proc gds_rects {file name layer dt rects} {
     close $f
 }
 file mkdir build/gds build/mag
-set eb {}
-foreach e $::EXTB {
-    lassign $e x1 y1 x2 y2 rname
-    lappend eb [list [sx $x1 $rname] $y1 [sx $x2 $rname] $y2]
-}
-gds_rects build/gds/core_extblock.gds core_extblock 111 0 $eb
 gds readonly true
-gds read build/gds/core_extblock.gds
-load $TOP
-box 0 0 0 0
-getcell core_extblock child 0 0 parent 0 0
+foreach {lst cname layer} {EXTB core_extblock 111 NSD core_nsd 7} {
+    set eb {}
+    foreach e [set ::$lst] {
+        lassign $e x1 y1 x2 y2 rname
+        lappend eb [list [sx $x1 $rname] $y1 [sx $x2 $rname] $y2]
+    }
+    if {![llength $eb]} continue
+    gds_rects build/gds/$cname.gds $cname $layer 0 $eb
+    gds read build/gds/$cname.gds
+    load $TOP
+    box 0 0 0 0
+    getcell $cname child 0 0 parent 0 0
+}
 
 # ---------------------------------------------------------------- write
 select top cell

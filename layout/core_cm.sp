@@ -6,7 +6,7 @@ core_cm: common-mode capacitance of the drawn core, a drain and a gate
 * side's ground-referred capacitance in common mode, routes and every device's share included (Cgd
 * counts whole: the other terminal is held). At all bits 0 (every bank unit on) and all bits 1.
 * f = 7.5 GHz: the plan's common-mode root (architecture, "Tank, tuning and modes"). Also printed: the
-* gate's AC conductance at 4 GHz (gate_g_ms).
+* gate's AC conductance at 4 GHz with its sign (gate_g_ms).
 * Budget (same section): about 0.55 pF a drain, 0.22 pF a gate.
 .param vdd=1.2 iref=50u fcm=7.5e9
 VDD VDD 0 {vdd}
@@ -79,11 +79,12 @@ let cm_drain_ab_ff = abs(cda0 - cdb0)*1e15
 let cm_gate_ab_ff = abs(cga0 - cgb0)*1e15
 print cm_drain_pf cm_gate_pf cm_drain_on_pf cm_drain_off_pf cm_gate_on_pf cm_gate_off_pf
 print cm_drain_ab_ff cm_gate_ab_ff
-* the gate's AC conductance at 4 GHz (code 0, both gates driven, drains held): the hv card's gate
-* resistance is per instance, so it shows whether the extracted gm fingers come back as the
-* schematic's instances (known kit trap); a side's conductance in mS
+* the gate's AC conductance at 4 GHz (code 0, both gates driven, drains held), a side, in mS, with its
+* sign: positive absorbs power (loss), negative gives it (the gm pair as a source follower into the
+* capacitance at T, at the EN operating point). i(v) is the current into the source's + node, so the
+* conductance is -real(i).
 ac lin 1 4e9 4e9
-let gate_g_ms = abs(real(i(vga_g0)))*1e3
+let gate_g_ms = -real(i(vga_g0))*1e3
 print gate_g_ms
 .endc
 .end
