@@ -3,18 +3,20 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 # (make layout), from the project's root.
 #
-# Plan. Devices stand in rows, fingers vertical, each row centred on one axis. Above and below each row
-# runs a channel of Metal3 tracks, one a net; each terminal drops a Metal2 stub to its net's track
-# (gates, resistor tops and capacitor top plates up; sources, drains, n-wells, resistor bottoms and
-# bottom plates down). A net on more than one track, or a port, gets a Metal4 spine on the left, tied
-# to its tracks by Via3. The tank nets are wide and mirrored about the gm row: rows of DA units, GA
-# units, the gm row, GB units, DB units; each row of one net's units sits under one TopMetal1 strap
-# (with TopMetal2 on the drain side), a dummy unit at each end. The gm row carries DA and DB as
-# TopMetal bands over its fingers, T as a Metal4 band between them, GA on a TopMetal1 strap above it
-# and GB below. A TopMetal2 bar at the centre of each net's units joins its straps and bands and
-# carries the port (the transformer terminal) at its middle. The route of each tank net from its port
-# to its farthest unit is written as lumped L and R (PR5). Sizes and counts are in the table; a resize
-# is an edit of the table (and of the row lists below it where a cell's structure changes).
+# Plan. Devices stand in rows, fingers vertical; the tank's rows are centred on one axis, wider rows
+# start at the left edge. Above and below each row runs a channel of Metal3 tracks, one a net; each
+# terminal drops a Metal2 stub to its net's track (gates, resistor tops and capacitor top plates up;
+# sources, drains, n-wells, resistor bottoms and bottom plates down). A net on more than one track, or a
+# port, gets a Metal4 spine on the left, tied to its tracks by Via3. The tank nets are wide and mirrored
+# about the gm row: rows of DA units, GA units, the gm row, GB units, DB units; each row of one net's
+# units sits under a TopMetal1 strap (with TopMetal2 on the drain side), a dummy unit at each end, and
+# the straps of one net are joined into a TopMetal1 sheet. The gm row carries DA and DB as TopMetal
+# bands over its fingers, T as a Metal4 band between them, GA on a TopMetal1 strap above it and GB
+# below. A TopMetal2 bar at the centre of each net's units joins its sheet and its band or strap, and
+# carries the port (the transformer terminal) where the worst route is least. The route of each tank
+# net from its port to its farthest unit is written as lumped L and R (PR5). Sizes, counts and the EN
+# buffers are in the table; the rows are built from it (a change of a cell's structure is an edit of the
+# row lists below the table).
 
 # ---------------------------------------------------------------- sizes (um) and counts
 # gm pair (cells/gm_pair.sp): 20 fingers of 10u x 0.6u a side, drawn as units of 10 fingers (sources T
@@ -330,7 +332,7 @@ set TOP core
 load $TOP
 units internal
 set ::TERMS {}      ;# {net x y kind row}: kind up, down (stub to a track), band LAYER, gstrap
-set ::CAPS {}       ;# {net x1 y1 x2 y2 row}: plates under a tank net's strap
+set ::CAPS {}       ;# {net x1 y1 x2 y2 row instance}: plates under a tank net's strap
 set ::EXTB {}       ;# {x1 y1 x2 y2 row}: EXTBlock over each rppd and rhigh
 set ::NSD {}        ;# {x1 y1 x2 y2 row}: nSD over each rhigh body
 set ::BANDS {}      ;# {net layer y h row}
@@ -401,7 +403,7 @@ foreach r $ROWS {
                 lappend terms [list [dict get $tm C2] [expr {$x + 0.7}] $pcy down]
             }
             if {$top eq $strap} {
-                lappend ::CAPS [list $top $px1 $py1 $px2 $py2 $rname]
+                lappend ::CAPS [list $top $px1 $py1 $px2 $py2 $rname $inst]
                 set x [expr {$px2 + $S(gap)}]
             } else {
                 set sx [expr {$px2 + 1.6}]
@@ -619,9 +621,9 @@ proc lstraight {l w t} {
 }
 # the worst route of a net with its port at y = ym: {L R lb ls ws} by inductance, then by resistance
 proc route {net ym} {
-    global S BARX BARW FAR HALF rhits
+    global S BARX BARW FAR FARU HALF rhits
     set xc [dict get $BARX $net]; set bwn [dict get $BARW $net]
-    set bl {0 0 0 0 0}; set br {0 0 0 0 0}
+    set bl {0 0 0 0 0 -}; set br {0 0 0 0 0 -}
     foreach hit [dict get $rhits $net] {
         lassign $hit cy hh x1 x2
         set lb [expr {abs($cy - $ym)}]
@@ -636,8 +638,9 @@ proc route {net ym} {
         set R [expr {$S(rs_m7) * $lb / $bwn + $ls / ($ws / $rs + $wf / $S(rs_m6))}]
         set ws [expr {$ws + $wf}]
         set L [expr {[lstraight $lb $bwn $S(t_m7)] + [lstraight $ls $ws $ts]}]
-        if {$L > [lindex $bl 0]} { set bl [list $L $R $lb $ls $ws] }
-        if {$R > [lindex $br 1]} { set br [list $L $R $lb $ls $ws] }
+        set u [expr {[dict exists $FARU $net $cy] ? [dict get $FARU $net $cy] : "the strap's end"}]
+        if {$L > [lindex $bl 0]} { set bl [list $L $R $lb $ls $ws $u] }
+        if {$R > [lindex $br 1]} { set br [list $L $R $lb $ls $ws $u] }
     }
     list $bl $br
 }
@@ -645,6 +648,7 @@ proc route {net ym} {
 # TopMetal2 bar of each tank net, at the centre of its units (the capacitor plates under its straps)
 set hits {}         ;# net -> {y half-height x1 x2} of each strap or band the bar must take
 set FAR {}          ;# net -> y -> distance from the bar's centre line to the farthest unit on that strap
+set FARU {}         ;# net -> y -> that unit
 set SROWS {}        ;# net -> {y half-height x1 x2} of each strap over units
 set HALF {}         ;# net -> y -> up|dn -> half of the sheet's fill beside that strap
 foreach net $WIDE {
@@ -655,8 +659,8 @@ foreach net $WIDE {
 foreach net $WIDE {
     set rows {}
     foreach c $::CAPS {
-        lassign $c n x1 y1 x2 y2 rname
-        if {$n eq $net} { dict lappend rows $rname [list [sx $x1 $rname] $y1 [sx $x2 $rname] $y2] }
+        lassign $c n x1 y1 x2 y2 rname inst
+        if {$n eq $net} { dict lappend rows $rname [list [sx $x1 $rname] $y1 [sx $x2 $rname] $y2 $inst] }
     }
     set allx {}
     dict for {rname plates} $rows {
@@ -676,7 +680,11 @@ foreach net $WIDE {
         dict lappend hits $net [list $cy $hh [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]
         # the row's farthest unit from the bar: its plate's centre
         set far 0.0
-        foreach p $plates { lassign $p a - c; set far [expr {max($far, abs(($a + $c) / 2.0 - [dict get $BARX $net]))}] }
+        foreach p $plates {
+            lassign $p a - c - inst
+            set dd [expr {abs(($a + $c) / 2.0 - [dict get $BARX $net])}]
+            if {$dd > $far} { set far $dd; dict set FARU $net $cy "capacitor $inst (row $rname)" }
+        }
         dict set FAR $net $cy $far
         dict lappend SROWS $net [list $cy $hh [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]
     }
@@ -727,6 +735,7 @@ foreach b $::BANDS {
         dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]]
         lassign [dict get $span [list $net $rname]] sa sc
         dict set FAR $net $y [expr {max(abs($sa - [dict get $BARX $net]), abs($sc - [dict get $BARX $net]))}]
+        dict set FARU $net $y "the $rname row's farthest $net finger"
     }
     if {$net eq "T"} { dict set PORTXY T [list [expr {($a + $c) / 2.0}] $y metal4] }
 }
@@ -740,6 +749,7 @@ dict for {rname gs} $::GSTRAP {
         dict lappend hits $net [list $y $hh [expr {$a - 1.0}] [expr {$c + 1.0}]]
         lassign [dict get $span [list $net $rname]] sa sc
         dict set FAR $net $y [expr {max(abs($sa - [dict get $BARX $net]), abs($sc - [dict get $BARX $net]))}]
+        dict set FARU $net $y "the $rname row's farthest $net finger"
     }
 }
 # the routes run to the units (the lengthening below carries the fixed capacitor's current alone)
@@ -816,7 +826,7 @@ puts $out "* terminals and the drawn core's farthest unit. Generated by layout/c
 puts $out "* (make layout); not edited by hand. Each side: its TopMetal2 bar from the port to a strap or band,"
 puts $out "* then along that to the centre of its farthest unit (a capacitor plate, or the gm row's farthest"
 puts $out "* finger); the worst such path by inductance gives L, by resistance R. Straight-conductor L (Grover),"
-puts $out "* sheet-resistance R; on a sheet (the drain side) a strap's conductor is the strap with half of the"
+puts $out "* sheet-resistance R; the straps of a net are one sheet, and a strap's conductor is the strap with half of the"
 puts $out "* fill to each neighbouring strap."
 puts $out "* Pins: the tank side (DA_T DB_T GA_T GB_T), then the core side (DA DB GA GB)."
 puts $out ".subckt core_routes DA_T DB_T GA_T GB_T DA DB GA GB"
@@ -824,8 +834,10 @@ foreach net $WIDE {
     lassign [dict get $PORTXY $net] - ym
     lassign [route $net $ym] bl br
     set L [lindex $bl 0]; set R [lindex $br 1]
-    puts $out [format "* %s: L to the farthest unit by inductance: bar %.1f um (%.0f um wide), then %.1f um of a %.1f um strap" $net [lindex $bl 2] [dict get $BARW $net] [lindex $bl 3] [lindex $bl 4]]
-    puts $out [format "* %s: R to the farthest unit by resistance: bar %.1f um, then %.1f um of a %.1f um strap" $net [lindex $br 2] [lindex $br 3] [lindex $br 4]]
+    puts $out [format "* %s: L to the farthest unit by inductance, %s: bar %.1f um (%.0f um wide)," $net [lindex $bl 5] [lindex $bl 2] [dict get $BARW $net]]
+    puts $out [format "*   then %.1f um of a %.1f um strap or band" [lindex $bl 3] [lindex $bl 4]]
+    puts $out [format "* %s: R to the farthest unit by resistance, %s: bar %.1f um," $net [lindex $br 5] [lindex $br 2]]
+    puts $out [format "*   then %.1f um of a %.1f um strap or band" [lindex $br 3] [lindex $br 4]]
     puts $out [format "L%s %s_T %s_M %.3fp" $net $net $net [expr {$L * 1e12}]]
     puts $out [format "R%s %s_M %s %.4f" $net $net $net $R]
     puts [format "core.tcl: route %s L = %.2f pH (bar %.1f um, strap %.1f x %.1f um), R = %.4f ohm (bar %.1f um, strap %.1f x %.1f um)" $net [expr {$L * 1e12}] {*}[lrange $bl 2 4] $R {*}[lrange $br 2 4]]

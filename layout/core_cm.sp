@@ -8,7 +8,8 @@ core_cm: common-mode capacitance of the drawn core, a drain and a gate
 * f = 7.5 GHz: the plan's common-mode root (architecture, "Tank, tuning and modes"). Also printed: the
 * gate's AC conductance at 4 GHz with its sign (gate_g_ms).
 * Budget (same section): about 0.55 pF a drain, 0.22 pF a gate.
-.param vdd=1.2 iref=50u fcm=7.5e9
+* vdd and iref are the corner's, written by signoff ahead of this deck (not redefined here)
+.param fcm=7.5e9
 VDD VDD 0 {vdd}
 VHI HI 0 {vdd}
 * copies: code 0 (ON) and code 1 (OFF) on drains (D) and on gates (G)

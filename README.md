@@ -95,76 +95,110 @@ first CI run and 2001 s in the second.
 
 ## Layout (drawn core)
 
-`core` (`cells/core.sp`) holds the four drawn leaves: `gm_pair`, `bank_pri` and `bank_sec` as instances
-of their own cells, and the tail written out (`core_tail`) because its two large filter capacitors
-exceed the 30 um a side that the kit's `cap_cmim` generator draws: XCF is 16 units of 28.75 um, XCN 4 of
-18 um (same area), drawn and compared unit by unit. Pins: `VDD VSS IBIAS EN NB BAND C3..C0 F3..F0 DA DB
-GA GB T`. `layout/core.tcl` draws it with the kit's Magic generators in about 25 s; its sizes and counts
-are a table at its top.
+`core` (`cells/core.sp`) instantiates the four drawn leaves as their own cells: `gm_pair`, `tail`,
+`bank_pri` and `bank_sec`. Every capacitor of more than one unit is written there as units (`m`, at most
+30 um a side, the kit generator's limit), and every bank unit once as a subcircuit (`bank_pri_unit`,
+`bank_sec_unit`) instantiated per bit with n units; the layout draws each unit and LVS compares unit
+with unit. Pins: `VDD VSS IBIAS EN NB BAND C3..C0 F3..F0 DA DB GA GB T`. `layout/core.tcl` draws it with
+the kit's Magic generators in about 27 s; its sizes, counts and the EN buffers are a table at its top,
+and the rows are lists of devices built from that table.
 
-- Rows of devices, fingers vertical, each row centred on one axis; a Metal3 channel above and below
-  each row, one track a net, every terminal a Metal2 stub to its track; a net on more than one track
-  gets a Metal4 spine on the left. No general router: the channel order is the net list's.
-- The tank rows are mirrored about the gm row: DA units, GA units, the gm row, GB units, DB units.
-  Each row of one net's capacitor units sits under one TopMetal1 strap (TopMetal2 too on the drain
-  side), with a dummy unit at each end (both plates tied to the substrate beside it); a TopMetal2 bar
-  at the centre of each net's units joins its straps and carries the port (the transformer terminal)
-  at its middle. The drain-side units stand on a common centroid: each bit's units in point-mirrored
-  pairs about the array's centre (the one unit of C0 on it), DB's rows the mirror of DA's.
-- gm pair: A B B A units of 10 fingers of 10 um x 0.6 um (one instance a finger after extraction, as the
-  schematic's m = 20), a dummy unit at each end; drains DA and DB as TopMetal1 and TopMetal2 bands over
-  the fingers, the sources T as a Metal4 band between them, gates on TopMetal1 straps (GA above, GB
-  below). The EN switch units sit at both ends of the gm row on the same T band.
-- Tail mirror: 8 units of 14 fingers about the diode, a dummy at each end. Bank switches in one row a
-  bank (dummies at the ends), weights by unit count; resistors in rows; a substrate tap before any
-  NMOS placed more than 15 um past the last tap, an n-well tie beside each PMOS.
-- Magic writes rppd without EXTBlock (111/0): the script writes those rectangles into a small GDS of
-  their own and places it, read with `gds readonly true`, in the top cell.
+- Rows of devices, fingers vertical; a Metal3 channel above and below each row, one track a net, every
+  terminal a Metal2 stub to its track; a net on more than one track gets a Metal4 spine on the left. The
+  tank's rows are centred on one axis; wider rows start at the left edge, next to the spines. No general
+  router: the channel order is the net list's.
+- The tank rows are mirrored about the gm row: DA units, GA units, the gm row, GB units, DB units. Each
+  row of one net's capacitor units sits under a TopMetal1 strap (TopMetal2 too on the drain side), a
+  dummy unit at each end (both plates tied to the substrate beside it); the straps of one net are joined
+  into one TopMetal1 sheet over its units, and a TopMetal2 bar joins the sheet with the gm row's band or
+  strap of that net. Each port (transformer terminal) sits on its bar where the worst route is least.
+  The drain-side units stand on a common centroid (each bit's units in point-mirrored pairs about the
+  array's centre), DB's rows the mirror of DA's.
+- gm pair: A B B A units of 10 fingers of 10 um x 0.6 um, a dummy unit at each end; drains DA and DB as
+  TopMetal1 and TopMetal2 bands over the fingers, the sources T as a Metal4 band between them, gates on
+  8 um TopMetal1 straps (GA above, GB below). The EN switch units sit at both ends of the gm row.
+- Tail: mirror MT as 10 units of 11 fingers about the diode, dummies at the ends; MCC as 3 units of 9
+  fingers; the three EN inverters; RF (rhigh, l = 34 um, b = 9) as ten straight 34 um segments in
+  series, which netgen merges into one resistor (Magic extracts the kit generator's bent rhigh as a
+  broken device); CN 2 and CF 48 units of the cell's size. Bank switches in one row a bank (dummies at
+  the ends); the off-node resistors with the switch nodes at their tops, the gate resistors below them,
+  so that the nodes on the tank run short tracks.
+- Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0): the script writes
+  those rectangles into small GDS files and places them, read with `gds readonly true`, in the top cell.
 
-Checks (`signoff run signoff/core.toml`; commit of this section, 2026-12-21): KLayout DRC with the
-kit's deck, no violation; LVS, 195 devices and 19 ports match; extraction 6.63 pF of wiring
-capacitance; area 232,000 um2 (270 x 861 um, most of it the banks' 96 um rppd rows and the tail's
-filter capacitor). Verdict SIGNOFF OPEN: the two rows below are on `signoff/pending`.
+Checks (`make drc lvs pex`, each `signoff run signoff/core.toml --only GROUP`, on the cells listed under
+"Cell version" below): KLayout DRC with the kit's deck, no violation; LVS, 117 devices (parallel units
+merged) and 19 ports match; extraction 7.29 pF of wiring capacitance; area 409,000 um2 (386 x 1061 um,
+the tail's 48 filter units and the banks' 96 um rppd rows the most of it).
 
 Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
-route from its port to its farthest unit (straight-conductor L, sheet-resistance R with the typical
-TopMetal sheet resistances of the kit's extraction rules) and writes them as lumped elements into `cells/core_routes.sp` (generated;
-to go between the tank and the core in the benches once the core's layout key is set):
+route from its port to its farthest unit and writes them as lumped L and R into `cells/core_routes.sp`
+(generated; to go between the tank and the core in the benches once the core's layout key is set). L:
+the straight-conductor formula (Grover, partial self-inductance, no mutual term), summed over the bar
+(from the port to a strap or band, the bar's width) and the strap or band (to the centre of the farthest
+unit: a capacitor plate's centre, or the gm row's farthest finger strip of that net; on a sheet, the
+strap with half of the fill to each neighbouring strap). R: sheet resistance (the kit's typical
+TopMetal1 and TopMetal2, in parallel where both are drawn) over the same path. Each side's worst path by
+L and by R is written:
 
-| side | L | R | budget |
+| side | L | R | farthest unit (by L) | budget |
+|---|---|---|---|---|
+| DA / DB | 29.0 / 25.7 pH | 0.040 / 0.035 ohm | the outer unit of the outermost drain row: 30 / 21 um of bar, 46 um of strap | <= 10 pH, <= 0.05 ohm |
+| GA / GB | 21.0 / 14.5 pH | 0.086 / 0.068 ohm | GA: the outer A finger, 38 um along the gate strap; GB: the outer unit of the outer GB row | <= 10 pH, <= 0.05 ohm |
+
+(first pass: 38.5 / 37.3 and 25.7 / 16.5 pH, 0.048 / 0.048 and 0.15 / 0.11 ohm). DA's worst path by R is
+to the gm row's farthest DA finger (52 um of bar, 24 um of band). `cells/core_routes.sp` names each
+worst path's unit and lengths.
+
+No side meets 10 pH. The drain side is limited by its floorplan, not by its metal: the DA units are
+three rows of seven 10.5 um plates (about 100 um a row), so the farthest unit is 46 um along its strap
+from the bar, and the gm row's drain band lies about 43 um from the nearest DA row (the GA rows and the
+gm row's gate strap lie between). A row of five or of eight units a row gave more (30.3 and 31.2 pH for
+DA). Meeting 10 pH needs every unit within about 25 um of the feed through conductors 20 um wide or
+more: for instance DA and DB as a broadside pair (DA on TopMetal2 over DB on TopMetal1, each unit's two
+capacitors side by side under both, fed at the array's centre), with the gm row and the gate units
+beside it. GA's worst path is its gate strap over the gm row, 38 um from its bar to the outer A finger:
+the bar sits 23 um off the axis, clear of the drain bar.
+
+Common-mode capacitance of the core alone (bench `layout/core_cm.sp`, 7.5 GHz, drains or gates driven
+together with the other side held, largest of all bits 0 and all bits 1; rows `cm_drain`, `cm_gate` of
+`signoff/core.toml`); ngspice runs of the bench on the extracted netlist and on the schematic, with the
+corner's models, temperature and supply:
+
+| figure | budget | extracted: typ, slow_cold, fast_hot | schematic: typ, slow_cold, fast_hot |
 |---|---|---|---|
-| DA / DB | 38.5 / 37.3 pH | 0.048 / 0.048 ohm | <= 10 pH, <= 0.05 ohm |
-| GA / GB | 25.7 / 16.5 pH | 0.15 / 0.11 ohm | <= 10 pH, <= 0.05 ohm |
+| a drain | about 0.55 pF | 0.708, 0.722, 0.692 pF | 0.546, 0.558, 0.531 pF |
+| a gate | about 0.22 pF | 0.544, 0.541, 0.548 pF | 0.506, 0.502, 0.513 pF |
 
-The drain routes meet the resistance budget and miss the inductance budget by nearly four times: the
-DA units are three rows of seven 11.7 um plates, each row about 106 um long, and the path from the
-bar's middle to the farthest unit runs 39 um of bar and 51 um of strap. The gate routes miss both: their straps over the
-gm row are 5 um of TopMetal1 alone (TopMetal2 there would meet the drain bars), and GA's runs 39 um
-from its bar, offset from the axis by the drain bar, to the outer A unit; 0.15 ohm is about a tenth of
-the secondary's own series resistance (1.6 ohm at Qs = 22, 4 GHz). GA is longer than GB because the A
-units are the outer ones of A B B A.
+The layout adds 0.16 pF a drain and 0.04 pF a gate (typ). On the drain side most of it is wiring on the
+bank's inner nodes (the units' bottom plates xa, xb), 292 fF to VSS in all, which reaches DA through
+each unit's 165 fF: with those capacitances left out of the extracted netlist the drain reads 0.568 pF.
+Their tracks and spines run from the units to the switch row below the DB rows; placing the off-node
+resistors with xa, xb at their tops (above the gate resistors) and the tank rows at the left edge cut
+them from 380 fF, and the drain from 0.739 pF. DA's own wiring: 33 fF to VSS, 25 fF to T (the drain
+bands over the source strips of the gm row), 22 fF to GA (the drain bar over the GA rows and the GA
+strap). The gate's budget of 0.22 pF is far below the schematic's own 0.51 pF (Cgs in series with T;
+second review case 1).
 
-Common-mode capacitance of the core alone (bench `layout/core_cm.sp`, 7.5 GHz, drains or gates
-driven together with the other side held, largest of all bits 0 and all bits 1; rows `cm_drain`,
-`cm_gate` of `signoff/core.toml`):
+The gate's AC conductance at 4 GHz (code 0, gates driven, drains held) is negative: the gm pair in
+common mode is a source follower into the capacitance at T, and such a follower's input gives power. The
+first pass printed its magnitude (0.17 mS) and read it as a loss; the bench now prints it with its sign.
+At typ it reads -0.30 mS a side extracted against -0.10 mS on the schematic (slow_cold -0.016 against
++0.20, fast_hot -0.27 against -0.066; the gate's susceptance is about 13 mS). Runs of the typ deck with
+parts taken out of the extracted netlist split the difference: the extracted devices carry
+`pre_layout=0`, with which the kit's model shortens its overlap length and drops its fringe capacitance,
+for the extraction to supply, and the wiring: with `pre_layout=1` alone -0.20 mS, with no wiring
+capacitance alone -0.21 mS, with both -0.097 mS (the schematic's -0.10). Of the wiring, the fine bank's
+inner nodes (na, nb: -0.24 mS without theirs) and T's (-0.28 mS without) carry most. Nothing in the gate
+routes: the extraction has no resistance, and the gm fingers come back as 20 instances of 10 um a side
+(each drawn finger one instance, the two strips of a source shared), as the schematic's m = 20.
 
-| figure | budget | extracted, 3 corners | schematic, typ |
-|---|---|---|---|
-| a drain | about 0.55 pF | 0.711 to 0.743 pF (typ 0.728) | 0.545 pF |
-| a gate | about 0.22 pF | 0.619 to 0.639 pF (typ 0.628) | 0.613 pF |
-
-Both are open: the gate side's 0.61 pF is the schematic's own (Cgs in series with T, the fine units;
-second review case 1), and the layout adds 0.18 pF a drain and 15 fF a gate. Of the drain's, the
-extracted netlist puts about 0.13 pF of wiring on DA itself (38 fF to VSS, 25 fF to T under the drain bands, 20 fF to GA, 44 fF to
-the bank's inner nodes); the rest comes through the devices' drawn geometry and the units' inner nodes,
-not yet split. The gate's AC conductance at 4 GHz reads 0.17 mS a side extracted against 0.03 mS on
-the schematic (the gate's susceptance is 15.6 mS), not yet explained; the gm fingers come back as 20
-instances of 10 um a side, as in the schematic.
+Cell version: CHK_MD5
 
 ![core layout](docs/core_layout.png)
 
-`docs/core_layout.png` is made by `layout/core_png.py` (KLayout's view of build/gds/core.gds) in
-`make layout`.
+`docs/core_layout.png` is made by `layout/core_png.py` (KLayout's view of build/gds/core.gds) in `make
+layout`.
 
 ## Use
 

@@ -132,6 +132,34 @@ that the reasoning can be followed, and no bench reproduces them.
     extracted): their VSS track ran the whole row under the drain straps. Fix: each dummy plate is tied
     to the substrate beside its own via stack; 40 fF remain (the bars and straps over VSS wiring).
 
+36. **The gate's "AC conductance" was read as a loss.** The core's CM bench printed abs(real(i)) at 4
+    GHz, 0.17 mS extracted against 0.03 mS on the schematic, and the first pass looked for a series
+    resistance. Cause: the conductance is negative, the gm pair in common mode being a source follower
+    into T's capacitance; the sign was lost. Fix: the bench prints it with its sign; the layout's share
+    (wiring at T and at the fine units' inner nodes) and the extracted devices' `pre_layout=0` are split
+    in the README, Layout.
+37. **The core's CM bench ran every corner at 1.2 V.** Cause: the deck redefined `vdd` and `iref` after
+    signoff's corner header. Fix: the deck takes both from the corner.
+38. **Magic's rhigh generator with snake 1 extracts a broken device** (both terminals on one net,
+    negative w) for the tail's bent RF (l = 34 um, b = 9). Fix: ten straight segments in series, which
+    netgen merges into one resistor; the extracted netlist then has 340 um of body against the
+    schematic's 340 um and nine bends (about 6 um of length more, 2%).
+39. **Joining the drain straps with TopMetal2 failed Slt.c.TM2** (a sheet wider than 30 um needs slits).
+    Fix: the fill between a net's straps is TopMetal1 alone; TopMetal2 stays on the straps and the bar.
+40. **Rows left at the left edge were drawn shifted** (LVS opens and shorts, Metal2 spacing errors): the
+    script recorded a row's negative shift although it moves only rows with a positive one, and placed
+    their stubs by it. Fix: the shift is never below zero.
+41. **Route budget still missed (PR5)**: DA / DB 29.0 / 25.7 pH, GA / GB 21.0 / 14.5 pH against 10 pH
+    after the straps were joined into sheets and the ports placed where the worst route is least (from
+    38.5 / 37.3 and 25.7 / 16.5 pH; R now 0.040 / 0.035 and 0.086 / 0.068 ohm). Cause: the floorplan;
+    rows of seven drain units put the farthest one 46 um from the bar, and the gate rows lie between the
+    drain units and the gm row's drain band. Fix not made in this pass (README, Layout).
+42. **The bank's inner nodes carried 380 fF of wiring to VSS**, 0.17 pF on each drain's CM capacitance
+    through the units (extracted drain 0.739 pF against 0.546 on the schematic). Cause: their tracks run
+    from the units across to the spines at the left and down to the switch and resistor rows below the
+    DB units. Fix (part): the tank rows at the left edge, the switch nodes at the resistors' tops:
+    292 fF, drain 0.708 pF; the rest needs the switches between the DA and DB units.
+
 ## Benches (second issue)
 
 34. **The tune benches read the carrier 0.22% low** (FC8). Cause: gear integration at 4 ps (hi FF, typ,
