@@ -48,6 +48,9 @@ set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
 set S(bs_ca) 2.9; set S(bs_cs) 2.31; set S(bs_vm) 10; set S(bs_row) 8      ;# units a row
 set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 8u in 2 fingers
 set S(bs_rg_l) 96; set S(bs_rn_l) 96; set S(bs_rvm_l) 77
+# a low rail VL for the on units' nodes (the on drivers' sources): {} for none (on nodes at VSS), or the
+# divider's lengths and VL's capacitor: {rvm2 l rvl l cvl w}, VDD - rvm1 - VM - rvm2 - VL - rvl - VSS
+set S(bs_vl) {}
 set S(cap_dummy) 1                                                        ;# dummy units at row ends
 # drivers of both banks
 set S(drv_w) {p1 2 n1_bp 1 n1_bs 1 p2 2 n2 1}
@@ -221,7 +224,14 @@ foreach un $units {
 }
 lappend d [nmos bsdr $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS] [tap tss2]
 row bs_sw $d
-set d [list [res svm1 $S(bs_rvm_l) VDD VMS] [res svm2 $S(bs_rvm_l) VMS VSS]]
+if {[llength $S(bs_vl)]} {
+    dict with S(bs_vl) {}
+    set d [list [res svm1 $S(bs_rvm_l) VDD VMS] [res svm2 $rvm2 VMS VLS] [res svl $rvl VLS VSS]]
+    set bs_on VLS
+} else {
+    set d [list [res svm1 $S(bs_rvm_l) VDD VMS] [res svm2 $S(bs_rvm_l) VMS VSS]]
+    set bs_on VSS
+}
 foreach un $units {
     lassign $un b i
     lappend d [res rna_${b}$i $S(bs_rn_l) n_${b}a bn_$b] [res rnb_${b}$i $S(bs_rn_l) n_${b}b bn_$b]
@@ -232,10 +242,11 @@ set d {}
 foreach un $units { lassign $un b i; lappend d [res rgs_${b}$i $S(bs_rg_l) g_$b gi_$b] }
 row bs_rg $d
 set d [list [tap tsd] [cap cvms $S(bs_vm) VMS VSS]]
+if {[llength $S(bs_vl)]} { lappend d [cap cvls $cvl VLS VSS] }
 foreach {b n} $S(bs_bits) {
     set in [string toupper $b]
     lappend d [pmos p1_$b $p1 0.13 1 g_$b $in VDD VDD] [nmos n1_$b $n1_bs 0.13 1 g_$b $in VSS] \
-              [pmos p2_$b $p2 0.13 1 bn_$b g_$b VMS VMS] [nmos n2_$b $n2 0.13 1 bn_$b g_$b VSS]
+              [pmos p2_$b $p2 0.13 1 bn_$b g_$b VMS VMS] [nmos n2_$b $n2 0.13 1 bn_$b g_$b $bs_on]
 }
 lappend d [tap tsd2]
 row bs_drv $d

@@ -193,7 +193,13 @@ inner nodes (na, nb: -0.24 mS without theirs) and T's (-0.28 mS without) carry m
 routes: the extraction has no resistance, and the gm fingers come back as 20 instances of 10 um a side
 (each drawn finger one instance, the two strips of a source shared), as the schematic's m = 20.
 
-Cell version: CHK_MD5
+Cell version: the layout matches the cells of the branch `noise` at commit 142dada (taken 2026-12-21
+03:15 UTC, the newest commit there touching the cells; the worktree's cells are that branch's and are
+not committed here). md5sum of the copies drawn against: gm_pair.sp 1f72cb6075f2bd207820559be33103c5,
+tail.sp 8957a5d276ce20ce90b189b6e052b302, bank_pri.sp aee204bd923f2ee38e2fc1c566ad6ed8, bank_sec.sp
+aadc5d4317f83ea1ef4a14a7ffd8673e. That branch's working tree then also held a low rail VL for the fine
+bank's on nodes (rvm2 51 um, rvl 25.8 um, cvl 10 um, the on drivers' sources on VL), not yet committed:
+`set S(bs_vl) {rvm2 51 rvl 25.8 cvl 10}` in the table draws it, and LVS matched that version too.
 
 ![core layout](docs/core_layout.png)
 
