@@ -21,7 +21,7 @@ foreach c 0 255 195
   reset
   save all
   tran 4p 60n
-  write stress_lo_$c.raw
+  write stress_lo_{$c}.raw
   destroy all
 end
 alterparam band=1
@@ -30,7 +30,7 @@ foreach c 0 255 128
   reset
   save all
   tran 4p 60n
-  write stress_hi_$c.raw
+  write stress_hi_{$c}.raw
   destroy all
 end
 .endc
