@@ -165,7 +165,7 @@ set spec {
     {reuse-settle int 0 "1: rerun in the same --out reusing its settling run (isf.tcl --reuse-settle)"}
     {coarse-ps number 8 "step of the settling transient in ps (0: --step-ps throughout)"}
     {fine-ns posnumber 20 "fine-step stage before the snapshot in ns (with --coarse-ps)"}
-    {node-cycles string "xdut.da=12 xdut.t=12" "fewer cycles for these injection nodes (isf.tcl --node-cycles)"}
+    {node-cycles string "xdut.dac=12 xdut.t=12" "fewer cycles for these injection nodes (isf.tcl --node-cycles)"}
     {phase-step posint 2 "1: inject at all 32 phases; 2: at the 16 even ones, the odd interpolated (isf.tcl)"}
     {temp-check-ns posnumber 25 "transient of the temperature check in ns (corners away from 27 C)"}
     {temp-check-only int 0 "1: the temperature check alone"}
@@ -398,16 +398,16 @@ set f4 4e9
 spice::write_file [file join $out cnode.cir] [join [list \
     "* node capacitances at the EN operating point, inductors open (written by pn_chain.tcl)" \
     ".include [file join $out circuit_copen.cir]" \
-    "ipncp 0 xdut.da dc 0 ac 0" "ipncn xdut.db 0 dc 0 ac 0" \
-    "ipngp 0 xdut.ga dc 0 ac 0" "ipngn xdut.gb 0 dc 0 ac 0" \
+    "ipncp 0 xdut.dac dc 0 ac 0" "ipncn xdut.dbc 0 dc 0 ac 0" \
+    "ipngp 0 xdut.gac dc 0 ac 0" "ipngn xdut.gbc 0 dc 0 ac 0" \
     "ipnct 0 xdut.t dc 0 ac 0" \
     ".options method=gear" \
     ".control" "set num_threads=1" "alterparam en_ac=1" "reset" \
     "op" "echo pnc_op" "print v(en)" \
     "alter @ipncp\[acmag\] = 1" "alter @ipncn\[acmag\] = 1" \
-    "ac lin 1 $f4 $f4" "let yc = imag(1 / v(xdut.da))" "echo pnc_da" "print yc" \
+    "ac lin 1 $f4 $f4" "let yc = imag(1 / v(xdut.dac))" "echo pnc_da" "print yc" \
     "alter @ipncp\[acmag\] = 0" "alter @ipncn\[acmag\] = 0" "alter @ipngp\[acmag\] = 1" "alter @ipngn\[acmag\] = 1" \
-    "ac lin 1 $f4 $f4" "let yc = imag(1 / v(xdut.ga))" "echo pnc_ga" "print yc" \
+    "ac lin 1 $f4 $f4" "let yc = imag(1 / v(xdut.gac))" "echo pnc_ga" "print yc" \
     "alter @ipngp\[acmag\] = 0" "alter @ipngn\[acmag\] = 0" "alter @ipnct\[acmag\] = 1" \
     "ac lin 1 $f4 $f4" "let yc = imag(1 / v(xdut.t))" "echo pnc_t" "print yc" \
     ".endc" ".end"] \n]\n
@@ -445,9 +445,14 @@ proc child {script args} {
     return [list $figs $notes]
 }
 set isfdir [file join $out isf]
-set inject "xdut.da=[dict get $cnode da] xdut.ga=[dict get $cnode ga] xdut.t=[dict get $cnode t]"
+# The nodes that store the tank's charge are taken on the drawn core's side of the routes (DAC DBC GAC
+# GBC, and T): charges are injected there and the noise step holds them. The tank's side (DA DB GA GB,
+# and the loop probes' GAT GBT) joins them through the routes' tens of pH and hundredths of an ohm and
+# is left free: holding both sides, or feeding one while holding the other, put two DC sources across
+# a route (the held op then read the gm devices 15% off their transient current).
+set inject "xdut.dac=[dict get $cnode da] xdut.gac=[dict get $cnode ga] xdut.t=[dict get $cnode t]"
 set isfargs [list --circuit $circuit --pos xdut.da --neg xdut.db --inject $inject \
-    --mirror "xdut.da=xdut.db xdut.ga=xdut.gb" --settle-ns [dict get $o settle-ns] --cycles 20 \
+    --mirror "xdut.dac=xdut.dbc xdut.gac=xdut.gbc" --settle-ns [dict get $o settle-ns] --cycles 20 \
     --phases 32 --dq [dict get $o dq] --out $isfdir --step-ps $step --options "method=gear" \
     --lin-phases [dict get $o lin-phases] --settle-check report --pulse-frac [dict get $o pulse-frac]]
 if {[dict get $o coarse-ps] > 0} { lappend isfargs --coarse-ps [dict get $o coarse-ps] --fine-ns [dict get $o fine-ns] }
@@ -456,16 +461,16 @@ lappend isfargs --phase-step [dict get $o phase-step]
 if {$power} { lappend isfargs --supply vdd=vdd }
 if {[dict get $o reuse-settle]} { lappend isfargs --reuse-settle 1 }
 lassign [child isf.tcl {*}$isfargs] fi notes
-foreach k {f0_ghz isf_rms_xdut_da isf_rms_xdut_ga isf_rms_xdut_t settle_err_pct isf_runs isf_core_seconds} {
+foreach k {f0_ghz isf_rms_xdut_dac isf_rms_xdut_gac isf_rms_xdut_t settle_err_pct isf_runs isf_core_seconds} {
     if {![dict exists $fi $k]} { spice::die "isf.tcl printed no $k" }
 }
 
 # --- 3. phase noise -------------------------------------------------------------------------------------
 set fp [dict create]
 if {!$isfonly} {
-    lassign [child pn.tcl --circuit $circuit --isf $isfdir --hold "xdut.da xdut.db xdut.ga xdut.gb xdut.t" \
-        --feed all --free "xdut.gat xdut.gbt" --devices $devnames --offsets "1e5 1e6 3e6" \
-        --value-of "xdut.ga=$inner(ga) xdut.gb=$inner(gb)" \
+    lassign [child pn.tcl --circuit $circuit --isf $isfdir --hold "xdut.dac xdut.dbc xdut.gac xdut.gbc xdut.t" \
+        --feed all --free "xdut.gat xdut.gbt xdut.da xdut.db xdut.ga xdut.gb" --devices $devnames --offsets "1e5 1e6 3e6" \
+        --value-of "xdut.gac=$inner(ga) xdut.gbc=$inner(gb)" \
         --out [file join $out pn] --op-check report] fp pnotes
     set notes [concat $notes $pnotes]
 }
@@ -489,7 +494,7 @@ if {!$isfonly} {
     }
 }
 lappend lines "f0_ghz = [dict get $fi f0_ghz]"
-foreach n {da ga t} { lappend lines "isf_rms_$n = [dict get $fi isf_rms_xdut_$n]" }
+foreach {n node} {da dac ga gac t t} { lappend lines "isf_rms_$n = [dict get $fi isf_rms_xdut_$node]" }
 lappend lines "settle_err_pct = [dict get $fi settle_err_pct]"
 if {$power} { lappend lines "p_mw = [dict get $fi supply_power_mw]" }
 if {[llength $tcheck]} { lappend lines {*}[lrange $tclines 0 1] }
@@ -498,7 +503,7 @@ lappend lines "chain_core_seconds = [format %.1f $secs]"
 # the rest as comments (never name = number, which signoff would take as figures)
 lappend lines "# chain: range $range, code [format 0x%02X $code], corner $cname, step [dict get $o step-ps] ps, settle [dict get $o settle-ns] ns[expr {[dict get $o coarse-ps] > 0 ? " at [dict get $o coarse-ps] ps, then [dict get $o fine-ns] ns at the step" : ""}], node cycles '[dict get $o node-cycles]' of 20, dq [dict get $o dq] C"
 lappend lines "# node capacitance (pF): DA [format %.4f [expr {[dict get $cnode da] * 1e12}]], GA [format %.4f [expr {[dict get $cnode ga] * 1e12}]], T [format %.4f [expr {[dict get $cnode t] * 1e12}]]"
-foreach k {settle_fine_err_pct settle_fine_vs_coarse_pct vamp_v isf_mean_xdut_da isf_mean_xdut_ga isf_mean_xdut_t restart_err_period isf_lin_change_pct isf_sec_per_short_run isf_settle_seconds} {
+foreach k {settle_fine_err_pct settle_fine_vs_coarse_pct vamp_v isf_mean_xdut_dac isf_mean_xdut_gac isf_mean_xdut_t restart_err_period isf_lin_change_pct isf_sec_per_short_run isf_settle_seconds} {
     if {[dict exists $fi $k]} { lappend lines "# isf: $k [dict get $fi $k]" }
 }
 foreach k {pn_held_op_err_pct pn_lf_share_100k pn_lf_share_1m pn_lf_share_3m pn_flicker_share_100k pn_flicker_share_1m pn_flicker_share_3m pn_fed_nodes pn_free_nodes pn_checked_devices pn_sec_per_run} {
