@@ -4,10 +4,17 @@
 * of the settled one (the last 20 cycles), worst of the two codes; settle_err_pct, the change of the
 * 20-cycle amplitude over the last 200 ns (settled: under 0.1%, DR7), worst of the two.
 * Runs: 2 transients of 262 ns, one ngspice thread. Measured cost (signoff run of 2026-12-20, eight
-* runs side by side on 8 cores): about 700 s a corner.
+* runs side by side on 8 cores): about 700 s a corner at ngspice's default reltol (1e-3); at reltol
+* 1e-4, about 1040 s (fast_hot) and 1270 s (slow_cold) with four runs and other work on the 8 cores.
+* reltol 1e-4: at 1e-3 the integration error of the tail device's gate current (mA of displacement
+* current at 2 f0 through its gate-drain capacitance) leaves about 2 uA of DC onto the filtered gate NG,
+* whose only DC path is 1 Mohm: NG ramped 0.028 mV/ns and the amplitude 0.6% per 100 ns (slow_cold,
+* lo 00; settle_err 1.19%). The ramp follows the step and the tolerance, not the circuit (tail alone,
+* T driven at 6.5 GHz, slow_cold: 0.015, 0.0035, 0.021 mV/ns at 4, 2, 1 ps and reltol 1e-3; 0.0032,
+* 0.0020, 0.0004 at reltol 1e-4).
 .param band=0 code=0
 .include benches/dut.sp
-.options method=gear
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -3,7 +3,7 @@
 #   vgd_pk_v   gm devices (sg13_hv_nmos), largest VG - VD
 #   vdg_pk_v   gm devices, largest VD - VG
 #   vgs_pk_v   gm devices, largest |VG - VS|
-#   sw_pk_v    bank switches (XM_* of bank_pri and bank_sec), largest terminal pair, bulk included
+#   sw_pk_v    bank switches (XM of each unit instance XU_* of bank_pri and bank_sec), largest terminal pair, bulk included
 #   lv_pk_v    every sg13_lv device, largest terminal pair, bulk included
 #   lv_jfwd_v  every sg13_lv device, largest forward bias of a source or drain junction
 source [file join [file dirname [info script]] .. scripts dco.tcl]
@@ -23,7 +23,7 @@ foreach run {lo_0 lo_255 hi_0 hi_255} {
         if {[string match sg13_lv_* $kind]} {
             set lv [expr {max($lv, $pair)}]
             set jf [expr {max($jf, $jfwd)}]
-            if {[regexp {\.xb[ps]\.xm_[^.]*$} $path]} { set sw [expr {max($sw, $pair)}] }
+            if {[regexp {\.xb[ps]\.(xm_[^.]*|xu_[^.]*\.xm)$} $path]} { set sw [expr {max($sw, $pair)}] }
         }
     }
 }

@@ -100,3 +100,67 @@ that the reasoning can be followed, and no bench reproduces them.
     other than typ give no estimate. A way not yet tried: run the chain's circuit at 27 C with each
     device's own temperature offset (the kit's trise, a resistor's dtemp).
 
+
+## Phase-noise margin (issue 2: FC1, FC3, PR1, PR3, DR7)
+
+Design runs of this section: scratch decks (the DCO at hi FF unless said otherwise) made while sizing;
+"pushing" is a DC step of one source in a settled transient (2 ps step, step at 40 ns, frequency over
+60 to 90 ns against an unstepped run of the same seed), "density" the `.noise` density at 1 MHz at the
+EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
+
+25. **The tail's bias filter set the phase noise (FC1).** First cut, hi FF, typ: NG 3.55 nV/rtHz at 1 MHz
+    (RF's thermal noise 3.22 of it, the reference diode 1.45), pushing at MT's gate -0.66 GHz/V:
+    -116.4 dBc/Hz by pushing. (The review's -1.0 GHz/V, read at another moment after EN, gives -112.2
+    and agrees with the chain's -111.9; the gap between the two pushing figures is not explained.)
+    Cause: 30 kohm and 28 pF put the pole at 190 kHz, and past the pole the noise is RF's
+    sqrt(4kT/RF) over w C. Fix: RF rhigh 1.0 Mohm, CF 65 pF (48 MIM units of 30 um): NG 0.26 nV/rtHz
+    at typ, 0.25 at slow_hot (first cut 3.55 at both): -22.7 and -23.1 dB. Cost: 43,200 um2 of MIM
+    against 13,225; a pole at about 2 kHz, so NG takes about 0.4 ms to bias up at power-on (EN does not
+    move it); the gate leakage of MT and MCC (about 6 nA at typ) drops 6 mV across RF, made up by MT
+    at 1100 um instead of 1064 um.
+26. **A larger filter capacitor makes the EN kick slower to relax (DR7).** MT's channel charge at EN
+    lifted NG +36 to +40 mV over the corners with the new filter and no compensation (tail alone, T held
+    at 0.231 V, the transient's mean at typ). The first cut's 0.72 pF MIM from the inverted EN nulled
+    typ only (0.41% drift at slow_cold, 0.27% at fast_hot). Fix: a MOS capacitor MCC of the same
+    device and L as MT (270 um x 1 um), its source and drain on the inverted EN: it inverts at the same
+    edge and takes back the same kind of charge, tracking MT's threshold and oxide: NG's step +0.20 mV
+    typ, +0.22 slow_cold, +0.42 fast_cold, -0.65 slow_hot, 0.00 fast_hot. Cost: 270 um2 of gate on NG;
+    its inverter (20 um NMOS) adds 0.026 nV/rtHz at NG.
+27. **A longer tail device did not pay (PR3, MT's own noise).** MT's drain noise at 1 MHz is 54 pA/rtHz
+    (39 of it 1/f, 35 thermal; MT with its diode, VDS 0.196 V, the transient's mean at typ): about
+    -126.7 dBc/Hz with the tail current's pushing -13.3 GHz/A, against a budget of -130. L = 2 um at
+    twice the width (W/L and the mirror ratio kept) cut it to 41 pA/rtHz, but at VDS 0.196 V it carried
+    7% less current (MT sits at the edge of triode in oscillation), four times the gate leakage (16 mV
+    across a 1 Mohm RF) and twice the drain capacitance at T, which lowers the CM root (entry 29).
+    Kept: L = 1 um. Open: MT's term stays about -127 at typ; its levers are the AM-to-PM of the tail
+    current and the headroom at T.
+28. **`m` on a subcircuit instance does not reach the kit's devices.** A bank unit instanced once with
+    m = 6 drew 2.10 mA at 4 GHz (1 V differential) against 12.59 mA for six instances: ngspice passed m
+    to neither the MIMs nor the switch as wanted. Fix: the unit subcircuit takes n and gives m = {n}
+    to each of its devices; one instance with n = 6 then draws the same 12.59 mA as six, on and off.
+29. **The CM root is still low (FC3, PR1).** Differential fine units (entry 12's ground-referred
+    units gone) raise the CM root at hi FF, typ, from 5.63 to 5.83 GHz (AC at the EN operating point):
+    cm_peak_ratio 0.645 to 0.672 (hi), 0.699 to 0.728 (lo), tune benches at typ. The root barely moves
+    with code (5.80 GHz at hi 00, 5.85 at hi FF), so 2 f0 runs away from it across the range. The
+    dominant term is the tail's capacitance at T: 1.87 pF at 8 GHz with T at 0.231 V (MT at the edge
+    of triode, its gate-drain capacitance seen through the 2 ohm EN switch), 1.24 pF at 0.3 V, 0.87 pF
+    at 0.4 V (tail alone); an ideal 13 mA source in its place moves the root to 7.51 GHz (ratio 0.90).
+    Narrowing the EN switch to 160 um takes 0.43 pF off but 7% of the current at the same T. Open:
+    keeping MT's drain off T needs headroom at T (about 0.23 V on average at typ) for a cascode.
+30. **The mid rails VM are not a phase-noise term here.** Pushing at hi FF typ: bank_pri's VM +9.4 MHz/V
+    with 12.3 nV/rtHz, bank_sec's +2.75 MHz/V with 17.8 nV/rtHz: -142.5 and -149 dBc/Hz, against the
+    review's +50 MHz/V and -124.7. VB: -201 MHz/V with 1.28 nV/rtHz (XRT's thermal noise): -135.6 at
+    typ (1.44 nV/rtHz at slow_hot). Left as they were.
+31. **The start-up bench read a drift that the circuit does not have.** signoff sim startup, slow_cold,
+    with the new tail (RF 1 Mohm): settle_err 1.19% at lo 00; NG rose 0.028 mV/ns (about 2 uA into
+    75 pF) and the amplitude 0.6% per 100 ns, with no sign of settling. Cause: at ngspice's default
+    reltol (1e-3) the integration error of MT's gate current, mA of displacement current at 2 f0
+    through its gate-drain capacitance, leaves a DC error on NG, whose only DC path is RF. Tail alone
+    with T driven at 6.5 GHz (slow_cold): the ramp reads 0.015, 0.0035 and 0.021 mV/ns at 4, 2 and 1 ps
+    with reltol 1e-3, and 0.0032, 0.0020, 0.0004 mV/ns at reltol 1e-4, falling with the step: a
+    numerical error, not a physical current. (With the first cut's 30 kohm the same error settled as
+    an offset of tens of mV over the filter's 0.84 us, which may be part of the first cut's
+    0.41%.) Fix in the bench: `startup` runs at reltol 1e-4: settle_err 0.024% at slow_cold, 0.021%
+    at fast_hot. Cost: about 1270 and 1040 s a corner against 700. The phase-noise chain settles at the
+    default reltol and read 0.017 and 0.026% at typ; the tune benches' 28 to 45 ns runs see under 1.3
+    mV of this drift on NG (about 0.02% of frequency).
