@@ -12,7 +12,7 @@
 * Weights by unit count: F3 8, F2 4, F1 2, F0 1; each bit is one instance of the unit with n = its
 * unit count (every device gets m = n; the layout draws n copies of the unit).
 
-* One unit. Off-node bias: na, nb at VM when off, at 0 V when on (full VGS = VDD). The switch gate
+* One unit. Off-node bias: na, nb at VM when off, at VL = VDD/6 when on (VGS = 5/6 VDD). The switch gate
 * is fed through 50 kohm: in DM it is a virtual ground by symmetry, and in CM it follows na and nb,
 * so the channel adds no capacitance to ground when the unit is on.
 .subckt bank_sec_unit GA GB G BN VSS n=1
@@ -30,29 +30,34 @@ XRB BN NB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
 *XC3FIX GA GB cap_cmim w=10u l=10u
 * mid rail VM = VDD/2 for the off nodes: leakage load only, so high resistance. Phase noise (hi FF, every
 * unit off, typ, first cut's units): VM pushes +2.75 MHz/V, 17.8 nV/rtHz at 1 MHz: -149 dBc/Hz
-XRVM1 VDD VM VSS rppd w=0.5u l=77u b=0 $ 40k: 15 uA divider current with XRVM2
-XRVM2 VM VSS VSS rppd w=0.5u l=77u b=0 $ 40k: VM = VDD/2
+* low rail VL = VDD/6 for the on nodes: an on unit's na and nb have no DC path to VSS but the bias
+* resistors, so they follow the gate's common mode through Ca; held at 0 V they forward-biased the
+* switch junction by 0.38 V at slow_cold, 1.26 V, lo 00 (stress bench; row 0.3 V)
+XRVM1 VDD VM VSS rppd w=0.5u l=77u b=0 $ 40k: 15 uA divider current with XRVM2 and XRVL
+XRVM2 VM VL VSS rppd w=0.5u l=51u b=0 $ 26.7k: VM = VDD/2
+XRVL VL VSS VSS rppd w=0.5u l=25.8u b=0 $ 13.4k: VL = VDD/6, 0.2 V at 1.2 V
 XCVM VM VSS cap_cmim w=10u l=10u $ 0.15 pF holds VM while off nodes recharge at a code change
-* driver for F3: g_f3 = NOT F3 (switch gates), bn_f3 = VM when F3 = 1 (off), 0 when F3 = 0 (on)
+XCVL VL VSS cap_cmim w=10u l=10u $ 0.15 pF holds VL at a code change
+* driver for F3: g_f3 = NOT F3 (switch gates), bn_f3 = VM when F3 = 1 (off), VL when F3 = 0 (on)
 XMP1_f3 g_f3 F3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ static load is rppd gates only
 XMN1_f3 g_f3 F3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ static load is rppd gates only
 XMP2_f3 bn_f3 g_f3 VM VM sg13_lv_pmos w=2u l=0.13u ng=1 $ source at VM, own n-well; supplies junction leakage only
-XMN2_f3 bn_f3 g_f3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ holds on-unit nodes at 0 V
-* driver for F2: g_f2 = NOT F2 (switch gates), bn_f2 = VM when F2 = 1 (off), 0 when F2 = 0 (on)
+XMN2_f3 bn_f3 g_f3 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ holds on-unit nodes at VL
+* driver for F2: g_f2 = NOT F2 (switch gates), bn_f2 = VM when F2 = 1 (off), VL when F2 = 0 (on)
 XMP1_f2 g_f2 F2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN1_f2 g_f2 F2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2_f2 bn_f2 g_f2 VM VM sg13_lv_pmos w=2u l=0.13u ng=1
-XMN2_f2 bn_f2 g_f2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* driver for F1: g_f1 = NOT F1 (switch gates), bn_f1 = VM when F1 = 1 (off), 0 when F1 = 0 (on)
+XMN2_f2 bn_f2 g_f2 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* driver for F1: g_f1 = NOT F1 (switch gates), bn_f1 = VM when F1 = 1 (off), VL when F1 = 0 (on)
 XMP1_f1 g_f1 F1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN1_f1 g_f1 F1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2_f1 bn_f1 g_f1 VM VM sg13_lv_pmos w=2u l=0.13u ng=1
-XMN2_f1 bn_f1 g_f1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* driver for F0: g_f0 = NOT F0 (switch gates), bn_f0 = VM when F0 = 1 (off), 0 when F0 = 0 (on)
+XMN2_f1 bn_f1 g_f1 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* driver for F0: g_f0 = NOT F0 (switch gates), bn_f0 = VM when F0 = 1 (off), VL when F0 = 0 (on)
 XMP1_f0 g_f0 F0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN1_f0 g_f0 F0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2_f0 bn_f0 g_f0 VM VM sg13_lv_pmos w=2u l=0.13u ng=1
-XMN2_f0 bn_f0 g_f0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN2_f0 bn_f0 g_f0 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * units: one instance a bit, n = its unit count
 XU_f3 GA GB g_f3 bn_f3 VSS bank_sec_unit n=8
 XU_f2 GA GB g_f2 bn_f2 VSS bank_sec_unit n=4

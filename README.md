@@ -25,7 +25,7 @@ sign-off in CI. Nothing is drawn yet. What is not met or not built stands in `si
                                       |
                                     tail: EN switch in the current path, lv mirror from IBIAS,
                                           cap_cmim-filtered mirror gate          <-- IBIAS 50 uA
-   gbias: rppd divider, VB = 0.99 VDD, cap_cmim decoupling, feeds both secondaries' cold ends
+   gbias: rppd divider, VB = 0.998 VDD, cap_cmim decoupling, feeds both secondaries' cold ends
    DA, DB --MIM--> buffer (CS, rppd loads) -- CKP, CKN --> div2 (CML /2) --> LOIP LOIN LOQP LOQN
 ```
 
@@ -91,6 +91,55 @@ pn_hi_ff) makes 142 runs: about 1000 core-seconds at typ at a 4 ps step (the CI 
 against the plan's 6 core-minutes (1650 and 1890 core-seconds at typ in the second CI run). The FoM
 bench would be four such chains, so CI does not run it. The whole `make test` took 1446 s in the
 first CI run and 2001 s in the second.
+
+## Phase-noise margin (issue 2, first step: tail filter, settling, VB, fine units)
+
+The figures above are the first cut's. On the cells of this step (schematic, same benches; runs of
+2026-12-21 with `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` unless said otherwise).
+Runs marked (a) used the cells before the last two changes (VB's top resistor, bank_sec's low rail
+VL), (b) before VL only; VL changes only the on state of the fine units.
+
+| row or figure | limit | first cut | this step | run |
+|---|---|---|---|---|
+| phase noise at 1 MHz, hi 00 / hi FF, typ (estimate) | <= -116 (stretch -121) dBc/Hz | -114.6 / -111.9 | -122.77 / -121.68 | `make pn RANGE=hi CODE=0x00` and `CODE=0xFF`, `CORNER=typ` (2 ps; settled 0.028 / 0.018 %, held op within 1.06 / 1.78 %), both (b) |
+| same at slow_hot, hi FF (estimate, not the chain) | <= -116 | | about -119.6 | the typ chain's remainder + 3.4 dB (plan) plus each measured term at slow_hot, table below |
+| amplitude settling over 200 ns (DR7), slow_cold / fast_hot | <= 0.1 % | 0.41 / 0.27 % | 0.024 / 0.021 % | startup (bench now at reltol 1e-4), (a) / (b) |
+| start-up to 90 %, slow_cold / fast_hot | <= 50 ns | 10.8 ns | 9.60 / 9.63 ns | startup, (a) / (b) |
+| hi 00 / hi FF, typ | <= 3.80 / >= 4.20 GHz | 3.555 / 4.356 | 3.543 / 4.352 | tune_hi typ --at vdd=1.2 |
+| hi FF at slow_cold, 1.14 / 1.26 V | >= 4.20 GHz | | 4.321 / 4.306 | tune_hi slow_cold, (b) |
+| lo 00 / lo FF, typ | <= 3.50 / >= 3.85 GHz | 3.350 / 4.014 | 3.324 / 4.009 | tune_lo typ --at vdd=1.2 |
+| lo 00 at fast_hot (1.14 V) | <= 3.50 GHz | 3.438 | 3.442 | tune_lo fast_hot, (b) |
+| lo FF at slow_cold, 1.14 / 1.26 V | >= 3.85 GHz | 3.962 (1.14 V) | 3.949 / 3.926 | tune_lo slow_cold, (b) |
+| fine cover lo / hi, slow_cold | >= 1 | 1.38 / 1.71 | 1.67 / 1.72 | tune_lo, tune_hi slow_cold, (b) (typ 1.60 / 1.74) |
+| DM loop gain at the EN op (DR1), lo / hi, slow_cold | >= 3 | 3.72 / 3.75 | 3.76 / 3.78 | tune_lo, tune_hi slow_cold, (b) |
+| CM peak over 2 f0, lo / hi, typ | 0.85 to 1.15 | 0.699 to 0.708 / 0.645 to 0.651 (five corners) | 0.728 / 0.672 | tune_lo, tune_hi typ --at vdd=1.2 (slow_cold 0.742 / 0.679, fast_hot lo 0.719): open |
+| gm VGD / VDG / VGS peak, slow_cold, 1.26 V | <= 3.3 V | 2.86 / 3.11 / 2.92 | 2.881 / 3.116 / 2.943 | stress slow_cold (fast_cold 2.583 / 2.885 / 2.646) |
+| bank switches' / every lv device's peak pair, 1.26 V | <= 1.65 V | 1.569 / 1.591 | 1.590 / 1.601 | stress slow_cold |
+| lv junction forward bias, 1.26 V | <= 0.3 V | 0.219 | 0.301 (slow_cold), 0.276 (fast_cold) | stress: open by 1 mV (bank_pri's on switches at lo 00; design failures, entry 32) |
+| power, hi FF, typ | <= 30 mW | 25.1 | 25.2 mW | power typ, (a) |
+
+Phase-noise terms at 1 MHz, hi FF, normalised to 4 GHz (dBc/Hz): pushing K (a DC step of one source in a
+settled transient) times the `.noise` density at the EN operating point; L = 10 log10(K^2 S / (2 df^2)).
+
+| term | K (typ / slow_hot) | first cut, typ | this step, typ | this step, slow_hot | plan's budget |
+|---|---|---|---|---|---|
+| tail bias at NG (RF, the diode) | -0.66 / -0.43 GHz/V | 3.55 nV/rtHz: -116.4 | 0.26 nV/rtHz: -139.1 | 0.25 nV/rtHz: -143.3 | <= -130 |
+| MT's drain noise | -13.3 / -12.2 GHz/A | 54 pA/rtHz: -126.7 | 55 pA/rtHz: -126.5 | 48 pA/rtHz: -128.6 | <= -130 |
+| bank_pri's VM | +9.4 / +8.8 MHz/V | 12.3 nV/rtHz: -142.5 | unchanged | 13.4 nV/rtHz: -142.4 | <= -132 |
+| bank_sec's VM | +2.75 MHz/V | 17.8 nV/rtHz: -149 | unchanged | | <= -132 |
+| VB | -201 / -254 MHz/V | 1.28 nV/rtHz: -135.6 | 0.64 nV/rtHz: -141.6 | 0.72 nV/rtHz: -138.6 | <= -134 |
+| the rest (tank, gm pair, others), from the chain | | | -123.7 | about -120.3 (+3.4 dB, plan) | |
+
+The chain's -111.9 of the first cut agrees with the review's pushing at NG (-1.0 GHz/V, -112.2), not
+with this step's -0.66 GHz/V (-116.4); the gap is not explained (design failures, entry 25). What
+changed, per cell: `tail` (RF rhigh 1 Mohm, CF 48 MIM units of 30 um, MT 1100 um, MOS charge
+compensator MCC on its own EN inverter in place of the 0.72 pF MIM), `gbias` (top resistor 25 ohm:
+VB 0.998 VDD; decoupling as 15 units of 30 um), `bank_sec` (differential fine units with a MIM across
+the switch; their on nodes at a low rail VL = VDD/6), `bank_pri` and `bank_sec` (one unit subcircuit, one instance a bit with n = unit count),
+`gm_pair` (comment only), `benches/startup.sp` (reltol 1e-4), `benches/stress_post.tcl` (finds the
+switches inside the unit instances). Still open: the CM root (the tail's 1.9 pF at T holds it near
+5.8 GHz; design failures, entry 29), MT's own noise term, lv_jfwd by 1 mV at slow_cold, and every
+corner but typ in the chain.
 
 ## Use
 

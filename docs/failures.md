@@ -164,3 +164,21 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     at fast_hot. Cost: about 1270 and 1040 s a corner against 700. The phase-noise chain settles at the
     default reltol and read 0.017 and 0.026% at typ; the tune benches' 28 to 45 ns runs see under 1.3
     mV of this drift on NG (about 0.02% of frequency).
+32. **The differential fine units forward-biased their switch junctions when on.** signoff sim stress,
+    slow_cold, 1.26 V: lv_jfwd 0.384 V at lo 00 (0.375 at fast_cold), on the fine switches (row
+    0.3 V; first cut 0.219). Cause: an on unit's na and nb reach VSS only through the 50 kohm bias
+    resistors (the ground-referred unit's switch tied its node to VSS), so they follow the gate's
+    common mode through Ca and dip below 0 V. Fix: the on nodes sit at a low rail VL = VDD/6 (a third
+    tap on bank_sec's divider, same 15 uA): the fine switches fall under the bank_pri switches, and
+    lv_jfwd reads 0.301 V at slow_cold and 0.276 V at fast_cold. Cost: the on switches see VGS 5/6
+    VDD (Ron about 1.4 x). Still open: the 0.301 V is bank_pri's on switches at lo 00, slow_cold,
+    1 mV over the row; it was 0.219 V in the first cut: the CM root at lo 00 now sits at 0.90 of 2 f0
+    at slow_cold (was about 0.7), so the drains carry more second harmonic and the on units' x and y
+    nodes, held at 0 V through 50 kohm, follow it below 0 V (PR2). Next: the same low rail for
+    bank_pri's on nodes, weighed against its Q (46 typ, 34 slow_hot at VGS = VDD).
+33. **What the changes of this step cost, in sum.** Area: the tail's MIM from 20 pF to 65 pF (13,225
+    to 43,200 um2), MCC 270 um2 of gate, VB's top resistor 8 um wide. Current: none added (power 25.2
+    mW at typ against 25.1). Bias start-up: NG's pole near 2 kHz, about 0.4 ms to settle at power-on.
+    Stress at 1.26 V: VB from 0.991 to 0.998 VDD; gm VDG 3.116 V and VGS 2.943 V at slow_cold (first
+    cut 3.11 and 2.92). Range: hi 00 3.544 GHz at typ (3.555), lo FF 3.926 GHz at slow_cold 1.26 V.
+    Benches: startup about 1.5 to 1.8 times longer at reltol 1e-4.
