@@ -103,8 +103,8 @@ VL), (b) before VL only; VL changes only the on state of the fine units.
 |---|---|---|---|---|
 | phase noise at 1 MHz, hi 00 / hi FF, typ (estimate) | <= -116 (stretch -121) dBc/Hz | -114.6 / -111.9 | -122.77 / -121.68 | `make pn RANGE=hi CODE=0x00` and `CODE=0xFF`, `CORNER=typ` (2 ps; settled 0.028 / 0.018 %, held op within 1.06 / 1.78 %), both (b) |
 | same at slow_hot, hi FF (estimate, not the chain) | <= -116 | | about -119.6 | the typ chain's remainder + 3.4 dB (plan) plus each measured term at slow_hot, table below |
-| amplitude settling over 200 ns (DR7), slow_cold / fast_hot | <= 0.1 % | 0.41 / 0.27 % | 0.024 / 0.021 % | startup (bench now at reltol 1e-4), (a) / (b) |
-| start-up to 90 %, slow_cold / fast_hot | <= 50 ns | 10.8 ns | 9.60 / 9.63 ns | startup, (a) / (b) |
+| amplitude settling over 200 ns (DR7), slow_cold / fast_hot | <= 0.1 % | 0.41 / 0.27 % | 0.016 / 0.020 % | startup (bench now at reltol 1e-4) |
+| start-up to 90 %, slow_cold / fast_hot | <= 50 ns | 10.8 ns | 8.99 / 9.63 ns | startup |
 | hi 00 / hi FF, typ | <= 3.80 / >= 4.20 GHz | 3.555 / 4.356 | 3.543 / 4.352 | tune_hi typ --at vdd=1.2 |
 | hi FF at slow_cold, 1.14 / 1.26 V | >= 4.20 GHz | | 4.321 / 4.306 | tune_hi slow_cold, (b) |
 | lo 00 / lo FF, typ | <= 3.50 / >= 3.85 GHz | 3.350 / 4.014 | 3.324 / 4.009 | tune_lo typ --at vdd=1.2 |

@@ -161,7 +161,7 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     numerical error, not a physical current. (With the first cut's 30 kohm the same error settled as
     an offset of tens of mV over the filter's 0.84 us, which may be part of the first cut's
     0.41%.) Fix in the bench: `startup` runs at reltol 1e-4: settle_err 0.024% at slow_cold, 0.021%
-    at fast_hot. Cost: about 1270 and 1040 s a corner against 700. The phase-noise chain settles at the
+    at fast_hot (0.016 and 0.020% on the final cells of this step). Cost: about 1270 and 1040 s a corner against 700. The phase-noise chain settles at the
     default reltol and read 0.017 and 0.026% at typ; the tune benches' 28 to 45 ns runs see under 1.3
     mV of this drift on NG (about 0.02% of frequency).
 32. **The differential fine units forward-biased their switch junctions when on.** signoff sim stress,
