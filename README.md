@@ -101,7 +101,7 @@ VL), (b) before VL only; VL changes only the on state of the fine units.
 
 | row or figure | limit | first cut | this step | run |
 |---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 / hi FF, typ (estimate) | <= -116 (stretch -121) dBc/Hz | -114.6 / -111.9 | -122.77 / -121.68 | `make pn RANGE=hi CODE=0x00` and `CODE=0xFF`, `CORNER=typ` (2 ps; settled 0.028 / 0.018 %, held op within 1.06 / 1.78 %), both (b) |
+| phase noise at 1 MHz, hi 00 / hi FF, typ (estimate) | <= -116 (stretch -121) dBc/Hz | -114.6 / -111.9 | -122.74 / -121.68 | `make pn RANGE=hi CODE=0x00` and `CODE=0xFF`, `CORNER=typ` (2 ps; settled 0.031 / 0.018 %, held op within 1.05 / 1.78 %); hi FF (b), where every fine unit is off |
 | same at slow_hot, hi FF (estimate, not the chain) | <= -116 | | about -119.6 | the typ chain's remainder + 3.4 dB (plan) plus each measured term at slow_hot, table below |
 | amplitude settling over 200 ns (DR7), slow_cold / fast_hot | <= 0.1 % | 0.41 / 0.27 % | 0.016 / 0.020 % | startup (bench now at reltol 1e-4) |
 | start-up to 90 %, slow_cold / fast_hot | <= 50 ns | 10.8 ns | 8.99 / 9.63 ns | startup |

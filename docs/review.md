@@ -33,7 +33,7 @@ Only the rows this step worked on; runs are `signoff sim` on the schematic (2026
 
 | id | finding | covered by | status (issue 2, first step) |
 |---|---|---|---|
-| FC1, PR3 | phase noise set by the tail's bias noise; the tail path needs >= 20 dB at slow_hot | `.noise` at NG (per device) at the EN op and pushing at MT's gate, hi FF, typ and slow_hot (design runs; README, phase-noise margin); the chain at typ | NG 0.26 nV/rtHz at typ and 0.25 at slow_hot at 1 MHz, against 3.55 for the first cut at both: -22.7 and -23.1 dB (RF 1 Mohm rhigh, 65 pF); the chain at typ: hi 00 -122.77, hi FF -121.68 dBc/Hz (first cut -114.6, -111.9) |
+| FC1, PR3 | phase noise set by the tail's bias noise; the tail path needs >= 20 dB at slow_hot | `.noise` at NG (per device) at the EN op and pushing at MT's gate, hi FF, typ and slow_hot (design runs; README, phase-noise margin); the chain at typ | NG 0.26 nV/rtHz at typ and 0.25 at slow_hot at 1 MHz, against 3.55 for the first cut at both: -22.7 and -23.1 dB (RF 1 Mohm rhigh, 65 pF); the chain at typ: hi 00 -122.74, hi FF -121.68 dBc/Hz (first cut -114.6, -111.9) |
 | PR3 | every term budgeted at slow_hot | pushing x density at slow_hot for NG, MT, VM, VB (README table) | NG -143.3, VM -142.4, VB -138.6 (top resistor 25 ohm; -132.6 before) met; MT's drain noise -128.6 against -130 open; hi FF at slow_hot about -119.6 by the plan's +3.4 dB on the chain's remainder (not a chain figure: the chain runs at typ only, FC4) |
 | FC3, PR1 | the CM root sits at 0.65 to 0.71 of 2 f0 | `tune_*` cm_peak_ratio; AC at the EN op with parts idealised (design failures, entry 29) | open: differential fine units take it to 0.672 / 0.728 (hi / lo, typ); the tail's capacitance at T (1.87 pF at 8 GHz) holds the root near 5.8 GHz, an ideal tail source would put it at 7.51 GHz |
 | DR7 | settling | `startup` settle_err_pct at slow_cold and fast_hot, now at reltol 1e-4 (design failures, entry 31) | met: 0.016 and 0.020 % (0.024 and 0.021 % on the cells before the VB and VL changes); the EN kick on NG nulled to within 0.65 mV at every corner by a MOS capacitor that tracks MT (entry 26) |
