@@ -129,58 +129,58 @@ that the reasoning can be followed, and no bench reproduces them.
 
 ## Layout (drawn core, layout/core.tcl; each checked by `signoff run signoff/core.toml --only drc,lvs`)
 
-25. **Every port shorted to the substrate in the first LVS.** Cause: the gate's Via1 pad above the top
+28. **Every port shorted to the substrate in the first LVS.** Cause: the gate's Via1 pad above the top
     gate bar touched the guard ring's top Metal1, which the kit's MOS generator draws even with no
     contacts on that side (gtc 0). Fix: no guard rings; each NMOS row carries its own VSS taps at most
     15 um apart and each PMOS its own n-well tie beside it.
-26. **pSD spacing errors around every MOS (pSD.j, 450 places) with a guard ring and no bottom gate
+29. **pSD spacing errors around every MOS (pSD.j, 450 places) with a guard ring and no bottom gate
     contact.** Cause: the generator then draws the ring's diffusion 0.09 um from the channel, over the
     gate poly's end. Fix: as 25.
-27. **The generator's own gate Metal2 failed the deck (M2.b).** With conn_gates and viagate 100 the gate
+30. **The generator's own gate Metal2 failed the deck (M2.b).** With conn_gates and viagate 100 the gate
     bar's Metal2 sits 0.15 um from the strips' Metal2. Fix: viagate 0 and the script's own gate via.
-28. **rppd absent from the layout in LVS (0 against 29).** Cause: Magic writes rppd without EXTBlock
+31. **rppd absent from the layout in LVS (0 against 29).** Cause: Magic writes rppd without EXTBlock
     (111/0). Fix: the script writes the rectangles into a small GDS, reads it back with 'gds readonly
     true' and places it in the top cell.
-29. **Metal2 stubs 0.195 um wide (M2.a, 111 to 234 places).** Cause: Magic's micron box report rounds
+32. **Metal2 stubs 0.195 um wide (M2.a, 111 to 234 places).** Cause: Magic's micron box report rounds
     to 10 nm, so offsets read from it put stubs 2.5 to 5 nm off the strips. Fix: boxes read in Magic's
     internal 5 nm units, a label's lower-left corner, every centre on the 5 nm grid.
-30. **Via2 pads of one net 0.13 um apart (M2.b)** on dummies whose strips all go to VSS at 0.51 um
+33. **Via2 pads of one net 0.13 um apart (M2.b)** on dummies whose strips all go to VSS at 0.51 um
     pitch. Fix: pads of one track closer than 0.8 um are joined.
-31. **The second gm device's fingers came back unconnected (LVS: 21 hv devices against 2).** Cause: the
+34. **The second gm device's fingers came back unconnected (LVS: 21 hv devices against 2).** Cause: the
     script merged its generator defaults after the unit's own parameters, so the B units' 'botc 1'
     was overwritten and they had no gate contact. Fix: defaults first, the unit's parameters last.
-32. **First floorplan: tank routes of 100 pH and 0.73 ohm a side** (DA and DB units left and right of
+35. **First floorplan: tank routes of 100 pH and 0.73 ohm a side** (DA and DB units left and right of
     the axis, the gm pair's drains on 2.6 um TopMetal1 bands 100 um long). Fix: the tank rows mirrored
     about the gm row (DA, GA, gm, GB, DB), the gm pair as four 10-finger units, TopMetal2 over the
     drain straps and bands, the bands widened over the channels: 38 pH and 0.048 ohm (still nearly 4
     times the 10 pH budget; see README, Layout).
-33. **Capacitor dummies added 25 fF to each drain's CM capacitance** (DA to VSS from 27 to 52 fF,
+36. **Capacitor dummies added 25 fF to each drain's CM capacitance** (DA to VSS from 27 to 52 fF,
     extracted): their VSS track ran the whole row under the drain straps. Fix: each dummy plate is tied
     to the substrate beside its own via stack; 40 fF remain (the bars and straps over VSS wiring).
 
-36. **The gate's "AC conductance" was read as a loss.** The core's CM bench printed abs(real(i)) at 4
+37. **The gate's "AC conductance" was read as a loss.** The core's CM bench printed abs(real(i)) at 4
     GHz, 0.17 mS extracted against 0.03 mS on the schematic, and the first pass looked for a series
     resistance. Cause: the conductance is negative, the gm pair in common mode being a source follower
     into T's capacitance; the sign was lost. Fix: the bench prints it with its sign; the layout's share
     (wiring at T and at the fine units' inner nodes) and the extracted devices' `pre_layout=0` are split
     in the README, Layout.
-37. **The core's CM bench ran every corner at 1.2 V.** Cause: the deck redefined `vdd` and `iref` after
+38. **The core's CM bench ran every corner at 1.2 V.** Cause: the deck redefined `vdd` and `iref` after
     signoff's corner header. Fix: the deck takes both from the corner.
-38. **Magic's rhigh generator with snake 1 extracts a broken device** (both terminals on one net,
+39. **Magic's rhigh generator with snake 1 extracts a broken device** (both terminals on one net,
     negative w) for the tail's bent RF (l = 34 um, b = 9). Fix: ten straight segments in series, which
     netgen merges into one resistor; the extracted netlist then has 340 um of body against the
     schematic's 340 um and nine bends (about 6 um of length more, 2%).
-39. **Joining the drain straps with TopMetal2 failed Slt.c.TM2** (a sheet wider than 30 um needs slits).
+40. **Joining the drain straps with TopMetal2 failed Slt.c.TM2** (a sheet wider than 30 um needs slits).
     Fix: the fill between a net's straps is TopMetal1 alone; TopMetal2 stays on the straps and the bar.
-40. **Rows left at the left edge were drawn shifted** (LVS opens and shorts, Metal2 spacing errors): the
+41. **Rows left at the left edge were drawn shifted** (LVS opens and shorts, Metal2 spacing errors): the
     script recorded a row's negative shift although it moves only rows with a positive one, and placed
     their stubs by it. Fix: the shift is never below zero.
-41. **Route budget still missed (PR5)**: DA / DB 29.0 / 25.7 pH, GA / GB 21.0 / 14.5 pH against 10 pH
+42. **Route budget still missed (PR5)**: DA / DB 29.0 / 25.7 pH, GA / GB 21.0 / 14.5 pH against 10 pH
     after the straps were joined into sheets and the ports placed where the worst route is least (from
     38.5 / 37.3 and 25.7 / 16.5 pH; R now 0.040 / 0.035 and 0.086 / 0.068 ohm). Cause: the floorplan;
     rows of seven drain units put the farthest one 46 um from the bar, and the gate rows lie between the
     drain units and the gm row's drain band. Fix not made in this pass (README, Layout).
-42. **The bank's inner nodes carried 380 fF of wiring to VSS**, 0.17 pF on each drain's CM capacitance
+43. **The bank's inner nodes carried 380 fF of wiring to VSS**, 0.17 pF on each drain's CM capacitance
     through the units (extracted drain 0.739 pF against 0.546 on the schematic). Cause: their tracks run
     from the units across to the spines at the left and down to the switch and resistor rows below the
     DB units. Fix (part): the tank rows at the left edge, the switch nodes at the resistors' tops:
@@ -188,9 +188,91 @@ that the reasoning can be followed, and no bench reproduces them.
 
 ## Benches (second issue)
 
-34. **The tune benches read the carrier 0.22% low** (FC8). Cause: gear integration at 4 ps (hi FF, typ,
+44. **The tune benches read the carrier 0.22% low** (FC8). Cause: gear integration at 4 ps (hi FF, typ,
     the 45 ns run: 4.355961 GHz at 4 ps, 4.365031 at 2 ps, 4.365435 at 1 ps). Fix: every tune code at
     2 ps, within 0.01% of 1 ps; the measurement stands in benches/tune.inc.
-35. **A first fix ran only 00, 88 and FF at 2 ps and read the fine cover 15% high** (hi typ, step 0 to
+45. **A first fix ran only 00, 88 and FF at 2 ps and read the fine cover 15% high** (hi typ, step 0 to
     1: 2.016 against 1.759 with every code at 2 ps). Cause: f(0x00) at 2 ps against f(0x0F) and
     f(0x10) at 4 ps, each 9 MHz low, on a step of about 40 MHz. Fix: one step for every code.
+
+## Phase-noise margin (issue 2: FC1, FC3, PR1, PR3, DR7)
+
+Design runs of this section: scratch decks (the DCO at hi FF unless said otherwise) made while sizing;
+"pushing" is a DC step of one source in a settled transient (2 ps step, step at 40 ns, frequency over
+60 to 90 ns against an unstepped run of the same seed), "density" the `.noise` density at 1 MHz at the
+EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
+
+46. **The tail's bias filter set the phase noise (FC1).** First cut, hi FF, typ: NG 3.55 nV/rtHz at 1 MHz
+    (RF's thermal noise 3.22 of it, the reference diode 1.45), pushing at MT's gate -0.66 GHz/V:
+    -116.4 dBc/Hz by pushing. (The review's -1.0 GHz/V, read at another moment after EN, gives -112.2
+    and agrees with the chain's -111.9; the gap between the two pushing figures is not explained.)
+    Cause: 30 kohm and 28 pF put the pole at 190 kHz, and past the pole the noise is RF's
+    sqrt(4kT/RF) over w C. Fix: RF rhigh 1.0 Mohm, CF 65 pF (48 MIM units of 30 um): NG 0.26 nV/rtHz
+    at typ, 0.25 at slow_hot (first cut 3.55 at both): -22.7 and -23.1 dB. Cost: 43,200 um2 of MIM
+    against 13,225; a pole at about 2 kHz, so NG takes about 0.4 ms to bias up at power-on (EN does not
+    move it); the gate leakage of MT and MCC (about 6 nA at typ) drops 6 mV across RF, made up by MT
+    at 1100 um instead of 1064 um.
+47. **A larger filter capacitor makes the EN kick slower to relax (DR7).** MT's channel charge at EN
+    lifted NG +36 to +40 mV over the corners with the new filter and no compensation (tail alone, T held
+    at 0.231 V, the transient's mean at typ). The first cut's 0.72 pF MIM from the inverted EN nulled
+    typ only (0.41% drift at slow_cold, 0.27% at fast_hot). Fix: a MOS capacitor MCC of the same
+    device and L as MT (270 um x 1 um), its source and drain on the inverted EN: it inverts at the same
+    edge and takes back the same kind of charge, tracking MT's threshold and oxide: NG's step +0.20 mV
+    typ, +0.22 slow_cold, +0.42 fast_cold, -0.65 slow_hot, 0.00 fast_hot. Cost: 270 um2 of gate on NG;
+    its inverter (20 um NMOS) adds 0.026 nV/rtHz at NG.
+48. **A longer tail device did not pay (PR3, MT's own noise).** MT's drain noise at 1 MHz is 54 pA/rtHz
+    (39 of it 1/f, 35 thermal; MT with its diode, VDS 0.196 V, the transient's mean at typ): about
+    -126.7 dBc/Hz with the tail current's pushing -13.3 GHz/A, against a budget of -130. L = 2 um at
+    twice the width (W/L and the mirror ratio kept) cut it to 41 pA/rtHz, but at VDS 0.196 V it carried
+    7% less current (MT sits at the edge of triode in oscillation), four times the gate leakage (16 mV
+    across a 1 Mohm RF) and twice the drain capacitance at T, which lowers the CM root (entry 29).
+    Kept: L = 1 um. Open: MT's term stays about -127 at typ; its levers are the AM-to-PM of the tail
+    current and the headroom at T.
+49. **`m` on a subcircuit instance does not reach the kit's devices.** A bank unit instanced once with
+    m = 6 drew 2.10 mA at 4 GHz (1 V differential) against 12.59 mA for six instances: ngspice passed m
+    to neither the MIMs nor the switch as wanted. Fix: the unit subcircuit takes n and gives m = {n}
+    to each of its devices; one instance with n = 6 then draws the same 12.59 mA as six, on and off.
+50. **The CM root is still low (FC3, PR1).** Differential fine units (entry 12's ground-referred
+    units gone) raise the CM root at hi FF, typ, from 5.63 to 5.83 GHz (AC at the EN operating point):
+    cm_peak_ratio 0.645 to 0.672 (hi), 0.699 to 0.728 (lo), tune benches at typ. The root barely moves
+    with code (5.80 GHz at hi 00, 5.85 at hi FF), so 2 f0 runs away from it across the range. The
+    dominant term is the tail's capacitance at T: 1.87 pF at 8 GHz with T at 0.231 V (MT at the edge
+    of triode, its gate-drain capacitance seen through the 2 ohm EN switch), 1.24 pF at 0.3 V, 0.87 pF
+    at 0.4 V (tail alone); an ideal 13 mA source in its place moves the root to 7.51 GHz (ratio 0.90).
+    Narrowing the EN switch to 160 um takes 0.43 pF off but 7% of the current at the same T. Open:
+    keeping MT's drain off T needs headroom at T (about 0.23 V on average at typ) for a cascode.
+51. **The mid rails VM are not a phase-noise term here.** Pushing at hi FF typ: bank_pri's VM +9.4 MHz/V
+    with 12.3 nV/rtHz, bank_sec's +2.75 MHz/V with 17.8 nV/rtHz: -142.5 and -149 dBc/Hz, against the
+    review's +50 MHz/V and -124.7. VB: -201 MHz/V with 1.28 nV/rtHz (XRT's thermal noise): -135.6 at
+    typ (1.44 nV/rtHz at slow_hot). Left as they were.
+52. **The start-up bench read a drift that the circuit does not have.** signoff sim startup, slow_cold,
+    with the new tail (RF 1 Mohm): settle_err 1.19% at lo 00; NG rose 0.028 mV/ns (about 2 uA into
+    75 pF) and the amplitude 0.6% per 100 ns, with no sign of settling. Cause: at ngspice's default
+    reltol (1e-3) the integration error of MT's gate current, mA of displacement current at 2 f0
+    through its gate-drain capacitance, leaves a DC error on NG, whose only DC path is RF. Tail alone
+    with T driven at 6.5 GHz (slow_cold): the ramp reads 0.015, 0.0035 and 0.021 mV/ns at 4, 2 and 1 ps
+    with reltol 1e-3, and 0.0032, 0.0020, 0.0004 mV/ns at reltol 1e-4, falling with the step: a
+    numerical error, not a physical current. (With the first cut's 30 kohm the same error settled as
+    an offset of tens of mV over the filter's 0.84 us, which may be part of the first cut's
+    0.41%.) Fix in the bench: `startup` runs at reltol 1e-4: settle_err 0.024% at slow_cold, 0.021%
+    at fast_hot (0.016 and 0.020% on the final cells of this step). Cost: about 1270 and 1040 s a corner against 700. The phase-noise chain settles at the
+    default reltol and read 0.017 and 0.026% at typ; the tune benches' 28 to 45 ns runs see under 1.3
+    mV of this drift on NG (about 0.02% of frequency).
+53. **The differential fine units forward-biased their switch junctions when on.** signoff sim stress,
+    slow_cold, 1.26 V: lv_jfwd 0.384 V at lo 00 (0.375 at fast_cold), on the fine switches (row
+    0.3 V; first cut 0.219). Cause: an on unit's na and nb reach VSS only through the 50 kohm bias
+    resistors (the ground-referred unit's switch tied its node to VSS), so they follow the gate's
+    common mode through Ca and dip below 0 V. Fix: the on nodes sit at a low rail VL = VDD/6 (a third
+    tap on bank_sec's divider, same 15 uA): the fine switches fall under the bank_pri switches, and
+    lv_jfwd reads 0.301 V at slow_cold and 0.276 V at fast_cold. Cost: the on switches see VGS 5/6
+    VDD (Ron about 1.4 x). Still open: the 0.301 V is bank_pri's on switches at lo 00, slow_cold,
+    1 mV over the row; it was 0.219 V in the first cut: the CM root at lo 00 now sits at 0.90 of 2 f0
+    at slow_cold (was about 0.7), so the drains carry more second harmonic and the on units' x and y
+    nodes, held at 0 V through 50 kohm, follow it below 0 V (PR2). Next: the same low rail for
+    bank_pri's on nodes, weighed against its Q (46 typ, 34 slow_hot at VGS = VDD).
+54. **What the changes of this step cost, in sum.** Area: the tail's MIM from 20 pF to 65 pF (13,225
+    to 43,200 um2), MCC 270 um2 of gate, VB's top resistor 8 um wide. Current: none added (power 25.2
+    mW at typ against 25.1). Bias start-up: NG's pole near 2 kHz, about 0.4 ms to settle at power-on.
+    Stress at 1.26 V: VB from 0.991 to 0.998 VDD; gm VDG 3.116 V and VGS 2.943 V at slow_cold (first
+    cut 3.11 and 2.92). Range: hi 00 3.544 GHz at typ (3.555), lo FF 3.926 GHz at slow_cold 1.26 V.
+    Benches: startup about 1.5 to 1.8 times longer at reltol 1e-4.
