@@ -50,7 +50,7 @@ set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 
 set S(bs_rg_l) 96; set S(bs_rn_l) 96; set S(bs_rvm_l) 77
 # a low rail VL for the on units' nodes (the on drivers' sources): {} for none (on nodes at VSS), or the
 # divider's lengths and VL's capacitor: {rvm2 l rvl l cvl w}, VDD - rvm1 - VM - rvm2 - VL - rvl - VSS
-set S(bs_vl) {}
+set S(bs_vl) {rvm2 51 rvl 25.8 cvl 10}
 set S(cap_dummy) 1                                                        ;# dummy units at row ends
 # drivers of both banks
 set S(drv_w) {p1 2 n1_bp 1 n1_bs 1 p2 2 n2 1}

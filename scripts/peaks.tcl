@@ -177,12 +177,13 @@ proc peaks::is_gm {dev} {
     expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0"}
 }
 # A bank switch: an sg13_lv_nmos whose drain and source are both bank nodes (under bank_pri xbp or
-# bank_sec xbs) and neither the banks' mid rail VM: the drivers have a terminal on VDD, VSS or VM.
+# bank_sec xbs) and neither one of the banks' rails VM and VL: the drivers have a terminal on VDD, VSS,
+# VM or VL.
 proc peaks::is_bank_switch {dev} {
     lassign $dev path kind d g s b
     if {$kind ne "sg13_lv_nmos"} { return 0 }
     foreach n [list $d $s] {
-        if {![regexp {\.xb[ps][._]} $n] || [regexp {[._]vm$} $n]} { return 0 }
+        if {![regexp {\.xb[ps][._]} $n] || [regexp {[._]v[ml]$} $n]} { return 0 }
     }
     return 1
 }
