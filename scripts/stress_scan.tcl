@@ -21,7 +21,7 @@ proc one {range ctext cname vdd dir} {
     spice::write_file [file join $dir scan.sp] [join [list \
         "* stress scan: range $range, code [format 0x%02X $code], corner $cname, VDD $vdd" \
         ".include circuit.cir" ".options method=gear klu" ".control" "set num_threads=1" \
-        "set filetype=binary" "save v(xdut.da) v(xdut.db) v(xdut.ga) v(xdut.gb) v(xdut.t)" \
+        "set filetype=binary" "save v(xdut.dac) v(xdut.dbc) v(xdut.gac) v(xdut.gbc) v(xdut.t)" \
         "tran 4p 40n" "write scan.raw" ".endc" ".end"] \n]\n
     set cwd [pwd]; cd $dir; spice::run scan.sp; cd $cwd
     set gm {}

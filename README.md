@@ -9,9 +9,10 @@ class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled through two 1
 transformers clips the drain waveform, and the tank's common-mode peak near the second harmonic
 restores it (the clip-and-restore oscillator).
 
-This is the plan's first issue, a first cut: every block as transistors at the typical corner, every bench, and the
-sign-off in CI. The drawn core (issue 2) has its first layout, checked on its own (see Layout); the
-rows below are still judged on the schematic. What is not met or not built stands in `signoff/pending`.
+This is the plan's second issue: the first cut's cells redesigned for phase-noise margin, the chain
+giving an estimate at every corner with each source's share, the drawn core (`core`: gm pair, tail and
+both banks) with its DRC, LVS and capacitance extraction, and every row judged on that extraction. What
+is not met or not built stands in `signoff/pending`, with its best figure.
 
 ## Block diagram
 
@@ -25,7 +26,9 @@ rows below are still judged on the schematic. What is not met or not built stand
                         +------------ T ------------+
                                       |
                                     tail: EN switch in the current path, lv mirror from IBIAS,
-                                          cap_cmim-filtered mirror gate          <-- IBIAS 50 uA
+                                          1 Mohm / 65 pF filtered mirror gate     <-- IBIAS 50 uA
+   the drawn core `core` = gm_pair + tail + bank_pri + bank_sec, joined to the tank's terminals DA DB
+   GA GB through the routes' L and R (cells/core_routes.sp, computed from the layout)
    gbias: rppd divider, VB = 0.998 VDD, cap_cmim decoupling, feeds both secondaries' cold ends
    DA, DB --MIM--> buffer (CS, rppd loads) -- CKP, CKN --> div2 (CML /2) --> LOIP LOIN LOQP LOQN
 ```
@@ -268,8 +271,12 @@ corner but typ in the chain.
     make tempcheck CORNER=fast_cold   # the chain's temperature check alone (27 C with offsets
                                       # against a plain .temp transient)
     make fom                  # FoM at the end codes of both ranges and its spread (four chains;
-                              # not in CI, see Costs; checked so far only with a stand-in chain)
-    make test                 # the tcltests, then the sign-off: signoff run signoff/bhandclip.toml
+                              # not in CI, see Costs; not run in this issue)
+    make stress-scan RANGE=lo CORNER=slow_cold   # peak gm stress at every coarse code, both fine
+                                                 # ends, 1.26 V: finds the stress bench's codes
+    make test                 # the tcltests, then the sign-off (make signoff): the core drawn and
+                              # extracted afresh, signoff run signoff/core.toml, then
+                              # signoff run signoff/bhandclip.toml
 
 RANGE is lo or hi, CODE 0x00 to 0xFF, CORNER one of typ, slow_cold, slow_hot, fast_cold, fast_hot
 (the specification's corners) or tt, ss, ff (that process at 1.20 V and 27 C). A bad value ends with a
@@ -278,24 +285,29 @@ one-line error that names the valid ones. `make model` (issue 3) is not built ye
     make layout               # draw the core: build/gds/core.gds, cells/core_routes.sp, docs/core_layout.png
     make drc                  # the core's KLayout DRC with the kit's deck (signoff run signoff/core.toml --only drc)
     make lvs                  # Magic extraction and netgen against cells/core.sp (--only lvs)
-    make pex                  # C-only extraction, the netlist other checks simulate (--only pex)
+    make pex                  # C-only extraction (--only pex), then `make extracted`: the netlist the
+                              # DCO's benches simulate, build/extracted/core_merged.spice (signoff
+                              # extract, then layout/pex_merge.tcl merges the parallel fingers into m
+                              # and splits couplings under 1 fF to ground)
 
 ## Tools it needs
 
 - `signoff`, the machine's sign-off command: `make test` ends with `signoff run
   signoff/bhandclip.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
   means every failing item is on the pending list `signoff/pending`, which CI prints.
-- ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU make.
-  `.ci/run` installs the Debian packages among them (tcl, make) where they are missing.
+- ngspice 45 with OSDI and KLU, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen, KLayout with its
+  Python module (in `$PYTHON_EXE`, for the layout's picture), Tcl 8.6 with tcltest, GNU make. `.ci/run`
+  installs the Debian packages among them (tcl, make) where they are missing and fails on any other
+  that is missing.
 
 ## Files
 
 | path | what |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE: `gm_pair`, `tail`, `gbias`, `bank_pri`, `bank_sec`, `buffer`, `div2` (leaf cells), `tank` (lumped transformers), `bhandclip` (top), `core` (the drawn core); `core_routes.sp` is generated by `layout/core.tcl` |
-| `layout/` | `core.tcl` (Magic: draws the core), `core_png.py` (its picture), `core_cm.sp` (the core's common-mode capacitance bench) |
-| `benches/` | plain ngspice decks (`tune_lo`, `tune_hi`, `stress`, `startup`, `power`) with their fixture `dut.sp` and Tcl post scripts |
-| `scripts/` | Tcl: the ISF and phase-noise chain (`isf.tcl`, `pn.tcl`, `pn_chain.tcl`, `fom.tcl`), `tune.tcl`, shared helpers |
+| `layout/` | `core.tcl` (Magic: draws the core, writes cells/core_routes.sp), `core_png.py` (its picture), `core_cm.sp` (the core's common-mode capacitance bench), `pex_merge.tcl` (the extraction as the benches simulate it) |
+| `benches/` | plain ngspice decks (`tune_lo`, `tune_hi`, `stress`, `startup`, `power`, and the mismatch benches `mc_ac`, `mc_startup`) with their fixture `dut.sp` and Tcl post scripts |
+| `scripts/` | Tcl: the ISF and phase-noise chain (`isf.tcl`, `pn.tcl`, `pn_chain.tcl`, `trise.tcl`, `push.tcl`, `fom.tcl`), `tune.tcl`, `stress_scan.tcl`, shared helpers (`spice.tcl`, `bench.tcl`, `peaks.tcl`, `dco.tcl`) |
 | `tests/` | tcltests of the ISF and phase-noise chain and of bad input |
 | `signoff/` | `bhandclip.limits.toml` (an equal copy of the locked rows), `bhandclip.toml` (benches, cells, the project's own design rows), `core.toml` (the drawn core alone: DRC, LVS, extraction, its CM capacitance rows), `pending` |
-| `docs/` | `review.md` (the review table, DR1 to DR10 and the second review), `failures.md` (design failures met, cause and fix) |
+| `docs/` | `review.md` (the review table: DR1 to DR10, the second review, FC1 to FC8, PR1 to PR5), `failures.md` (design failures met, cause and fix), `core_layout.png` (made by `make layout`) |

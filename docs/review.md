@@ -3,7 +3,7 @@
 Findings of the design review of the plan (DR1 to DR10) and the cases of its second review, each with
 the test, run or figure that covers it in this project, and its status. "Open" items stand in
 `signoff/pending` with their best figure. Figures name the run that made them; runs named "signoff sim"
-are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the schematic (no layout exists yet).
+are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER`; issue 1's on the schematic.
 
 ## Design review (DR1 to DR10)
 
@@ -20,6 +20,19 @@ are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the schematic 
 | DR9 | ISF linearity fails at the clipped phases | linearity on the whole ISF: DA's rms over every 4th phase repeated at 2 dq, within max(2%, 0.005); tcltest isf-double; the chain fails a run that breaks it | covered: 0.18 and 0.33% on the DCO at typ, hi 00 and hi FF (CI run of 3741480) |
 | DR10 | simulation budget | each bench's header states its runs; measured costs are in the README; the CI log prints the time of `make test` | open: a tune corner costs 7 to 9 minutes, a phase-noise chain 25 at its 2 ps step (142 runs, about 10 s a short run on this design), against 6; the FoM bench (four chains) is left out of CI for it; the whole `make test` took 1446 s in the CI run of b0ce654 and 2001 s in that of 3741480 (chain at 2 ps) |
 
+Issue 2 changed these rows' coverage or status:
+- DR1: the mismatch rows loopgain_mc_lo and loopgain_mc_hi (bench `mc_ac`, 30 fixed-seed samples at typ)
+  and startup_mc (bench `mc_startup`, 30 samples at slow_cold); CI:DR1
+- DR4: the fine units are differential with their on nodes at a low rail VL = VDD/6 (their switch
+  junctions read 0.384 V forward at 0 V); bank_pri's on switches read lv_jfwd 0.301 V at slow_cold on
+  the schematic; CI:DR4
+- DR5: `tune_*` print the secondaries' own resonance (sec_res_ghz, sec_res_ratio) instead of a hand
+  estimate (PR2 below)
+- DR7: met on the schematic, settle_err 0.016% (slow_cold) and 0.020% (fast_hot), after the MOS
+  charge compensator and the startup bench at reltol 1e-4 (design failures, "The start-up bench read a
+  drift that the circuit does not have"); CI:DR7
+- DR10: see PR4 below
+
 ## Second review (cases found by reading the plan; nothing had been simulated)
 
 | case | what | covered by | status (issue 1) |
@@ -27,15 +40,26 @@ are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the schematic 
 | 1 | the bank's off capacitance breaks the CM resonance budget | bank units differential (Con/Coff 5.3 at typ, unit bench), the fixed part a differential MIM across DA-DB; unit Q on 46 at typ, 34 at slow_hot (>= 30) measured on one unit before the tank was sized; `tune_*` cm_peak_ratio, project rows cm_peak_lo/hi | the case held: the CM root sits at 0.645 to 0.708 of 2 f0 at every corner (CI run of b0ce654); the drain side's 0.53 to 0.59 pF to ground is within the plan, the gate side's about 0.4 pF is not (T's 1.5 pF through Cgs, and the fine bank); still open and listed |
 | 2 | the extracted core leaves out the wiring between its blocks | not built yet (layout is issue 2); rule written into the plan of the drawn core: one drawn cell `core` holding gm_pair, tail, bank_pri, bank_sec and their routes up to the transformer terminals, LVS and extraction on it, and the phase-noise benches on its extracted netlist | not built yet, listed under `core` in signoff/pending |
 
-## Review of the first cut (FC1 to FC8) and of the second revision (PR1 to PR5): issue 2, first step
+## Review of the first cut (FC1 to FC8) and of the second revision (PR1 to PR5)
 
-Only the rows this step worked on; runs are `signoff sim` on the schematic (2026-12-21) unless named.
+Issue 2 of the plan. "CI" is the clean-clone run of `.ci/run` named in the README's Results, where
+every row simulates the drawn core's extraction (`core`'s layout key; the extraction's parallel fingers
+merged and its couplings under 1 fF split to ground, `layout/pex_merge.tcl`). "Schematic" runs are
+`signoff sim ... --schematic` or `make` targets on the cells of the merged step, 2026-12-21.
 
-| id | finding | covered by | status (issue 2, first step) |
+| id | finding | covered by | status (issue 2) |
 |---|---|---|---|
-| FC1, PR3 | phase noise set by the tail's bias noise; the tail path needs >= 20 dB at slow_hot | `.noise` at NG (per device) at the EN op and pushing at MT's gate, hi FF, typ and slow_hot (design runs; README, phase-noise margin); the chain at typ | NG 0.26 nV/rtHz at typ and 0.25 at slow_hot at 1 MHz, against 3.55 for the first cut at both: -22.7 and -23.1 dB (RF 1 Mohm rhigh, 65 pF); the chain at typ: hi 00 -122.74, hi FF -121.68 dBc/Hz (first cut -114.6, -111.9) |
-| PR3 | every term budgeted at slow_hot | pushing x density at slow_hot for NG, MT, VM, VB (README table) | NG -143.3, VM -142.4, VB -138.6 (top resistor 25 ohm; -132.6 before) met; MT's drain noise -128.6 against -130 open; hi FF at slow_hot about -119.6 by the plan's +3.4 dB on the chain's remainder (not a chain figure: the chain runs at typ only, FC4) |
-| FC3, PR1 | the CM root sits at 0.65 to 0.71 of 2 f0 | `tune_*` cm_peak_ratio; AC at the EN op with parts idealised (design failures, entry 29) | open: differential fine units take it to 0.672 / 0.728 (hi / lo, typ); the tail's capacitance at T (1.87 pF at 8 GHz) holds the root near 5.8 GHz, an ideal tail source would put it at 7.51 GHz |
-| DR7 | settling | `startup` settle_err_pct at slow_cold and fast_hot, now at reltol 1e-4 (design failures, entry 31) | met: 0.016 and 0.020 % (0.024 and 0.021 % on the cells before the VB and VL changes); the EN kick on NG nulled to within 0.65 mV at every corner by a MOS capacitor that tracks MT (entry 26) |
-| FC2 | the thermal part 6 to 10 dB above Leeson | the chain at typ after the CM root moves | not done: the CM root did not move far enough |
-| DR4, PR2 | lv switches and junctions with the second harmonic | `stress` lv_jfwd_v, sw_pk_v, lv_pk_v at every corner at 1.26 V | open by 1 mV: lv_jfwd 0.301 V at slow_cold (0.276 fast_cold) on bank_pri's on switches at lo 00, where the CM root now sits at 0.90 of 2 f0; the differential fine units' on nodes moved to a low rail VL = VDD/6 (they read 0.384 V at 0 V); sw_pk 1.590 V, lv_pk 1.601 V met (design failures, entry 32) |
+| FC1 | phase noise set by the tail's bias noise, not by 1/f | the tail's filter: RF 1 Mohm rhigh and CF 65 pF (48 MIM units), a MOS charge compensator; `.noise` at NG per device and pushing at MT's gate (design runs, README "Phase-noise margin"); the chain's attribution (pn_1m_top1..5_dbc, the largest named on its `#` lines) and `make push` (frequency pushing of the largest low-frequency source against the chain's share, fails beyond 2 dB) | NG 0.26 nV/rtHz at 1 MHz at typ and 0.25 at slow_hot, -22.7 and -23.1 dB under the first cut (PR3's 20 dB met); the chain on the schematic at typ: hi 00 -122.74, hi FF -121.68 dBc/Hz (first cut -114.6, -111.9); on the extraction at every corner: CI:PN |
+| FC2 | the thermal part 6 to 10 dB above Leeson | the chain's pn_1m_white_dbc and pn_f0_top1..5_dbc | open: the CM root did not reach 2 f0 (FC3), so the restored drain was not tried; CI:WHITE |
+| FC3 | the CM root at 0.65 to 0.71 of 2 f0 | `tune_*` cm_peak_ratio (rows cm_peak_lo/hi); the core's own CM capacitance rows (signoff/core.toml, cm_drain and cm_gate) | open: differential fine units (no unit C to ground) moved the root from 5.63 to 5.83 GHz (hi FF, typ, schematic): 0.672 / 0.728 (hi / lo); the tail's 1.87 pF at T holds it (an ideal tail source would put it at 7.51 GHz; design failures, "The CM root is still low"); on the extraction CI:CM |
+| FC4 | no phase-noise figure off typ (snload rebuilds at 27 C) | the chain runs at 27 C with each device's offset (`trise` on the kit's MOS, rppd and rhigh, `dtemp` on R; none on cap_cmim, tc 3.6 ppm/K), and checks it against a plain .temp transient, failing beyond 0.05% in frequency or 0.5% in amplitude (temp_check_freq_pct, temp_check_amp_pct); tcltest trise.test; `make tempcheck` | covered: `make tempcheck` hi FF on the first cut's cells, fast_cold -0.0021% / -0.0002%, slow_hot +0.0025% / +0.0001%; the chain restarts within 1.3e-5 of a period at those corners; in CI at every corner CI:TEMP |
+| FC5 | "flicker" was filtered white noise, its path inferred | per-device .noise output averaged over the phases: pn_1m_top1..5_dbc and pn_f0_top1..5_dbc, true 1/f apart (pn_1m_flicker_dbc) from the low-frequency excess of white sources (pn_1m_lf_excess_dbc), all devices in pn/attribution.tsv; `make push` | covered: on the first cut at hi FF typ the largest source was the filter's rppd, -113.16, true 1/f 13% of L; pushing read -112.55 (0.62 dB from the chain's share; hi 00 0.56 dB) |
+| FC6 | stress worst at mid codes the bench did not run | `stress` runs lo C3 and hi 80 besides the end codes, and prints each code's VDG; `make stress-scan` (scripts/stress_scan.tcl) scans every coarse code at both fine ends | covered by the bench; CI:SCAN |
+| FC7 | range worst cases outside the corners | the lock's fast_hot at 1.14 V and rows f_lo_top_hv, f_hi_top_hv (slow_cold at 1.26 V) | judged in CI: CI:RANGE |
+| FC8 | the tune benches' step read the carrier low | every tune code at 2 ps, measured against 1 ps in benches/tune.inc's header | covered: hi FF typ 2 ps -0.009% against 1 ps (4 ps -0.217%); on the core with its routes 2.5 ps read -0.058% and 3 ps -0.076%, so 2 ps stays |
+| PR1 | the CM budget rests on an uncalibrated equation | the root read from the tune benches' AC (cm_peak_ratio) and the core's CM capacitance bench | open with FC3; the measured root, not the equation, sized the fine units (schematic 5.83 GHz at hi FF typ) |
+| PR2 | stress rises with the gate gain and the second harmonic | `tune_*` print the secondaries' own resonance (sec_res_ghz, sec_res_ratio: primaries open, drains at AC ground); the stress rows at the codes of largest swing, second harmonic included in the transient | the secondary's own resonance reads 4.86 GHz, 1.11 f_max, at hi FF typ on the first cut's schematic (the plan asks 1.4; the gate gain is then about 2.3); stress on the schematic 3.116 V VDG at slow_cold; on the extraction CI:STRESS |
+| PR3 | no PN margin at the worst corner | each term by pushing x density at slow_hot (README, "Phase-noise margin"); the chain at slow_hot in CI | NG -143.3, VM -142.4, VB -138.6 met; MT's drain noise -128.6 against -130, open; the chain at slow_hot on the extraction CI:SLOWHOT |
+| PR4 | the CI budget does not close | chain levers (8 ps settling then 2 ps, 12 cycles for DA and T, injections at the 16 even phases with the odd interpolated), each measured within 0.3 dB (scripts/pn_chain.tcl header); the per-bench ledger in the README | open: a chain costs 879 to 1158 core-seconds against 600; `make test` CI:TIME |
+| PR5 | route L and R in no netlist | `layout/core.tcl` computes each route's L (straight conductor) and R (sheet resistance) to the farthest unit into cells/core_routes.sp (generated), which every bench places between the tank and the core | open: DA / DB 29.0 / 25.7 pH, GA / GB 21.0 / 14.5 pH against 10 pH; R 0.040 / 0.035 ohm met on the drains, 0.086 / 0.068 ohm on the gates against 0.05 |
+| second review, case 2 | the extracted core leaves out the wiring between its blocks | `core` drawn (layout/core.tcl), DRC, LVS and C-only extraction in signoff/core.toml; every row of signoff/bhandclip.toml on its extraction | covered: DRC clean, LVS 117 devices and 19 ports, 7.29 pF of wiring; the rows' figures on it in CI |
