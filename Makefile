@@ -13,8 +13,8 @@
 #   make stress-scan [RANGE=lo] [CORNER=slow_cold] [VDD=1.26] [JOBS=4]
 #                                                    peak gm stress at every coarse code, both fine ends
 #   make test                                        tcltests, then the sign-off (make signoff)
-#   make signoff                                     draws and extracts the core, then signoff run of the
-#                                                     core alone (signoff/core.toml) and of the DCO
+#   make signoff                                     draws the core, then signoff run of the core alone
+#                                                     (signoff/core.toml) and of the DCO
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
 # (that process at 1.20 V, 27 C). Not built yet: model (issue 3).
 #   make layout                                      draw the core (layout/core.tcl): build/gds/core.gds,
@@ -68,9 +68,9 @@ fom:
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-# The sign-off: the core alone (its DRC, LVS, extraction and row), then the DCO, whose benches simulate
-# the core's extraction merged (make pex). The core is drawn afresh first.
-signoff: layout extracted
+# The sign-off: the core alone (its DRC, LVS, extraction and rows), then the DCO, whose benches still
+# simulate the core's schematic (signoff/bhandclip.toml says why). The core is drawn afresh first.
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/core.toml

@@ -1,11 +1,12 @@
 * mc_startup: the mismatch bench of start-up (architecture, "Benches and rows", Mismatch). Run 30 times
 * at slow_cold by the row startup_mc (samples = 30, fixed seeds), each run one mismatch draw.
 * As the startup bench, but short: from the EN-low operating point, EN up at 1 ns, the seeded
-* thermal-level kick (benches/dut.sp), 40 ns at lo 00 and hi FF. Post script benches/mc_startup_post.tcl:
+* thermal-level kick (benches/dut.sp), 40 ns at lo 00, the slower of the startup bench's two codes
+* (first cut's cells, slow_cold: 11.1 ns against 6.8 at hi FF in the startup bench, and 9.7 to 10.3 ns
+* against 5.3 to 5.8 in two samples of an earlier version of this bench that ran both). Post script benches/mc_startup_post.tcl:
 * t90_ns from EN to the first cycle at 90% of the amplitude of the last 20 cycles (35 to 40 ns; the
-* startup bench, 262 ns, finds 90% at about 11 ns at slow_cold), worst of the two codes.
-* Runs: 2 transients of 40 ns, one ngspice thread. Measured (signoff sim, 2 samples, slow_cold, first
-* cut's cells): t90 9.72 and 10.30 ns at lo 00, 5.31 and 5.79 ns at hi FF.
+* startup bench, 262 ns, finds 90% at about 11 ns at slow_cold).
+* Runs: 1 transient of 40 ns, one ngspice thread.
 .param band=0 code=0
 .include benches/dut.sp
 * KLU: on the extracted core the power bench's first 12 ns take 16.2 s with KLU, 20.4 s with the
@@ -24,13 +25,5 @@ save v(xdut.da) v(xdut.db)
 tran 4p 40n
 linearize v(xdut.da) v(xdut.db)
 wrdata su_lo_0 v(xdut.da) v(xdut.db)
-destroy all
-alterparam band=1
-alterparam code=255
-reset
-save v(xdut.da) v(xdut.db)
-tran 4p 40n
-linearize v(xdut.da) v(xdut.db)
-wrdata su_hi_255 v(xdut.da) v(xdut.db)
 .endc
 .end

@@ -2,9 +2,12 @@
 * every corner), from the EN-low operating point through EN and 60 ns of oscillation, at the end
 * codes of both ranges (lo 00, lo FF, hi 00, hi FF) and at the codes of largest swing (FC6): lo C3
 * and hi 80, where the first cut's review read 27 mV more VDG than at the end codes (ss, 1.26 V,
-* -40 C); `make stress-scan` scans every coarse code at both fine ends for them. Also the design
-* figures sw_pk_v (bank switches), lv_pk_v (every sg13_lv device) and lv_jfwd_v (largest junction
-* forward bias on any lv device). Post script benches/stress_post.tcl reads the raw files.
+* -40 C); `make stress-scan` scans every coarse code at both fine ends for them. The scan on the cells
+* of 2026-12-21 (slow_cold, 1.26 V, 40 ns, schematic) found the largest VDG at lo E0 (3.0565 V; C0
+* 3.0553, D0 3.0533) and hi 80 (3.0567 V); this bench read lo C3 at 3.0523 V and hi 80 at 3.0577 V
+* (sim stress, slow_cold): lo E0 replaces lo C3 at the next step, after its run at every corner.
+* Also the design figures sw_pk_v (bank switches), lv_pk_v (every sg13_lv device) and lv_jfwd_v
+* (largest junction forward bias on any lv device). Post script benches/stress_post.tcl reads the raw files.
 * Runs: 6 transients of 60 ns, one ngspice thread, and the peak scan of every device.
 .param band=0 code=0
 .include benches/dut.sp

@@ -225,7 +225,7 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     -126.7 dBc/Hz with the tail current's pushing -13.3 GHz/A, against a budget of -130. L = 2 um at
     twice the width (W/L and the mirror ratio kept) cut it to 41 pA/rtHz, but at VDS 0.196 V it carried
     7% less current (MT sits at the edge of triode in oscillation), four times the gate leakage (16 mV
-    across a 1 Mohm RF) and twice the drain capacitance at T, which lowers the CM root (entry 29).
+    across a 1 Mohm RF) and twice the drain capacitance at T, which lowers the CM root (entry 50).
     Kept: L = 1 um. Open: MT's term stays about -127 at typ; its levers are the AM-to-PM of the tail
     current and the headroom at T.
 49. **`m` on a subcircuit instance does not reach the kit's devices.** A bank unit instanced once with
@@ -276,7 +276,9 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     Stress at 1.26 V: VB from 0.991 to 0.998 VDD; gm VDG 3.116 V and VGS 2.943 V at slow_cold (first
     cut 3.11 and 2.92). Range: hi 00 3.544 GHz at typ (3.555), lo FF 3.926 GHz at slow_cold 1.26 V.
     Benches: startup about 1.5 to 1.8 times longer at reltol 1e-4.
-46. **The extracted core simulated four to five times slower than the schematic** (power bench, typ:
+## The core in the benches (issue 2)
+
+55. **The extracted core simulated four to five times slower than the schematic** (power bench, typ:
     7 minutes of CPU against 86 s). Causes: every finger, unit and dummy an instance of its own (718
     devices: the tail device's 110 fingers, the gm pair's 40, the bank switches' fingers), and 1286
     coupling capacitances, which made the default sparse solver's factoring fill in (40 s of a 60 s run
@@ -284,25 +286,25 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     same circuit: 23.33 mW against 23.30 unmerged), splits couplings under 1 fF to ground (1143 of
     them; each net keeps its capacitance), and the benches use KLU: 16 s for those 12 ns (schematic
     13.5 s).
-47. **ngspice crashed on a snapshot reload under KLU** (segmentation fault at the first `resume` after
+56. **ngspice crashed on a snapshot reload under KLU** (segmentation fault at the first `resume` after
     `snload`; the same deck with the sparse solver runs). Fix: the phase-noise chain keeps the sparse
     solver, which the coupling split above made fast enough.
-48. **The chain's held operating point read the gm devices 15% off with the routes in the netlist**
+57. **The chain's held operating point read the gm devices 15% off with the routes in the netlist**
     (pn_hi_ff, typ, extracted). Cause: the noise step held DA, DB, GA, GB and fed every other node in DC,
     the core's pins behind the routes included, so two DC sources faced each other across each route's
     few tens of pH. Fix: charges are injected and held on the core's side of the routes (DAC DBC GAC
     GBC, T); the tank's side is left free.
-49. **The chain's restart check read 1.00 period at typ and fast_hot on the extracted core** (CI run of
+58. **The chain's restart check read 1.00 period at typ and fast_hot on the extracted core** (CI run of
     b1a4fd2). Cause: it paired the restored run's crossings with the unperturbed run's by their count
     after the snapshot, which sits within a step of a crossing that either run may place on the other
     side. Fix (measured, not in this landing; see its commit): pair each crossing with the nearest one:
     3.6e-7 of a period on pn_hi_00 at typ.
-50. **The chain stopped on a singular matrix at slow_cold and fast_cold** (same run) in the plain .temp
+59. **The chain stopped on a singular matrix at slow_cold and fast_cold** (same run) in the plain .temp
     circuit's operating point: the first attempt stalls on the nodes between the tail's ten rhigh
     segments, and gmin stepping then converges, as the tune benches (which run on) show. Fix (measured,
     not in this landing): a singular matrix that gmin or source stepping then passes is not a failure.
-51. **The held operating point departs 3.1 to 3.9% at hi 00** (pn_hi_00 at typ with the fixes of 49 and
-    50, and at slow_hot in the CI run), at a fine unit's switch that is on at hi 00 (37.9 uA in the
+60. **The held operating point departs 3.1 to 3.9% at hi 00** (pn_hi_00 at typ with the fixes of 58 and
+    59, and at slow_hot in the CI run), at a fine unit's switch that is on at hi 00 (37.9 uA in the
     transient, 9.5 uA held): its channel carries the displacement current of the unit's capacitors
     through a few mV of VDS, which an operating point reproduces only as well as the fed node voltages.
     Open: the estimates (-124.45 at typ, -124.53 at slow_hot) are printed but not valid by the chain's
