@@ -51,15 +51,15 @@ worst of the corners run.
 
 | row (specification) | limit | schematic: worst (at) | schematic: typ | extraction | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | PN_SCH_WORST | -122.74 / -121.68 (make pn, typ) | hi FF -125.35 (typ), -125.34 (slow_hot); hi 00 -124.53 at slow_hot, not valid (held op 3.87%) (CI run of b1a4fd2) | PN_STATUS |
-| low range reaches down (lo 00) | <= 3.50 GHz | 3.442 GHz (fast_hot, 4 ps) | TUNE_LO00 | | met |
-| low range reaches up (lo FF) | >= 3.85 GHz | 3.926 GHz (slow_cold, 1.26 V, 4 ps) | TUNE_LOFF | | met |
-| high range reaches down (hi 00) | <= 3.80 GHz | | TUNE_HI00 | 3.409 (typ, first cut's cells) | met |
-| high range reaches up (hi FF) | >= 4.20 GHz | 4.306 GHz (slow_cold, 1.26 V, 4 ps) | TUNE_HIFF | 3.919 (typ, first cut's cells) | met on the schematic |
-| fine span over the coarse steps, lo / hi | >= 1 | 1.67 / 1.72 (slow_cold, 4 ps) | TUNE_FC | hi 0.867 (typ, first cut's cells) | met on the schematic |
-| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.63 ns (fast_hot) | | | met |
-| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | STRESS_GM | | | met |
-| power, hi FF, typ | <= 30 mW | | 25.2 mW | 23.3 mW (first cut's cells) | met |
+| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -120.44 at fast_cold (not valid: not settled, 0.16%), valid -122.60 (fast_hot); hi FF: -118.24 at fast_cold (not valid, 0.18%), valid -121.70 (fast_hot), slow_hot no figure (sim pn_hi_00, pn_hi_ff) | -122.74 / -121.68 (make pn, typ) | hi FF -125.35 (typ), -125.34 (slow_hot); hi 00 -124.53 at slow_hot, not valid (held op 3.87%) (CI run of b1a4fd2) | open: every figure under -116, but the chain's own checks leave corners without a valid estimate |
+| low range reaches down (lo 00) | <= 3.50 GHz | 3.442 GHz (fast_hot; design run of the noise step, 4 ps, before the routes) | 3.263 GHz (sim tune_lo typ, 2 ps) | | met |
+| low range reaches up (lo FF) | >= 3.85 GHz | 3.887 GHz (slow_cold, 1.26 V; sim tune_lo) | 3.972 GHz | | met |
+| high range reaches down (hi 00) | <= 3.80 GHz | | 3.495 GHz (sim tune_hi typ) | 3.409 (typ, first cut's cells) | met |
+| high range reaches up (hi FF) | >= 4.20 GHz | 4.280 GHz (slow_cold, 1.26 V; sim tune_hi) | 4.328 GHz | 3.919 (typ, first cut's cells) | met on the schematic |
+| fine span over the coarse steps, lo / hi | >= 1 | 1.454 / 1.476 (slow_cold; sim) | 1.352 / 1.547 | hi 0.867 (typ, first cut's cells) | met on the schematic |
+| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.63 ns (fast_hot; design run of the noise step) | | | met |
+| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.035 / 3.058 / 3.102 V (slow_cold; sim stress at slow_cold, fast_cold and slow_hot, with hi 80 and lo C3) | | | met |
+| power, hi FF, typ | <= 30 mW | | 25.2 mW (design run of the noise step) | 23.3 mW (first cut's cells) | met |
 | model against transistors; model's fine cover | <= 0.5 %; >= 1 | | | | not built (issue 3) |
 | stretch: phase noise at 1 MHz | <= -121 dBc/Hz | | -122.74 / -121.68 | as above | stretch |
 | stretch: FoM spread, typ | <= 2 dB | | | | not run (`make fom`) |
@@ -68,15 +68,16 @@ The design figures of the plan (the project's own rows):
 
 | figure | budget | schematic | status |
 |---|---|---|---|
-| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | LG_SC | LG_STATUS |
+| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | 2.11 / 1.95 (2.80 / 2.72 at 1.26 V; 1.87 / 1.70 at typ) (sim tune_lo, tune_hi) | open: 3.76 / 3.78 in the design runs of the noise step, before the low rail VL and the routes; not yet explained |
 | the same under mismatch, typ, 30 samples (rows loopgain_mc_lo/hi) | >= 3 | 1.69 to 1.89 / 1.70 to 1.71 in two samples (sim mc_ac, typ) | open |
 | fine cover under mismatch, typ, 30 samples, AC resonances (overlap_mc_lo/hi) | >= 1 | 1.604 / 1.726 in two samples | met |
 | start-up under mismatch, slow_cold, 30 samples (startup_mc) | <= 50 ns | first cut's cells: 9.7 to 10.3 ns in two samples | met |
-| CM peak over 2 f0 (DR6), lo / hi | 0.85 to 1.15 | 0.728 / 0.672 at typ, 0.742 / 0.679 at slow_cold, lo 0.719 at fast_hot | open |
-| CM loop gain (DR6), lo / hi | < 1 | CMLG | CMLG_STATUS |
+| CM peak over 2 f0 (DR6), lo / hi | 0.85 to 1.15 | 0.730 / 0.671 at typ, 0.744 / 0.678 at slow_cold (sim tune_lo, tune_hi) | open |
+| CM loop gain (DR6), lo / hi | < 1 | 0.904 / 0.909 at typ, 0.907 / 0.904 at slow_cold (sim tune_lo, tune_hi) | met where run |
 | amplitude settling over 200 ns (DR7), slow_cold / fast_hot | <= 0.1 % | 0.016 / 0.020 % | met |
-| lv junction forward bias, 1.26 V | <= 0.3 V | LVJ | LVJ_STATUS |
-| the secondaries' own resonance over f at 0xFF (DR5, PR2; plan >= 1.4) | printed | SECRES | below plan |
+| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.632 / 1.632 V (fast_cold; sim stress) | met |
+| lv junction forward bias, 1.26 V | <= 0.3 V | 0.348 V (slow_cold), 0.334 V (fast_cold), 0.155 V (slow_hot) (sim stress) | open |
+| the secondaries' own resonance over f at 0xFF (DR5, PR2; plan >= 1.4) | printed | 1.165 (lo) / 1.069 (hi) at typ: 4.627 GHz | below plan |
 
 Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz, from the chain's per-device attribution on
 the extraction (CI run of b1a4fd2; devices named by the merged extraction, here by what they are):
@@ -93,7 +94,17 @@ On the schematic the tail's filter, which set the first cut's -111.9, reads -139
 (Phase-noise margin, below).
 
 Costs (DR10, PR4), core-seconds of one run (wall seconds of ngspice with other runs beside it):
-COSTS
+measured on this commit's cells, schematic, with 13 to 16 runs on the 8 cores (so wall seconds are
+about twice the core-seconds): tune_lo and tune_hi at typ 1824 and 1846 s a corner (11 transients at
+2 ps and 15 AC sweeps), stress at slow_cold 906 s (6 transients of 60 ns and the peak scan), mc_ac 70 s
+a sample, a phase-noise chain 1840 to 1920 s (95 runs; 879 to 1158 core-seconds on a less loaded
+machine, scripts/pn_chain.tcl header). On the extraction (the extraction run, b1a4fd2, 8 to 13 runs on
+the 8 cores): a chain 2119 to 2283 core-seconds, a tune corner over 30 minutes (it timed out), the
+power bench 73 s alone. Counted as runs x cost, `make test` on the schematic needs about 29,000
+core-seconds (ten chains 10,000, twelve tune runs 12,000, stress 2,400, startup 2,200, the two
+mismatch benches 2,300), about 60 minutes on 8 cores before scheduling gaps; PR4's 60 minutes is not
+yet met with margin, and the extraction needs about twice that (pending, keys core_extracted and
+chain_cost). The FoM bench (four chains) stays out of CI (`make fom`).
 
 ## Layout (drawn core)
 

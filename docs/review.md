@@ -25,7 +25,7 @@ Issue 2 changed these rows' coverage or status:
   and startup_mc (bench `mc_startup`, 30 samples at slow_cold); under mismatch at typ the DM loop gain reads 1.69 to 1.89 (lo) and 1.70 to 1.71 (hi) in two samples (sim mc_ac), under the 3 that DR1 budgets at slow_cold: open (loopgain_mc_lo/hi)
 - DR4: the fine units are differential with their on nodes at a low rail VL = VDD/6 (their switch
   junctions read 0.384 V forward at 0 V); bank_pri's on switches read lv_jfwd 0.301 V at slow_cold on
-  the schematic; lv_jfwd on this commit: LVJ_REVIEW
+  the schematic; lv_jfwd on this commit: 0.348 V at slow_cold, 1.26 V, with the codes of largest swing (sim stress): open (lv_jfwd)
 - DR5: `tune_*` print the secondaries' own resonance (sec_res_ghz, sec_res_ratio) instead of a hand
   estimate (PR2 below)
 - DR7: met on the schematic, settle_err 0.016% (slow_cold) and 0.020% (fast_hot), after the MOS
@@ -49,12 +49,12 @@ and Extraction). The rows in CI still simulate the core's schematic.
 
 | id | finding | covered by | status (issue 2) |
 |---|---|---|---|
-| FC1 | phase noise set by the tail's bias noise, not by 1/f | the tail's filter: RF 1 Mohm rhigh and CF 65 pF (48 MIM units), a MOS charge compensator; `.noise` at NG per device and pushing at MT's gate (design runs, README "Phase-noise margin"); the chain's attribution (pn_1m_top1..5_dbc, the largest named on its `#` lines) and `make push` (frequency pushing of the largest low-frequency source against the chain's share, fails beyond 2 dB) | NG 0.26 nV/rtHz at 1 MHz at typ and 0.25 at slow_hot, -22.7 and -23.1 dB under the first cut (PR3's 20 dB met); the chain on the schematic at typ: hi 00 -122.74, hi FF -121.68 dBc/Hz (first cut -114.6, -111.9); on the extraction at every corner: hi FF -125.35 at typ and -125.34 at slow_hot; hi 00 -124.53 at slow_hot, not valid (held op 3.87%); the other corners stopped (design failures 58 to 60); on the schematic at the other corners PN_REVIEW |
+| FC1 | phase noise set by the tail's bias noise, not by 1/f | the tail's filter: RF 1 Mohm rhigh and CF 65 pF (48 MIM units), a MOS charge compensator; `.noise` at NG per device and pushing at MT's gate (design runs, README "Phase-noise margin"); the chain's attribution (pn_1m_top1..5_dbc, the largest named on its `#` lines) and `make push` (frequency pushing of the largest low-frequency source against the chain's share, fails beyond 2 dB) | NG 0.26 nV/rtHz at 1 MHz at typ and 0.25 at slow_hot, -22.7 and -23.1 dB under the first cut (PR3's 20 dB met); the chain on the schematic at typ: hi 00 -122.74, hi FF -121.68 dBc/Hz (first cut -114.6, -111.9); on the extraction at every corner: hi FF -125.35 at typ and -125.34 at slow_hot; hi 00 -124.53 at slow_hot, not valid (held op 3.87%); the other corners stopped (design failures 58 to 60); on the schematic at the other corners every figure is under -116 (hi 00 -120.44 to -124.81, hi FF -118.24 to -125.05), but fast_cold does not settle within 0.1% in the chain's 230 ns (0.16 and 0.18%), hi FF slow_cold holds its op at 2.01%, and hi FF slow_hot stops on the restart pairing (sim pn_hi_00, pn_hi_ff) |
 | FC2 | the thermal part 6 to 10 dB above Leeson | the chain's pn_1m_white_dbc and pn_f0_top1..5_dbc | open: the CM root did not reach 2 f0 (FC3), so the restored drain was not tried; on the extraction at hi FF the white part near f0 reads -127.02 (typ) and -126.11 (slow_hot) of -125.35 and -125.34 |
 | FC3 | the CM root at 0.65 to 0.71 of 2 f0 | `tune_*` cm_peak_ratio (rows cm_peak_lo/hi); the core's own CM capacitance rows (signoff/core.toml, cm_drain and cm_gate) | open: differential fine units (no unit C to ground) moved the root from 5.63 to 5.83 GHz (hi FF, typ, schematic): 0.672 / 0.728 (hi / lo); the tail's 1.87 pF at T holds it (an ideal tail source would put it at 7.51 GHz; design failures, "The CM root is still low"); on the extraction the extraction run did not reach the AC of the tune benches; on the first layout with the first cut's cells, 0.684 at hi FF typ |
 | FC4 | no phase-noise figure off typ (snload rebuilds at 27 C) | the chain runs at 27 C with each device's offset (`trise` on the kit's MOS, rppd and rhigh, `dtemp` on R; none on cap_cmim, tc 3.6 ppm/K), and checks it against a plain .temp transient, failing beyond 0.05% in frequency or 0.5% in amplitude (temp_check_freq_pct, temp_check_amp_pct); tcltest trise.test; `make tempcheck` | covered: `make tempcheck` hi FF on the first cut's cells, fast_cold -0.0021% / -0.0002%, slow_hot +0.0025% / +0.0001%; the chain restarts within 1.3e-5 of a period at those corners; in CI at every corner on the extraction at slow_hot +0.0032% and -0.0002% |
 | FC5 | "flicker" was filtered white noise, its path inferred | per-device .noise output averaged over the phases: pn_1m_top1..5_dbc and pn_f0_top1..5_dbc, true 1/f apart (pn_1m_flicker_dbc) from the low-frequency excess of white sources (pn_1m_lf_excess_dbc), all devices in pn/attribution.tsv; `make push` | covered: on the first cut at hi FF typ the largest source was the filter's rppd, -113.16, true 1/f 13% of L; pushing read -112.55 (0.62 dB from the chain's share; hi 00 0.56 dB) |
-| FC6 | stress worst at mid codes the bench did not run | `stress` runs lo C3 and hi 80 besides the end codes, and prints each code's VDG; `make stress-scan` (scripts/stress_scan.tcl) scans every coarse code at both fine ends | covered by the bench; SCAN_REVIEW |
+| FC6 | stress worst at mid codes the bench did not run | `stress` runs lo C3 and hi 80 besides the end codes, and prints each code's VDG; `make stress-scan` (scripts/stress_scan.tcl) scans every coarse code at both fine ends | covered by the bench; the scan on this step's cells (slow_cold, 1.26 V, schematic) found lo E0 at 3.0565 V and hi 80 at 3.0567 V; the bench reads hi 80 at 3.0577 V and lo C3 at 3.0523 V (sim stress, slow_cold); lo E0 replaces C3 at the next step |
 | FC7 | range worst cases outside the corners | the lock's fast_hot at 1.14 V and rows f_lo_top_hv, f_hi_top_hv (slow_cold at 1.26 V) | on the schematic every range row is met at its worst corner (README, Results), on the extraction the tank sits 10% lower (open, next step) |
 | FC8 | the tune benches' step read the carrier low | every tune code at 2 ps, measured against 1 ps in benches/tune.inc's header | covered: hi FF typ 2 ps -0.009% against 1 ps (4 ps -0.217%); on the core with its routes 2.5 ps read -0.058% and 3 ps -0.076%, so 2 ps stays |
 | PR1 | the CM budget rests on an uncalibrated equation | the root read from the tune benches' AC (cm_peak_ratio) and the core's CM capacitance bench | open with FC3; the measured root, not the equation, sized the fine units (schematic 5.83 GHz at hi FF typ) |
