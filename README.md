@@ -146,7 +146,7 @@ the tail's 48 filter units and the banks' 96 um rppd rows the most of it).
 
 Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
 route from its port to its farthest unit and writes them as lumped L and R into `cells/core_routes.sp`
-(generated; to go between the tank and the core in the benches once the core's layout key is set). L:
+(generated; every bench places them between the tank and the core, through benches/dut.sp). L:
 the straight-conductor formula (Grover, partial self-inductance, no mutual term), summed over the bar
 (from the port to a strap or band, the bar's width) and the strap or band (to the centre of the farthest
 unit: a capacitor plate's centre, or the gm row's farthest finger strip of that net; on a sheet, the
