@@ -80,9 +80,12 @@ proc bench::peaks {freq mag} {
 }
 
 # Loop gain by Middlebrook's double injection at a probe between x (forward side) and y (return
-# side). Voltage run: vx, vy; current run: ix (into the forward side), iy (into the return side).
+# side). Voltage run: vx, vy; current run (a current injected at x): ix, the current into the
+# forward side, and iy, the current that the return side drives through the probe into x.
 # Returns A = -T, the gain around the loop, so that a positive feedback loop at resonance gives a
-# real A above 1.  T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -vy/vx, Ti = -iy/ix.
+# real A above 1.  T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -vy/vx, Ti = -iy/ix. (With the forward
+# side's input admittance Yf, the return side's open-circuit gain Aoc and source impedance Zr:
+# vy/vx = Aoc - Zr Yf and iy/ix = (Aoc - 1) / (Zr Yf), which give A = Aoc / (1 + Zr Yf).)
 proc bench::middlebrook {vx vy ix iy} {
     set one {1.0 0.0}
     set tv [cdiv [cmul {-1.0 0.0} $vy] $vx]
@@ -179,10 +182,11 @@ proc bench::loopgain {dir mode c} {
         # side B enters with the sign of the mode: DM differences, CM sums
         set vx [cadd $ga [cmul [list $sgn 0] $gb]]
         set vy [cadd $gat [cmul [list $sgn 0] $gbt]]
-        # the injected current (1 A into GA, +-1 A into GB) splits: iy = -i(probe) into the
-        # return side, ix = injected - iy into the gate
-        set iy [cadd [cmul {-1.0 0.0} $ia] [cmul [list $sgn 0] [cmul {-1.0 0.0} $ib]]]
-        set ix [csub {2.0 0.0} $iy]
+        # the injected current (1 A into GA, +-1 A into GB) meets the current that the probe returns
+        # from the tank (i(probe) flows from GAT through the probe into GA): iy = i(probe), the
+        # return side's current, and ix = injected + iy, the current into the gate
+        set iy [cadd $ia [cmul [list $sgn 0] $ib]]
+        set ix [cadd {2.0 0.0} $iy]
         lappend gain [middlebrook $vx $vy $ix $iy]
     }
     return [list [dict get $v freq] $gain]

@@ -309,3 +309,21 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     through a few mV of VDS, which an operating point reproduces only as well as the fed node voltages.
     Open: the estimates (-124.45 at typ, -124.53 at slow_hot) are printed but not valid by the chain's
     own check.
+
+## Loop gain (issue 2, DR1, DR6)
+
+61. **The loop-gain figures were read at the wrong frequency, from a sign error in the bench.**
+    loopgain_en read 2.11 / 1.95 at slow_cold (and 3.76 / 3.78 before the low rail and the routes),
+    always at a zero-phase point near 5 GHz, well above f0: near f0 the combined loop gain's phase
+    stayed between +18 and +120 degrees and never crossed zero. Cause: bench::loopgain took the
+    current that the tank returns through the probe with the wrong sign (iy = -i(probe)), so
+    Middlebrook's combination mixed the voltage and current loop gains wrongly; the voltage loop gain
+    alone crossed zero at 3.75 GHz (lo 00, typ) as a resonant loop should. Fix: iy = i(probe), the
+    current from the secondary through the probe into the gate, and ix = injected + iy; a tcltest
+    (tests/loopgain.test) runs a known loop (input admittance, Thevenin return with a cross-coupled
+    term) through ngspice and the same proc, DM and CM within 1e-6, and fails on the old sign.
+    Corrected, AC at the EN operating point (scratch decks of the bench's loop-gain part, this
+    commit's cells): DM 3.48 / 4.01 at typ (lo 00 / hi 00, the least of 00, 88, FF), 3.61 / 4.14 at
+    slow_cold, each at a zero-phase point within 2% of the AC main resonance; the CM loop gain
+    crosses zero phase only near 16 GHz (0.80 at typ, 0.87 at slow_cold). Every loop-gain figure
+    before this entry (README, review, pending, entries above) was read with the wrong sign.
