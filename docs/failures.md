@@ -324,6 +324,7 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     term) through ngspice and the same proc, DM and CM within 1e-6, and fails on the old sign.
     Corrected, AC at the EN operating point (scratch decks of the bench's loop-gain part, this
     commit's cells): DM 3.48 / 4.01 at typ (lo 00 / hi 00, the least of 00, 88, FF), 3.61 / 4.14 at
-    slow_cold, each at a zero-phase point within 2% of the AC main resonance; the CM loop gain
+    slow_cold, each at a zero-phase point next to f0 (3.31 GHz at lo 00, typ, where the transient
+    runs at 3.26 GHz); the CM loop gain
     crosses zero phase only near 16 GHz (0.80 at typ, 0.87 at slow_cold). Every loop-gain figure
     before this entry (README, review, pending, entries above) was read with the wrong sign.
