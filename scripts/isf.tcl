@@ -380,15 +380,19 @@ proc one_run {tag alters {tend ""}} {
 }
 set rst [one_run restart ""]
 if {[llength $rst] < $cycles} { spice::die "restart run: [llength $rst] rising crossings in [expr {$tstop - $tsave}] s, expected about [expr {$cycles + 2}] (truncated transient?)" }
-# crossing m of the restored run against crossing m of the unperturbed run
+# each crossing of the restored run against the unperturbed run's nearest crossing: the snapshot sits
+# within a step of a rising crossing, so that one may fall on either side of it in the two runs and
+# counting crossings from the snapshot could pair each with its neighbour one period away (on the
+# extracted core at typ this read an error of 1.00 period). A restored run that drifts shows as a
+# growing error all the same; one with no crossing near a crossing of the unperturbed run fails.
 set restart_err 0.0
-set m 0
 foreach c $rst {
-    set u [lindex $cont $m]
-    if {$u eq ""} { spice::die "restart check: the unperturbed run has [llength $cont] crossings after the snapshot, the reference run more" }
-    set e [expr {abs($c - $u) / $T}]
+    set k [lsearch -real -sorted -bisect $cont $c]
+    set e 1e9
+    foreach j [list $k [expr {$k + 1}]] {
+        if {$j >= 0 && $j < [llength $cont]} { set e [expr {min($e, abs($c - [lindex $cont $j]) / $T)}] }
+    }
     if {$e > $restart_err} { set restart_err $e }
-    incr m
 }
 if {$restart_err > 1e-4} {
     spice::die "restart does not repeat the settled crossings: error [format %.2e $restart_err] of a period (limit 1e-4); the snapshot does not restore the circuit's state"

@@ -115,8 +115,15 @@ proc spice::run {deck {tolerate ""}} {
         set f [open $log]; set text [read $f]; close $f
     }
     set prev ""
+    # a singular matrix met by the first operating-point attempt and then passed by gmin or source
+    # stepping (ngspice prints "... stepping completed") is not a failure: on the extracted core at
+    # -40 C the first attempt stalls on the nodes between the tail's rhigh segments and gmin stepping
+    # then converges; one that no stepping follows still fails the run
+    set singular ""
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} { continue }
+        if {[regexp -nocase {singular matrix} $line]} { set singular [string trim $line]; set prev $line; continue }
+        if {[regexp -nocase {stepping completed} $line]} { set singular "" }
         # the line after a "stop when" condition reports the pause, not a failure: at the first pause
         # of a PSP oscillator's transient ngspice-45 printed "doAnalyses: Too many iterations without
         # convergence" there, and the run resumed and went on as a run without the stop
@@ -128,6 +135,7 @@ proc spice::run {deck {tolerate ""}} {
             die "ngspice failed in [file tail $deck]: [string trim $line] (log [file tail $log])"
         }
     }
+    if {$singular ne ""} { die "ngspice failed in [file tail $deck]: $singular (log [file tail $log])" }
     if {$rc} {
         die "ngspice failed in [file tail $deck]: [lindex [split [string trim $err] \n] 0] (log [file tail $log])"
     }
