@@ -192,13 +192,16 @@ proc bench::loopgain {dir mode c} {
     return [list [dict get $v freq] $gain]
 }
 
-# Zero-phase points of a loop gain: {freq |A|} where the imaginary part changes sign with a
-# positive real part.
+# Zero-phase points of a loop gain: {freq |A|} where the phase falls through zero with a positive
+# real part (the imaginary part goes from above zero to zero or below), as it does at a resonance
+# of the loop. A phase that rises through zero marks the probe node's own series resonance (the
+# gate's input admittance against the secondary's source impedance), where the return ratio is
+# large while no mode is undamped: the CM impedance at the drains there has a Q of about 3.
 proc bench::zero_phase {fr gain} {
     set zero {}
     for {set k 1} {$k < [llength $fr]} {incr k} {
         set a0 [lindex $gain [expr {$k - 1}]]; set a1 [lindex $gain $k]
-        if {[lindex $a0 1] * [lindex $a1 1] <= 0 && [lindex $a1 0] > 0} {
+        if {[lindex $a0 1] > 0 && [lindex $a1 1] <= 0 && [lindex $a1 0] > 0} {
             lappend zero [list [lindex $fr $k] [cabs $a1]]
         }
     }

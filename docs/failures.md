@@ -322,9 +322,19 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     current from the secondary through the probe into the gate, and ix = injected + iy; a tcltest
     (tests/loopgain.test) runs a known loop (input admittance, Thevenin return with a cross-coupled
     term) through ngspice and the same proc, DM and CM within 1e-6, and fails on the old sign.
+    With the sign right, the CM loop gain at fast_cold showed a second kind of zero-phase point,
+    near 5.9 GHz with |A| 15 to 21, where the phase rises through zero: the gate's input admittance
+    against the secondary's source impedance (the probe node's own series resonance), not a mode of
+    the loop. The CM impedance at the drains there peaks with a Q of 2.9 (AC at the EN operating
+    point, fast_cold, codes 00, 88, FF), and a CM current kick at the EN operating point (scratch
+    transient, 3 ns) rings only at about 16 GHz, the upper CM mode, decaying 4.5% each 0.29 ns at
+    fast_cold (a Q of about 300) and by a factor 1.6 at typ. bench::zero_phase now takes only points
+    where the phase falls through zero, as at a loop's resonance.
     Corrected, AC at the EN operating point (scratch decks of the bench's loop-gain part, this
-    commit's cells): DM 3.48 / 4.01 at typ (lo 00 / hi 00, the least of 00, 88, FF), 3.61 / 4.14 at
-    slow_cold, each at a zero-phase point next to f0 (3.31 GHz at lo 00, typ, where the transient
-    runs at 3.26 GHz); the CM loop gain
-    crosses zero phase only near 16 GHz (0.80 at typ, 0.87 at slow_cold). Every loop-gain figure
-    before this entry (README, review, pending, entries above) was read with the wrong sign.
+    commit's cells), least of 00, 88, FF, lo / hi: DM 3.48 / 4.01 at typ, 3.61 / 4.14 at slow_cold,
+    2.81 / 3.17 at fast_hot, 6.71 / 7.44 at fast_cold, and 1.86 / 2.19 at slow_hot, the least (the
+    plan budgets slow_cold; the oscillator starts at slow_hot in every phase-noise chain), each at a
+    zero-phase point next to f0 (3.31 GHz at lo 00, typ, where the transient runs at 3.26 GHz). CM, at
+    the upper CM mode near 16 GHz: 0.80 at typ, 0.87 at slow_cold, 0.99 at fast_cold (lo 00), under
+    1 with little margin there (the kick above). Every loop-gain figure before this entry (README,
+    review, pending, entries above) was read with the wrong sign.
