@@ -5,14 +5,8 @@
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 set spice::prog mc_startup_post
 set dir [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
-set t90w 0
-foreach run {lo_0} {
-    set d [spice::read_wrdata [file join $dir su_$run] 40e-9 {v(xdut.da) v(xdut.db)}]
-    set t [dict get $d time]
-    lassign [bench::cycle_amps $t [spice::diff [dict get $d v(xdut.da)] [dict get $d v(xdut.db)]]] ends amps cr
-    if {[llength $cr] < 60} { spice::die "$run: only [llength $cr] rising crossings in 40 ns: the oscillator does not start" }
-    set t90 [bench::t_reach_ns $ends $amps [spice::mean [lrange $amps end-19 end]] 1e-9]
-    puts "t90_${run}_ns = [format %.3f $t90]"
-    set t90w [expr {max($t90w, $t90)}]
-}
-puts "t90_ns = [format %.3f $t90w]"
+set d [spice::read_wrdata [file join $dir su_lo_0] 40e-9 {v(xdut.da) v(xdut.db)}]
+set t [dict get $d time]
+lassign [bench::cycle_amps $t [spice::diff [dict get $d v(xdut.da)] [dict get $d v(xdut.db)]]] ends amps cr
+if {[llength $cr] < 60} { spice::die "lo_0: only [llength $cr] rising crossings in 40 ns: the oscillator does not start" }
+puts "t90_ns = [format %.3f [bench::t_reach_ns $ends $amps [spice::mean [lrange $amps end-19 end]] 1e-9]]"

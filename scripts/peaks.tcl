@@ -187,3 +187,10 @@ proc peaks::is_bank_switch {dev} {
     }
     return 1
 }
+# A static CMOS driver: a device whose gate is a control pin (BAND, C3..C0, F3..F0, EN), a bank
+# driver's inverted output g_* or the tail's EN buffer enb*. Its channel carries only the microampere
+# currents coupled through the gates it holds.
+proc peaks::is_driver {dev} {
+    lassign $dev path kind d g s b
+    regexp {(^|[._])(band|c[0-3]|f[0-3]|en|enb[0-9]|g_[a-z0-9]+)$} $g
+}

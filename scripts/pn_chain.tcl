@@ -315,15 +315,15 @@ cd $out
 # checked: the gm pair, the tail, the bank switches, the buffer and the divider; left out: the static
 # CMOS that drives the bank switch gates and the tail's EN buffer, whose channels carry only the
 # microampere currents coupled through the gates they hold (5 to 11% departures, of up to 80 uA).
-# They are told apart by their gate's net (a control pin, the bank drivers' g_*, the EN buffer's
-# enb*), so that the schematic and the core's flat extraction read alike; the drawn dummies (every
+# They are told apart by their gate's net (peaks::is_driver), so that the schematic and the core's
+# flat extraction read alike; the drawn dummies (every
 # terminal on one net) carry no current and are left out too.
 set devnames {}
 set gmgate {}
 foreach d [device_list] {
     lassign $d path kind dn g sn bn
     if {[peaks::is_gm $d]} { dict set gmgate $g "n.$path.n$kind#gp" }
-    if {[regexp {(^|[._])(band|c[0-3]|f[0-3]|en|enb[0-9]|g_[a-z0-9]+)$} $g]} { continue }
+    if {[peaks::is_driver $d]} { continue }
     if {$dn eq $g && $g eq $sn} { continue }
     lappend devnames "n.$path.n$kind"
 }
