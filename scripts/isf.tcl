@@ -173,7 +173,12 @@ dict for {vs node} $supply {
 # time, print step and largest step as three doubles in a row, found by their values; every
 # occurrence is rewritten, and none found ends the run). The second stage restores that copy and
 # runs --fine-ns at the fine step before the period measurement, the snapshot and the unperturbed
-# continuation above, so that every later run restores a state settled at the fine step. Its largest
+# continuation above, so that every later run restores a state settled at the fine step. The coarse
+# stage runs at reltol 1e-4: at the default 1e-3 the integration error of the tail device's gate
+# current (its gate-drain displacement current at 2 f0) leaves a DC error on the filtered gate NG,
+# whose only DC path is its 1 Mohm filter resistor, and the amplitude drifts (design failures 52):
+# hi 00 at fast_cold read settle_err_pct 0.16 at 1e-3 and 0.0087 at 1e-4, for 628 core-seconds of
+# settling against about 250 (pn_chain.tcl, 2026-12-21). The later stages keep ngspice's default. Its largest
 # time step is checked from its output (at most the fine step). The ISF's amplitudes and the
 # supply's power are read over the last 20 cycles of the fine stage.
 set coarse [expr {[dict get $o coarse-ps] * 1e-12}]
@@ -237,6 +242,7 @@ if {$two} {
     set cdeck "[header {settle, coarse stage}][control "set numdgt=15
 save [join $saves { }]
 stop when time > $settle
+option reltol=1e-4
 tran $coarse $tbound 0 $coarse
 wrdata $cfile $saves
 setcs isf_csnap = \"$csnap\"
