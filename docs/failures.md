@@ -338,3 +338,11 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     the upper CM mode near 16 GHz: 0.80 at typ, 0.87 at slow_cold, 0.99 at fast_cold (lo 00), under
     1 with little margin there (the kick above). Every loop-gain figure before this entry (README,
     review, pending, entries above) was read with the wrong sign.
+62. **The chain did not settle at fast_cold** (settle_err_pct 0.16 at hi 00, 0.18 at hi FF, against
+    0.1; CI run of b5afd53). Cause: entry 52's numerical drift of the tail's filtered gate at the
+    default reltol, largest at fast_cold's swing; the chain's coarse settling stage ran at 1e-3.
+    Fix: that stage runs at reltol 1e-4 (isf.tcl): hi 00 at fast_cold settles to 0.0087% (windows
+    200 ns apart), held op 1.21%, pn_1m_dbc -120.27, a valid estimate (`tclsh scripts/pn_chain.tcl
+    --range hi --code 0x00 --corner fast_cold`, 2026-12-21). Cost: the settling takes 630
+    core-seconds instead of about 250; the chain 1385 core-seconds.
+
