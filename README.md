@@ -163,15 +163,26 @@ L and by R is written:
 to the gm row's farthest DA finger (52 um of bar, 24 um of band). `cells/core_routes.sp` names each
 worst path's unit and lengths.
 
-No side meets 10 pH. The drain side is limited by its floorplan, not by its metal: the DA units are
-three rows of seven 10.5 um plates (about 100 um a row), so the farthest unit is 46 um along its strap
-from the bar, and the gm row's drain band lies about 43 um from the nearest DA row (the GA rows and the
-gm row's gate strap lie between). A row of five or of eight units a row gave more (30.3 and 31.2 pH for
-DA). Meeting 10 pH needs every unit within about 25 um of the feed through conductors 20 um wide or
-more: for instance DA and DB as a broadside pair (DA on TopMetal2 over DB on TopMetal1, each unit's two
-capacitors side by side under both, fed at the array's centre), with the gm row and the gate units
-beside it. GA's worst path is its gate strap over the gm row, 38 um from its bar to the outer A finger:
-the bar sits 23 um off the axis, clear of the drain bar.
+No side meets 10 pH, and no floorplan of these units can meet it under this accounting (third pass,
+design failures 64): the accounting (straight conductors, partial self-inductance, the whole current
+carried to the farthest unit) gives at least about 10 pH to the farthest of the 22 drain plates (21 units
+and XCFIX, 15.1 by 17.7 um a unit with its lead and channel) however they are arranged, even with one
+conductor as wide as the whole array from its centre straight to that plate: 10.1 pH in 4 rows of 6
+(121 x 71 um, the plate 46 um from the centre), 10.4 pH in 5 by 5, 12.2 pH in 3 rows of 8; and the gm
+pair's drains and the bars still come on top. What meets it is the differential pair as parallel strips:
+DA on a TopMetal2 sheet over DB on a TopMetal1 sheet, both over the same units, where the route's
+inductance is that of the pair's loop, L = mu0 h l / w (h about 5.3 um between the two sheets' current
+centres): 4.3 pH of loop, 2.2 pH a side, to a plate 46 um from the feed under sheets 71 um wide, about
+twice that with the DB sheet opened round each DA unit's TopMetal1 island (its TopVia2s up to the DA
+sheet). That floorplan is the next pass's (the script's row engine cannot draw it as it stands):
+the drain units in rows with DA and DB rows alternating, each DA plate under its own TopMetal1 island
+with TopVia2 up to a DA TopMetal2 sheet of stripes under 30 um wide (Slt.c), DB's TopMetal1 a mesh
+joining its straps between the islands; the gm row between the drain and the gate arrays with both gate
+straps on the gate side and its drain bands stacked (DB on TopMetal1 towards the drain array, DA's
+TopMetal2 over it); the gate array the same with GA on TopMetal2 over GB; each bank's switch beside
+its two capacitors, so that the inner nodes xa, xb stay inside the unit (below). GA's worst path is
+today its gate strap over the gm row, 38 um from its bar to the outer A finger: the bar sits 23 um off
+the axis, clear of the drain bar.
 
 Common-mode capacitance of the core alone (bench `layout/core_cm.sp`, 7.5 GHz, drains or gates driven
 together with the other side held, largest of all bits 0 and all bits 1; rows `cm_drain`, `cm_gate` of
@@ -192,6 +203,20 @@ them from 380 fF, and the drain from 0.739 pF. DA's own wiring: 33 fF to VSS, 25
 bands over the source strips of the gm row), 22 fF to GA (the drain bar over the GA rows and the GA
 strap). The gate's budget of 0.22 pF is far below the schematic's own 0.51 pF (Cgs in series with T;
 second review case 1).
+
+The inner nodes in this pass (third pass, issue PR5 and the drain's CM budget): not shortened. Their
+capacitance to VSS is spread over tracks that run from the left-hand spines across to each unit and
+over spines about 500 um long, from the drain rows at the top down to the switch and resistor rows below
+the DB rows; a trial with the inner nodes' spines 2.5 um apart (0.7 um before) cut the couplings
+between neighbouring spines by a quarter (about 47 to 35 fF a pair) but raised xa, xb to VSS from 292 to
+313 fF (every track from those spines grew by the 40 um that the spacing took), and was not kept. The
+cure is the floorplan above, each switch beside its two capacitors. The extraction also carries
+couplings across the switches, between a unit's two inner nodes, which add to an off unit's capacitance
+rather than to the CM (design failures 65): xa to xb 25 to 28 fF a drain unit (226.6 fF for C3's 8 units,
+25.3 fF for C0's one), of which 19.8 fF is the switch's own drain and source strips (Magic's extraction
+of one 60 um switch alone: 2.47 fF between each pair of neighbouring strips, 8 pairs), against the
+unit's modelled off capacitance of about 20 fF between x and y; na to nb 42 to 92 fF a fine bit (F0's
+one unit 42 fF), mostly neighbouring spines and tracks, against Cs of 8 fF a unit.
 
 The gate's AC conductance at 4 GHz (code 0, gates driven, drains held) is negative: the gm pair in
 common mode is a source follower into the capacitance at T, and such a follower's input gives power. The
@@ -217,10 +242,13 @@ layout`.
 ## Extraction: the rows on the drawn core
 
 `make pex` (and `make extracted`) writes the netlist that the benches simulate once `core` gets its
-layout key: signoff's C-only extraction of the core, with its identical parallel devices merged into m
-and its couplings under 1 fF split to ground (`layout/pex_merge.tcl`: 759 devices to 134, 1315 of the
-couplings split; the raw extraction ran four to five times slower than the schematic, design failures
-"The extracted core simulated four to five times slower"). The top (`cells/bhandclip.sp`) already
+layout key: signoff's C-only extraction of the core, with its identical parallel devices merged into m,
+one capacitor a pair of nets, its floating pieces of metal taken out by the star-mesh transform, and
+the couplings that carry no signal split to ground, each net keeping its capacitance: those under
+1 fF, those between two static nets (bias, drive and digital nets) and those to a stiff net (a digital
+pin, NG, NB); EN's buffers keep theirs (`layout/pex_merge.tcl`: 759 devices to 130, 1752 capacitors to
+259, 124 floating nets out, 854 small and 57 static or stiff couplings split; design failures 55, 62,
+63). The top (`cells/bhandclip.sp`) already
 places the core behind its routes (`cells/core_routes.sp`), and the benches, the chain and the stress
 scan tell the devices apart by their nets, so the same benches run on both.
 
