@@ -186,9 +186,8 @@ dict for {n l} $rfloat { lappend kept $l }
 #     not stiff (the mirror diode's node, some kohm at 8 GHz): its couplings to ND and the like stay.
 set static_pat {BAND C3 C2 C1 C0 F3 F2 F1 F0 IBIAS NB *_ng *_g_* *_bx_* *_bn_* *_vm *_vl}
 set stiff_pin {BAND C3 C2 C1 C0 F3 F2 F1 F0}
-# EN and its buffers switch in a run (EN rises at 1 ns): their couplings stay whatever the other net, for
-# a kick into NB (2 pF behind 10 kohm, 20 ns) outlasts the settling and moved the power bench's p_mw by
-# 0.35% when split
+# EN and its buffers switch in a run (EN rises at 1 ns): their couplings stay whatever the other net;
+# split, they moved the power bench's p_mw by 0.35% (their couplings reach NB, 2 pF behind 10 kohm)
 set switching {EN *_enb1 *_enb2 *_enb3}
 proc matches {n pats} { foreach p $pats { if {[string match $p $n]} { return 1 } }; return 0 }
 set static [dict create]; set stiff [dict create]

@@ -142,7 +142,10 @@ and the rows are lists of devices built from that table.
 Checks (`make drc lvs pex`, each `signoff run signoff/core.toml --only GROUP`, on the cells listed under
 "Cell version" below): KLayout DRC with the kit's deck, no violation; LVS, 117 devices (parallel units
 merged) and 19 ports match; extraction 7.29 pF of wiring capacitance; area 409,000 um2 (386 x 1061 um,
-the tail's 48 filter units and the banks' 96 um rppd rows the most of it).
+the tail's 48 filter units and the banks' 96 um rppd rows the most of it). Third pass (`signoff run signoff/core.toml` on
+this commit, 2026-12-21 08:10): DRC clean, LVS 2 of 2, pex; rows cm_drain and cm_gate open as below
+(0.692 to 0.722 pF and 0.541 to 0.547 pF); area 411,880 um2. The layout is the second pass's: this
+pass changed no geometry (Route parasitics, below).
 
 Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
 route from its port to its farthest unit and writes them as lumped L and R into `cells/core_routes.sp`
@@ -253,6 +256,33 @@ places the core behind its routes (`cells/core_routes.sp`), and the benches, the
 scan tell the devices apart by their nets, so the same benches run on both.
 
 What the extraction did, where it ran:
+- Third pass (this commit's cells and layout, scratch configurations with the layout key, typ; the
+  rows stay on the schematic). The tank's shift, a DM impedance peak at the EN operating point with a
+  current into DA (`ac lin 3501 2.5e9 6e9`, parabolic peak), extracted against schematic:
+
+  | range, code | schematic | extracted | shift |
+  |---|---|---|---|
+  | lo 00 | 3.2413 GHz | 3.2252 GHz | -0.50% |
+  | lo FF | 3.8968 GHz | 3.6639 GHz | -5.98% |
+  | hi 00 | 3.4415 GHz | 3.3735 GHz | -1.98% |
+  | hi FF | 4.2169 GHz | 3.8767 GHz | -8.07% |
+
+  The shift is largest where the units are off: with the couplings across the bank switches (a unit's
+  xa to xb, na to nb) split to ground in a diagnostic copy of the netlist, lo FF reads -4.41% and hi FF
+  -5.84% (hi 00 -1.54%); the rest is mostly the inner nodes' capacitance to ground, which an off unit
+  puts in series with its capacitor on each side (design failures 65). The carrier in the power bench
+  (hi FF, 40 to 60 ns): 3.9236 GHz extracted against 4.3107 GHz (-8.98%), p_mw 23.600 against 24.840.
+- Cost of the merged netlist (design failures 62): the phase-noise chain pn_hi_ff at typ on it, 95
+  runs, chain_core_seconds 1013.8 (signoff 1045 s of CPU in all), pn_1m -125.29 dBc/Hz, settled
+  0.010%: within the schematic's 879 to 1158 (the CI run of b1a4fd2 on the first merge: 2119 to
+  2283). Power bench (hi FF, 60 ns; ngspice alone, CPU seconds, schematic and extraction run one
+  after the other, three pairs at 08:12 to 08:19 on the shared machine): 59.8 / 72.8, 54.6 / 70.1,
+  50.8 / 65.3 s, 1.22 to 1.29 times (the first merge: 97.0 s beside the schematic's 61.3, 1.58); signoff
+  sim power typ 46.6 s on the schematic, 66.7 s with the layout key (which extracts and compares the
+  core again, about 8 s). Counted rather than timed: 58011 Newton iterations and 16431 time points on
+  the extraction against 51260 and 15085 (1.13 and 1.09), 877 rejected points against 20, the same with
+  the wiring capacitance left out: the extracted devices' own (pre_layout = 0, fingers as m), not the
+  merge's.
 - `signoff sim ... tune_hi --corner typ` on the first cut's cells with the first layout (02:28, 2 ps):
   hi 00 3.409 GHz, hi FF 3.919 GHz (schematic 3.563, 4.365), fine cover 0.867, DM loop gain at the EN
   op 1.86, CM peak 0.684 of 2 f0: the layout's capacitance (about 0.16 pF a drain, 7.3 pF of wiring in

@@ -331,9 +331,9 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
 
 ## The drawn core, third pass (PR5, the drain's CM budget, the extraction's cost)
 
-62. **The merged extraction still cost about 1.6 times the schematic** (power bench, typ, CI-era
-    figures: a chain 2119 to 2283 core-seconds against about 1000; scratch runs of 2026-12-21, ngspice
-    alone: 97.0 s against 61.3 s). Causes, measured one at a time: 124 floating pieces of metal, each
+62. **The merged extraction still cost about twice the schematic** (the CI run of b1a4fd2: a chain
+    2119 to 2283 core-seconds against about 1000; power bench at typ, ngspice alone, 2026-12-21: 97.0 s
+    against 61.3 s). Causes, measured one at a time: 124 floating pieces of metal, each
     a net of its own and a node of the matrix (tied to ground through 1e15 ohm); each coupling under
     1 fF written as two capacitors (3067 lines for 1752 extracted); and couplings between nets that
     carry no signal (bias, drive and control nets) and to stiff nets (NG behind 65 pF, NB, the digital
@@ -343,17 +343,19 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     star-mesh transform, shorted dummies dropped, and couplings between static nets or to a stiff one
     split to ground (each net keeps its capacitance): 1752 capacitors to 259, 759 devices to 130;
     80.7 s with the first two steps (figures unchanged to the last digit), 57.9 s with all (p_mw
-    23.6004 against 23.6028 mW, carrier 3.92356 against 3.92350 GHz). What remains is the devices'
+    23.6004 against 23.6028 mW, carrier 3.92356 against 3.92350 GHz); the chain pn_hi_ff at typ on it,
+    1013.8 core-seconds, within the schematic's 879 to 1158; the power bench in three pairs run one
+    after the other, 1.22 to 1.29 times the schematic's (README, Extraction). What remains is the devices'
     own: the extraction takes 58011 Newton iterations against the schematic's 51260 (877 rejected
     time points against 20) with its wiring capacitance left out as with it, and with the tail's RF
     drawn as one device as with its ten segments; the extracted devices carry pre_layout = 0 and their
     fingers as m.
 63. **Splitting the couplings of EN's buffers moved the power bench's p_mw by 0.35%** (23.68 against
-    23.60 mW, carrier unchanged). Cause: ENB1 to ENB3 switch at 1 ns and kick NB (2 pF behind 10 kohm,
-    a 20 ns time constant) and IBIAS through their couplings; the kick outlasts the settling and
-    shifts the buffer's and the divider's tail currents in the 40 to 60 ns window. A first rule had
-    taken them for static nets; the frequency and swing agreed within 0.01% and hid it. Fix: EN and
-    its buffers' couplings are never split.
+    23.60 mW, carrier unchanged). Cause: a first rule took EN's buffers (ENB1 to ENB3) for static
+    nets, but they switch at 1 ns, and their couplings reach NB (2 pF behind 10 kohm, 20 ns) and IBIAS,
+    whose kick can outlast the settling into the 40 to 60 ns window (the mechanism read from the
+    netlist, not isolated by a run); the frequency and swing agreed within 0.01% and hid it. Fix: EN
+    and its buffers' couplings are never split, which brought p_mw back to -0.010%.
 64. **Route budget missed a third time (PR5): no floorplan of these units meets 10 pH as the routes
     are counted.** DA / DB 29.0 / 25.7 pH and 0.040 / 0.035 ohm, GA / GB 21.0 / 14.5 pH and 0.086 /
     0.068 ohm, as before. Cause: the accounting (straight conductors, partial self-inductance, the
@@ -362,7 +364,9 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     plate (10.1 pH in 4 rows of 6), before the bars and the gm pair's drains. Fix (not made, the
     next pass; README, Layout): DA and DB as parallel strips, a TopMetal2 sheet over a TopMetal1
     sheet over the same units, whose loop gives about 2 to 4 pH a side (mu0 h l / w); the same for GA
-    and GB; each bank switch beside its capacitors.
+    and GB; each bank switch beside its capacitors. A trial within the present floorplan, gate straps
+    14 um wide (8) and the gate rows' straps 10 um (6): GA / GB 17.8 / 13.7 pH and 0.065 / 0.056 ohm,
+    DA / DB 30.5 / 27.1 pH (the gm row taller); not kept.
 65. **The extracted tank sits lowest where the units are off: -6.0% at lo FF and -8.1% at hi FF,
     against -0.5% and -2.0% at 00** (DM impedance peak at the EN operating point, current into DA,
     typ, extracted against schematic). Cause, in part: couplings across the bank switches add to an off
@@ -370,6 +374,9 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     source strips (2.47 fF between neighbouring strips, Magic's extraction of one switch), against
     about 20 fF modelled between x and y, so an off drain unit's capacitance a side goes from about 32
     to about 58 fF; na to nb 42 to 92 fF a fine bit (neighbouring spines and tracks) against 8 fF of
-    Cs a unit. Not fixed here (the cells are not this pass's; the re-centring comes after it): the
-    banks' off capacitance needs the strips' coupling in its sizing, and the floorplan above keeps the
+    Cs a unit. With those couplings split to ground in a diagnostic copy of the netlist the shift reads
+    -4.41% at lo FF and -5.84% at hi FF (-1.54% at hi 00); most of the rest is the inner nodes'
+    capacitance to ground (xa, xb 292 fF), which an off unit puts in series with its capacitor on each
+    side. Not fixed here (the cells are not this pass's; the re-centring comes after it): the banks'
+    off capacitance needs the strips' coupling in its sizing, and the floorplan of entry 64 keeps the
     inner nodes inside each unit.

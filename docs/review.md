@@ -61,5 +61,5 @@ and Extraction). The rows in CI still simulate the core's schematic.
 | PR2 | stress rises with the gate gain and the second harmonic | `tune_*` print the secondaries' own resonance (sec_res_ghz, sec_res_ratio: primaries open, drains at AC ground); the stress rows at the codes of largest swing, second harmonic included in the transient | the secondary's own resonance reads 4.86 GHz, 1.11 f_max, at hi FF typ on the first cut's schematic (the plan asks 1.4; the gate gain is then about 2.3); stress on the schematic 3.116 V VDG at slow_cold; on the extraction not reached |
 | PR3 | no PN margin at the worst corner | each term by pushing x density at slow_hot (README, "Phase-noise margin"); the chain at slow_hot in CI | NG -143.3, VM -142.4, VB -138.6 met; MT's drain noise -128.6 against -130, open; the chain at slow_hot on the extraction -125.34 at hi FF (valid), -124.53 at hi 00 (not valid: held op 3.87%) |
 | PR4 | the CI budget does not close | chain levers (8 ps settling then 2 ps, 12 cycles for DA and T, injections at the 16 even phases with the odd interpolated), each measured within 0.3 dB (scripts/pn_chain.tcl header); the per-bench ledger in the README | open: a chain costs 879 to 1158 core-seconds against 600; `make test` the extraction run had not finished in 75 minutes (its tune runs hit the 30-minute limit under load), so CI runs the rows on the schematic; measured costs in the README |
-| PR5 | route L and R in no netlist | `layout/core.tcl` computes each route's L (straight conductor) and R (sheet resistance) to the farthest unit into cells/core_routes.sp (generated), which every bench places between the tank and the core | open: DA / DB 29.0 / 25.7 pH, GA / GB 21.0 / 14.5 pH against 10 pH; R 0.040 / 0.035 ohm met on the drains, 0.086 / 0.068 ohm on the gates against 0.05 |
+| PR5 | route L and R in no netlist | `layout/core.tcl` computes each route's L (straight conductor) and R (sheet resistance) to the farthest unit into cells/core_routes.sp (generated), which every bench places between the tank and the core | open: DA / DB 29.0 / 25.7 pH, GA / GB 21.0 / 14.5 pH against 10 pH; R 0.040 / 0.035 ohm met on the drains, 0.086 / 0.068 ohm on the gates against 0.05; counted as straight conductors no arrangement of the drain units gets under about 10 pH: the next floorplan stacks each pair as parallel strips (design failures 64) |
 | second review, case 2 | the extracted core leaves out the wiring between its blocks | `core` drawn (layout/core.tcl), DRC, LVS and C-only extraction in signoff/core.toml; every row of signoff/bhandclip.toml on its extraction | covered: DRC clean, LVS 117 devices and 19 ports, 7.29 pF of wiring; the rows' figures on it in CI |
