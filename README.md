@@ -281,8 +281,9 @@ What the extraction did, where it ran:
   sim power typ 46.6 s on the schematic, 66.7 s with the layout key (which extracts and compares the
   core again, about 8 s). Counted rather than timed: 58011 Newton iterations and 16431 time points on
   the extraction against 51260 and 15085 (1.13 and 1.09), 877 rejected points against 20, the same with
-  the wiring capacitance left out: the extracted devices' own (pre_layout = 0, fingers as m), not the
-  merge's.
+  the wiring capacitance left out, and 316 rejected points with pre_layout = 1 on the extracted devices
+  (a diagnostic: it counts the gate's fringe twice): the extra steps are the extracted devices' model
+  branch, which the extraction needs, not the merge's.
 - `signoff sim ... tune_hi --corner typ` on the first cut's cells with the first layout (02:28, 2 ps):
   hi 00 3.409 GHz, hi FF 3.919 GHz (schematic 3.563, 4.365), fine cover 0.867, DM loop gain at the EN
   op 1.86, CM peak 0.684 of 2 f0: the layout's capacitance (about 0.16 pF a drain, 7.3 pF of wiring in

@@ -348,8 +348,10 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     after the other, 1.22 to 1.29 times the schematic's (README, Extraction). What remains is the devices'
     own: the extraction takes 58011 Newton iterations against the schematic's 51260 (877 rejected
     time points against 20) with its wiring capacitance left out as with it, and with the tail's RF
-    drawn as one device as with its ten segments; the extracted devices carry pre_layout = 0 and their
-    fingers as m.
+    drawn as one device as with its ten segments. The extracted devices carry pre_layout = 0 (the
+    kit's model then leaves the gate's fringe to the extraction): a diagnostic copy with pre_layout = 1
+    took 53861 iterations and 316 rejected points (and read 3.76 GHz, the fringe counted twice), so most
+    of the extra steps are the model's pre_layout = 0 branch, which the extraction needs.
 63. **Splitting the couplings of EN's buffers moved the power bench's p_mw by 0.35%** (23.68 against
     23.60 mW, carrier unchanged). Cause: a first rule took EN's buffers (ENB1 to ENB3) for static
     nets, but they switch at 1 ns, and their couplings reach NB (2 pF behind 10 kohm, 20 ns) and IBIAS,
