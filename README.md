@@ -212,7 +212,8 @@ capacitance to VSS is spread over tracks that run from the left-hand spines acro
 over spines about 500 um long, from the drain rows at the top down to the switch and resistor rows below
 the DB rows; a trial with the inner nodes' spines 2.5 um apart (0.7 um before) cut the couplings
 between neighbouring spines by a quarter (about 47 to 35 fF a pair) but raised xa, xb to VSS from 292 to
-313 fF (every track from those spines grew by the 40 um that the spacing took), and was not kept. The
+313 fF (the spines moved 40 um further out, and every track from them grew by as much), and was not
+kept. The
 cure is the floorplan above, each switch beside its two capacitors. The extraction also carries
 couplings across the switches, between a unit's two inner nodes, which add to an off unit's capacitance
 rather than to the CM (design failures 65): xa to xb 25 to 28 fF a drain unit (226.6 fF for C3's 8 units,
@@ -256,9 +257,10 @@ places the core behind its routes (`cells/core_routes.sp`), and the benches, the
 scan tell the devices apart by their nets, so the same benches run on both.
 
 What the extraction did, where it ran:
-- Third pass (this commit's cells and layout, scratch configurations with the layout key, typ; the
-  rows stay on the schematic). The tank's shift, a DM impedance peak at the EN operating point with a
-  current into DA (`ac lin 3501 2.5e9 6e9`, parabolic peak), extracted against schematic:
+- Third pass (this commit's cells and layout, typ; `signoff sim` on an uncommitted copy of
+  signoff/bhandclip.toml with the layout key, beside the schematic's; the rows stay on the schematic).
+  The tank's shift: a deck of benches/dut.sp at en_ac = 1 with IACA's acmag 1 and `ac lin 3501 2.5e9
+  6e9`, the peak of |v(DA) - v(DB)| (parabolic), extracted against schematic:
 
   | range, code | schematic | extracted | shift |
   |---|---|---|---|
@@ -269,8 +271,8 @@ What the extraction did, where it ran:
 
   The shift is largest where the units are off: with the couplings across the bank switches (a unit's
   xa to xb, na to nb) split to ground in a diagnostic copy of the netlist, lo FF reads -4.41% and hi FF
-  -5.84% (hi 00 -1.54%); the rest is mostly the inner nodes' capacitance to ground, which an off unit
-  puts in series with its capacitor on each side (design failures 65). The carrier in the power bench
+  -5.84% (hi 00 -1.54%); the rest holds the inner nodes' capacitance to ground, which an off unit puts
+  in series with its capacitor on each side (not isolated by a run; design failures 65). The carrier in the power bench
   (hi FF, 40 to 60 ns): 3.9236 GHz extracted against 4.3107 GHz (-8.98%), p_mw 23.600 against 24.840.
 - Cost of the merged netlist (design failures 62): the phase-noise chain pn_hi_ff at typ on it, 95
   runs, chain_core_seconds 1013.8 (signoff 1045 s of CPU in all), pn_1m -125.29 dBc/Hz, settled

@@ -377,8 +377,8 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     about 20 fF modelled between x and y, so an off drain unit's capacitance a side goes from about 32
     to about 58 fF; na to nb 42 to 92 fF a fine bit (neighbouring spines and tracks) against 8 fF of
     Cs a unit. With those couplings split to ground in a diagnostic copy of the netlist the shift reads
-    -4.41% at lo FF and -5.84% at hi FF (-1.54% at hi 00); most of the rest is the inner nodes'
-    capacitance to ground (xa, xb 292 fF), which an off unit puts in series with its capacitor on each
-    side. Not fixed here (the cells are not this pass's; the re-centring comes after it): the banks'
+    -4.41% at lo FF and -5.84% at hi FF (-1.54% at hi 00); the rest holds the inner nodes' capacitance
+    to ground (xa, xb 292 fF), which an off unit puts in series with its capacitor on each side (not
+    isolated by a run). Not fixed here (the cells are not this pass's; the re-centring comes after it): the banks'
     off capacitance needs the strips' coupling in its sizing, and the floorplan of entry 64 keeps the
     inner nodes inside each unit.
