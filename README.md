@@ -275,11 +275,15 @@ What the extraction did, where it ran:
   in series with its capacitor on each side (not isolated by a run; design failures 65). The carrier in the power bench
   (hi FF, 40 to 60 ns): 3.9236 GHz extracted against 4.3107 GHz (-8.98%), p_mw 23.600 against 24.840.
 - Cost of the merged netlist (design failures 62): the phase-noise chain pn_hi_ff at typ on it, 95
-  runs, chain_core_seconds 1013.8 (signoff 1045 s of CPU in all), pn_1m -125.29 dBc/Hz, settled
-  0.010%: within the schematic's 879 to 1158 (the CI run of b1a4fd2 on the first merge: 2119 to
-  2283). Power bench (hi FF, 60 ns; ngspice alone, CPU seconds, schematic and extraction run one
+  runs, chain_core_seconds 1013.8 (signoff 1045 s of CPU in all; settling 308.9 s), pn_1m -125.29
+  dBc/Hz, settled 0.010%; on the schematic, run after it on the same machine, 681.0 (settling 199.5 s),
+  pn_1m -122.42: 1.49 times, or about 1.35 a simulated period (the chain simulates whole periods, and
+  the extracted tank runs 9% lower), against 2119 to 2283 on the first merge (the CI run of b1a4fd2).
+  Power bench (hi FF, 60 ns; ngspice alone, CPU seconds, schematic and extraction run one
   after the other, three pairs at 08:12 to 08:19 on the shared machine): 59.8 / 72.8, 54.6 / 70.1,
-  50.8 / 65.3 s, 1.22 to 1.29 times (the first merge: 97.0 s beside the schematic's 61.3, 1.58); signoff
+  50.8 / 65.3 s, 1.22 to 1.29 times, and with the default sparse solver (the chain's) 49.3 / 58.4 s,
+  1.18 (the first merge: 97.0 s beside the schematic's 61.3, 1.58); splitting couplings up to 5 fF
+  instead of 1 fF moved the carrier by -0.21% and was not kept; signoff
   sim power typ 46.6 s on the schematic, 66.7 s with the layout key (which extracts and compares the
   core again, about 8 s). Counted rather than timed: 58011 Newton iterations and 16431 time points on
   the extraction against 51260 and 15085 (1.13 and 1.09), 877 rejected points against 20, the same with

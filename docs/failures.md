@@ -344,8 +344,10 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     split to ground (each net keeps its capacitance): 1752 capacitors to 259, 759 devices to 130;
     80.7 s with the first two steps (figures unchanged to the last digit), 57.9 s with all (p_mw
     23.6004 against 23.6028 mW, carrier 3.92356 against 3.92350 GHz); the chain pn_hi_ff at typ on it,
-    1013.8 core-seconds, within the schematic's 879 to 1158; the power bench in three pairs run one
-    after the other, 1.22 to 1.29 times the schematic's (README, Extraction). What remains is the devices'
+    1013.8 core-seconds against the schematic's 681.0 run after it (1.49 times, about 1.35 a simulated
+    period: the extracted tank runs 9% lower); the power bench in three pairs run one after the other,
+    1.22 to 1.29 times the schematic's, 1.18 with the sparse solver (README, Extraction). Not met: about
+    1.2 times. What remains is the devices'
     own: the extraction takes 58011 Newton iterations against the schematic's 51260 (877 rejected
     time points against 20) with its wiring capacitance left out as with it, and with the tail's RF
     drawn as one device as with its ten segments. The extracted devices carry pre_layout = 0 (the
