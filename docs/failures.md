@@ -333,8 +333,8 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
 
 62. **The merged extraction still cost about twice the schematic** (the CI run of b1a4fd2: a chain
     2119 to 2283 core-seconds against about 1000; power bench at typ, ngspice alone, 2026-12-21: 97.0 s
-    against 61.3 s). Causes, measured one at a time: 124 floating pieces of metal, each
-    a net of its own and a node of the matrix (tied to ground through 1e15 ohm); each coupling under
+    against 61.3 s). Causes, measured one at a time: 124 floating pieces of metal, each a net of its
+    own and a node of the matrix (tied to ground through 1e15 ohm); each coupling under
     1 fF written as two capacitors (3067 lines for 1752 extracted); and couplings between nets that
     carry no signal (bias, drive and control nets) and to stiff nets (NG behind 65 pF, NB, the digital
     pins), which the schematic lacks and which fill the matrix: taking out every coupling between
@@ -346,11 +346,11 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     23.6004 against 23.6028 mW, carrier 3.92356 against 3.92350 GHz); the chain pn_hi_ff at typ on it,
     1013.8 core-seconds against the schematic's 681.0 run after it (1.49 times, about 1.35 a simulated
     period: the extracted tank runs 9% lower); the power bench in three pairs run one after the other,
-    1.22 to 1.29 times the schematic's, 1.18 with the sparse solver (README, Extraction). Not met: about
-    1.2 times. What remains is the devices'
-    own: the extraction takes 58011 Newton iterations against the schematic's 51260 (877 rejected
-    time points against 20) with its wiring capacitance left out as with it, and with the tail's RF
-    drawn as one device as with its ten segments. The extracted devices carry pre_layout = 0 (the
+    1.22 to 1.29 times the schematic's, 1.18 with the sparse solver (README, Extraction): the aim of
+    about 1.2 is met on the power bench, not on the chain. What remains is the devices' own: the
+    extraction takes 58011 Newton iterations against the schematic's 51260 (877 rejected time points
+    against 20), about as many with its wiring capacitance left out, and with the tail's RF drawn as
+    one device. The extracted devices carry pre_layout = 0 (the
     kit's model then leaves the gate's fringe to the extraction): a diagnostic copy with pre_layout = 1
     took 53861 iterations and 316 rejected points (and read 3.76 GHz, the fringe counted twice), so most
     of the extra steps are the model's pre_layout = 0 branch, which the extraction needs.
@@ -376,11 +376,11 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     typ, extracted against schematic). Cause, in part: couplings across the bank switches add to an off
     unit's capacitance: xa to xb 25 to 28 fF a drain unit, 19.8 fF of it the switch's own drain and
     source strips (2.47 fF between neighbouring strips, Magic's extraction of one switch), against
-    about 20 fF modelled between x and y, so an off drain unit's capacitance a side goes from about 32
-    to about 58 fF; na to nb 42 to 92 fF a fine bit (neighbouring spines and tracks) against 8 fF of
+    about 20 fF modelled between x and y (from bank_pri's Coff of 31.5 fF a side and its 165 fF
+    capacitors), so an off drain unit's capacitance a side goes from about 32 to about 58 fF (computed); na to nb 42 to 92 fF a fine bit (neighbouring spines and tracks) against 8 fF of
     Cs a unit. With those couplings split to ground in a diagnostic copy of the netlist the shift reads
     -4.41% at lo FF and -5.84% at hi FF (-1.54% at hi 00); the rest holds the inner nodes' capacitance
     to ground (xa, xb 292 fF), which an off unit puts in series with its capacitor on each side (not
-    isolated by a run). Not fixed here (the cells are not this pass's; the re-centring comes after it): the banks'
-    off capacitance needs the strips' coupling in its sizing, and the floorplan of entry 64 keeps the
-    inner nodes inside each unit.
+    isolated by a run). Not fixed here (the cells are not this pass's, and the re-centring comes
+    after it): the banks' off capacitance needs the strips' coupling in its sizing, and the floorplan
+    of entry 64 keeps the inner nodes inside each unit.
