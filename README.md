@@ -142,7 +142,10 @@ and the rows are lists of devices built from that table.
 Checks (`make drc lvs pex`, each `signoff run signoff/core.toml --only GROUP`, on the cells listed under
 "Cell version" below): KLayout DRC with the kit's deck, no violation; LVS, 117 devices (parallel units
 merged) and 19 ports match; extraction 7.29 pF of wiring capacitance; area 409,000 um2 (386 x 1061 um,
-the tail's 48 filter units and the banks' 96 um rppd rows the most of it).
+the tail's 48 filter units and the banks' 96 um rppd rows the most of it). Third pass (`signoff run signoff/core.toml` on
+this commit, 2026-12-21 08:10): DRC clean, LVS 2 of 2, pex; rows cm_drain and cm_gate open as below
+(0.692 to 0.722 pF and 0.541 to 0.547 pF); area 411,880 um2. The layout is the second pass's: this
+pass changed no geometry (Route parasitics, below).
 
 Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
 route from its port to its farthest unit and writes them as lumped L and R into `cells/core_routes.sp`
@@ -163,15 +166,26 @@ L and by R is written:
 to the gm row's farthest DA finger (52 um of bar, 24 um of band). `cells/core_routes.sp` names each
 worst path's unit and lengths.
 
-No side meets 10 pH. The drain side is limited by its floorplan, not by its metal: the DA units are
-three rows of seven 10.5 um plates (about 100 um a row), so the farthest unit is 46 um along its strap
-from the bar, and the gm row's drain band lies about 43 um from the nearest DA row (the GA rows and the
-gm row's gate strap lie between). A row of five or of eight units a row gave more (30.3 and 31.2 pH for
-DA). Meeting 10 pH needs every unit within about 25 um of the feed through conductors 20 um wide or
-more: for instance DA and DB as a broadside pair (DA on TopMetal2 over DB on TopMetal1, each unit's two
-capacitors side by side under both, fed at the array's centre), with the gm row and the gate units
-beside it. GA's worst path is its gate strap over the gm row, 38 um from its bar to the outer A finger:
-the bar sits 23 um off the axis, clear of the drain bar.
+No side meets 10 pH, and no floorplan of these units can meet it under this accounting (third pass,
+design failures 65): the accounting (straight conductors, partial self-inductance, the whole current
+carried to the farthest unit) gives at least about 10 pH to the farthest of the 22 drain plates (21 units
+and XCFIX, 15.1 by 17.7 um a unit with its lead and channel) however they are arranged, even with one
+conductor as wide as the whole array from its centre straight to that plate: 10.1 pH in 4 rows of 6
+(121 x 71 um, the plate 46 um from the centre), 10.4 pH in 5 by 5, 12.2 pH in 3 rows of 8; and the gm
+pair's drains and the bars still come on top. What meets it is the differential pair as parallel strips:
+DA on a TopMetal2 sheet over DB on a TopMetal1 sheet, both over the same units, where the route's
+inductance is that of the pair's loop, L = mu0 h l / w (h about 5.3 um between the two sheets' current
+centres): 4.3 pH of loop, 2.2 pH a side, to a plate 46 um from the feed under sheets 71 um wide, about
+twice that with the DB sheet opened round each DA unit's TopMetal1 island (its TopVia2s up to the DA
+sheet). That floorplan is the next pass's (the script's row engine cannot draw it as it stands):
+the drain units in rows with DA and DB rows alternating, each DA plate under its own TopMetal1 island
+with TopVia2 up to a DA TopMetal2 sheet of stripes under 30 um wide (Slt.c), DB's TopMetal1 a mesh
+joining its straps between the islands; the gm row between the drain and the gate arrays with both gate
+straps on the gate side and its drain bands stacked (DB on TopMetal1 towards the drain array, DA's
+TopMetal2 over it); the gate array the same with GA on TopMetal2 over GB; each bank's switch beside
+its two capacitors, so that the inner nodes xa, xb stay inside the unit (below). GA's worst path is
+today its gate strap over the gm row, 38 um from its bar to the outer A finger: the bar sits 23 um off
+the axis, clear of the drain bar.
 
 Common-mode capacitance of the core alone (bench `layout/core_cm.sp`, 7.5 GHz, drains or gates driven
 together with the other side held, largest of all bits 0 and all bits 1; rows `cm_drain`, `cm_gate` of
@@ -192,6 +206,21 @@ them from 380 fF, and the drain from 0.739 pF. DA's own wiring: 33 fF to VSS, 25
 bands over the source strips of the gm row), 22 fF to GA (the drain bar over the GA rows and the GA
 strap). The gate's budget of 0.22 pF is far below the schematic's own 0.51 pF (Cgs in series with T;
 second review case 1).
+
+The inner nodes in this pass (third pass, issue PR5 and the drain's CM budget): not shortened. Their
+capacitance to VSS is spread over tracks that run from the left-hand spines across to each unit and
+over spines about 500 um long, from the drain rows at the top down to the switch and resistor rows below
+the DB rows; a trial with the inner nodes' spines 2.5 um apart (0.7 um before) cut the couplings
+between neighbouring spines by a quarter (about 47 to 35 fF a pair) but raised xa, xb to VSS from 292 to
+313 fF (the spines moved 40 um further out, and every track from them grew by as much), and was not
+kept. The
+cure is the floorplan above, each switch beside its two capacitors. The extraction also carries
+couplings across the switches, between a unit's two inner nodes, which add to an off unit's capacitance
+rather than to the CM (design failures 66): xa to xb 25 to 28 fF a drain unit (226.6 fF for C3's 8 units,
+25.3 fF for C0's one), of which 19.8 fF is the switch's own drain and source strips (Magic's extraction
+of one 60 um switch alone: 2.47 fF between each pair of neighbouring strips, 8 pairs), against the
+unit's modelled off capacitance of about 20 fF between x and y; na to nb 42 to 92 fF a fine bit (F0's
+one unit 42 fF), mostly neighbouring spines and tracks, against Cs of 8 fF a unit.
 
 The gate's AC conductance at 4 GHz (code 0, gates driven, drains held) is negative: the gm pair in
 common mode is a source follower into the capacitance at T, and such a follower's input gives power. The
@@ -217,14 +246,50 @@ layout`.
 ## Extraction: the rows on the drawn core
 
 `make pex` (and `make extracted`) writes the netlist that the benches simulate once `core` gets its
-layout key: signoff's C-only extraction of the core, with its identical parallel devices merged into m
-and its couplings under 1 fF split to ground (`layout/pex_merge.tcl`: 759 devices to 134, 1315 of the
-couplings split; the raw extraction ran four to five times slower than the schematic, design failures
-"The extracted core simulated four to five times slower"). The top (`cells/bhandclip.sp`) already
+layout key: signoff's C-only extraction of the core, with its identical parallel devices merged into m,
+one capacitor a pair of nets, its floating pieces of metal taken out by the star-mesh transform, and
+the couplings that carry no signal split to ground, each net keeping its capacitance: those under
+1 fF, those between two static nets (bias, drive and digital nets) and those to a stiff net (a digital
+pin, NG, NB); EN's buffers keep theirs (`layout/pex_merge.tcl`: 759 devices to 130, 1752 capacitors to
+259, 124 floating nets out, 854 small and 57 static or stiff couplings split; design failures 55, 63,
+63). The top (`cells/bhandclip.sp`) already
 places the core behind its routes (`cells/core_routes.sp`), and the benches, the chain and the stress
 scan tell the devices apart by their nets, so the same benches run on both.
 
 What the extraction did, where it ran:
+- Third pass (this commit's cells and layout, typ; `signoff sim` on an uncommitted copy of
+  signoff/bhandclip.toml with the layout key, beside the schematic's; the rows stay on the schematic).
+  The tank's shift: a deck of benches/dut.sp at en_ac = 1 with IACA's acmag 1 and `ac lin 3501 2.5e9
+  6e9`, the peak of |v(DA) - v(DB)| (parabolic), extracted against schematic:
+
+  | range, code | schematic | extracted | shift |
+  |---|---|---|---|
+  | lo 00 | 3.2413 GHz | 3.2252 GHz | -0.50% |
+  | lo FF | 3.8968 GHz | 3.6639 GHz | -5.98% |
+  | hi 00 | 3.4415 GHz | 3.3735 GHz | -1.98% |
+  | hi FF | 4.2169 GHz | 3.8767 GHz | -8.07% |
+
+  The shift is largest where the units are off: with the couplings across the bank switches (a unit's
+  xa to xb, na to nb) split to ground in a diagnostic copy of the netlist, lo FF reads -4.41% and hi FF
+  -5.84% (hi 00 -1.54%); the rest holds the inner nodes' capacitance to ground, which an off unit puts
+  in series with its capacitor on each side (not isolated by a run; design failures 66). The carrier in the power bench
+  (hi FF, 40 to 60 ns): 3.9236 GHz extracted against 4.3107 GHz (-8.98%), p_mw 23.600 against 24.840.
+- Cost of the merged netlist (design failures 63): the phase-noise chain pn_hi_ff at typ on it, 95
+  runs, chain_core_seconds 1013.8 (signoff 1045 s of CPU in all; settling 308.9 s), pn_1m -125.29
+  dBc/Hz, settled 0.010%; on the schematic, run after it on the same machine, 681.0 (settling 199.5 s),
+  pn_1m -122.42: 1.49 times, or about 1.35 a simulated period (the chain simulates whole periods, and
+  the extracted tank runs 9% lower), against 2119 to 2283 on the first merge (the CI run of b1a4fd2).
+  Power bench (hi FF, 60 ns; ngspice alone, CPU seconds, schematic and extraction run one
+  after the other, three pairs at 08:12 to 08:19 on the shared machine): 59.8 / 72.8, 54.6 / 70.1,
+  50.8 / 65.3 s, 1.22 to 1.29 times, and with the default sparse solver (the chain's) 49.3 / 58.4 s,
+  1.18 (the first merge: 97.0 s beside the schematic's 61.3, 1.58); splitting couplings up to 5 fF
+  instead of 1 fF moved the carrier by -0.21% and was not kept; signoff
+  sim power typ 46.6 s on the schematic, 66.7 s with the layout key (which extracts and compares the
+  core again, about 8 s). Counted rather than timed: 58011 Newton iterations and 16431 time points on
+  the extraction against 51260 and 15085 (1.13 and 1.09), 877 rejected points against 20, the same with
+  the wiring capacitance left out, and 316 rejected points with pre_layout = 1 on the extracted devices
+  (a diagnostic: it counts the gate's fringe twice): the extra steps are the extracted devices' model
+  branch, which the extraction needs, not the merge's.
 - `signoff sim ... tune_hi --corner typ` on the first cut's cells with the first layout (02:28, 2 ps):
   hi 00 3.409 GHz, hi FF 3.919 GHz (schematic 3.563, 4.365), fine cover 0.867, DM loop gain at the EN
   op 1.86, CM peak 0.684 of 2 f0: the layout's capacitance (about 0.16 pF a drain, 7.3 pF of wiring in
@@ -339,6 +404,6 @@ one-line error that names the valid ones. `make model` (issue 3) is not built ye
 | `layout/` | `core.tcl` (Magic: draws the core, writes cells/core_routes.sp), `core_png.py` (its picture), `core_cm.sp` (the core's common-mode capacitance bench), `pex_merge.tcl` (the extraction as the benches simulate it) |
 | `benches/` | plain ngspice decks (`tune_lo`, `tune_hi`, `stress`, `startup`, `power`, and the mismatch benches `mc_ac`, `mc_startup`) with their fixture `dut.sp` and Tcl post scripts |
 | `scripts/` | Tcl: the ISF and phase-noise chain (`isf.tcl`, `pn.tcl`, `pn_chain.tcl`, `trise.tcl`, `push.tcl`, `fom.tcl`), `tune.tcl`, `stress_scan.tcl`, shared helpers (`spice.tcl`, `bench.tcl`, `peaks.tcl`, `dco.tcl`) |
-| `tests/` | tcltests of the ISF and phase-noise chain and of bad input |
+| `tests/` | tcltests of the ISF and phase-noise chain, of bad input and of the extraction's merge (`pex_merge.test`) |
 | `signoff/` | `bhandclip.limits.toml` (an equal copy of the locked rows), `bhandclip.toml` (benches, cells, the project's own design rows), `core.toml` (the drawn core alone: DRC, LVS, extraction, its CM capacitance rows), `pending` |
 | `docs/` | `review.md` (the review table: DR1 to DR10, the second review, FC1 to FC8, PR1 to PR5), `failures.md` (design failures met, cause and fix), `core_layout.png` (made by `make layout`) |

@@ -346,3 +346,59 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     --range hi --code 0x00 --corner fast_cold`, 2026-12-21). Cost: the settling takes 630
     core-seconds instead of about 250; the chain 1385 core-seconds.
 
+
+## The drawn core, third pass (PR5, the drain's CM budget, the extraction's cost)
+
+63. **The merged extraction still cost about twice the schematic** (the CI run of b1a4fd2: a chain
+    2119 to 2283 core-seconds against about 1000; power bench at typ, ngspice alone, 2026-12-21: 97.0 s
+    against 61.3 s). Causes, measured one at a time: 124 floating pieces of metal, each a net of its
+    own and a node of the matrix (tied to ground through 1e15 ohm); each coupling under
+    1 fF written as two capacitors (3067 lines for 1752 extracted); and couplings between nets that
+    carry no signal (bias, drive and control nets) and to stiff nets (NG behind 65 pF, NB, the digital
+    pins), which the schematic lacks and which fill the matrix: taking out every coupling between
+    signal nets cut the run to 62.9 s but moved the carrier by 1.1% (not the same circuit). Fix
+    (`layout/pex_merge.tcl`): one capacitor a pair of nets, floating nets taken out by the exact
+    star-mesh transform, shorted dummies dropped, and couplings between static nets or to a stiff one
+    split to ground (each net keeps its capacitance): 1752 capacitors to 259, 759 devices to 130;
+    80.7 s with the first two steps (figures unchanged to the last digit), 57.9 s with all (p_mw
+    23.6004 against 23.6028 mW, carrier 3.92356 against 3.92350 GHz); the chain pn_hi_ff at typ on it,
+    1013.8 core-seconds against the schematic's 681.0 run after it (1.49 times, about 1.35 a simulated
+    period: the extracted tank runs 9% lower); the power bench in three pairs run one after the other,
+    1.22 to 1.29 times the schematic's, 1.18 with the sparse solver (README, Extraction): the aim of
+    about 1.2 is met on the power bench, not on the chain. What remains is the devices' own: the
+    extraction takes 58011 Newton iterations against the schematic's 51260 (877 rejected time points
+    against 20), about as many with its wiring capacitance left out, and with the tail's RF drawn as
+    one device. The extracted devices carry pre_layout = 0 (the
+    kit's model then leaves the gate's fringe to the extraction): a diagnostic copy with pre_layout = 1
+    took 53861 iterations and 316 rejected points (and read 3.76 GHz, the fringe counted twice), so most
+    of the extra steps are the model's pre_layout = 0 branch, which the extraction needs.
+64. **Splitting the couplings of EN's buffers moved the power bench's p_mw by 0.35%** (23.68 against
+    23.60 mW, carrier unchanged). Cause: a first rule took EN's buffers (ENB1 to ENB3) for static
+    nets, but they switch at 1 ns, and their couplings reach NB (2 pF behind 10 kohm, 20 ns) and IBIAS,
+    whose kick can outlast the settling into the 40 to 60 ns window (the mechanism read from the
+    netlist, not isolated by a run); the frequency and swing agreed within 0.01% and hid it. Fix: EN
+    and its buffers' couplings are never split, which brought p_mw back to -0.010%.
+65. **Route budget missed a third time (PR5): no floorplan of these units meets 10 pH as the routes
+    are counted.** DA / DB 29.0 / 25.7 pH and 0.040 / 0.035 ohm, GA / GB 21.0 / 14.5 pH and 0.086 /
+    0.068 ohm, as before. Cause: the accounting (straight conductors, partial self-inductance, the
+    whole current to the farthest unit) gives at least about 10 pH for the 22 drain plates alone in
+    any arrangement, with one conductor as wide as the whole array from its centre to the farthest
+    plate (10.1 pH in 4 rows of 6), before the bars and the gm pair's drains. Fix (not made, the
+    next pass; README, Layout): DA and DB as parallel strips, a TopMetal2 sheet over a TopMetal1
+    sheet over the same units, whose loop gives about 2 to 4 pH a side (mu0 h l / w); the same for GA
+    and GB; each bank switch beside its capacitors. A trial within the present floorplan, gate straps
+    14 um wide (8) and the gate rows' straps 10 um (6): GA / GB 17.8 / 13.7 pH and 0.065 / 0.056 ohm,
+    DA / DB 30.5 / 27.1 pH (the gm row taller); not kept.
+66. **The extracted tank sits lowest where the units are off: -6.0% at lo FF and -8.1% at hi FF,
+    against -0.5% and -2.0% at 00** (DM impedance peak at the EN operating point, current into DA,
+    typ, extracted against schematic). Cause, in part: couplings across the bank switches add to an off
+    unit's capacitance: xa to xb 25 to 28 fF a drain unit, 19.8 fF of it the switch's own drain and
+    source strips (2.47 fF between neighbouring strips, Magic's extraction of one switch), against
+    about 20 fF modelled between x and y (from bank_pri's Coff of 31.5 fF a side and its 165 fF
+    capacitors), so an off drain unit's capacitance a side goes from about 32 to about 58 fF (computed); na to nb 42 to 92 fF a fine bit (neighbouring spines and tracks) against 8 fF of
+    Cs a unit. With those couplings split to ground in a diagnostic copy of the netlist the shift reads
+    -4.41% at lo FF and -5.84% at hi FF (-1.54% at hi 00); the rest holds the inner nodes' capacitance
+    to ground (xa, xb 292 fF), which an off unit puts in series with its capacitor on each side (not
+    isolated by a run). Not fixed here (the cells are not this pass's, and the re-centring comes
+    after it): the banks' off capacitance needs the strips' coupling in its sizing, and the floorplan
+    of entry 65 keeps the inner nodes inside each unit.
