@@ -2,7 +2,8 @@
 * Each unit is differential: DA - MIM - x - lv NMOS switch - y - MIM - DB. A bit at 1 turns the
 * switch off (capacitor out), so frequency rises with code; BAND = 1 is the high range.
 * Unit, AC at 4 GHz, per side (unit bench, typ): Con 167 fF, Coff 31.5 fF, dC 135.5 fF,
-*   Con/Coff 5.3, Q(on) 46 (slow_hot 34), C to ground (CM) 16.7 off, 19.5 on a drain.
+*   Con/Coff 5.3, Q(on) 38.7 (slow_hot 27.3) with the on nodes at VL (46 and 34 at VGS = VDD), C to
+*   ground (CM) 16.7 off, 19.5 on a drain.
 * Whole bank (bank AC bench, typ), per side DM with XCFIX at its first 0.8 pF: 5.11 pF at BAND=0 C=0,
 *   2.27 pF at BAND=1 C=15; C to ground a drain 0.41 pF at code 0, 0.35 pF at the top code. XCFIX is
 *   now 0.17 pF, which takes 1.26 pF a side off both figures (tune benches set it).
@@ -12,13 +13,23 @@
 * with n = its unit count (every device of the unit gets m = n; the layout draws n copies of the unit).
 
 * One unit. Off-node bias: x, y at VM = VDD/2 when off (centres the +-0.82 A_d swing between the
-* -0.3 V junction limit and the 1.65 V gate-drain limit); at 0 V when on (full VGS = VDD).
+* -0.3 V junction limit and the 1.65 V gate-drain limit); at VL = VDD/10 when on (VGS = 0.9 VDD).
+* On, x and y reach VSS only through the 50k bias resistors, so they follow the drains' common mode
+* (the second harmonic, about 2 f0) through the MIMs; held at 0 V they forward-biased the switch
+* junctions by 0.348 V (slow_cold, 1.26 V; stress bench). VL lifts them by VDD/10 (0.126 V at 1.26 V):
+* 0.226 V at slow_cold and 0.214 V at fast_cold (lo 00, stress bench at 1.26 V).
+* VL against Q (AC at 4 GHz, DM, per side; unit at VGS = VDD - VL, and the bank at hi 00 with XCFIX,
+* slow_hot): VL 0: unit 33.6, bank 38.9; VDD/12: 28.4, 33.1; VDD/10: 27.3, 31.9; VDD/8: 25.6, 30.0;
+* VDD/6: 22.8, 26.8. VDD/10 keeps the plan's bank Q >= 30 at the highest-capacitance code of the high
+* range (architecture, Tank, tuning and modes) with 1.9 in hand, and 74 mV under the junction limit.
+* Off, x and y swing the DM (VDS up to 1.52 V) plus the CM: from -0.283 to 1.289 V about VM 0.632 V
+* at lo FF (slow_cold, 1.26 V), 17 mV inside the junction limit; VL does not move this.
 * Switch gate fed through rppd 10k: by symmetry the gate is a DM virtual ground, and in CM it
 * follows x, y, so the channel charge adds no capacitance to ground when the unit is on.
 .subckt bank_pri_unit DA DB G BX VSS n=1
 XCA DA XA cap_cmim w=10.5u l=10.5u m={n} $ 165 fF: dC 0.135 pF a side a unit; bottom plate on x
 XCB DB XB cap_cmim w=10.5u l=10.5u m={n} $ mirror of XCA
-XM XA GI XB VSS sg13_lv_nmos w=60u l=0.13u ng=8 m={n} $ Ron ~10.5 ohm (6.3 ohm at 100u): Q 46 typ, 34 slow_hot; wider loses Con/Coff
+XM XA GI XB VSS sg13_lv_nmos w=60u l=0.13u ng=8 m={n} $ Ron ~10.5 ohm at VGS = VDD: Q 46 typ, 34 slow_hot; at VGS = 0.9 VDD Q 38.7 typ, 27.3 slow_hot; wider loses Con/Coff
 XRG G GI VSS rppd w=0.5u l=19.2u b=0 m={n} $ 10k >> 1/(w Cgg) 0.5k: gate follows CM
 XRA BX XA VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-unit Q 56; longer adds C at x
 XRB BX XB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
@@ -31,34 +42,37 @@ XCFIX DA DB cap_cmim w=10.6u l=10.6u $ 0.17 pF differential, 0.34 pF per side in
 * unit off): VM pushes +9.4 MHz/V at typ, +8.8 at slow_hot (DC step in a settled transient); its noise
 * at 1 MHz is 12.3 nV/rtHz at typ, 13.4 at slow_hot (the two 40k, .noise at the EN op): -142.5 and
 * -142.4 dBc/Hz, under the plan's -132, so the rail stays as it was
-XRVM1 VDD VM VSS rppd w=0.5u l=77u b=0 $ 40k: 15 uA divider current with XRVM2
-XRVM2 VM VSS VSS rppd w=0.5u l=77u b=0 $ 40k: VM = VDD/2
+* low rail VL = VDD/10 for the on nodes (a third tap on the same divider, same 15 uA): see the unit
+XRVM1 VDD VM VSS rppd w=0.5u l=77u b=0 $ 40k: 15 uA divider current with XRVM2 and XRVL
+XRVM2 VM VL VSS rppd w=0.5u l=61.6u b=0 $ 32k: VM = VDD/2
+XRVL VL VSS VSS rppd w=0.5u l=15.4u b=0 $ 8k: VL = VDD/10, 0.126 V at 1.26 V
 XCVM VM VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF holds VM while off nodes recharge at a code change
-* driver for BAND: g_band = NOT BAND (switch gate), bx_band = VM when BAND = 1 (off), 0 when BAND = 0 (on)
+XCVL VL VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF holds VL while on nodes discharge at a code change
+* driver for BAND: g_band = NOT BAND (switch gate), bx_band = VM when BAND = 1 (off), VL when BAND = 0 (on)
 XMP1_band g_band BAND VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ static load is rppd gates only; 2:1 for even edges
 XMN1_band g_band BAND VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ static load is rppd gates only
 XMP2_band bx_band g_band VM VM sg13_lv_pmos w=2u l=0.13u ng=1 $ source at VM, own n-well; supplies junction leakage only
-XMN2_band bx_band g_band VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ holds on-unit nodes at 0 V
-* driver for C3: g_c3 = NOT C3 (switch gate), bx_c3 = VM when C3 = 1 (off), 0 when C3 = 0 (on)
+XMN2_band bx_band g_band VL VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ holds on-unit nodes at VL
+* driver for C3: g_c3 = NOT C3 (switch gate), bx_c3 = VM when C3 = 1 (off), VL when C3 = 0 (on)
 XMP1_c3 g_c3 C3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN1_c3 g_c3 C3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2_c3 bx_c3 g_c3 VM VM sg13_lv_pmos w=2u l=0.13u ng=1
-XMN2_c3 bx_c3 g_c3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* driver for C2: g_c2 = NOT C2 (switch gate), bx_c2 = VM when C2 = 1 (off), 0 when C2 = 0 (on)
+XMN2_c3 bx_c3 g_c3 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* driver for C2: g_c2 = NOT C2 (switch gate), bx_c2 = VM when C2 = 1 (off), VL when C2 = 0 (on)
 XMP1_c2 g_c2 C2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN1_c2 g_c2 C2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2_c2 bx_c2 g_c2 VM VM sg13_lv_pmos w=2u l=0.13u ng=1
-XMN2_c2 bx_c2 g_c2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* driver for C1: g_c1 = NOT C1 (switch gate), bx_c1 = VM when C1 = 1 (off), 0 when C1 = 0 (on)
+XMN2_c2 bx_c2 g_c2 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* driver for C1: g_c1 = NOT C1 (switch gate), bx_c1 = VM when C1 = 1 (off), VL when C1 = 0 (on)
 XMP1_c1 g_c1 C1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN1_c1 g_c1 C1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2_c1 bx_c1 g_c1 VM VM sg13_lv_pmos w=2u l=0.13u ng=1
-XMN2_c1 bx_c1 g_c1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* driver for C0: g_c0 = NOT C0 (switch gate), bx_c0 = VM when C0 = 1 (off), 0 when C0 = 0 (on)
+XMN2_c1 bx_c1 g_c1 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* driver for C0: g_c0 = NOT C0 (switch gate), bx_c0 = VM when C0 = 1 (off), VL when C0 = 0 (on)
 XMP1_c0 g_c0 C0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN1_c0 g_c0 C0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2_c0 bx_c0 g_c0 VM VM sg13_lv_pmos w=2u l=0.13u ng=1
-XMN2_c0 bx_c0 g_c0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN2_c0 bx_c0 g_c0 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * units: one instance a bit, n = its unit count
 XU_band DA DB g_band bx_band VSS bank_pri_unit n=6
 XU_c3 DA DB g_c3 bx_c3 VSS bank_pri_unit n=8
