@@ -22,6 +22,8 @@
 * slow_hot): VL 0: unit 33.6, bank 38.9; VDD/12: 28.4, 33.1; VDD/10: 27.3, 31.9; VDD/8: 25.6, 30.0;
 * VDD/6: 22.8, 26.8. VDD/10 keeps the plan's bank Q >= 30 at the highest-capacitance code of the high
 * range (architecture, Tank, tuning and modes) with 1.9 in hand, and 74 mV under the junction limit.
+* Cost (tune benches, slow_cold, 1.14 V): DM loop gain at the EN op lo 3.61 to 3.41, hi 4.14 to 3.94;
+* range ends within 5 MHz of VL = 0, fine cover lo 1.454 to 1.469, hi 1.476; a 0.5 pF MIM, an 8k rppd.
 * Off, x and y swing the DM (VDS up to 1.52 V) plus the CM: from -0.283 to 1.289 V about VM 0.632 V
 * at lo FF (slow_cold, 1.26 V), 17 mV inside the junction limit; VL does not move this.
 * Switch gate fed through rppd 10k: by symmetry the gate is a DM virtual ground, and in CM it
