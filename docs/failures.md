@@ -332,31 +332,35 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
 ## Bank switches' junctions (issue 2, DR4, PR2)
 
 62. **bank_pri's on switches forward-biased their junctions by 0.348 V** (signoff sim stress, slow_cold,
-    1.26 V; 0.334 V at fast_cold; row lv_jfwd 0.3 V). Cause: as the fine units of entry 53, an on
-    unit's x and y reach VSS only through the 50 kohm bias resistors, so they follow the drains' common
-    mode (the second harmonic, with the CM root near 2 f0 at lo 00) through the 165 fF MIMs and dip
-    below 0 V. Fix: the on nodes sit at a low rail VL = VDD/10, a third tap on bank_pri's own VM
-    divider (40k / 32k / 8k, the same 15 uA; 0.5 pF MIM on VL; the drivers' NMOS sources on VL). Why
-    VDD/10: the switch's VGS falls to VDD - VL, and the on unit's Q with it (design run: AC at 4 GHz,
-    DM, per side, the unit alone, and the bank at hi 00 with XCFIX, at slow_hot): VL 0: unit 33.6,
-    bank 38.9; VDD/12: 28.4, 33.1; VDD/10: 27.3, 31.9; VDD/8: 25.6, 30.0; VDD/6: 22.8, 26.8. VDD/10
-    keeps the plan's bank Q >= 30 at hi 00 with 1.9 in hand (the unit: typ 46.3 to 38.7, slow_cold
-    41.4 to 31.9, fast_cold 60.5 to 51.9). A shared rail with bank_sec (VDD/6 there) would
-    cost bank_pri's Q 26.8 and a port on both banks and the core: not taken.
-    Result (sim stress, slow_cold and fast_cold, 1.26 V): the on switches 0.226 V at slow_cold and
-    0.214 V at fast_cold (lo 00); lv_jfwd 0.2827 V at slow_cold, now set by bank_pri's off units at
-    lo FF (x from -0.283 to 1.289 V about VM 0.632 V: the DM swing, VDS 1.52 V, plus the CM), which
-    VL does not move, and 0.2135 V at fast_cold (the on units at lo 00). sw_pk_v and lv_pk_v 1.6309 V
-    (slow_cold) and 1.6304 V (fast_cold), both an on switch's gate to bulk (the gate at VDD follows
-    the CM through its 10 kohm), which VL does not move either.
-    Cost (sim tune_lo, tune_hi at slow_cold, 1.14 V, against the same benches on the cells before):
-    DM loop gain at the EN operating point lo 3.608 to 3.412 and hi 4.140 to 3.936 (row 3; -5.4% and
-    -4.9%), amplitude at lo 00 0.791 to 0.771 V; range ends within 5 MHz of the cells before
-    (lo 00 3.1653 to 3.1686, lo FF 3.9105 to 3.9141, hi 00 3.4037 to 3.4084, hi FF 4.2968 to 4.2969
-    GHz; fine cover lo 1.454 to 1.469, hi 1.476 to 1.476); area: a 0.5 pF MIM (335 um2) and an 8k rppd. At typ (sim, 1.20 V): lo 3.264 / 3.974,
-    hi 3.498 / 4.328 GHz, fine cover 1.358 / 1.546, loop gain 3.385 / 3.907. At slow_cold, 1.26 V:
-    lo FF 3.890, hi FF 4.280 GHz (rows f_lo_top_hv, f_hi_top_hv), fine cover 1.525 / 1.469.
-    Open: the off units' 17 mV to the junction limit at lo FF, slow_cold (their node centres at
-    0.50 V against VM 0.63 V), and the drawn core (layout/core.tcl) still draws the two-resistor
-    divider and the drivers' NMOS sources on VSS, so it no longer matches this schematic until it draws
-    XRVL, XCVL and the VL net as it does bank_sec's (the core's LVS was not run on this change).
+    1.26 V; 0.334 V at fast_cold; row lv_jfwd 0.3 V). Cause: as the fine units of entry 53, an on unit's
+    x and y reach VSS only through the 50 kohm bias resistors, so they follow the drains' common mode
+    (the second harmonic, with the CM root near 2 f0 at lo 00) through the 165 fF MIMs and dip below
+    0 V. Fix: the on nodes sit at a low rail VL = VDD/10, a third tap on bank_pri's own VM divider (40k
+    / 32k / 8k, the same 15 uA; 0.5 pF MIM on VL; the drivers' NMOS sources on VL). Why VDD/10: the
+    switch's VGS falls to VDD - VL, and the on unit's Q with it (design run: AC at 4 GHz, DM, per side,
+    the unit alone, and the bank at hi 00 with XCFIX, at slow_hot): VL 0: unit 33.6, bank 38.9; VDD/12:
+    28.4, 33.1; VDD/10: 27.3, 31.9; VDD/8: 25.6, 30.0; VDD/6: 22.8, 26.8. VDD/10 keeps the plan's bank Q
+    >= 30 at hi 00 with 1.9 in hand (the unit: typ 46.3 to 38.7, slow_cold 41.4 to 31.9, fast_cold 60.5
+    to 51.9). A shared rail with bank_sec (VDD/6 there) would cost bank_pri's Q 26.8 and a port on both
+    banks and the core: not taken. Result (sim stress, slow_cold and fast_cold, 1.26 V): the on switches
+    0.226 V at slow_cold and 0.214 V at fast_cold (lo 00); lv_jfwd 0.2827 V at slow_cold, now set by
+    bank_pri's off units at lo FF (x from -0.283 to 1.289 V about VM 0.632 V: the DM swing, VDS 1.52 V,
+    plus the CM), which VL does not move, and 0.2135 V at fast_cold (the on units at lo 00). sw_pk_v and
+    lv_pk_v 1.6309 V (slow_cold) and 1.6304 V (fast_cold), both an on switch's gate to bulk (the gate at
+    VDD follows the CM through its 10 kohm), which VL does not move either. Cost (sim tune_lo, tune_hi
+    at slow_cold, 1.14 V, against the same benches on the cells before): DM loop gain at the EN
+    operating point lo 3.608 to 3.412 and hi 4.140 to 3.936 (row 3; -5.4% and -4.9%), amplitude at lo 00
+    0.791 to 0.771 V; range ends within 5 MHz of the cells before (lo 00 3.1653 to 3.1686, lo FF 3.9105
+    to 3.9141, hi 00 3.4037 to 3.4084, hi FF 4.2968 to 4.2969 GHz; fine cover lo 1.454 to 1.469, hi
+    1.476 to 1.476); area: a 0.5 pF MIM (335 um2) and an 8k rppd. At typ (sim, 1.20 V): lo 3.264 /
+    3.974, hi 3.498 / 4.328 GHz, fine cover 1.358 / 1.546, loop gain 3.385 / 3.907. At slow_cold,
+    1.26 V: lo FF 3.890, hi FF 4.280 GHz (rows f_lo_top_hv, f_hi_top_hv), fine cover 1.525 / 1.469.
+    Open: the off units' 17 mV to the junction limit at lo FF, slow_cold (their node centres at 0.50 V
+    against VM 0.63 V). Design run (the stress bench on a copy of these cells with VM = 0.6 VDD, the
+    divider 32k / 40k / 8k, slow_cold and fast_cold, 1.26 V): the off units 0.161 V (x from -0.161 to
+    1.417 V), the on units 0.226 V as before, sw_pk_v 1.6317 / 1.6318 V, and lv_jfwd 0.2795 V, now
+    bank_sec's off fine units at hi FF (na from -0.280 to 1.300 V about its VM 0.63 V): the same lever
+    applies there. Not taken here: the tune benches were not run at every corner on it. The drawn core
+    (layout/core.tcl) still draws the two-resistor divider and the drivers' NMOS sources on VSS, so it
+    no longer matches this schematic until it draws XRVL, XCVL and the VL net as it does bank_sec's (the
+    core's LVS was not run on this change).
