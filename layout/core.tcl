@@ -42,6 +42,8 @@ set S(bp_bits) {band 6 c3 8 c2 4 c1 2 c0 1}
 set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 7   ;# units a row
 set S(bp_sw_w) 7.5; set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13                  ;# 60u in 8 fingers
 set S(bp_rg_l) 19.2; set S(bp_rx_l) 96; set S(bp_rvm_l) 77
+# bank_pri's low rail VL for its on units' nodes, as bank_sec's below: {rvm2 l rvl l cvl w}
+set S(bp_vl) {rvm2 61.6 rvl 15.4 cvl 18.3}
 # secondary bank (cells/bank_sec.sp): differential units, GA - Ca - na - switch - nb - Ca - GB, Cs across
 # the switch; units a bit
 set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
@@ -190,7 +192,14 @@ foreach un $units {
 }
 lappend d [nmos bpdr $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS] [tap tbs2]
 row bp_sw $d
-set d [list [res rvm1 $S(bp_rvm_l) VDD VMP] [res rvm2 $S(bp_rvm_l) VMP VSS]]
+if {[llength $S(bp_vl)]} {
+    set d [list [res rvm1 $S(bp_rvm_l) VDD VMP] [res rvm2 [dict get $S(bp_vl) rvm2] VMP VLP] \
+               [res rvl [dict get $S(bp_vl) rvl] VLP VSS]]
+    set bp_on VLP
+} else {
+    set d [list [res rvm1 $S(bp_rvm_l) VDD VMP] [res rvm2 $S(bp_rvm_l) VMP VSS]]
+    set bp_on VSS
+}
 foreach un $units {
     lassign $un b i
     lappend d [res ra_${b}$i $S(bp_rx_l) xa_$b bx_$b] [res rb_${b}$i $S(bp_rx_l) xb_$b bx_$b]
@@ -203,10 +212,11 @@ foreach un $units { lassign $un b i; lappend d [res rg_${b}$i $S(bp_rg_l) g_$b g
 row bp_rg $d
 dict with S(drv_w) {}
 set d [list [tap tbd] [cap cvmp $S(bp_vm) VMP VSS]]
+if {[llength $S(bp_vl)]} { lappend d [cap cvlp [dict get $S(bp_vl) cvl] VLP VSS] }
 foreach {b n} $S(bp_bits) {
     set in [string toupper $b]
     lappend d [pmos p1_$b $p1 0.13 1 g_$b $in VDD VDD] [nmos n1_$b $n1_bp 0.13 1 g_$b $in VSS] \
-              [pmos p2_$b $p2 0.13 1 bx_$b g_$b VMP VMP] [nmos n2_$b $n2 0.13 1 bx_$b g_$b VSS]
+              [pmos p2_$b $p2 0.13 1 bx_$b g_$b VMP VMP] [nmos n2_$b $n2 0.13 1 bx_$b g_$b $bp_on]
 }
 lappend d [tap tbd2]
 row bp_drv $d
