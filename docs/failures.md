@@ -437,7 +437,6 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     applies there. On the same copy, tune_lo and tune_hi at slow_cold, 1.14 V: lo FF 3.9176 and hi FF
     4.3029 GHz (+3.5 and +6 MHz; the off units' junctions sit 0.1 VDD further reverse-biased), fine
     cover 1.464 / 1.470, loop gain 3.412 / 3.939 as with VM = VDD/2. Not taken here: the tune benches
-    did not run at typ or slow_cold 1.26 V on it. The drawn core (layout/core.tcl) still draws the
-    two-resistor divider and the drivers' NMOS sources on VSS, so it no longer matches this schematic
-    until it draws XRVL, XCVL and the VL net as it does bank_sec's (the core's LVS was not run on this
-    change).
+    did not run at typ or slow_cold 1.26 V on it. The drawn core draws the third tap, VL's MIM and the
+    drivers' sources on VL as it does bank_sec's (layout/core.tcl, S(bp_vl)): DRC clean, LVS matching
+    (`make layout`, `signoff run signoff/core.toml`).
