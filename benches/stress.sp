@@ -1,11 +1,11 @@
 * stress: peak voltages on the gm pair at 1.26 V (rows vgd_pk, vdg_pk, vgs_pk, run at vdd = 1.26 V at
 * every corner), from the EN-low operating point through EN and 60 ns of oscillation, at the end
-* codes of both ranges (lo 00, lo FF, hi 00, hi FF) and at the codes of largest swing (FC6): lo C3
-* and hi 80, where the first cut's review read 27 mV more VDG than at the end codes (ss, 1.26 V,
-* -40 C); `make stress-scan` scans every coarse code at both fine ends for them. The scan on the cells
+* codes of both ranges (lo 00, lo FF, hi 00, hi FF) and at the codes of largest swing (FC6): lo E0
+* and hi 80. The first cut's review read 27 mV more VDG at hi 80 and lo C3 than at the end codes (ss,
+* 1.26 V, -40 C); `make stress-scan` scans every coarse code at both fine ends. The scan on the cells
 * of 2026-12-21 (slow_cold, 1.26 V, 40 ns, schematic) found the largest VDG at lo E0 (3.0565 V; C0
-* 3.0553, D0 3.0533) and hi 80 (3.0567 V); this bench read lo C3 at 3.0523 V and hi 80 at 3.0577 V
-* (sim stress, slow_cold): lo E0 replaces lo C3 at the next step, after its run at every corner.
+* 3.0553, D0 3.0533) and hi 80 (3.0567 V), where this bench had read lo C3 at 3.0523 V and hi 80 at
+* 3.0577 V (sim stress, slow_cold): lo E0 took lo C3's place.
 * Also the design figures sw_pk_v (bank switches), lv_pk_v (every sg13_lv device) and lv_jfwd_v
 * (largest junction forward bias on any lv device). Post script benches/stress_post.tcl reads the raw files.
 * Runs: 6 transients of 60 ns, one ngspice thread, and the peak scan of every device.
@@ -19,7 +19,7 @@
 set num_threads=1
 set filetype=binary
 alterparam band=0
-foreach c 0 255 195
+foreach c 0 255 224
   alterparam code=$c
   reset
   save all
