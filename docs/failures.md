@@ -440,3 +440,23 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     did not run at typ or slow_cold 1.26 V on it. The drawn core draws the third tap, VL's MIM and the
     drivers' sources on VL as it does bank_sec's (layout/core.tcl, S(bp_vl)): DRC clean, LVS matching
     (`make layout`, `signoff run signoff/core.toml`).
+
+## Re-centring on the extraction (issue 2, item 5)
+
+68. **The extracted tank cannot be re-centred with the tank's Lp and the unit sizes alone.** Design
+    runs: the DM impedance peak at the EN operating point, typ, at the tune benches' 11 codes (current
+    into DA), on the merged extraction of this commit's layout with its MIMs resized in a copy of the
+    netlist and the tank's Lp changed (scratch AC decks, 2026-12-21). The schematic spans FF/00 1.202
+    (lo) and 1.225 (hi), fine cover 1.61 / 1.74 (AC; the tune benches' transient reads about 1.2 times
+    lower); the extraction 1.136 / 1.149, fine cover 1.00 / 1.04 (entry 66). The rows need about 1.17 in
+    these AC terms (the span between fast_hot's bottom and slow_cold's top at 1.26 V, read from the
+    schematic's corner spread and its transient-to-AC offsets, +0.7% at 00 and +1.9 to +2.6% at FF).
+    XCFIX taken out: spans 1.142 / 1.155. Coarse units' MIMs 12 um (10.5) and fine units' Ca 3.5 um
+    (2.9): spans 1.184 / 1.200, fine cover 1.33 / 1.44, every frequency about 7% lower; Ca 3.3 um reads
+    fine cover 1.08 / 1.17; coarse 11.5 um with Ca 3.5 um: 1.167 / 1.182, 1.50 / 1.60. Re-centred by Lp
+    alone, the low range needs f x 1.082 to 1.095 and the high range f x 1.102 to 1.132 (about Lp x 0.83),
+    which no one Lp gives, and Lp x 0.83 takes the DM loop gain at slow_cold from 3.41 to about 2.8
+    (it falls about as L; entry 64 of the CM attempts measured 2.44 at Lp x 0.65). Not taken: the
+    extraction's off-unit capacitance (entry 66) is the layout's, and the floorplan that keeps the
+    inner nodes inside each unit (entry 65) is the next step; the rows stay on the schematic until it
+    is drawn.
