@@ -328,3 +328,94 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     runs at 3.26 GHz); the CM loop gain
     crosses zero phase only near 16 GHz (0.80 at typ, 0.87 at slow_cold). Every loop-gain figure
     before this entry (README, review, pending, entries above) was read with the wrong sign.
+
+## Common-mode root (issue 2, DR6, FC3, PR1): three attempts
+
+Design runs of this section: the AC part of the tune benches alone (benches/tune.inc's runs at the EN
+operating point: current into DA, and Middlebrook's double injection in DM and CM) at codes 00, 88 and
+FF of both ranges at every corner, a few seconds a corner; "ratio" is the lowest CM impedance peak over
+twice the lowest DM peak of the same run. The tune benches divide by the transient's f0 instead, which
+sits 2 to 4% above the AC peak (mode_err_pct), so their cm_peak_ratio reads that much lower. The cells
+of this commit read roots of 5.68 to 5.89 GHz and ratios of 0.687 (hi FF) to 0.916 (lo 00) in these
+runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a range, and 25 to 34% from lo
+00 to hi FF at one corner, against the window's 1.15 / 0.85 = 1.35.
+
+62. **At the EN operating point the node T is a resistor of about 12 ohm, so the tail's size hardly
+    moves the CM root.** The gm pair passes only 4.9 to 11.5 mA at its DC gate bias, so T sits at 0.054
+    V (slow_cold) to 0.140 V (fast_cold), 0.096 V at typ, and the tail device MT is in triode: its
+    small-signal resistance is about V(T) / I, whatever its W and L, against 28 ohm for the two gates'
+    Cgs at 7.5 GHz. T is then close to AC ground and the gate's CM capacitance is nearly Cgs. Core alone
+    at 7.5 GHz, typ, EN operating point, drains held, code 0 (design run after layout/core_cm.sp): a
+    gate 0.505 pF; with T held at AC ground 0.575; with the fine bank's units taken out 0.425 (the units
+    carry 0.08 pF); with an ideal 13 mA source for MT and 2 ohm for the EN switch 0.285 pF (CM root 7.31
+    to 7.43 GHz at typ, CM impedance peak 141 ohm against 27); that without the fine units 0.205 pF (the
+    gm devices' own Cgd, Cgb and source junctions). An ideal source behind the real EN switch: 0.347 pF,
+    root 6.77 to 6.85 GHz (hi, typ). A drain: 0.546 pF.
+63. **First attempt: the tail's channel and the EN switch (dropped).** Each alone, roots at hi, typ
+    (cells of this commit 5.77 to 5.81 GHz): MT at L 0.5 um (550 um, diode 2 / 0.5 um, MCC 135 / 0.5 um:
+    the mirror ratio and the charge compensation kept) 6.00 to 6.05; at L 0.3 um (330 um) 6.07 to 6.12;
+    the EN switch at 160 um 5.86 to 5.91, at 80 um 6.05 to 6.10, at 640 um 5.70 to 5.74; MT at twice the
+    width (2200 um, diode 8 um) 5.65 to 5.69. Combined (MT 550 / 0.5 um, EN switch 80 um): roots 6.17 to
+    6.36 GHz over the corners, ratios 0.734 (hi FF, slow_hot) to 0.976 (lo 00, slow_hot), every hi 88
+    and FF and lo FF out of the window; a gate 0.430 pF; DM loop gain at lo 00, slow_cold 3.32 (3.61
+    before). Cost, `make tune RANGE=hi CODE=0xFF CORNER=typ` (4 ps) on a copy with these cells: drain
+    swing 0.731 V against 0.789 V (the switch's 8 ohm takes MT's headroom: T's mean 0.262 V against
+    0.221 V), and MT's gate area a quarter (its 1/f noise, the largest part of MT's term, entry 48,
+    scales with it). Dropped: a quarter of the way at most, at a cost in amplitude and in MT's noise.
+64. **Second attempt: smaller inductors with more differential capacitance (dropped).** Lp 0.2275 nH
+    (0.65 x 0.35), Ls = 4 Lp; every MIM of both banks (XCFIX included) 1.54 times the area and every
+    bank switch 1.54 times the width (the same Q), and a fixed differential 0.2 pF across GA-GB (the
+    paper's C3, bank_sec's placeholder line): AC f0 at typ 3.226 GHz (lo 00) and 4.209 GHz (hi FF)
+    against 3.241 and 4.217. Roots 6.83 to 7.02 GHz, ratios 0.826 to 1.097: the low range within the
+    window at every corner, hi FF at 0.826 to 0.831 at every corner. DM loop gain at lo 00: 2.44 at
+    slow_cold (row 3), 2.42 at typ, 1.26 at slow_hot: loop gain falls with Rp, about as L, while the
+    ratio rises as 1/sqrt(L) (the gate side's fixed C keeps it under that). Lp x 0.8 with the banks
+    scaled (no C3): roots 6.33 to 6.40 GHz at typ, hi FF 0.703. Moving the retuning C to the gates (C3
+    0.3 pF, XCFIX 24 fF) raised the loop gain under 5%. A narrower gm pair (16 or 14 fingers) raises f0
+    with the root (Cgs is in the DM tank too): hi FF at 0.686 at typ, DM loop gain at lo 00 2.95 and
+    2.62. Dropped: the loop gain that start-up needs (DR1) allows Lp x 0.83 at most, about +10% on the
+    ratio, against the +23% that hi FF needs.
+65. **Third attempt: a 2 f0 trap between T and the tail, and BAND-switched ground-referred drain units
+    (in the window; not adopted: outside the specification's blocks, and it costs the lv stress rows).**
+    A 2.0 nH inductor between the gm sources (T) and the tail's EN switch (1 ohm in series, 942 ohm
+    across: Q 10 at 7.5 GHz) keeps the tail's resistive, triode-bound node off T at 2 f0 (entry 62): T
+    keeps its own 0.50 pF (the chain's node capacitance of T with the inductors open, against 3.49 pF).
+    With it alone the root sits at 7.86 to 7.97 GHz (typ, high range); a first run with the inductor's
+    loss as 9.4 ohm in series read 7.71 to 8.17 GHz at every corner and lo 00 at 1.19 to 1.23. Each
+    range gets its own root from a new cell of two ground-referred units a drain (165 fF MIM and a 60 um
+    lv switch to VSS, on at BAND = 0, its off node at VDD/2 through 50 kohm), with bank_pri's BAND bit
+    cut from 6 units to 4, so the low range keeps its DM capacitance (AC f0 at typ: lo 00 3.243 GHz, hi
+    FF 4.227, against 3.241 and 4.217). AC design runs: roots 7.03 to 7.51 GHz (low range) and 7.68 to
+    8.09 GHz (high), ratios 0.910 to 1.152 over every corner and code; CM loop gain 0.13 to 0.18 at
+    every corner; DM loop gain at lo 00, slow_cold 3.49 (3.61 before). With 2.5 nH the roots sit 1 to 2%
+    lower (ratios 0.897 to 1.139). Tune benches (`signoff sim` on a copy of the project with these
+    cells): tune_hi slow_hot cm_peak_ratio 1.105 / 0.995 / 0.889 (00 / 88 / FF), cm_loopgain 0.139, f
+    3.476 to 4.383 GHz, fine_cover 1.52, other_tone -61.8 dBc, mode2 2.75; tune_lo fast_cold 1.111 /
+    1.016 / 0.944, cm_loopgain 0.158, f 3.342 to 3.981 GHz (3.313 to 3.967 before), fine_cover 1.40,
+    other_tone -60.7 dBc; tune_hi fast_cold (2.5 nH) 1.107 / 1.011 / 0.931, cm_loopgain 0.19. Phase
+    noise, `make pn RANGE=hi CODE=0xFF CORNER=typ` on copies, same chain: -121.91 dBc/Hz (held op 1.88%,
+    restart 2.0e-6 of a period: valid) against -122.39 on this commit's cells: the white part falls from
+    -124.92 to -126.56 (the restored drain, FC2) and MT's white noise near f0 from -129.74 to -134.98
+    (the trap filters it at 2 f0), while a low-frequency excess of white sources appears at -128.72
+    (MT's -130.00; -144.5 before). Stress at 1.26 V (`signoff sim ... stress --at vdd=1.26`): gm VGD /
+    VDG / VGS 3.070 / 3.083 / 3.144 V at slow_cold (3.035 / 3.058 / 3.102 before), 2.860 / 2.966 / 2.939
+    at fast_cold: met; but the higher CM peak (61 to 76 ohm against 24 to 32) puts more second harmonic
+    on the drains (PR2): bank_pri's off switches reach 1.689 V at lo FF, slow_cold (sw_pk, row 1.65) and
+    their junctions 0.42 V forward at lo FF and lo C3 (lv_jfwd; 0.348 before, on switches at lo 00), and
+    the new units' off switches 0.31 to 0.54 V forward in the high range (their off node at VDD/2 swings
+    below 0 V). Not adopted: the specification lists six blocks with no inductor and places the CM peak
+    by the fixed gate capacitance and the split of drain capacitance, so a tail inductor is the
+    specification owner's decision; with it, the new cell's off nodes need another bias (or a capacitive
+    divider as bank_sec's units), bank_pri's off and on nodes need their rails re-centred for the
+    drain's second harmonic, the core needs a pin between the gm sources and the tail (the layout), and
+    the inductor sits lumped outside the drawn core as the transformers do.
+66. **The CM loop gain reads 21 at fast_cold on this commit's cells.** `signoff sim ... tune_lo --corner
+    fast_cold`: cm_loopgain 21.28 (row cm_loopgain_lo, at most 1), cm_peak_ratio 0.720, loopgain_en
+    6.71. The AC design runs read 12.8 to 21.3 at both ranges' codes at fast_cold, at a zero-phase
+    crossing at 6.0 GHz, the CM impedance peak, where the CM loop gain's phase turns through 120 degrees
+    within 4% of frequency; at the other corners the figure (0.61 to 0.87) is read near 16 GHz (at typ
+    the phase passes 180 degrees at the CM peak). The CM impedance at that peak has the phase of a
+    passive resonance (+15 to -12 degrees across it, 24 ohm) and the transients show no other tone
+    (-58.6 dBc), so the figure describes no CM oscillation seen here; how the bench's double injection
+    reads a loop whose return path resonates at the probe is open. The third attempt's cells read 0.13
+    to 0.19 at every corner.
