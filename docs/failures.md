@@ -394,23 +394,24 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     1.016 / 0.944, cm_loopgain 0.158, f 3.342 to 3.981 GHz (3.313 to 3.967 before), fine_cover 1.40,
     other_tone -60.7 dBc; tune_hi fast_cold (2.5 nH) 1.107 / 1.011 / 0.931, cm_loopgain 0.19. tune_lo
     slow_hot 1.084 / 0.987 / 0.894, cm_loopgain 0.170, fine_cover 1.31, other_tone -60.2 dBc. Power at
-    typ 24.69 mW (sim power; the README's 25.2). Phase noise, `make pn RANGE=hi CODE=0xFF CORNER=typ` on
-    copies, same chain: -121.91 dBc/Hz (held op 1.88%, restart 2.0e-6 of a period: valid) against
-    -122.39 on this commit's cells: the white part falls from -124.92 to -126.56 (the restored drain,
-    FC2) and MT's white noise near f0 from -129.74 to -134.98 (the trap filters it at 2 f0), while a
-    low-frequency excess of white sources appears at -128.72 (MT's -130.00; -144.5 before). Stress at
-    1.26 V (`signoff sim ... stress --at vdd=1.26`): gm VGD / VDG / VGS 3.070 / 3.083 / 3.144 V at
-    slow_cold (3.035 / 3.058 / 3.102 before), 2.860 / 2.966 / 2.939 at fast_cold: met; but the higher CM
-    peak (61 to 76 ohm against 24 to 32) puts more second harmonic on the drains (PR2): bank_pri's off
-    switches reach 1.689 V at lo FF, slow_cold (sw_pk, row 1.65) and their junctions 0.42 V forward at
-    lo FF and lo C3 (lv_jfwd; 0.348 before, on switches at lo 00), and the new units' off switches 0.31
-    to 0.54 V forward in the high range (their off node at VDD/2 swings below 0 V). Not adopted: the
-    specification lists six blocks with no inductor and places the CM peak by the fixed gate capacitance
-    and the split of drain capacitance, so a tail inductor is the specification owner's decision; with
-    it, the new cell's off nodes need another bias (or a capacitive divider as bank_sec's units),
-    bank_pri's off and on nodes need their rails re-centred for the drain's second harmonic, the core
-    needs a pin between the gm sources and the tail (the layout), and the inductor sits lumped outside
-    the drawn core as the transformers do.
+    typ 24.69 mW (sim power; the README's 25.2). Start-up at slow_cold (sim startup): t90 8.95 ns (8.99
+    before), settle_err 0.0005%. Phase noise, `make pn RANGE=hi CODE=0xFF CORNER=typ` on copies, same
+    chain: -121.91 dBc/Hz (held op 1.88%, restart 2.0e-6 of a period: valid) against -122.39 on this
+    commit's cells: the white part falls from -124.92 to -126.56 (the restored drain, FC2) and MT's
+    white noise near f0 from -129.74 to -134.98 (the trap filters it at 2 f0), while a low-frequency
+    excess of white sources appears at -128.72 (MT's -130.00; -144.5 before). Stress at 1.26 V (`signoff
+    sim ... stress --at vdd=1.26`): gm VGD / VDG / VGS 3.070 / 3.083 / 3.144 V at slow_cold (3.035 /
+    3.058 / 3.102 before), 2.860 / 2.966 / 2.939 at fast_cold: met; but the higher CM peak (61 to 76 ohm
+    against 24 to 32) puts more second harmonic on the drains (PR2): bank_pri's off switches reach 1.689
+    V at lo FF, slow_cold (sw_pk, row 1.65) and their junctions 0.42 V forward at lo FF and lo C3
+    (lv_jfwd; 0.348 before, on switches at lo 00), and the new units' off switches 0.31 to 0.54 V
+    forward in the high range (their off node at VDD/2 swings below 0 V). Not adopted: the specification
+    lists six blocks with no inductor and places the CM peak by the fixed gate capacitance and the split
+    of drain capacitance, so a tail inductor is the specification owner's decision; with it, the new
+    cell's off nodes need another bias (or a capacitive divider as bank_sec's units), bank_pri's off and
+    on nodes need their rails re-centred for the drain's second harmonic, the core needs a pin between
+    the gm sources and the tail (the layout), and the inductor sits lumped outside the drawn core as the
+    transformers do.
 66. **The CM loop gain reads 21 at fast_cold on this commit's cells.** `signoff sim ... tune_lo --corner
     fast_cold`: cm_loopgain 21.28 (row cm_loopgain_lo, at most 1), cm_peak_ratio 0.720, loopgain_en
     6.71. The AC design runs read 12.8 to 21.3 at both ranges' codes at fast_cold, at a zero-phase
