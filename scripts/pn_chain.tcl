@@ -333,6 +333,21 @@ foreach {side net} {ga xdut.gac gb xdut.gbc} {
     if {![dict exists $gmgate $net]} { spice::die "no gm device with its gate on $net: [dict keys $gmgate]" }
     set inner($side) [dict get $gmgate $net]
 }
+# Any other net inside the DUT that reaches one transistor alone, at its gate (no other transistor
+# terminal on it: the buffer's AC-coupled gates, the bank switches' gates behind their resistors), is
+# fed at that transistor's inner gate, as GA and GB are held at the gm devices': an operating point
+# has no displacement current through the gate resistance, so the outer gate's voltage would leave the
+# inner one off by the drop the transient has there (hi FF at slow_cold: the buffer's input device
+# 2.2% off in the held op, 2.01% in all; 1.86% fed at the inner gates, pn_1m_dbc -123.84 against
+# -123.63, 2026-12-21).
+set valueof [list "xdut.gac=$inner(ga)" "xdut.gbc=$inner(gb)"]
+set use [dict create]
+foreach d [device_list] { lassign $d path kind dn g sn bn; foreach n [list $dn $g $sn] { dict incr use $n } }
+foreach d [device_list] {
+    lassign $d path kind dn g sn bn
+    if {[peaks::is_gm $d] || [peaks::is_driver $d]} { continue }
+    if {[regexp {^xdut\.x[^.]+\.} $g] && [dict get $use $g] == 1} { lappend valueof "$g=n.$path.n$kind#gp" }
+}
 
 # --- 0. temperature check (corners away from 27 C) ------------------------------------------------------
 # The same short transient of the DCO twice, from the EN-low operating point with the same seeded kick
@@ -470,7 +485,7 @@ set fp [dict create]
 if {!$isfonly} {
     lassign [child pn.tcl --circuit $circuit --isf $isfdir --hold "xdut.dac xdut.dbc xdut.gac xdut.gbc xdut.t" \
         --feed all --free "xdut.gat xdut.gbt xdut.da xdut.db xdut.ga xdut.gb" --devices $devnames --offsets "1e5 1e6 3e6" \
-        --value-of "xdut.gac=$inner(ga) xdut.gbc=$inner(gb)" \
+        --value-of $valueof \
         --out [file join $out pn] --op-check report] fp pnotes
     set notes [concat $notes $pnotes]
 }

@@ -556,3 +556,15 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     to 0.19 at every corner. (Read with the bench before entry 61's second fix: there the phase rises
     through zero, the probe node's own series resonance, which bench::zero_phase no longer takes; the
     same cells then read 0.99 at fast_cold, at the upper CM mode near 16 GHz.)
+
+## The chain's held operating point (issue 2, DR8)
+
+74. **hi FF at slow_cold held its operating point 2.01% off** (limit 2%; `tclsh scripts/pn_chain.tcl
+    --range hi --code 0xFF --corner slow_cold`, 2026-12-21), at the buffer's input device (1.849 mA
+    held against 1.809 mA in the transient). Cause: the buffer's gate net, behind its coupling MIM,
+    was fed at its own transient voltage, but an operating point has no displacement current through
+    the model's gate resistance, so the inner gate sat off by the drop the transient has there (the
+    gm devices' GA and GB were already held at their inner gates for the same reason). Fix: every net
+    inside the DUT that reaches one transistor alone, at its gate, is fed at that transistor's inner
+    gate (scripts/pn_chain.tcl): held op 1.86%, pn_1m_dbc -123.84 against -123.63, a valid estimate
+    (the same chain with its settling rerun).
