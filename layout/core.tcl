@@ -50,9 +50,21 @@ set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
 set S(bs_ca) 2.9; set S(bs_cs) 2.31; set S(bs_vm) 10; set S(bs_row) 8      ;# units a row
 set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 8u in 2 fingers
 set S(bs_rg_l) 96; set S(bs_rn_l) 96; set S(bs_rvm_l) 77
+# the secondary bank's rows above the DA units (1), nearest to the GA and GB units whose inner nodes they
+# take, or below the primary bank's (0): their na, nb spines about 100 and 170 um long, not about 400
+set S(bs_top) 0
 # a low rail VL for the on units' nodes (the on drivers' sources): {} for none (on nodes at VSS), or the
 # divider's lengths and VL's capacitor: {rvm2 l rvl l cvl w}, VDD - rvm1 - VM - rvm2 - VL - rvl - VSS
 set S(bs_vl) {rvm2 51 rvl 25.8 cvl 10}
+# the bank switches' strips: Via1 and Metal2 on a fifth of each strip, the drains' at the bottom end and
+# the sources' at the top, so that drain stubs leave downward and source stubs upward. The generator's
+# full Metal2 strips doubled the drain-to-source coupling: one 60 um switch alone (Magic, C only) 19.8 fF
+# with full strips, 9.4 fF so (8.7 with no Metal2 on the strips); fewer, wider fingers do not change it
+# (19.8, 19.9, 20.0, 20.0 fF in 8, 4, 2, 1 fingers: the strips' facing length is the width)
+set S(sw_vias) {viadrn +20 viasrc -20}
+# the banks' inner nodes: one side's (xa, na) tracks and spines apart from the other side's (xb, nb),
+# other nets between them or this gap, so that a unit's two nodes do not face each other
+set S(ab_gap) 2.5
 set S(cap_dummy) 1                                                        ;# dummy units at row ends
 # drivers of both banks
 set S(drv_w) {p1 2 n1_bp 1 n1_bs 1 p2 2 n2 1}
@@ -85,6 +97,27 @@ proc nmos {inst w l nf d g s {hv 0}} {
 }
 proc pmos {inst w l nf d g s b} {
     list $inst sg13_lv_pmos [list w $w l $l nf $nf] [list D $d S $s G $g B $b]
+}
+# a bank switch: its strips' vias at opposite ends (S(sw_vias)); sources up, drains down
+proc swvias {dv} { lset dv 2 [dict merge [lindex $dv 2] $::S(sw_vias)]; return $dv }
+proc splitsd {par} { expr {[dict exists $par viasrc] && [string index [dict get $par viasrc] 0] eq "-"} }
+# side of a bank's inner node: a (xa, n_*a), b (xb, n_*b), or none; channels and spines keep a and b apart
+proc abside {net} {
+    if {[regexp {^(xa_|n_.*a$)} $net]} { return a }
+    if {[regexp {^(xb_|n_.*b$)} $net]} { return b }
+    return ""
+}
+# a channel's or the spines' order: side a first, other nets, side b last (by name within each); each
+# net with the extra gap before it (S(ab_gap) where side b follows side a directly)
+proc aborder {nets} {
+    set g {a {} "" {} b {}}
+    foreach n [lsort -unique $nets] { dict lappend g [abside $n] $n }
+    set o {}; set prev ""
+    foreach n [concat [dict get $g a] [dict get $g ""] [dict get $g b]] {
+        lappend o $n [expr {$prev eq "a" && [abside $n] eq "b" ? $::S(ab_gap) : 0.0}]
+        set prev [abside $n]
+    }
+    return $o
 }
 proc res {inst l a b {gen rppd}} { list $inst $gen [list w 0.5 l $l] [list R1 $a R2 $b] }
 proc cap {inst w top bot} { list $inst cap_cmim [list w $w l $w] [list C1 $top C2 $bot] }
@@ -188,7 +221,7 @@ foreach c [lreverse [chunks $u(DB) $S(bp_row)]] { row db[llength $ROWS] $c [list
 set d [list [tap tbs] [nmos bpdl $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS]]
 foreach un $units {
     lassign $un b i
-    lappend d [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b]
+    lappend d [swvias [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b]]
 }
 lappend d [nmos bpdr $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS] [tap tbs2]
 row bp_sw $d
@@ -230,7 +263,7 @@ foreach c [chunks $d $S(bs_row)] { row bs_cs[llength $ROWS] $c }
 set d [list [tap tss] [nmos bsdl $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS]]
 foreach un $units {
     lassign $un b i
-    lappend d [nmos sn_${b}$i $S(bs_sw_w) $S(bs_sw_l) $S(bs_sw_nf) n_${b}a gi_$b n_${b}b]
+    lappend d [swvias [nmos sn_${b}$i $S(bs_sw_w) $S(bs_sw_l) $S(bs_sw_nf) n_${b}a gi_$b n_${b}b]]
 }
 lappend d [nmos bsdr $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS] [tap tss2]
 row bs_sw $d
@@ -244,10 +277,15 @@ if {[llength $S(bs_vl)]} {
 }
 foreach un $units {
     lassign $un b i
-    lappend d [res rna_${b}$i $S(bs_rn_l) n_${b}a bn_$b] [res rnb_${b}$i $S(bs_rn_l) n_${b}b bn_$b]
+    # na, nb at the end that faces the switches: the bottom when the bank stands above the tank
+    if {$S(bs_top)} {
+        lappend d [res rna_${b}$i $S(bs_rn_l) bn_$b n_${b}a] [res rnb_${b}$i $S(bs_rn_l) bn_$b n_${b}b]
+    } else {
+        lappend d [res rna_${b}$i $S(bs_rn_l) n_${b}a bn_$b] [res rnb_${b}$i $S(bs_rn_l) n_${b}b bn_$b]
+    }
 }
 row bs_rn $d
-# as in the primary bank: na, nb at the resistors' tops, the gate resistors below
+# as in the primary bank: na, nb at the resistors' ends nearest the switches, the gate resistors beyond
 set d {}
 foreach un $units { lassign $un b i; lappend d [res rgs_${b}$i $S(bs_rg_l) g_$b gi_$b] }
 row bs_rg $d
@@ -290,6 +328,13 @@ row tailc $d
 set d {}
 for {set i 0} {$i < $S(cf_n)} {incr i} { lappend d [cap cf$i $S(cf_w) NG VSS] }
 foreach c [chunks $d $S(cf_row)] { row cf[llength $ROWS] $c }
+
+# the secondary bank above the tank: its rows in reverse order (drivers at the top, Cs next to the DA units)
+if {$S(bs_top)} {
+    set top {}; set rest {}
+    foreach r $ROWS { if {[string match bs_* [lindex $r 0]]} { set top [linsert $top 0 $r] } else { lappend rest $r } }
+    set ROWS [concat $top $rest]
+}
 
 # ---------------------------------------------------------------- drawing helpers
 # every coordinate on the 5 nm grid, centres first, so that a width never rounds below its value
@@ -377,13 +422,13 @@ foreach r $ROWS {
             if {$gen eq "cap_cmim" && [dict get $tm C1] eq "VSS" && [dict get $tm C2] eq "VSS"} continue
             if {$net in $bandnets && $t in {D S}} continue
             if {$net in $gstr && $t eq "G"} continue
-            if {$t in {G R1 C1}} { lappend up $net } else { lappend dn $net }
+            if {$t in {G R1 C1} || ($t eq "S" && [splitsd $par])} { lappend up $net } else { lappend dn $net }
         }
     }
-    set up [lsort -unique $up]; set dn [lsort -unique $dn]
+    set up [aborder $up]; set dn [aborder $dn]
     # channel above: tracks from the row upward, then the gate straps
     set hA 1.0
-    foreach n $up { set hA [expr {$hA + [trkw $n] + $S(pitch_gap)}] }
+    foreach {n g} $up { set hA [expr {$hA + $g + [trkw $n] + $S(pitch_gap)}] }
     foreach {n side} $gsd { if {$side eq "up"} { set hA [expr {$hA + $S(gstrap_h) + $S(gstrap_gap)}] } }
     set ytop [snap [expr {$y - $hA}]]
     # a row of bands is aligned on its centre line, any other on its top
@@ -474,6 +519,7 @@ foreach r $ROWS {
             lassign [labelpos $child $l0] x0 sy
             lassign [labelpos $child $l1] x1
             set pitch [expr {$x1 - $x0}]
+            set split [splitsd $par]
             for {set i 0} {$i <= $nf} {incr i} {
                 set net [dict get $tm [expr {$i % 2 ? "S" : "D"}]]
                 set sx [expr {$ox + $x0 + $i * $pitch}]
@@ -481,13 +527,20 @@ foreach r $ROWS {
                 if {$k >= 0 && $k % 3 == 0} {
                     lassign [lrange $bands $k [expr {$k + 2}]] - off layer
                     lappend terms [list $net $sx [expr {$yc + $off}] [list band $layer]]
+                } elseif {$split} {
+                    # from the strip's via (its end fifth): sources up, drains down
+                    set sgn [expr {$i % 2 ? 1 : -1}]
+                    lappend terms [list $net $sx [expr {$oy + $sy + $sgn * 0.35 * [dict get $par w]}] \
+                        [expr {$i % 2 ? "up" : "down"}]]
                 } else {
                     lappend terms [list $net $sx [expr {$oy + $sy}] down]
                 }
             }
             # gate: the gate bar (Metal1, fingers joined, at the top unless the unit asks for the
-            # bottom) gets a Via1 just outside its centre line
+            # bottom) gets a Via1 just outside its centre line; on a switch with its sources' stubs up,
+            # over a drain strip (no stub above it)
             lassign [labelpos $child G] gx gy
+            if {$split} { set gx [expr {$x0 + 2 * ($nf / 4) * $pitch}] }
             set gx [expr {$ox + $gx}]; set gy [expr {$oy + $gy}]
             set sg [expr {[dict exists $par botc] && [dict get $par botc] ? -1 : 1}]
             rect metal1 [expr {$gx - 0.2}] [expr {$gy - $sg * 0.04}] [expr {$gx + 0.2}] [expr {$gy + $sg * 0.40}]
@@ -510,8 +563,9 @@ foreach r $ROWS {
     }
     # tracks: up nets above the row (nearest first), gate straps above them; down nets below
     set ty [expr {$ytop + 1.0}]
-    foreach n $up {
+    foreach {n g} $up {
         set w [trkw $n]
+        set ty [expr {$ty + $g}]
         dict set ::TRK $rname up $n [expr {$ty + $w / 2.0}]
         set ty [expr {$ty + $w + $S(pitch_gap)}]
     }
@@ -521,8 +575,9 @@ foreach r $ROWS {
         set ty [expr {$ty + $S(gstrap_h) + $S(gstrap_gap)}]
     }
     set ty [expr {$ybot - 1.0}]
-    foreach n $dn {
+    foreach {n g} $dn {
         set w [trkw $n]
+        set ty [expr {$ty - $g}]
         dict set ::TRK $rname dn $n [expr {$ty - $w / 2.0}]
         set ty [expr {$ty - $w - $S(pitch_gap)}]
     }
@@ -606,9 +661,16 @@ dict for {net keys} $ntr {
 }
 set SPX {}
 set xs [expr {$X0 - 3.0}]
-foreach net [lreverse [lsort $spined]] {
+# from the rows outward: the banks' side-a inner nodes, then side b (S(ab_gap) between), then the others
+set sa {}; set sb {}; set so {}
+foreach n [lsort $spined] { switch -- [abside $n] { a { lappend sa $n } b { lappend sb $n } default { lappend so $n } } }
+set sord {}
+foreach n $sa { lappend sord $n 0.0 }
+foreach n $sb { lappend sord $n [expr {$n eq [lindex $sb 0] && [llength $sa] ? $S(ab_gap) : 0.0}] }
+foreach n $so { lappend sord $n 0.0 }
+foreach {net g} $sord {
     set w [trkw $net]
-    set xs [expr {$xs - $w / 2.0}]
+    set xs [expr {$xs - $g - $w / 2.0}]
     dict set SPX $net $xs
     set xs [expr {$xs - $w / 2.0 - $S(spine_gap)}]
 }
