@@ -52,7 +52,7 @@ set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 
 set S(bs_rg_l) 96; set S(bs_rn_l) 96; set S(bs_rvm_l) 77
 # the secondary bank's rows above the DA units (1), nearest to the GA and GB units whose inner nodes they
 # take, or below the primary bank's (0): their na, nb spines about 100 and 170 um long, not about 400
-set S(bs_top) 0
+set S(bs_top) 1
 # a low rail VL for the on units' nodes (the on drivers' sources): {} for none (on nodes at VSS), or the
 # divider's lengths and VL's capacitor: {rvm2 l rvl l cvl w}, VDD - rvm1 - VM - rvm2 - VL - rvl - VSS
 set S(bs_vl) {rvm2 51 rvl 25.8 cvl 10}
