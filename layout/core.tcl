@@ -41,6 +41,13 @@ set S(en_devs) {
 set S(bp_bits) {band 6 c3 8 c2 4 c1 2 c0 1}
 set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 7   ;# units a row
 set S(bp_sw_w) 7.5; set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13                  ;# 60u in 8 fingers
+# the drain side's floorplan: mirror (DA units, GA units, the gm row, GB units, DB units; the primary
+# bank's switches in one row below) or groups (each unit a column: its DA capacitor, its switch below it,
+# its DB capacitor below that; a group of units is three such rows above the gm row, xa in the channel
+# between the first two, xb between the last two; the gate units below the gm row; the primary bank's
+# resistors and drivers above the groups)
+set S(plan) mirror
+set S(bp_vias) {viadrn -20 viasrc +20}                 ;# groups: the switch's drains up (xa), sources down
 set S(bp_rg_l) 19.2; set S(bp_rx_l) 96; set S(bp_rvm_l) 77
 # bank_pri's low rail VL for its on units' nodes, as bank_sec's below: {rvm2 l rvl l cvl w}
 set S(bp_vl) {rvm2 61.6 rvl 15.4 cvl 18.3}
@@ -52,7 +59,7 @@ set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 
 set S(bs_rg_l) 96; set S(bs_rn_l) 96; set S(bs_rvm_l) 77
 # the secondary bank's rows above the DA units (1), nearest to the GA and GB units whose inner nodes they
 # take, or below the primary bank's (0): their na, nb spines about 100 and 170 um long, not about 400
-set S(bs_top) 1
+set S(bs_top) [expr {$S(plan) eq "mirror"}]
 # a low rail VL for the on units' nodes (the on drivers' sources): {} for none (on nodes at VSS), or the
 # divider's lengths and VL's capacitor: {rvm2 l rvl l cvl w}, VDD - rvm1 - VM - rvm2 - VL - rvl - VSS
 set S(bs_vl) {rvm2 51 rvl 25.8 cvl 10}
@@ -73,12 +80,18 @@ set S(pitch_gap) 0.45; set S(trk_w) 0.38; set S(stub_w) 0.2; set S(via) 0.28; se
 set S(spine_gap) 0.7; set S(gap) 1.2; set S(row_gap) 1.5; set S(tap_every) 15; set S(ntie) 2.4
 set S(wide_trk) {VSS 1.2 ND 1.6 VDD 0.8 ENB2 0.5}     ;# track and spine widths of the current nets
 set S(strap_max) 28; set S(strap_min) 6.0          ;# TopMetal1 straps over a row of units
-# TopMetal2 bars: x from the axis and width; rows of a net's units are centred on its bar
-set S(bar) {DA {0 28} DB {0 28} GA {-23 12} GB {-23 12}}
-# the drain side's straps and bands carry TopMetal2 over their TopMetal1 (the bars cross no other)
-set S(tm2) {DA DB}
-# nets whose straps are joined into one sheet over their units (TopMetal1, and TopMetal2 where above)
-set S(sheet) {DA DB GA GB}
+# TopMetal2 bars: x from the axis and width; rows of a net's units are centred on its bar (groups: on
+# the axis)
+# tm2: the nets whose straps and bands carry TopMetal2 over their TopMetal1 (mirror: the drain side; the
+# bars cross no other); tm2band: bands only (groups: DA's, which the DA bar reaches over DB's band)
+# sheet: the nets whose straps are joined into one sheet over their units (TopMetal1)
+if {$S(plan) eq "mirror"} {
+    set S(bar) {DA {0 28} DB {0 28} GA {-23 12} GB {-23 12}}
+    set S(tm2) {DA DB}; set S(tm2band) {}; set S(sheet) {DA DB GA GB}
+} else {
+    set S(bar) {DA {-15 26} DB {15 26} GA {-23 12} GB {23 12}}
+    set S(tm2) {}; set S(tm2band) {DA}; set S(sheet) {GA GB}
+}
 set S(band) 3.2;  set S(band_h) 2.6; set S(tband_h) 2.0                  ;# gm row bands from its centre
 set S(gstrap_h) 8.0; set S(gstrap_gap) 1.8
 # route parasitics: sheet resistance (ohm/sq, typical, the kit's extraction rules) and thickness (um)
@@ -99,8 +112,15 @@ proc pmos {inst w l nf d g s b} {
     list $inst sg13_lv_pmos [list w $w l $l nf $nf] [list D $d S $s G $g B $b]
 }
 # a bank switch: its strips' vias at opposite ends (S(sw_vias)); sources up, drains down
-proc swvias {dv} { lset dv 2 [dict merge [lindex $dv 2] $::S(sw_vias)]; return $dv }
-proc splitsd {par} { expr {[dict exists $par viasrc] && [string index [dict get $par viasrc] 0] eq "-"} }
+proc swvias {dv {vias {}}} {
+    if {![llength $vias]} { set vias $::S(sw_vias) }
+    lset dv 2 [dict merge [lindex $dv 2] $vias]; return $dv
+}
+# the terminal (D or S) whose strips' vias sit at the top end, so that its stubs leave upward; "" for none
+proc splitsd {par} {
+    foreach t {D S} k {viadrn viasrc} { if {[dict exists $par $k] && [string index [dict get $par $k] 0] eq "-"} { return $t } }
+    return ""
+}
 # side of a bank's inner node: a (xa, n_*a), b (xb, n_*b), or none; channels and spines keep a and b apart
 proc abside {net} {
     if {[regexp {^(xa_|n_.*a$)} $net]} { return a }
@@ -192,11 +212,36 @@ foreach side {a b} net {DA DB} {
     set u($net) {}
     foreach un $cunits { lassign $un b i; lappend u($net) [cap c${side}_${b}$i $S(bp_cw) $net x${side}_$b] }
 }
-# the fixed capacitor (DA to DB) ends the DA row next to the gm row, its bottom plate (DB) on a track
-set rl [chunks $u(DA) $S(bp_row)]
-lset rl end [concat [lindex $rl end] [list [cap cfix $S(bp_fix) DA DB]]]
-foreach c $rl { row da[llength $ROWS] $c [list strap DA] }
-foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] $c [list strap GA] }
+# mirror: the fixed capacitor (DA to DB) ends the DA row next to the gm row, its bottom plate (DB) on a
+# track
+if {$S(plan) eq "mirror"} {
+    set rl [chunks $u(DA) $S(bp_row)]
+    lset rl end [concat [lindex $rl end] [list [cap cfix $S(bp_fix) DA DB]]]
+    foreach c $rl { row da[llength $ROWS] $c [list strap DA] }
+    foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] $c [list strap GA] }
+}
+# groups: the drain array, groups of units, each three rows on the axis: DA capacitors (under DA's
+# strap), the units' switches, each under its DA capacitor, and the DB capacitors (under DB's strap)
+# under them; the fixed capacitor (DA to DB, its bottom plate on a track) ends the last group's DA row
+set ga_ 0
+set rl [expr {$S(plan) eq "groups" ? [chunks $cunits $S(bp_row)] : {}}]
+foreach c $rl {
+    set g [incr ga_]
+    set da {}; set sw {}; set db {}
+    foreach un $c {
+        lassign $un b i
+        lappend da [cap ca_${b}$i $S(bp_cw) DA xa_$b]
+        lappend sw [swvias [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b] $S(bp_vias)]
+        lappend db [cap cb_${b}$i $S(bp_cw) DB xb_$b]
+    }
+    if {$c eq [lindex $rl end]} {
+        lappend da [cap cfix $S(bp_fix) DA DB]; lappend sw [gap 0]; lappend db [gap 0]
+    }
+    row pa$g $da [list strap DA axis 0]
+    # the end slots of the capacitor rows' dummies stay empty
+    row ps$g [concat [list [gap 0]] $sw [list [gap 0]]] [list align pa$g upto 1]
+    row pb$g $db [list strap DB axis 0 align pa$g upto 1]
+}
 
 # gm pair, ABBA (A: M1, drain DA, gate GA at the top; B: M2, drain DB, gate GB at the bottom), a dummy
 # unit at each end, the EN switch units at both ends on the same T band
@@ -205,26 +250,39 @@ for {set i 0} {$i < $S(me_units) / 2} {incr i} { lappend d [nmos me$i $S(me_w) $
 lappend d [nmos gmdl $S(gm_w) $S(gm_l) 2 VSS VSS VSS 1]
 for {set i 0} {$i < $S(gm_units)} {incr i} {
     foreach s [expr {$i % 2 ? {B A} : {A B}}] {
-        if {$s eq "A"} { lappend d [nmos gm1_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GA DA 1]
+        if {$s eq "A"} {
+            set dv [nmos gm1_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GA DA 1]
+            # groups: both gate straps on the gate side, the A units' gates at the bottom too
+            if {$S(plan) eq "groups"} { set dv [lreplace $dv 2 2 [list w $S(gm_w) l $S(gm_l) nf $S(gm_nf) topc 0 botc 1]] }
+            lappend d $dv
         } else {         lappend d [lreplace [nmos gm2_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GB DB 1] 2 2 \
                              [list w $S(gm_w) l $S(gm_l) nf $S(gm_nf) topc 0 botc 1]] }
     }
 }
 lappend d [nmos gmdr $S(gm_w) $S(gm_l) 2 VSS VSS VSS 1]
 for {set i [expr {$S(me_units) / 2}]} {$i < $S(me_units)} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
-row gm $d [list bands [list DA $S(band) metal6 T 0 metal4 DB -$S(band) metal6] gstraps {GA up GB dn}]
-
-foreach c [lreverse [chunks $u(GB) $S(bs_row)]] { row gb[llength $ROWS] $c [list strap GB] }
-foreach c [lreverse [chunks $u(DB) $S(bp_row)]] { row db[llength $ROWS] $c [list strap DB] }
-
-# primary bank: switches, gate resistors, off-node resistors, drivers
-set d [list [tap tbs] [nmos bpdl $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS]]
-foreach un $units {
-    lassign $un b i
-    lappend d [swvias [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b]]
+if {$S(plan) eq "mirror"} {
+    row gm $d [list bands [list DA $S(band) metal6 T 0 metal4 DB -$S(band) metal6] gstraps {GA up GB dn}]
+    foreach c [lreverse [chunks $u(GB) $S(bs_row)]] { row gb[llength $ROWS] $c [list strap GB] }
+    foreach c [lreverse [chunks $u(DB) $S(bp_row)]] { row db[llength $ROWS] $c [list strap DB] }
+} else {
+    # groups: DB's band on the drain side (TopMetal1, joining DB's strap above), DA's on the gate side
+    # with TopMetal2, which the DA bar reaches over DB's band; both gate straps on the gate side
+    row gm $d [list bands [list DB $S(band) metal6 T 0 metal4 DA -$S(band) metal6] gstraps {GA dn GB dn}]
+    foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] $c [list strap GA] }
+    foreach c [chunks $u(GB) $S(bs_row)] { row gb[llength $ROWS] $c [list strap GB] }
 }
-lappend d [nmos bpdr $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS] [tap tbs2]
-row bp_sw $d
+
+# primary bank: switches (mirror: one row below the DB units), gate resistors, off-node resistors, drivers
+if {$S(plan) eq "mirror"} {
+    set d [list [tap tbs] [nmos bpdl $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS]]
+    foreach un $units {
+        lassign $un b i
+        lappend d [swvias [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b]]
+    }
+    lappend d [nmos bpdr $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS] [tap tbs2]
+    row bp_sw $d
+}
 if {[llength $S(bp_vl)]} {
     set d [list [res rvm1 $S(bp_rvm_l) VDD VMP] [res rvm2 [dict get $S(bp_vl) rvm2] VMP VLP] \
                [res rvl [dict get $S(bp_vl) rvl] VLP VSS]]
@@ -235,11 +293,16 @@ if {[llength $S(bp_vl)]} {
 }
 foreach un $units {
     lassign $un b i
-    lappend d [res ra_${b}$i $S(bp_rx_l) xa_$b bx_$b] [res rb_${b}$i $S(bp_rx_l) xb_$b bx_$b]
+    # xa, xb at the resistors' ends that face the switches (groups: the bottom, the array being below)
+    if {$S(plan) eq "mirror"} {
+        lappend d [res ra_${b}$i $S(bp_rx_l) xa_$b bx_$b] [res rb_${b}$i $S(bp_rx_l) xb_$b bx_$b]
+    } else {
+        lappend d [res ra_${b}$i $S(bp_rx_l) bx_$b xa_$b] [res rb_${b}$i $S(bp_rx_l) bx_$b xb_$b]
+    }
 }
 row bp_rx $d
-# the off-node resistors with xa, xb at their tops, the gate resistors below them: the switches' nodes
-# xa, xb (on the tank through the units) stay short, the gate nets gi (behind 10 kohm) run the longer way
+# the gate resistors beyond the off-node resistors: the switches' nodes xa, xb (on the tank through the
+# units) stay short, the gate nets gi (behind 10 kohm) run the longer way
 set d {}
 foreach un $units { lassign $un b i; lappend d [res rg_${b}$i $S(bp_rg_l) g_$b gi_$b] }
 row bp_rg $d
@@ -335,6 +398,13 @@ if {$S(bs_top)} {
     foreach r $ROWS { if {[string match bs_* [lindex $r 0]]} { set top [linsert $top 0 $r] } else { lappend rest $r } }
     set ROWS [concat $top $rest]
 }
+# groups: the primary bank's resistors and drivers above the drain array, in reverse order (drivers at
+# the top)
+if {$S(plan) eq "groups"} {
+    set top {}; set rest {}
+    foreach r $ROWS { if {[string match bp_* [lindex $r 0]]} { set top [linsert $top 0 $r] } else { lappend rest $r } }
+    set ROWS [concat $top $rest]
+}
 
 # ---------------------------------------------------------------- drawing helpers
 # every coordinate on the 5 nm grid, centres first, so that a width never rounds below its value
@@ -404,16 +474,16 @@ set ::NSD {}        ;# {x1 y1 x2 y2 row}: nSD over each rhigh body
 set ::BANDS {}      ;# {net layer y h row}
 set ::GSTRAP {}     ;# row -> net -> y
 set ::ROWINFO {}    ;# {row ytop_channel ybot_channel x_end}
-set X0 0.0
-set y 0.0
-foreach r $ROWS {
-    lassign $r rname devs opts
-    set ::RNAME $rname
+set ::SLOTX {}      ;# row -> x of each device's slot (rows aligned on another take its slots)
+set ::ROWEND {}     ;# row -> x at its end
+# a row's nets on the channel above (up) and below (dn); a row with upto sends its up nets to the channel
+# below the row above it, and its capacitors' bottom plates up
+proc classify {devs opts} {
     set bands [expr {[dict exists $opts bands] ? [dict get $opts bands] : {}}]
     set bandnets [lmap {n o l} $bands {set n}]
-    set gsd [expr {[dict exists $opts gstraps] ? [dict get $opts gstraps] : {}}]
-    set gstr [dict keys $gsd]
+    set gstr [dict keys [expr {[dict exists $opts gstraps] ? [dict get $opts gstraps] : {}}]]
     set strap [expr {[dict exists $opts strap] ? [dict get $opts strap] : ""}]
+    set upto [dict exists $opts upto]
     set up {}; set dn {}
     foreach dv $devs {
         lassign $dv inst gen par tm
@@ -422,9 +492,33 @@ foreach r $ROWS {
             if {$gen eq "cap_cmim" && [dict get $tm C1] eq "VSS" && [dict get $tm C2] eq "VSS"} continue
             if {$net in $bandnets && $t in {D S}} continue
             if {$net in $gstr && $t eq "G"} continue
-            if {$t in {G R1 C1} || ($t eq "S" && [splitsd $par])} { lappend up $net } else { lappend dn $net }
+            if {$t in {G R1 C1} || ($t eq "C2" && $upto) || ($t in {D S} && [splitsd $par] eq $t)} {
+                lappend up $net
+            } else { lappend dn $net }
         }
+        # an NMOS row gets substrate taps (VSS) below it
+        if {[string match *nmos $gen]} { lappend dn VSS }
     }
+    list $up $dn
+}
+set X0 0.0
+set y 0.0
+set ri -1
+foreach r $ROWS {
+    incr ri
+    lassign $r rname devs opts
+    set ::RNAME $rname
+    set bands [expr {[dict exists $opts bands] ? [dict get $opts bands] : {}}]
+    set bandnets [lmap {n o l} $bands {set n}]
+    set gsd [expr {[dict exists $opts gstraps] ? [dict get $opts gstraps] : {}}]
+    set gstr [dict keys $gsd]
+    set strap [expr {[dict exists $opts strap] ? [dict get $opts strap] : ""}]
+    lassign [classify $devs $opts] up dn
+    set upto [dict exists $opts upto]
+    if {$upto} { set up {}; set prow [lindex $ROWS $ri-1 0] }
+    # the next row's up nets, if it sends them here
+    lassign [lindex $ROWS $ri+1] - ndevs nopts
+    if {[dict exists $nopts upto]} { set dn [concat $dn [lindex [classify $ndevs $nopts] 0]] }
     set up [aborder $up]; set dn [aborder $dn]
     # channel above: tracks from the row upward, then the gate straps
     set hA 1.0
@@ -438,8 +532,13 @@ foreach r $ROWS {
     dict set ::INSTS $rname {}
     set ybot $ytop
     set yc {}
+    set di -1
+    set align [expr {[dict exists $opts align] ? [dict get $opts align] : ""}]
     foreach dv $devs {
         lassign $dv inst gen par tm
+        incr di
+        if {$align ne ""} { set x [lindex [dict get $::SLOTX $align] $di] }
+        dict lappend ::SLOTX $rname $x
         if {$gen eq "gap"} { set x [expr {$x + [dict get $par w]}]; continue }
         if {$gen eq "tap"} {
             set cx [expr {$x + 0.5}]; set cy [expr {$ytop - 0.6}]
@@ -466,7 +565,7 @@ foreach r $ROWS {
             # a dummy unit (both plates on VSS) ties each plate to the substrate beside it: no track
             set dummy [expr {$top eq "VSS" && [dict get $tm C2] eq "VSS"}]
             if {$dummy} { subtie [expr {$x + 0.7}] $pcy } else {
-                lappend terms [list [dict get $tm C2] [expr {$x + 0.7}] $pcy down]
+                lappend terms [list [dict get $tm C2] [expr {$x + 0.7}] $pcy [expr {$upto ? "up" : "down"}]]
             }
             if {$top eq $strap} {
                 lappend ::CAPS [list $top $px1 $py1 $px2 $py2 $rname $inst]
@@ -527,20 +626,20 @@ foreach r $ROWS {
                 if {$k >= 0 && $k % 3 == 0} {
                     lassign [lrange $bands $k [expr {$k + 2}]] - off layer
                     lappend terms [list $net $sx [expr {$yc + $off}] [list band $layer]]
-                } elseif {$split} {
-                    # from the strip's via (its end fifth): sources up, drains down
-                    set sgn [expr {$i % 2 ? 1 : -1}]
+                } elseif {$split ne ""} {
+                    # from the strip's via (its end fifth): one terminal's stubs up, the other's down
+                    set sgn [expr {($i % 2 ? "S" : "D") eq $split ? 1 : -1}]
                     lappend terms [list $net $sx [expr {$oy + $sy + $sgn * 0.35 * [dict get $par w]}] \
-                        [expr {$i % 2 ? "up" : "down"}]]
+                        [expr {$sgn > 0 ? "up" : "down"}]]
                 } else {
                     lappend terms [list $net $sx [expr {$oy + $sy}] down]
                 }
             }
             # gate: the gate bar (Metal1, fingers joined, at the top unless the unit asks for the
-            # bottom) gets a Via1 just outside its centre line; on a switch with its sources' stubs up,
-            # over a drain strip (no stub above it)
+            # bottom) gets a Via1 just outside its centre line; on a switch with one terminal's stubs up,
+            # over a strip of the other (no stub above it)
             lassign [labelpos $child G] gx gy
-            if {$split} { set gx [expr {$x0 + 2 * ($nf / 4) * $pitch}] }
+            if {$split ne ""} { set gx [expr {$x0 + (2 * ($nf / 4) + ($split eq "D")) * $pitch}] }
             set gx [expr {$ox + $gx}]; set gy [expr {$oy + $gy}]
             set sg [expr {[dict exists $par botc] && [dict get $par botc] ? -1 : 1}]
             rect metal1 [expr {$gx - 0.2}] [expr {$gy - $sg * 0.04}] [expr {$gx + 0.2}] [expr {$gy + $sg * 0.40}]
@@ -587,9 +686,17 @@ foreach r $ROWS {
         set ty [expr {$ty - $S(gstrap_h) - $S(gstrap_gap)}]
     }
     foreach {n off layer} $bands { lappend ::BANDS [list $n $layer [expr {$yc + $off}] $rname $yc] }
-    foreach t $terms { lappend ::TERMS [linsert $t end $rname] }
-    lappend ::ROWINFO [list $rname $y $ty $x [expr {$strap eq "" ? 0.0 : [lindex [dict get $S(bar) $strap] 0]}] \
-        [expr {$strap ne "" || [llength $bands]}]]
+    # a row with upto: its up terminals on the tracks below the row above (the row they are drawn
+    # in stays the terminal's own, for its shift)
+    foreach t $terms {
+        if {$upto && [lindex $t 3] eq "up"} {
+            lappend ::TERMS [list {*}[lrange $t 0 2] down $rname $prow]
+        } else { lappend ::TERMS [linsert $t end $rname] }
+    }
+    if {$align ne ""} { set x [dict get $::ROWEND $align] }
+    dict set ::ROWEND $rname $x
+    set axoff [expr {[dict exists $opts axis] ? [dict get $opts axis] : ($strap eq "" ? 0.0 : [lindex [dict get $S(bar) $strap] 0])}]
+    lappend ::ROWINFO [list $rname $y $ty $x $axoff [expr {$strap ne "" || [llength $bands] || $align ne ""}]]
     set y [expr {$ty - $S(row_gap)}]
 }
 
@@ -620,8 +727,9 @@ set span {}          ;# {net row dir} -> {xmin xmax}
 set padx {}          ;# {row dir net} -> Via2 pads on that track
 set bandx {}         ;# {net row} -> {xmin xmax}
 foreach t $::TERMS {
-    lassign $t net x ty kind rname
+    lassign $t net x ty kind rname trow
     set x [sx $x $rname]
+    if {$trow eq ""} { set trow $rname }
     if {[lindex $kind 0] eq "band"} {
         # a strip onto its band: Via2 (and up to TopVia1 for a TopMetal1 band)
         if {[lindex $kind 1] eq "metal6"} { stack 2 5 $x $ty; via5 $x $ty } else { stack 2 4 $x $ty }
@@ -632,11 +740,11 @@ foreach t $::TERMS {
         stack 2 5 $x $ty2; via5 $x $ty2
         set key [list $net $rname]
     } else {
-        set ty2 [dict get $::TRK $rname [expr {$kind eq "up" ? "up" : "dn"}] $net]
+        set ty2 [dict get $::TRK $trow [expr {$kind eq "up" ? "up" : "dn"}] $net]
         rect metal2 [expr {$x - $h}] [expr {min($ty, $ty2)}] [expr {$x + $h}] [expr {max($ty, $ty2)}]
         via 2 $x $ty2
-        dict lappend padx [list $rname $kind $net] [list $x $ty2]
-        set key [list $net $rname $kind]
+        dict lappend padx [list $trow $kind $net] [list $x $ty2]
+        set key [list $net $trow $kind]
     }
     if {[dict exists $span $key]} {
         lassign [dict get $span $key] a b
@@ -648,7 +756,10 @@ dict for {k pl} $padx {
     set pl [lsort -real -index 0 $pl]
     foreach p1 [lrange $pl 0 end-1] p2 [lrange $pl 1 end] {
         lassign $p1 x1 y1; lassign $p2 x2
-        if {$x2 - $x1 < 0.8} { rect metal2 $x1 [expr {$y1 - 0.25}] $x2 [expr {$y1 + 0.25}] }
+        if {$x2 - $x1 < 0.8} {
+            rect metal2 $x1 [expr {$y1 - 0.25}] $x2 [expr {$y1 + 0.25}]
+            rect metal3 $x1 [expr {$y1 - 0.25}] $x2 [expr {$y1 + 0.25}]
+        }
     }
 }
 # spines: nets on more than one track, and ports (the tank nets and T have their own wiring)
@@ -803,14 +914,17 @@ foreach b $::BANDS {
         set gs [dict get $::GSTRAP $rname]
         set sgn [expr {$y > $yc ? 1 : -1}]
         set edge [expr {$sgn * 1e9}]
-        dict for {gn gy} $gs { if {($gy - $yc) * $sgn > 0} { set edge [expr {$gy - $sgn * ($S(gstrap_h) / 2.0 + 2.1)}] } }
+        dict for {gn gy} $gs {
+            set e [expr {$gy - $sgn * ($S(gstrap_h) / 2.0 + 2.1)}]
+            if {($gy - $yc) * $sgn > 0 && ($e - $yc) * $sgn < ($edge - $yc) * $sgn} { set edge $e }
+        }
         if {abs($edge) < 1e8} {
             set y1 [expr {$yc + $sgn * 1.05}]
             set y [expr {($y1 + $edge) / 2.0}]; set hh [expr {abs($edge - $y1) / 2.0}]
         }
     }
     rect $layer [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
-    if {$net in $S(tm2)} {
+    if {$net in $S(tm2) || $net in $S(tm2band)} {
         rect metal7 [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
         rect via6 [expr {$a - 0.5}] [expr {$y - $hh + 0.35}] [expr {$c + 0.5}] [expr {$y + $hh - 0.35}]
     }
@@ -855,6 +969,7 @@ dict for {key v} $span {
     set best ""
     foreach hit [dict get $hits $net] {
         lassign $hit cy hh x1 x2
+        if {($cy - $ty) * ($dir eq "up" ? 1 : -1) < 0} continue
         if {$best eq "" || abs($cy - $ty) < abs([lindex $best 0] - $ty)} { set best $hit }
     }
     lassign $best cy hh x1 x2
