@@ -43,9 +43,11 @@ set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 7   ;# 
 set S(bp_sw_w) 7.5; set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13                  ;# 60u in 8 fingers
 # the drain side's floorplan: mirror (DA units, GA units, the gm row, GB units, DB units; the primary
 # bank's switches in one row below) or groups (each unit a column: its DA capacitor, its switch below it,
-# its DB capacitor below that; a group of units is three such rows above the gm row, xa in the channel
-# between the first two, xb between the last two; the gate units below the gm row; the primary bank's
-# resistors and drivers above the groups)
+# its DB capacitor below that, every second group upside down; a group of units is three such rows above
+# the gm row, each inner node in the channel between its capacitor's row and the switches'; the gate
+# units below the gm row; the primary bank's resistors and drivers above the groups). Measured (extracted
+# core, AC at the EN operating point, typ): with the same routes the two plans' tanks agree within 0.1%;
+# groups' routes, as counted, are twice mirror's (README, Layout)
 set S(plan) mirror
 set S(bp_vias) {viadrn -20 viasrc +20}                 ;# groups: the switch's drains up (xa), sources down
 set S(bp_rg_l) 19.2; set S(bp_rx_l) 96; set S(bp_rvm_l) 77
@@ -231,16 +233,27 @@ foreach c $rl {
     foreach un $c {
         lassign $un b i
         lappend da [cap ca_${b}$i $S(bp_cw) DA xa_$b]
-        lappend sw [swvias [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b] $S(bp_vias)]
+        # a flipped group's switches: sources (xb) up, drains (xa) down
+        set vias [expr {$g % 2 ? $S(bp_vias) : [list viadrn [dict get $S(bp_vias) viasrc] viasrc [dict get $S(bp_vias) viadrn]]}]
+        lappend sw [swvias [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b] $vias]
         lappend db [cap cb_${b}$i $S(bp_cw) DB xb_$b]
     }
     if {$c eq [lindex $rl end]} {
         lappend da [cap cfix $S(bp_fix) DA DB]; lappend sw [gap 0]; lappend db [gap 0]
     }
-    row pa$g $da [list strap DA axis 0]
-    # the end slots of the capacitor rows' dummies stay empty
-    row ps$g [concat [list [gap 0]] $sw [list [gap 0]]] [list align pa$g upto 1]
-    row pb$g $db [list strap DB axis 0 align pa$g upto 1]
+    # every second group flipped (DB capacitors on top), so that neighbouring groups face each other with
+    # straps of one net: DA's straps never beside DB's
+    set sw [concat [list [gap 0]] $sw [list [gap 0]]]
+    if {$g % 2} {
+        row pa$g $da [list strap DA axis 0]
+        # the end slots of the capacitor rows' dummies stay empty
+        row ps$g $sw [list align pa$g alignoff 1.6 upto 1]
+        row pb$g $db [list strap DB axis 0 align pa$g upto 1]
+    } else {
+        row pb$g $db [list strap DB axis 0]
+        row ps$g $sw [list align pb$g alignoff 1.6 upto 1]
+        row pa$g $da [list strap DA axis 0 align pb$g upto 1]
+    }
 }
 
 # gm pair, ABBA (A: M1, drain DA, gate GA at the top; B: M2, drain DB, gate GB at the bottom), a dummy
@@ -537,7 +550,9 @@ foreach r $ROWS {
     foreach dv $devs {
         lassign $dv inst gen par tm
         incr di
-        if {$align ne ""} { set x [lindex [dict get $::SLOTX $align] $di] }
+        # an aligned row's devices start at the other row's slots, moved by alignoff (a switch clear of
+        # the capacitors' bottom-plate stubs at the slots' left ends)
+        if {$align ne ""} { set x [expr {[lindex [dict get $::SLOTX $align] $di] + ([dict exists $opts alignoff] ? [dict get $opts alignoff] : 0.0)}] }
         dict lappend ::SLOTX $rname $x
         if {$gen eq "gap"} { set x [expr {$x + [dict get $par w]}]; continue }
         if {$gen eq "tap"} {
