@@ -135,17 +135,31 @@ and the rows are lists of devices built from that table.
   series, which netgen merges into one resistor (Magic extracts the kit generator's bent rhigh as a
   broken device); CN 2 and CF 48 units of the cell's size. Bank switches in one row a bank (dummies at
   the ends); the off-node resistors with the switch nodes at their tops, the gate resistors below them,
-  so that the nodes on the tank run short tracks.
+  so that the nodes on the tank run short tracks. The secondary bank's rows stand above the DA units
+  (drivers at the top, the Cs row next to the DA units, the off-node resistors turned so that na, nb sit
+  at their bottom ends), nearest the GA and GB units whose inner nodes they take.
+- Bank switches: Via1 and Metal2 on a fifth of each strip only, the drains' at one end and the sources'
+  at the other, so that drain stubs leave the row on one side and source stubs on the other (the gate's
+  Via1 over a strip whose stub leaves on the far side). The banks' inner nodes are kept apart by side:
+  in every channel and among the spines the a side (xa, na) comes first, other nets next, the b side
+  (xb, nb) last, with 2.5 um between the two sides where they meet.
+- A second floorplan, `set S(plan) groups` (not the one drawn; see below): each primary unit a column
+  (its DA capacitor, its switch under it, its DB capacitor under that), seven units a group of three
+  rows, every second group upside down, the groups above the gm row, xa on a track between the DA
+  capacitors' row and the switches', xb between the switches' and the DB capacitors'; the gm row's gate
+  straps both on the gate side, the GA then the GB units below it, the secondary bank below them; the
+  primary bank's resistors and drivers above the groups. The row engine aligns a row on another's
+  slots (`align`) and lets a row's upward terminals use the channel under the row above (`upto`).
 - Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0): the script writes
   those rectangles into small GDS files and places them, read with `gds readonly true`, in the top cell.
 
 Checks (`make drc lvs pex`, each `signoff run signoff/core.toml --only GROUP`, on the cells listed under
-"Cell version" below): KLayout DRC with the kit's deck, no violation; LVS, 117 devices (parallel units
-merged) and 19 ports match; extraction 7.29 pF of wiring capacitance; area 409,000 um2 (386 x 1061 um,
-the tail's 48 filter units and the banks' 96 um rppd rows the most of it). Third pass (`signoff run signoff/core.toml` on
-this commit, 2026-12-21 08:10): DRC clean, LVS 2 of 2, pex; rows cm_drain and cm_gate open as below
-(0.692 to 0.722 pF and 0.541 to 0.547 pF); area 411,880 um2. The layout is the second pass's: this
-pass changed no geometry (Route parasitics, below).
+"Cell version" below): KLayout DRC with the kit's deck, no violation; LVS, 140 devices (parallel units
+merged) and 19 ports match; extraction 6.97 pF of wiring capacitance; area 416,980 um2 (391 x 1067 um,
+the tail's 48 filter units and the banks' 96 um rppd rows the most of it). Fourth pass (`signoff run
+signoff/core.toml` on this commit, 2026-12-21): DRC clean, LVS 2 of 2, pex; rows cm_drain and cm_gate
+open as below (0.688 to 0.720 pF and 0.538 to 0.545 pF). The groups plan (`S(plan) groups`): DRC clean,
+LVS 2 of 2, 391 x 1088 um.
 
 Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
 route from its port to its farthest unit and writes them as lumped L and R into `cells/core_routes.sp`
@@ -177,15 +191,26 @@ DA on a TopMetal2 sheet over DB on a TopMetal1 sheet, both over the same units, 
 inductance is that of the pair's loop, L = mu0 h l / w (h about 5.3 um between the two sheets' current
 centres): 4.3 pH of loop, 2.2 pH a side, to a plate 46 um from the feed under sheets 71 um wide, about
 twice that with the DB sheet opened round each DA unit's TopMetal1 island (its TopVia2s up to the DA
-sheet). That floorplan is the next pass's (the script's row engine cannot draw it as it stands):
-the drain units in rows with DA and DB rows alternating, each DA plate under its own TopMetal1 island
-with TopVia2 up to a DA TopMetal2 sheet of stripes under 30 um wide (Slt.c), DB's TopMetal1 a mesh
-joining its straps between the islands; the gm row between the drain and the gate arrays with both gate
-straps on the gate side and its drain bands stacked (DB on TopMetal1 towards the drain array, DA's
-TopMetal2 over it); the gate array the same with GA on TopMetal2 over GB; each bank's switch beside
-its two capacitors, so that the inner nodes xa, xb stay inside the unit (below). GA's worst path is
-today its gate strap over the gm row, 38 um from its bar to the outer A finger: the bar sits 23 um off
-the axis, clear of the drain bar.
+sheet). The mirror cannot carry it: DA and DB lie on opposite sides of the gm row. The groups plan
+(fourth pass, design failures 70 and 71) puts each unit's DA capacitor, switch and DB capacitor in one
+column, which a stacked floorplan needs, but it is not stacked yet: DA on a TopMetal2 bar 15 um left
+of the axis, DB on one 15 um right, each crossing the other net's straps (TopMetal1 alone). Its routes
+count 66.6 / 57.0 pH and 0.135 / 0.208 ohm (GA / GB 20.6 / 20.4 pH, 0.087 / 0.088 ohm), twice the
+mirror's, so the mirror stays drawn. Two findings bound the stacked version (computed, not drawn):
+- DB's TopMetal1 sheet is choked in every DA row: each DA plate needs its own TopMetal1 island (the
+  MIM's top plate reaches TopMetal1 by TopVia1) and 1.64 um of space round it. At the 16.75 um pitch
+  that leaves six lanes of about 2.6 um between 10.9 um islands, 15 um of conductor in a row 117 um
+  wide.
+- Counted as parallel strips (loop L = mu0 h sum(l / w), h 5.3 um, half of it a side), crossing one DA
+  row (20 um with its channel) costs 8.7 pH of loop. The run along a group to its farthest column (60
+  um under a DB conductor about 30 um high) costs 13 pH. In 3 groups of 7 that is about 12 pH a side,
+  and 5 groups of 5 do no better (more DA rows to cross).
+- The two sheets' overlap is a capacitor between DA and DB: 13.0 aF/um2 between TopMetal2 and
+  TopMetal1 (the kit's Magic extraction rules, typical), about 0.17 pF over 100 by 130 um. That is as
+  much as XCFIX (0.17 pF), which it would then replace (a cell change).
+
+GA's worst path is its gate strap over the gm row, 38 um from its bar to the outer A finger: the bar
+sits 23 um off the axis, clear of the drain bar.
 
 Common-mode capacitance of the core alone (bench `layout/core_cm.sp`, 7.5 GHz, drains or gates driven
 together with the other side held, largest of all bits 0 and all bits 1; rows `cm_drain`, `cm_gate` of
@@ -194,8 +219,10 @@ corner's models, temperature and supply:
 
 | figure | budget | extracted: typ, slow_cold, fast_hot | schematic: typ, slow_cold, fast_hot |
 |---|---|---|---|
-| a drain | about 0.55 pF | 0.708, 0.722, 0.692 pF | 0.546, 0.558, 0.531 pF |
-| a gate | about 0.22 pF | 0.544, 0.541, 0.548 pF | 0.506, 0.502, 0.513 pF |
+| a drain | about 0.55 pF | 0.704, 0.720, 0.688 pF (groups: 0.700, 0.716, 0.683) | 0.546, 0.558, 0.531 pF |
+| a gate | about 0.22 pF | 0.541, 0.538, 0.545 pF (groups: 0.531, 0.528, 0.535) | 0.506, 0.502, 0.513 pF |
+
+(third pass: 0.708, 0.722, 0.692 and 0.544, 0.541, 0.548 pF; the paragraph below is the third pass's.)
 
 The layout adds 0.16 pF a drain and 0.04 pF a gate (typ). On the drain side most of it is wiring on the
 bank's inner nodes (the units' bottom plates xa, xb), 292 fF to VSS in all, which reaches DA through
@@ -207,20 +234,32 @@ bands over the source strips of the gm row), 22 fF to GA (the drain bar over the
 strap). The gate's budget of 0.22 pF is far below the schematic's own 0.51 pF (Cgs in series with T;
 second review case 1).
 
-The inner nodes in this pass (third pass, issue PR5 and the drain's CM budget): not shortened. Their
-capacitance to VSS is spread over tracks that run from the left-hand spines across to each unit and
-over spines about 500 um long, from the drain rows at the top down to the switch and resistor rows below
-the DB rows; a trial with the inner nodes' spines 2.5 um apart (0.7 um before) cut the couplings
-between neighbouring spines by a quarter (about 47 to 35 fF a pair) but raised xa, xb to VSS from 292 to
-313 fF (the spines moved 40 um further out, and every track from them grew by as much), and was not
-kept. The
-cure is the floorplan above, each switch beside its two capacitors. The extraction also carries
-couplings across the switches, between a unit's two inner nodes, which add to an off unit's capacitance
-rather than to the CM (design failures 66): xa to xb 25 to 28 fF a drain unit (226.6 fF for C3's 8 units,
-25.3 fF for C0's one), of which 19.8 fF is the switch's own drain and source strips (Magic's extraction
-of one 60 um switch alone: 2.47 fF between each pair of neighbouring strips, 8 pairs), against the
-unit's modelled off capacitance of about 20 fF between x and y; na to nb 42 to 92 fF a fine bit (F0's
-one unit 42 fF), mostly neighbouring spines and tracks, against Cs of 8 fF a unit.
+The inner nodes, fourth pass (design failures 68 to 70). Extracted, merged netlist, typ, before / after:
+
+- Couplings across the switches: xa to xb 24.3 / 9.6 fF a BAND unit, 28.4 / 9.7 a C3 unit, 25.3 / 9.6
+  for C0; na to nb 53.3 / 2.6 fF for F0 (one unit), 92.4 / 16.9 fF for F3 (eight units).
+- One 60 um switch extracted alone by Magic, drain to source: 19.8 fF with the generator's full
+  Metal2 strips, 9.35 fF with the vias on a fifth of each strip at opposite ends, 8.7 fF with none.
+- Fewer, wider fingers do not help: 19.8, 19.9, 20.0 and 20.0 fF in 8, 4, 2 and 1 fingers, because
+  the strips face each other along the whole width.
+- With the contacts on 70% of the width (diffcov 70): 7.0 fF. Not taken, because the contacts'
+  resistance is not in the C-only extraction.
+- To VSS: xa and xb 320 / 335 fF in all (the source stubs now cross the row; the sum counts the
+  couplings under 1 fF that the merge splits to ground), na and nb 252 / 214 fF.
+
+The groups plan shortens the drain units' inner nodes (C0's xa from 108 to 66 fF in all). With the
+same routes in the deck, its tank agrees with the mirror's within 0.1% at every code measured.
+
+What remains of the tank's shift is all on the inner nodes. Two diagnostic copies of the extracted
+netlist, against the schematic:
+
+- Every capacitance on xa, xb, na and nb taken out: the tank reads +0.29% at lo 00 and +0.10% at lo
+  FF (hi: +0.23% and 0.00%).
+- Only the couplings between a unit's two nodes taken out: -1.87% at lo FF and -2.22% at hi FF,
+  against -3.36% and -4.45% with them.
+
+The across-switch couplings (now mostly the switch's own strips) and the nodes' capacitance to ground
+each cost about half.
 
 The gate's AC conductance at 4 GHz (code 0, gates driven, drains held) is negative: the gm pair in
 common mode is a source follower into the capacitance at T, and such a follower's input gives power. The
@@ -257,7 +296,35 @@ places the core behind its routes (`cells/core_routes.sp`), and the benches, the
 scan tell the devices apart by their nets, so the same benches run on both.
 
 What the extraction did, where it ran:
-- Third pass (this commit's cells and layout, typ; `signoff sim` on an uncommitted copy of
+- Fourth pass (this commit's cells and layout, typ). The tank's shift, measured with a deck of
+  benches/dut.sp at en_ac = 1 with IACA's acmag 1 and `ac lin 2001 2.8e9 5e9`. Each figure is the
+  peak of |v(DA) - v(DB)| (parabolic), in GHz, with `cells/core_routes.sp` in the deck. Two things
+  are derived from the peaks:
+  - span: FF / 00;
+  - fine cover: the least over the coarse codes 0, 7 and 14 of (f(c:F) - f(c:0)) / (f(c+1:0) - f(c:0)).
+
+  "Third pass" is the extraction of that pass's layout, run on this deck.
+
+  | range, code | schematic | third pass | this commit (mirror) | groups plan (its own routes) |
+  |---|---|---|---|---|
+  | lo 00 | 3.2421 | 3.2261 (-0.50%) | 3.2259 (-0.50%) | 3.1619 (-2.47%) |
+  | lo 0F | 3.2927 | 3.2505 (-1.28%) | 3.2693 (-0.71%) | 3.2012 (-2.78%) |
+  | lo 70 | 3.4787 | 3.3932 (-2.46%) | 3.4159 (-1.81%) | 3.3598 (-3.42%) |
+  | lo 7F | 3.5444 | 3.4225 (-3.44%) | 3.4694 (-2.12%) | 3.4091 (-3.82%) |
+  | lo 88 | 3.5521 | 3.4428 (-3.08%) | 3.4804 (-2.02%) | 3.4220 (-3.66%) |
+  | lo EF | 3.8489 | 3.6307 (-5.67%) | 3.7246 (-3.23%) | 3.6715 (-4.61%) |
+  | lo FF | 3.8974 | 3.6641 (-5.99%) | 3.7663 (-3.36%) | 3.7135 (-4.72%) |
+  | hi 00 | 3.4423 | 3.3742 (-1.98%) | 3.3927 (-1.44%) | 3.3330 (-3.18%) |
+  | hi 7F | 3.8017 | 3.6044 (-5.19%) | 3.6852 (-3.06%) | 3.6308 (-4.49%) |
+  | hi 88 | 3.8072 | 3.6172 (-4.99%) | 3.6847 (-3.22%) | 3.6336 (-4.56%) |
+  | hi FF | 4.2169 | 3.8763 (-8.08%) | 4.0291 (-4.45%) | 3.9857 (-5.48%) |
+  | span lo / hi | 1.202 / 1.225 | 1.136 / 1.149 | 1.168 / 1.188 | 1.174 / 1.196 |
+  | fine cover lo / hi | 1.614 / 1.737 | 1.002 / 1.040 | 1.457 / 1.654 | 1.372 / 1.628 |
+
+  The groups plan's routes (66.6 / 57.0 pH) lower its whole tank. With the mirror's routes in the deck
+  it reads within 0.1% of the mirror at every code (lo FF 3.7670, hi FF 4.0275 GHz; span 1.167 /
+  1.187; fine cover 1.552 / 1.818).
+- Third pass (that pass's cells and layout, typ; `signoff sim` on an uncommitted copy of
   signoff/bhandclip.toml with the layout key, beside the schematic's; the rows stay on the schematic).
   The tank's shift: a deck of benches/dut.sp at en_ac = 1 with IACA's acmag 1 and `ac lin 3501 2.5e9
   6e9`, the peak of |v(DA) - v(DB)| (parabolic), extracted against schematic:

@@ -440,3 +440,52 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     did not run at typ or slow_cold 1.26 V on it. The drawn core draws the third tap, VL's MIM and the
     drivers' sources on VL as it does bank_sec's (layout/core.tcl, S(bp_vl)): DRC clean, LVS matching
     (`make layout`, `signoff run signoff/core.toml`).
+
+## The drawn core, fourth pass (the banks' parasitics, PR5)
+
+68. **The bank switches' own strips doubled the coupling across an off unit.** Magic's extraction of
+    one 60 um switch alone gives 19.8 fF from drain to source with the generator's full Metal2 strips,
+    and 8.7 fF with no Metal2 on them. An off unit's modelled x-to-y capacitance is about 20 fF.
+    Fewer, wider fingers do not change it: 19.8, 19.9, 20.0 and 20.0 fF in 8, 4, 2 and 1 fingers,
+    because the strips face each other along the whole width.
+    Fix: Via1 and Metal2 on a fifth of each strip, the drains' at one end and the sources' at the
+    other, each terminal's stubs leaving on its own side of the row; 9.35 fF.
+    Result: xa to xb 9.6 to 9.7 fF a unit in the core, against 24 to 28 fF. Contacts on 70% of the
+    width would give 7.0 fF, but their resistance is not in the C-only extraction, so that was not
+    taken.
+69. **na and nb of one fine bit faced each other over about 400 um**, on neighbouring spines (sorted by
+    name: n_f0a beside n_f0b) and on neighbouring tracks. Coupling 42 to 92 fF a bit, against Cs of
+    8 fF a unit; fine cover 1.00 / 1.04 extracted against 1.61 / 1.74.
+    Fix: in channels and among spines, a bank's a-side nodes first, other nets next, b-side nodes
+    last, with 2.5 um where the two sides meet. The secondary bank's rows moved above the DA units, so
+    its spines are about 100 and 170 um long.
+    Result: na to nb 2.6 to 16.9 fF; fine cover 1.457 / 1.654 (lo / hi, typ, AC peaks at the EN
+    operating point; README, Extraction).
+    A trial with 0.9 um more between nodes of one side lowered every peak by 0.05 to 0.3% (more
+    capacitance to VSS, channels taller, core 14 um wider and 45 um taller), so it was not kept; its
+    fine cover rose to 1.50 / 1.78 only because its coarse steps grew.
+70. **Compact drain units (groups plan) did not move the tank.** Each unit is a column of its DA
+    capacitor, switch and DB capacitor, in three groups of seven above the gm row. It shortens the
+    units' inner nodes (C0's xa from 108 to 66 fF in all), but with the same routes the tank agrees
+    with the mirror's within 0.1% at every code.
+    Cause: the bit nets still join all their units and their resistors through tracks and spines.
+    What is left of the shift is all on the inner nodes: a diagnostic copy with every capacitance on
+    xa, xb, na and nb taken out reads +0.29% at lo 00 and +0.10% at lo FF against the schematic. With
+    only the couplings between a unit's two nodes taken out it reads -1.87% / -2.22% at lo / hi FF
+    (against -3.36% / -4.45%).
+    The groups plan's routes as drawn count 66.6 / 57.0 pH and 0.135 / 0.208 ohm (the DA and DB bars
+    side by side, each crossing the other's straps), and DA to DB gains 37 fF.
+    Fix not made: the mirror stays drawn; the groups plan is in the script (`S(plan)`), DRC clean and
+    LVS matching.
+71. **The stacked parallel-strip drain routes (entry 65) cannot be counted under 10 pH with these
+    units** (computed, not drawn).
+    Cause: DB's TopMetal1 sheet is choked in every DA row, because each DA plate needs its own
+    TopMetal1 island (its top plate reaches TopMetal1 by TopVia1) with 1.64 um round it. That leaves
+    six lanes of about 2.6 um (15 um of 117).
+    Counting: loop L = mu0 h sum(l / w), h 5.3 um. Crossing one DA row costs 8.7 pH of loop, and the
+    run along a group to its farthest column about 13 pH, so 3 groups of 7 come to about 12 pH a side;
+    5 groups of 5 are no better.
+    The overlap of the two sheets is also a DA-to-DB capacitor: 13.0 aF/um2 (TopMetal2 over TopMetal1,
+    the kit's extraction rules, typical), about 0.17 pF over 100 by 130 um, as large as XCFIX.
+    Open: a unit arrangement whose DA islands leave DB's sheet wide lanes along the current's path,
+    and XCFIX reduced by the overlap (a cell change).
