@@ -163,15 +163,19 @@ proc mirror {left right} { concat $left [list [gap 3.0]] [lreverse $right] }
 proc chunks {l n} { set o {}; for {set i 0} {$i < [llength $l]} {incr i $n} { lappend o [lrange $l $i [expr {$i + $n - 1}]] }; return $o }
 
 # The tank's rows, mirrored about the gm row: DA units, GA units, the gm row, GB units, DB units.
-# Each unit row sits under its net's strap, centred on that net's bar.
+# Each unit row sits under its net's strap, centred on that net's bar; the gate units' rows take the
+# largest bit first, each row its smaller bits at the left, nearest the spines.
 foreach side {a b} net {GA GB} {
     set u($net) {}
     foreach {b n} $S(bs_bits) {
         for {set i 0} {$i < $n} {incr i} { lappend u($net) [cap ca_${b}${side}$i $S(bs_ca) $net n_$b$side] }
     }
 }
+# rows of the banks' switches, resistors and gate units take the bits smallest first: each bit's tracks
+# run from the spines at the left to its farthest unit, so the largest bit goes last
+proc upbits {bits} { lsort -stride 2 -index 1 -integer $bits }
 set units {}
-foreach {b n} $S(bp_bits) { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
+foreach {b n} [upbits $S(bp_bits)] { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
 # the drain-side units on a common centroid: slots taken in point-mirrored pairs from the array's centre
 # outward, each bit's units in pairs (an odd one on the centre slot), bits in turn
 proc centroid {bits ncol} {
@@ -220,7 +224,7 @@ if {$S(plan) eq "mirror"} {
     set rl [chunks $u(DA) $S(bp_row)]
     lset rl end [concat [lindex $rl end] [list [cap cfix $S(bp_fix) DA DB]]]
     foreach c $rl { row da[llength $ROWS] $c [list strap DA] }
-    foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] $c [list strap GA] }
+    foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] [lreverse $c] [list strap GA] }
 }
 # groups: the drain array, groups of units, each three rows on the axis: DA capacitors (under DA's
 # strap), the units' switches, each under its DA capacitor, and the DB capacitors (under DB's strap)
@@ -276,14 +280,14 @@ lappend d [nmos gmdr $S(gm_w) $S(gm_l) 2 VSS VSS VSS 1]
 for {set i [expr {$S(me_units) / 2}]} {$i < $S(me_units)} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
 if {$S(plan) eq "mirror"} {
     row gm $d [list bands [list DA $S(band) metal6 T 0 metal4 DB -$S(band) metal6] gstraps {GA up GB dn}]
-    foreach c [lreverse [chunks $u(GB) $S(bs_row)]] { row gb[llength $ROWS] $c [list strap GB] }
+    foreach c [lreverse [chunks $u(GB) $S(bs_row)]] { row gb[llength $ROWS] [lreverse $c] [list strap GB] }
     foreach c [lreverse [chunks $u(DB) $S(bp_row)]] { row db[llength $ROWS] $c [list strap DB] }
 } else {
     # groups: DB's band on the drain side (TopMetal1, joining DB's strap above), DA's on the gate side
     # with TopMetal2, which the DA bar reaches over DB's band; both gate straps on the gate side
     row gm $d [list bands [list DB $S(band) metal6 T 0 metal4 DA -$S(band) metal6] gstraps {GA dn GB dn}]
-    foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] $c [list strap GA] }
-    foreach c [chunks $u(GB) $S(bs_row)] { row gb[llength $ROWS] $c [list strap GB] }
+    foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] [lreverse $c] [list strap GA] }
+    foreach c [chunks $u(GB) $S(bs_row)] { row gb[llength $ROWS] [lreverse $c] [list strap GB] }
 }
 
 # primary bank: switches (mirror: one row below the DB units), gate resistors, off-node resistors, drivers
@@ -332,10 +336,11 @@ row bp_drv $d
 
 # secondary bank: the capacitors across the switches, switches, gate and off-node resistors, drivers
 set units {}
-foreach {b n} $S(bs_bits) { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
+foreach {b n} [upbits $S(bs_bits)] { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
 set d {}
 foreach un $units { lassign $un b i; lappend d [cap cs_${b}$i $S(bs_cs) n_${b}a n_${b}b] }
-foreach c [chunks $d $S(bs_row)] { row bs_cs[llength $ROWS] $c }
+# rows of Cs as the gate units' rows: the largest bit first, each row its smaller bits at the left
+foreach c [chunks [lreverse $d] $S(bs_row)] { row bs_cs[llength $ROWS] [lreverse $c] }
 set d [list [tap tss] [nmos bsdl $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS]]
 foreach un $units {
     lassign $un b i

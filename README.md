@@ -142,7 +142,9 @@ and the rows are lists of devices built from that table.
   at the other, so that drain stubs leave the row on one side and source stubs on the other (the gate's
   Via1 over a strip whose stub leaves on the far side). The banks' inner nodes are kept apart by side:
   in every channel and among the spines the a side (xa, na) comes first, other nets next, the b side
-  (xb, nb) last, with 2.5 um between the two sides where they meet.
+  (xb, nb) last, with 2.5 um between the two sides where they meet. The rows of switches, resistors,
+  Cs and gate units take the bits smallest first (each row's largest bit at its right end), since every
+  bit's track runs from the spines at the left to its farthest unit.
 - A second floorplan, `set S(plan) groups` (not the one drawn; see below): each primary unit a column
   (its DA capacitor, its switch under it, its DB capacitor under that), seven units a group of three
   rows, every second group upside down, the groups above the gm row, xa on a track between the DA
@@ -158,7 +160,7 @@ Checks (`make drc lvs pex`, each `signoff run signoff/core.toml --only GROUP`, o
 merged) and 19 ports match; extraction 6.97 pF of wiring capacitance; area 416,980 um2 (391 x 1067 um,
 the tail's 48 filter units and the banks' 96 um rppd rows the most of it). Fourth pass (`signoff run
 signoff/core.toml` on this commit, 2026-12-21): DRC clean, LVS 2 of 2, pex; rows cm_drain and cm_gate
-open as below (0.688 to 0.720 pF and 0.538 to 0.545 pF). The groups plan (`S(plan) groups`): DRC clean,
+open as below (0.689 to 0.721 pF and 0.538 to 0.545 pF). The groups plan (`S(plan) groups`): DRC clean,
 LVS 2 of 2, 391 x 1088 um.
 
 Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
@@ -219,7 +221,7 @@ corner's models, temperature and supply:
 
 | figure | budget | extracted: typ, slow_cold, fast_hot | schematic: typ, slow_cold, fast_hot |
 |---|---|---|---|
-| a drain | about 0.55 pF | 0.704, 0.720, 0.688 pF (groups: 0.700, 0.716, 0.683) | 0.546, 0.558, 0.531 pF |
+| a drain | about 0.55 pF | 0.705, 0.721, 0.689 pF (groups: 0.700, 0.717, 0.684) | 0.546, 0.558, 0.531 pF |
 | a gate | about 0.22 pF | 0.541, 0.538, 0.545 pF (groups: 0.531, 0.528, 0.535) | 0.506, 0.502, 0.513 pF |
 
 (third pass: 0.708, 0.722, 0.692 and 0.544, 0.541, 0.548 pF; the paragraph below is the third pass's.)
@@ -236,27 +238,28 @@ second review case 1).
 
 The inner nodes, fourth pass (design failures 68 to 70). Extracted, merged netlist, typ, before / after:
 
-- Couplings across the switches: xa to xb 24.3 / 9.6 fF a BAND unit, 28.4 / 9.7 a C3 unit, 25.3 / 9.6
-  for C0; na to nb 53.3 / 2.6 fF for F0 (one unit), 92.4 / 16.9 fF for F3 (eight units).
+- Couplings across the switches: xa to xb 24.3 / 9.6 fF a BAND unit, 28.4 / 9.8 a C3 unit, 25.3 / 9.6
+  for C0; na to nb 53.3 / 2.2 fF for F0 (one unit), 92.4 / 17.1 fF for F3 (eight units).
 - One 60 um switch extracted alone by Magic, drain to source: 19.8 fF with the generator's full
   Metal2 strips, 9.35 fF with the vias on a fifth of each strip at opposite ends, 8.7 fF with none.
 - Fewer, wider fingers do not help: 19.8, 19.9, 20.0 and 20.0 fF in 8, 4, 2 and 1 fingers, because
   the strips face each other along the whole width.
 - With the contacts on 70% of the width (diffcov 70): 7.0 fF. Not taken, because the contacts'
   resistance is not in the C-only extraction.
-- To VSS: xa and xb 320 / 335 fF in all (the source stubs now cross the row; the sum counts the
-  couplings under 1 fF that the merge splits to ground), na and nb 252 / 214 fF.
+- To VSS: xa and xb 320 / 328 fF in all (the source stubs now cross the row; the sum counts the
+  couplings under 1 fF that the merge splits to ground), na and nb 252 / 208 fF.
 
-The groups plan shortens the drain units' inner nodes (C0's xa from 108 to 66 fF in all). With the
+The groups plan shortens the drain units' inner nodes (C0's xa 56 fF in all, against 77 in the
+mirror). With the
 same routes in the deck, its tank agrees with the mirror's within 0.1% at every code measured.
 
 What remains of the tank's shift is all on the inner nodes. Two diagnostic copies of the extracted
 netlist, against the schematic:
 
-- Every capacitance on xa, xb, na and nb taken out: the tank reads +0.29% at lo 00 and +0.10% at lo
-  FF (hi: +0.23% and 0.00%).
-- Only the couplings between a unit's two nodes taken out: -1.87% at lo FF and -2.22% at hi FF,
-  against -3.36% and -4.45% with them.
+- Every capacitance on xa, xb, na and nb taken out: the tank reads +0.27% at lo 00 and +0.07% at lo
+  FF (hi: +0.20% and -0.04%).
+- Only the couplings between a unit's two nodes taken out: -1.86% at lo FF and -2.22% at hi FF,
+  against -3.36% and -4.46% with them.
 
 The across-switch couplings (now mostly the switch's own strips) and the nodes' capacitance to ground
 each cost about half.
@@ -307,23 +310,23 @@ What the extraction did, where it ran:
 
   | range, code | schematic | third pass | this commit (mirror) | groups plan (its own routes) |
   |---|---|---|---|---|
-  | lo 00 | 3.2421 | 3.2261 (-0.50%) | 3.2259 (-0.50%) | 3.1619 (-2.47%) |
-  | lo 0F | 3.2927 | 3.2505 (-1.28%) | 3.2693 (-0.71%) | 3.2012 (-2.78%) |
-  | lo 70 | 3.4787 | 3.3932 (-2.46%) | 3.4159 (-1.81%) | 3.3598 (-3.42%) |
-  | lo 7F | 3.5444 | 3.4225 (-3.44%) | 3.4694 (-2.12%) | 3.4091 (-3.82%) |
-  | lo 88 | 3.5521 | 3.4428 (-3.08%) | 3.4804 (-2.02%) | 3.4220 (-3.66%) |
-  | lo EF | 3.8489 | 3.6307 (-5.67%) | 3.7246 (-3.23%) | 3.6715 (-4.61%) |
-  | lo FF | 3.8974 | 3.6641 (-5.99%) | 3.7663 (-3.36%) | 3.7135 (-4.72%) |
-  | hi 00 | 3.4423 | 3.3742 (-1.98%) | 3.3927 (-1.44%) | 3.3330 (-3.18%) |
-  | hi 7F | 3.8017 | 3.6044 (-5.19%) | 3.6852 (-3.06%) | 3.6308 (-4.49%) |
-  | hi 88 | 3.8072 | 3.6172 (-4.99%) | 3.6847 (-3.22%) | 3.6336 (-4.56%) |
-  | hi FF | 4.2169 | 3.8763 (-8.08%) | 4.0291 (-4.45%) | 3.9857 (-5.48%) |
+  | lo 00 | 3.2421 | 3.2261 (-0.50%) | 3.2260 (-0.50%) | 3.1621 (-2.47%) |
+  | lo 0F | 3.2927 | 3.2505 (-1.28%) | 3.2691 (-0.72%) | 3.2010 (-2.78%) |
+  | lo 70 | 3.4787 | 3.3932 (-2.46%) | 3.4184 (-1.73%) | 3.3609 (-3.39%) |
+  | lo 7F | 3.5444 | 3.4225 (-3.44%) | 3.4717 (-2.05%) | 3.4099 (-3.80%) |
+  | lo 88 | 3.5521 | 3.4428 (-3.08%) | 3.4810 (-2.00%) | 3.4222 (-3.66%) |
+  | lo EF | 3.8489 | 3.6307 (-5.67%) | 3.7261 (-3.19%) | 3.6719 (-4.60%) |
+  | lo FF | 3.8974 | 3.6641 (-5.99%) | 3.7666 (-3.36%) | 3.7136 (-4.72%) |
+  | hi 00 | 3.4423 | 3.3742 (-1.98%) | 3.3925 (-1.45%) | 3.3331 (-3.17%) |
+  | hi 7F | 3.8017 | 3.6044 (-5.19%) | 3.6873 (-3.01%) | 3.6315 (-4.48%) |
+  | hi 88 | 3.8072 | 3.6172 (-4.99%) | 3.6853 (-3.20%) | 3.6339 (-4.55%) |
+  | hi FF | 4.2169 | 3.8763 (-8.08%) | 4.0289 (-4.46%) | 3.9854 (-5.49%) |
   | span lo / hi | 1.202 / 1.225 | 1.136 / 1.149 | 1.168 / 1.188 | 1.174 / 1.196 |
-  | fine cover lo / hi | 1.614 / 1.737 | 1.002 / 1.040 | 1.457 / 1.654 | 1.372 / 1.628 |
+  | fine cover lo / hi | 1.614 / 1.737 | 1.002 / 1.040 | 1.530 / 1.736 | 1.394 / 1.575 |
 
   The groups plan's routes (66.6 / 57.0 pH) lower its whole tank. With the mirror's routes in the deck
-  it reads within 0.1% of the mirror at every code (lo FF 3.7670, hi FF 4.0275 GHz; span 1.167 /
-  1.187; fine cover 1.552 / 1.818).
+  it reads within 0.1% of the mirror at every code (lo FF 3.7671, hi FF 4.0272 GHz; span 1.167 /
+  1.187; fine cover 1.577 / 1.784).
 - Third pass (that pass's cells and layout, typ; `signoff sim` on an uncommitted copy of
   signoff/bhandclip.toml with the layout key, beside the schematic's; the rows stay on the schematic).
   The tank's shift: a deck of benches/dut.sp at en_ac = 1 with IACA's acmag 1 and `ac lin 3501 2.5e9
@@ -331,10 +334,10 @@ What the extraction did, where it ran:
 
   | range, code | schematic | extracted | shift |
   |---|---|---|---|
-  | lo 00 | 3.2413 GHz | 3.2252 GHz | -0.50% |
-  | lo FF | 3.8968 GHz | 3.6639 GHz | -5.98% |
-  | hi 00 | 3.4415 GHz | 3.3735 GHz | -1.98% |
-  | hi FF | 4.2169 GHz | 3.8767 GHz | -8.07% |
+  | lo 00 | 3.2413 GHz | 3.2252 GHz | 3.2260 (-0.50%) | 3.1621 (-2.47%) 
+  | lo FF | 3.8968 GHz | 3.6639 GHz | 3.7666 (-3.36%) | 3.7136 (-4.72%) 
+  | hi 00 | 3.4415 GHz | 3.3735 GHz | 3.3925 (-1.45%) | 3.3331 (-3.17%) 
+  | hi FF | 4.2169 GHz | 3.8767 GHz | 4.0289 (-4.46%) | 3.9854 (-5.49%) 
 
   The shift is largest where the units are off: with the couplings across the bank switches (a unit's
   xa to xb, na to nb) split to ground in a diagnostic copy of the netlist, lo FF reads -4.41% and hi FF

@@ -461,18 +461,21 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     its spines are about 100 and 170 um long.
     Result: na to nb 2.6 to 16.9 fF; fine cover 1.457 / 1.654 (lo / hi, typ, AC peaks at the EN
     operating point; README, Extraction).
+    The rows of switches, resistors, Cs and gate units then took the bits smallest first, which cut
+    the inner nodes' tracks by 15% (primary) and 9% (secondary). That gave fine cover 1.530 / 1.736,
+    with the other peaks within 0.08%.
     A trial with 0.9 um more between nodes of one side lowered every peak by 0.05 to 0.3% (more
     capacitance to VSS, channels taller, core 14 um wider and 45 um taller), so it was not kept; its
     fine cover rose to 1.50 / 1.78 only because its coarse steps grew.
 70. **Compact drain units (groups plan) did not move the tank.** Each unit is a column of its DA
     capacitor, switch and DB capacitor, in three groups of seven above the gm row. It shortens the
-    units' inner nodes (C0's xa from 108 to 66 fF in all), but with the same routes the tank agrees
+    units' inner nodes (C0's xa 56 fF in all, against 77), but with the same routes the tank agrees
     with the mirror's within 0.1% at every code.
     Cause: the bit nets still join all their units and their resistors through tracks and spines.
     What is left of the shift is all on the inner nodes: a diagnostic copy with every capacitance on
-    xa, xb, na and nb taken out reads +0.29% at lo 00 and +0.10% at lo FF against the schematic. With
-    only the couplings between a unit's two nodes taken out it reads -1.87% / -2.22% at lo / hi FF
-    (against -3.36% / -4.45%).
+    xa, xb, na and nb taken out reads +0.27% at lo 00 and +0.07% at lo FF against the schematic. With
+    only the couplings between a unit's two nodes taken out it reads -1.86% / -2.22% at lo / hi FF
+    (against -3.36% / -4.46%).
     The groups plan's routes as drawn count 66.6 / 57.0 pH and 0.135 / 0.208 ohm (the DA and DB bars
     side by side, each crossing the other's straps), and DA to DB gains 37 fF.
     Fix not made: the mirror stays drawn; the groups plan is in the script (`S(plan)`), DRC clean and
