@@ -244,8 +244,9 @@ The inner nodes, fourth pass (design failures 68 to 70). Extracted, merged netli
   Metal2 strips, 9.35 fF with the vias on a fifth of each strip at opposite ends, 8.7 fF with none.
 - Fewer, wider fingers do not help: 19.8, 19.9, 20.0 and 20.0 fF in 8, 4, 2 and 1 fingers, because
   the strips face each other along the whole width.
-- With the contacts on 70% of the width (diffcov 70): 7.0 fF. Not taken, because the contacts'
-  resistance is not in the C-only extraction.
+- With the contacts on 70% of the width (diffcov 70): 7.0 fF. In the whole core (a trial) that gives
+  lo FF -2.95% and hi FF -3.85% against the schematic. Not taken, because the contacts' resistance is
+  not in the C-only extraction.
 - To VSS: xa and xb 320 / 328 fF in all (the source stubs now cross the row; the sum counts the
   couplings under 1 fF that the merge splits to ground), na and nb 252 / 208 fF.
 

@@ -450,9 +450,10 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     because the strips face each other along the whole width.
     Fix: Via1 and Metal2 on a fifth of each strip, the drains' at one end and the sources' at the
     other, each terminal's stubs leaving on its own side of the row; 9.35 fF.
-    Result: xa to xb 9.6 to 9.7 fF a unit in the core, against 24 to 28 fF. Contacts on 70% of the
-    width would give 7.0 fF, but their resistance is not in the C-only extraction, so that was not
-    taken.
+    Result: xa to xb 9.6 to 9.8 fF a unit in the core, against 24 to 28 fF.
+    Contacts on 70% of the width (diffcov 70) would give 7.0 fF alone, 6.9 fF a C3 unit in the core,
+    and lo FF -2.95% / hi FF -3.85% against the schematic (span 1.173 / 1.194; this commit -3.36% /
+    -4.46%). It was not taken, because the contacts' resistance is not in the C-only extraction.
 69. **na and nb of one fine bit faced each other over about 400 um**, on neighbouring spines (sorted by
     name: n_f0a beside n_f0b) and on neighbouring tracks. Coupling 42 to 92 fF a bit, against Cs of
     8 fF a unit; fine cover 1.00 / 1.04 extracted against 1.61 / 1.74.
