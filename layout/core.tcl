@@ -74,6 +74,7 @@ set S(sw_vias) {viadrn +20 viasrc -20}
 # the banks' inner nodes: one side's (xa, na) tracks and spines apart from the other side's (xb, nb),
 # other nets between them or this gap, so that a unit's two nodes do not face each other
 set S(ab_gap) 2.5
+set S(ab_trk_w) 0.24                                  ;# their tracks' and spines' width
 set S(cap_dummy) 1                                                        ;# dummy units at row ends
 # drivers of both banks
 set S(drv_w) {p1 2 n1_bp 1 n1_bs 1 p2 2 n2 1}
@@ -451,7 +452,12 @@ proc stack {from to x y} { for {set n $from} {$n < $to} {incr n} { via $n $x $y 
 proc via5 {x y} { sq metal6 $x $y 1.64; sq metal5 $x $y 0.82; sq via5 $x $y 0.62 }
 # Metal2 down to a substrate contact (VSS) at x y
 proc subtie {x y} { sq via1 $x $y 0.28; sq metal1 $x $y 0.5; sq psubdiffcont $x $y 0.36; sq psubdiff $x $y 0.8 }
-proc trkw {net} { global S; expr {[dict exists $S(wide_trk) $net] ? [dict get $S(wide_trk) $net] : $S(trk_w)} }
+proc trkw {net} {
+    global S
+    if {[dict exists $S(wide_trk) $net]} { return [dict get $S(wide_trk) $net] }
+    # the banks' inner nodes carry no current along their tracks (a bit's units are alike): narrow
+    expr {[abside $net] ne "" ? $S(ab_trk_w) : $S(trk_w)}
+}
 
 # generate a device with its lower left at x y; return its cell and box
 proc gen {inst gen par x y} {

@@ -142,7 +142,8 @@ and the rows are lists of devices built from that table.
   at the other, so that drain stubs leave the row on one side and source stubs on the other (the gate's
   Via1 over a strip whose stub leaves on the far side). The banks' inner nodes are kept apart by side:
   in every channel and among the spines the a side (xa, na) comes first, other nets next, the b side
-  (xb, nb) last, with 2.5 um between the two sides where they meet. The rows of switches, resistors,
+  (xb, nb) last, with 2.5 um between the two sides where they meet; their tracks and spines are 0.24 um
+  wide (0.38 for other nets), as they carry no current along them (a bit's units are alike). The rows of switches, resistors,
   Cs and gate units take the bits smallest first (each row's largest bit at its right end), since every
   bit's track runs from the spines at the left to its farthest unit.
 - A second floorplan, `set S(plan) groups` (not the one drawn; see below): each primary unit a column
@@ -157,11 +158,11 @@ and the rows are lists of devices built from that table.
 
 Checks (`make drc lvs pex`, each `signoff run signoff/core.toml --only GROUP`, on the cells listed under
 "Cell version" below): KLayout DRC with the kit's deck, no violation; LVS, 140 devices (parallel units
-merged) and 19 ports match; extraction 6.97 pF of wiring capacitance; area 416,980 um2 (391 x 1067 um,
+merged) and 19 ports match; extraction 6.65 pF of wiring capacitance; area 410,620 um2 (389 x 1057 um,
 the tail's 48 filter units and the banks' 96 um rppd rows the most of it). Fourth pass (`signoff run
 signoff/core.toml` on this commit, 2026-12-21): DRC clean, LVS 2 of 2, pex; rows cm_drain and cm_gate
-open as below (0.689 to 0.721 pF and 0.538 to 0.545 pF). The groups plan (`S(plan) groups`): DRC clean,
-LVS 2 of 2, 391 x 1088 um.
+open as below (0.679 to 0.712 pF and 0.537 to 0.544 pF). The groups plan (`S(plan) groups`): DRC clean,
+LVS 2 of 2, 389 x 1079 um.
 
 Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
 route from its port to its farthest unit and writes them as lumped L and R into `cells/core_routes.sp`
@@ -197,7 +198,7 @@ sheet). The mirror cannot carry it: DA and DB lie on opposite sides of the gm ro
 (fourth pass, design failures 70 and 71) puts each unit's DA capacitor, switch and DB capacitor in one
 column, which a stacked floorplan needs, but it is not stacked yet: DA on a TopMetal2 bar 15 um left
 of the axis, DB on one 15 um right, each crossing the other net's straps (TopMetal1 alone). Its routes
-count 66.6 / 57.0 pH and 0.135 / 0.208 ohm (GA / GB 20.6 / 20.4 pH, 0.087 / 0.088 ohm), twice the
+count 65.8 / 56.5 pH and 0.134 / 0.207 ohm (GA / GB 20.7 / 20.2 pH, 0.087 / 0.087 ohm), twice the
 mirror's, so the mirror stays drawn. Two findings bound the stacked version (computed, not drawn):
 - DB's TopMetal1 sheet is choked in every DA row: each DA plate needs its own TopMetal1 island (the
   MIM's top plate reaches TopMetal1 by TopVia1) and 1.64 um of space round it. At the 16.75 um pitch
@@ -221,8 +222,8 @@ corner's models, temperature and supply:
 
 | figure | budget | extracted: typ, slow_cold, fast_hot | schematic: typ, slow_cold, fast_hot |
 |---|---|---|---|
-| a drain | about 0.55 pF | 0.705, 0.721, 0.689 pF (groups: 0.700, 0.717, 0.684) | 0.546, 0.558, 0.531 pF |
-| a gate | about 0.22 pF | 0.541, 0.538, 0.545 pF (groups: 0.531, 0.528, 0.535) | 0.506, 0.502, 0.513 pF |
+| a drain | about 0.55 pF | 0.696, 0.712, 0.679 pF (groups: 0.696, 0.712, 0.680) | 0.546, 0.558, 0.531 pF |
+| a gate | about 0.22 pF | 0.539, 0.537, 0.544 pF (groups: 0.530, 0.527, 0.534) | 0.506, 0.502, 0.513 pF |
 
 (third pass: 0.708, 0.722, 0.692 and 0.544, 0.541, 0.548 pF; the paragraph below is the third pass's.)
 
@@ -238,29 +239,29 @@ second review case 1).
 
 The inner nodes, fourth pass (design failures 68 to 70). Extracted, merged netlist, typ, before / after:
 
-- Couplings across the switches: xa to xb 24.3 / 9.6 fF a BAND unit, 28.4 / 9.8 a C3 unit, 25.3 / 9.6
-  for C0; na to nb 53.3 / 2.2 fF for F0 (one unit), 92.4 / 17.1 fF for F3 (eight units).
+- Couplings across the switches: xa to xb 24.3 / 9.6 fF a BAND unit, 28.4 / 9.7 a C3 unit, 25.3 / 9.5
+  for C0; na to nb 53.3 / 2.1 fF for F0 (one unit), 92.4 / 16.7 fF for F3 (eight units).
 - One 60 um switch extracted alone by Magic, drain to source: 19.8 fF with the generator's full
   Metal2 strips, 9.35 fF with the vias on a fifth of each strip at opposite ends, 8.7 fF with none.
 - Fewer, wider fingers do not help: 19.8, 19.9, 20.0 and 20.0 fF in 8, 4, 2 and 1 fingers, because
   the strips face each other along the whole width.
-- With the contacts on 70% of the width (diffcov 70): 7.0 fF. In the whole core (a trial) that gives
-  lo FF -2.95% and hi FF -3.85% against the schematic. Not taken, because the contacts' resistance is
-  not in the C-only extraction.
-- To VSS: xa and xb 320 / 328 fF in all (the source stubs now cross the row; the sum counts the
-  couplings under 1 fF that the merge splits to ground), na and nb 252 / 208 fF.
+- With the contacts on 70% of the width (diffcov 70): 7.0 fF. In a trial on the whole core (the layout
+  before the narrow tracks below, which read -3.36% and -4.46%) it gave lo FF -2.95% and hi FF -3.85%
+  against the schematic. Not taken, because the contacts' resistance is not in the C-only extraction.
+- To VSS: xa and xb 320 / 310 fF in all (the sum counts the couplings under 1 fF that the merge
+  splits to ground), na and nb 252 / 195 fF.
 
-The groups plan shortens the drain units' inner nodes (C0's xa 56 fF in all, against 77 in the
-mirror). With the
-same routes in the deck, its tank agrees with the mirror's within 0.1% at every code measured.
+The groups plan shortens the drain units' inner nodes (C0's xa 54 fF in all, against 75 in the
+mirror). With the same routes in the deck, its tank agrees with the mirror's within 0.11% at every code
+measured.
 
 What remains of the tank's shift is all on the inner nodes. Two diagnostic copies of the extracted
 netlist, against the schematic:
 
-- Every capacitance on xa, xb, na and nb taken out: the tank reads +0.27% at lo 00 and +0.07% at lo
-  FF (hi: +0.20% and -0.04%).
-- Only the couplings between a unit's two nodes taken out: -1.86% at lo FF and -2.22% at hi FF,
-  against -3.36% and -4.46% with them.
+- Every capacitance on xa, xb, na and nb taken out: the tank reads +0.32% at lo 00 and +0.12% at lo
+  FF (hi: +0.25% and +0.01%).
+- Only the couplings between a unit's two nodes taken out: -1.74% at lo FF and -2.09% at hi FF,
+  against -3.24% and -4.33% with them.
 
 The across-switch couplings (now mostly the switch's own strips) and the nodes' capacitance to ground
 each cost about half.
@@ -311,23 +312,23 @@ What the extraction did, where it ran:
 
   | range, code | schematic | third pass | this commit (mirror) | groups plan (its own routes) |
   |---|---|---|---|---|
-  | lo 00 | 3.2421 | 3.2261 (-0.50%) | 3.2260 (-0.50%) | 3.1621 (-2.47%) |
-  | lo 0F | 3.2927 | 3.2505 (-1.28%) | 3.2691 (-0.72%) | 3.2010 (-2.78%) |
-  | lo 70 | 3.4787 | 3.3932 (-2.46%) | 3.4184 (-1.73%) | 3.3609 (-3.39%) |
-  | lo 7F | 3.5444 | 3.4225 (-3.44%) | 3.4717 (-2.05%) | 3.4099 (-3.80%) |
-  | lo 88 | 3.5521 | 3.4428 (-3.08%) | 3.4810 (-2.00%) | 3.4222 (-3.66%) |
-  | lo EF | 3.8489 | 3.6307 (-5.67%) | 3.7261 (-3.19%) | 3.6719 (-4.60%) |
-  | lo FF | 3.8974 | 3.6641 (-5.99%) | 3.7666 (-3.36%) | 3.7136 (-4.72%) |
-  | hi 00 | 3.4423 | 3.3742 (-1.98%) | 3.3925 (-1.45%) | 3.3331 (-3.17%) |
-  | hi 7F | 3.8017 | 3.6044 (-5.19%) | 3.6873 (-3.01%) | 3.6315 (-4.48%) |
-  | hi 88 | 3.8072 | 3.6172 (-4.99%) | 3.6853 (-3.20%) | 3.6339 (-4.55%) |
-  | hi FF | 4.2169 | 3.8763 (-8.08%) | 4.0289 (-4.46%) | 3.9854 (-5.49%) |
-  | span lo / hi | 1.202 / 1.225 | 1.136 / 1.149 | 1.168 / 1.188 | 1.174 / 1.196 |
-  | fine cover lo / hi | 1.614 / 1.737 | 1.002 / 1.040 | 1.530 / 1.736 | 1.394 / 1.575 |
+  | lo 00 | 3.2421 | 3.2261 (-0.50%) | 3.2278 (-0.44%) | 3.1635 (-2.42%) |
+  | lo 0F | 3.2927 | 3.2505 (-1.28%) | 3.2714 (-0.65%) | 3.2029 (-2.73%) |
+  | lo 70 | 3.4787 | 3.3932 (-2.46%) | 3.4211 (-1.66%) | 3.3628 (-3.33%) |
+  | lo 7F | 3.5444 | 3.4225 (-3.44%) | 3.4751 (-1.96%) | 3.4124 (-3.72%) |
+  | lo 88 | 3.5521 | 3.4428 (-3.08%) | 3.4838 (-1.92%) | 3.4243 (-3.60%) |
+  | lo EF | 3.8489 | 3.6307 (-5.67%) | 3.7303 (-3.08%) | 3.6749 (-4.52%) |
+  | lo FF | 3.8974 | 3.6641 (-5.99%) | 3.7710 (-3.24%) | 3.7167 (-4.63%) |
+  | hi 00 | 3.4423 | 3.3742 (-1.98%) | 3.3948 (-1.38%) | 3.3348 (-3.12%) |
+  | hi 7F | 3.8017 | 3.6044 (-5.19%) | 3.6913 (-2.90%) | 3.6344 (-4.40%) |
+  | hi 88 | 3.8072 | 3.6172 (-4.99%) | 3.6888 (-3.11%) | 3.6363 (-4.49%) |
+  | hi FF | 4.2169 | 3.8763 (-8.08%) | 4.0343 (-4.33%) | 3.9891 (-5.40%) |
+  | span lo / hi | 1.202 / 1.225 | 1.136 / 1.149 | 1.168 / 1.188 | 1.175 / 1.196 |
+  | fine cover lo / hi | 1.614 / 1.737 | 1.002 / 1.040 | 1.555 / 1.751 | 1.414 / 1.588 |
 
-  The groups plan's routes (66.6 / 57.0 pH) lower its whole tank. With the mirror's routes in the deck
-  it reads within 0.1% of the mirror at every code (lo FF 3.7671, hi FF 4.0272 GHz; span 1.167 /
-  1.187; fine cover 1.577 / 1.784).
+  The groups plan's routes (65.8 / 56.5 pH) lower its whole tank. With the mirror's routes in the deck
+  it reads within 0.11% of the mirror at every code (lo FF 3.7696, hi FF 4.0303 GHz; span 1.168 /
+  1.187; fine cover 1.598 / 1.797).
 - Third pass (that pass's cells and layout, typ; `signoff sim` on an uncommitted copy of
   signoff/bhandclip.toml with the layout key, beside the schematic's; the rows stay on the schematic).
   The tank's shift: a deck of benches/dut.sp at en_ac = 1 with IACA's acmag 1 and `ac lin 3501 2.5e9
@@ -335,10 +336,10 @@ What the extraction did, where it ran:
 
   | range, code | schematic | extracted | shift |
   |---|---|---|---|
-  | lo 00 | 3.2413 GHz | 3.2252 GHz | 3.2260 (-0.50%) | 3.1621 (-2.47%) 
-  | lo FF | 3.8968 GHz | 3.6639 GHz | 3.7666 (-3.36%) | 3.7136 (-4.72%) 
-  | hi 00 | 3.4415 GHz | 3.3735 GHz | 3.3925 (-1.45%) | 3.3331 (-3.17%) 
-  | hi FF | 4.2169 GHz | 3.8767 GHz | 4.0289 (-4.46%) | 3.9854 (-5.49%) 
+  | lo 00 | 3.2413 GHz | 3.2252 GHz | 3.2278 (-0.44%) | 3.1635 (-2.42%) 
+  | lo FF | 3.8968 GHz | 3.6639 GHz | 3.7710 (-3.24%) | 3.7167 (-4.63%) 
+  | hi 00 | 3.4415 GHz | 3.3735 GHz | 3.3948 (-1.38%) | 3.3348 (-3.12%) 
+  | hi FF | 4.2169 GHz | 3.8767 GHz | 4.0343 (-4.33%) | 3.9891 (-5.40%) 
 
   The shift is largest where the units are off: with the couplings across the bank switches (a unit's
   xa to xb, na to nb) split to ground in a diagnostic copy of the netlist, lo FF reads -4.41% and hi FF

@@ -450,10 +450,10 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     because the strips face each other along the whole width.
     Fix: Via1 and Metal2 on a fifth of each strip, the drains' at one end and the sources' at the
     other, each terminal's stubs leaving on its own side of the row; 9.35 fF.
-    Result: xa to xb 9.6 to 9.8 fF a unit in the core, against 24 to 28 fF.
+    Result: xa to xb 9.5 to 9.7 fF a unit in the core, against 24 to 28 fF.
     Contacts on 70% of the width (diffcov 70) would give 7.0 fF alone, 6.9 fF a C3 unit in the core,
-    and lo FF -2.95% / hi FF -3.85% against the schematic (span 1.173 / 1.194; this commit -3.36% /
-    -4.46%). It was not taken, because the contacts' resistance is not in the C-only extraction.
+    and lo FF -2.95% / hi FF -3.85% against the schematic (span 1.173 / 1.194; the same layout without
+    it -3.36% / -4.46%). It was not taken, because the contacts' resistance is not in the C-only extraction.
 69. **na and nb of one fine bit faced each other over about 400 um**, on neighbouring spines (sorted by
     name: n_f0a beside n_f0b) and on neighbouring tracks. Coupling 42 to 92 fF a bit, against Cs of
     8 fF a unit; fine cover 1.00 / 1.04 extracted against 1.61 / 1.74.
@@ -464,20 +464,21 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     operating point; README, Extraction).
     The rows of switches, resistors, Cs and gate units then took the bits smallest first, which cut
     the inner nodes' tracks by 15% (primary) and 9% (secondary). That gave fine cover 1.530 / 1.736,
-    with the other peaks within 0.08%.
+    with the other peaks within 0.08%. The inner nodes' tracks and spines at 0.24 um (0.38 before)
+    raised every peak by 0.05 to 0.13%: lo / hi FF -3.24% / -4.33%, fine cover 1.555 / 1.751.
     A trial with 0.9 um more between nodes of one side lowered every peak by 0.05 to 0.3% (more
     capacitance to VSS, channels taller, core 14 um wider and 45 um taller), so it was not kept; its
     fine cover rose to 1.50 / 1.78 only because its coarse steps grew.
 70. **Compact drain units (groups plan) did not move the tank.** Each unit is a column of its DA
     capacitor, switch and DB capacitor, in three groups of seven above the gm row. It shortens the
-    units' inner nodes (C0's xa 56 fF in all, against 77), but with the same routes the tank agrees
-    with the mirror's within 0.1% at every code.
+    units' inner nodes (C0's xa 54 fF in all, against 75), but with the same routes the tank agrees
+    with the mirror's within 0.11% at every code.
     Cause: the bit nets still join all their units and their resistors through tracks and spines.
     What is left of the shift is all on the inner nodes: a diagnostic copy with every capacitance on
-    xa, xb, na and nb taken out reads +0.27% at lo 00 and +0.07% at lo FF against the schematic. With
-    only the couplings between a unit's two nodes taken out it reads -1.86% / -2.22% at lo / hi FF
-    (against -3.36% / -4.46%).
-    The groups plan's routes as drawn count 66.6 / 57.0 pH and 0.135 / 0.208 ohm (the DA and DB bars
+    xa, xb, na and nb taken out reads +0.32% at lo 00 and +0.12% at lo FF against the schematic. With
+    only the couplings between a unit's two nodes taken out it reads -1.74% / -2.09% at lo / hi FF
+    (against -3.24% / -4.33%).
+    The groups plan's routes as drawn count 65.8 / 56.5 pH and 0.134 / 0.207 ohm (the DA and DB bars
     side by side, each crossing the other's straps), and DA to DB gains 37 fF.
     Fix not made: the mirror stays drawn; the groups plan is in the script (`S(plan)`), DRC clean and
     LVS matching.
