@@ -177,7 +177,7 @@ L and by R is written:
 | side | L | R | farthest unit (by L) | budget |
 |---|---|---|---|---|
 | DA / DB | 28.6 / 25.4 pH | 0.039 / 0.035 ohm | DA: the gm row's farthest DA finger, 51 um of bar, 24 um of band; DB: the outer unit of the outermost DB row, 20 um of bar, 46 um of strap | <= 10 pH, <= 0.05 ohm |
-| GA / GB | 21.0 / 14.5 pH | 0.086 / 0.069 ohm | GA: the outer A finger, 38 um along the gate strap; GB: the outer unit of the outer GB row | <= 10 pH, <= 0.05 ohm |
+| GA / GB | 21.0 / 14.5 pH | 0.086 / 0.069 ohm | GA: the outer A finger, 38 um along the gate strap; GB: the gm row's farthest GB finger, 11 um of bar, 26 um of strap (by R the outer unit of the outer GB row) | <= 10 pH, <= 0.05 ohm |
 
 (first pass: 38.5 / 37.3 and 25.7 / 16.5 pH, 0.048 / 0.048 and 0.15 / 0.11 ohm; third pass: 29.0 / 25.7 and
 21.0 / 14.5 pH, 0.040 / 0.035 and 0.086 / 0.068 ohm, the fourth pass's narrower channels moving the
