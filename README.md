@@ -243,10 +243,11 @@ The inner nodes, fourth pass (design failures 68 to 70). Extracted, merged netli
 - Couplings across the switches: xa to xb 24.3 / 9.6 fF a BAND unit, 28.4 / 9.7 a C3 unit, 25.3 / 9.5
   for C0; na to nb 53.3 / 2.1 fF for F0 (one unit), 92.4 / 16.7 fF for F3 (eight units).
 - One 60 um switch extracted alone by Magic, drain to source: 19.8 fF with the generator's full
-  Metal2 strips, 9.35 fF with the vias on a fifth of each strip at opposite ends, 8.7 fF with none.
+  Metal2 strips, 9.35 fF with the vias on a fifth of each strip at opposite ends, 8.7 fF with none
+  (the secondary bank's 8 um switch: 2.60 and 1.23 fF).
 - Fewer, wider fingers do not help: 19.8, 19.9, 20.0 and 20.0 fF in 8, 4, 2 and 1 fingers, because
   the strips face each other along the whole width.
-- With the contacts on 70% of the width (diffcov 70): 7.0 fF. In a trial on the whole core (the layout
+- With the contacts on 70% of the width (diffcov 70): 6.5 fF. In a trial on the whole core (the layout
   before the narrow tracks below, which read -3.36% and -4.46%) it gave lo FF -2.95% and hi FF -3.85%
   against the schematic. Not taken, because the contacts' resistance is not in the C-only extraction.
 - To VSS: xa and xb 320 / 310 fF in all (the sum counts the couplings under 1 fF that the merge

@@ -449,9 +449,10 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     Fewer, wider fingers do not change it: 19.8, 19.9, 20.0 and 20.0 fF in 8, 4, 2 and 1 fingers,
     because the strips face each other along the whole width.
     Fix: Via1 and Metal2 on a fifth of each strip, the drains' at one end and the sources' at the
-    other, each terminal's stubs leaving on its own side of the row; 9.35 fF.
+    other, each terminal's stubs leaving on its own side of the row; 9.35 fF (the secondary bank's
+    8 um switch: 2.60 to 1.23 fF).
     Result: xa to xb 9.5 to 9.7 fF a unit in the core, against 24 to 28 fF.
-    Contacts on 70% of the width (diffcov 70) would give 7.0 fF alone, 6.9 fF a C3 unit in the core,
+    Contacts on 70% of the width (diffcov 70) would give 6.5 fF alone, 6.9 fF a C3 unit in the core,
     and lo FF -2.95% / hi FF -3.85% against the schematic (span 1.173 / 1.194; the same layout without
     it -3.36% / -4.46%). It was not taken, because the contacts' resistance is not in the C-only extraction.
 69. **na and nb of one fine bit faced each other over about 400 um**, on neighbouring spines (sorted by
