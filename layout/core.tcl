@@ -41,6 +41,15 @@ set S(en_devs) {
 set S(bp_bits) {band 6 c3 8 c2 4 c1 2 c0 1}
 set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 7   ;# units a row
 set S(bp_sw_w) 7.5; set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13                  ;# 60u in 8 fingers
+# the drain side's floorplan: mirror (DA units, GA units, the gm row, GB units, DB units; the primary
+# bank's switches in one row below) or groups (each unit a column: its DA capacitor, its switch below it,
+# its DB capacitor below that, every second group upside down; a group of units is three such rows above
+# the gm row, each inner node in the channel between its capacitor's row and the switches'; the gate
+# units below the gm row; the primary bank's resistors and drivers above the groups). Measured (extracted
+# core, AC at the EN operating point, typ): with the same routes the two plans' tanks agree within 0.1%;
+# groups' routes, as counted, are twice mirror's (README, Layout)
+set S(plan) mirror
+set S(bp_vias) {viadrn -20 viasrc +20}                 ;# groups: the switch's drains up (xa), sources down
 set S(bp_rg_l) 19.2; set S(bp_rx_l) 96; set S(bp_rvm_l) 77
 # bank_pri's low rail VL for its on units' nodes, as bank_sec's below: {rvm2 l rvl l cvl w}
 set S(bp_vl) {rvm2 61.6 rvl 15.4 cvl 18.3}
@@ -50,9 +59,22 @@ set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
 set S(bs_ca) 2.9; set S(bs_cs) 2.31; set S(bs_vm) 10; set S(bs_row) 8      ;# units a row
 set S(bs_sw_w) 4; set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13                    ;# 8u in 2 fingers
 set S(bs_rg_l) 96; set S(bs_rn_l) 96; set S(bs_rvm_l) 77
+# the secondary bank's rows above the DA units (1), nearest to the GA and GB units whose inner nodes they
+# take, or below the primary bank's (0): their na, nb spines about 100 and 170 um long, not about 400
+set S(bs_top) [expr {$S(plan) eq "mirror"}]
 # a low rail VL for the on units' nodes (the on drivers' sources): {} for none (on nodes at VSS), or the
 # divider's lengths and VL's capacitor: {rvm2 l rvl l cvl w}, VDD - rvm1 - VM - rvm2 - VL - rvl - VSS
 set S(bs_vl) {rvm2 51 rvl 25.8 cvl 10}
+# the bank switches' strips: Via1 and Metal2 on a fifth of each strip, the drains' at the bottom end and
+# the sources' at the top, so that drain stubs leave downward and source stubs upward. The generator's
+# full Metal2 strips doubled the drain-to-source coupling: one 60 um switch alone (Magic, C only) 19.8 fF
+# with full strips, 9.4 fF so (8.7 with no Metal2 on the strips); fewer, wider fingers do not change it
+# (19.8, 19.9, 20.0, 20.0 fF in 8, 4, 2, 1 fingers: the strips' facing length is the width)
+set S(sw_vias) {viadrn +20 viasrc -20}
+# the banks' inner nodes: one side's (xa, na) tracks and spines apart from the other side's (xb, nb),
+# other nets between them or this gap, so that a unit's two nodes do not face each other
+set S(ab_gap) 2.5
+set S(ab_trk_w) 0.24                                  ;# their tracks' and spines' width
 set S(cap_dummy) 1                                                        ;# dummy units at row ends
 # drivers of both banks
 set S(drv_w) {p1 2 n1_bp 1 n1_bs 1 p2 2 n2 1}
@@ -61,12 +83,18 @@ set S(pitch_gap) 0.45; set S(trk_w) 0.38; set S(stub_w) 0.2; set S(via) 0.28; se
 set S(spine_gap) 0.7; set S(gap) 1.2; set S(row_gap) 1.5; set S(tap_every) 15; set S(ntie) 2.4
 set S(wide_trk) {VSS 1.2 ND 1.6 VDD 0.8 ENB2 0.5}     ;# track and spine widths of the current nets
 set S(strap_max) 28; set S(strap_min) 6.0          ;# TopMetal1 straps over a row of units
-# TopMetal2 bars: x from the axis and width; rows of a net's units are centred on its bar
-set S(bar) {DA {0 28} DB {0 28} GA {-23 12} GB {-23 12}}
-# the drain side's straps and bands carry TopMetal2 over their TopMetal1 (the bars cross no other)
-set S(tm2) {DA DB}
-# nets whose straps are joined into one sheet over their units (TopMetal1, and TopMetal2 where above)
-set S(sheet) {DA DB GA GB}
+# TopMetal2 bars: x from the axis and width; rows of a net's units are centred on its bar (groups: on
+# the axis)
+# tm2: the nets whose straps and bands carry TopMetal2 over their TopMetal1 (mirror: the drain side; the
+# bars cross no other); tm2band: bands only (groups: DA's, which the DA bar reaches over DB's band)
+# sheet: the nets whose straps are joined into one sheet over their units (TopMetal1)
+if {$S(plan) eq "mirror"} {
+    set S(bar) {DA {0 28} DB {0 28} GA {-23 12} GB {-23 12}}
+    set S(tm2) {DA DB}; set S(tm2band) {}; set S(sheet) {DA DB GA GB}
+} else {
+    set S(bar) {DA {-15 26} DB {15 26} GA {-23 12} GB {23 12}}
+    set S(tm2) {}; set S(tm2band) {DA}; set S(sheet) {GA GB}
+}
 set S(band) 3.2;  set S(band_h) 2.6; set S(tband_h) 2.0                  ;# gm row bands from its centre
 set S(gstrap_h) 8.0; set S(gstrap_gap) 1.8
 # route parasitics: sheet resistance (ohm/sq, typical, the kit's extraction rules) and thickness (um)
@@ -85,6 +113,34 @@ proc nmos {inst w l nf d g s {hv 0}} {
 }
 proc pmos {inst w l nf d g s b} {
     list $inst sg13_lv_pmos [list w $w l $l nf $nf] [list D $d S $s G $g B $b]
+}
+# a bank switch: its strips' vias at opposite ends (S(sw_vias)); sources up, drains down
+proc swvias {dv {vias {}}} {
+    if {![llength $vias]} { set vias $::S(sw_vias) }
+    lset dv 2 [dict merge [lindex $dv 2] $vias]; return $dv
+}
+# the terminal (D or S) whose strips' vias sit at the top end, so that its stubs leave upward; "" for none
+proc splitsd {par} {
+    foreach t {D S} k {viadrn viasrc} { if {[dict exists $par $k] && [string index [dict get $par $k] 0] eq "-"} { return $t } }
+    return ""
+}
+# side of a bank's inner node: a (xa, n_*a), b (xb, n_*b), or none; channels and spines keep a and b apart
+proc abside {net} {
+    if {[regexp {^(xa_|n_.*a$)} $net]} { return a }
+    if {[regexp {^(xb_|n_.*b$)} $net]} { return b }
+    return ""
+}
+# a channel's or the spines' order: side a first, other nets, side b last (by name within each); each
+# net with the extra gap before it (S(ab_gap) where side b follows side a directly)
+proc aborder {nets} {
+    set g {a {} "" {} b {}}
+    foreach n [lsort -unique $nets] { dict lappend g [abside $n] $n }
+    set o {}; set prev ""
+    foreach n [concat [dict get $g a] [dict get $g ""] [dict get $g b]] {
+        lappend o $n [expr {$prev eq "a" && [abside $n] eq "b" ? $::S(ab_gap) : 0.0}]
+        set prev [abside $n]
+    }
+    return $o
 }
 proc res {inst l a b {gen rppd}} { list $inst $gen [list w 0.5 l $l] [list R1 $a R2 $b] }
 proc cap {inst w top bot} { list $inst cap_cmim [list w $w l $w] [list C1 $top C2 $bot] }
@@ -108,15 +164,19 @@ proc mirror {left right} { concat $left [list [gap 3.0]] [lreverse $right] }
 proc chunks {l n} { set o {}; for {set i 0} {$i < [llength $l]} {incr i $n} { lappend o [lrange $l $i [expr {$i + $n - 1}]] }; return $o }
 
 # The tank's rows, mirrored about the gm row: DA units, GA units, the gm row, GB units, DB units.
-# Each unit row sits under its net's strap, centred on that net's bar.
+# Each unit row sits under its net's strap, centred on that net's bar; the gate units' rows take the
+# largest bit first, each row its smaller bits at the left, nearest the spines.
 foreach side {a b} net {GA GB} {
     set u($net) {}
     foreach {b n} $S(bs_bits) {
         for {set i 0} {$i < $n} {incr i} { lappend u($net) [cap ca_${b}${side}$i $S(bs_ca) $net n_$b$side] }
     }
 }
+# rows of the banks' switches, resistors and gate units take the bits smallest first: each bit's tracks
+# run from the spines at the left to its farthest unit, so the largest bit goes last
+proc upbits {bits} { lsort -stride 2 -index 1 -integer $bits }
 set units {}
-foreach {b n} $S(bp_bits) { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
+foreach {b n} [upbits $S(bp_bits)] { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
 # the drain-side units on a common centroid: slots taken in point-mirrored pairs from the array's centre
 # outward, each bit's units in pairs (an odd one on the centre slot), bits in turn
 proc centroid {bits ncol} {
@@ -159,11 +219,47 @@ foreach side {a b} net {DA DB} {
     set u($net) {}
     foreach un $cunits { lassign $un b i; lappend u($net) [cap c${side}_${b}$i $S(bp_cw) $net x${side}_$b] }
 }
-# the fixed capacitor (DA to DB) ends the DA row next to the gm row, its bottom plate (DB) on a track
-set rl [chunks $u(DA) $S(bp_row)]
-lset rl end [concat [lindex $rl end] [list [cap cfix $S(bp_fix) DA DB]]]
-foreach c $rl { row da[llength $ROWS] $c [list strap DA] }
-foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] $c [list strap GA] }
+# mirror: the fixed capacitor (DA to DB) ends the DA row next to the gm row, its bottom plate (DB) on a
+# track
+if {$S(plan) eq "mirror"} {
+    set rl [chunks $u(DA) $S(bp_row)]
+    lset rl end [concat [lindex $rl end] [list [cap cfix $S(bp_fix) DA DB]]]
+    foreach c $rl { row da[llength $ROWS] $c [list strap DA] }
+    foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] [lreverse $c] [list strap GA] }
+}
+# groups: the drain array, groups of units, each three rows on the axis: DA capacitors (under DA's
+# strap), the units' switches, each under its DA capacitor, and the DB capacitors (under DB's strap)
+# under them; the fixed capacitor (DA to DB, its bottom plate on a track) ends the last group's DA row
+set ga_ 0
+set rl [expr {$S(plan) eq "groups" ? [chunks $cunits $S(bp_row)] : {}}]
+foreach c $rl {
+    set g [incr ga_]
+    set da {}; set sw {}; set db {}
+    foreach un $c {
+        lassign $un b i
+        lappend da [cap ca_${b}$i $S(bp_cw) DA xa_$b]
+        # a flipped group's switches: sources (xb) up, drains (xa) down
+        set vias [expr {$g % 2 ? $S(bp_vias) : [list viadrn [dict get $S(bp_vias) viasrc] viasrc [dict get $S(bp_vias) viadrn]]}]
+        lappend sw [swvias [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b] $vias]
+        lappend db [cap cb_${b}$i $S(bp_cw) DB xb_$b]
+    }
+    if {$c eq [lindex $rl end]} {
+        lappend da [cap cfix $S(bp_fix) DA DB]; lappend sw [gap 0]; lappend db [gap 0]
+    }
+    # every second group flipped (DB capacitors on top), so that neighbouring groups face each other with
+    # straps of one net: DA's straps never beside DB's
+    set sw [concat [list [gap 0]] $sw [list [gap 0]]]
+    if {$g % 2} {
+        row pa$g $da [list strap DA axis 0]
+        # the end slots of the capacitor rows' dummies stay empty
+        row ps$g $sw [list align pa$g alignoff 1.6 upto 1]
+        row pb$g $db [list strap DB axis 0 align pa$g upto 1]
+    } else {
+        row pb$g $db [list strap DB axis 0]
+        row ps$g $sw [list align pb$g alignoff 1.6 upto 1]
+        row pa$g $da [list strap DA axis 0 align pb$g upto 1]
+    }
+}
 
 # gm pair, ABBA (A: M1, drain DA, gate GA at the top; B: M2, drain DB, gate GB at the bottom), a dummy
 # unit at each end, the EN switch units at both ends on the same T band
@@ -172,26 +268,39 @@ for {set i 0} {$i < $S(me_units) / 2} {incr i} { lappend d [nmos me$i $S(me_w) $
 lappend d [nmos gmdl $S(gm_w) $S(gm_l) 2 VSS VSS VSS 1]
 for {set i 0} {$i < $S(gm_units)} {incr i} {
     foreach s [expr {$i % 2 ? {B A} : {A B}}] {
-        if {$s eq "A"} { lappend d [nmos gm1_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GA DA 1]
+        if {$s eq "A"} {
+            set dv [nmos gm1_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GA DA 1]
+            # groups: both gate straps on the gate side, the A units' gates at the bottom too
+            if {$S(plan) eq "groups"} { set dv [lreplace $dv 2 2 [list w $S(gm_w) l $S(gm_l) nf $S(gm_nf) topc 0 botc 1]] }
+            lappend d $dv
         } else {         lappend d [lreplace [nmos gm2_$i $S(gm_w) $S(gm_l) $S(gm_nf) T GB DB 1] 2 2 \
                              [list w $S(gm_w) l $S(gm_l) nf $S(gm_nf) topc 0 botc 1]] }
     }
 }
 lappend d [nmos gmdr $S(gm_w) $S(gm_l) 2 VSS VSS VSS 1]
 for {set i [expr {$S(me_units) / 2}]} {$i < $S(me_units)} {incr i} { lappend d [nmos me$i $S(me_w) $S(me_l) $S(me_nf) ND ENB2 T] }
-row gm $d [list bands [list DA $S(band) metal6 T 0 metal4 DB -$S(band) metal6] gstraps {GA up GB dn}]
-
-foreach c [lreverse [chunks $u(GB) $S(bs_row)]] { row gb[llength $ROWS] $c [list strap GB] }
-foreach c [lreverse [chunks $u(DB) $S(bp_row)]] { row db[llength $ROWS] $c [list strap DB] }
-
-# primary bank: switches, gate resistors, off-node resistors, drivers
-set d [list [tap tbs] [nmos bpdl $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS]]
-foreach un $units {
-    lassign $un b i
-    lappend d [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b]
+if {$S(plan) eq "mirror"} {
+    row gm $d [list bands [list DA $S(band) metal6 T 0 metal4 DB -$S(band) metal6] gstraps {GA up GB dn}]
+    foreach c [lreverse [chunks $u(GB) $S(bs_row)]] { row gb[llength $ROWS] [lreverse $c] [list strap GB] }
+    foreach c [lreverse [chunks $u(DB) $S(bp_row)]] { row db[llength $ROWS] $c [list strap DB] }
+} else {
+    # groups: DB's band on the drain side (TopMetal1, joining DB's strap above), DA's on the gate side
+    # with TopMetal2, which the DA bar reaches over DB's band; both gate straps on the gate side
+    row gm $d [list bands [list DB $S(band) metal6 T 0 metal4 DA -$S(band) metal6] gstraps {GA dn GB dn}]
+    foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] [lreverse $c] [list strap GA] }
+    foreach c [chunks $u(GB) $S(bs_row)] { row gb[llength $ROWS] [lreverse $c] [list strap GB] }
 }
-lappend d [nmos bpdr $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS] [tap tbs2]
-row bp_sw $d
+
+# primary bank: switches (mirror: one row below the DB units), gate resistors, off-node resistors, drivers
+if {$S(plan) eq "mirror"} {
+    set d [list [tap tbs] [nmos bpdl $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS]]
+    foreach un $units {
+        lassign $un b i
+        lappend d [swvias [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b]]
+    }
+    lappend d [nmos bpdr $S(bp_sw_w) $S(bp_sw_l) 2 VSS VSS VSS] [tap tbs2]
+    row bp_sw $d
+}
 if {[llength $S(bp_vl)]} {
     set d [list [res rvm1 $S(bp_rvm_l) VDD VMP] [res rvm2 [dict get $S(bp_vl) rvm2] VMP VLP] \
                [res rvl [dict get $S(bp_vl) rvl] VLP VSS]]
@@ -202,11 +311,16 @@ if {[llength $S(bp_vl)]} {
 }
 foreach un $units {
     lassign $un b i
-    lappend d [res ra_${b}$i $S(bp_rx_l) xa_$b bx_$b] [res rb_${b}$i $S(bp_rx_l) xb_$b bx_$b]
+    # xa, xb at the resistors' ends that face the switches (groups: the bottom, the array being below)
+    if {$S(plan) eq "mirror"} {
+        lappend d [res ra_${b}$i $S(bp_rx_l) xa_$b bx_$b] [res rb_${b}$i $S(bp_rx_l) xb_$b bx_$b]
+    } else {
+        lappend d [res ra_${b}$i $S(bp_rx_l) bx_$b xa_$b] [res rb_${b}$i $S(bp_rx_l) bx_$b xb_$b]
+    }
 }
 row bp_rx $d
-# the off-node resistors with xa, xb at their tops, the gate resistors below them: the switches' nodes
-# xa, xb (on the tank through the units) stay short, the gate nets gi (behind 10 kohm) run the longer way
+# the gate resistors beyond the off-node resistors: the switches' nodes xa, xb (on the tank through the
+# units) stay short, the gate nets gi (behind 10 kohm) run the longer way
 set d {}
 foreach un $units { lassign $un b i; lappend d [res rg_${b}$i $S(bp_rg_l) g_$b gi_$b] }
 row bp_rg $d
@@ -223,14 +337,15 @@ row bp_drv $d
 
 # secondary bank: the capacitors across the switches, switches, gate and off-node resistors, drivers
 set units {}
-foreach {b n} $S(bs_bits) { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
+foreach {b n} [upbits $S(bs_bits)] { for {set i 0} {$i < $n} {incr i} { lappend units [list $b $i] } }
 set d {}
 foreach un $units { lassign $un b i; lappend d [cap cs_${b}$i $S(bs_cs) n_${b}a n_${b}b] }
-foreach c [chunks $d $S(bs_row)] { row bs_cs[llength $ROWS] $c }
+# rows of Cs as the gate units' rows: the largest bit first, each row its smaller bits at the left
+foreach c [chunks [lreverse $d] $S(bs_row)] { row bs_cs[llength $ROWS] [lreverse $c] }
 set d [list [tap tss] [nmos bsdl $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS]]
 foreach un $units {
     lassign $un b i
-    lappend d [nmos sn_${b}$i $S(bs_sw_w) $S(bs_sw_l) $S(bs_sw_nf) n_${b}a gi_$b n_${b}b]
+    lappend d [swvias [nmos sn_${b}$i $S(bs_sw_w) $S(bs_sw_l) $S(bs_sw_nf) n_${b}a gi_$b n_${b}b]]
 }
 lappend d [nmos bsdr $S(bs_sw_w) $S(bs_sw_l) 2 VSS VSS VSS] [tap tss2]
 row bs_sw $d
@@ -244,10 +359,15 @@ if {[llength $S(bs_vl)]} {
 }
 foreach un $units {
     lassign $un b i
-    lappend d [res rna_${b}$i $S(bs_rn_l) n_${b}a bn_$b] [res rnb_${b}$i $S(bs_rn_l) n_${b}b bn_$b]
+    # na, nb at the end that faces the switches: the bottom when the bank stands above the tank
+    if {$S(bs_top)} {
+        lappend d [res rna_${b}$i $S(bs_rn_l) bn_$b n_${b}a] [res rnb_${b}$i $S(bs_rn_l) bn_$b n_${b}b]
+    } else {
+        lappend d [res rna_${b}$i $S(bs_rn_l) n_${b}a bn_$b] [res rnb_${b}$i $S(bs_rn_l) n_${b}b bn_$b]
+    }
 }
 row bs_rn $d
-# as in the primary bank: na, nb at the resistors' tops, the gate resistors below
+# as in the primary bank: na, nb at the resistors' ends nearest the switches, the gate resistors beyond
 set d {}
 foreach un $units { lassign $un b i; lappend d [res rgs_${b}$i $S(bs_rg_l) g_$b gi_$b] }
 row bs_rg $d
@@ -291,6 +411,20 @@ set d {}
 for {set i 0} {$i < $S(cf_n)} {incr i} { lappend d [cap cf$i $S(cf_w) NG VSS] }
 foreach c [chunks $d $S(cf_row)] { row cf[llength $ROWS] $c }
 
+# the secondary bank above the tank: its rows in reverse order (drivers at the top, Cs next to the DA units)
+if {$S(bs_top)} {
+    set top {}; set rest {}
+    foreach r $ROWS { if {[string match bs_* [lindex $r 0]]} { set top [linsert $top 0 $r] } else { lappend rest $r } }
+    set ROWS [concat $top $rest]
+}
+# groups: the primary bank's resistors and drivers above the drain array, in reverse order (drivers at
+# the top)
+if {$S(plan) eq "groups"} {
+    set top {}; set rest {}
+    foreach r $ROWS { if {[string match bp_* [lindex $r 0]]} { set top [linsert $top 0 $r] } else { lappend rest $r } }
+    set ROWS [concat $top $rest]
+}
+
 # ---------------------------------------------------------------- drawing helpers
 # every coordinate on the 5 nm grid, centres first, so that a width never rounds below its value
 proc snap {v} { expr {round($v * 200.0) / 200.0} }
@@ -318,7 +452,12 @@ proc stack {from to x y} { for {set n $from} {$n < $to} {incr n} { via $n $x $y 
 proc via5 {x y} { sq metal6 $x $y 1.64; sq metal5 $x $y 0.82; sq via5 $x $y 0.62 }
 # Metal2 down to a substrate contact (VSS) at x y
 proc subtie {x y} { sq via1 $x $y 0.28; sq metal1 $x $y 0.5; sq psubdiffcont $x $y 0.36; sq psubdiff $x $y 0.8 }
-proc trkw {net} { global S; expr {[dict exists $S(wide_trk) $net] ? [dict get $S(wide_trk) $net] : $S(trk_w)} }
+proc trkw {net} {
+    global S
+    if {[dict exists $S(wide_trk) $net]} { return [dict get $S(wide_trk) $net] }
+    # the banks' inner nodes carry no current along their tracks (a bit's units are alike): narrow
+    expr {[abside $net] ne "" ? $S(ab_trk_w) : $S(trk_w)}
+}
 
 # generate a device with its lower left at x y; return its cell and box
 proc gen {inst gen par x y} {
@@ -359,16 +498,16 @@ set ::NSD {}        ;# {x1 y1 x2 y2 row}: nSD over each rhigh body
 set ::BANDS {}      ;# {net layer y h row}
 set ::GSTRAP {}     ;# row -> net -> y
 set ::ROWINFO {}    ;# {row ytop_channel ybot_channel x_end}
-set X0 0.0
-set y 0.0
-foreach r $ROWS {
-    lassign $r rname devs opts
-    set ::RNAME $rname
+set ::SLOTX {}      ;# row -> x of each device's slot (rows aligned on another take its slots)
+set ::ROWEND {}     ;# row -> x at its end
+# a row's nets on the channel above (up) and below (dn); a row with upto sends its up nets to the channel
+# below the row above it, and its capacitors' bottom plates up
+proc classify {devs opts} {
     set bands [expr {[dict exists $opts bands] ? [dict get $opts bands] : {}}]
     set bandnets [lmap {n o l} $bands {set n}]
-    set gsd [expr {[dict exists $opts gstraps] ? [dict get $opts gstraps] : {}}]
-    set gstr [dict keys $gsd]
+    set gstr [dict keys [expr {[dict exists $opts gstraps] ? [dict get $opts gstraps] : {}}]]
     set strap [expr {[dict exists $opts strap] ? [dict get $opts strap] : ""}]
+    set upto [dict exists $opts upto]
     set up {}; set dn {}
     foreach dv $devs {
         lassign $dv inst gen par tm
@@ -377,13 +516,37 @@ foreach r $ROWS {
             if {$gen eq "cap_cmim" && [dict get $tm C1] eq "VSS" && [dict get $tm C2] eq "VSS"} continue
             if {$net in $bandnets && $t in {D S}} continue
             if {$net in $gstr && $t eq "G"} continue
-            if {$t in {G R1 C1}} { lappend up $net } else { lappend dn $net }
+            if {$t in {G R1 C1} || ($t eq "C2" && $upto) || ($t in {D S} && [splitsd $par] eq $t)} {
+                lappend up $net
+            } else { lappend dn $net }
         }
+        # an NMOS row gets substrate taps (VSS) below it
+        if {[string match *nmos $gen]} { lappend dn VSS }
     }
-    set up [lsort -unique $up]; set dn [lsort -unique $dn]
+    list $up $dn
+}
+set X0 0.0
+set y 0.0
+set ri -1
+foreach r $ROWS {
+    incr ri
+    lassign $r rname devs opts
+    set ::RNAME $rname
+    set bands [expr {[dict exists $opts bands] ? [dict get $opts bands] : {}}]
+    set bandnets [lmap {n o l} $bands {set n}]
+    set gsd [expr {[dict exists $opts gstraps] ? [dict get $opts gstraps] : {}}]
+    set gstr [dict keys $gsd]
+    set strap [expr {[dict exists $opts strap] ? [dict get $opts strap] : ""}]
+    lassign [classify $devs $opts] up dn
+    set upto [dict exists $opts upto]
+    if {$upto} { set up {}; set prow [lindex $ROWS $ri-1 0] }
+    # the next row's up nets, if it sends them here
+    lassign [lindex $ROWS $ri+1] - ndevs nopts
+    if {[dict exists $nopts upto]} { set dn [concat $dn [lindex [classify $ndevs $nopts] 0]] }
+    set up [aborder $up]; set dn [aborder $dn]
     # channel above: tracks from the row upward, then the gate straps
     set hA 1.0
-    foreach n $up { set hA [expr {$hA + [trkw $n] + $S(pitch_gap)}] }
+    foreach {n g} $up { set hA [expr {$hA + $g + [trkw $n] + $S(pitch_gap)}] }
     foreach {n side} $gsd { if {$side eq "up"} { set hA [expr {$hA + $S(gstrap_h) + $S(gstrap_gap)}] } }
     set ytop [snap [expr {$y - $hA}]]
     # a row of bands is aligned on its centre line, any other on its top
@@ -393,8 +556,15 @@ foreach r $ROWS {
     dict set ::INSTS $rname {}
     set ybot $ytop
     set yc {}
+    set di -1
+    set align [expr {[dict exists $opts align] ? [dict get $opts align] : ""}]
     foreach dv $devs {
         lassign $dv inst gen par tm
+        incr di
+        # an aligned row's devices start at the other row's slots, moved by alignoff (a switch clear of
+        # the capacitors' bottom-plate stubs at the slots' left ends)
+        if {$align ne ""} { set x [expr {[lindex [dict get $::SLOTX $align] $di] + ([dict exists $opts alignoff] ? [dict get $opts alignoff] : 0.0)}] }
+        dict lappend ::SLOTX $rname $x
         if {$gen eq "gap"} { set x [expr {$x + [dict get $par w]}]; continue }
         if {$gen eq "tap"} {
             set cx [expr {$x + 0.5}]; set cy [expr {$ytop - 0.6}]
@@ -421,7 +591,7 @@ foreach r $ROWS {
             # a dummy unit (both plates on VSS) ties each plate to the substrate beside it: no track
             set dummy [expr {$top eq "VSS" && [dict get $tm C2] eq "VSS"}]
             if {$dummy} { subtie [expr {$x + 0.7}] $pcy } else {
-                lappend terms [list [dict get $tm C2] [expr {$x + 0.7}] $pcy down]
+                lappend terms [list [dict get $tm C2] [expr {$x + 0.7}] $pcy [expr {$upto ? "up" : "down"}]]
             }
             if {$top eq $strap} {
                 lappend ::CAPS [list $top $px1 $py1 $px2 $py2 $rname $inst]
@@ -474,6 +644,7 @@ foreach r $ROWS {
             lassign [labelpos $child $l0] x0 sy
             lassign [labelpos $child $l1] x1
             set pitch [expr {$x1 - $x0}]
+            set split [splitsd $par]
             for {set i 0} {$i <= $nf} {incr i} {
                 set net [dict get $tm [expr {$i % 2 ? "S" : "D"}]]
                 set sx [expr {$ox + $x0 + $i * $pitch}]
@@ -481,13 +652,20 @@ foreach r $ROWS {
                 if {$k >= 0 && $k % 3 == 0} {
                     lassign [lrange $bands $k [expr {$k + 2}]] - off layer
                     lappend terms [list $net $sx [expr {$yc + $off}] [list band $layer]]
+                } elseif {$split ne ""} {
+                    # from the strip's via (its end fifth): one terminal's stubs up, the other's down
+                    set sgn [expr {($i % 2 ? "S" : "D") eq $split ? 1 : -1}]
+                    lappend terms [list $net $sx [expr {$oy + $sy + $sgn * 0.35 * [dict get $par w]}] \
+                        [expr {$sgn > 0 ? "up" : "down"}]]
                 } else {
                     lappend terms [list $net $sx [expr {$oy + $sy}] down]
                 }
             }
             # gate: the gate bar (Metal1, fingers joined, at the top unless the unit asks for the
-            # bottom) gets a Via1 just outside its centre line
+            # bottom) gets a Via1 just outside its centre line; on a switch with one terminal's stubs up,
+            # over a strip of the other (no stub above it)
             lassign [labelpos $child G] gx gy
+            if {$split ne ""} { set gx [expr {$x0 + (2 * ($nf / 4) + ($split eq "D")) * $pitch}] }
             set gx [expr {$ox + $gx}]; set gy [expr {$oy + $gy}]
             set sg [expr {[dict exists $par botc] && [dict get $par botc] ? -1 : 1}]
             rect metal1 [expr {$gx - 0.2}] [expr {$gy - $sg * 0.04}] [expr {$gx + 0.2}] [expr {$gy + $sg * 0.40}]
@@ -510,8 +688,9 @@ foreach r $ROWS {
     }
     # tracks: up nets above the row (nearest first), gate straps above them; down nets below
     set ty [expr {$ytop + 1.0}]
-    foreach n $up {
+    foreach {n g} $up {
         set w [trkw $n]
+        set ty [expr {$ty + $g}]
         dict set ::TRK $rname up $n [expr {$ty + $w / 2.0}]
         set ty [expr {$ty + $w + $S(pitch_gap)}]
     }
@@ -521,8 +700,9 @@ foreach r $ROWS {
         set ty [expr {$ty + $S(gstrap_h) + $S(gstrap_gap)}]
     }
     set ty [expr {$ybot - 1.0}]
-    foreach n $dn {
+    foreach {n g} $dn {
         set w [trkw $n]
+        set ty [expr {$ty - $g}]
         dict set ::TRK $rname dn $n [expr {$ty - $w / 2.0}]
         set ty [expr {$ty - $w - $S(pitch_gap)}]
     }
@@ -532,9 +712,17 @@ foreach r $ROWS {
         set ty [expr {$ty - $S(gstrap_h) - $S(gstrap_gap)}]
     }
     foreach {n off layer} $bands { lappend ::BANDS [list $n $layer [expr {$yc + $off}] $rname $yc] }
-    foreach t $terms { lappend ::TERMS [linsert $t end $rname] }
-    lappend ::ROWINFO [list $rname $y $ty $x [expr {$strap eq "" ? 0.0 : [lindex [dict get $S(bar) $strap] 0]}] \
-        [expr {$strap ne "" || [llength $bands]}]]
+    # a row with upto: its up terminals on the tracks below the row above (the row they are drawn
+    # in stays the terminal's own, for its shift)
+    foreach t $terms {
+        if {$upto && [lindex $t 3] eq "up"} {
+            lappend ::TERMS [list {*}[lrange $t 0 2] down $rname $prow]
+        } else { lappend ::TERMS [linsert $t end $rname] }
+    }
+    if {$align ne ""} { set x [dict get $::ROWEND $align] }
+    dict set ::ROWEND $rname $x
+    set axoff [expr {[dict exists $opts axis] ? [dict get $opts axis] : ($strap eq "" ? 0.0 : [lindex [dict get $S(bar) $strap] 0])}]
+    lappend ::ROWINFO [list $rname $y $ty $x $axoff [expr {$strap ne "" || [llength $bands] || $align ne ""}]]
     set y [expr {$ty - $S(row_gap)}]
 }
 
@@ -565,8 +753,9 @@ set span {}          ;# {net row dir} -> {xmin xmax}
 set padx {}          ;# {row dir net} -> Via2 pads on that track
 set bandx {}         ;# {net row} -> {xmin xmax}
 foreach t $::TERMS {
-    lassign $t net x ty kind rname
+    lassign $t net x ty kind rname trow
     set x [sx $x $rname]
+    if {$trow eq ""} { set trow $rname }
     if {[lindex $kind 0] eq "band"} {
         # a strip onto its band: Via2 (and up to TopVia1 for a TopMetal1 band)
         if {[lindex $kind 1] eq "metal6"} { stack 2 5 $x $ty; via5 $x $ty } else { stack 2 4 $x $ty }
@@ -577,11 +766,11 @@ foreach t $::TERMS {
         stack 2 5 $x $ty2; via5 $x $ty2
         set key [list $net $rname]
     } else {
-        set ty2 [dict get $::TRK $rname [expr {$kind eq "up" ? "up" : "dn"}] $net]
+        set ty2 [dict get $::TRK $trow [expr {$kind eq "up" ? "up" : "dn"}] $net]
         rect metal2 [expr {$x - $h}] [expr {min($ty, $ty2)}] [expr {$x + $h}] [expr {max($ty, $ty2)}]
         via 2 $x $ty2
-        dict lappend padx [list $rname $kind $net] [list $x $ty2]
-        set key [list $net $rname $kind]
+        dict lappend padx [list $trow $kind $net] [list $x $ty2]
+        set key [list $net $trow $kind]
     }
     if {[dict exists $span $key]} {
         lassign [dict get $span $key] a b
@@ -593,7 +782,10 @@ dict for {k pl} $padx {
     set pl [lsort -real -index 0 $pl]
     foreach p1 [lrange $pl 0 end-1] p2 [lrange $pl 1 end] {
         lassign $p1 x1 y1; lassign $p2 x2
-        if {$x2 - $x1 < 0.8} { rect metal2 $x1 [expr {$y1 - 0.25}] $x2 [expr {$y1 + 0.25}] }
+        if {$x2 - $x1 < 0.8} {
+            rect metal2 $x1 [expr {$y1 - 0.25}] $x2 [expr {$y1 + 0.25}]
+            rect metal3 $x1 [expr {$y1 - 0.25}] $x2 [expr {$y1 + 0.25}]
+        }
     }
 }
 # spines: nets on more than one track, and ports (the tank nets and T have their own wiring)
@@ -606,9 +798,16 @@ dict for {net keys} $ntr {
 }
 set SPX {}
 set xs [expr {$X0 - 3.0}]
-foreach net [lreverse [lsort $spined]] {
+# from the rows outward: the banks' side-a inner nodes, then side b (S(ab_gap) between), then the others
+set sa {}; set sb {}; set so {}
+foreach n [lsort $spined] { switch -- [abside $n] { a { lappend sa $n } b { lappend sb $n } default { lappend so $n } } }
+set sord {}
+foreach n $sa { lappend sord $n 0.0 }
+foreach n $sb { lappend sord $n [expr {$n eq [lindex $sb 0] && [llength $sa] ? $S(ab_gap) : 0.0}] }
+foreach n $so { lappend sord $n 0.0 }
+foreach {net g} $sord {
     set w [trkw $net]
-    set xs [expr {$xs - $w / 2.0}]
+    set xs [expr {$xs - $g - $w / 2.0}]
     dict set SPX $net $xs
     set xs [expr {$xs - $w / 2.0 - $S(spine_gap)}]
 }
@@ -741,14 +940,17 @@ foreach b $::BANDS {
         set gs [dict get $::GSTRAP $rname]
         set sgn [expr {$y > $yc ? 1 : -1}]
         set edge [expr {$sgn * 1e9}]
-        dict for {gn gy} $gs { if {($gy - $yc) * $sgn > 0} { set edge [expr {$gy - $sgn * ($S(gstrap_h) / 2.0 + 2.1)}] } }
+        dict for {gn gy} $gs {
+            set e [expr {$gy - $sgn * ($S(gstrap_h) / 2.0 + 2.1)}]
+            if {($gy - $yc) * $sgn > 0 && ($e - $yc) * $sgn < ($edge - $yc) * $sgn} { set edge $e }
+        }
         if {abs($edge) < 1e8} {
             set y1 [expr {$yc + $sgn * 1.05}]
             set y [expr {($y1 + $edge) / 2.0}]; set hh [expr {abs($edge - $y1) / 2.0}]
         }
     }
     rect $layer [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
-    if {$net in $S(tm2)} {
+    if {$net in $S(tm2) || $net in $S(tm2band)} {
         rect metal7 [expr {$a - 1.0}] [expr {$y - $hh}] [expr {$c + 1.0}] [expr {$y + $hh}]
         rect via6 [expr {$a - 0.5}] [expr {$y - $hh + 0.35}] [expr {$c + 0.5}] [expr {$y + $hh - 0.35}]
     }
@@ -793,6 +995,7 @@ dict for {key v} $span {
     set best ""
     foreach hit [dict get $hits $net] {
         lassign $hit cy hh x1 x2
+        if {($cy - $ty) * ($dir eq "up" ? 1 : -1) < 0} continue
         if {$best eq "" || abs($cy - $ty) < abs([lindex $best 0] - $ty)} { set best $hit }
     }
     lassign $best cy hh x1 x2

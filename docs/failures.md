@@ -459,7 +459,9 @@ EN operating point; L = 10 log10(K^2 S / (2 (1 MHz)^2)) normalised to 4 GHz.
     (it falls about as L; entry 71 measured 2.44 at Lp x 0.65). Not taken: the
     extraction's off-unit capacitance (entry 66) is the layout's, and the floorplan that keeps the
     inner nodes inside each unit (entry 65) is the next step; the rows stay on the schematic until it
-    is drawn.
+    is drawn. The fourth pass of the layout (entries 75 to 78) took half of the shift back: spans
+    1.168 / 1.188, fine cover 1.56 / 1.75 (AC, typ), lo FF -3.2% and hi FF -4.3% against the
+    schematic.
 
 ## Common-mode root (issue 2, DR6, FC3, PR1): three attempts
 
@@ -568,3 +570,58 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     inside the DUT that reaches one transistor alone, at its gate, is fed at that transistor's inner
     gate (scripts/pn_chain.tcl): held op 1.86%, pn_1m_dbc -123.84 against -123.63, a valid estimate
     (the same chain with its settling rerun).
+
+## The drawn core, fourth pass (the banks' parasitics, PR5)
+
+75. **The bank switches' own strips doubled the coupling across an off unit.** Magic's extraction of
+    one 60 um switch alone gives 19.8 fF from drain to source with the generator's full Metal2 strips,
+    and 8.7 fF with no Metal2 on them. An off unit's modelled x-to-y capacitance is about 20 fF.
+    Fewer, wider fingers do not change it: 19.8, 19.9, 20.0 and 20.0 fF in 8, 4, 2 and 1 fingers,
+    because the strips face each other along the whole width.
+    Fix: Via1 and Metal2 on a fifth of each strip, the drains' at one end and the sources' at the
+    other, each terminal's stubs leaving on its own side of the row; 9.35 fF (the secondary bank's
+    8 um switch: 2.60 to 1.23 fF).
+    Result: xa to xb 9.5 to 9.7 fF a unit in the core, against 24 to 28 fF.
+    Contacts on 70% of the width (diffcov 70) would give 6.5 fF alone, 6.9 fF a C3 unit in the core,
+    and lo FF -2.95% / hi FF -3.85% against the schematic (span 1.173 / 1.194; the same layout without
+    it -3.36% / -4.46%). It was not taken, because the contacts' resistance is not in the C-only extraction.
+76. **na and nb of one fine bit faced each other over about 400 um**, on neighbouring spines (sorted by
+    name: n_f0a beside n_f0b) and on neighbouring tracks. Coupling 42 to 92 fF a bit, against Cs of
+    8 fF a unit; fine cover 1.00 / 1.04 extracted against 1.61 / 1.74.
+    Fix: in channels and among spines, a bank's a-side nodes first, other nets next, b-side nodes
+    last, with 2.5 um where the two sides meet. The secondary bank's rows moved above the DA units, so
+    its spines are about 100 and 170 um long.
+    Result: na to nb 2.6 to 16.9 fF; fine cover 1.457 / 1.654 (lo / hi, typ, AC peaks at the EN
+    operating point; README, Extraction).
+    The rows of switches, resistors, Cs and gate units then took the bits smallest first, which cut
+    the inner nodes' tracks by 15% (primary) and 9% (secondary). That gave fine cover 1.530 / 1.736,
+    with the other peaks within 0.08%. The inner nodes' tracks and spines at 0.24 um (0.38 before)
+    raised every peak by 0.05 to 0.13%: lo / hi FF -3.24% / -4.33%, fine cover 1.555 / 1.751.
+    A trial with 0.9 um more between nodes of one side lowered every peak by 0.05 to 0.3% (more
+    capacitance to VSS, channels taller, core 14 um wider and 45 um taller), so it was not kept; its
+    fine cover rose to 1.50 / 1.78 only because its coarse steps grew.
+77. **Compact drain units (groups plan) did not move the tank.** Each unit is a column of its DA
+    capacitor, switch and DB capacitor, in three groups of seven above the gm row. It shortens the
+    units' inner nodes (C0's xa 54 fF in all, against 75), but with the same routes the tank agrees
+    with the mirror's within 0.11% at every code.
+    Cause: the bit nets still join all their units and their resistors through tracks and spines.
+    What is left of the shift is all on the inner nodes: a diagnostic copy with every capacitance on
+    xa, xb, na and nb taken out reads +0.32% at lo 00 and +0.12% at lo FF against the schematic. With
+    only the couplings between a unit's two nodes taken out it reads -1.74% / -2.09% at lo / hi FF
+    (against -3.24% / -4.33%).
+    The groups plan's routes as drawn count 65.8 / 56.5 pH and 0.134 / 0.207 ohm (the DA and DB bars
+    side by side, each crossing the other's straps), and DA to DB gains 37 fF.
+    Fix not made: the mirror stays drawn; the groups plan is in the script (`S(plan)`), DRC clean and
+    LVS matching.
+78. **The stacked parallel-strip drain routes (entry 65) cannot be counted under 10 pH with these
+    units** (computed, not drawn).
+    Cause: DB's TopMetal1 sheet is choked in every DA row, because each DA plate needs its own
+    TopMetal1 island (its top plate reaches TopMetal1 by TopVia1) with 1.64 um round it. That leaves
+    six lanes of about 2.6 um (15 um of 117).
+    Counting: loop L = mu0 h sum(l / w), h 5.3 um. Crossing one DA row costs 8.7 pH of loop, and the
+    run along a group to its farthest column about 13 pH, so 3 groups of 7 come to about 12 pH a side;
+    5 groups of 5 are no better.
+    The overlap of the two sheets is also a DA-to-DB capacitor: 13.0 aF/um2 (TopMetal2 over TopMetal1,
+    the kit's extraction rules, typical), about 0.17 pF over 100 by 130 um, as large as XCFIX.
+    Open: a unit arrangement whose DA islands leave DB's sheet wide lanes along the current's path,
+    and XCFIX reduced by the overlap (a cell change).
