@@ -10,9 +10,10 @@ transformers clips the drain waveform, and the tank's common-mode peak near the 
 restores it (the clip-and-restore oscillator).
 
 This is the plan's second issue: the first cut's cells redesigned for phase-noise margin, the chain
-giving an estimate at every corner with each source's share, the drawn core (`core`: gm pair, tail and
-both banks) with its DRC, LVS and capacitance extraction, and every row judged on that extraction. What
-is not met or not built stands in `signoff/pending`, with its best figure.
+giving an estimate at every corner with each source's share, and the drawn core (`core`: gm pair, tail
+and both banks) with its DRC, LVS and capacitance extraction. Judging every row on that extraction is
+not done yet: the rows run on the core's schematic with the layout's routes (Results). What is not met
+or not built stands in `signoff/pending`, with its best figure.
 
 ## Block diagram
 
@@ -39,72 +40,57 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 
 ## Results
 
-Issue 2's state. The rows of `signoff/bhandclip.toml` simulate the core's schematic in CI: on its
-extraction the tank sits about 10% lower, the ranges miss, and a full run on it does not fit CI's 120
-minutes yet (Extraction, below); the core's own layout checks run in CI (Layout, below). Runs named
-"sim" are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on this commit's cells and
-benches, 2026-12-21 (schematic); "design runs of the noise step" are the same command on the cells
-before the last two cell changes (README, Phase-noise margin; marked there); "CI run of b1a4fd2" is a
-clean-clone `.ci/run` of that commit, the rows on the extraction, stopped after 75 minutes (its tune
-runs hit signoff's 30-minute limit under load: the benches now have `minutes = 90`). "Worst" is the
-worst of the corners run.
+Issue 2's state. The rows of `signoff/bhandclip.toml` simulate the core's schematic in CI (with the
+routes' L and R from the layout in every bench); on the extraction the tank still sits up to 4.3% low
+at the top codes and the ranges need re-centring first (Extraction, below; pending key
+core_extracted). The core's own layout checks run in CI (Layout, below). "The CI run" is a
+clean-clone `.ci/run` of 516073e, 2026-12-21: SIGNOFF OPEN, `make test` 4904 s, every row met but
+those in `signoff/pending`. The commits after it change the chain's held operating point (design
+failures 74), which moves the phase-noise figures, and the layout (design failures 75 to 78), whose
+routes moved by -0.4 pH (DA) and -0.3 pH (DB); the phase-noise figures below are from "the final
+sims", `signoff sim signoff/bhandclip.toml pn_hi_00 pn_hi_ff` at all five corners on the final commit
+of this step; every other figure is from the CI run. "Worst" is the worst corner.
 
 | row (specification) | limit | schematic: worst (at) | schematic: typ | extraction | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -120.44 at fast_cold (not valid: not settled, 0.16%), valid -122.60 (fast_hot); hi FF: -118.24 at fast_cold (not valid, 0.18%), valid -121.70 (fast_hot), slow_hot no figure (sim pn_hi_00, pn_hi_ff) | -122.74 / -121.68 (make pn, typ) | hi FF -125.35 (typ), -125.34 (slow_hot); hi 00 -124.53 at slow_hot, not valid (held op 3.87%) (CI run of b1a4fd2) | open: every figure under -116, but the chain's own checks leave corners without a valid estimate |
-| low range reaches down (lo 00) | <= 3.50 GHz | 3.442 GHz (fast_hot; design run of the noise step, 4 ps, before the routes) | 3.263 GHz (sim tune_lo typ, 2 ps) | | met |
-| low range reaches up (lo FF) | >= 3.85 GHz | 3.887 GHz (slow_cold, 1.26 V; sim tune_lo) | 3.972 GHz | | met |
-| high range reaches down (hi 00) | <= 3.80 GHz | | 3.495 GHz (sim tune_hi typ) | 3.409 (typ, first cut's cells) | met |
-| high range reaches up (hi FF) | >= 4.20 GHz | 4.280 GHz (slow_cold, 1.26 V; sim tune_hi) | 4.328 GHz | 3.919 (typ, first cut's cells) | met on the schematic |
-| fine span over the coarse steps, lo / hi | >= 1 | 1.454 / 1.476 (slow_cold; sim) | 1.352 / 1.547 | hi 0.867 (typ, first cut's cells) | met on the schematic |
-| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.63 ns (fast_hot; design run of the noise step) | | | met |
-| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.035 / 3.058 / 3.102 V (slow_cold; sim stress at slow_cold, fast_cold and slow_hot, with hi 80 and lo C3) | | | met |
-| power, hi FF, typ | <= 30 mW | | 25.2 mW (design run of the noise step) | 23.3 mW (first cut's cells) | met |
+| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | PNROW_WORST | PNROW_TYP | hi FF -125.35 (typ) on the first layout (README, Extraction) | met on the schematic |
+| low range reaches down (lo 00) | <= 3.50 GHz | 3.389 GHz (fast_hot) | 3.264 GHz | | met |
+| low range reaches up (lo FF) | >= 3.85 GHz | 3.890 GHz (slow_cold, 1.26 V) | 3.974 GHz | | met |
+| high range reaches down (hi 00) | <= 3.80 GHz | 3.604 GHz (fast_hot) | 3.498 GHz | | met |
+| high range reaches up (hi FF) | >= 4.20 GHz | 4.280 GHz (slow_cold, 1.26 V) | 4.328 GHz | | met |
+| fine span over the coarse steps, lo / hi | >= 1 | 1.294 (slow_hot) / 1.476 (slow_cold) | 1.358 / 1.546 | AC at typ: 1.56 / 1.75 against 1.61 / 1.74 on the schematic | met |
+| no other tone within 20 dB, lo / hi | <= -20 dBc | -58.5 (typ) / -58.4 (fast_hot) | | | met |
+| carrier at the main resonance (AC), lo / hi | <= 10 % | 2.99 / 4.78 % (fast_cold) | | | met |
+| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.28 ns (slow_cold) | | | met |
+| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.034 / 3.044 / 3.101 V (slow_cold) | | | met |
+| power, hi FF, typ | <= 30 mW | | 24.84 mW | | met |
 | model against transistors; model's fine cover | <= 0.5 %; >= 1 | | | | not built (issue 3) |
-| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | | -122.74 / -121.68 | as above | stretch |
+| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | PNSTRETCH | | | missed at fast_cold |
 | stretch: FoM spread, typ | <= 2 dB | | | | not run (`make fom`) |
 
-The design figures of the plan (the project's own rows):
+The design figures of the plan (the project's own rows; the CI run):
 
 | figure | budget | schematic | status |
 |---|---|---|---|
-| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | 2.11 / 1.95 (2.80 / 2.72 at 1.26 V; 1.87 / 1.70 at typ) (sim tune_lo, tune_hi) | open: 3.76 / 3.78 in the design runs of the noise step, before the low rail VL and the routes; not yet explained |
-| the same under mismatch, typ, 30 samples (rows loopgain_mc_lo/hi) | >= 3 | 1.69 to 1.89 / 1.70 to 1.71 in two samples (sim mc_ac, typ) | open |
-| fine cover under mismatch, typ, 30 samples, AC resonances (overlap_mc_lo/hi) | >= 1 | 1.604 / 1.726 in two samples | met |
-| start-up under mismatch, slow_cold, 30 samples (startup_mc) | <= 50 ns | first cut's cells: 9.7 to 10.3 ns in two samples | met |
-| CM peak over 2 f0 (DR6), lo / hi | 0.85 to 1.15 | 0.730 / 0.671 at typ, 0.744 / 0.678 at slow_cold (sim tune_lo, tune_hi) | open |
-| CM loop gain (DR6), lo / hi | < 1 | 0.904 / 0.909 at typ, 0.907 / 0.904 at slow_cold (sim tune_lo, tune_hi) | met where run |
-| amplitude settling over 200 ns (DR7), slow_cold / fast_hot | <= 0.1 % | 0.016 / 0.020 % | met |
-| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.632 / 1.632 V (fast_cold; sim stress) | met |
-| lv junction forward bias, 1.26 V | <= 0.3 V | 0.348 V (slow_cold), 0.334 V (fast_cold), 0.155 V (slow_hot) (sim stress) | open |
-| the secondaries' own resonance over f at 0xFF (DR5, PR2; plan >= 1.4) | printed | 1.165 (lo) / 1.069 (hi) at typ: 4.627 GHz | below plan |
+| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | 3.41 / 3.94 (typ 3.38 / 3.91; least at slow_hot, 1.79 / 2.11, a corner the plan does not budget) | met (read at the wrong frequency before: design failures 61) |
+| the same under mismatch, typ, 30 samples | >= 3 | 3.371 to 3.402 / 3.881 to 3.943 | met |
+| fine cover under mismatch, typ, 30 samples, AC resonances | >= 1 | 1.606 to 1.625 / 1.730 to 1.749 | met |
+| start-up under mismatch, slow_cold, 30 samples | <= 50 ns | 8.31 to 9.92 ns | met |
+| CM peak over 2 f0 (DR6), lo / hi | 0.85 to 1.15 | 0.720 to 0.743 / 0.663 to 0.678 | open after three attempts (design failures 69 to 72) |
+| CM loop gain (DR6), lo / hi | < 1 | 0.983 / 0.984 at fast_cold, the upper CM mode near 16 GHz (0.63 to 0.87 elsewhere) | met, with little margin at fast_cold |
+| second DM mode over f0, lo / hi | >= 2.5 | 2.766 / 2.763 (slow_hot) | met |
+| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.020 % (slow_cold) | met |
+| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.630 / 1.630 V (fast_cold) | met |
+| lv junction forward bias, 1.26 V | <= 0.3 V | 0.283 V (slow_cold: bank_pri's off units at lo FF) | met (bank_pri's on nodes at VL = VDD/10: design failures 67) |
 
-Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz, from the chain's per-device attribution on
-the extraction (CI run of b1a4fd2; devices named by the merged extraction, here by what they are):
-
-| source | typ | slow_hot |
-|---|---|---|
-| gm device M2 (DB, GB) | -130.95 | -130.87 |
-| gm device M1 (DA, GA) | -131.03 | -130.92 |
-| tail device MT | -131.14 | -132.66 |
-| the windings' series R, the largest two | -140.6, -140.7 | -138.8, -139.1 |
-| white part near f0 / true 1/f / all | -127.02 / -130.17 / -125.35 | -126.11 / -132.02 / -125.34 |
-
-On the schematic the tail's filter, which set the first cut's -111.9, reads -139.1 at typ by pushing
-(Phase-noise margin, below).
-
-Costs (DR10, PR4), core-seconds of one run (wall seconds of ngspice with other runs beside it):
-measured on this commit's cells, schematic, with 13 to 16 runs on the 8 cores (so wall seconds are
-about twice the core-seconds): tune_lo and tune_hi at typ 1824 and 1846 s a corner (11 transients at
-2 ps and 15 AC sweeps), stress at slow_cold 906 s (6 transients of 60 ns and the peak scan), mc_ac 70 s
-a sample, a phase-noise chain 1840 to 1920 s (95 runs; 879 to 1158 core-seconds on a less loaded
-machine, scripts/pn_chain.tcl header). On the extraction (the extraction run, b1a4fd2, 8 to 13 runs on
-the 8 cores): a chain 2119 to 2283 core-seconds, a tune corner over 30 minutes (it timed out), the
-power bench 73 s alone. Counted as runs x cost, `make test` on the schematic needs about 29,000
-core-seconds (ten chains 10,000, twelve tune runs 12,000, stress 2,400, startup 2,200, the two
-mismatch benches 2,300), about 60 minutes on 8 cores before scheduling gaps; PR4's 60 minutes is not
-yet met with margin, and the extraction needs about twice that (pending, keys core_extracted and
-chain_cost). The FoM bench (four chains) stays out of CI (`make fom`).
+Costs (DR10, PR4), from the CI run (8 cores, every run beside others; wall seconds of one run, so
+about the core-seconds under load): a phase-noise chain 1594 to 1958 core-seconds by its own count
+(1112 to 1628 on a less loaded machine, design failures 62), tune_lo 1094 to 1168 s and tune_hi 863 to
+960 s a corner, stress 559 to 612 s, startup 908 to 998 s, power 56 s, mc_ac and mc_startup 27 to 47 s
+a sample: about 37,000 core-seconds, `make test` 4904 s (82 minutes, the tcltests and the core's
+checks included). PR4's 60 minutes is not met (pending, chain_cost); the merged extraction costs 1.2
+to 1.5 times the schematic (design failures 63). The FoM bench (four chains) stays out of CI (`make
+fom`).
 
 ## Layout (drawn core)
 
@@ -298,7 +284,7 @@ the couplings that carry no signal split to ground, each net keeping its capacit
 1 fF, those between two static nets (bias, drive and digital nets) and those to a stiff net (a digital
 pin, NG, NB); EN's buffers keep theirs (`layout/pex_merge.tcl`: 759 devices to 130, 1752 capacitors to
 259, 124 floating nets out, 854 small and 57 static or stiff couplings split; design failures 55, 63,
-63). The top (`cells/bhandclip.sp`) already
+64). The top (`cells/bhandclip.sp`) already
 places the core behind its routes (`cells/core_routes.sp`), and the benches, the chain and the stress
 scan tell the devices apart by their nets, so the same benches run on both.
 
@@ -478,6 +464,6 @@ one-line error that names the valid ones. `make model` (issue 3) is not built ye
 | `layout/` | `core.tcl` (Magic: draws the core, writes cells/core_routes.sp), `core_png.py` (its picture), `core_cm.sp` (the core's common-mode capacitance bench), `pex_merge.tcl` (the extraction as the benches simulate it) |
 | `benches/` | plain ngspice decks (`tune_lo`, `tune_hi`, `stress`, `startup`, `power`, and the mismatch benches `mc_ac`, `mc_startup`) with their fixture `dut.sp` and Tcl post scripts |
 | `scripts/` | Tcl: the ISF and phase-noise chain (`isf.tcl`, `pn.tcl`, `pn_chain.tcl`, `trise.tcl`, `push.tcl`, `fom.tcl`), `tune.tcl`, `stress_scan.tcl`, shared helpers (`spice.tcl`, `bench.tcl`, `peaks.tcl`, `dco.tcl`) |
-| `tests/` | tcltests of the ISF and phase-noise chain, of bad input and of the extraction's merge (`pex_merge.test`) |
+| `tests/` | tcltests of the ISF and phase-noise chain, of bad input, of the extraction's merge (`pex_merge.test`) and of the benches' loop gain on a known loop (`loopgain.test`) |
 | `signoff/` | `bhandclip.limits.toml` (an equal copy of the locked rows), `bhandclip.toml` (benches, cells, the project's own design rows), `core.toml` (the drawn core alone: DRC, LVS, extraction, its CM capacitance rows), `pending` |
 | `docs/` | `review.md` (the review table: DR1 to DR10, the second review, FC1 to FC8, PR1 to PR5), `failures.md` (design failures met, cause and fix), `core_layout.png` (made by `make layout`) |

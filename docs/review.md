@@ -20,17 +20,25 @@ are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER`; issue 1's on the
 | DR9 | ISF linearity fails at the clipped phases | linearity on the whole ISF: DA's rms over every 4th phase repeated at 2 dq, within max(2%, 0.005); tcltest isf-double; the chain fails a run that breaks it | covered: 0.18 and 0.33% on the DCO at typ, hi 00 and hi FF (CI run of 3741480) |
 | DR10 | simulation budget | each bench's header states its runs; measured costs are in the README; the CI log prints the time of `make test` | open: a tune corner costs 7 to 9 minutes, a phase-noise chain 25 at its 2 ps step (142 runs, about 10 s a short run on this design), against 6; the FoM bench (four chains) is left out of CI for it; the whole `make test` took 1446 s in the CI run of b0ce654 and 2001 s in that of 3741480 (chain at 2 ps) |
 
-Issue 2 changed these rows' coverage or status:
-- DR1: the mismatch rows loopgain_mc_lo and loopgain_mc_hi (bench `mc_ac`, 30 fixed-seed samples at typ)
-  and startup_mc (bench `mc_startup`, 30 samples at slow_cold); under mismatch at typ the DM loop gain reads 1.69 to 1.89 (lo) and 1.70 to 1.71 (hi) in two samples (sim mc_ac), under the 3 that DR1 budgets at slow_cold: open (loopgain_mc_lo/hi)
-- DR4: the fine units are differential with their on nodes at a low rail VL = VDD/6 (their switch
-  junctions read 0.384 V forward at 0 V); bank_pri's on switches read lv_jfwd 0.301 V at slow_cold on
-  the schematic; lv_jfwd on this commit: 0.348 V at slow_cold, 1.26 V, with the codes of largest swing (sim stress): open (lv_jfwd)
+Issue 2 changed these rows' coverage or status (the CI run of 516073e, 2026-12-21, a clean-clone
+`.ci/run`, SIGNOFF OPEN, rows on the core's schematic):
+- DR1: met. The bench's double injection took the probe's return current with the wrong sign and
+  read the loop gain at a zero-phase point near 5 GHz (design failures 61; tcltest loopgain.test on a
+  known loop). Corrected: 3.41 (lo) and 3.94 (hi) at slow_cold; under mismatch (rows loopgain_mc_lo
+  and loopgain_mc_hi, bench `mc_ac`, 30 fixed-seed samples at typ) 3.37 to 3.40 and 3.88 to 3.94;
+  start-up under mismatch (startup_mc, 30 samples at slow_cold) 8.31 to 9.92 ns. The least loop gain
+  is at slow_hot (1.79 / 2.11), which the plan does not budget; the chains start there.
+- DR4: met. The fine units are differential with their on nodes at VL = VDD/6 (design failures 53),
+  bank_pri's on nodes at VL = VDD/10 (design failures 67): lv_jfwd 0.283 V at slow_cold, 1.26 V
+  (bank_pri's off units at lo FF), sw_pk and lv_pk 1.630 V at fast_cold.
 - DR5: `tune_*` print the secondaries' own resonance (sec_res_ghz, sec_res_ratio) instead of a hand
   estimate (PR2 below)
-- DR7: met on the schematic, settle_err 0.016% (slow_cold) and 0.020% (fast_hot), after the MOS
-  charge compensator and the startup bench at reltol 1e-4 (design failures, "The start-up bench read a
-  drift that the circuit does not have"); on the extraction not reached
+- DR6: cm_loopgain read with the corrected sign and only where the loop's phase falls through zero
+  (design failures 61, 73): 0.983 / 0.984 at fast_cold, at the upper CM mode near 16 GHz, met with
+  little margin; cm_peak_lo/hi open after three attempts (second review case 1, FC3).
+- DR7: met on the schematic, settle_err 0.020% at slow_cold in the CI run, after the MOS charge
+  compensator and the startup bench at reltol 1e-4 (design failures 52); the chain's settling runs
+  at reltol 1e-4 too (design failures 62); on the extraction not reached
 - DR10: see PR4 below
 
 ## Second review (cases found by reading the plan; nothing had been simulated)
@@ -49,17 +57,17 @@ and Extraction). The rows in CI still simulate the core's schematic.
 
 | id | finding | covered by | status (issue 2) |
 |---|---|---|---|
-| FC1 | phase noise set by the tail's bias noise, not by 1/f | the tail's filter: RF 1 Mohm rhigh and CF 65 pF (48 MIM units), a MOS charge compensator; `.noise` at NG per device and pushing at MT's gate (design runs, README "Phase-noise margin"); the chain's attribution (pn_1m_top1..5_dbc, the largest named on its `#` lines) and `make push` (frequency pushing of the largest low-frequency source against the chain's share, fails beyond 2 dB) | NG 0.26 nV/rtHz at 1 MHz at typ and 0.25 at slow_hot, -22.7 and -23.1 dB under the first cut (PR3's 20 dB met); the chain on the schematic at typ: hi 00 -122.74, hi FF -121.68 dBc/Hz (first cut -114.6, -111.9); on the extraction at every corner: hi FF -125.35 at typ and -125.34 at slow_hot; hi 00 -124.53 at slow_hot, not valid (held op 3.87%); the other corners stopped (design failures 58 to 60); on the schematic at the other corners every figure is under -116 (hi 00 -120.44 to -124.81, hi FF -118.24 to -125.05), but fast_cold does not settle within 0.1% in the chain's 230 ns (0.16 and 0.18%), hi FF slow_cold holds its op at 2.01%, and hi FF slow_hot stops on the restart pairing (sim pn_hi_00, pn_hi_ff) |
+| FC1 | phase noise set by the tail's bias noise, not by 1/f | the tail's filter: RF 1 Mohm rhigh and CF 65 pF (48 MIM units), a MOS charge compensator; `.noise` at NG per device and pushing at MT's gate (design runs, README "Phase-noise margin"); the chain's attribution (pn_1m_top1..5_dbc, the largest named on its `#` lines) and `make push` (frequency pushing of the largest low-frequency source against the chain's share, fails beyond 2 dB) | NG 0.26 nV/rtHz at 1 MHz at typ and 0.25 at slow_hot, -22.7 and -23.1 dB under the first cut (PR3's 20 dB met); the chain on the schematic at every corner (the final sims): PNFC1; on the first layout's extraction hi FF -125.35 at typ and -125.34 at slow_hot (README, Extraction) |
 | FC2 | the thermal part 6 to 10 dB above Leeson | the chain's pn_1m_white_dbc and pn_f0_top1..5_dbc | open: the CM root did not reach 2 f0 (FC3), so the restored drain was not tried; on the extraction at hi FF the white part near f0 reads -127.02 (typ) and -126.11 (slow_hot) of -125.35 and -125.34 |
-| FC3 | the CM root at 0.65 to 0.71 of 2 f0 | `tune_*` cm_peak_ratio (rows cm_peak_lo/hi); the core's own CM capacitance rows (signoff/core.toml, cm_drain and cm_gate) | open: differential fine units (no unit C to ground) moved the root from 5.63 to 5.83 GHz (hi FF, typ, schematic): 0.672 / 0.728 (hi / lo); the tail's 1.87 pF at T holds it (an ideal tail source would put it at 7.51 GHz; design failures, "The CM root is still low"); on the extraction the extraction run did not reach the AC of the tune benches; on the first layout with the first cut's cells, 0.684 at hi FF typ |
+| FC3 | the CM root at 0.65 to 0.71 of 2 f0 | `tune_*` cm_peak_ratio (rows cm_peak_lo/hi); the core's own CM capacitance rows (signoff/core.toml, cm_drain and cm_gate) | open after three recorded attempts (design failures 69 to 72): at the EN operating point T is a resistor of about V(T)/I, so the gate sees nearly its whole Cgs in CM; the tail's channel and EN switch reach 0.734 to 0.976, smaller inductors 0.826 to 1.097 at a DM loop gain of 2.44, a 2 f0 trap inductor between T and the tail puts every corner in the window but is no block of the specification and breaks two lv stress rows (not adopted); the CI run 0.720 to 0.743 (lo) and 0.663 to 0.678 (hi) |
 | FC4 | no phase-noise figure off typ (snload rebuilds at 27 C) | the chain runs at 27 C with each device's offset (`trise` on the kit's MOS, rppd and rhigh, `dtemp` on R; none on cap_cmim, tc 3.6 ppm/K), and checks it against a plain .temp transient, failing beyond 0.05% in frequency or 0.5% in amplitude (temp_check_freq_pct, temp_check_amp_pct); tcltest trise.test; `make tempcheck` | covered: `make tempcheck` hi FF on the first cut's cells, fast_cold -0.0021% / -0.0002%, slow_hot +0.0025% / +0.0001%; the chain restarts within 1.3e-5 of a period at those corners; in CI at every corner on the extraction at slow_hot +0.0032% and -0.0002% |
 | FC5 | "flicker" was filtered white noise, its path inferred | per-device .noise output averaged over the phases: pn_1m_top1..5_dbc and pn_f0_top1..5_dbc, true 1/f apart (pn_1m_flicker_dbc) from the low-frequency excess of white sources (pn_1m_lf_excess_dbc), all devices in pn/attribution.tsv; `make push` | covered: on the first cut at hi FF typ the largest source was the filter's rppd, -113.16, true 1/f 13% of L; pushing read -112.55 (0.62 dB from the chain's share; hi 00 0.56 dB) |
-| FC6 | stress worst at mid codes the bench did not run | `stress` runs lo C3 and hi 80 besides the end codes, and prints each code's VDG; `make stress-scan` (scripts/stress_scan.tcl) scans every coarse code at both fine ends | covered by the bench; the scan on this step's cells (slow_cold, 1.26 V, schematic) found lo E0 at 3.0565 V and hi 80 at 3.0567 V; the bench reads hi 80 at 3.0577 V and lo C3 at 3.0523 V (sim stress, slow_cold); lo E0 replaces C3 at the next step |
-| FC7 | range worst cases outside the corners | the lock's fast_hot at 1.14 V and rows f_lo_top_hv, f_hi_top_hv (slow_cold at 1.26 V) | on the schematic every range row is met at its worst corner (README, Results), on the extraction the tank sits 10% lower (open, next step) |
+| FC6 | stress worst at mid codes the bench did not run | `stress` runs lo E0 and hi 80 besides the end codes, and prints each code's VDG; `make stress-scan` (scripts/stress_scan.tcl) scans every coarse code at both fine ends | covered: the bench runs lo E0 and hi 80 besides the end codes, the scan's largest VDG (lo E0 3.0565 V, hi 80 3.0567 V at slow_cold, 1.26 V, in the scan); the CI run: VDG 3.044 V at slow_cold, 1.26 V |
+| FC7 | range worst cases outside the corners | the lock's fast_hot at 1.14 V and rows f_lo_top_hv, f_hi_top_hv (slow_cold at 1.26 V) | on the schematic every range row is met at its worst corner (the CI run; README, Results); on the extraction of this step's layout the tank sits -0.4% (lo 00) to -4.3% (hi FF) off (AC at typ; design failures 75 to 78): re-centring is the next step (pending, core_extracted) |
 | FC8 | the tune benches' step read the carrier low | every tune code at 2 ps, measured against 1 ps in benches/tune.inc's header | covered: hi FF typ 2 ps -0.009% against 1 ps (4 ps -0.217%); on the core with its routes 2.5 ps read -0.058% and 3 ps -0.076%, so 2 ps stays |
-| PR1 | the CM budget rests on an uncalibrated equation | the root read from the tune benches' AC (cm_peak_ratio) and the core's CM capacitance bench | open with FC3; the measured root, not the equation, sized the fine units (schematic 5.83 GHz at hi FF typ) |
-| PR2 | stress rises with the gate gain and the second harmonic | `tune_*` print the secondaries' own resonance (sec_res_ghz, sec_res_ratio: primaries open, drains at AC ground); the stress rows at the codes of largest swing, second harmonic included in the transient | the secondary's own resonance reads 4.86 GHz, 1.11 f_max, at hi FF typ on the first cut's schematic (the plan asks 1.4; the gate gain is then about 2.3); stress on the schematic 3.116 V VDG at slow_cold; on the extraction not reached |
+| PR1 | the CM budget rests on an uncalibrated equation | the root read from the tune benches' AC (cm_peak_ratio) and the core's CM capacitance bench | open with FC3; the measured root, not the equation, sized the fine units; the attempts of FC3 were judged on the benches' AC root |
+| PR2 | stress rises with the gate gain and the second harmonic | `tune_*` print the secondaries' own resonance (sec_res_ghz, sec_res_ratio: primaries open, drains at AC ground); the stress rows at the codes of largest swing, second harmonic included in the transient | the secondary's own resonance is printed by the tune benches (sec_res_ghz, sec_res_ratio); stress on the schematic in the CI run: VDG 3.044 V, VGD 3.034 V, VGS 3.101 V at slow_cold, 1.26 V, with the second harmonic of the partly restored CM; on the extraction not reached |
 | PR3 | no PN margin at the worst corner | each term by pushing x density at slow_hot (README, "Phase-noise margin"); the chain at slow_hot in CI | NG -143.3, VM -142.4, VB -138.6 met; MT's drain noise -128.6 against -130, open; the chain at slow_hot on the extraction -125.34 at hi FF (valid), -124.53 at hi 00 (not valid: held op 3.87%) |
-| PR4 | the CI budget does not close | chain levers (8 ps settling then 2 ps, 12 cycles for DA and T, injections at the 16 even phases with the odd interpolated), each measured within 0.3 dB (scripts/pn_chain.tcl header); the per-bench ledger in the README | open: a chain costs 879 to 1158 core-seconds against 600; `make test` the extraction run had not finished in 75 minutes (its tune runs hit the 30-minute limit under load), so CI runs the rows on the schematic; measured costs in the README |
-| PR5 | route L and R in no netlist | `layout/core.tcl` computes each route's L (straight conductor) and R (sheet resistance) to the farthest unit into cells/core_routes.sp (generated), which every bench places between the tank and the core | open: DA / DB 29.0 / 25.7 pH, GA / GB 21.0 / 14.5 pH against 10 pH; R 0.040 / 0.035 ohm met on the drains, 0.086 / 0.068 ohm on the gates against 0.05; counted as straight conductors no arrangement of the drain units gets under about 10 pH: the next floorplan stacks each pair as parallel strips (design failures 65) |
+| PR4 | the CI budget does not close | chain levers (8 ps settling then 2 ps, 12 cycles for DA and T, injections at the 16 even phases with the odd interpolated), each measured within 0.3 dB (scripts/pn_chain.tcl header); the per-bench ledger in the README | open: a chain costs 1112 to 1628 core-seconds on a less loaded machine (1594 to 1958 in the CI run) against 600, after its settling went to reltol 1e-4 (design failures 62); `make test` took 4904 s in the CI run; the merged extraction costs 1.2 to 1.5 times the schematic (design failures 63); measured costs in the README |
+| PR5 | route L and R in no netlist | `layout/core.tcl` computes each route's L (straight conductor) and R (sheet resistance) to the farthest unit into cells/core_routes.sp (generated), which every bench places between the tank and the core | open: DA / DB 28.6 / 25.5 pH, GA / GB 21.0 / 14.5 pH against 10 pH; R 0.039 / 0.035 ohm met on the drains, 0.086 / 0.069 ohm on the gates against 0.05 (this step's layout); counted as straight conductors no arrangement of the drain units gets under about 10 pH (design failures 65), and stacked TopMetal sheets over these units read about 12 pH (design failures 78) |
 | second review, case 2 | the extracted core leaves out the wiring between its blocks | `core` drawn (layout/core.tcl), DRC, LVS and C-only extraction in signoff/core.toml; every row of signoff/bhandclip.toml on its extraction | covered: DRC clean, LVS 117 devices and 19 ports, 7.29 pF of wiring; the rows' figures on it in CI |
