@@ -53,7 +53,7 @@ of this step; every other figure is from the CI run. "Worst" is the worst corner
 
 | row (specification) | limit | schematic: worst (at) | schematic: typ | extraction | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | PNROW_WORST | PNROW_TYP | hi FF -125.35 (typ) on the first layout (README, Extraction) | met on the schematic |
+| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -120.11 (fast_cold); hi FF: -118.30 (fast_cold); every corner a valid estimate (the final sims) | -122.93 / -122.43 | hi FF -125.35 (typ) on the first layout (README, Extraction) | met on the schematic |
 | low range reaches down (lo 00) | <= 3.50 GHz | 3.389 GHz (fast_hot) | 3.264 GHz | | met |
 | low range reaches up (lo FF) | >= 3.85 GHz | 3.890 GHz (slow_cold, 1.26 V) | 3.974 GHz | | met |
 | high range reaches down (hi 00) | <= 3.80 GHz | 3.604 GHz (fast_hot) | 3.498 GHz | | met |
@@ -65,8 +65,25 @@ of this step; every other figure is from the CI run. "Worst" is the worst corner
 | gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.034 / 3.044 / 3.101 V (slow_cold) | | | met |
 | power, hi FF, typ | <= 30 mW | | 24.84 mW | | met |
 | model against transistors; model's fine cover | <= 0.5 %; >= 1 | | | | not built (issue 3) |
-| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | PNSTRETCH | | | missed at fast_cold |
+| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi 00 -120.11, hi FF -118.30 (fast_cold); -122.43 to -124.51 elsewhere | | | missed at fast_cold |
 | stretch: FoM spread, typ | <= 2 dB | | | | not run (`make fom`) |
+
+Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz, from the chain's per-device attribution
+(the final sims, schematic; each source's white part near f0 and true 1/f apart, design failures 46
+and the chain's header):
+
+| source | typ | slow_hot |
+|---|---|---|
+| tail device MT (white near f0 / 1/f) | -126.99 (-129.89 / -129.86) | -129.58 (-130.81 / -134.88) |
+| gm device M1 (DA, GA) | -128.81 (-131.78 / -131.78) | -129.47 (-131.07 / -134.43) |
+| gm device M2 (DB, GB) | -128.85 (-131.80 / -131.85) | -129.56 (-131.17 / -134.47) |
+| the tail's filter resistor RF (its noise below the filter's pole) | -135.72 | not among the five largest (under -133.7) |
+| the windings' series R, the largest | -137.59 (primary B) | -133.66, -133.67 (primaries) |
+| white part near f0 / true 1/f / low-frequency excess of white sources / all | -124.92 / -126.26 / -139.00 / -122.43 | -124.38 / -129.67 / -135.79 / -123.02 |
+
+The plan's budget of -130 a term (PR3) is missed by MT at typ (-126.99) and slow_hot (-129.58) and
+by the gm devices at typ (pending, mt_noise); their sum holds -116 with 5.5 dB or more at every corner
+but fast_cold, where hi FF keeps 2.3 dB (design failures 48).
 
 The design figures of the plan (the project's own rows; the CI run):
 

@@ -57,7 +57,7 @@ and Extraction). The rows in CI still simulate the core's schematic.
 
 | id | finding | covered by | status (issue 2) |
 |---|---|---|---|
-| FC1 | phase noise set by the tail's bias noise, not by 1/f | the tail's filter: RF 1 Mohm rhigh and CF 65 pF (48 MIM units), a MOS charge compensator; `.noise` at NG per device and pushing at MT's gate (design runs, README "Phase-noise margin"); the chain's attribution (pn_1m_top1..5_dbc, the largest named on its `#` lines) and `make push` (frequency pushing of the largest low-frequency source against the chain's share, fails beyond 2 dB) | NG 0.26 nV/rtHz at 1 MHz at typ and 0.25 at slow_hot, -22.7 and -23.1 dB under the first cut (PR3's 20 dB met); the chain on the schematic at every corner (the final sims): PNFC1; on the first layout's extraction hi FF -125.35 at typ and -125.34 at slow_hot (README, Extraction) |
+| FC1 | phase noise set by the tail's bias noise, not by 1/f | the tail's filter: RF 1 Mohm rhigh and CF 65 pF (48 MIM units), a MOS charge compensator; `.noise` at NG per device and pushing at MT's gate (design runs, README "Phase-noise margin"); the chain's attribution (pn_1m_top1..5_dbc, the largest named on its `#` lines) and `make push` (frequency pushing of the largest low-frequency source against the chain's share, fails beyond 2 dB) | NG 0.26 nV/rtHz at 1 MHz at typ and 0.25 at slow_hot, -22.7 and -23.1 dB under the first cut (PR3's 20 dB met); the chain on the schematic at every corner (the final sims): hi 00 -122.93 (typ), -124.31 (slow_cold), -123.58 (slow_hot), -120.11 (fast_cold), -122.43 (fast_hot); hi FF -122.43, -124.51, -123.02, -118.30, -121.56, every one a valid estimate (first cut at typ: -114.6, -111.9); on the first layout's extraction hi FF -125.35 at typ and -125.34 at slow_hot (README, Extraction) |
 | FC2 | the thermal part 6 to 10 dB above Leeson | the chain's pn_1m_white_dbc and pn_f0_top1..5_dbc | open: the CM root did not reach 2 f0 (FC3), so the restored drain was not tried; on the extraction at hi FF the white part near f0 reads -127.02 (typ) and -126.11 (slow_hot) of -125.35 and -125.34 |
 | FC3 | the CM root at 0.65 to 0.71 of 2 f0 | `tune_*` cm_peak_ratio (rows cm_peak_lo/hi); the core's own CM capacitance rows (signoff/core.toml, cm_drain and cm_gate) | open after three recorded attempts (design failures 69 to 72): at the EN operating point T is a resistor of about V(T)/I, so the gate sees nearly its whole Cgs in CM; the tail's channel and EN switch reach 0.734 to 0.976, smaller inductors 0.826 to 1.097 at a DM loop gain of 2.44, a 2 f0 trap inductor between T and the tail puts every corner in the window but is no block of the specification and breaks two lv stress rows (not adopted); the CI run 0.720 to 0.743 (lo) and 0.663 to 0.678 (hi) |
 | FC4 | no phase-noise figure off typ (snload rebuilds at 27 C) | the chain runs at 27 C with each device's offset (`trise` on the kit's MOS, rppd and rhigh, `dtemp` on R; none on cap_cmim, tc 3.6 ppm/K), and checks it against a plain .temp transient, failing beyond 0.05% in frequency or 0.5% in amplitude (temp_check_freq_pct, temp_check_amp_pct); tcltest trise.test; `make tempcheck` | covered: `make tempcheck` hi FF on the first cut's cells, fast_cold -0.0021% / -0.0002%, slow_hot +0.0025% / +0.0001%; the chain restarts within 1.3e-5 of a period at those corners; in CI at every corner on the extraction at slow_hot +0.0032% and -0.0002% |
