@@ -318,9 +318,10 @@ cd $out
 # They are told apart by their gate's net (peaks::is_driver), so that the schematic and the core's
 # flat extraction read alike; the drawn dummies (every
 # terminal on one net) carry no current and are left out too.
+set devices [device_list]
 set devnames {}
 set gmgate {}
-foreach d [device_list] {
+foreach d $devices {
     lassign $d path kind dn g sn bn
     if {[peaks::is_gm $d]} { dict set gmgate $g "n.$path.n$kind#gp" }
     if {[peaks::is_driver $d]} { continue }
@@ -342,8 +343,8 @@ foreach {side net} {ga xdut.gac gb xdut.gbc} {
 # -123.63, 2026-12-21).
 set valueof [list "xdut.gac=$inner(ga)" "xdut.gbc=$inner(gb)"]
 set use [dict create]
-foreach d [device_list] { lassign $d path kind dn g sn bn; foreach n [list $dn $g $sn] { dict incr use $n } }
-foreach d [device_list] {
+foreach d $devices { lassign $d path kind dn g sn bn; foreach n [list $dn $g $sn] { dict incr use $n } }
+foreach d $devices {
     lassign $d path kind dn g sn bn
     if {[peaks::is_gm $d] || [peaks::is_driver $d]} { continue }
     if {[regexp {^xdut\.x[^.]+\.} $g] && [dict get $use $g] == 1} { lappend valueof "$g=n.$path.n$kind#gp" }
