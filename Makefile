@@ -68,12 +68,13 @@ fom:
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-# The sign-off: the core alone (its DRC, LVS, extraction and rows), then the DCO, whose benches still
-# simulate the core's schematic (signoff/bhandclip.toml says why). The core is drawn afresh first.
+# The sign-off: the core alone (its DRC, LVS, extraction and rows), then the DCO, whose benches
+# simulate the core's merged extraction. The core is drawn and extracted afresh first.
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/core.toml
+	$(MAKE) extracted
 	signoff run signoff/bhandclip.toml
 
 test: tcltest signoff

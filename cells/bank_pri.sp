@@ -4,9 +4,10 @@
 * Unit, AC at 4 GHz, per side (unit bench, typ): Con 167 fF, Coff 31.5 fF, dC 135.5 fF,
 *   Con/Coff 5.3, Q(on) 38.7 (slow_hot 27.3) with the on nodes at VL (46 and 34 at VGS = VDD), C to
 *   ground (CM) 16.7 off, 19.5 on a drain.
-* Whole bank (bank AC bench, typ), per side DM with XCFIX at its first 0.8 pF: 5.11 pF at BAND=0 C=0,
-*   2.27 pF at BAND=1 C=15; C to ground a drain 0.41 pF at code 0, 0.35 pF at the top code. XCFIX is
-*   now 0.17 pF, which takes 1.26 pF a side off both figures (tune benches set it).
+* Whole bank (bank AC bench, typ), per side DM with a fixed DA-DB capacitor of 0.8 pF: 5.11 pF at
+*   BAND=0 C=0, 2.27 pF at BAND=1 C=15; C to ground a drain 0.41 pF at code 0, 0.35 pF at the top code.
+*   The fixed capacitor (XCFIX, the plan's reserve for re-centring) is now left out, which takes 1.6 pF
+*   a side off both figures: the drawn core's own capacitance took its place (below).
 * Transient, A_d = 1.0 V at 4 GHz: off-switch VDS peak 1.58 V (fast_cold), 1.63 V (slow_hot).
 * Weights by unit count: BAND 6 units, C3 8, C2 4, C1 2, C0 1 (21 units, 2.85 pF a side of dC).
 * The identical units of one bit share their switch nodes, so each bit is one instance of the unit
@@ -18,7 +19,7 @@
 * (the second harmonic, about 2 f0) through the MIMs; held at 0 V they forward-biased the switch
 * junctions by 0.348 V (slow_cold, 1.26 V; stress bench). VL lifts them by VDD/10 (0.126 V at 1.26 V):
 * 0.226 V at slow_cold and 0.214 V at fast_cold (lo 00, stress bench at 1.26 V).
-* VL against Q (AC at 4 GHz, DM, per side; unit at VGS = VDD - VL, and the bank at hi 00 with XCFIX,
+* VL against Q (AC at 4 GHz, DM, per side; unit at VGS = VDD - VL, and the bank at hi 00 with 0.17 pF fixed,
 * slow_hot): VL 0: unit 33.6, bank 38.9; VDD/12: 28.4, 33.1; VDD/10: 27.3, 31.9; VDD/8: 25.6, 30.0;
 * VDD/6: 22.8, 26.8. VDD/10 keeps the plan's bank Q >= 30 at the highest-capacitance code of the high
 * range (architecture, Tank, tuning and modes) with 1.9 in hand, and 74 mV under the junction limit.
@@ -38,8 +39,11 @@ XRB BX XB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
 .ends bank_pri_unit
 
 .subckt bank_pri DA DB BAND C3 C2 C1 C0 VDD VSS
-* fixed differential capacitor across DA-DB (the lead retunes this line; 1.5 fF/um2)
-XCFIX DA DB cap_cmim w=10.6u l=10.6u $ 0.17 pF differential, 0.34 pF per side in DM, no C to ground: sets the top of the high range (4.25 GHz at fast_cold with 0.20 pF, tune_hi)
+* No fixed differential capacitor across DA-DB. It was 0.17 pF (10.6 um square, 0.34 pF a side in DM)
+* and set the top of the high range on the schematic; on the drawn core the units' and routes' own
+* capacitance sits the tank 0.4 to 4.3% lower, most at the top codes (design failures 75 to 79), and
+* without it the extracted tank's AC DM peaks at typ read lo 3.308 / 3.891, hi 3.486 / 4.172 GHz
+* (00 / FF), each range about 1% inside its corner-scaled limits.
 * mid rail VM = VDD/2 for the off nodes: leakage load only, so high resistance. Phase noise (hi FF, every
 * unit off): VM pushes +9.4 MHz/V at typ, +8.8 at slow_hot (DC step in a settled transient); its noise
 * at 1 MHz is 12.3 nV/rtHz at typ, 13.4 at slow_hot (the two 40k, .noise at the EN op): -142.5 and

@@ -39,7 +39,7 @@ set S(en_devs) {
 }
 # primary bank (cells/bank_pri.sp): units a bit (weights by unit count), switch a unit
 set S(bp_bits) {band 6 c3 8 c2 4 c1 2 c0 1}
-set S(bp_cw) 10.5;  set S(bp_fix) 10.6; set S(bp_vm) 18.3; set S(bp_row) 7   ;# units a row
+set S(bp_cw) 10.5;  set S(bp_fix) 0; set S(bp_vm) 18.3; set S(bp_row) 7   ;# units a row
 set S(bp_sw_w) 7.5; set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13                  ;# 60u in 8 fingers
 # the drain side's floorplan: mirror (DA units, GA units, the gm row, GB units, DB units; the primary
 # bank's switches in one row below) or groups (each unit a column: its DA capacitor, its switch below it,
@@ -223,7 +223,7 @@ foreach side {a b} net {DA DB} {
 # track
 if {$S(plan) eq "mirror"} {
     set rl [chunks $u(DA) $S(bp_row)]
-    lset rl end [concat [lindex $rl end] [list [cap cfix $S(bp_fix) DA DB]]]
+    if {$S(bp_fix) > 0} { lset rl end [concat [lindex $rl end] [list [cap cfix $S(bp_fix) DA DB]]] }
     foreach c $rl { row da[llength $ROWS] $c [list strap DA] }
     foreach c [chunks $u(GA) $S(bs_row)] { row ga[llength $ROWS] [lreverse $c] [list strap GA] }
 }
@@ -243,7 +243,7 @@ foreach c $rl {
         lappend sw [swvias [nmos sw_${b}$i $S(bp_sw_w) $S(bp_sw_l) $S(bp_sw_nf) xa_$b gi_$b xb_$b] $vias]
         lappend db [cap cb_${b}$i $S(bp_cw) DB xb_$b]
     }
-    if {$c eq [lindex $rl end]} {
+    if {$S(bp_fix) > 0 && $c eq [lindex $rl end]} {
         lappend da [cap cfix $S(bp_fix) DA DB]; lappend sw [gap 0]; lappend db [gap 0]
     }
     # every second group flipped (DB capacitors on top), so that neighbouring groups face each other with

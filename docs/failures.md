@@ -625,3 +625,19 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     the kit's extraction rules, typical), about 0.17 pF over 100 by 130 um, as large as XCFIX.
     Open: a unit arrangement whose DA islands leave DB's sheet wide lanes along the current's path,
     and XCFIX reduced by the overlap (a cell change).
+
+## Re-centring on the fourth layout (issue 2, item 5)
+
+79. **On the fourth layout the extracted tank still sat below the rows at the top codes.** Design
+    runs (scratch AC and transient decks, 2026-12-21, the merged extraction of the fourth layout):
+    AC DM peaks at the EN operating point, typ, lo 3.228 / 3.771 and hi 3.395 / 4.034 GHz (00 / FF)
+    against the schematic's 3.243 / 3.898 and 3.443 / 4.217. Read through the schematic's corner spread
+    and transient-to-AC offsets (entry 68), the rows want at typ in these AC terms lo 00 <= 3.349,
+    lo FF >= 3.858, hi FF >= 4.139 GHz: the top codes were 2.3 and 2.6% short. Trials on the extracted
+    netlist: XCFIX 7.5 um (half its area) lo FF 3.829, hi FF 4.102; Lp x 0.94 lo 3.327 / 3.890, hi FF
+    4.162 (the loop gain falls with L); XCFIX out lo 3.308 / 3.891, hi 3.486 / 4.172, spans 1.176 /
+    1.197. Fix: XCFIX left out of bank_pri and of the layout (the plan names it the reserve for
+    re-centring). Drawn and extracted again: AC lo 3.311 / 3.896, hi 3.490 / 4.179, fine cover 1.63 /
+    1.82; transient at 2 ps (45 ns, 25 to 45 ns kept): lo 00 3.473 and hi 00 3.644 GHz at fast_hot,
+    lo FF 3.886 and hi FF 4.225 GHz at slow_cold and 1.26 V, inside the rows by 0.8, 4.1, 0.9 and
+    0.6%. Cost: none in loop gain (less C at the same L); the top of the high range keeps 0.6%.
