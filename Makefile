@@ -15,6 +15,11 @@
 #   make test                                        tcltests, then the sign-off (make signoff)
 #   make signoff                                     draws the core, then signoff run of the core alone
 #                                                     (signoff/core.toml) and of the DCO
+#   make ctrl-sim                                    the control logic's bench (rtl/dco_ctrl.sv) in Verilator
+#                                                     and Icarus, and against the model where it exists:
+#                                                     failures (scripts/ctrl_sim.tcl)
+#   make ctrl-flow                                   the control logic through ORFS on ihp-sg13g2 to GDS: setup
+#                                                     and hold slack, DRC (scripts/ctrl_flow.tcl, about 4 min)
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
 # (that process at 1.20 V, 27 C). Not built yet: model (issue 3).
 #   make layout                                      draw the core (layout/core.tcl): build/gds/core.gds,
@@ -32,7 +37,7 @@ export PDK ?= ihp-sg13g2
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff layout drc lvs pex extracted model
+.PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff layout drc lvs pex extracted model ctrl-sim ctrl-flow
 
 tune:
 	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
@@ -103,6 +108,12 @@ pex: build/gds/core.gds
 extracted: build/gds/core.gds
 	signoff extract signoff/core.toml core
 	$(TCLSH) layout/pex_merge.tcl build/extracted/core.spice build/extracted/core_merged.spice
+
+ctrl-sim:
+	$(TCLSH) scripts/ctrl_sim.tcl
+
+ctrl-flow:
+	$(TCLSH) scripts/ctrl_flow.tcl
 
 model:
 	@echo "make $@: not built yet (model with issue 3; see signoff/pending)" >&2

@@ -431,6 +431,78 @@ switches inside the unit instances). Still open: the CM root (the tail's 1.9 pF 
 5.8 GHz; design failures, entry 50), MT's own noise term, lv_jfwd by 1 mV at slow_cold, and every
 corner but typ in the chain.
 
+## Logic (issue 3, item 2: `rtl/dco_ctrl.sv`)
+
+`dco_ctrl` drives the DCO's digital pins from one reference clock, 50 MHz (20 ns; the flow's
+constraint). It holds the tuning word and BAND, and sequences the enables: the core first, then the
+buffer and divider, and the reverse on disable. Synthesisable SystemVerilog, one module.
+
+| port | dir | what |
+|---|---|---|
+| `clk` | in | reference clock, 50 MHz |
+| `rst_n` | in | asynchronous reset, active low: code 0x88 (the mid code), BAND 0, both enables 0 |
+| `enable` | in | the host's request: 1 runs the DCO |
+| `wr`, `wdata[8:0]` | in | host write port, synchronous to `clk`: `wdata` = {BAND, C3..C0, F3..F0} taken on an edge with `wr` = 1 |
+| `en_core` | out | to the core's EN (tail) |
+| `en_lo` | out | to the buffer's and divider's enable (see the proposal below) |
+| `band`, `code[7:0]` | out | to BAND and {C3..C0, F3..F0} |
+| `ready` | out | running, and the last code has had its settling time |
+| `band_refused` | out | one cycle: a write's BAND was refused |
+
+- Code: a write lands in a staging register; on the next edge the pin register loads the whole word,
+  so the eight bank bits change on one clock edge and the DCO never sees a mixed word. Each pin is a
+  register's output with at most a buffer or an inverter after it (the flow's netlist is checked for
+  this, `pin_cone_logic`); after routing the eight pins change within 173 ps of each other at the
+  slow corner (70.5 ps fast), `code_skew_ps`. A code reaches the pins two edges (40 ns) after its write.
+- Enable: `en_core` on the edge after `enable` rises; `en_lo` 8 reference cycles later (160 ns),
+  well past the core's start-up (t90 9.28 ns at the worse of slow_cold and fast_hot, Results), so the
+  divider is never clocked by a carrier still growing. On disable `en_lo` goes off on the next edge
+  and `en_core` 2 cycles (40 ns) later, so the divider stops before its carrier. An enable dropped
+  during the 160 ns turns the core off on the next edge; one raised while stopping waits for the core
+  to be off. The enables are bits of the sequencer's state register, so neither can glitch and `en_lo`
+  is never on without `en_core`. The delays are parameters (ON_CYC 8, OFF_CYC 2).
+- BAND: taken only while the core is off and stays off on that edge (`enable` 0). Otherwise the band
+  held so far stays, `band_refused` is 1 for one cycle, and the simulation prints an `$error`; the
+  code of that write is still taken.
+- `ready` falls for 4 reference cycles (80 ns) after each code reaches the pins: the bank units'
+  code-change settling of some tens of ns (design failures, entry 9).
+
+Proposal for the top (no cell changed): `cells/bhandclip.sp` has one EN for the tail, buffer and
+divider. To use `en_lo`, the top would get a second pin, EN_LO, to the buffer's and divider's EN,
+with EN to the tail alone; until then `en_core` drives EN and `en_lo` is unused.
+
+Figures (commit of this section; `signoff sim signoff/bhandclip.toml ctrl_sim` and `... ctrl_flow`,
+both no_corners, rows judged at typ; the same runs as `make ctrl-sim` and `make ctrl-flow`):
+
+| row | figure | limit | value |
+|---|---|---|---|
+| ctrl_failures | ctrl_sim.failures | <= 0 | 0 (Verilator 0 and Icarus 0 of 111 checks each; Verilator's lint with -Wall clean) |
+| ctrl_setup | ctrl_flow.setup_slack_ns | >= 0 | 12.319 ns (slow, 1.08 V, 125 C; fast 13.186) |
+| ctrl_hold | ctrl_flow.hold_slack_ns | >= 0 | 0.1036 ns (fast, 1.32 V, -40 C; slow 0.1905) |
+| ctrl_drc | ctrl_flow.drc_violations | <= 0 | 0 (detailed router 0, the kit's KLayout deck 0) |
+
+The bench (`tests/rtl/dco_ctrl_tb.sv`, by `scripts/ctrl_sim.tcl`) checks the reset word; that each
+change of the code pins goes, on a clock edge and in one step, to the next word written (back-to-back
+writes included); the enable order and both delays in cycles, an enable dropped during start-up; BAND
+taken while off and refused while running, while stopping and on the edge where the core comes on
+(the script counts the three `$error` messages too); and reset while running. A bench that hangs
+fails by count of cycles. The flow (`flow/dco_ctrl/`, by `scripts/ctrl_flow.tcl`) is ORFS on
+ihp-sg13g2 with CORNERS slow fast and a 0.1 ns hold margin, clock-tree leaves of 8, the tracks on the
+cells' grid (0.48 by 0.42 um) with a global-routing adjustment of 0.3, fill cells without decap, no
+metal fill; 173 cells on a 110 by 110 um die, about 70 s. Slack is read by OpenSTA on 6_final.odb
+with the flow's extraction, one corner a session; DRC is the detailed router's count plus the kit's
+KLayout deck (run_drc.py, one thread, main and extra rules, no density: the chip's fill sets that),
+about 2 minutes. The flow's GDS has its pins on the metal's drawing datatype as well as the pin
+datatype (the platform's layer map), so the deck sees them as drawn.
+
+The logic against the model: `tests/rtl/ctrl_model_tb.sv` puts `dco_ctrl` in front of
+`bhandclip_dco` (model/bhandclip_dco.sv) and checks, in each band, that a code written while running
+moves the model's period to that code's own (its period from a fresh start, the code written while
+off), within 0.01%, with no period during the change outside the two codes' span (an intermediate
+code would show), at 0x00, 0x77, 0x88, 0xF0, 0xFF. `scripts/ctrl_sim.tcl` builds it in both
+simulators once `model/bhandclip_dco.sv` exists, and adds its failures to `failures`; it has not run
+on the model yet (signoff/pending, key dco_ctrl).
+
 ## Use
 
     make tune                 # low range, code 0x5A, typical corner: frequency, drain and gate swing,
@@ -447,6 +519,10 @@ corner but typ in the chain.
                               # not in CI, see Costs; not run in this issue)
     make stress-scan RANGE=lo CORNER=slow_cold   # peak gm stress at every coarse code, both fine
                                                  # ends, 1.26 V: finds the stress bench's codes
+    make ctrl-sim             # the control logic's bench in Verilator and Icarus (and against the
+                              # model once it exists): failures
+    make ctrl-flow            # the control logic through ORFS on ihp-sg13g2 to GDS: setup and hold
+                              # slack, DRC (about 4 minutes)
     make test                 # the tcltests, then the sign-off (make signoff): the core drawn and
                               # extracted afresh, signoff run signoff/core.toml, then
                               # signoff run signoff/bhandclip.toml
@@ -469,9 +545,11 @@ one-line error that names the valid ones. `make model` (issue 3) is not built ye
   signoff/bhandclip.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
   means every failing item is on the pending list `signoff/pending`, which CI prints.
 - ngspice 45 with OSDI and KLU, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen, KLayout with its
-  Python module (in `$PYTHON_EXE`, for the layout's picture), Tcl 8.6 with tcltest, GNU make. `.ci/run`
-  installs the Debian packages among them (tcl, make) where they are missing and fails on any other
-  that is missing.
+  Python module (in `$PYTHON_EXE`, for the layout's picture and the kit's DRC script), Tcl 8.6 with
+  tcltest, GNU make; for the logic Verilator 5 and Icarus Verilog (Debian packages `verilator` and
+  `iverilog` where the image lacks them), Yosys, OpenROAD and OpenROAD-flow-scripts under
+  `$FLOW_HOME` with its ihp-sg13g2 platform. `.ci/run` installs the Debian packages among them (tcl,
+  make, iverilog, verilator) where they are missing and fails on any other that is missing.
 
 ## Files
 
@@ -480,7 +558,10 @@ one-line error that names the valid ones. `make model` (issue 3) is not built ye
 | `cells/` | one block a file, hand-written SPICE: `gm_pair`, `tail`, `gbias`, `bank_pri`, `bank_sec`, `buffer`, `div2` (leaf cells), `tank` (lumped transformers), `bhandclip` (top), `core` (the drawn core); `core_routes.sp` is generated by `layout/core.tcl` |
 | `layout/` | `core.tcl` (Magic: draws the core, writes cells/core_routes.sp), `core_png.py` (its picture), `core_cm.sp` (the core's common-mode capacitance bench), `pex_merge.tcl` (the extraction as the benches simulate it) |
 | `benches/` | plain ngspice decks (`tune_lo`, `tune_hi`, `stress`, `startup`, `power`, and the mismatch benches `mc_ac`, `mc_startup`) with their fixture `dut.sp` and Tcl post scripts |
-| `scripts/` | Tcl: the ISF and phase-noise chain (`isf.tcl`, `pn.tcl`, `pn_chain.tcl`, `trise.tcl`, `push.tcl`, `fom.tcl`), `tune.tcl`, `stress_scan.tcl`, shared helpers (`spice.tcl`, `bench.tcl`, `peaks.tcl`, `dco.tcl`) |
+| `scripts/` | Tcl: `ctrl_sim.tcl` and `ctrl_flow.tcl` (the logic's bench and flow); the ISF and phase-noise chain (`isf.tcl`, `pn.tcl`, `pn_chain.tcl`, `trise.tcl`, `push.tcl`, `fom.tcl`), `tune.tcl`, `stress_scan.tcl`, shared helpers (`spice.tcl`, `bench.tcl`, `peaks.tcl`, `dco.tcl`) |
 | `tests/` | tcltests of the ISF and phase-noise chain, of bad input, of the extraction's merge (`pex_merge.test`) and of the benches' loop gain on a known loop (`loopgain.test`) |
+| `rtl/` | `dco_ctrl.sv`: the control logic (Logic) |
+| `flow/dco_ctrl/` | its ORFS configuration on ihp-sg13g2: `config.mk`, `constraint.sdc`, the tracks and the global router's adjustment |
+| `tests/rtl/` | `dco_ctrl_tb.sv` (the logic's bench) and `ctrl_model_tb.sv` (the logic against the model) |
 | `signoff/` | `bhandclip.limits.toml` (an equal copy of the locked rows), `bhandclip.toml` (benches, cells, the project's own design rows), `core.toml` (the drawn core alone: DRC, LVS, extraction, its CM capacitance rows), `pending` |
 | `docs/` | `review.md` (the review table: DR1 to DR10, the second review, FC1 to FC8, PR1 to PR5), `failures.md` (design failures met, cause and fix), `core_layout.png` (made by `make layout`) |

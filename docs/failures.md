@@ -625,3 +625,28 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     the kit's extraction rules, typical), about 0.17 pF over 100 by 130 um, as large as XCFIX.
     Open: a unit arrangement whose DA islands leave DB's sheet wide lanes along the current's path,
     and XCFIX reduced by the overlap (a cell change).
+
+## Control logic (issue 3, item 2: rtl/dco_ctrl.sv, its bench and flow)
+
+79. **Enables decoded from a two-bit state could glitch.** The first sequencer kept its state in two
+    bits (off, start, run, stop as 0 to 3) and decoded en_core as "not off" and en_lo as "run"
+    through gates. From start (01) to run (10) both bits change, and a gate's output can pass through
+    off (00) for an instant: a pulse on the tail's EN. Found reading the netlist's structure, before
+    any run. Fix: the enables are bits of the state register themselves (off 000, start 001, run 011,
+    stop 101), so each pin is a register's output; the flow's netlist is checked for it
+    (`pin_cone_logic` 0: one register and no gate of two inputs in each DCO pin's fan-in).
+80. **A refused BAND stopped the Verilator run.** The logic reports a refused BAND with `$error`;
+    Verilator's default error limit of 1 turns the first into `$stop`, so the bench ended at its
+    first refusal with no count printed (Icarus prints and goes on). Fix: the bench's binary runs with
+    `+verilator+error+limit+1000`, and `scripts/ctrl_sim.tcl` counts the messages (three expected);
+    the message sits in a simulation-only block apart from the registers.
+81. **The bench expected the last word written, not the next one, after back-to-back writes.** With
+    two writes on successive edges the pins take the first word one edge before the second: the check
+    "each change goes to the word written" failed on a correct design. Fix: the bench keeps the words
+    written in order and checks each change of the pins against the oldest one not yet seen.
+82. **The pins of the bits that reset to 1 sit behind an inverter.** The mid code 0x88 resets C3 and
+    F3 to 1; synthesis maps them as reset flops with an inverter on each side, so code[7] and code[3]
+    reach their pins one inverter later than the others: after routing the eight code pins change
+    within 173 ps of each other at the slow corner (70.5 ps fast), against a bank unit's settling of
+    tens of ns. Kept: an inverter passes one edge as one edge (no glitch); the flow prints the window
+    as `code_skew_ps`.
