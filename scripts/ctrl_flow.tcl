@@ -10,6 +10,10 @@
 #                                  edge: latest late arrival less earliest early arrival, worst corner
 #   pin_cone_logic                 DCO pins (code, band, en_core, en_lo) whose fan-in holds more than
 #                                  one register or a cell of more than one input (glitch risk)
+#   gate_failures                  failed checks of the logic's bench (tests/rtl/dco_ctrl_tb.sv,
+#                                  +define+GATE) on the routed netlist 6_final.v with the kit's cell
+#                                  models, in Icarus, cells without delays
+#   antenna_nets                   nets the detailed router left with an antenna violation
 #   tclsh scripts/ctrl_flow.tcl [--reuse 1] [--klayout 0|1]
 # --reuse 1 reads an earlier run under build/flow without running the flow again; --klayout 0 leaves
 # the KLayout deck out (drc_violations is then the router's count alone, and says so).
@@ -62,6 +66,27 @@ if {[file exists $rj]} {
     if {[regexp {"detailedroute__route__drc_errors"\s*:\s*([0-9]+)} $txt -> n]} { set drc $n }
 }
 if {$drc eq ""} { fail "no detailedroute__route__drc_errors in $rj" }
+
+# --- antenna: the detailed router's check ---
+if {![regexp {"detailedroute__antenna__violating__nets"\s*:\s*([0-9]+)} $txt -> antenna]} {
+    fail "no detailedroute__antenna__violating__nets in $rj"
+}
+
+# --- the logic's bench on the routed netlist (Icarus; the cells' specify blocks left out) ---
+set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+set gdir [file join $work gate_sim]
+file delete -force $gdir
+file mkdir $gdir
+if {[catch {exec iverilog -g2012 -gno-specify -DGATE -s dco_ctrl_tb -o $gdir/gate.vvp $results/6_final.v \
+        $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v $root/tests/rtl/dco_ctrl_tb.sv >& $gdir/build.log} err]} {
+    if {![file exists $gdir/gate.vvp]} { fail "gate-level build failed: [exec tail -20 $gdir/build.log]" }
+}
+catch {exec vvp -n $gdir/gate.vvp >& $gdir/run.log}
+set fh [open $gdir/run.log]; set gtxt [read $fh]; close $fh
+if {![regexp -line {^failures = ([0-9]+)$} $gtxt -> gate]} { fail "no failure count from the gate-level bench in $gdir/run.log" }
+foreach line [split $gtxt \n] {
+    if {[string match "# FAIL*" $line]} { puts "# gate level: [string range $line 2 end]" }
+}
 
 # --- KLayout: the kit's deck on the flow's GDS, one thread. Density rules left out: the block has
 # no metal fill (USE_FILL 0); density is the chip's, after its fill. ---
@@ -154,3 +179,5 @@ puts "drc_route = $drc"
 if {$klayout} { puts "drc_klayout = $kdrc" }
 puts "code_skew_ps = [format %.1f [tcl::mathfunc::max {*}$skews]]"
 puts "pin_cone_logic = [llength $bad_cones]"
+puts "gate_failures = $gate"
+puts "antenna_nets = $antenna"

@@ -5,6 +5,7 @@
 // the word written, on a clock edge, with all eight bits together; enable order and delays in
 // reference cycles, both ways, and an enable dropped during start-up; BAND taken while off and
 // refused (held, flagged, an error message) while on; reset in the middle of a run.
+// With +define+GATE it runs on the routed netlist (6_final.v) with the kit's cell models.
 `timescale 1ns/1ps
 module dco_ctrl_tb;
   localparam real TCLK = 20.0;       // the 50 MHz reference
@@ -15,7 +16,12 @@ module dco_ctrl_tb;
   logic       en_core, en_lo, band, ready, band_refused;
   logic [7:0] code;
 
+`ifdef GATE
+  // the routed netlist: its delays are the RTL's defaults, the values above
+  dco_ctrl dut (
+`else
   dco_ctrl #(.ON_CYC(ON_CYC), .OFF_CYC(OFF_CYC), .SETTLE_CYC(SETTLE_CYC)) dut (
+`endif
     .clk, .rst_n, .enable, .wr, .wdata, .en_core, .en_lo, .band, .code, .ready, .band_refused);
 
   always #(TCLK / 2) clk = ~clk;
@@ -47,20 +53,38 @@ module dco_ctrl_tb;
   logic [7:0] code_expect;
   realtime    t_code = -1.0;
   int         code_changes = 0;
-  always @(code) begin
+  task automatic code_changed(input realtime t);
     if (rst_n) begin
       code_changes++;
       code_expect = (pipe_head != pipe_tail) ? pipe[pipe_head % 16] : code_prev;
       if (pipe_head != pipe_tail) pipe_head++;
       check(code === code_expect, $sformatf("code pins moved from 0x%02h to 0x%02h, not to the word written, 0x%02h",
                                              code_prev, code, code_expect));
-      check($realtime == t_edge, $sformatf("code pins moved to 0x%02h away from a clock edge (%0t, edge at %0t)",
-                                            code, $realtime, t_edge));
-      check($realtime != t_code, $sformatf("code pins moved twice at %0t (0x%02h then 0x%02h)", $realtime, code_prev, code));
-      t_code = $realtime;
+      check(t == t_edge, $sformatf("code pins moved to 0x%02h away from a clock edge (%0.3f ns, edge at %0.3f ns)",
+                                    code, t, t_edge));
+      check(t != t_code, $sformatf("code pins moved twice at %0.3f ns (0x%02h then 0x%02h)", t, code_prev, code));
+      t_code = t;
     end
     code_prev = code;
+  endtask
+`ifdef GATE
+  // The routed netlist (scripts/ctrl_flow.tcl), its cells without delays: a change of the bus
+  // settles over several delta cycles at one instant, so the bus is read once, 1 ps after its first
+  // change. That the pins have no gate of two inputs after their registers is the flow's check.
+  bit code_settling = 1'b0;
+  always @(code) begin
+    if (!code_settling) begin
+      realtime t;
+      t = $realtime;
+      code_settling = 1'b1;
+      #0.001;
+      code_settling = 1'b0;
+      if (code !== code_prev) code_changed(t);
+    end
   end
+`else
+  always @(code) code_changed($realtime);
+`endif
 
   // Enables: en_lo only with en_core; the cycle of each change, for the delay checks.
   int cyc_core_on = -1, cyc_core_off = -1, cyc_lo_on = -1, cyc_lo_off = -1;

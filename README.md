@@ -480,13 +480,18 @@ both no_corners, rows judged at typ; the same runs as `make ctrl-sim` and `make 
 | ctrl_setup | ctrl_flow.setup_slack_ns | >= 0 | 12.319 ns (slow, 1.08 V, 125 C; fast 13.186) |
 | ctrl_hold | ctrl_flow.hold_slack_ns | >= 0 | 0.1036 ns (fast, 1.32 V, -40 C; slow 0.1905) |
 | ctrl_drc | ctrl_flow.drc_violations | <= 0 | 0 (detailed router 0, the kit's KLayout deck 0) |
+| ctrl_gate | ctrl_flow.gate_failures | <= 0 | 0 (the bench on the routed netlist, 108 checks) |
+
+The flow also prints `code_skew_ps` 173.0 (above), `pin_cone_logic` 0 and `antenna_nets` 0, with no row.
 
 The bench (`tests/rtl/dco_ctrl_tb.sv`, by `scripts/ctrl_sim.tcl`) checks the reset word; that each
 change of the code pins goes, on a clock edge and in one step, to the next word written (back-to-back
 writes included); the enable order and both delays in cycles, an enable dropped during start-up; BAND
 taken while off and refused while running, while stopping and on the edge where the core comes on
 (the script counts the three `$error` messages too); and reset while running. A bench that hangs
-fails by count of cycles. The flow (`flow/dco_ctrl/`, by `scripts/ctrl_flow.tcl`) is ORFS on
+fails by count of cycles. The same bench runs on the routed netlist (6_final.v, `+define+GATE`) in
+Icarus with the kit's cell models, without delays; it reads the code bus 1 ps after each change,
+once the cells' delta cycles have settled. The flow (`flow/dco_ctrl/`, by `scripts/ctrl_flow.tcl`) is ORFS on
 ihp-sg13g2 with CORNERS slow fast and a 0.1 ns hold margin, clock-tree leaves of 8, the tracks on the
 cells' grid (0.48 by 0.42 um) with a global-routing adjustment of 0.3, fill cells without decap, no
 metal fill; 173 cells on a 110 by 110 um die, about 70 s. Slack is read by OpenSTA on 6_final.odb

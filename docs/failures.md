@@ -631,7 +631,7 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
 79. **Enables decoded from a two-bit state could glitch.** The first sequencer kept its state in two
     bits (off, start, run, stop as 0 to 3) and decoded en_core as "not off" and en_lo as "run"
     through gates. From start (01) to run (10) both bits change, and a gate's output can pass through
-    off (00) for an instant: a pulse on the tail's EN. Found reading the netlist's structure, before
+    off (00) for an instant: a pulse on the tail's EN. Found on reading the RTL, before
     any run. Fix: the enables are bits of the state register themselves (off 000, start 001, run 011,
     stop 101), so each pin is a register's output; the flow's netlist is checked for it
     (`pin_cone_logic` 0: one register and no gate of two inputs in each DCO pin's fan-in).
