@@ -19,7 +19,7 @@
 #                                                     and Icarus, and against the model where it exists:
 #                                                     failures (scripts/ctrl_sim.tcl)
 #   make ctrl-flow                                   the control logic through ORFS on ihp-sg13g2 to GDS: setup
-#                                                     and hold slack, DRC (scripts/ctrl_flow.tcl, about 4 min)
+#                                                     and hold slack, DRC (scripts/ctrl_flow.tcl, 3 to 6 min)
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
 # (that process at 1.20 V, 27 C). Not built yet: model (issue 3).
 #   make layout                                      draw the core (layout/core.tcl): build/gds/core.gds,

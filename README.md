@@ -476,7 +476,7 @@ both no_corners, rows judged at typ; the same runs as `make ctrl-sim` and `make 
 
 | row | figure | limit | value |
 |---|---|---|---|
-| ctrl_failures | ctrl_sim.failures | <= 0 | 0 (Verilator 0 and Icarus 0 of 111 checks each; Verilator's lint with -Wall clean) |
+| ctrl_failures | ctrl_sim.failures | <= 0 | 0 (Verilator 0 of 110 checks, Icarus 0 of 111: its enable monitor wakes once more; Verilator's lint with -Wall clean) |
 | ctrl_setup | ctrl_flow.setup_slack_ns | >= 0 | 12.319 ns (slow, 1.08 V, 125 C; fast 13.186) |
 | ctrl_hold | ctrl_flow.hold_slack_ns | >= 0 | 0.1036 ns (fast, 1.32 V, -40 C; slow 0.1905) |
 | ctrl_drc | ctrl_flow.drc_violations | <= 0 | 0 (detailed router 0, the kit's KLayout deck 0) |
@@ -494,7 +494,7 @@ Icarus with the kit's cell models, without delays; it reads the code bus 1 ps af
 once the cells' delta cycles have settled. The flow (`flow/dco_ctrl/`, by `scripts/ctrl_flow.tcl`) is ORFS on
 ihp-sg13g2 with CORNERS slow fast and a 0.1 ns hold margin, clock-tree leaves of 8, the tracks on the
 cells' grid (0.48 by 0.42 um) with a global-routing adjustment of 0.3, fill cells without decap, no
-metal fill; 173 cells on a 110 by 110 um die, about 70 s. Slack is read by OpenSTA on 6_final.odb
+metal fill; 173 cells on a 110 by 110 um die, 70 s to 4 min (NUM_CORES 2, the machine shared). Slack is read by OpenSTA on 6_final.odb
 with the flow's extraction, one corner a session; DRC is the detailed router's count plus the kit's
 KLayout deck (run_drc.py, one thread, main and extra rules, no density: the chip's fill sets that),
 about 2 minutes. The flow's GDS has its pins on the metal's drawing datatype as well as the pin
@@ -527,7 +527,7 @@ on the model yet (signoff/pending, key dco_ctrl).
     make ctrl-sim             # the control logic's bench in Verilator and Icarus (and against the
                               # model once it exists): failures
     make ctrl-flow            # the control logic through ORFS on ihp-sg13g2 to GDS: setup and hold
-                              # slack, DRC (about 4 minutes)
+                              # slack, DRC (3 to 6 minutes)
     make test                 # the tcltests, then the sign-off (make signoff): the core drawn and
                               # extracted afresh, signoff run signoff/core.toml, then
                               # signoff run signoff/bhandclip.toml
