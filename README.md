@@ -431,7 +431,7 @@ switches inside the unit instances). Still open: the CM root (the tail's 1.9 pF 
 5.8 GHz; design failures, entry 50), MT's own noise term, lv_jfwd by 1 mV at slow_cold, and every
 corner but typ in the chain.
 
-## Logic (issue 3, item 2: `rtl/dco_ctrl.sv`)
+## Logic (the plan's issue 3, item 2: `rtl/dco_ctrl.sv`)
 
 `dco_ctrl` drives the DCO's digital pins from one reference clock, 50 MHz (20 ns; the flow's
 constraint). It holds the tuning word and BAND, and sequences the enables: the core first, then the
@@ -491,11 +491,13 @@ taken while off and refused while running, while stopping and on the edge where 
 (the script counts the three `$error` messages too); and reset while running. A bench that hangs
 fails by count of cycles. The same bench runs on the routed netlist (6_final.v, `+define+GATE`) in
 Icarus with the kit's cell models, without delays; it reads the code bus 1 ps after each change,
-once the cells' delta cycles have settled. The flow (`flow/dco_ctrl/`, by `scripts/ctrl_flow.tcl`) is ORFS on
-ihp-sg13g2 with CORNERS slow fast and a 0.1 ns hold margin, clock-tree leaves of 8, the tracks on the
-cells' grid (0.48 by 0.42 um) with a global-routing adjustment of 0.3, fill cells without decap, no
-metal fill; 173 cells on a 110 by 110 um die, 70 s to 4 min (NUM_CORES 2, the machine shared). Slack is read by OpenSTA on 6_final.odb
-with the flow's extraction, one corner a session; DRC is the detailed router's count plus the kit's
+once the cells' delta cycles have settled.
+
+The flow (`flow/dco_ctrl/`, by `scripts/ctrl_flow.tcl`) is ORFS on ihp-sg13g2 with CORNERS slow fast
+and a 0.1 ns hold margin, clock-tree leaves of 8, the tracks on the cells' grid (0.48 by 0.42 um)
+with a global-routing adjustment of 0.3, fill cells without decap, no metal fill; 173 cells on a 110
+by 110 um die, 70 s to 4 min (NUM_CORES 2, the machine shared). Slack is read by OpenSTA on
+6_final.odb with the flow's extraction, one corner a session; DRC is the detailed router's count plus the kit's
 KLayout deck (run_drc.py, one thread, main and extra rules, no density: the chip's fill sets that),
 about 2 minutes. The flow's GDS has its pins on the metal's drawing datatype as well as the pin
 datatype (the platform's layer map), so the deck sees them as drawn.
