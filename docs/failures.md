@@ -626,9 +626,34 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     Open: a unit arrangement whose DA islands leave DB's sheet wide lanes along the current's path,
     and XCFIX reduced by the overlap (a cell change).
 
+## Control logic (issue 3, item 2: rtl/dco_ctrl.sv, its bench and flow)
+
+79. **Enables decoded from a two-bit state could glitch.** The first sequencer kept its state in two
+    bits (off, start, run, stop as 0 to 3) and decoded en_core as "not off" and en_lo as "run"
+    through gates. From start (01) to run (10) both bits change, and a gate's output can pass through
+    off (00) for an instant: a pulse on the tail's EN. Found on reading the RTL, before
+    any run. Fix: the enables are bits of the state register themselves (off 000, start 001, run 011,
+    stop 101), so each pin is a register's output; the flow's netlist is checked for it
+    (`pin_cone_logic` 0: one register and no gate of two inputs in each DCO pin's fan-in).
+80. **A refused BAND stopped the Verilator run.** The logic reports a refused BAND with `$error`;
+    Verilator's default error limit of 1 turns the first into `$stop`, so the bench ended at its
+    first refusal with no count printed (Icarus prints and goes on). Fix: the bench's binary runs with
+    `+verilator+error+limit+1000`, and `scripts/ctrl_sim.tcl` counts the messages (three expected);
+    the message sits in a simulation-only block apart from the registers.
+81. **The bench expected the last word written, not the next one, after back-to-back writes.** With
+    two writes on successive edges the pins take the first word one edge before the second: the check
+    "each change goes to the word written" failed on a correct design. Fix: the bench keeps the words
+    written in order and checks each change of the pins against the oldest one not yet seen.
+82. **The pins of the bits that reset to 1 sit behind an inverter.** The mid code 0x88 resets C3 and
+    F3 to 1; synthesis maps them as reset flops with an inverter on each side, so code[7] and code[3]
+    reach their pins one inverter later than the others: after routing the eight code pins change
+    within 173 ps of each other at the slow corner (70.5 ps fast), against a bank unit's settling of
+    tens of ns. Kept: an inverter passes one edge as one edge (no glitch); the flow prints the window
+    as `code_skew_ps`.
+
 ## Re-centring on the fourth layout (issue 2, item 5)
 
-79. **On the fourth layout the extracted tank still sat below the rows at the top codes.** Design
+83. **On the fourth layout the extracted tank still sat below the rows at the top codes.** Design
     runs (scratch AC and transient decks, 2026-12-21, the merged extraction of the fourth layout):
     AC DM peaks at the EN operating point, typ, lo 3.228 / 3.771 and hi 3.395 / 4.034 GHz (00 / FF)
     against the schematic's 3.243 / 3.898 and 3.443 / 4.217. Read through the schematic's corner spread
@@ -641,3 +666,15 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     1.82; transient at 2 ps (45 ns, 25 to 45 ns kept): lo 00 3.473 and hi 00 3.644 GHz at fast_hot,
     lo FF 3.886 and hi FF 4.225 GHz at slow_cold and 1.26 V, inside the rows by 0.8, 4.1, 0.9 and
     0.6%. Cost: none in loop gain (less C at the same L); the top of the high range keeps 0.6%.
+84. **On the extraction the upper CM mode's loop gain exceeded 1.** tune_hi at slow_cold on the
+    merged extraction (`signoff sim signoff/bhandclip.toml tune_hi --corner slow_cold`, 2026-12-21)
+    read cm_loopgain 1.12 at 14.5 GHz (the schematic 0.84 at 16 GHz; scratch AC loop-gain decks:
+    1.07 to 1.13 at codes 00, 88, FF, with or without XCFIX). Cause: the bank units' inner nodes add
+    about 0.15 pF of CM capacitance a drain (core row cm_drain), which alone took the schematic to
+    0.94 at 14.5 GHz (0.15 pF added at each drain), and the drawn devices' junctions and couplings
+    the rest. Fix: a CM-only loss. The two secondaries' cold ends are one node (VB), where their DM
+    currents cancel, and it carries no DC current; about 20 ohm of rsil between it and gbias's
+    decoupling damps the gate side's CM alone: CM loop gain 0.58 (5 ohm), 0.28 (20 ohm), 0.18 (50 ohm)
+    at slow_cold, and with 20 ohm 0.20 to 0.45 at every corner (fast_cold the largest), the DM loop
+    gain unchanged (slow_cold lo 3.62, hi 4.15; scratch AC, both ranges, codes 00, 88, FF). Cost: the
+    resistor's thermal noise (0.57 nV/rtHz) in VB's pushing, against the top resistor's 0.64.
