@@ -18,11 +18,13 @@ XMD   NT NT VSS VSS   sg13_lv_nmos w=12u l=0.5u ng=2  ; local diode, 200 uA; sam
 XMV   VGB NT VSS VSS  sg13_lv_nmos w=3u l=0.5u ng=1   ; 1/4 of XMD: 50 uA
 XRUP  VDD VGB VSS     rppd w=0.5u l=4.2u b=0          ; 2.3 kohm
 
-* AC coupling: Cc with the gate-side capacitance makes a divider of about 0.4, so that
-* 1.1 V per side at fast_cold keeps the gate below 1.65 V to VSS (the worst lv pair),
-* 0.5 V per side at slow_cold still steers the whole tail, and each drain sees about 20 fF
-XCA   DA GA cap_cmim w=4.3u l=4.3u                    ; 28 fF, top plate (PLUS) on the tank side
-XCB   DB GB cap_cmim w=4.3u l=4.3u                    ; 28 fF, matched to XCA
+* AC coupling: Cc with the gate-side capacitance makes a divider of about 0.33, so that the
+* largest drain swing (hi FF at slow_cold, 1.26 V, on the drawn core) keeps the gate below 1.65 V
+* to VSS (the worst lv pair; 1.582 V, where 28 fF read 1.686: design failures 85), 0.5 V per side at
+* slow_hot still steers the tail (clock 0.72 V pp at hi 00 and hi FF, the divider dividing), and
+* each drain sees about 15 fF
+XCA   DA GA cap_cmim w=3.6u l=3.6u                    ; 20 fF, top plate (PLUS) on the tank side
+XCB   DB GB cap_cmim w=3.6u l=3.6u                    ; 20 fF, matched to XCA
 XRGA  GA VGB VSS rppd w=0.5u l=15u b=0                ; 7.8 kohm: high-pass corner near 300 MHz with Cc and the gate (hand figure)
 XRGB  GB VGB VSS rppd w=0.5u l=15u b=0                ; 7.8 kohm, matched to XRGA
 

@@ -678,3 +678,13 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     at slow_cold, and with 20 ohm 0.20 to 0.45 at every corner (fast_cold the largest), the DM loop
     gain unchanged (slow_cold lo 3.62, hi 4.15; scratch AC, both ranges, codes 00, 88, FF). Cost: the
     resistor's thermal noise (0.57 nV/rtHz) in VB's pushing, against the top resistor's 0.64.
+85. **On the drawn core the buffer's input pair saw 1.686 V gate to bulk.** The stress bench at
+    slow_cold, 1.26 V (`signoff sim signoff/bhandclip.toml stress --corner slow_cold`, 2026-12-21, the
+    merged extraction with XCFIX out) read lv_pk 1.686 V at hi FF, on the buffer's XM1 and XM2, against
+    the process's 1.65 V: the drains swing more there than on the schematic (XCFIX out, the drawn
+    devices), and Cc of 28 fF passed 0.4 of it to the gates above VGB. Trials (scratch transients, hi
+    FF, slow_cold, 1.26 V): VGB 60 mV lower (XRUP 2.3 to 3.5 kohm) 1.625 V; Cc 20 fF 1.582 V, and 1.488
+    at fast_cold, 1.485 at slow_hot and 1.286 at fast_hot (1.26 V, 1.14 V at fast_hot), the clock at
+    slow_hot 0.72 V pp at hi 00 and hi FF (0.76 to 0.79 with 28 fF), the divider dividing. Fix: Cc 20 fF
+    (3.6 um square). The gm devices' peaks at hi FF, slow_cold, 1.26 V stay close to their limit: VGS
+    3.289, VGD 3.271 V (the schematic 3.101, 3.034); the CM damping of entry 84 took 0.08 V off them.
