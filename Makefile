@@ -16,7 +16,12 @@
 #   make signoff                                     draws the core, then signoff run of the core alone
 #                                                     (signoff/core.toml) and of the DCO
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
-# (that process at 1.20 V, 27 C). Not built yet: model (issue 3).
+# (that process at 1.20 V, 27 C).
+#   make model [CORNER=typ]                          the real-number model: its fit at the corner
+#                                                     (scripts/model_fit.tcl: AC runs at the EN op and
+#                                                     the transients at 0x44; writes model/params_<corner>.svh),
+#                                                     then its tests in Icarus and Verilator (jitter, bad
+#                                                     input) and its table, build/model/<corner>/table.csv
 #   make layout                                      draw the core (layout/core.tcl): build/gds/core.gds,
 #                                                     cells/core_routes.sp, docs/core_layout.png
 #   make drc | lvs | pex                              the core's KLayout DRC, LVS (Magic and netgen), C-only
@@ -104,6 +109,7 @@ extracted: build/gds/core.gds
 	signoff extract signoff/core.toml core
 	$(TCLSH) layout/pex_merge.tcl build/extracted/core.spice build/extracted/core_merged.spice
 
+# CORNER: one of the locked corners (the fit needs the corner's phase-noise figures)
 model:
-	@echo "make $@: not built yet (model with issue 3; see signoff/pending)" >&2
-	@exit 1
+	$(TCLSH) scripts/model_fit.tcl --corner $(CORNER)
+	$(TCLSH) tests/model/run.tcl --corner $(CORNER)
