@@ -73,7 +73,8 @@ proc msim::write_csv {path t tran} {
     set lines [list "band,code,f_model_ghz,f_tran_ghz"]
     foreach b {0 1} {
         for {set c 0} {$c < 256} {incr c} {
-            set ft [expr {[dict exists $tran $b,$c] ? [format %.6f [expr {[dict get $tran $b,$c] / 1e9}]] : ""}]
+            set ft ""
+            if {[dict exists $tran $b,$c]} { set ft [format %.6f [expr {[dict get $tran $b,$c] / 1e9}]] }
             lappend lines [format "%d,0x%02X,%.6f,%s" $b $c [expr {[dict get $t $b,$c] / 1e9}] $ft]
         }
     }

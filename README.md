@@ -64,7 +64,7 @@ of this step; every other figure is from the CI run. "Worst" is the worst corner
 | start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.28 ns (slow_cold) | | | met |
 | gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.034 / 3.044 / 3.101 V (slow_cold) | | | met |
 | power, hi FF, typ | <= 30 mW | | 24.84 mW | | met |
-| model against transistors; model's fine cover | <= 0.5 %; >= 1 | | | | not built (issue 3) |
+| model against transistors; model's fine cover | <= 0.5 %; >= 1 | | 0.5096 % (lo 00); 1.5825 (bench 'model', Model below) | | model_freq missed at typ by 0.01%; fine cover met |
 | stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi 00 -120.11, hi FF -118.30 (fast_cold); -122.43 to -124.51 elsewhere | | | missed at fast_cold |
 | stretch: FoM spread, typ | <= 2 dB | | | | not run (`make fom`) |
 
@@ -431,6 +431,112 @@ switches inside the unit instances). Still open: the CM root (the tail's 1.9 pF 
 5.8 GHz; design failures, entry 50), MT's own noise term, lv_jfwd by 1 mV at slow_cold, and every
 corner but typ in the chain.
 
+## Model (issue 3, item 1)
+
+`model/bhandclip_dco.sv` is a real-number SystemVerilog model of the DCO for chip-level PLL
+simulation. It runs in Icarus (`iverilog -g2012`, 13.0) and in Verilator (`--binary --timing`,
+5.046), `timescale 1ns/1fs`. Its ports:
+
+| port | dir | what |
+|---|---|---|
+| `en` | in | EN: 1 runs the carrier; 0 stops it at once (clk low, period_ns 0) |
+| `band` | in | BAND: 1 the high range; latched at en's rise, changed only while en = 0 |
+| `code[7:0]` | in | CODE = {C3..C0, F3..F0}; a bit at 1 takes its capacitor out |
+| `rst_phase` | in | 1 holds the carrier at phase 0 (clk low); released, the first rising edge comes half a period later |
+| `clk` | out | the carrier as a clock |
+| `period_ns` | out | the present period in ns, jitter included (0 while en = 0) |
+
+Parameters: `SEED` (default 1), the fixed seed of the jitter draws; `PARAMS` is not used (the
+constants come by define, below).
+
+**Equation.** The carrier is the lower root of the plan's coupled-resonator equation,
+(1 - k^2) Lp Ls Cp Cs w^4 - (Lp Cp + Ls Cs) w^2 + 1 = 0, with Cp = CP_FIX + each drain bit's (BAND,
+C3..C0) on or off C, and Cs = KLS CS_FIX + each fine bit's (F3..F0) on or off C, per side in
+differential mode. Lp, Ls and k are the tank's `.param` line (`cells/tank.sp`). The capacitances
+come from AC runs of the transistors at the EN operating point at the same corner, the tune benches'
+set-up (`scripts/model_fit.tcl`, whose header says how):
+- CS at code 0x00 from the secondaries' own resonance, primaries opened.
+- CP from the main DM resonance with that CS.
+- Each bit from the main resonance with that bit alone toggled, the other side's C held.
+
+So each bit's C is the equation's own root's, with the routes' L, the Miller coupling across Cgd and
+the buffer's load folded in. The AC runs give only a bit's on minus off C, so the off C sits in the
+fixed part. KLS is the one large-signal factor, on the gate side's fixed C (the gm pair's gates), fitted
+so that the equation meets a transient at 0x44 of each range (KLS_LO, KLS_HI; design failures 79
+says why each range's).
+
+**Jitter.** Each period is 1/f + N(0, c/f), where c = L(1 MHz) (1 MHz)^2 / f^2. Here L is the chain's
+estimate normalised to 4 GHz, so c = L_4G (1 MHz)^2 / (4 GHz)^2 holds at every carrier. c moves
+linearly with frequency between hi 00's and hi FF's figures and is held beyond them; the low range
+takes the high range's c at the same carrier (no chain ran on it). The draws are `$dist_normal` from a
+seed variable started at SEED, so each simulator repeats its own sequence (Icarus and Verilator
+differ). The params file holds L at hi 00 and hi FF of its corner, from "the final sims" (Results:
+`signoff sim signoff/bhandclip.toml pn_hi_00 pn_hi_ff`, schematic):
+
+| corner | hi 00 | hi FF | c at hi 00 / hi FF |
+|---|---|---|---|
+| typ | -122.93 | -122.43 dBc/Hz | 3.18e-20 / 3.57e-20 s |
+| slow_cold | -124.31 | -124.51 | 2.32e-20 / 2.21e-20 s |
+| slow_hot | -123.58 | -123.02 | 2.74e-20 / 3.12e-20 s |
+| fast_cold | -120.11 | -118.30 | 6.09e-20 / 9.24e-20 s |
+| fast_hot | -122.43 | -121.56 | 3.57e-20 / 4.36e-20 s |
+
+**Code changes.** A code written takes effect 160 ns after the write (`BHC_T_SETTLE_NS`), at the
+first rising edge after that. The figure is measured by `tclsh scripts/model_settle.tcl` at typ (hi
+0x00 to 0xFF written while running, 4 ps, 520 ns, against a fresh start at hi 0xFF; design failures
+80): +1.24% 20 ns after the write, within 1% from 66 ns, within 0.5% from 161 ns, then a slow
+undershoot to -0.23%. The reverse step is within 0.5% from about 60 ns. The first valid code ever
+written takes effect at once. Start-up (about 9 ns) is not modelled: the carrier starts at its
+frequency at EN.
+
+**Bad input** ends in `$error` and computes no frequency from it:
+- CODE with an x or z bit while en = 1: refused; the carrier keeps the last valid code.
+- CODE with an x or z bit at en's rise: the carrier waits for a valid code.
+- BAND changed while en = 1: refused; the latched range stays.
+- x or z on BAND at en's rise, or on en or rst_phase.
+
+Verilator is two-state, so an x or z CODE cannot arise there, and it stops at its first `$error`
+unless run with `+verilator+error+limit+N`.
+
+**Constants** come from the generated include `model/params_<corner>.svh` (written by
+`scripts/model_fit.tcl`, which its first line names). `+define+BHC_CORNER_SLOW_COLD` (and
+`_SLOW_HOT`, `_FAST_COLD`, `_FAST_HOT`) picks another corner; `+define+BHC_PARAMS=\"path\"` picks
+any file that the fit wrote. With no define the corner is typ. Give `-I model`.
+
+Use in a PLL bench:
+
+    bhandclip_dco #(.SEED(7)) dco (.en(en), .band(band), .code(code), .rst_phase(rst),
+                                   .clk(lo_clk), .period_ns(lo_period_ns));
+
+    iverilog -g2012 -I model -DBHC_CORNER_SLOW_HOT -o pll.vvp model/bhandclip_dco.sv pll_tb.sv
+    verilator --binary --timing -j 2 -Imodel +define+BHC_CORNER_SLOW_HOT model/bhandclip_dco.sv pll_tb.sv
+
+Change BAND only with en = 0. Wait 160 ns after a code write before reading the new frequency.
+
+**Figures.** The bench 'model' (`signoff sim signoff/bhandclip.toml model --corner CORNER`, schematic
+with the layout's routes, 2026-12-21, this commit's cells) fits at the corner, runs transients at 00,
+88, FF of both ranges at 2 ps (28 ns from the EN-low op, carrier over 18 to 28 ns), and runs the model
+in Icarus at every code:
+
+| corner | lo 00 | lo 88 | lo FF | hi 00 | hi 88 | hi FF | freq_err_pct (0.5) | fine_cover (1) | KLS lo / hi | cost |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | +0.510 | -0.214 | -0.029 | +0.036 | +0.179 | +0.028 % | 0.5096 (missed) | 1.5825 (met) | 0.9371 / 0.9270 | 687 core-s, 351 s wall |
+FASTCOLD_ROW
+Model against transistors at typ, in GHz: lo 00 3.2818 / 3.2652, lo 88 3.6073 / 3.6151, lo FF 3.9730 /
+3.9742, hi 00 3.4996 / 3.4984, hi 88 3.8889 / 3.8820, hi FF 4.3296 / 4.3284. The equation against its
+own AC roots at 00, 88 and FF of both ranges reads within 0.123% (hi FF), and a bit's toggle differs
+by up to 0.28% between the ranges. lo 00 misses 0.5% by 0.01% (design failures 79).
+
+`make model` (CORNER=typ) runs `scripts/model_fit.tcl` (22 AC sweeps and the two 0x44 transients,
+176 core-seconds at typ), then `tests/model/run.tcl`, about 2 minutes:
+- `jitter_tb` in Icarus and in Verilator: the accumulated jitter's variance over lags of 1 to 100
+  periods, over 1e5 cycles at hi FF, against c. At typ the slope reads 1.0074 of c in Icarus and 1.0176
+  in Verilator (limit 0.9 to 1.1).
+- `badinput_tb`: the refusals and their messages.
+- `table_tb`: the 512 frequencies, identical in both simulators, written to
+  `build/model/<corner>/table.csv` (`band,code,f_model_ghz,f_tran_ghz`; f_tran_ghz at 0x44, where the
+  fit's transients ran). The bench writes the same table with its six transients to its run folder.
+
 ## Use
 
     make tune                 # low range, code 0x5A, typical corner: frequency, drain and gate swing,
@@ -453,7 +559,11 @@ corner but typ in the chain.
 
 RANGE is lo or hi, CODE 0x00 to 0xFF, CORNER one of typ, slow_cold, slow_hot, fast_cold, fast_hot
 (the specification's corners) or tt, ss, ff (that process at 1.20 V and 27 C). A bad value ends with a
-one-line error that names the valid ones. `make model` (issue 3) is not built yet and says so.
+one-line error that names the valid ones.
+
+    make model                # the real-number model at typ: its fit (model/params_typ.svh), then its
+                              # tests in Icarus and Verilator and its table (Model, above)
+    make model CORNER=fast_cold
 
     make layout               # draw the core: build/gds/core.gds, cells/core_routes.sp, docs/core_layout.png
     make drc                  # the core's KLayout DRC with the kit's deck (signoff run signoff/core.toml --only drc)
@@ -480,7 +590,9 @@ one-line error that names the valid ones. `make model` (issue 3) is not built ye
 | `cells/` | one block a file, hand-written SPICE: `gm_pair`, `tail`, `gbias`, `bank_pri`, `bank_sec`, `buffer`, `div2` (leaf cells), `tank` (lumped transformers), `bhandclip` (top), `core` (the drawn core); `core_routes.sp` is generated by `layout/core.tcl` |
 | `layout/` | `core.tcl` (Magic: draws the core, writes cells/core_routes.sp), `core_png.py` (its picture), `core_cm.sp` (the core's common-mode capacitance bench), `pex_merge.tcl` (the extraction as the benches simulate it) |
 | `benches/` | plain ngspice decks (`tune_lo`, `tune_hi`, `stress`, `startup`, `power`, and the mismatch benches `mc_ac`, `mc_startup`) with their fixture `dut.sp` and Tcl post scripts |
-| `scripts/` | Tcl: the ISF and phase-noise chain (`isf.tcl`, `pn.tcl`, `pn_chain.tcl`, `trise.tcl`, `push.tcl`, `fom.tcl`), `tune.tcl`, `stress_scan.tcl`, shared helpers (`spice.tcl`, `bench.tcl`, `peaks.tcl`, `dco.tcl`) |
+| `scripts/` | Tcl: the ISF and phase-noise chain (`isf.tcl`, `pn.tcl`, `pn_chain.tcl`, `trise.tcl`, `push.tcl`, `fom.tcl`), `tune.tcl`, `stress_scan.tcl`, the model's fit, bench, simulation and settling (`model_fit.tcl`, `model_bench.tcl`, `model_sim.tcl`, `model_settle.tcl`), shared helpers (`spice.tcl`, `bench.tcl`, `peaks.tcl`, `dco.tcl`) |
+| `model/` | `bhandclip_dco.sv` (the real-number model) and its generated constants `params_<corner>.svh` |
+| `tests/model/` | the model's tests (`jitter_tb.sv`, `badinput_tb.sv`, `table_tb.sv`, runner `run.tcl`) |
 | `tests/` | tcltests of the ISF and phase-noise chain, of bad input, of the extraction's merge (`pex_merge.test`) and of the benches' loop gain on a known loop (`loopgain.test`) |
 | `signoff/` | `bhandclip.limits.toml` (an equal copy of the locked rows), `bhandclip.toml` (benches, cells, the project's own design rows), `core.toml` (the drawn core alone: DRC, LVS, extraction, its CM capacitance rows), `pending` |
 | `docs/` | `review.md` (the review table: DR1 to DR10, the second review, FC1 to FC8, PR1 to PR5), `failures.md` (design failures met, cause and fix), `core_layout.png` (made by `make layout`) |

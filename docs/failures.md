@@ -625,3 +625,41 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     the kit's extraction rules, typical), about 0.17 pF over 100 by 130 um, as large as XCFIX.
     Open: a unit arrangement whose DA islands leave DB's sheet wide lanes along the current's path,
     and XCFIX reduced by the overlap (a cell change).
+
+## The real-number model (issue 3, item 1)
+
+79. **One large-signal factor does not carry the transistors' carrier to every code within 0.5%.**
+    The carrier of a transient stands above the AC root of the coupled equation by a ratio that
+    grows with code (typ, scripts/model_fit.tcl's AC fit and 28 ns transients at 2 ps, 2026-12-21):
+    lo 00 1.0069, lo 44 1.0135, lo 88 1.0174, lo FF 1.0197; hi 00 1.0161, hi 44 1.0187, hi 88 1.0196,
+    hi FF 1.0276. Each form below was fitted at 0x44 only and read at 00, 88, FF of both ranges (worst):
+    a factor on f (hi 0x44) 1.17% (lo 00 +1.17, hi FF -0.87); on the drain's fixed C 0.90%; on the
+    gate's fixed C 0.70%; on both 0.76%; on the gate's fixed C with each range's 0x44 0.51% (lo 00
+    +0.51, lo 88 -0.21, the high range within 0.18%).
+    Cause (a reading, not isolated by a run): the ratio follows the CM root's nearness to 2 f0. The
+    tune benches at typ (the final sims) read cm_peak_ratio 0.883, 0.800, 0.730 at lo 00, 88, FF and
+    0.825, 0.746, 0.671 at hi; lo 00, the nearest, has the least ratio. The second harmonic's current
+    in the CM impedance pulls the carrier (the class-F2 restore), and the DM equation does not hold
+    that term.
+    Fix: the factor scales the gate side's fixed C (the gm pair's gates, whose capacitance over the
+    large swing is less than at the EN op), with each range's 0x44 (KLS_LO, KLS_HI). Open: lo 00 at
+    +0.51% at typ (row model_freq, 0.5%); a CM term (the CM root from the same AC runs) would need a
+    second fitted factor, which the plan does not allow.
+80. **A code written while running takes hundreds of ns to settle, not tens** (design failures, entry 9,
+    read "some tens of ns"). One transient at typ, hi 0x00 to 0xFF written at 20 ns, 4 ps, 520 ns,
+    against a fresh start at hi 0xFF on the same step (4.311236 GHz): +1.24% 20 ns after the write,
+    +0.93% 80 ns after, within 0.5% from 161 ns, through the fresh start's value near 260 ns, -0.23%
+    360 ns after, -0.18% 460 ns after. The reverse step (hi 0xFF to 0x00, 2 ps, 120 ns) reads +7.4% 6 ns after
+    the write, +0.47% at 61 ns. Cause: the switch nodes' return through 50 kohm (entry 9) is the fast
+    part; the slow tail and its undershoot come from nodes with longer time constants, not isolated
+    here. Fix in the model: a code takes effect 160 ns after it is written (the 0.5% point of the
+    slower direction). Open: the tail beyond 0.5%, for the loop around the DCO.
+81. **The model's first carrier loop ran 1e5 cycles in minutes under Verilator** (jitter_tb: 2,000
+    cycles 0.12 s, 5,000 in 2.1 s, 10,000 in 12.3 s; Icarus 1e5 cycles in about 10 s). Cause: each half
+    period was a `fork` of the delay and the stop events with `join_any` and `disable fork`; in
+    Verilator 5.046 the waiting branch was not ended, so each cycle left a process behind. Fix: no fork:
+    the edges are plain delays to absolute times, and a stop (en falling, rst_phase rising) takes clk
+    low at once and bumps a counter that ends the running cycle; the settling queue has its own
+    process. 1e5 cycles: 0.17 s in Verilator. Also met: Icarus 13 rejects unpacked array parameters
+    (the params file names each bit's C), and Verilator is two-state, so an x or z CODE cannot arise
+    there (tests/model/badinput_tb.sv skips those cases under Verilator).
