@@ -65,7 +65,6 @@ module bhandclip_dco #(
 `endif
 
   localparam real PI = 3.14159265358979323846;
-  localparam real DF_PN = 1.0e6;   // offset of the phase-noise figures, Hz
   // Code-change settling, ns. Measured by one transient at typ (hi 0x00 to 0xFF written at 20 ns while
   // running, 4 ps step, 520 ns; frequency over 20-cycle windows against a fresh start at hi 0xFF on
   // the same step, 4.311236 GHz; 2026-12-21, design failures, entry 80): +1.24% 20 ns after the write,

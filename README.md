@@ -64,7 +64,7 @@ of this step; every other figure is from the CI run. "Worst" is the worst corner
 | start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.28 ns (slow_cold) | | | met |
 | gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.034 / 3.044 / 3.101 V (slow_cold) | | | met |
 | power, hi FF, typ | <= 30 mW | | 24.84 mW | | met |
-| model against transistors; model's fine cover | <= 0.5 %; >= 1 | | 0.5096 % (lo 00); 1.5825 (bench 'model', Model below) | | model_freq missed at typ by 0.01%; fine cover met |
+| model against transistors; model's fine cover | <= 0.5 %; >= 1 | 1.239 % (fast_cold, hi FF); 1.496 (slow_hot) | 0.510 % (lo 00); 1.583 (bench 'model', Model below) | | model_freq missed at typ, slow_hot, fast_cold; fine cover met |
 | stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi 00 -120.11, hi FF -118.30 (fast_cold); -122.43 to -124.51 elsewhere | | | missed at fast_cold |
 | stretch: FoM spread, typ | <= 2 dB | | | | not run (`make fom`) |
 
@@ -521,7 +521,23 @@ in Icarus at every code:
 | corner | lo 00 | lo 88 | lo FF | hi 00 | hi 88 | hi FF | freq_err_pct (0.5) | fine_cover (1) | KLS lo / hi | cost |
 |---|---|---|---|---|---|---|---|---|---|---|
 | typ | +0.510 | -0.214 | -0.029 | +0.036 | +0.179 | +0.028 % | 0.5096 (missed) | 1.5825 (met) | 0.9371 / 0.9270 | 687 core-s, 351 s wall |
-FASTCOLD_ROW
+| slow_cold | +0.454 | -0.355 | -0.271 | +0.111 | +0.158 | +0.010 | 0.4538 (met) | 1.5449 (met) | 0.9656 / 0.9478 | 626 core-s, 324 s wall |
+| slow_hot | +0.356 | -0.083 | +0.606 | -0.049 | +0.458 | +1.167 | 1.1668 (missed) | 1.4959 (met) | 0.9155 / 0.9126 | 762 core-s, 393 s wall |
+| fast_cold | +0.606 | -0.362 | -0.662 | +0.182 | -0.091 | -1.239 | 1.2386 (missed) | 1.7045 (met) | 0.9264 / 0.9079 | 701 core-s, 357 s wall |
+| fast_hot | +0.254 | -0.042 | +0.265 | -0.043 | +0.216 | +0.204 | 0.2648 (met) | 1.5998 (met) | 0.9242 / 0.9221 | 660 core-s, 340 s wall |
+
+The model's fine cover meets 1 at every corner (least 1.496, slow_hot). model_freq meets 0.5% at
+slow_cold and fast_hot and misses it at three corners, each time at the end codes:
+- typ: by 0.01% at lo 00.
+- slow_hot: hi FF reads +1.17%.
+- fast_cold: hi FF reads -1.24%.
+
+The transistors' carrier stands above the equation's AC root by 0.7% (lo 00, typ) to 4.8% (hi FF,
+fast_cold). That ratio rises with code, and at hi FF it also moves with the swing (largest at
+fast_cold, least at slow_hot). One factor at 0x44, the plan's, cannot follow both (design failures
+79; pending, model_freq). The cost of each corner's fit and check stays within 800 core-seconds (wall
+seconds of each ngspice run, two at a time, beside the other sessions' runs).
+
 Model against transistors at typ, in GHz: lo 00 3.2818 / 3.2652, lo 88 3.6073 / 3.6151, lo FF 3.9730 /
 3.9742, hi 00 3.4996 / 3.4984, hi 88 3.8889 / 3.8820, hi FF 4.3296 / 4.3284. The equation against its
 own AC roots at 00, 88 and FF of both ranges reads within 0.123% (hi FF), and a bit's toggle differs

@@ -643,8 +643,15 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     that term.
     Fix: the factor scales the gate side's fixed C (the gm pair's gates, whose capacitance over the
     large swing is less than at the EN op), with each range's 0x44 (KLS_LO, KLS_HI). Open: lo 00 at
-    +0.51% at typ (row model_freq, 0.5%); a CM term (the CM root from the same AC runs) would need a
-    second fitted factor, which the plan does not allow.
+    +0.51% at typ (row model_freq, 0.5%).
+    At fast_cold (the bench 'model', `signoff sim ... model --corner fast_cold`) the ratio spreads
+    further: lo 00 1.0090, lo 88 1.0223, lo FF 1.0298, hi 00 1.0201, hi 88 1.0286, hi FF 1.0476, with the
+    jump at hi FF, the largest swing, where the drain clips (architecture, "Swing and stress budgets").
+    The same forms, fitted at 0x44, read (worst): a factor on the drain's fixed C 1.84%, on the gate's
+    1.24% (with each range's 0x44: lo 00 +0.61, lo FF -0.66, hi FF -1.24), on both 1.43%. The shift
+    there depends on the swing as well as on the CM root, so no one factor of this equation meets 0.5%
+    at fast_cold. A CM term (the CM root from the same AC runs) or the amplitude would each need a
+    second fitted factor, which the plan does not allow; open (pending, model_freq).
 80. **A code written while running takes hundreds of ns to settle, not tens** (design failures, entry 9,
     read "some tens of ns"). One transient at typ, hi 0x00 to 0xFF written at 20 ns, 4 ps, 520 ns,
     against a fresh start at hi 0xFF on the same step (4.311236 GHz): +1.24% 20 ns after the write,
