@@ -10,14 +10,15 @@
 # 2. Transients of the transistors at 0x00, 0x88, 0xFF of both ranges from the EN-low op, 28 ns at
 #    2 ps (FC8: within 0.05% of 1 ps; 0.009% at hi FF, typ), the carrier from the rising crossings of
 #    v(DA,DB) over 18 to 28 ns, as the tune benches' fine-cover codes (their 00, 88, FF run 45 ns and
-#    read 25 to 45 ns: the same carrier to 5 digits at typ, lo 00 3.2652 GHz in both).
+#    read 25 to 45 ns: the same carrier to 5 digits at typ, lo 00 3.2652 GHz in both; hi FF at
+#    fast_cold, one 45 ns run: 4.311840 GHz over 18 to 28 ns, 4.311823 over 25 to 45 ns).
 # 3. The model in Icarus (tests/model/table_tb.sv) with that params file, at every band and code.
 # Prints freq_err_pct (worst |f_model - f_tran| / f_tran over the six codes, %), fine_cover (least
 # over the 15 coarse steps of both ranges of (f(c,F) - f(c,0)) / (f(c+1,0) - f(c,0)), on the model),
 # each code's figures, the fit's, and bench_core_seconds. Writes <run folder>/table.csv
 # (band,code,f_model_ghz,f_tran_ghz; f_tran_ghz where a transient ran). Exits non-zero when a
 # simulation fails.
-# Runs: 1 AC deck (22 AC sweeps), 8 transients in two decks, two ngspice at a time. Cost: README,
+# Runs: 1 AC deck (24 AC sweeps), 8 transients in two decks, two ngspice at a time. Cost: README,
 # "Model" (measured at typ).
 
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]

@@ -543,15 +543,15 @@ Model against transistors at typ, in GHz: lo 00 3.2818 / 3.2652, lo 88 3.6073 / 
 own AC roots at 00, 88 and FF of both ranges reads within 0.123% (hi FF), and a bit's toggle differs
 by up to 0.28% between the ranges. lo 00 misses 0.5% by 0.01% (design failures 79).
 
-`make model` (CORNER=typ) runs `scripts/model_fit.tcl` (22 AC sweeps and the two 0x44 transients,
-176 core-seconds at typ), then `tests/model/run.tcl`, about 2 minutes:
+`make model` (CORNER=typ) runs `scripts/model_fit.tcl` (24 AC sweeps and the two 0x44 transients,
+163 to 176 core-seconds at typ), then `tests/model/run.tcl`, about 2 minutes:
 - `jitter_tb` in Icarus and in Verilator: the accumulated jitter's variance over lags of 1 to 100
   periods, over 1e5 cycles at hi FF, against c. At typ the slope reads 1.0074 of c in Icarus and 1.0176
   in Verilator (limit 0.9 to 1.1).
 - `badinput_tb`: the refusals and their messages.
 - `table_tb`: the 512 frequencies, identical in both simulators, written to
   `build/model/<corner>/table.csv` (`band,code,f_model_ghz,f_tran_ghz`; f_tran_ghz at 0x44, where the
-  fit's transients ran). The bench writes the same table with its six transients to its run folder.
+  fit's transients ran). The bench writes the same table with its eight transients to its run folder.
 
 ## Use
 

@@ -651,7 +651,9 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     1.24% (with each range's 0x44: lo 00 +0.61, lo FF -0.66, hi FF -1.24), on both 1.43%. The shift
     there depends on the swing as well as on the CM root, so no one factor of this equation meets 0.5%
     at fast_cold. A CM term (the CM root from the same AC runs) or the amplitude would each need a
-    second fitted factor, which the plan does not allow; open (pending, model_freq).
+    second fitted factor, which the plan does not allow; open (pending, model_freq). The bench's
+    transient window is not the cause: hi FF at fast_cold, one 45 ns run at 2 ps, reads 4.311840 GHz
+    over 18 to 28 ns (the bench's window) and 4.311823 GHz over 25 to 45 ns (the tune benches').
 80. **A code written while running takes hundreds of ns to settle, not tens** (design failures, entry 9,
     read "some tens of ns"). One transient at typ, hi 0x00 to 0xFF written at 20 ns, 4 ps, 520 ns,
     against a fresh start at hi 0xFF on the same step (4.311236 GHz): +1.24% 20 ns after the write,
