@@ -536,7 +536,8 @@ The transistors' carrier stands above the equation's AC root by 0.7% (lo 00, typ
 fast_cold). That ratio rises with code, and at hi FF it also moves with the swing (largest at
 fast_cold, least at slow_hot). One factor at 0x44, the plan's, cannot follow both (design failures
 79; pending, model_freq). The cost of each corner's fit and check stays within 800 core-seconds (wall
-seconds of each ngspice run, two at a time, beside the other sessions' runs).
+seconds of each ngspice run, two at a time, beside the other sessions' runs). At five corners the bench
+adds about 3,440 core-seconds to `make test`.
 
 Model against transistors at typ, in GHz: lo 00 3.2818 / 3.2652, lo 88 3.6073 / 3.6151, lo FF 3.9730 /
 3.9742, hi 00 3.4996 / 3.4984, hi 88 3.8889 / 3.8820, hi FF 4.3296 / 4.3284. The equation against its
@@ -595,7 +596,8 @@ one-line error that names the valid ones.
   signoff/bhandclip.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
   means every failing item is on the pending list `signoff/pending`, which CI prints.
 - ngspice 45 with OSDI and KLU, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen, KLayout with its
-  Python module (in `$PYTHON_EXE`, for the layout's picture), Tcl 8.6 with tcltest, GNU make. `.ci/run`
+  Python module (in `$PYTHON_EXE`, for the layout's picture), Tcl 8.6 with tcltest, GNU make, Icarus
+  Verilog 13 (the bench 'model') and Verilator 5 (`make model`). `.ci/run`
   installs the Debian packages among them (tcl, make) where they are missing and fails on any other
   that is missing.
 
