@@ -21,7 +21,12 @@
 #   make ctrl-flow                                   the control logic through ORFS on ihp-sg13g2 to GDS: setup
 #                                                     and hold slack, DRC (scripts/ctrl_flow.tcl, 3 to 6 min)
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
-# (that process at 1.20 V, 27 C). Not built yet: model (issue 3).
+# (that process at 1.20 V, 27 C).
+#   make model [CORNER=typ]                          the real-number model: its fit at the corner
+#                                                     (scripts/model_fit.tcl: AC runs at the EN op and
+#                                                     the transients at 0x44; writes model/params_<corner>.svh),
+#                                                     then its tests in Icarus and Verilator (jitter, bad
+#                                                     input) and its table, build/model/<corner>/table.csv
 #   make layout                                      draw the core (layout/core.tcl): build/gds/core.gds,
 #                                                     cells/core_routes.sp, docs/core_layout.png
 #   make drc | lvs | pex                              the core's KLayout DRC, LVS (Magic and netgen), C-only
@@ -116,6 +121,7 @@ ctrl-sim:
 ctrl-flow:
 	$(TCLSH) scripts/ctrl_flow.tcl
 
+# CORNER: one of the locked corners (the fit needs the corner's phase-noise figures)
 model:
-	@echo "make $@: not built yet (model with issue 3; see signoff/pending)" >&2
-	@exit 1
+	$(TCLSH) scripts/model_fit.tcl --corner $(CORNER)
+	$(TCLSH) tests/model/run.tcl --corner $(CORNER)

@@ -41,7 +41,7 @@ XRB BX XB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
 .subckt bank_pri DA DB BAND C3 C2 C1 C0 VDD VSS
 * No fixed differential capacitor across DA-DB. It was 0.17 pF (10.6 um square, 0.34 pF a side in DM)
 * and set the top of the high range on the schematic; on the drawn core the units' and routes' own
-* capacitance sits the tank 0.4 to 4.3% lower, most at the top codes (design failures 75 to 78, 83), and
+* capacitance sits the tank 0.4 to 4.3% lower, most at the top codes (design failures 75 to 78, 86), and
 * without it the extracted tank's AC DM peaks at typ read lo 3.308 / 3.891, hi 3.486 / 4.172 GHz
 * (00 / FF), each range about 1% inside its corner-scaled limits.
 * mid rail VM = VDD/2 for the off nodes: leakage load only, so high resistance. Phase noise (hi FF, every

@@ -20,7 +20,7 @@ XRUP  VDD VGB VSS     rppd w=0.5u l=4.2u b=0          ; 2.3 kohm
 
 * AC coupling: Cc with the gate-side capacitance makes a divider of about 0.33, so that the
 * largest drain swing (hi FF at slow_cold, 1.26 V, on the drawn core) keeps the gate below 1.65 V
-* to VSS (the worst lv pair; 1.582 V, where 28 fF read 1.686: design failures 85), 0.5 V per side at
+* to VSS (the worst lv pair; 1.582 V, where 28 fF read 1.686: design failures 88), 0.5 V per side at
 * slow_hot still steers the tail (clock 0.72 V pp at hi 00 and hi FF, the divider dividing), and
 * each drain sees about 15 fF
 XCA   DA GA cap_cmim w=3.6u l=3.6u                    ; 20 fF, top plate (PLUS) on the tank side

@@ -18,6 +18,6 @@ XCB VBD VSS cap_cmim w=30u l=30u m=15
 * 20 ohm of rsil (2 um wide; no DC current, the gates draw none). Their DM currents cancel at the joint,
 * so only the gate side's CM sees it: on the drawn core the upper CM mode (about 14.5 GHz) read a CM loop
 * gain of 1.07 to 1.12 at slow_cold, high range, EN op; 5 ohm 0.58, 20 ohm 0.28, 50 ohm 0.18 (design
-* failures 84). Its thermal noise (0.57 nV/rtHz) adds to the top resistor's in VB's pushing.
+* failures 87). Its thermal noise (0.57 nV/rtHz) adds to the top resistor's in VB's pushing.
 XRS VBD VB VSS rsil w=2u l=4.4u b=0
 .ends gbias

@@ -651,9 +651,56 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     tens of ns. Kept: an inverter passes one edge as one edge (no glitch); the flow prints the window
     as `code_skew_ps`.
 
+## The real-number model (issue 3, item 1)
+
+83. **One large-signal factor does not carry the transistors' carrier to every code within 0.5%.**
+    The carrier of a transient stands above the AC root of the coupled equation by a ratio that
+    grows with code (typ, scripts/model_fit.tcl's AC fit and 28 ns transients at 2 ps, 2026-12-21):
+    lo 00 1.0069, lo 44 1.0135, lo 88 1.0174, lo FF 1.0197; hi 00 1.0161, hi 44 1.0187, hi 88 1.0196,
+    hi FF 1.0276. Each form below was fitted at 0x44 only and read at 00, 88, FF of both ranges (worst):
+    a factor on f (hi 0x44) 1.17% (lo 00 +1.17, hi FF -0.87); on the drain's fixed C 0.90%; on the
+    gate's fixed C 0.70%; on both 0.76%; on the gate's fixed C with each range's 0x44 0.51% (lo 00
+    +0.51, lo 88 -0.21, the high range within 0.18%).
+    Cause (a reading, not isolated by a run): the ratio follows the CM root's nearness to 2 f0. The
+    tune benches at typ (the final sims) read cm_peak_ratio 0.883, 0.800, 0.730 at lo 00, 88, FF and
+    0.825, 0.746, 0.671 at hi; lo 00, the nearest, has the least ratio. The second harmonic's current
+    in the CM impedance pulls the carrier (the class-F2 restore), and the DM equation does not hold
+    that term.
+    Fix: the factor scales the gate side's fixed C (the gm pair's gates, whose capacitance over the
+    large swing is less than at the EN op), with each range's 0x44 (KLS_LO, KLS_HI). Open: lo 00 at
+    +0.51% at typ (row model_freq, 0.5%).
+    At fast_cold (the bench 'model', `signoff sim ... model --corner fast_cold`) the ratio spreads
+    further: lo 00 1.0090, lo 88 1.0223, lo FF 1.0298, hi 00 1.0201, hi 88 1.0286, hi FF 1.0476, with the
+    jump at hi FF, the largest swing, where the drain clips (architecture, "Swing and stress budgets").
+    The same forms, fitted at 0x44, read (worst): a factor on the drain's fixed C 1.84%, on the gate's
+    1.24% (with each range's 0x44: lo 00 +0.61, lo FF -0.66, hi FF -1.24), on both 1.43%. The shift
+    there depends on the swing as well as on the CM root, so no one factor of this equation meets 0.5%
+    at fast_cold. A CM term (the CM root from the same AC runs) or the amplitude would each need a
+    second fitted factor, which the plan does not allow; open (pending, model_freq). The bench's
+    transient window is not the cause: hi FF at fast_cold, one 45 ns run at 2 ps, reads 4.311840 GHz
+    over 18 to 28 ns (the bench's window) and 4.311823 GHz over 25 to 45 ns (the tune benches').
+84. **A code written while running takes hundreds of ns to settle, not tens** (design failures, entry 9,
+    read "some tens of ns"). One transient at typ, hi 0x00 to 0xFF written at 20 ns, 4 ps, 520 ns,
+    against a fresh start at hi 0xFF on the same step (4.311236 GHz): +1.24% 20 ns after the write,
+    +0.93% 80 ns after, within 0.5% from 161 ns, through the fresh start's value near 260 ns, -0.23%
+    360 ns after, -0.18% 460 ns after. The reverse step (hi 0xFF to 0x00, 2 ps, 120 ns) reads +7.4% 6 ns after
+    the write, +0.47% at 61 ns. Cause: the switch nodes' return through 50 kohm (entry 9) is the fast
+    part; the slow tail and its undershoot come from nodes with longer time constants, not isolated
+    here. Fix in the model: a code takes effect 160 ns after it is written (the 0.5% point of the
+    slower direction). Open: the tail beyond 0.5%, for the loop around the DCO.
+85. **The model's first carrier loop ran 1e5 cycles in minutes under Verilator** (jitter_tb: 2,000
+    cycles 0.12 s, 5,000 in 2.1 s, 10,000 in 12.3 s; Icarus 1e5 cycles in about 10 s). Cause: each half
+    period was a `fork` of the delay and the stop events with `join_any` and `disable fork`; in
+    Verilator 5.046 the waiting branch was not ended, so each cycle left a process behind. Fix: no fork:
+    the edges are plain delays to absolute times, and a stop (en falling, rst_phase rising) takes clk
+    low at once and bumps a counter that ends the running cycle; the settling queue has its own
+    process. 1e5 cycles: 0.17 s in Verilator. Also met: Icarus 13 rejects unpacked array parameters
+    (the params file names each bit's C), and Verilator is two-state, so an x or z CODE cannot arise
+    there (tests/model/badinput_tb.sv skips those cases under Verilator).
+
 ## Re-centring on the fourth layout (issue 2, item 5)
 
-83. **On the fourth layout the extracted tank still sat below the rows at the top codes.** Design
+86. **On the fourth layout the extracted tank still sat below the rows at the top codes.** Design
     runs (scratch AC and transient decks, 2026-12-21, the merged extraction of the fourth layout):
     AC DM peaks at the EN operating point, typ, lo 3.228 / 3.771 and hi 3.395 / 4.034 GHz (00 / FF)
     against the schematic's 3.243 / 3.898 and 3.443 / 4.217. Read through the schematic's corner spread
@@ -666,7 +713,7 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     1.82; transient at 2 ps (45 ns, 25 to 45 ns kept): lo 00 3.473 and hi 00 3.644 GHz at fast_hot,
     lo FF 3.886 and hi FF 4.225 GHz at slow_cold and 1.26 V, inside the rows by 0.8, 4.1, 0.9 and
     0.6%. Cost: none in loop gain (less C at the same L); the top of the high range keeps 0.6%.
-84. **On the extraction the upper CM mode's loop gain exceeded 1.** tune_hi at slow_cold on the
+87. **On the extraction the upper CM mode's loop gain exceeded 1.** tune_hi at slow_cold on the
     merged extraction (`signoff sim signoff/bhandclip.toml tune_hi --corner slow_cold`, 2026-12-21)
     read cm_loopgain 1.12 at 14.5 GHz (the schematic 0.84 at 16 GHz; scratch AC loop-gain decks:
     1.07 to 1.13 at codes 00, 88, FF, with or without XCFIX). Cause: the bank units' inner nodes add
@@ -678,7 +725,7 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     at slow_cold, and with 20 ohm 0.20 to 0.45 at every corner (fast_cold the largest), the DM loop
     gain unchanged (slow_cold lo 3.62, hi 4.15; scratch AC, both ranges, codes 00, 88, FF). Cost: the
     resistor's thermal noise (0.57 nV/rtHz) in VB's pushing, against the top resistor's 0.64.
-85. **On the drawn core the buffer's input pair saw 1.686 V gate to bulk.** The stress bench at
+88. **On the drawn core the buffer's input pair saw 1.686 V gate to bulk.** The stress bench at
     slow_cold, 1.26 V (`signoff sim signoff/bhandclip.toml stress --corner slow_cold`, 2026-12-21, the
     merged extraction with XCFIX out) read lv_pk 1.686 V at hi FF, on the buffer's XM1 and XM2, against
     the process's 1.65 V: the drains swing more there than on the schematic (XCFIX out, the drawn
@@ -687,4 +734,4 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     at fast_cold, 1.485 at slow_hot and 1.286 at fast_hot (1.26 V, 1.14 V at fast_hot), the clock at
     slow_hot 0.72 V pp at hi 00 and hi FF (0.76 to 0.79 with 28 fF), the divider dividing. Fix: Cc 20 fF
     (3.6 um square). The gm devices' peaks at hi FF, slow_cold, 1.26 V stay close to their limit: VGS
-    3.289, VGD 3.271 V (the schematic 3.101, 3.034); the CM damping of entry 84 took 0.08 V off them.
+    3.289, VGD 3.271 V (the schematic 3.101, 3.034); the CM damping of entry 87 took 0.08 V off them.
