@@ -15,6 +15,16 @@
 #   make test                                        tcltests, then the sign-off (make signoff)
 #   make signoff                                     draws the core, then signoff run of the core alone
 #                                                     (signoff/core.toml) and of the DCO
+#   make datasheet [JOBS=2] [PN_CODES="hi 0xFF"]   the datasheet's runs, then its plots (both below)
+#   make datasheet-runs [JOBS=2] [PN_CODES=...] [DS_ONLY="push startup standby pn fcode"]
+#                                                    scripts/ds_runs.tcl: CSVs under build/datasheet/
+#                                                     (the chains at the four end codes: about 4 x 1500
+#                                                     core-seconds; PN_CODES for fewer)
+#   make datasheet-plots                             scripts/ds_plot.py: docs/img/*.png from those CSVs
+#                                                     (matplotlib in a venv under build/); the plot of
+#                                                     frequency against code is left out, with a note,
+#                                                     until the model's tables exist
+#   make datasheet-fcode                             that plot alone: fails without build/model/*/table.csv
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
 # (that process at 1.20 V, 27 C). Not built yet: model (issue 3).
 #   make layout                                      draw the core (layout/core.tcl): build/gds/core.gds,
@@ -32,7 +42,8 @@ export PDK ?= ihp-sg13g2
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff layout drc lvs pex extracted model
+.PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff layout drc lvs pex extracted model \
+	datasheet datasheet-runs datasheet-plots datasheet-fcode
 
 tune:
 	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
@@ -107,3 +118,28 @@ extracted: build/gds/core.gds
 model:
 	@echo "make $@: not built yet (model with issue 3; see signoff/pending)" >&2
 	@exit 1
+
+# ---- the datasheet (docs/datasheet.md) ----
+# runs: scripts/ds_runs.tcl, at most JOBS workers at once (each one ngspice, one thread)
+DS_RUNS = $(TCLSH) scripts/ds_runs.tcl --jobs $(or $(JOBS),2) $(if $(PN_CODES),--pn-codes "$(PN_CODES)")
+# plots: matplotlib in a venv under build/ (PYTHON_EXE's venv module; the package from PyPI)
+DS_VENV = build/venv
+DS_PY = $(DS_VENV)/bin/python
+
+datasheet:
+	$(MAKE) datasheet-runs
+	$(MAKE) datasheet-plots
+
+datasheet-runs:
+	$(DS_RUNS) $(if $(DS_ONLY),--only "$(DS_ONLY)")
+
+$(DS_PY):
+	$(PYTHON_EXE) -m venv $(DS_VENV)
+	$(DS_PY) -m pip install --quiet matplotlib
+
+datasheet-plots: $(DS_PY)
+	$(DS_PY) scripts/ds_plot.py
+
+datasheet-fcode: $(DS_PY)
+	$(DS_RUNS) --only fcode
+	$(DS_PY) scripts/ds_plot.py --only f_code

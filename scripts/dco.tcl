@@ -135,3 +135,83 @@ proc dco::rundir {dir} {
     set text [string map [list {$PDK_ROOT/$PDK} $::env(PDK_ROOT)/ihp-sg13g2 {$PDK_ROOT} $::env(PDK_ROOT)] [spice::read_file $src]]
     spice::write_file [file join $dir .spiceinit] "$text\nset num_threads=1\n"
 }
+
+# The cells that the sign-off simulates, as one file for dco::circuit's cellfile (what signoff's
+# $SIGNOFF_NETLIST is under signoff): "" while the core cell of signoff/bhandclip.toml has neither a
+# `layout` nor an `extracted` key (the schematic, cells/*.sp, as the sign-off then simulates it);
+# with either key, a file in dir holding the merged extraction build/extracted/core_merged.spice (`make
+# pex`) as `core` and the other leaf cells' schematics, one after the other. which: auto (as the
+# toml says), schematic or extracted.
+proc dco::cellfile {dir {which auto}} {
+    variable root
+    if {$which ni {auto schematic extracted}} { spice::die "core '$which' is not valid; valid: auto schematic extracted" }
+    if {$which eq "auto"} {
+        set which schematic
+        set text [spice::read_file [file join $root signoff bhandclip.toml]]
+        foreach block [lrange [regsplit $text {\n\[\[cell\]\]}] 1 end] {
+            set block [lindex [regsplit $block {\n\[}] 0]
+            if {[regexp -line {^name\s*=\s*"core"} $block] && [regexp -line {^(layout|extracted)\s*=} $block]} {
+                set which extracted
+            }
+        }
+    }
+    if {$which eq "schematic"} { return "" }
+    set ext [file join $root build extracted core_merged.spice]
+    if {![file readable $ext]} { spice::die "the sign-off simulates the extracted core, and $ext is missing: run make pex first" }
+    set text "* the cells as the sign-off simulates them: the extracted core ([file tail $ext]) and the\n* other leaves' schematics (written by dco.tcl)\n"
+    append text [spice::read_file $ext] \n
+    foreach cell {gbias buffer div2} { append text [spice::read_file [file join $root cells $cell.sp]] \n }
+    file mkdir $dir
+    set path [file join $dir cells_extracted.sp]
+    spice::write_file $path $text
+    return $path
+}
+
+# Runs child processes, at most jobs at once (each runs one ngspice at a time with one thread, so
+# that jobs bounds the ngspice processes). tasks: a list of {name command outfile errfile}; a task's
+# stdout goes to outfile and its stderr to errfile. Returns a dict name -> exit status (0 success)
+# once every task has ended; done, if given, is called as {*}$done name status after each.
+proc dco::pool {jobs tasks {done ""}} {
+    variable pool_st
+    variable pool_live 0
+    set queue $tasks
+    set status [dict create]
+    while {[llength $queue] || $pool_live} {
+        while {[llength $queue] && $pool_live < $jobs} {
+            lassign [lindex $queue 0] name cmd outf errf
+            set queue [lrange $queue 1 end]
+            set ch [open [list | {*}$cmd 2> $errf] r]
+            fconfigure $ch -blocking 0
+            set out [open $outf w]
+            set pool_st($ch) [list $name $out]
+            incr pool_live
+            fileevent $ch readable [list dco::pool_read $ch]
+        }
+        vwait dco::pool_live
+        foreach {n rc} [array get pool_st done,*] {
+            set n [string range $n 5 end]
+            dict set status $n $rc
+            unset pool_st(done,$n)
+            if {$done ne ""} { {*}$done $n $rc }
+        }
+    }
+    return $status
+}
+
+proc dco::pool_read {ch} {
+    variable pool_st
+    variable pool_live
+    lassign $pool_st($ch) name out
+    puts -nonewline $out [read $ch]
+    if {![eof $ch]} { return }
+    close $out
+    fconfigure $ch -blocking 1
+    set rc 0
+    if {[catch {close $ch} err opts]} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    unset pool_st($ch)
+    set pool_st(done,$name) $rc
+    incr pool_live -1
+}

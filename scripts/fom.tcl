@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # fom.tcl: figure of merit at the end codes of both ranges (row fom_spread, stretch, typ).
 #
-#   tclsh scripts/fom.tcl [--corner NAME] [--out DIR]
+#   tclsh scripts/fom.tcl [--corner NAME] [--out DIR] [--jobs 1] [--codes "lo 0x00 lo 0xFF hi 0x00 hi 0xFF"]
+#       [--curve "dec 20 1e4 1e7"] [--cells FILE]
 #
 # A command bench under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER set; cwd
 # the project root; --corner not given); outside signoff the corner is --corner (default typ) and
@@ -14,6 +15,10 @@
 # with L at the code's own f0 (pn_1m_dbc is normalised to 4 GHz, so L = pn_1m_dbc + 20 log10(f0/4 GHz)).
 #   spread_db = highest fom less lowest.
 # Cost: four chains (chain_runs and chain_core_seconds of each are printed as comments).
+# --jobs N: N chains at once (each one ngspice thread, one run at a time); --codes: some of the four
+# (spread_db only with all four); --curve SWEEP: each chain also writes its whole L(f) curve
+# (pn_chain.tcl --curve, in SUBFOLDER/pn/curve.csv; scripts/ds_runs.tcl for the datasheet); --cells:
+# pn_chain.tcl's, outside signoff.
 # Exit status: 1 when a chain fails (its error line is passed on, no figure); 2 when the figures are
 # printed but a chain was not a valid estimate (not settled, or held op off by more than 2%).
 
@@ -24,20 +29,36 @@ set spice::prog fom.tcl
 set o [spice::parse_opts $argv {
     {corner string "" "corner name (not under signoff)"}
     {out dir "" "output folder"}
+    {jobs posint 1 "chains at once"}
+    {codes string "lo 0x00 lo 0xFF hi 0x00 hi 0xFF" "range and code pairs, some of the four end codes"}
+    {curve string "" "a .noise sweep (dec N F1 F2): each chain's whole L(f) curve (pn_chain.tcl --curve)"}
+    {cells file "" "one file holding every leaf cell (pn_chain.tcl --cells; not under signoff)"}
 }]
+set codes [dict get $o codes]
+set all {lo 0x00 lo 0xFF hi 0x00 hi 0xFF}
+if {[llength $codes] == 0 || [llength $codes] % 2} { spice::die "--codes: '$codes' is not range and code pairs; valid: some of '$all'" }
+set seen {}
+foreach {range code} $codes {
+    set key [expr {$range in {lo hi} && [regexp -nocase {^0x(00|ff)$} $code] ? [string tolower "${range}_[string range $code 2 end]"] : ""}]
+    if {$key eq "" || $key in $seen} { spice::die "--codes: '$range $code' is not one of the end codes, or given twice; valid pairs: $all" }
+    lappend seen $key
+}
 set signoff [expr {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""}]
 set chainargs {}
 if {$signoff} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} { spice::die "under signoff SIGNOFF_DIR must be set too" }
     if {[dict get $o corner] ne ""} { spice::die "--corner: not given under signoff (the corner is SIGNOFF_CORNER)" }
     set out [file normalize $::env(SIGNOFF_DIR)]
+    if {[dict get $o cells] ne ""} { spice::die "--cells: not given under signoff (the cells are SIGNOFF_NETLIST)" }
 } else {
     set cname [dict get $o corner]
     if {$cname eq ""} { set cname typ }
     dco::corner $cname
     set out [file join $dco::root build fom $cname]
     lappend chainargs --corner $cname
+    if {[dict get $o cells] ne ""} { lappend chainargs --cells [dict get $o cells] }
 }
+if {[dict get $o curve] ne ""} { lappend chainargs --curve [dict get $o curve] }
 if {[dict get $o out] ne ""} { set out [dict get $o out] }
 file mkdir $out
 
@@ -45,12 +66,20 @@ set tclsh [info nameofexecutable]
 set fom [dict create]
 set notes {}
 set status 0
-foreach {range code} {lo 0x00 lo 0xFF hi 0x00 hi 0xFF} {
+# the chains, --jobs at once; each one's figures in KEY.out, its error lines in KEY.err
+set tasks {}
+foreach {range code} $codes {
     set key [format %s_%02x $range [expr {$code}]]
-    set rc [catch {exec $tclsh [file join $here pn_chain.tcl] --range $range --code $code {*}$chainargs \
-        --power 1 --out [file join $out $key] 2> [file join $out $key.err]} res opts]
+    lappend tasks [list $key [list $tclsh [file join $here pn_chain.tcl] --range $range --code $code {*}$chainargs \
+        --power 1 --out [file join $out $key]] [file join $out $key.out] [file join $out $key.err]]
+}
+set st [dco::pool [dict get $o jobs] $tasks]
+foreach {range code} $codes {
+    set key [format %s_%02x $range [expr {$code}]]
+    set res [spice::read_file [file join $out $key.out]]
     set err [string trim [spice::read_file [file join $out $key.err]]]
-    set code_rc [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]
+    set code_rc [dict get $st $key]
+    set rc [expr {$code_rc != 0}]
     if {$rc && $code_rc ne "2"} {
         spice::die "chain $range $code: [lindex [split $err \n] end]"
     }
@@ -73,7 +102,11 @@ foreach {range code} {lo 0x00 lo 0xFF hi 0x00 hi 0xFF} {
 }
 set vals [dict values $fom]
 dict for {k v} $fom { puts "fom_$k = [format %.2f $v]" }
-puts "spread_db = [format %.2f [expr {[tcl::mathfunc::max {*}$vals] - [tcl::mathfunc::min {*}$vals]}]]"
+if {[llength $vals] == 4} {
+    puts "spread_db = [format %.2f [expr {[tcl::mathfunc::max {*}$vals] - [tcl::mathfunc::min {*}$vals]}]]"
+} else {
+    lappend notes "# spread: not printed, [llength $vals] of the four end codes run (--codes)"
+}
 puts [join $notes \n]
 puts "# estimate: phase noise from the ISF chain (scripts/pn_chain.tcl); power over the chain's settled window"
 exit $status

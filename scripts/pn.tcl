@@ -4,7 +4,7 @@
 #
 # tclsh scripts/pn.tcl --circuit FILE --isf DIR --hold "NODE ..." --offsets "1e5 1e6 3e6" --out DIR2
 #     [--tol-pct 2] [--feed "all" | "NODE ..."] [--devices "DEVICE ..."] [--op-check fail|report]
-#     [--value-of "NODE=VECTOR ..."] [--free "NODE ..."]
+#     [--value-of "NODE=VECTOR ..."] [--free "NODE ..."] [--curve "dec 20 1e4 1e7"]
 #
 # At each of the ISF's phases the reference run, restored from the ISF run's snapshot (snload),
 # gives every node voltage and inductor current. Each listed node is held by a voltage source at its
@@ -50,6 +50,13 @@
 # reference run. For a gate node that drives one transistor alone, VECTOR is the model's internal
 # gate (e.g. n.xdut.xgm.xm1.nsg13_hv_nmos#gp): an op has no displacement current, so holding the
 # outer gate would leave the inner gate off by the drop across the model's gate resistance.
+# --curve SWEEP: also the whole curve L(df) over a .noise sweep (ngspice's "dec N F1 F2" or "lin N F1
+# F2") of the mean-weighted output at every phase, combined as the printed offsets are (white near f0
+# plus the low-frequency excess over the same at f0), into OUT/curve.csv: offset_hz, l_dbc_hz (at the
+# carrier f0 itself) and l_4ghz_dbc_hz (normalised to 4 GHz as the printed figures). The printed
+# figures come from their own runs and do not change; at an offset that the sweep and --offsets share
+# the two agree (the same density, another .noise run). One more .noise a phase, with no
+# points-per-summary count (no per-device output).
 # --free NODE: neither held nor fed nor checked: a node tied to a held node by a zero-volt source
 # (a loop probe) follows it in the op; feeding it would short the two sources' difference.
 
@@ -68,10 +75,20 @@ set spec {
     {op-check string fail "fail or report: what a held op outside the tolerance does"}
     {value-of string "" "NODE=VECTOR: hold or feed NODE at VECTOR's transient value"}
     {free string "" "nodes left to the op and not checked"}
+    {curve string "" "a .noise sweep (dec N F1 F2) for the whole curve in OUT/curve.csv"}
     {feed-henry posnumber 100 "inductance of each DC feed in H (1e-12: the fed nodes held at every frequency, for comparison)"}
 }
 set o [spice::parse_opts $argv $spec]
 set offsets [dict get $o offsets]
+set curve [dict get $o curve]
+if {$curve ne ""} {
+    if {[llength $curve] != 4 || [string tolower [lindex $curve 0]] ni {dec lin oct}
+            || ![string is integer -strict [lindex $curve 1]] || [lindex $curve 1] < 1} {
+        spice::die "--curve: '$curve' is not a sweep; give \"dec 20 1e4 1e7\" (dec, lin or oct, points, first and last offset in Hz)"
+    }
+    foreach f [lrange $curve 2 3] { spice::need_number --curve $f 1 }
+}
+set scurve [dict create]
 if {[llength $offsets] == 0} { spice::die "--offsets: empty; give frequencies in Hz like \"1e5 1e6 3e6\"" }
 foreach f $offsets { spice::need_number --offsets $f 1 }
 set hold [string tolower [dict get $o hold]]
@@ -307,6 +324,11 @@ for {set k 0} {$k < $phases} {incr k} {
         append ctl "noise v($prev_m) vpnin lin 1 $f $f 1\necho pnmark f$fi\nprint all\n"
         incr fi
     }
+    if {$curve ne ""} {
+        # the whole curve: the mean-weighted output over the sweep; the spectrum is the plot before
+        # the integrated one that .noise leaves current
+        append ctl "noise v($prev_m) vpnin $curve\nsetplot previous\nwrdata [file join $out curve_$k.txt] onoise_spectrum\n"
+    }
     set d [file join $out held_$k.cir]
     spice::write_file $d "* pn held state $k (written by pn.tcl)\n.include $held_circuit\n$opt$net[control $ctl]"
     set log [spice::run $d]
@@ -347,6 +369,20 @@ for {set k 0} {$k < $phases} {incr k} {
         if {$e > $tol && $opcheck eq "fail"} {
             spice::die "held state $k: [expr {$isdev ? "device current" : "node"}] '$v' at [format %.5g $vo] in the held op, [format %.5g $vt] in the transient ([format %.2f [expr {100 * $e}]]% > [dict get $o tol-pct]%); hold or feed every charge-storing node"
         }
+    }
+    if {$curve ne ""} {
+        set cf [file join $out curve_$k.txt]
+        if {![file readable $cf]} { spice::die "held state $k: no curve file [file tail $cf] (log [file tail [file rootname $d]].log)" }
+        set crows [split [string trim [spice::read_file $cf]] \n]
+        if {[join [string tolower [lindex $crows 0]] " "] ne "frequency onoise_spectrum" || [llength $crows] < 3} {
+            spice::die "held state $k: garbled curve file [file tail $cf]"
+        }
+        foreach crow [lrange $crows 1 end] {
+            if {[llength $crow] != 2} { spice::die "held state $k: garbled curve file [file tail $cf]: '$crow'" }
+            lassign $crow cfr cv
+            dict lappend scurve [format %.6e [spice::need_number "curve frequency" $cfr 1]] [expr {[spice::need_number "curve density" $cv] ** 2}]
+        }
+        file delete $cf
     }
     lappend sw [expr {[dict get $dens w] ** 2}]
     lappend sm0 [expr {[dict get $dens m0] ** 2}]
@@ -394,6 +430,18 @@ for {set i 0} {$i < [llength $offsets]} {incr i} {
     dict for {c -} $att_contribs { set fl [expr {$fl + [att_get fl f$i $c] - [att_get fl m0 $c]}] }
     lappend lines "pn_flicker_share_[oname $f] = [format %.4f [expr {max(0.0, $fl) / $s}]]"
     dict set stot $i $s
+}
+
+if {$curve ne ""} {
+    set csv "offset_hz,l_dbc_hz,l_4ghz_dbc_hz\n"
+    set s0 [spice::mean $sm0]
+    dict for {fr lst} $scurve {
+        if {[llength $lst] != $phases} { spice::die "curve: [llength $lst] phases at $fr Hz, not $phases" }
+        set s [expr {$white + max(0.0, [spice::mean $lst] - $s0)}]
+        set L [expr {10.0 * log10($s / (2.0 * (2 * acos(-1) * $fr) ** 2))}]
+        append csv "[format %.6g $fr],[format %.3f $L],[format %.3f [expr {$L + $norm}]]\n"
+    }
+    spice::write_file [file join $out curve.csv] $csv
 }
 
 # --- attribution: each contributor's share, averaged over the phases as the total ----------------------

@@ -6,13 +6,18 @@
 #   tclsh scripts/pn_chain.tcl --range lo|hi --code 0x00..0xFF [--corner NAME] [--isf-only 1] [--out DIR]
 #       [--step-ps 2] [--settle-ns 230] [--dq 2e-14] [--lin-phases 8] [--pulse-frac 0.01] [--power 1]
 #       [--reuse-settle 1] [--coarse-ps 8] [--fine-ns 20] [--node-cycles "xdut.da=12 xdut.t=12"]
-#       [--temp-check-ns 25] [--temp-check-only 1]
+#       [--temp-check-ns 25] [--temp-check-only 1] [--curve "dec 20 1e4 1e7"] [--cells FILE]
 #
 # Under signoff (a command bench; SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set,
 # cwd the project root): the kit header is $SIGNOFF_HEADER, the cells $SIGNOFF_NETLIST, the output
 # folder $SIGNOFF_DIR, and --corner is not given. Otherwise: the header of --corner (default typ)
-# from dco.tcl, the cells from cells/*.sp, output in build/pn/RANGE_CODE_CORNER. ngspice runs in the
-# output folder, which gets the kit's .spiceinit (OSDI models).
+# from dco.tcl, the cells from cells/*.sp (or --cells, one file holding every leaf cell as signoff's
+# netlist does: dco::cellfile writes it with the extracted core when the sign-off simulates that),
+# output in build/pn/RANGE_CODE_CORNER. ngspice runs in the output folder, which gets the kit's
+# .spiceinit (OSDI models).
+# --curve SWEEP (e.g. "dec 20 1e4 1e7"): pn.tcl also writes the whole estimated curve L(df) over that
+# .noise sweep into OUT/pn/curve.csv (scripts/ds_runs.tcl, the datasheet); the printed figures do not
+# change.
 #
 # Steps (each ngspice run counted in chain_runs and chain_core_seconds):
 # 0. The cells are copied into out/cells and the circuit includes the copies: every run restarts
@@ -169,6 +174,8 @@ set spec {
     {phase-step posint 2 "1: inject at all 32 phases; 2: at the 16 even ones, the odd interpolated (isf.tcl)"}
     {temp-check-ns posnumber 25 "transient of the temperature check in ns (corners away from 27 C)"}
     {temp-check-only int 0 "1: the temperature check alone"}
+    {curve string "" "a .noise sweep (dec N F1 F2): the whole L(f) curve in OUT/pn/curve.csv"}
+    {cells file "" "one file holding every leaf cell (not under signoff; default cells/*.sp)"}
 }
 set o [spice::parse_opts $argv $spec]
 set band [dco::band [dict get $o range]]
@@ -182,6 +189,7 @@ if {$signoff} {
     if {[dict get $o corner] ne "" && [dict get $o corner] ne $::env(SIGNOFF_CORNER)} {
         spice::die "--corner: not given under signoff (the corner is SIGNOFF_CORNER, $::env(SIGNOFF_CORNER))"
     }
+    if {[dict get $o cells] ne ""} { spice::die "--cells: not given under signoff (the cells are SIGNOFF_NETLIST)" }
     set cname $::env(SIGNOFF_CORNER)
     set header [file normalize $::env(SIGNOFF_HEADER)]
     set cellfile [file normalize $::env(SIGNOFF_NETLIST)]
@@ -206,7 +214,7 @@ if {$signoff} {
     set c [dco::corner $cname]
     set ctemp [dict get $c temp]
     set header ""
-    set cellfile ""
+    set cellfile [dict get $o cells]
     set out [file join $dco::root build pn [format %s_%02X_%s $range $code $cname]]
 }
 if {[dict get $o out] ne ""} { set out [dict get $o out] }
@@ -484,9 +492,10 @@ foreach k {f0_ghz isf_rms_xdut_dac isf_rms_xdut_gac isf_rms_xdut_t settle_err_pc
 # --- 3. phase noise -------------------------------------------------------------------------------------
 set fp [dict create]
 if {!$isfonly} {
+    set curveargs [expr {[dict get $o curve] ne "" ? [list --curve [dict get $o curve]] : {}}]
     lassign [child pn.tcl --circuit $circuit --isf $isfdir --hold "xdut.dac xdut.dbc xdut.gac xdut.gbc xdut.t" \
         --feed all --free "xdut.gat xdut.gbt xdut.da xdut.db xdut.ga xdut.gb" --devices $devnames --offsets "1e5 1e6 3e6" \
-        --value-of $valueof \
+        --value-of $valueof {*}$curveargs \
         --out [file join $out pn] --op-check report] fp pnotes
     set notes [concat $notes $pnotes]
 }
@@ -525,6 +534,7 @@ foreach k {settle_fine_err_pct settle_fine_vs_coarse_pct vamp_v isf_mean_xdut_da
 foreach k {pn_held_op_err_pct pn_lf_share_100k pn_lf_share_1m pn_lf_share_3m pn_flicker_share_100k pn_flicker_share_1m pn_flicker_share_3m pn_fed_nodes pn_free_nodes pn_checked_devices pn_sec_per_run} {
     if {[dict exists $fp $k]} { lappend lines "# pn: $k [dict get $fp $k]" }
 }
+if {!$isfonly && [dict get $o curve] ne ""} { lappend lines "# curve: L(f) over .noise [dict get $o curve] in [file join $out pn curve.csv]" }
 if {[llength $tcheck]} {
     lappend lines [lindex $tclines 2]
 } else {

@@ -72,6 +72,21 @@ test pn-attribution {floating R: the devices add up to the total, the resistor i
         [regexp -line {^# pn_1m_top1: rf: } $out] [dict get $f pn_1m_flicker_dbc] [dict get $f pn_flicker_share_1m]
 } -result {1 1 1 -999.00 0.0000}
 
+test pn-curve {--curve: the whole curve agrees with the printed offsets and falls 20 dB a decade} -body {
+    lassign [run_script pn.tcl --circuit [file join $::fix lc_parallel_r.sp] --isf [file join $::work par] \
+        --hold a --out [file join $::work par_pn_curve] --curve "dec 10 1e5 1e7"] st out err
+    if {$st} { return $err }
+    set f [figures $out]
+    set ch [open [file join $::work par_pn_curve curve.csv]]
+    set rows [lrange [split [string trim [read $ch]] \n] 1 end]
+    close $ch
+    set L [dict create]
+    foreach r $rows { lassign [split $r ,] fr l l4; dict set L [format %.0f $fr] $l4 }
+    list [llength $rows] [expr {abs([dict get $L 100000] - [dict get $f pn_100k_dbc]) < 0.01}] \
+        [expr {abs([dict get $L 1000000] - [dict get $f pn_1m_dbc]) < 0.01}] \
+        [expr {abs([dict get $L 100000] - [dict get $L 1000000] - 20) < 0.05}]
+} -result {21 1 1 1}
+
 test pn-estimate-line {the output says it is an estimate} -body {
     set f [file join $::work par_pn circuit_held.sp]
     lassign [run_script pn.tcl --circuit [file join $::fix lc_parallel_r.sp] --isf [file join $::work par] \
