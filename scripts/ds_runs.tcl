@@ -262,6 +262,7 @@ if {[llength $pncodes] == 0 || [llength $pncodes] % 2} { spice::die "--pn-codes:
 foreach {range code} $pncodes {
     if {$range ni {lo hi} || ![regexp -nocase {^0x(00|ff)$} $code]} { spice::die "--pn-codes: '$range $code' is not an end code; valid: lo 0x00 lo 0xFF hi 0x00 hi 0xFF" }
 }
+if {[dict get $o core] ni {auto schematic extracted}} { spice::die "core '[dict get $o core]' is not valid; valid: auto schematic extracted" }
 set collect [dict get $o collect]
 if {$collect ni {0 1}} { spice::die "--collect: '$collect' is not valid; valid: 0 1" }
 file mkdir $out

@@ -34,6 +34,7 @@ set o [spice::parse_opts $argv {
     {curve string "" "a .noise sweep (dec N F1 F2): each chain's whole L(f) curve (pn_chain.tcl --curve)"}
     {cells file "" "one file holding every leaf cell (pn_chain.tcl --cells; not under signoff)"}
 }]
+if {[dict get $o curve] ne ""} { spice::sweep --curve [dict get $o curve] }
 set codes [dict get $o codes]
 set all {lo 0x00 lo 0xFF hi 0x00 hi 0xFF}
 if {[llength $codes] == 0 || [llength $codes] % 2} { spice::die "--codes: '$codes' is not range and code pairs; valid: some of '$all'" }

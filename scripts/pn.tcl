@@ -81,13 +81,7 @@ set spec {
 set o [spice::parse_opts $argv $spec]
 set offsets [dict get $o offsets]
 set curve [dict get $o curve]
-if {$curve ne ""} {
-    if {[llength $curve] != 4 || [string tolower [lindex $curve 0]] ni {dec lin oct}
-            || ![string is integer -strict [lindex $curve 1]] || [lindex $curve 1] < 1} {
-        spice::die "--curve: '$curve' is not a sweep; give \"dec 20 1e4 1e7\" (dec, lin or oct, points, first and last offset in Hz)"
-    }
-    foreach f [lrange $curve 2 3] { spice::need_number --curve $f 1 }
-}
+if {$curve ne ""} { spice::sweep --curve $curve }
 set scurve [dict create]
 if {[llength $offsets] == 0} { spice::die "--offsets: empty; give frequencies in Hz like \"1e5 1e6 3e6\"" }
 foreach f $offsets { spice::need_number --offsets $f 1 }

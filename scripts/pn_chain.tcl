@@ -178,6 +178,7 @@ set spec {
     {cells file "" "one file holding every leaf cell (not under signoff; default cells/*.sp)"}
 }
 set o [spice::parse_opts $argv $spec]
+if {[dict get $o curve] ne ""} { spice::sweep --curve [dict get $o curve] }
 set band [dco::band [dict get $o range]]
 set code [dco::code [dict get $o code]]
 set range [dict get $o range]

@@ -81,6 +81,16 @@ proc spice::need_number {what v {positive 0}} {
     return $v
 }
 
+# A .noise sweep as ngspice takes it, "dec N F1 F2" (or lin, oct): checked, returned as given.
+proc spice::sweep {what text} {
+    if {[llength $text] != 4 || [string tolower [lindex $text 0]] ni {dec lin oct}
+            || ![string is integer -strict [lindex $text 1]] || [lindex $text 1] < 1} {
+        die "$what: '$text' is not a sweep; give \"dec 20 1e4 1e7\" (dec, lin or oct, points, first and last offset in Hz)"
+    }
+    foreach f [lrange $text 2 3] { need_number $what $f 1 }
+    return $text
+}
+
 # "NODE=VALUE NODE=VALUE ..." into an ordered dict; values checked as numbers if numeric is set.
 proc spice::parse_pairs {what text numeric} {
     set d [dict create]

@@ -56,4 +56,27 @@ test bad-fom-corner {fom.tcl: unknown corner} -body {
     one_line_error [run_script fom.tcl --corner nokit] {unknown CORNER 'nokit'; valid:}
 } -result 1
 
+test bad-fom-codes {fom.tcl: a code that is not an end code} -body {
+    list [one_line_error [run_script fom.tcl --codes "hi 0x12" --out $nofolder] {not one of the end codes.*valid pairs: lo 0x00}] \
+        [file exists $nofolder]
+} -result {1 0}
+
+test bad-fom-curve {pn_chain.tcl: a --curve that is no sweep} -body {
+    one_line_error [run_script pn_chain.tcl --range hi --code 0xFF --curve "dec 20 1e4" --out $nofolder] {--curve: 'dec 20 1e4' is not a sweep}
+} -result 1
+
+test bad-ds-only {ds_runs.tcl: an unknown run} -body {
+    list [one_line_error [run_script ds_runs.tcl --only "push plots" --out $nofolder] {unknown run 'plots'; valid: push startup standby pn fcode}] \
+        [file exists $nofolder]
+} -result {1 0}
+
+test bad-ds-codes {ds_runs.tcl: a phase-noise code that is not an end code} -body {
+    one_line_error [run_script ds_runs.tcl --pn-codes "lo 0x88" --out $nofolder] {not an end code; valid: lo 0x00}
+} -result 1
+
+test bad-ds-core {ds_runs.tcl: an unknown core} -body {
+    list [one_line_error [run_script ds_runs.tcl --core layout --out $nofolder] {core 'layout' is not valid; valid: auto schematic extracted}] \
+        [file exists $nofolder]
+} -result {1 0}
+
 cleanupTests
