@@ -8,6 +8,8 @@
 #   python scripts/ds_plot.py [--only "pushing f_code pn_offset startup"] [--data build/datasheet]
 #       [--img docs/img]
 #
+# startup: v(DA) - v(DB) and each cycle's amplitude over the first 16 ns, then the amplitude against
+# its settled value (the last 20 cycles) as a 20-cycle mean over the whole run.
 # f_code reads f_code.csv (the model's tables, build/model/CORNER/table.csv, as ds_runs.tcl copied
 # them). Without it: "no model table"; with every plot asked for, the others are still made and the
 # exit status is 0; asked for alone (--only f_code, make datasheet-fcode) the exit status is 1. Any
@@ -165,9 +167,14 @@ def plot_startup(data, img, src):
     a1.set_ylabel("V")
     a1.legend(fontsize=7, loc="lower right")
     a1.set_title(f"Start-up, hi FF, typ: 90% at {f.get('startup_t90_ns', '?')} ns after EN", fontsize=10)
-    a2.plot([p[0] for p in te], [p[1] for p in te], color="tab:red", lw=1)
-    a2.set_xlabel("time (ns)")
-    a2.set_ylabel("amplitude (V)")
+    # the settling: the 20-cycle mean amplitude (as the startup bench's settle check reads it) against
+    # the settled one (the last 20 cycles), from 10 ns on
+    settled = sum(p[1] for p in te[-20:]) / 20.0
+    mean20 = [(te[i][0], sum(p[1] for p in te[i - 19:i + 1]) / 20.0) for i in range(19, len(te))]
+    late = [p for p in mean20 if p[0] >= 10.0]
+    a2.plot([p[0] for p in late], [100.0 * (p[1] / settled - 1.0) for p in late], color="tab:red", lw=1)
+    a2.set_xlabel("time (ns); 20-cycle mean amplitude")
+    a2.set_ylabel(f"amplitude - {settled:.3f} V (%)", fontsize=9)
     a2.set_xlim(0, te[-1][0])
     for a in (a1, a2):
         a.grid(True, alpha=0.3)

@@ -41,6 +41,13 @@
 # records again from the workers' folders (their own date and commit), running nothing.
 # Costs: core-seconds are the wall seconds of a worker's ngspice runs (spice::seconds, or the chain's
 # own chain_core_seconds), one thread each.
+# Measured (make datasheet PN_CODES="hi 0xFF" on a clean clone of f23fe27, 2026-12-21 13:38 UTC,
+# --jobs 2, the schematic, beside 4 to 8 other simulations on the 8 cores): pn_hi_ff 1536.2
+# core-seconds (95 runs), startup 725.5, push 113.6 to 147.2 a run (789.0 for the six), standby 83.8:
+# 3134.5 core-seconds, 26 minutes. A development run of the same just before: 1671.7, 778.6, 856.9,
+# 63.9, the same figures. --core extracted (standby alone, the merged extraction of that commit's
+# layout): 117.2 core-seconds, IDD with EN low the same to 0.001 uA. With all four chains (the
+# default) the chains alone are about 4 x 1,600 core-seconds.
 # Exit status: 0 when every run asked for succeeded; 1 otherwise (each failed run named on stderr, its
 # error in build/datasheet/RUN/err; the others' CSVs are still written).
 

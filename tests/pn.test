@@ -72,11 +72,18 @@ test pn-attribution {floating R: the devices add up to the total, the resistor i
         [regexp -line {^# pn_1m_top1: rf: } $out] [dict get $f pn_1m_flicker_dbc] [dict get $f pn_flicker_share_1m]
 } -result {1 1 1 -999.00 0.0000}
 
-test pn-curve {--curve: the whole curve agrees with the printed offsets and falls 20 dB a decade} -body {
+test pn-curve {--curve: the printed figures unchanged; the curve agrees with them and falls 20 dB a decade} -body {
     lassign [run_script pn.tcl --circuit [file join $::fix lc_parallel_r.sp] --isf [file join $::work par] \
         --hold a --out [file join $::work par_pn_curve] --curve "dec 10 1e5 1e7"] st out err
     if {$st} { return $err }
+    lassign [run_script pn.tcl --circuit [file join $::fix lc_parallel_r.sp] --isf [file join $::work par] \
+        --hold a --out [file join $::work par_pn_nocurve]] st0 out0 err0
+    if {$st0} { return $err0 }
     set f [figures $out]
+    set f0 [figures $out0]
+    foreach k [dict keys $f0 pn_*] {
+        if {![string match *seconds $k] && ![string match *per_run $k] && [dict get $f $k] ne [dict get $f0 $k]} { return "$k: [dict get $f $k] with --curve, [dict get $f0 $k] without" }
+    }
     set ch [open [file join $::work par_pn_curve curve.csv]]
     set rows [lrange [split [string trim [read $ch]] \n] 1 end]
     close $ch

@@ -1,0 +1,235 @@
+# bhandclip datasheet
+
+bhandclip is a transformer-coupled LC digitally controlled oscillator (DCO) on IHP SG13G2 for the
+local-oscillator path of a cellular base-station receiver. It tunes 3.50 to 4.20 GHz in two ranges
+(BAND), each with four coarse and four fine capacitor bits (CODE = {C3..C0, F3..F0}), and gives
+quadrature LO outputs at half the carrier from a CML divide-by-two. Its specified headline figure is
+-116 dBc/Hz at 1 MHz from a 4 GHz carrier at the worst corner, after extraction. The technique is a
+class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled through two 1:2 step-up
+transformers clips the drain waveform, and the tank's common-mode peak near the second harmonic
+restores it.
+
+**State of this sheet.** The machinery that makes it (`make datasheet`: `scripts/ds_runs.tcl`, then
+`scripts/ds_plot.py`) has run end to end on a clean clone, on the core's schematic at typ with one
+cheap setting (the phase-noise curve and FoM at hi FF only: `PN_CODES="hi 0xFF"`); the figures and
+tables below say which run gave each (its record, build/datasheet/run_RUN.txt, is not committed; each
+PNG carries it in its metadata).
+The rows table is the README's Results (the core's schematic, the CI run of 516073e). Both are
+replaced by the extracted core's runs once the tank is re-centred on the layout (pending,
+core_extracted): the sign-off's CI run for the rows, and one `make datasheet` for the curves.
+
+## Block diagram
+
+```
+   VDD -- TA primary -- DA                        DB -- TB primary -- VDD
+                        |  bank_pri (BAND, C3..C0)  |
+   VB --- TA secondary -+------------------- GB     |     (TA: DA drives GB in phase,
+   VB --- TB secondary -+---- GA                    |      TB: DB drives GA)
+                        |     | bank_sec (F3..F0)   |
+                       M1 (gate GA)            M2 (gate GB)        gm_pair: sg13_hv NMOS
+                        +------------ T ------------+
+                                      |
+                                    tail: EN switch in the current path, lv mirror from IBIAS,
+                                          1 Mohm / 65 pF filtered mirror gate     <-- IBIAS 50 uA
+   the drawn core `core` = gm_pair + tail + bank_pri + bank_sec, joined to the tank's terminals DA DB
+   GA GB through the routes' L and R (cells/core_routes.sp, computed from the layout)
+   gbias: rppd divider, VB = 0.998 VDD, cap_cmim decoupling, feeds both secondaries' cold ends
+   DA, DB --MIM--> buffer (CS, rppd loads) -- CKP, CKN --> div2 (CML /2) --> LOIP LOIN LOQP LOQN
+```
+
+The transformers are lumped elements outside the drawn core (primary Q 15, secondary Q 22, k 0.75;
+`cells/tank.sp`).
+
+## Pins
+
+The top subcircuit `bhandclip` (`cells/bhandclip.sp`), in this order:
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.14 to 1.26 V | the only supply |
+| VSS | ground | 0 V | |
+| IBIAS | input, current | 50 uA into the pin, from VDD | reference current; the tail, buffer and divider mirror it (diode to VSS at about 0.51 V, typ) |
+| EN | input | CMOS, VDD levels | 1: on. 0: no current in the tail, buffer and divider; VB and the tail's filtered mirror gate stay biased |
+| BAND | input | CMOS, VDD levels | 1: high range, 0: low range (6 primary units) |
+| C3 C2 C1 C0 | input | CMOS, VDD levels | coarse bits, CODE[7:4]: 8, 4, 2, 1 primary units; 1 takes the units out |
+| F3 F2 F1 F0 | input | CMOS, VDD levels | fine bits, CODE[3:0]: 8, 4, 2, 1 secondary (gate-side) units; 1 takes the units out |
+| LOIP LOIN | output | CML, differential | in-phase LO at half the carrier |
+| LOQP LOQN | output | CML, differential | quadrature LO at half the carrier |
+
+The LO outputs are the divider's rppd-loaded latches (280 ohm a side, a design value of 0.56 V swing
+a side about VDD - 0.3 V, from the cell's sizing comments); every bench loads each by 50 fF.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply VDD | 1.14 to 1.26 V (1.20 V typical) |
+| temperature | -40 to 85 C |
+| reference current into IBIAS | 50 uA (the corners' iref) |
+| load on each LO output | 50 fF to VSS |
+| corners (locked) | typ: tt, 1.20 V, 27 C; slow_cold: ss, 1.14 V, -40 C, wcs; slow_hot: ss, 1.14 V, 85 C, wcs; fast_cold: ff, 1.26 V, -40 C, bcs; fast_hot: ff, 1.14 V, 85 C, bcs; the tops of the ranges also at slow_cold and 1.26 V |
+
+## Rows: every locked row at its worst corner
+
+**Placeholder.** From the README's Results: the core's schematic with the layout's routes, the CI
+run (a clean-clone `.ci/run` of 516073e, 2026-12-21, SIGNOFF OPEN); the phase-noise rows from "the
+final sims" there (`signoff sim signoff/bhandclip.toml pn_hi_00 pn_hi_ff` at all five corners). It is
+replaced by the extracted core's CI run. Margin: how far the worst figure sits inside its limit.
+
+| row | limit | worst (corner) | margin | status |
+|---|---|---|---|---|
+| pn_hi_00: phase noise at 1 MHz, hi 00, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | -120.11 (fast_cold) | 4.11 dB | met (schematic) |
+| pn_hi_ff: the same, hi FF | <= -116 dBc/Hz | -118.30 (fast_cold) | 2.30 dB | met (schematic) |
+| f_lo_bottom: lo 00 | <= 3.50 GHz | 3.389 GHz (fast_hot) | 111 MHz | met |
+| f_lo_top, f_lo_top_hv: lo FF | >= 3.85 GHz | 3.890 GHz (slow_cold, 1.26 V) | 40 MHz | met |
+| f_hi_bottom: hi 00 | <= 3.80 GHz | 3.604 GHz (fast_hot) | 196 MHz | met |
+| f_hi_top, f_hi_top_hv: hi FF | >= 4.20 GHz | 4.280 GHz (slow_cold, 1.26 V) | 80 MHz | met |
+| fine_cover_lo / fine_cover_hi: fine span over the coarse steps | >= 1 | 1.294 (slow_hot) / 1.476 (slow_cold) | 0.294 / 0.476 | met |
+| fine_cover_model: the same over all 15 steps (model) | >= 1 | | | not built (the model) |
+| tone_lo / tone_hi: no other tone within 20 dB | <= -20 dBc | -58.5 (typ) / -58.4 (fast_hot) | 38.5 / 38.4 dB | met |
+| mode_lo / mode_hi: carrier at the main resonance | <= 10 % | 2.99 / 4.78 % (fast_cold) | 7.01 / 5.22 points | met |
+| startup: EN to 90 % amplitude (slow_cold, fast_hot) | <= 50 ns | 9.28 ns (slow_cold) | 40.7 ns | met |
+| vgd_pk / vdg_pk / vgs_pk: gm devices at 1.26 V | <= 3.3 V | 3.034 / 3.044 / 3.101 V (slow_cold) | 0.266 / 0.256 / 0.199 V | met |
+| power: hi FF, typ | <= 30 mW | 24.84 mW (typ) | 5.16 mW | met |
+| model_freq: model against transistors | <= 0.5 % | | | not built (the model) |
+| stretch pn_hi_00_stretch / pn_hi_ff_stretch | <= -121 dBc/Hz | -120.11 / -118.30 (fast_cold) | -0.89 / -2.70 dB | missed at fast_cold (-122.43 to -124.51 elsewhere) |
+| stretch fom_spread: FoM at the end codes, highest less lowest, typ | <= 2 dB | | | not run (`make fom`; below) |
+
+## Supply pushing
+
+![Supply pushing](img/pushing.png)
+
+Frequency at the mid code 0x88 of both ranges against VDD, typ (process tt, 27 C), each point a
+45 ns transient from the EN-low operating point at the tune benches' 2 ps step, the frequency from
+the rising crossings of v(DA) - v(DB) over 25 to 45 ns; MHz/V is the least-squares line.
+
+| range, code | 1.14 V | 1.20 V | 1.26 V | pushing | IDD at 1.20 V, running |
+|---|---|---|---|---|---|
+| lo 0x88 | 3.6260 GHz | 3.6151 GHz | 3.6078 GHz | -151.8 MHz/V | 20.83 mA |
+| hi 0x88 | 3.8929 GHz | 3.8820 GHz | 3.8745 GHz | -153.0 MHz/V | 20.52 mA |
+
+The slope is not constant: -183 / -182 MHz/V from 1.14 to 1.20 V and -121 / -124 MHz/V from 1.20 to
+1.26 V (lo / hi); the architecture's "about 120 MHz/V" (section "Benches and rows", the tops of the
+ranges) matches the upper half. Figure and table: the run "push" of `make datasheet PN_CODES="hi 0xFF"` on a clean clone of commit f23fe27, 2026-12-21 13:38 UTC, schematic (cells/*.sp); plot by scripts/ds_plot.py.
+
+## Frequency against code
+
+No model table yet. The plot (docs/img/f_code.png: both ranges at typ, slow_cold and fast_hot, lines
+the model's frequency at every code, dots the transistors' where the table holds them) is made by
+`make datasheet-fcode` from the model's runs (build/model/CORNER/table.csv); until they exist that
+target stops with "no model table", and `make datasheet` makes the other plots. The transistors'
+end and mid codes at every corner stand in the rows table.
+
+## Phase noise against offset, and FoM
+
+![L(f) against offset](img/pn_offset.png)
+
+L(f) from 10 kHz to 10 MHz at 20 points a decade, normalised to 4 GHz like the rows: the phase-noise
+chain's estimate (ISF by charge injection and .noise at 32 held states along the cycle; not a
+periodic-steady-state noise analysis) with its curve written over a `.noise` sweep
+(`scripts/pn_chain.tcl --curve "dec 20 1e4 1e7"`); at 100 kHz and 1 MHz it equals the chain's printed
+figures. FoM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with L at the code's own carrier
+and P the whole IP's supply power over the chain's settled window (`scripts/fom.tcl`).
+
+| range, code | f0 | L(1 MHz) at f0 | normalised to 4 GHz | P | FoM | estimate |
+|---|---|---|---|---|---|---|
+| hi FF | 4.3269 GHz | -121.12 dBc/Hz | -121.80 dBc/Hz | 24.88 mW | -179.88 dBc/Hz | valid: settled 0.046 %, held op within 1.48 % |
+| hi 00, lo 00, lo FF | | | | | | not run yet |
+
+At hi FF, normalised to 4 GHz: -91.88 dBc/Hz at 100 kHz, -132.94 at 3 MHz; the largest source at
+1 MHz is the tail device MT (-126.33), then the gm devices (-128.73, -128.76). This chain reads
+-121.80 at 1 MHz where the README's final sims read -122.43 on the same cells (and MT -126.33
+against -126.99): this chain runs outside signoff (dco.tcl's kit header, cells/*.sp), those under
+it (`signoff sim`, its header and netlist); the 0.63 dB between them is not explained here.
+
+Figure and table: the run "pn" of `make datasheet PN_CODES="hi 0xFF"` on a clean clone of commit f23fe27, 2026-12-21 13:38 UTC, schematic (cells/*.sp): hi FF alone (the cheap setting of the end-to-end proof). fom_spread
+(stretch, <= 2 dB) needs all four end codes, which `make datasheet` runs by default (four chains,
+about 1,700 core-seconds each); not run yet.
+
+## Start-up
+
+![Start-up](img/startup.png)
+
+hi FF at typ, the startup bench's set-up: the EN-low operating point, EN up at 1 ns, a seeded
+thermal-level kick, 262 ns at 4 ps with reltol 1e-4. Top: v(DA) - v(DB) over the first 16 ns and each
+cycle's amplitude (half its peak-to-peak between two rising crossings); bottom: the amplitude over the
+whole run as its 20-cycle mean against the settled amplitude. At hi FF, typ: 90 % of the settled
+amplitude (1.446 V, half the peak-to-peak of v(DA) - v(DB)) at 3.66 ns after EN; the 20-cycle mean
+stays within 0.021 % of it from 15 ns on. Figure: the run "startup" of `make datasheet PN_CODES="hi 0xFF"` on a clean clone of commit f23fe27, 2026-12-21 13:38 UTC, schematic (cells/*.sp); plot by scripts/ds_plot.py. The row (slow_cold and fast_hot,
+worst of lo 00 and hi FF) is in the rows table.
+
+## Standby current
+
+IDD from VDD with EN low (the EN-low operating point), hi FF; the reference current into IBIAS (50 uA,
+drawn from VDD in the benches) is part of it, and the gate-bias divider (gbias) and the banks' mid-rail
+dividers are not switched by EN. Each operating point checked against a 20 ns transient with EN held
+low (within 1 %), since an operating point that failed over to a transient one would not be the one
+meant. "Enabled, before start-up": the EN operating point (DC, not oscillating).
+
+| corner | VDD | temperature | IDD, EN low | of it, IBIAS | IDD enabled, before start-up |
+|---|---|---|---|---|---|
+| typ | 1.20 V | 27 C | 186.4 uA | 50 uA | 15.16 mA |
+| fast_hot | 1.14 V | 85 C | 193.8 uA | 50 uA | 14.71 mA |
+| fast_hot | 1.26 V | 85 C | 209.0 uA | 50 uA | 17.57 mA |
+
+Running, for comparison: 20.52 mA at hi 0x88 and 20.83 mA at lo 0x88, typ, 1.20 V (the pushing runs,
+25 to 45 ns); 24.88 mW (20.7 mA) at hi FF over the chain's settled window. Table: the run "standby" of `make datasheet PN_CODES="hi 0xFF"` on a clean clone of commit f23fe27, 2026-12-21 13:38 UTC, schematic (cells/*.sp).
+
+## Code map
+
+- BAND selects the range: 1 the high range, 0 the low (6 primary units in or out).
+- CODE = {C3, C2, C1, C0, F3, F2, F1, F0}: CODE[7:4] the coarse bits on the primary (drain) side,
+  weights 8, 4, 2, 1 units of about 0.135 pF a side each; CODE[3:0] the fine bits on the secondary
+  (gate) side, weights 8, 4, 2, 1 units. A bit at 1 takes its units out, so the frequency rises with
+  CODE; 0x00 and 0xFF are the end codes of a range.
+- The fine span covers every coarse step it was checked at (rows fine_cover_lo, fine_cover_hi: the
+  least of (f(c, F) - f(c, 0)) / (f(c + 1, 0) - f(c, 0)) at the coarse steps 0 to 1, 7 to 8 and 14 to
+  15): any frequency inside a range is reached by a coarse code and a fine code, with the fine range
+  overlapping the next coarse step.
+- Mid code 0x88 (C3 and F3 set): the reset value the plan gives the control logic, and the pushing
+  runs' code.
+- Code-change settling: a code changed while running is not settled for some tens of ns. A unit
+  switched off leaves its switch nodes at 0 V; the swing then forward-biases the switch junction and
+  the nodes return to VDD/2 through 50 kohm (design failures, entry 9: 22 ns after a switch to hi FF the
+  carrier read 4.452 GHz where a fresh start settles at 4.380 GHz). Allow this time before the loop
+  reads the frequency after a code step; the model (not built yet) is to state it.
+
+## How to use it
+
+1. Apply VDD and the reference current into IBIAS with EN low. VB and the tail's filtered mirror gate
+   bias up while EN is low; the mirror gate's filter (1 Mohm, pole about 2 kHz: a time constant of
+   about 80 us) sets how long that takes at power-up. Neither is switched by EN, so later enables do
+   not wait for it.
+2. Set BAND and CODE with EN low. Change BAND only with EN low: every run here sets it with the DCO
+   stopped, and the model (not built yet) is to refuse a BAND change while enabled.
+3. Raise EN: the tail, buffer and divider turn on together; the amplitude reaches 90 % within
+   9.28 ns at slow_cold, the worst of the row's corners (row startup), and its 20-cycle amplitude
+   changes by at most 0.020 % over the last 200 ns of a 262 ns run (the plan's settle figure, DR7; the
+   CI run).
+4. Tune with CODE while running, allowing the code-change settling above, with all bank bits changed
+   on one edge (the plan's control logic retimes the tuning word so; not built yet).
+5. Lower EN to stop: the standby current above remains.
+
+## Layout
+
+![Drawn core](core_layout.png)
+
+The drawn core (`core`: gm pair, tail, both banks), 389 x 1057 um, from `layout/core.tcl` (`make
+layout`, which makes this picture); KLayout DRC clean, LVS by netgen (README, Layout). The transformers,
+gbias, buffer and divider are not drawn.
+
+## Limitations (the pending list, signoff/pending)
+
+- The rows simulate the core's schematic with the layout's routes: on the extraction the tank sits
+  -0.4 % (lo 00) to -4.3 % (hi FF) lower, and the ranges need re-centring before the rows move onto it
+  (core_extracted).
+- The real-number model and its rows (model_freq, fine_cover_model), the control logic with its
+  bench and flow (dco_ctrl): not built yet; the plot of frequency against code waits for the model's
+  tables.
+- The common-mode resonance sits at 0.66 to 0.74 of 2 f0 against the plan's 0.85 to 1.15 (cm_peak_lo,
+  cm_peak_hi), after three recorded attempts; the core's common-mode capacitance a drain and a gate
+  exceeds the plan's budget (cm_drain, cm_gate).
+- The routes to the farthest bank units read 14.5 to 28.6 pH against the plan's 10 pH (core_routes).
+- The phase-noise chain costs more than the plan's 600 core-seconds (chain_cost); the tail device's
+  own noise term misses the plan's -130 dBc/Hz a term (mt_noise).
+- The stretch phase-noise row is missed at fast_cold; fom_spread is not yet run at all four end codes.
