@@ -20,6 +20,16 @@
 #                                                     failures (scripts/ctrl_sim.tcl)
 #   make ctrl-flow                                   the control logic through ORFS on ihp-sg13g2 to GDS: setup
 #                                                     and hold slack, DRC (scripts/ctrl_flow.tcl, 3 to 6 min)
+#   make datasheet [JOBS=2] [PN_CODES="hi 0xFF"]   the datasheet's runs, then its plots (both below)
+#   make datasheet-runs [JOBS=2] [PN_CODES=...] [DS_ONLY="push startup standby pn fcode"]
+#                                                    scripts/ds_runs.tcl: CSVs under build/datasheet/
+#                                                     (the chains at the four end codes: about 4 x 1500
+#                                                     core-seconds; PN_CODES for fewer)
+#   make datasheet-plots                             scripts/ds_plot.py: docs/img/*.png from those CSVs
+#                                                     (matplotlib in a venv under build/); the plot of
+#                                                     frequency against code is left out, with a note,
+#                                                     until the model's tables exist
+#   make datasheet-fcode                             that plot alone: fails without build/model/*/table.csv
 # RANGE: lo hi. CODE: 0x00 to 0xFF. CORNER: typ slow_cold slow_hot fast_cold fast_hot, or tt ss ff
 # (that process at 1.20 V, 27 C).
 #   make model [CORNER=typ]                          the real-number model: its fit at the corner
@@ -42,7 +52,8 @@ export PDK ?= ihp-sg13g2
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff layout drc lvs pex extracted model ctrl-sim ctrl-flow
+.PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff layout drc lvs pex extracted model ctrl-sim ctrl-flow \
+	datasheet datasheet-runs datasheet-plots datasheet-fcode
 
 tune:
 	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
@@ -125,3 +136,28 @@ ctrl-flow:
 model:
 	$(TCLSH) scripts/model_fit.tcl --corner $(CORNER)
 	$(TCLSH) tests/model/run.tcl --corner $(CORNER)
+
+# ---- the datasheet (docs/datasheet.md) ----
+# runs: scripts/ds_runs.tcl, at most JOBS workers at once (each one ngspice, one thread)
+DS_RUNS = $(TCLSH) scripts/ds_runs.tcl --jobs $(or $(JOBS),2) $(if $(PN_CODES),--pn-codes "$(PN_CODES)")
+# plots: matplotlib in a venv under build/ (PYTHON_EXE's venv module; the package from PyPI)
+DS_VENV = build/venv
+DS_PY = $(DS_VENV)/bin/python
+
+datasheet:
+	$(MAKE) datasheet-runs
+	$(MAKE) datasheet-plots
+
+datasheet-runs:
+	$(DS_RUNS) $(if $(DS_ONLY),--only "$(DS_ONLY)")
+
+$(DS_PY):
+	$(PYTHON_EXE) -m venv $(DS_VENV)
+	$(DS_PY) -m pip install --quiet matplotlib
+
+datasheet-plots: $(DS_PY)
+	$(DS_PY) scripts/ds_plot.py
+
+datasheet-fcode: $(DS_PY)
+	$(DS_RUNS) --only fcode
+	$(DS_PY) scripts/ds_plot.py --only f_code
