@@ -74,11 +74,12 @@
 #    gm devices' inner gate voltage (#gp, behind the model's gate resistance): an op carries no
 #    displacement current, and holding the outer gate left M1 and M2 19% off their transient current
 #    at the fastest phases; with the inner gate they are within 0.7%.
-#    The held-op check (pn.tcl, 2%) compares the channel current [ids] of 49 transistors with the
-#    transient's: gm pair, tail, bank switches, buffer, divider. Not covered: the static CMOS that
-#    holds the bank switch gates and the tail's EN buffer (40 devices, whose channels carry only
-#    microamperes coupled through the gates they hold; 5 to 11% off), the device models' other inner
-#    nodes (only through the currents), resistors, capacitive currents, junction currents.
+#    The held-op check (pn.tcl, 2%) compares the channel current [ids] of the gm pair, tail, buffer
+#    and divider transistors with the transient's. Not covered: the static CMOS that holds the bank
+#    switch gates and the tail's EN buffer (40 devices, whose channels carry only microamperes coupled
+#    through the gates they hold; 5 to 11% off), the bank switches (on, their current at a VDS of
+#    millivolts follows the interpolation of two fed nodes: design failures 89), the device models'
+#    other inner nodes (only through the currents), resistors, capacitive currents, junction currents.
 #    Attribution (FC5, pn.tcl): every .noise carries a points-per-summary count, so each device's
 #    contribution is read at every phase and averaged as the total is: pn_1m_white_dbc (near f0),
 #    pn_1m_flicker_dbc (the true 1/f sources: PSP's flicker, r3_cmc's body 1/f, R's 1overf),
@@ -321,19 +322,24 @@ spice::write_file $circuit $ctext
 set circuit_plain [file join $out circuit_plain.cir]
 spice::write_file $circuit_plain $ptext
 cd $out
-# checked: the gm pair, the tail, the bank switches, the buffer and the divider; left out: the static
-# CMOS that drives the bank switch gates and the tail's EN buffer, whose channels carry only the
-# microampere currents coupled through the gates they hold (5 to 11% departures, of up to 80 uA).
-# They are told apart by their gate's net (peaks::is_driver), so that the schematic and the core's
-# flat extraction read alike; the drawn dummies (every
-# terminal on one net) carry no current and are left out too.
+# checked: the gm pair, the tail, the buffer and the divider; left out: the static CMOS that drives
+# the bank switch gates and the tail's EN buffer, whose channels carry only the microampere currents
+# coupled through the gates they hold (5 to 11% departures, of up to 80 uA), and the bank switches
+# (peaks::is_bank_switch): on, a switch carries its unit's capacitor current at a VDS of millivolts
+# between two fed nodes that swing hundreds of millivolts, so its channel current in the held op
+# follows the interpolation of those two voltages rather than the op (3.9% of the current's amplitude
+# at the fine bit F2, hi 00, fast_hot, on the extraction: design failures 89); off, it carries none.
+# Its noise is set by its gate and node voltages, which are fed at the transient's values.
+# Drivers are told apart by their gate's net (peaks::is_driver), so that the schematic and the core's
+# flat extraction read alike; the drawn dummies (every terminal on one net) carry no current and are
+# left out too.
 set devices [device_list]
 set devnames {}
 set gmgate {}
 foreach d $devices {
     lassign $d path kind dn g sn bn
     if {[peaks::is_gm $d]} { dict set gmgate $g "n.$path.n$kind#gp" }
-    if {[peaks::is_driver $d]} { continue }
+    if {[peaks::is_driver $d] || [peaks::is_bank_switch $d]} { continue }
     if {$dn eq $g && $g eq $sn} { continue }
     lappend devnames "n.$path.n$kind"
 }

@@ -12,11 +12,17 @@ restores it (the clip-and-restore oscillator).
 The datasheet: [docs/datasheet.md](docs/datasheet.md) (pins, operating conditions, the rows, the
 curves; `make datasheet` makes its runs and plots).
 
-This is the plan's second issue: the first cut's cells redesigned for phase-noise margin, the chain
-giving an estimate at every corner with each source's share, and the drawn core (`core`: gm pair, tail
-and both banks) with its DRC, LVS and capacitance extraction. Judging every row on that extraction is
-not done yet: the rows run on the core's schematic with the layout's routes (Results). What is not met
-or not built stands in `signoff/pending`, with its best figure.
+State: the plan's second and third issues. The cells are redesigned for phase-noise margin, the chain
+gives an estimate at every corner with each source's share, and the drawn core (`core`: gm pair, tail
+and both banks) has its DRC, LVS and capacitance extraction; every row of `signoff/bhandclip.toml`
+simulates that extraction (merged, with the layout's routes), after the tank was re-centred on it
+(Results; Extraction). The real-number model (`model/bhandclip_dco.sv`), the control logic
+(`rtl/dco_ctrl.sv`, its bench and its ORFS flow) and the datasheet are built. What is not met or not
+built stands in `signoff/pending`, with its best figure.
+
+Tools it needs: the machine's sign-off command `signoff` (it judges every row; only a run whose last
+line reads SIGNOFF PASS is signed off), ngspice 45, Magic, netgen, KLayout, Icarus Verilog, Verilator,
+Yosys, OpenROAD with OpenROAD-flow-scripts, and the IHP SG13G2 kit (Tools it needs, below).
 
 ## Block diagram
 
@@ -296,6 +302,21 @@ the fine bank's low rail VL included (`set S(bs_vl) {rvm2 51 rvl 25.8 cvl 10}` i
 layout`.
 
 ## Extraction: the rows on the drawn core
+
+Every row now simulates the merged extraction (signoff/bhandclip.toml: the core's `layout` and
+`extracted` keys; `make signoff` draws, checks and extracts the core first). Three changes came with
+the move, each a design failure met on the extraction (design failures 86 to 88):
+- Re-centring: XCFIX, the plan's reserve, is left out. On the fourth layout the extracted tank read
+  lo FF and hi FF 2.3 and 2.6% under what the rows need; without XCFIX the range ends read, by
+  transient at 2 ps, lo 00 3.473 and hi 00 3.644 GHz at fast_hot, lo FF 3.886 and hi FF 4.225 GHz at
+  slow_cold and 1.26 V (scratch decks of benches/dut.sp on the merged extraction, 2026-12-21): inside
+  the rows by 0.8, 4.1, 0.9 and 0.6%.
+- Common-mode damping: on the extraction the upper CM mode (about 14.5 GHz) read a CM loop gain of 1.12
+  at slow_cold (`signoff sim signoff/bhandclip.toml tune_hi --corner slow_cold`); the secondaries' joined
+  cold ends now reach gbias's decoupling through 20 ohm of rsil, which only CM sees: 0.20 to 0.45 at every
+  corner (scratch AC loop-gain decks, codes 00, 88, FF of both ranges).
+- The buffer's coupling capacitors 28 to 20 fF: its input pair read 1.686 V gate to bulk at hi FF,
+  slow_cold, 1.26 V (the stress bench), against 1.65 V; now 1.582 V.
 
 `make pex` (and `make extracted`) writes the netlist that the benches simulate once `core` gets its
 layout key: signoff's C-only extraction of the core, with its identical parallel devices merged into m,
