@@ -735,3 +735,17 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     slow_hot 0.72 V pp at hi 00 and hi FF (0.76 to 0.79 with 28 fF), the divider dividing. Fix: Cc 20 fF
     (3.6 um square). The gm devices' peaks at hi FF, slow_cold, 1.26 V stay close to their limit: VGS
     3.289, VGD 3.271 V (the schematic 3.101, 3.034); the CM damping of entry 87 took 0.08 V off them.
+
+## The chain on the extraction (issue 2, item 1)
+
+89. **The held-op check failed the chain at hi 00, fast_hot, on an on fine switch.** The clean-clone
+    `.ci/run` of 78f8d60 (rows on the extraction) stopped pn_hi_00 at fast_hot: "not a valid
+    estimate: held op departs from the transient by 3.9252% (> 2%)", at the fine bit F2's switch
+    (2.90 uA in the held op against 34.3 uA in the transient, at a scale of 0.80 mA, the current's
+    amplitude over the cycle) and F3's (3.76%); every other chain of that run held within 1.9%. At
+    hi 00 every fine unit is on, and an on switch carries its unit's capacitor current at a VDS of
+    millivolts between two nodes (na, nb) that are fed at the transient's voltages and swing hundreds
+    of millivolts: its held current follows the interpolation of those two voltages at the phase time,
+    not the operating point. Its noise is set by its gate and node voltages, which are fed exactly.
+    Fix: the check leaves out the bank switches (peaks::is_bank_switch), as it leaves out their
+    drivers; it still covers the gm pair, the tail, the buffer and the divider.
