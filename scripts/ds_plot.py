@@ -106,12 +106,12 @@ def plot_f_code(data, img, src):
     fig, ax = new_fig()
     for corner in ("typ", "slow_cold", "fast_hot"):
         for band, style in (("0", "-"), ("1", "--")):
-            pts = sorted((int(x["code"]), float(x["f_model_ghz"])) for x in r
+            pts = sorted((int(x["code"], 0), float(x["f_model_ghz"])) for x in r
                          if x["corner"] == corner and x["band"] == band and x["f_model_ghz"] not in ("", "nan"))
             if pts:
                 ax.plot([p[0] for p in pts], [p[1] for p in pts], style, lw=1, color=CORNER_COLOUR[corner],
                         label=f"{corner}, {'high' if band == '1' else 'low'} range (model)")
-            tr = [(int(x["code"]), float(x["f_tran_ghz"])) for x in r
+            tr = [(int(x["code"], 0), float(x["f_tran_ghz"])) for x in r
                   if x["corner"] == corner and x["band"] == band and x["f_tran_ghz"] not in ("", "nan")]
             if tr:
                 ax.plot([p[0] for p in tr], [p[1] for p in tr], "o", ms=3, color=CORNER_COLOUR[corner])

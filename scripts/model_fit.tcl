@@ -8,8 +8,9 @@
 #
 # Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER set; cwd the project's
 # root) the kit header is $SIGNOFF_HEADER, the cells $SIGNOFF_NETLIST, the runs go to $SIGNOFF_DIR and
-# --corner is not given; otherwise the header of --corner (default typ) from dco.tcl, the cells from
-# cells/*.sp, the runs in build/model/<corner>. The same script is sourced by scripts/model_bench.tcl,
+# --corner is not given; otherwise the header of --corner (default typ) from dco.tcl, the cells the
+# sign-off simulates (dco::cellfile: the extracted core once it has its layout key), the runs in
+# build/model/<corner>. The same script is sourced by scripts/model_bench.tcl,
 # which adds its check transients through --tran (band:code pairs) so that they share its two jobs.
 #
 # What is fitted, and why this way. The plan's equation for the carrier is the lower root of the two
@@ -61,17 +62,18 @@ source [file join [file dirname [file normalize [info script]]] dco.tcl]
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval fit {
-    # L(1 MHz) normalised to 4 GHz, dBc/Hz, hi 00 / hi FF, from the phase-noise chain on the schematic
-    # ("the final sims": signoff sim signoff/bhandclip.toml pn_hi_00 pn_hi_ff at each corner,
-    # 2026-12-21, README Results and review FC1)
+    # L(1 MHz) normalised to 4 GHz, dBc/Hz, hi 00 / hi FF, from the phase-noise chains on the extracted
+    # core (the clean-clone `.ci/run` of 78f8d60, 2026-12-21; README Results). hi 00 at fast_hot: that
+    # run's chain printed -124.93 and stopped on its held-op check (design failures 89); the figure of
+    # the same chain with the check mended is README's.
     variable pn {
-        typ       {-122.93 -122.43}
-        slow_cold {-124.31 -124.51}
-        slow_hot  {-123.58 -123.02}
-        fast_cold {-120.11 -118.30}
-        fast_hot  {-122.43 -121.56}
+        typ       {-126.42 -124.39}
+        slow_cold {-128.42 -126.43}
+        slow_hot  {-125.67 -125.06}
+        fast_cold {-124.49 -120.67}
+        fast_hot  {-124.93 -123.03}
     }
-    variable pn_run "signoff sim signoff/bhandclip.toml pn_hi_00 pn_hi_ff, each corner, schematic, 2026-12-21 (README Results, 'the final sims')"
+    variable pn_run "the phase-noise chains of the clean-clone .ci/run of 78f8d60 (pn_hi_00, pn_hi_ff at each corner, the extracted core), 2026-12-21 (README Results)"
     variable seconds 0.0
     variable runs 0
     variable reuse 0    ;# 1: a deck whose run ended well in the folder before is not run again
@@ -379,8 +381,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set params [file join $dir params_$cname.svh]
     } else {
         set cname [dict get $o corner]; if {$cname eq ""} { set cname typ }
-        set c [dco::corner $cname]; set header ""; set cellfile ""
+        set c [dco::corner $cname]; set header ""
         set dir [file join $dco::root build model $cname]
+        # the cells the sign-off simulates: the extracted core once signoff/bhandclip.toml gives it
+        # its layout, else the schematic (dco::cellfile)
+        set cellfile [dco::cellfile $dir]
         set params [file join $dco::root model params_$cname.svh]
     }
     if {[dict get $o out] ne ""} { set dir [dict get $o out] }

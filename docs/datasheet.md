@@ -9,14 +9,11 @@ class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled through two 1
 transformers clips the drain waveform, and the tank's common-mode peak near the second harmonic
 restores it.
 
-**State of this sheet.** The machinery that makes it (`make datasheet`: `scripts/ds_runs.tcl`, then
-`scripts/ds_plot.py`) has run end to end on a clean clone, on the core's schematic at typ with one
-cheap setting (the phase-noise curve and FoM at hi FF only: `PN_CODES="hi 0xFF"`); the figures and
-tables below say which run gave each (its record, build/datasheet/run_RUN.txt, is not committed; each
-PNG carries it in its metadata).
-The rows table is the README's Results (the core's schematic, the CI run of 516073e). Both are
-replaced by the extracted core's runs once the tank is re-centred on the layout (pending,
-core_extracted): the sign-off's CI run for the rows, and one `make datasheet` for the curves.
+**State of this sheet.** Every figure below is of the drawn core's merged extraction (with the layout's
+routes), the netlist that the sign-off simulates. The rows table is the clean-clone CI run named
+there; the curves come from one `make datasheet-runs` on a clean clone of the same design (each
+table and plot names its run; the runs' records, build/datasheet/run_RUN.txt, are not committed, and
+each PNG carries its run in its metadata). `make datasheet` makes the runs and the plots again.
 
 ## Block diagram
 
@@ -105,12 +102,11 @@ the rising crossings of v(DA) - v(DB) over 25 to 45 ns; MHz/V is the least-squar
 
 | range, code | 1.14 V | 1.20 V | 1.26 V | pushing | IDD at 1.20 V, running |
 |---|---|---|---|---|---|
-| lo 0x88 | 3.6260 GHz | 3.6151 GHz | 3.6078 GHz | -151.8 MHz/V | 20.83 mA |
-| hi 0x88 | 3.8929 GHz | 3.8820 GHz | 3.8745 GHz | -153.0 MHz/V | 20.52 mA |
+| lo 0x88 | 3.6651 GHz | 3.6571 GHz | 3.6514 GHz | -114.2 MHz/V | 20.27 mA |
+| hi 0x88 | 3.9017 GHz | 3.8931 GHz | 3.8871 GHz | -121.8 MHz/V | 20.18 mA |
 
-The slope is not constant: -183 / -182 MHz/V from 1.14 to 1.20 V and -121 / -124 MHz/V from 1.20 to
-1.26 V (lo / hi); the architecture's "about 120 MHz/V" (section "Benches and rows", the tops of the
-ranges) matches the upper half. Figure and table: the run "push" of `make datasheet PN_CODES="hi 0xFF"` on a clean clone of commit f23fe27, 2026-12-21 13:38 UTC, schematic (cells/*.sp); plot by scripts/ds_plot.py.
+The slope bends: -133 / -143 MHz/V from 1.14 to 1.20 V and -95 / -100 MHz/V from 1.20 to 1.26 V
+(lo / hi). Figure and table: the run "push" of `make datasheet-runs JOBS=3` on a clean clone of commit 78f8d60, 2026-12-21 14:35 to 15:45 UTC, on the extracted core (build/extracted/core_merged.spice, the sign-off's netlist); plot by scripts/ds_plot.py.
 
 ## Frequency against code
 
@@ -129,22 +125,20 @@ chain's estimate (ISF by charge injection and .noise at 32 held states along the
 periodic-steady-state noise analysis) with its curve written over a `.noise` sweep
 (`scripts/pn_chain.tcl --curve "dec 20 1e4 1e7"`); at 100 kHz and 1 MHz it equals the chain's printed
 figures. FoM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with L at the code's own carrier
-and P the whole IP's supply power over the chain's settled window (`scripts/fom.tcl`).
+and P the whole IP's supply power over the chain's settled window (`scripts/fom.tcl`), typ.
 
-| range, code | f0 | L(1 MHz) at f0 | normalised to 4 GHz | P | FoM | estimate |
-|---|---|---|---|---|---|---|
-| hi FF | 4.3269 GHz | -121.12 dBc/Hz | -121.80 dBc/Hz | 24.88 mW | -179.88 dBc/Hz | valid: settled 0.046 %, held op within 1.48 % |
-| hi 00, lo 00, lo FF | | | | | | not run yet |
+| range, code | f0 | L(1 MHz) at f0 | normalised to 4 GHz | L(100 kHz), L(3 MHz), 4 GHz | P | FoM | estimate |
+|---|---|---|---|---|---|---|---|
+| lo 00 | 3.3649 GHz | -127.92 dBc/Hz | -126.42 dBc/Hz | -97.89, -137.12 | 24.69 mW | -184.54 dBc/Hz | valid: settled 0.014 %, held op within 1.00 % |
+| lo FF | 3.9868 GHz | -125.69 | -125.66 | -96.89, -136.48 | 24.09 mW | -183.88 | valid: 0.007 %, 1.16 % |
+| hi 00 | 3.5545 GHz | -127.42 | -126.39 | -97.76, -137.14 | 24.51 mW | -184.54 | valid: 0.017 %, 0.89 % |
+| hi FF | 4.2922 GHz | -123.96 | -124.57 | -95.25, -135.54 | 24.12 mW | -182.79 | valid: 0.025 %, 1.42 % |
 
-At hi FF, normalised to 4 GHz: -91.88 dBc/Hz at 100 kHz, -132.94 at 3 MHz; the largest source at
-1 MHz is the tail device MT (-126.33), then the gm devices (-128.73, -128.76). This chain reads
--121.80 at 1 MHz where the README's final sims read -122.43 on the same cells (and MT -126.33
-against -126.99): this chain runs outside signoff (dco.tcl's kit header, cells/*.sp), those under
-it (`signoff sim`, its header and netlist); the 0.63 dB between them is not explained here.
-
-Figure and table: the run "pn" of `make datasheet PN_CODES="hi 0xFF"` on a clean clone of commit f23fe27, 2026-12-21 13:38 UTC, schematic (cells/*.sp): hi FF alone (the cheap setting of the end-to-end proof). fom_spread
-(stretch, <= 2 dB) needs all four end codes, which `make datasheet` runs by default (four chains,
-about 1,700 core-seconds each); not run yet.
+FoM spread (stretch row fom_spread, highest less lowest, typ): 1.75 dB against 2 dB, met. The largest
+source at 1 MHz at every end code is the tail device MT (-131.2 to -132.4 dBc/Hz at 4 GHz), then the
+gm devices (-131.5 to -133.3). Figure and table: the run "pn" of `make datasheet-runs JOBS=3` on a clean clone of commit 78f8d60, 2026-12-21 14:35 to 15:45 UTC, on the extracted core (build/extracted/core_merged.spice, the sign-off's netlist): four chains (`scripts/fom.tcl`),
+8,128 core-seconds. The sign-off's own chains (the rows table) read hi 00 -126.42 and hi FF -124.39
+at typ, against -126.39 and -124.57 here.
 
 ## Start-up
 
@@ -154,9 +148,9 @@ hi FF at typ, the startup bench's set-up: the EN-low operating point, EN up at 1
 thermal-level kick, 262 ns at 4 ps with reltol 1e-4. Top: v(DA) - v(DB) over the first 16 ns and each
 cycle's amplitude (half its peak-to-peak between two rising crossings); bottom: the amplitude over the
 whole run as its 20-cycle mean against the settled amplitude. At hi FF, typ: 90 % of the settled
-amplitude (1.446 V, half the peak-to-peak of v(DA) - v(DB)) at 3.66 ns after EN; the 20-cycle mean
-stays within 0.021 % of it from 15 ns on. Figure: the run "startup" of `make datasheet PN_CODES="hi 0xFF"` on a clean clone of commit f23fe27, 2026-12-21 13:38 UTC, schematic (cells/*.sp); plot by scripts/ds_plot.py. The row (slow_cold and fast_hot,
-worst of lo 00 and hi FF) is in the rows table.
+amplitude (1.643 V, half the peak-to-peak of v(DA) - v(DB)) at 4.10 ns after EN; the 20-cycle mean
+stays within 0.1 % of it from 10.7 ns on. Figure: the run "startup" of `make datasheet-runs JOBS=3` on a clean clone of commit 78f8d60, 2026-12-21 14:35 to 15:45 UTC, on the extracted core (build/extracted/core_merged.spice, the sign-off's netlist); plot by scripts/ds_plot.py.
+The row (slow_cold and fast_hot, worst of lo 00 and hi FF) is in the rows table.
 
 ## Standby current
 
@@ -172,8 +166,8 @@ meant. "Enabled, before start-up": the EN operating point (DC, not oscillating).
 | fast_hot | 1.14 V | 85 C | 193.8 uA | 50 uA | 14.71 mA |
 | fast_hot | 1.26 V | 85 C | 209.0 uA | 50 uA | 17.57 mA |
 
-Running, for comparison: 20.52 mA at hi 0x88 and 20.83 mA at lo 0x88, typ, 1.20 V (the pushing runs,
-25 to 45 ns); 24.88 mW (20.7 mA) at hi FF over the chain's settled window. Table: the run "standby" of `make datasheet PN_CODES="hi 0xFF"` on a clean clone of commit f23fe27, 2026-12-21 13:38 UTC, schematic (cells/*.sp).
+Running, for comparison: 20.18 mA at hi 0x88 and 20.27 mA at lo 0x88, typ, 1.20 V (the pushing runs,
+25 to 45 ns); 24.12 mW at hi FF over the chain's settled window. Table: the run "standby" of `make datasheet-runs JOBS=3` on a clean clone of commit 78f8d60, 2026-12-21 14:35 to 15:45 UTC, on the extracted core (build/extracted/core_merged.spice, the sign-off's netlist).
 
 ## Code map
 
@@ -191,8 +185,11 @@ Running, for comparison: 20.52 mA at hi 0x88 and 20.83 mA at lo 0x88, typ, 1.20 
 - Code-change settling: a code changed while running is not settled for some tens of ns. A unit
   switched off leaves its switch nodes at 0 V; the swing then forward-biases the switch junction and
   the nodes return to VDD/2 through 50 kohm (design failures, entry 9: 22 ns after a switch to hi FF the
-  carrier read 4.452 GHz where a fresh start settles at 4.380 GHz). Allow this time before the loop
-  reads the frequency after a code step; the model (not built yet) is to state it.
+  carrier read 4.452 GHz where a fresh start settles at 4.380 GHz). Measured at typ (hi 00 to FF
+  written while running; `scripts/model_settle.tcl`, design failures 84): within 1 % from 66 ns and
+  within 0.5 % from 161 ns after the write. The model takes a code 160 ns after its write, and the
+  control logic's `ready` (80 ns after the code reaches the pins) is shorter than that: a loop that
+  reads the frequency should allow the 160 ns.
 
 ## How to use it
 
@@ -201,13 +198,15 @@ Running, for comparison: 20.52 mA at hi 0x88 and 20.83 mA at lo 0x88, typ, 1.20 
    about 80 us) sets how long that takes at power-up. Neither is switched by EN, so later enables do
    not wait for it.
 2. Set BAND and CODE with EN low. Change BAND only with EN low: every run here sets it with the DCO
-   stopped, and the model (not built yet) is to refuse a BAND change while enabled.
+   stopped, the model refuses a BAND change while enabled, and the control logic (`rtl/dco_ctrl.sv`)
+   takes BAND only while the core is off.
 3. Raise EN: the tail, buffer and divider turn on together; the amplitude reaches 90 % within
    9.28 ns at slow_cold, the worst of the row's corners (row startup), and its 20-cycle amplitude
    changes by at most 0.020 % over the last 200 ns of a 262 ns run (the plan's settle figure, DR7; the
    CI run).
 4. Tune with CODE while running, allowing the code-change settling above, with all bank bits changed
-   on one edge (the plan's control logic retimes the tuning word so; not built yet).
+   on one edge (the control logic retimes the tuning word so: its eight code pins change within 173 ps
+   of each other after routing, README, Logic).
 5. Lower EN to stop: the standby current above remains.
 
 ## Layout
