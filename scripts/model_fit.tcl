@@ -120,16 +120,23 @@ proc fit::cs_of {lp ls k cp f} {
     return [expr {($lp*$cp*$w2 - 1.0) / ((1.0 - $k*$k)*$lp*$ls*$cp*$w2*$w2 - $ls*$w2)}]
 }
 
-# Check one ngspice log as spice::run does (an error line, a failed step, a non-zero exit)
+# Check one ngspice log as spice::run does (an error line, a failed step, a non-zero exit). A singular
+# matrix met by an operating-point attempt and then passed by gmin or source stepping (ngspice prints
+# "... stepping completed" after it) is not a failure, as in spice::run: on the extracted core at
+# -40 C and at 85 C the first attempt stalls on a resistor model's inner node and dynamic gmin
+# stepping then converges (design failures 90); one that no completed stepping follows fails.
 proc fit::check_log {deck rc} {
     set log [file rootname $deck].log
     set text [expr {[file exists $log] ? [spice::read_file $log] : ""}]
+    set singular ""
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|\berror:|timestep too small|simulation\(s\) aborted|singular matrix|no convergence|doAnalyses:|is not a valid .* line|unknown subckt|could not find|cannot open} $line]
-            && ![regexp -nocase {stepping completed} $line]} {
+        if {[regexp -nocase {singular matrix} $line]} { set singular [string trim $line]; continue }
+        if {[regexp -nocase {stepping completed} $line]} { set singular ""; continue }
+        if {[regexp -nocase {^\s*error|\berror:|timestep too small|simulation\(s\) aborted|no convergence|doAnalyses:|is not a valid .* line|unknown subckt|could not find|cannot open} $line]} {
             spice::die "ngspice failed in [file tail $deck]: [string trim $line] (log [file tail $log])"
         }
     }
+    if {$singular ne ""} { spice::die "ngspice failed in [file tail $deck]: $singular (log [file tail $log])" }
     if {$rc ne "0"} { spice::die "ngspice failed in [file tail $deck]: exit status $rc (log [file tail $log])" }
 }
 
