@@ -749,3 +749,12 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     not the operating point. Its noise is set by its gate and node voltages, which are fed exactly.
     Fix: the check leaves out the bank switches (peaks::is_bank_switch), as it leaves out their
     drivers; it still covers the gm pair, the tail, the buffer and the divider.
+90. **The bench 'model' stopped at four corners on the extraction.** The clean-clone `.ci/run` of
+    78f8d60: "ngspice failed in ac.sp: Warning: singular matrix: check node
+    n.xdut.xcore.xm59.nr1#i1" at fast_cold (the tail's rhigh), xm108's at slow_cold and fast_hot, and a
+    gm-side node at slow_hot; typ ran. In each log "Dynamic gmin stepping completed" follows, and the
+    analysis goes on. Cause: the fit's own log check took any line naming a singular matrix as a
+    failure, where spice::run (design failures 59) fails only one that no completed stepping follows;
+    ngspice also runs a line's end into the next message ("Reference value : 2.8e9Warning: singular
+    matrix"), so a same-line test could not see it. Fix: the fit checks its logs as spice::run does.
+    The four logs of that run pass the mended check.
