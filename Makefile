@@ -98,7 +98,11 @@ signoff: layout
 	$(MAKE) extracted
 	signoff run signoff/bhandclip.toml
 
-test: tcltest signoff
+# The tcltests (one ngspice at a time, about 8 minutes) run beside the sign-off rather than before it,
+# so that they take no time of their own from CI's budget; each target's output is printed whole when
+# it ends, and either one failing fails the test.
+test:
+	$(MAKE) -j2 --output-sync=target tcltest signoff
 
 layout:
 	@mkdir -p build
