@@ -573,16 +573,17 @@ estimate normalised to 4 GHz, so c = L_4G (1 MHz)^2 / (4 GHz)^2 holds at every c
 linearly with frequency between hi 00's and hi FF's figures and is held beyond them; the low range
 takes the high range's c at the same carrier (no chain ran on it). The draws are `$dist_normal` from a
 seed variable started at SEED, so each simulator repeats its own sequence (Icarus and Verilator
-differ). The params file holds L at hi 00 and hi FF of its corner, from "the final sims" (Results:
-`signoff sim signoff/bhandclip.toml pn_hi_00 pn_hi_ff`, schematic):
+differ). The params file holds L at hi 00 and hi FF of its corner, from the phase-noise chains of
+the clean-clone `.ci/run` of 78f8d60 on the extracted core (Results; hi 00 at fast_hot from the same
+chain with its held-op check mended, design failures 89):
 
 | corner | hi 00 | hi FF | c at hi 00 / hi FF |
 |---|---|---|---|
-| typ | -122.93 | -122.43 dBc/Hz | 3.18e-20 / 3.57e-20 s |
-| slow_cold | -124.31 | -124.51 | 2.32e-20 / 2.21e-20 s |
-| slow_hot | -123.58 | -123.02 | 2.74e-20 / 3.12e-20 s |
-| fast_cold | -120.11 | -118.30 | 6.09e-20 / 9.24e-20 s |
-| fast_hot | -122.43 | -121.56 | 3.57e-20 / 4.36e-20 s |
+| typ | -126.42 | -124.39 dBc/Hz | 1.43e-20 / 2.27e-20 s |
+| slow_cold | -128.42 | -126.43 | 8.99e-21 / 1.42e-20 |
+| slow_hot | -125.67 | -125.06 | 1.69e-20 / 1.95e-20 |
+| fast_cold | -124.49 | -120.67 | 2.22e-20 / 5.36e-20 |
+| fast_hot | -124.93 | -123.03 | 2.01e-20 / 3.11e-20 |
 
 **Code changes.** A code written takes effect 160 ns after the write (`BHC_T_SETTLE_NS`), at the
 first rising edge after that. The figure is measured by `tclsh scripts/model_settle.tcl` at typ (hi
