@@ -49,74 +49,79 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 
 ## Results
 
-Issue 2's state. The rows of `signoff/bhandclip.toml` simulate the core's schematic in CI (with the
-routes' L and R from the layout in every bench); on the extraction the tank still sits up to 4.3% low
-at the top codes and the ranges need re-centring first (Extraction, below; pending key
-core_extracted). The core's own layout checks run in CI (Layout, below). "The CI run" is a
-clean-clone `.ci/run` of 516073e, 2026-12-21: SIGNOFF OPEN, `make test` 4904 s, every row met but
-those in `signoff/pending`. The commits after it change the chain's held operating point (design
-failures 74), which moves the phase-noise figures, and the layout (design failures 75 to 78), whose
-routes moved by -0.4 pH (DA) and -0.3 pH (DB); the phase-noise figures below are from "the final
-sims", `signoff sim signoff/bhandclip.toml pn_hi_00 pn_hi_ff` at all five corners on the final commit
-of this step; every other figure is from the CI run. "Worst" is the worst corner.
+Every row of `signoff/bhandclip.toml` simulates the drawn core's merged extraction, with the layout's
+routes (Extraction, below). "The CI run" is a clean-clone `.ci/run` of 78f8d60, 2026-12-21 14:35 to
+16:33 UTC: SIGNOFF FAIL, for three rows whose benches stopped, each mended after it (design failures
+89, 90) and run again on the final commit with `signoff sim signoff/bhandclip.toml BENCH --corner
+CORNER` ("sim" below): pn_hi_00 at fast_hot (the chain's held-op check at an on fine switch), and
+model_freq and fine_cover_model at slow_cold, slow_hot, fast_cold and fast_hot (the fit's log check on
+a singular matrix that gmin stepping passed). Every other row was met, or failed only where
+`signoff/pending` lists it (cm_peak_lo, cm_peak_hi, model_freq). The final commit's whole `.ci/run`
+was not run in this session. "Schematic" is the clean-clone `.ci/run` of 516073e (the cells before
+XCFIX came out, the CM damping went in and the buffer's Cc changed: design failures 86 to 88).
+"Worst" is the worst corner.
 
-| row (specification) | limit | schematic: worst (at) | schematic: typ | extraction | status |
+| row (specification) | limit | extraction: worst (at) | extraction: typ | schematic: worst (at) | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -120.11 (fast_cold); hi FF: -118.30 (fast_cold); every corner a valid estimate (the final sims) | -122.93 / -122.43 | hi FF -125.35 (typ) on the first layout (README, Extraction) | met on the schematic |
-| low range reaches down (lo 00) | <= 3.50 GHz | 3.389 GHz (fast_hot) | 3.264 GHz | | met |
-| low range reaches up (lo FF) | >= 3.85 GHz | 3.890 GHz (slow_cold, 1.26 V) | 3.974 GHz | | met |
-| high range reaches down (hi 00) | <= 3.80 GHz | 3.604 GHz (fast_hot) | 3.498 GHz | | met |
-| high range reaches up (hi FF) | >= 4.20 GHz | 4.280 GHz (slow_cold, 1.26 V) | 4.328 GHz | | met |
-| fine span over the coarse steps, lo / hi | >= 1 | 1.294 (slow_hot) / 1.476 (slow_cold) | 1.358 / 1.546 | AC at typ: 1.56 / 1.75 against 1.61 / 1.74 on the schematic | met |
-| no other tone within 20 dB, lo / hi | <= -20 dBc | -58.5 (typ) / -58.4 (fast_hot) | | | met |
-| carrier at the main resonance (AC), lo / hi | <= 10 % | 2.99 / 4.78 % (fast_cold) | | | met |
-| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.28 ns (slow_cold) | | | met |
-| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.034 / 3.044 / 3.101 V (slow_cold) | | | met |
-| power, hi FF, typ | <= 30 mW | | 24.84 mW | | met |
-| model against transistors; model's fine cover | <= 0.5 %; >= 1 | 1.239 % (fast_cold, hi FF); 1.496 (slow_hot) | 0.510 % (lo 00); 1.583 (bench 'model', Model below) | | model_freq missed at typ, slow_hot, fast_cold; fine cover met |
-| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi 00 -120.11, hi FF -118.30 (fast_cold); -122.43 to -124.51 elsewhere | | | missed at fast_cold |
-| stretch: FoM spread, typ | <= 2 dB | | | | not run (`make fom`) |
+| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -124.49 (fast_cold); hi FF: -120.67 (fast_cold) | -126.42 / -124.39 | -120.11 / -118.30 (fast_cold) | met: 4.67 dB in hand at the worst |
+| low range reaches down (lo 00) | <= 3.50 GHz | 3.470 GHz (fast_hot) | 3.366 GHz | 3.389 (fast_hot) | met (0.9%) |
+| low range reaches up (lo FF) | >= 3.85 GHz | 3.927 GHz (slow_cold, 1.26 V); 3.945 at 1.14 V | 3.988 GHz | 3.890 (slow_cold, 1.26 V) | met (2.0%) |
+| high range reaches down (hi 00) | <= 3.80 GHz | 3.647 GHz (fast_hot) | 3.555 GHz | 3.604 (fast_hot) | met (4.0%) |
+| high range reaches up (hi FF) | >= 4.20 GHz | 4.262 GHz (slow_cold, 1.26 V); 4.272 (fast_cold) | 4.294 GHz | 4.280 (slow_cold, 1.26 V) | met (1.5%) |
+| fine span over the coarse steps, lo / hi | >= 1 | 1.523 (slow_hot) / 1.477 (fast_cold) | 1.565 / 1.736 | 1.294 / 1.476 | met |
+| no other tone within 20 dB, lo / hi | <= -20 dBc | -58.73 (fast_cold) / -58.86 (slow_hot) | -59.68 / -59.50 | -58.5 / -58.4 | met |
+| carrier at the main resonance (AC), lo / hi | <= 10 % | 3.55 / 4.78 % (fast_cold) | 2.32 / 2.72 % | 2.99 / 4.78 % | met |
+| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.30 ns (fast_hot); 8.42 (slow_cold) | | 9.28 (slow_cold) | met |
+| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.215 / 3.271 / 3.289 V (slow_cold) | 2.874 / 2.966 / 2.970 | 3.034 / 3.044 / 3.101 | met, 11 mV in hand on VGS |
+| power, hi FF, typ | <= 30 mW | | 24.12 mW | 24.84 | met |
+| model against transistors (end and mid codes) | <= 0.5 % | 1.94 % (fast_cold, sim); slow_cold 1.24, slow_hot 0.86, fast_hot 1.18 (sim) | 1.26 % (hi FF) | not built | missed (pending, model_freq) |
+| the model's fine cover over all 15 steps | >= 1 | 1.107 (slow_hot, sim); 1.131 to 1.197 at the other three (sim) | 1.140 | not built | met (sim at the four corners the CI run lost) |
+| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi FF -120.67 (fast_cold); hi 00 -124.49 | | -118.30 | missed at fast_cold by 0.33 dB |
+| stretch: FoM spread, typ | <= 2 dB | | 1.75 dB (`make datasheet-runs`, four chains; datasheet) | | met |
+
+pn_hi_00 at fast_hot: the CI run's chain printed -124.93 and stopped on its held-op check; the final
+commit's (sim, 2026-12-21 16:15) reads -124.93, valid, held op within 0.80%. Every other chain of the
+CI run is a valid estimate (held op within 0.89 to 1.87%, settled 0.006 to 0.053%).
 
 Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz, from the chain's per-device attribution
-(the final sims, schematic; each source's white part near f0 and true 1/f apart, design failures 46
-and the chain's header):
+(the CI run, extraction; the extracted core's names: xm2 is the tail device MT, xm0 and xm28 the gm
+devices; each source's white part near f0 and true 1/f apart, design failures 46 and the chain's header):
 
-| source | typ | slow_hot |
-|---|---|---|
-| tail device MT (white near f0 / 1/f) | -126.99 (-129.89 / -129.86) | -129.58 (-130.81 / -134.88) |
-| gm device M1 (DA, GA) | -128.81 (-131.78 / -131.78) | -129.47 (-131.07 / -134.43) |
-| gm device M2 (DB, GB) | -128.85 (-131.80 / -131.85) | -129.56 (-131.17 / -134.47) |
-| the tail's filter resistor RF (its noise below the filter's pole) | -135.72 | not among the five largest (under -133.7) |
-| the windings' series R, the largest | -137.59 (primary B) | -133.66, -133.67 (primaries) |
-| white part near f0 / true 1/f / low-frequency excess of white sources / all | -124.92 / -126.26 / -139.00 / -122.43 | -124.38 / -129.67 / -135.79 / -123.02 |
-
-The plan's budget of -130 a term (PR3) is missed by MT at typ (-126.99) and slow_hot (-129.58) and
-by the gm devices at typ (pending, mt_noise); their sum holds -116 with 5.5 dB or more at every corner
-but fast_cold, where hi FF keeps 2.3 dB (design failures 48).
-
-The design figures of the plan (the project's own rows; the CI run):
-
-| figure | budget | schematic | status |
+| source | typ | slow_hot | fast_cold (the worst corner) |
 |---|---|---|---|
-| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | 3.41 / 3.94 (typ 3.38 / 3.91; least at slow_hot, 1.79 / 2.11, a corner the plan does not budget) | met (read at the wrong frequency before: design failures 61) |
-| the same under mismatch, typ, 30 samples | >= 3 | 3.371 to 3.402 / 3.881 to 3.943 | met |
-| fine cover under mismatch, typ, 30 samples, AC resonances | >= 1 | 1.606 to 1.625 / 1.730 to 1.749 | met |
-| start-up under mismatch, slow_cold, 30 samples | <= 50 ns | 8.31 to 9.92 ns | met |
-| CM peak over 2 f0 (DR6), lo / hi | 0.85 to 1.15 | 0.720 to 0.743 / 0.663 to 0.678 | open after three attempts (design failures 69 to 72) |
-| CM loop gain (DR6), lo / hi | < 1 | 0.983 / 0.984 at fast_cold, the upper CM mode near 16 GHz (0.63 to 0.87 elsewhere) | met, with little margin at fast_cold |
-| second DM mode over f0, lo / hi | >= 2.5 | 2.766 / 2.763 (slow_hot) | met |
-| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.020 % (slow_cold) | met |
-| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.630 / 1.630 V (fast_cold) | met |
-| lv junction forward bias, 1.26 V | <= 0.3 V | 0.283 V (slow_cold: bank_pri's off units at lo FF) | met (bank_pri's on nodes at VL = VDD/10: design failures 67) |
+| tail device MT (white near f0 / 1/f) | -129.32 (-131.90 / -132.56) | -131.79 (-132.98 / -137.36) | -124.29 (-128.72 / -126.26) |
+| gm device M1 (DA, GA) | -131.61 (-134.19 / -134.96) | -131.50 (-132.96 / -136.52) | -129.62 (-134.45 / -131.32) |
+| gm device M2 (DB, GB) | -131.57 (-134.07 / -135.03) | -131.43 (-132.86 / -136.53) | -129.68 (-134.41 / -131.43) |
+| next: the primaries' series R; at slow_hot VB's damping resistor | -136.40, -136.63 | -136.48 (gbias XRS), -137.80 | -133.54, -133.73 |
+| white part near f0 / true 1/f / low-frequency excess of white sources / all | -126.63 / -129.21 / -135.69 / -124.39 | -125.63 / -131.85 / none / -125.06 | -125.64 / -124.17 / -126.96 / -120.67 |
 
-Costs (DR10, PR4), from the CI run (8 cores, every run beside others; wall seconds of one run, so
-about the core-seconds under load): a phase-noise chain 1594 to 1958 core-seconds by its own count
-(1112 to 1628 on a less loaded machine, design failures 62), tune_lo 1094 to 1168 s and tune_hi 863 to
-960 s a corner, stress 559 to 612 s, startup 908 to 998 s, power 56 s, mc_ac and mc_startup 27 to 47 s
-a sample: about 37,000 core-seconds, `make test` 4904 s (82 minutes, the tcltests and the core's
-checks included). PR4's 60 minutes is not met (pending, chain_cost); the merged extraction costs 1.2
-to 1.5 times the schematic (design failures 63). The FoM bench (four chains) stays out of CI (`make
-fom`).
+At fast_cold MT's 1/f part (-126.26) leads: the tail's flicker rises at -40 C. The plan's -130 a term
+(PR3) is met by every term at slow_hot, where it is budgeted, and missed by MT at typ (-129.32) and
+fast_cold (pending, mt_noise).
+
+The design figures of the plan (the project's own rows; the CI run, extraction):
+
+| figure | budget | extraction | schematic (516073e) | status |
+|---|---|---|---|---|
+| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | 3.63 / 4.16 (typ 3.63 / 4.16; least at slow_hot, 1.90 / 2.20, a corner the plan does not budget) | 3.41 / 3.94 | met |
+| the same under mismatch, typ, 30 samples | >= 3 | 3.607 to 3.650 / 4.126 to 4.190 | 3.371 to 3.402 / 3.881 to 3.943 | met |
+| fine cover under mismatch, typ, 30 samples, AC resonances | >= 1 | 1.562 to 1.580 / 1.661 to 1.680 | 1.606 to 1.625 / 1.730 to 1.749 | met |
+| start-up under mismatch, slow_cold, 30 samples | <= 50 ns | 7.76 to 9.10 ns | 8.31 to 9.92 ns | met |
+| CM peak over 2 f0 (DR6), lo / hi | 0.85 to 1.15 | 0.699 (fast_cold) to 2.032 (slow_cold) / 0.653 to 1.926: with VB's damping the gate side's CM root is gone at every corner but fast_cold, and the lowest peak is the upper mode | 0.720 to 0.743 / 0.663 to 0.678 | open after three attempts (design failures 69 to 72) |
+| CM loop gain (DR6), lo / hi | < 1 | 0.446 / 0.445 (fast_cold); 0.21 to 0.35 elsewhere | 0.983 / 0.984 | met (damped: design failures 87) |
+| second DM mode over f0, lo / hi | >= 2.5 | 2.740 / 2.736 (slow_hot) | 2.766 / 2.763 | met |
+| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.027 % (slow_cold) | 0.020 % | met |
+| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.520 / 1.582 V (slow_cold; the buffer's input pair) | 1.630 / 1.630 V | met |
+| lv junction forward bias, 1.26 V | <= 0.3 V | 0.141 V (slow_cold) | 0.283 V | met |
+| control logic: bench failures, setup and hold slack, DRC (rows ctrl_*) | 0, >= 0, >= 0, 0 | 0; 12.319 ns; 0.1036 ns; 0 (and the routed netlist's bench 0) | | met |
+
+Costs (DR10, PR4), from the CI run (8 cores; wall seconds of one run beside the others, so about the
+core-seconds under load; that run shared the machine with the datasheet's runs and design runs, about
+20,000 core-seconds of them): a phase-noise chain 2072 to 2512 core-seconds by its own count, the
+model bench 433 s a corner (typ; the other corners stopped early in that run), the logic's flow 3 to 6
+minutes on two cores; the sign-off's rows (its check spec) 6717 s, the whole run 118 minutes. PR4's
+60 minutes is not met (pending, chain_cost). `make test` now runs the tcltests (about 8 minutes, one
+core) beside the sign-off rather than before it.
 
 ## Layout (drawn core)
 
@@ -617,8 +622,15 @@ Use in a PLL bench:
 
 Change BAND only with en = 0. Wait 160 ns after a code write before reading the new frequency.
 
-**Figures.** The bench 'model' (`signoff sim signoff/bhandclip.toml model --corner CORNER`, schematic
-with the layout's routes, 2026-12-21, this commit's cells) fits at the corner, runs transients at 00,
+**Figures on the extraction** (the rows' netlist): freq_err_pct 1.26% at typ (the CI run of 78f8d60),
+1.24 at slow_cold, 0.86 at slow_hot, 1.94 at fast_cold and 1.18 at fast_hot, fine_cover 1.107 to 1.197
+(sim on the final commit; Results). On the extraction the fit's check against the AC roots reads up
+to 1.40% and a bit's toggle differs by up to 12% between the ranges (model/params_typ.svh), so the
+equation with one C a bit holds the drawn banks less well than the schematic's (pending, model_freq).
+
+**Figures on the schematic** (the model's own commit, before the tank was re-centred on the
+extraction). The bench 'model' (`signoff sim signoff/bhandclip.toml model --corner CORNER`, schematic
+with the layout's routes, 2026-12-21) fits at the corner, runs transients at 00,
 88, FF of both ranges at 2 ps (28 ns from the EN-low op, carrier over 18 to 28 ns), and runs the model
 in Icarus at every code:
 

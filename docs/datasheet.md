@@ -68,29 +68,29 @@ a side about VDD - 0.3 V, from the cell's sizing comments); every bench loads ea
 
 ## Rows: every locked row at its worst corner
 
-**Placeholder.** From the README's Results: the core's schematic with the layout's routes, the CI
-run (a clean-clone `.ci/run` of 516073e, 2026-12-21, SIGNOFF OPEN); the phase-noise rows from "the
-final sims" there (`signoff sim signoff/bhandclip.toml pn_hi_00 pn_hi_ff` at all five corners). It is
-replaced by the extracted core's CI run. Margin: how far the worst figure sits inside its limit.
+The drawn core's merged extraction with the layout's routes. Run: the clean-clone `.ci/run` of
+78f8d60, 2026-12-21 ("the CI run"); where that run's bench stopped (pn_hi_00 at fast_hot; the model
+rows at four corners) the figure is the final commit's `signoff sim signoff/bhandclip.toml BENCH
+--corner CORNER` ("sim"; README, Results). Margin: how far the worst figure sits inside its limit.
 
 | row | limit | worst (corner) | margin | status |
 |---|---|---|---|---|
-| pn_hi_00: phase noise at 1 MHz, hi 00, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | -120.11 (fast_cold) | 4.11 dB | met (schematic) |
-| pn_hi_ff: the same, hi FF | <= -116 dBc/Hz | -118.30 (fast_cold) | 2.30 dB | met (schematic) |
-| f_lo_bottom: lo 00 | <= 3.50 GHz | 3.389 GHz (fast_hot) | 111 MHz | met |
-| f_lo_top, f_lo_top_hv: lo FF | >= 3.85 GHz | 3.890 GHz (slow_cold, 1.26 V) | 40 MHz | met |
-| f_hi_bottom: hi 00 | <= 3.80 GHz | 3.604 GHz (fast_hot) | 196 MHz | met |
-| f_hi_top, f_hi_top_hv: hi FF | >= 4.20 GHz | 4.280 GHz (slow_cold, 1.26 V) | 80 MHz | met |
-| fine_cover_lo / fine_cover_hi: fine span over the coarse steps | >= 1 | 1.294 (slow_hot) / 1.476 (slow_cold) | 0.294 / 0.476 | met |
-| fine_cover_model: the same over all 15 steps (model) | >= 1 | | | not built (the model) |
-| tone_lo / tone_hi: no other tone within 20 dB | <= -20 dBc | -58.5 (typ) / -58.4 (fast_hot) | 38.5 / 38.4 dB | met |
-| mode_lo / mode_hi: carrier at the main resonance | <= 10 % | 2.99 / 4.78 % (fast_cold) | 7.01 / 5.22 points | met |
-| startup: EN to 90 % amplitude (slow_cold, fast_hot) | <= 50 ns | 9.28 ns (slow_cold) | 40.7 ns | met |
-| vgd_pk / vdg_pk / vgs_pk: gm devices at 1.26 V | <= 3.3 V | 3.034 / 3.044 / 3.101 V (slow_cold) | 0.266 / 0.256 / 0.199 V | met |
-| power: hi FF, typ | <= 30 mW | 24.84 mW (typ) | 5.16 mW | met |
-| model_freq: model against transistors | <= 0.5 % | | | not built (the model) |
-| stretch pn_hi_00_stretch / pn_hi_ff_stretch | <= -121 dBc/Hz | -120.11 / -118.30 (fast_cold) | -0.89 / -2.70 dB | missed at fast_cold (-122.43 to -124.51 elsewhere) |
-| stretch fom_spread: FoM at the end codes, highest less lowest, typ | <= 2 dB | | | not run (`make fom`; below) |
+| pn_hi_00: phase noise at 1 MHz, hi 00, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | -124.49 (fast_cold) | 8.49 dB | met |
+| pn_hi_ff: the same, hi FF | <= -116 dBc/Hz | -120.67 (fast_cold) | 4.67 dB | met |
+| f_lo_bottom: lo 00 | <= 3.50 GHz | 3.470 GHz (fast_hot) | 30 MHz | met |
+| f_lo_top, f_lo_top_hv: lo FF | >= 3.85 GHz | 3.927 GHz (slow_cold, 1.26 V) | 77 MHz | met |
+| f_hi_bottom: hi 00 | <= 3.80 GHz | 3.647 GHz (fast_hot) | 153 MHz | met |
+| f_hi_top, f_hi_top_hv: hi FF | >= 4.20 GHz | 4.262 GHz (slow_cold, 1.26 V) | 62 MHz | met |
+| fine_cover_lo / fine_cover_hi: fine span over the coarse steps | >= 1 | 1.523 (slow_hot) / 1.477 (fast_cold) | 0.523 / 0.477 | met |
+| fine_cover_model: the same over all 15 steps (model) | >= 1 | 1.107 (slow_hot, sim) | 0.107 | met |
+| tone_lo / tone_hi: no other tone within 20 dB | <= -20 dBc | -58.73 (fast_cold) / -58.86 (slow_hot) | 38.7 / 38.9 dB | met |
+| mode_lo / mode_hi: carrier at the main resonance | <= 10 % | 3.55 / 4.78 % (fast_cold) | 6.45 / 5.22 points | met |
+| startup: EN to 90 % amplitude (slow_cold, fast_hot) | <= 50 ns | 9.30 ns (fast_hot) | 40.7 ns | met |
+| vgd_pk / vdg_pk / vgs_pk: gm devices at 1.26 V | <= 3.3 V | 3.215 / 3.271 / 3.289 V (slow_cold) | 85 / 29 / 11 mV | met |
+| power: hi FF, typ | <= 30 mW | 24.12 mW (typ) | 5.88 mW | met |
+| model_freq: model against transistors | <= 0.5 % | 1.94 % (fast_cold, sim) | -1.44 points | missed (pending) |
+| stretch pn_hi_00_stretch / pn_hi_ff_stretch | <= -121 dBc/Hz | -124.49 / -120.67 (fast_cold) | 3.49 / -0.33 dB | hi FF missed at fast_cold |
+| stretch fom_spread: FoM at the end codes, highest less lowest, typ | <= 2 dB | 1.75 dB (typ; `make datasheet-runs`, below) | 0.25 dB | met |
 
 ## Supply pushing
 
@@ -110,11 +110,15 @@ The slope bends: -133 / -143 MHz/V from 1.14 to 1.20 V and -95 / -100 MHz/V from
 
 ## Frequency against code
 
-No model table yet. The plot (docs/img/f_code.png: both ranges at typ, slow_cold and fast_hot, lines
-the model's frequency at every code, dots the transistors' where the table holds them) is made by
-`make datasheet-fcode` from the model's runs (build/model/CORNER/table.csv); until they exist that
-target stops with "no model table", and `make datasheet` makes the other plots. The transistors'
-end and mid codes at every corner stand in the rows table.
+![Frequency against code](img/f_code.png)
+
+Both ranges at typ, slow_cold and fast_hot: lines the real-number model's frequency at every code
+(`model/bhandclip_dco.sv` with the corner's constants, fitted to AC runs of the extracted core by
+`make model CORNER=...`), dots the transistors' transients at 0x44, where the fit places its one
+factor a range. The model reads up to 1.94% off the transistors at the end and mid codes (row
+model_freq, missed; README, Model): the rows table holds the transistors' own range ends. Figure: the
+run "fcode" of `make datasheet-fcode` on a clean clone of the final design, 2026-12-21 16:15 UTC, from
+the tables of `make model` at those corners (16:01 to 16:15 UTC); plot by scripts/ds_plot.py.
 
 ## Phase noise against offset, and FoM
 
@@ -201,8 +205,8 @@ Running, for comparison: 20.18 mA at hi 0x88 and 20.27 mA at lo 0x88, typ, 1.20 
    stopped, the model refuses a BAND change while enabled, and the control logic (`rtl/dco_ctrl.sv`)
    takes BAND only while the core is off.
 3. Raise EN: the tail, buffer and divider turn on together; the amplitude reaches 90 % within
-   9.28 ns at slow_cold, the worst of the row's corners (row startup), and its 20-cycle amplitude
-   changes by at most 0.020 % over the last 200 ns of a 262 ns run (the plan's settle figure, DR7; the
+   9.30 ns at fast_hot, the worst of the row's corners (row startup), and its 20-cycle amplitude
+   changes by at most 0.027 % over the last 200 ns of a 262 ns run (the plan's settle figure, DR7; the
    CI run).
 4. Tune with CODE while running, allowing the code-change settling above, with all bank bits changed
    on one edge (the control logic retimes the tuning word so: its eight code pins change within 173 ps
@@ -219,16 +223,17 @@ gbias, buffer and divider are not drawn.
 
 ## Limitations (the pending list, signoff/pending)
 
-- The rows simulate the core's schematic with the layout's routes: on the extraction the tank sits
-  -0.4 % (lo 00) to -4.3 % (hi FF) lower, and the ranges need re-centring before the rows move onto it
-  (core_extracted).
-- The real-number model and its rows (model_freq, fine_cover_model), the control logic with its
-  bench and flow (dco_ctrl): not built yet; the plot of frequency against code waits for the model's
-  tables.
-- The common-mode resonance sits at 0.66 to 0.74 of 2 f0 against the plan's 0.85 to 1.15 (cm_peak_lo,
-  cm_peak_hi), after three recorded attempts; the core's common-mode capacitance a drain and a gate
-  exceeds the plan's budget (cm_drain, cm_gate).
-- The routes to the farthest bank units read 14.5 to 28.6 pH against the plan's 10 pH (core_routes).
+- The real-number model reads up to 1.94 % off the transistors at the end and mid codes (model_freq,
+  0.5 %): the coupled equation with one capacitance a bit does not hold the drawn banks (a bit's
+  toggle differs by up to 12 % between the ranges), and the carrier's offset from the AC root grows
+  with code and swing.
+- The common-mode resonance is not near 2 f0 (cm_peak_lo, cm_peak_hi, after three recorded attempts):
+  the lowest CM peak reads 0.65 to 0.70 of 2 f0 at fast_cold and the upper mode (about 2 f0 x 1.7 to 2.0)
+  at the other corners, since the CM damping at VB; the core's CM capacitance a drain and a gate exceeds
+  the plan's budget (cm_drain, cm_gate).
+- The routes to the farthest bank units read 14.5 to 28.4 pH against the plan's 10 pH (core_routes).
 - The phase-noise chain costs more than the plan's 600 core-seconds (chain_cost); the tail device's
-  own noise term misses the plan's -130 dBc/Hz a term (mt_noise).
-- The stretch phase-noise row is missed at fast_cold; fom_spread is not yet run at all four end codes.
+  own noise term misses the plan's -130 dBc/Hz a term at typ and fast_cold (mt_noise).
+- The stretch phase-noise row is missed at fast_cold, hi FF, by 0.33 dB.
+- The control logic's en_lo (buffer and divider enable after the core) has no pin on the top, whose pin
+  list has one EN (dco_ctrl).

@@ -53,7 +53,7 @@ Issue 2 changed these rows' coverage or status (the CI run of 516073e, 2026-12-2
 Issue 2 of the plan. "Schematic" runs are `signoff sim signoff/bhandclip.toml BENCH --corner CORNER`
 or `make` targets on the cells of this step, 2026-12-21; "the extraction run" is the clean-clone run of
 `.ci/run` on b1a4fd2 with every row on the core's extraction, stopped at 75 minutes (README, Results
-and Extraction). The rows in CI still simulate the core's schematic.
+and Extraction). At that step the rows in CI simulated the core's schematic; the last part of this file gives the statuses on the extraction.
 
 | id | finding | covered by | status (issue 2) |
 |---|---|---|---|
@@ -71,3 +71,28 @@ and Extraction). The rows in CI still simulate the core's schematic.
 | PR4 | the CI budget does not close | chain levers (8 ps settling then 2 ps, 12 cycles for DA and T, injections at the 16 even phases with the odd interpolated), each measured within 0.3 dB (scripts/pn_chain.tcl header); the per-bench ledger in the README | open: a chain costs 1112 to 1628 core-seconds on a less loaded machine (1594 to 1958 in the CI run) against 600, after its settling went to reltol 1e-4 (design failures 62); `make test` took 4904 s in the CI run; the merged extraction costs 1.2 to 1.5 times the schematic (design failures 63); measured costs in the README |
 | PR5 | route L and R in no netlist | `layout/core.tcl` computes each route's L (straight conductor) and R (sheet resistance) to the farthest unit into cells/core_routes.sp (generated), which every bench places between the tank and the core | open: DA / DB 28.6 / 25.5 pH, GA / GB 21.0 / 14.5 pH against 10 pH; R 0.039 / 0.035 ohm met on the drains, 0.086 / 0.069 ohm on the gates against 0.05 (this step's layout); counted as straight conductors no arrangement of the drain units gets under about 10 pH (design failures 65), and stacked TopMetal sheets over these units read about 12 pH (design failures 78) |
 | second review, case 2 | the extracted core leaves out the wiring between its blocks | `core` drawn (layout/core.tcl), DRC, LVS and C-only extraction in signoff/core.toml; every row of signoff/bhandclip.toml on its extraction | covered: DRC clean, LVS 117 devices and 19 ports, 7.29 pF of wiring; the rows' figures on it in CI |
+
+## The rows on the extraction, and issue 3 (this step)
+
+Runs: the clean-clone `.ci/run` of 78f8d60, 2026-12-21, every row on the core's merged extraction
+("the CI run"), and `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the final commit
+("sim") for the benches that run stopped (README, Results). These statuses replace the ones above
+where they differ.
+
+| id | status now |
+|---|---|
+| DR1 | met on the extraction: 3.63 (lo) / 4.16 (hi) at slow_cold; under mismatch 3.607 to 3.650 / 4.126 to 4.190; start-up under mismatch 7.76 to 9.10 ns |
+| DR2 | met: VGD / VDG / VGS 3.215 / 3.271 / 3.289 V at slow_cold, 1.26 V, hi FF (11 mV in hand on VGS) |
+| DR4 | met: sw_pk 1.520 V, lv_pk 1.582 V (the buffer's input pair, after its Cc went 28 to 20 fF: design failures 88), lv_jfwd 0.141 V |
+| DR6 | CM loop gain met: 0.446 at fast_cold, 0.21 to 0.35 elsewhere, after the secondaries' joined cold ends were given 20 ohm to VB's decoupling (the extraction read 1.12 before: design failures 87); cm_peak open after three attempts (now 0.65 to 0.70 of 2 f0 at fast_cold, the upper mode elsewhere) |
+| DR7 | met: settle 0.027% (slow_cold), 0.007% (fast_hot); every chain settled within 0.053% |
+| DR10, PR4 | open: a chain 2072 to 2512 core-seconds in the CI run; that run took 118 minutes beside about 20,000 core-seconds of other runs; the tcltests now run beside the sign-off |
+| FC1, FC2, PR3 | phase noise met at every corner on the extraction: hi 00 -124.49 and hi FF -120.67 dBc/Hz at fast_cold, the worst; MT leads at typ (-129.32) and fast_cold (-124.29, its 1/f part -126.26); at slow_hot every term is under -130 (mt_noise open at typ and fast_cold) |
+| FC3, PR1 | open (cm_peak, cm_drain 0.670 to 0.703 pF, cm_gate 0.536 to 0.543 pF) |
+| FC4 | covered: the chain's temperature check held at fast_hot and slow_hot on the extraction (fast_hot hi 00: +0.0055% in frequency, +0.0047% in amplitude) |
+| FC7 | met on the extraction: lo 00 3.470 GHz and hi 00 3.647 GHz at fast_hot, lo FF 3.927 and hi FF 4.262 GHz at slow_cold and 1.26 V, after XCFIX came out (design failures 86) |
+| PR5 | open: routes 28.4 / 25.4 pH (DA / DB), 21.0 / 14.5 pH (GA / GB) |
+| second review, case 2 | covered: every row simulates the drawn core's extraction (signoff/bhandclip.toml, the core's layout and extracted keys) |
+| issue 3, model | built: model_freq missed (1.18 to 1.94% at four corners, 1.26 at typ; pending), fine_cover_model met (1.107 to 1.197), its own jitter test 1.0074 / 1.0176 of c in Icarus / Verilator (`make model`) |
+| issue 3, logic | built, rows met: bench failures 0 (with the model), setup 12.319 ns, hold 0.1036 ns, DRC 0 |
+| issue 3, datasheet | built: docs/datasheet.md with its plots from `make datasheet-runs` and `make datasheet-fcode` on clean clones of the final design |
