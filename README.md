@@ -683,11 +683,11 @@ by up to 0.28% between the ranges. lo 00 misses 0.5% by 0.01% (design failures 8
     make tempcheck CORNER=fast_cold   # the chain's temperature check alone (27 C with offsets
                                       # against a plain .temp transient)
     make fom                  # FoM at the end codes of both ranges and its spread (four chains;
-                              # not in CI, see Costs; not run in this issue)
+                              # not in CI, see Costs; the datasheet's runs make the same figures)
     make stress-scan RANGE=lo CORNER=slow_cold   # peak gm stress at every coarse code, both fine
                                                  # ends, 1.26 V: finds the stress bench's codes
-    make ctrl-sim             # the control logic's bench in Verilator and Icarus (and against the
-                              # model once it exists): failures
+    make ctrl-sim             # the control logic's bench in Verilator and Icarus, and the logic
+                              # against the model: failures
     make ctrl-flow            # the control logic through ORFS on ihp-sg13g2 to GDS: setup and hold
                               # slack, DRC (3 to 6 minutes)
     make datasheet            # the datasheet's runs (scripts/ds_runs.tcl: supply pushing, start-up,
@@ -696,17 +696,19 @@ by up to 0.28% between the ranges. lo 00 misses 0.5% by 0.01% (design failures 8
                               # matplotlib in a venv under build/); JOBS=2 workers at once,
                               # PN_CODES="hi 0xFF" for fewer chains; datasheet-runs and
                               # datasheet-plots apart; datasheet-fcode: the frequency-against-code plot
-                              # from the model's tables (fails until they exist)
-    make test                 # the tcltests, then the sign-off (make signoff): the core drawn and
+                              # from the model's tables (make model at typ, slow_cold and fast_hot
+                              # first; it fails without them)
+    make test                 # the tcltests beside the sign-off (make signoff): the core drawn and
                               # extracted afresh, signoff run signoff/core.toml, then
-                              # signoff run signoff/bhandclip.toml
+                              # signoff run signoff/bhandclip.toml on the extraction
 
 RANGE is lo or hi, CODE 0x00 to 0xFF, CORNER one of typ, slow_cold, slow_hot, fast_cold, fast_hot
 (the specification's corners) or tt, ss, ff (that process at 1.20 V and 27 C). A bad value ends with a
 one-line error that names the valid ones.
 
-    make model                # the real-number model at typ: its fit (model/params_typ.svh), then its
-                              # tests in Icarus and Verilator and its table (Model, above)
+    make model                # the real-number model at typ: its fit on the cells the sign-off
+                              # simulates (model/params_typ.svh; run make pex first), then its tests
+                              # in Icarus and Verilator and its table (Model, above)
     make model CORNER=fast_cold
 
     make layout               # draw the core: build/gds/core.gds, cells/core_routes.sp, docs/core_layout.png
