@@ -124,6 +124,11 @@ pex: build/gds/core.gds
 	signoff run signoff/core.toml --only pex
 	$(MAKE) extracted
 
+# the netlist that the DCO's benches, the model's fit and the datasheet's runs simulate (made once
+# for those that need it; make extracted makes it afresh):
+build/extracted/core_merged.spice:
+	$(MAKE) extracted
+
 # the netlist that the DCO's benches simulate: signoff's extraction of the core with its parallel
 # fingers merged (layout/pex_merge.tcl)
 extracted: build/gds/core.gds
@@ -137,7 +142,7 @@ ctrl-flow:
 	$(TCLSH) scripts/ctrl_flow.tcl
 
 # CORNER: one of the locked corners (the fit needs the corner's phase-noise figures)
-model:
+model: build/extracted/core_merged.spice
 	$(TCLSH) scripts/model_fit.tcl --corner $(CORNER)
 	$(TCLSH) tests/model/run.tcl --corner $(CORNER)
 
@@ -152,7 +157,7 @@ datasheet:
 	$(MAKE) datasheet-runs
 	$(MAKE) datasheet-plots
 
-datasheet-runs:
+datasheet-runs: build/extracted/core_merged.spice
 	$(DS_RUNS) $(if $(DS_ONLY),--only "$(DS_ONLY)")
 
 $(DS_PY):
