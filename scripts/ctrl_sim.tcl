@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # ctrl_sim.tcl: the control logic's bench (tests/rtl/dco_ctrl_tb.sv on rtl/dco_ctrl.sv), built and
-# run twice: Verilator (--binary --timing, 2 build jobs) and Icarus (iverilog -g2012). Where the
-# DCO's model (model/bhandclip_dco.sv) is present, the logic against the model
-# (tests/rtl/ctrl_model_tb.sv, the model at its default corner, typ) is built and run in both too.
+# run twice: Verilator (--binary --timing, 2 build jobs) and Icarus (iverilog -g2012), and the logic
+# against the DCO's model (tests/rtl/ctrl_model_tb.sv with model/bhandclip_dco.sv at its default
+# corner, typ), built and run in both too; a missing model is an error.
 # Prints every failed check's line, and the figures
 #   failures = N             failed checks of all builds (signoff's row ctrl_sim.failures)
-#   failures_verilator = N, failures_icarus = N, and failures_model_verilator = N,
-#   failures_model_icarus = N when the model is present
+#   failures_verilator = N, failures_icarus = N, failures_model_verilator = N,
+#   failures_model_icarus = N
 # A build that fails, or a run that prints no count, ends with an error exit.
 #   tclsh scripts/ctrl_sim.tcl [--icarus 0|1]
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -90,13 +90,11 @@ set total [expr {$nv + $ni}]
 puts "failures_verilator = $nv"
 if {$icarus} { puts "failures_icarus = $ni" }
 set model $root/model/bhandclip_dco.sv
-if {[file exists $model]} {
-    # the model's lint warnings are the model's own: logged in its build log, not fatal here
-    lassign [bench model ctrl_model_tb [list $root/rtl/dco_ctrl.sv $model $root/tests/rtl/ctrl_model_tb.sv] [list $root/model] 0 {-Wno-fatal}] mv mi
-    puts "failures_model_verilator = $mv"
-    if {$icarus} { puts "failures_model_icarus = $mi" }
-    incr total [expr {$mv + $mi}]
-} else {
-    puts "# the logic against the model (tests/rtl/ctrl_model_tb.sv): not built, no model/bhandclip_dco.sv yet"
-}
+# the logic against the model: a missing model is an error, never a skipped check
+if {![file exists $model]} { puts stderr "ctrl_sim.tcl: no $model: the logic cannot be run against the model"; exit 1 }
+# the model's lint warnings are the model's own: logged in its build log, not fatal here
+lassign [bench model ctrl_model_tb [list $root/rtl/dco_ctrl.sv $model $root/tests/rtl/ctrl_model_tb.sv] [list $root/model] 0 {-Wno-fatal}] mv mi
+puts "failures_model_verilator = $mv"
+if {$icarus} { puts "failures_model_icarus = $mi" }
+incr total [expr {$mv + $mi}]
 puts "failures = $total"

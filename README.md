@@ -536,8 +536,8 @@ The logic against the model: `tests/rtl/ctrl_model_tb.sv` puts `dco_ctrl` in fro
 moves the model's period to that code's own (its period from a fresh start, the code written while
 off), within 0.01%, with no period during the change outside the two codes' span (an intermediate
 code would show), at 0x00, 0x77, 0x88, 0xF0, 0xFF. `scripts/ctrl_sim.tcl` builds it in both
-simulators once `model/bhandclip_dco.sv` exists, and adds its failures to `failures`; it has not run
-on the model yet (signoff/pending, key dco_ctrl).
+simulators and adds its failures to `failures` (a missing model is an error): 0 in Verilator and 0 in
+Icarus (the CI run of 78f8d60, README Results).
 
 ## Model (issue 3, item 1)
 
