@@ -192,14 +192,7 @@ module dco_ctrl_tb;
     check(code === 8'hA5, $sformatf("code 0x%02h after back-to-back writes, not the last word 0xA5", code));
 
     // BAND refused while running: held, flagged for one cycle; the code of that write is taken
-    pipe[pipe_tail % 16] = 8'h3C;
-    pipe_tail++;
-    last_written = 8'h3C;
-    wdata = {1'b1, 8'h3C};
-    wr = 1'b1;
-    @(posedge clk);
-    #(TCLK / 4);
-    wr = 1'b0;
+    write(1'b1, 8'h3C);
     check(band_refused === 1'b1, "band_refused not set on a BAND change while running");
     check(band === 1'b0, "BAND changed while running");
     cycles(1);
