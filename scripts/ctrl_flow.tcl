@@ -43,6 +43,10 @@ set logs [file join $work logs $sub]
 set reports [file join $work reports $sub]
 file mkdir $work
 set make [list make -f $flow/Makefile FLOW_HOME=$flow DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=2]
+# The flow's make runs as a make of its own, one target at a time: under `make test` (make -j2) the
+# parent's job server reached it through MAKEFLAGS, and the flow's Makefile, run in parallel, asked
+# for 2_1_floorplan.sdc before it was made (design failures, entry 91).
+foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain ::env($v) }
 
 proc fail {msg} { puts stderr "ctrl_flow.tcl: $msg"; exit 1 }
 

@@ -758,3 +758,10 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     ngspice also runs a line's end into the next message ("Reference value : 2.8e9Warning: singular
     matrix"), so a same-line test could not see it. Fix: the fit checks its logs as spice::run does.
     The four logs of that run pass the mended check.
+91. **The logic's flow stopped under `make test`.** The clean-clone `.ci/run` of 88b8965 (and CI after
+    the stop, on the same commit) ended SIGNOFF FAIL on the four rows of the bench ctrl_flow: "No rule
+    to make target .../2_1_floorplan.sdc, needed by .../2_floorplan.sdc". Cause: `make test` became
+    `make -j2` (the tcltests beside the sign-off), and the parent's job server reached the flow's
+    make through MAKEFLAGS, so ORFS ran its steps in parallel, which its Makefile does not support;
+    the flow had passed when run alone. Fix: scripts/ctrl_flow.tcl clears MAKEFLAGS, MFLAGS,
+    MAKELEVEL and MAKEOVERRIDES before it calls the flow, which then runs as its own make.
