@@ -50,14 +50,12 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 ## Results
 
 Every row of `signoff/bhandclip.toml` simulates the drawn core's merged extraction, with the layout's
-routes (Extraction, below). "The CI run" is a clean-clone `.ci/run` of 78f8d60, 2026-12-21 14:35 to
-16:33 UTC: SIGNOFF FAIL, for three rows whose benches stopped, each mended after it (design failures
-89, 90) and run again on the final commit with `signoff sim signoff/bhandclip.toml BENCH --corner
-CORNER` ("sim" below): pn_hi_00 at fast_hot (the chain's held-op check at an on fine switch), and
-model_freq and fine_cover_model at slow_cold, slow_hot, fast_cold and fast_hot (the fit's log check on
-a singular matrix that gmin stepping passed). Every other row was met, or failed only where
-`signoff/pending` lists it (cm_peak_lo, cm_peak_hi, model_freq). The final commit's whole `.ci/run`
-was not run in this session. "Schematic" is the clean-clone `.ci/run` of 516073e (the cells before
+routes (Extraction, below). "The CI run" is a clean-clone `.ci/run` of e2df2cb, 2026-12-21 20:43 to
+22:08 UTC, nothing else running: exit 0, SIGNOFF OPEN for the core and for the DCO, every row met or
+failing only where `signoff/pending` lists it (cm_peak_lo, cm_peak_hi, model_freq; the core's cm_drain
+and cm_gate). Its figures match those of the clean-clone runs of 78f8d60 and 88b8965 at every row those
+runs finished; the run of 88b8965 ended SIGNOFF FAIL on the logic's flow alone, stopped by `make
+test`'s job server (design failures 91). "Schematic" is the clean-clone `.ci/run` of 516073e (the cells before
 XCFIX came out, the CM damping went in and the buffer's Cc changed: design failures 86 to 88).
 "Worst" is the worst corner.
 
@@ -74,14 +72,13 @@ XCFIX came out, the CM damping went in and the buffer's Cc changed: design failu
 | start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.30 ns (fast_hot); 8.42 (slow_cold) | | 9.28 (slow_cold) | met |
 | gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.215 / 3.271 / 3.289 V (slow_cold) | 2.874 / 2.966 / 2.970 | 3.034 / 3.044 / 3.101 | met, 11 mV in hand on VGS |
 | power, hi FF, typ | <= 30 mW | | 24.12 mW | 24.84 | met |
-| model against transistors (end and mid codes) | <= 0.5 % | 1.94 % (fast_cold, sim); slow_cold 1.24, slow_hot 0.86, fast_hot 1.18 (sim) | 1.26 % (hi FF) | not built | missed (pending, model_freq) |
-| the model's fine cover over all 15 steps | >= 1 | 1.107 (slow_hot, sim); 1.131 to 1.197 at the other three (sim) | 1.140 | not built | met (sim at the four corners the CI run lost) |
+| model against transistors (end and mid codes) | <= 0.5 % | 1.94 % (fast_cold); slow_cold 1.24, slow_hot 0.86, fast_hot 1.18 | 1.26 % (hi FF) | not built | missed (pending, model_freq) |
+| the model's fine cover over all 15 steps | >= 1 | 1.107 (slow_hot); 1.131 to 1.197 at the other three | 1.140 | not built | met |
 | stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi FF -120.67 (fast_cold); hi 00 -124.49 | | -118.30 | missed at fast_cold by 0.33 dB |
 | stretch: FoM spread, typ | <= 2 dB | | 1.75 dB (`make datasheet-runs`, four chains; datasheet) | | met |
 
-pn_hi_00 at fast_hot: the CI run's chain printed -124.93 and stopped on its held-op check; the final
-commit's (sim, 2026-12-21 16:15) reads -124.93, valid, held op within 0.80%. Every other chain of the
-CI run is a valid estimate (held op within 0.89 to 1.87%, settled 0.006 to 0.053%).
+Every chain of the CI run is a valid estimate: held op within 0.73 to 1.87%, settled 0.002 to
+0.053%.
 
 Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz, from the chain's per-device attribution
 (the CI run, extraction; the extracted core's names: xm2 is the tail device MT, xm0 and xm28 the gm
@@ -115,12 +112,11 @@ The design figures of the plan (the project's own rows; the CI run, extraction):
 | lv junction forward bias, 1.26 V | <= 0.3 V | 0.141 V (slow_cold) | 0.283 V | met |
 | control logic: bench failures, setup and hold slack, DRC (rows ctrl_*) | 0, >= 0, >= 0, 0 | 0; 12.319 ns; 0.1036 ns; 0 (and the routed netlist's bench 0) | | met |
 
-Costs (DR10, PR4), from the CI run (8 cores; wall seconds of one run beside the others, so about the
-core-seconds under load; that run shared the machine with the datasheet's runs and design runs, about
-20,000 core-seconds of them): a phase-noise chain 2072 to 2512 core-seconds by its own count, the
-model bench 433 s a corner (typ; the other corners stopped early in that run), the logic's flow 3 to 6
-minutes on two cores; the sign-off's rows (its check spec) 6717 s, the whole run 118 minutes. PR4's
-60 minutes is not met (pending, chain_cost). `make test` now runs the tcltests (about 8 minutes, one
+Costs (DR10, PR4), from the CI run (8 cores; each figure a run's own count beside the run's other
+workers): a phase-noise chain 1270 to 1786 core-seconds (its settling stage 459 to 752 s), the model
+bench 400 to 468 s a corner (its fit 780 to 897 core-seconds), the logic's flow 3 to 6 minutes on two
+cores; the sign-off's rows (its check spec) 5019 s, `make test` 5089 s, the whole run 85 minutes.
+PR4's 60 minutes is not met (pending, chain_cost). `make test` runs the tcltests (about 8 minutes, one
 core) beside the sign-off rather than before it.
 
 ## Layout (drawn core)
@@ -622,9 +618,9 @@ Use in a PLL bench:
 
 Change BAND only with en = 0. Wait 160 ns after a code write before reading the new frequency.
 
-**Figures on the extraction** (the rows' netlist): freq_err_pct 1.26% at typ (the CI run of 78f8d60),
-1.24 at slow_cold, 0.86 at slow_hot, 1.94 at fast_cold and 1.18 at fast_hot, fine_cover 1.107 to 1.197
-(sim on the final commit; Results). On the extraction the fit's check against the AC roots reads up
+**Figures on the extraction** (the rows' netlist): freq_err_pct 1.26% at typ, 1.24 at slow_cold,
+0.86 at slow_hot, 1.94 at fast_cold and 1.18 at fast_hot, fine_cover 1.107 to 1.197 (the CI run of
+e2df2cb; Results). On the extraction the fit's check against the AC roots reads up
 to 1.40% and a bit's toggle differs by up to 12% between the ranges (model/params_typ.svh), so the
 equation with one C a bit holds the drawn banks less well than the schematic's (pending, model_freq).
 

@@ -69,9 +69,7 @@ a side about VDD - 0.3 V, from the cell's sizing comments); every bench loads ea
 ## Rows: every locked row at its worst corner
 
 The drawn core's merged extraction with the layout's routes. Run: the clean-clone `.ci/run` of
-78f8d60, 2026-12-21 ("the CI run"); where that run's bench stopped (pn_hi_00 at fast_hot; the model
-rows at four corners) the figure is the final commit's `signoff sim signoff/bhandclip.toml BENCH
---corner CORNER` ("sim"; README, Results). Margin: how far the worst figure sits inside its limit.
+e2df2cb, 2026-12-21 ("the CI run"; README, Results). Margin: how far the worst figure sits inside its limit.
 
 | row | limit | worst (corner) | margin | status |
 |---|---|---|---|---|
@@ -82,13 +80,13 @@ rows at four corners) the figure is the final commit's `signoff sim signoff/bhan
 | f_hi_bottom: hi 00 | <= 3.80 GHz | 3.647 GHz (fast_hot) | 153 MHz | met |
 | f_hi_top, f_hi_top_hv: hi FF | >= 4.20 GHz | 4.262 GHz (slow_cold, 1.26 V) | 62 MHz | met |
 | fine_cover_lo / fine_cover_hi: fine span over the coarse steps | >= 1 | 1.523 (slow_hot) / 1.477 (fast_cold) | 0.523 / 0.477 | met |
-| fine_cover_model: the same over all 15 steps (model) | >= 1 | 1.107 (slow_hot, sim) | 0.107 | met |
+| fine_cover_model: the same over all 15 steps (model) | >= 1 | 1.107 (slow_hot) | 0.107 | met |
 | tone_lo / tone_hi: no other tone within 20 dB | <= -20 dBc | -58.73 (fast_cold) / -58.86 (slow_hot) | 38.7 / 38.9 dB | met |
 | mode_lo / mode_hi: carrier at the main resonance | <= 10 % | 3.55 / 4.78 % (fast_cold) | 6.45 / 5.22 points | met |
 | startup: EN to 90 % amplitude (slow_cold, fast_hot) | <= 50 ns | 9.30 ns (fast_hot) | 40.7 ns | met |
 | vgd_pk / vdg_pk / vgs_pk: gm devices at 1.26 V | <= 3.3 V | 3.215 / 3.271 / 3.289 V (slow_cold) | 85 / 29 / 11 mV | met |
 | power: hi FF, typ | <= 30 mW | 24.12 mW (typ) | 5.88 mW | met |
-| model_freq: model against transistors | <= 0.5 % | 1.94 % (fast_cold, sim) | -1.44 points | missed (pending) |
+| model_freq: model against transistors | <= 0.5 % | 1.94 % (fast_cold) | -1.44 points | missed (pending) |
 | stretch pn_hi_00_stretch / pn_hi_ff_stretch | <= -121 dBc/Hz | -124.49 / -120.67 (fast_cold) | 3.49 / -0.33 dB | hi FF missed at fast_cold |
 | stretch fom_spread: FoM at the end codes, highest less lowest, typ | <= 2 dB | 1.75 dB (typ; `make datasheet-runs`, below) | 0.25 dB | met |
 

@@ -74,9 +74,8 @@ and Extraction). At that step the rows in CI simulated the core's schematic; the
 
 ## The rows on the extraction, and issue 3 (this step)
 
-Runs: the clean-clone `.ci/run` of 78f8d60, 2026-12-21, every row on the core's merged extraction
-("the CI run"), and `signoff sim signoff/bhandclip.toml BENCH --corner CORNER` on the final commit
-("sim") for the benches that run stopped (README, Results). These statuses replace the ones above
+Runs: the clean-clone `.ci/run` of e2df2cb, 2026-12-21, every row on the core's merged extraction
+("the CI run"; SIGNOFF OPEN, README, Results). These statuses replace the ones above
 where they differ.
 
 | id | status now |
@@ -86,7 +85,7 @@ where they differ.
 | DR4 | met: sw_pk 1.520 V, lv_pk 1.582 V (the buffer's input pair, after its Cc went 28 to 20 fF: design failures 88), lv_jfwd 0.141 V |
 | DR6 | CM loop gain met: 0.446 at fast_cold, 0.21 to 0.35 elsewhere, after the secondaries' joined cold ends were given 20 ohm to VB's decoupling (the extraction read 1.12 before: design failures 87); cm_peak open after three attempts (now 0.65 to 0.70 of 2 f0 at fast_cold, the upper mode elsewhere) |
 | DR7 | met: settle 0.027% (slow_cold), 0.007% (fast_hot); every chain settled within 0.053% |
-| DR10, PR4 | open: a chain 2072 to 2512 core-seconds in the CI run; that run took 118 minutes beside about 20,000 core-seconds of other runs; the tcltests now run beside the sign-off |
+| DR10, PR4 | open: a chain 1270 to 1786 core-seconds in the CI run, against the plan's 600; `make test` 5089 s (85 minutes, within CI's 120, against the plan's 60), the tcltests beside the sign-off |
 | FC1, FC2, PR3 | phase noise met at every corner on the extraction: hi 00 -124.49 and hi FF -120.67 dBc/Hz at fast_cold, the worst; MT leads at typ (-129.32) and fast_cold (-124.29, its 1/f part -126.26); at slow_hot every term is under -130 (mt_noise open at typ and fast_cold) |
 | FC3, PR1 | open (cm_peak, cm_drain 0.670 to 0.703 pF, cm_gate 0.536 to 0.543 pF) |
 | FC4 | covered: the chain's temperature check held at fast_hot and slow_hot on the extraction (fast_hot hi 00: +0.0055% in frequency, +0.0047% in amplitude) |
