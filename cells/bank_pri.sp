@@ -38,6 +38,20 @@ XRA BX XA VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-unit Q 56; longer adds C at
 XRB BX XB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
 .ends bank_pri_unit
 
+* The drain split (RV7, the specification's technique): ground-referred capacitance at each drain puts the
+* tank's CM root near 2 f0. A fixed MIM a drain (XCGA, XCGB) and one BAND-switched ground unit a drain
+* (bank_gnd_unit: D - MIM - x - hv NMOS - VSS, on in the low range, so each range has its own root).
+* An off ground unit's node x follows most of the drain's swing plus its second harmonic (about 2 V peak
+* to peak, design failures 72), beyond the lv window: its switch is an sg13_hv NMOS and its off node sits
+* at VDD (bxg = VDD when off, VSS when on). Sizes: first trial of the review (RV7), to be closed on
+* the cells.
+.subckt bank_gnd_unit D G BX VSS n=1
+XC D X cap_cmim w=10.5u l=10.5u m={n} $ 165 fF a unit
+XM X GI VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12 m={n} $ hv: x swings about 2 V peak to peak when off
+XRG G GI VSS rppd w=0.5u l=19.2u b=0 m={n} $ 10k
+XRX BX X VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-node bias
+.ends bank_gnd_unit
+
 .subckt bank_pri DA DB BAND C3 C2 C1 C0 VDD VSS
 * No fixed differential capacitor across DA-DB. It was 0.17 pF (10.6 um square, 0.34 pF a side in DM)
 * and set the top of the high range on the schematic; on the drawn core the units' and routes' own
@@ -79,8 +93,16 @@ XMP1_c0 g_c0 C0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN1_c0 g_c0 C0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2_c0 bx_c0 g_c0 VM VM sg13_lv_pmos w=2u l=0.13u ng=1
 XMN2_c0 bx_c0 g_c0 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* the drain split's ground driver: bxg_band = VDD when BAND = 1 (ground units off), VSS when BAND = 0
+XMP3_band bxg_band g_band VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMN3_band bxg_band g_band VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* the drain split: a fixed MIM a drain to VSS, and the BAND-switched ground units
+XCGA DA VSS cap_cmim w=15.7u l=15.7u m=2 $ about 0.74 pF a drain
+XCGB DB VSS cap_cmim w=15.7u l=15.7u m=2 $ mirror of XCGA
+XG_bandA DA g_band bxg_band VSS bank_gnd_unit n=2
+XG_bandB DB g_band bxg_band VSS bank_gnd_unit n=2
 * units: one instance a bit, n = its unit count
-XU_band DA DB g_band bx_band VSS bank_pri_unit n=6
+XU_band DA DB g_band bx_band VSS bank_pri_unit n=5
 XU_c3 DA DB g_c3 bx_c3 VSS bank_pri_unit n=8
 XU_c2 DA DB g_c2 bx_c2 VSS bank_pri_unit n=4
 XU_c1 DA DB g_c1 bx_c1 VSS bank_pri_unit n=2
