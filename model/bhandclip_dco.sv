@@ -21,7 +21,7 @@
 // Code changes. A CODE written takes effect BHC_T_SETTLE_NS after it is written (at the first rising
 // edge after that), the settling that the transistors show when units switch while running (design
 // failures, entry 9: a unit switched off leaves its switch nodes at 0 V, which return to their bias
-// through 50 kohm, and a slower tail follows); the figure (160 ns) and its run are stated at
+// through 50 kohm, and a slower tail follows); the figure (170 ns, shared with the logic) and its run are stated at
 // BHC_T_SETTLE_NS below. The first valid code
 // ever written takes effect at once (the transistors start settled from the EN-low operating point,
 // as every bench does). Start-up (about 9 ns to 90% of the amplitude, the startup bench) is not
@@ -37,8 +37,9 @@
 //
 // Constants: `define BHC_CORNER_<NAME> (TYP, SLOW_COLD, SLOW_HOT, FAST_COLD, FAST_HOT) picks
 // model/params_<name>.svh, or `define BHC_PARAMS "<path>" any include written by model_fit.tcl; with
-// neither, typ. Give the simulator -I model (or the folder of the include).
+// neither, typ. Give the simulator -I model (or the folder of the include) and -I rtl (bhc_timing.svh).
 `timescale 1ns/1fs
+`include "bhc_timing.svh"
 module bhandclip_dco #(
   parameter string PARAMS = "",   // not used by the port list; the include is chosen by defines
   parameter int    SEED   = 1     // fixed seed of the jitter draws
@@ -65,14 +66,16 @@ module bhandclip_dco #(
 `endif
 
   localparam real PI = 3.14159265358979323846;
-  // Code-change settling, ns. Measured by one transient at typ (hi 0x00 to 0xFF written at 20 ns while
-  // running, 4 ps step, 520 ns; frequency over 20-cycle windows against a fresh start at hi 0xFF on
-  // the same step, 4.311236 GHz; 2026-12-21, design failures, entry 84): +1.24% 20 ns after the write,
-  // within 1% from 66 ns, within 0.5% from 161 ns, then through the fresh start's value near 260 ns to
-  // -0.23% 360 ns after the write, -0.18% 460 ns after (a slower node). The reverse step (hi 0xFF to 0x00, 2 ps,
-  // 120 ns) is within 0.5% from about 60 ns. The model takes the 0.5% point of the slower direction,
-  // the model's own accuracy (row model_freq): 160 ns. The transistors' tail beyond it is not modelled.
-  localparam real BHC_T_SETTLE_NS = 160.0;
+  // Code-change settling, ns: BHC_SETTLE_NS of rtl/bhc_timing.svh, the one figure that the control
+  // logic's `ready` takes too (design review RV9). Measured by one transient at typ (hi 0x00 to 0xFF
+  // written at 20 ns while running, 4 ps step, 520 ns; frequency over 20-cycle windows against a fresh
+  // start at hi 0xFF on the same step, 4.311236 GHz; 2026-12-21, design failures, entry 84): +1.24% 20
+  // ns after the write, within 1% from 66 ns, within 0.5% from 161 ns, then through the fresh start's
+  // value near 260 ns to -0.23% 360 ns after the write, -0.18% 460 ns after (a slower node). The
+  // reverse step (hi 0xFF to 0x00, 2 ps, 120 ns) is within 0.5% from about 60 ns. The figure is the
+  // 0.5% point of the slower direction, the model's own accuracy (row model_freq), rounded up to 10 ns:
+  // 170 ns. The transistors' tail beyond it is not modelled.
+  localparam real BHC_T_SETTLE_NS = real'(`BHC_SETTLE_NS);
 
   // ---- the equations ----
   // lower root of the coupled-resonator quartic, Hz

@@ -9,8 +9,9 @@
 //   disable: en_lo off on the edge after `enable` falls; en_core OFF_CYC = 2 cycles later (40 ns),
 //            so the divider stops before the carrier it divides.
 // A code written reaches the pins two edges after the write (staging register, then the pin
-// register); `ready` then stays low for SETTLE_CYC = 4 cycles (80 ns), the code-change settling of
-// the bank units (tens of ns, design failures entry 9).
+// register); `ready` then stays low for SETTLE_CYC cycles: the first reference edge later than the
+// DCO's code-change settling, BHC_SETTLE_NS (rtl/bhc_timing.svh, the figure the model takes too), so
+// that with a 20 ns reference and 170 ns, 9 cycles (180 ns).
 //
 // Host port (synchronous to clk): on a clock edge with wr = 1, wdata = {BAND, C[3:0], F[3:0]} is
 // taken. The code is always taken. BAND is taken only while the core is off and stays off on that
@@ -18,10 +19,13 @@
 // cycle and the simulation prints an error. Reset (rst_n low, asynchronous) puts the pins to the
 // mid code 0x88, BAND 0 and both enables 0.
 `timescale 1ns/1ps
+`include "bhc_timing.svh"
 module dco_ctrl #(
   parameter int unsigned ON_CYC     = 8,   // en_core to en_lo, reference cycles
   parameter int unsigned OFF_CYC    = 2,   // en_lo off to en_core off, reference cycles
-  parameter int unsigned SETTLE_CYC = 4    // a new code's settling before `ready`, reference cycles
+  parameter int unsigned REF_NS     = 20,  // reference clock period, ns
+  // a new code's settling before `ready`, reference cycles: the first edge past BHC_SETTLE_NS
+  parameter int unsigned SETTLE_CYC = `BHC_SETTLE_NS / REF_NS + 1
 ) (
   input  logic       clk,          // reference clock, 50 MHz
   input  logic       rst_n,        // asynchronous reset, active low, released in step with clk

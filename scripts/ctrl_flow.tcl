@@ -81,7 +81,7 @@ set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 set gdir [file join $work gate_sim]
 file delete -force $gdir
 file mkdir $gdir
-if {[catch {exec iverilog -g2012 -gno-specify -DGATE -s dco_ctrl_tb -o $gdir/gate.vvp $results/6_final.v \
+if {[catch {exec iverilog -g2012 -gno-specify -DGATE -I $root/rtl -s dco_ctrl_tb -o $gdir/gate.vvp $results/6_final.v \
         $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v $root/tests/rtl/dco_ctrl_tb.sv >& $gdir/build.log} err]} {
     if {![file exists $gdir/gate.vvp]} { fail "gate-level build failed: [exec tail -20 $gdir/build.log]" }
 }

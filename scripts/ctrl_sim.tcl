@@ -45,7 +45,7 @@ proc run_bench {name cmd log} {
 }
 
 # the logic alone: Verilator's lint with every warning
-if {[catch {exec verilator --lint-only -Wall $root/rtl/dco_ctrl.sv >& $build/lint.log} err]} {
+if {[catch {exec verilator --lint-only -Wall -I$root/rtl $root/rtl/dco_ctrl.sv >& $build/lint.log} err]} {
     fail "Verilator lint of rtl/dco_ctrl.sv: [exec tail -20 $build/lint.log]"
 }
 # one bench top in both simulators; returns its failures in Verilator and in Icarus
@@ -85,7 +85,7 @@ proc bench {tag top srcs incdirs refused vflags} {
 }
 
 # the logic bench refuses BAND three times: while running, while stopping, on the edge of enable
-lassign [bench logic $top $srcs {} 3 {}] nv ni
+lassign [bench logic $top $srcs [list $root/rtl] 3 {}] nv ni
 set total [expr {$nv + $ni}]
 puts "failures_verilator = $nv"
 if {$icarus} { puts "failures_icarus = $ni" }
@@ -93,7 +93,7 @@ set model $root/model/bhandclip_dco.sv
 # the logic against the model: a missing model is an error, never a skipped check
 if {![file exists $model]} { puts stderr "ctrl_sim.tcl: no $model: the logic cannot be run against the model"; exit 1 }
 # the model's lint warnings are the model's own: logged in its build log, not fatal here
-lassign [bench model ctrl_model_tb [list $root/rtl/dco_ctrl.sv $model $root/tests/rtl/ctrl_model_tb.sv] [list $root/model] 0 {-Wno-fatal}] mv mi
+lassign [bench model ctrl_model_tb [list $root/rtl/dco_ctrl.sv $model $root/tests/rtl/ctrl_model_tb.sv] [list $root/model $root/rtl] 0 {-Wno-fatal}] mv mi
 puts "failures_model_verilator = $mv"
 if {$icarus} { puts "failures_model_icarus = $mi" }
 incr total [expr {$mv + $mi}]

@@ -21,7 +21,7 @@ proc msim::run {sim tb params dir {runargs {}}} {
     switch -- $sim {
         icarus {
             set exe [file join $dir $top.vvp]
-            if {[catch {exec iverilog -g2012 -I [file join $root model] -D$def -s $top -o $exe $model $tbf 2>@1} err]} {
+            if {[catch {exec iverilog -g2012 -I [file join $root model] -I [file join $root rtl] -D$def -s $top -o $exe $model $tbf 2>@1} err]} {
                 spice::die "iverilog failed on $tb: [lindex [split $err \n] 0]"
             }
             set rc [catch {exec vvp -n $exe {*}$runargs 2>@1} out]
@@ -29,7 +29,7 @@ proc msim::run {sim tb params dir {runargs {}}} {
         verilator {
             set mdir [file join $dir obj_$top]
             if {[catch {exec verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style \
-                    -I[file join $root model] +define+$def --top-module $top --Mdir $mdir \
+                    -I[file join $root model] -I[file join $root rtl] +define+$def --top-module $top --Mdir $mdir \
                     -o V$top $model $tbf 2>@1} err]} {
                 spice::die "verilator failed on $tb: [lindex [split [string trim $err] \n] end]"
             }

@@ -8,6 +8,8 @@ export DESIGN_NICKNAME = dco_ctrl
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/dco_ctrl.sv
+# the settling figure that the logic shares with the model (rtl/bhc_timing.svh)
+export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # The stock flow repairs one corner: repair at both, with the kit's slow (1.08 V, 125 C) and fast

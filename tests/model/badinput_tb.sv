@@ -8,9 +8,13 @@
 // In Verilator, two-state, an x or z bit reads 0, so cases 1, 2 and 4 cannot arise and are
 // skipped (printed as such); its run needs +verilator+error+limit+10, since Verilator stops at the
 // first $error by default.
+// Each period is read after the model's code-change settling (BHC_SETTLE_NS, rtl/bhc_timing.svh) and
+// more, so that a model that queued a bad code as a new one would show it (design review RV12).
 // Prints "badinput_checks N failed M" at the end.
 `timescale 1ns/1fs
+`include "bhc_timing.svh"
 module badinput_tb;
+  localparam real TWAIT = real'(`BHC_SETTLE_NS) + 50.0;  // past the settling, ns
   logic en = 1'b0, band = 1'b1, rst_phase = 1'b0;
   logic [7:0] code = 8'h44;
   logic clk;
@@ -33,16 +37,16 @@ module badinput_tb;
     #50.0 p0 = period_ns;
     check("running at 0x44", p0 > 0.1 && p0 < 0.4);
 `ifndef VERILATOR
-    code = 8'b0100_01x0;
-    #50.0 check("x on CODE: period kept", period_ns > p0 * 0.999 && period_ns < p0 * 1.001);
-    code = 8'b0100_z100;
-    #50.0 check("z on CODE: period kept", period_ns > p0 * 0.999 && period_ns < p0 * 1.001);
+    code = 8'b1x11_0x00;   // x read as 0 or as 1, either code differs from 0x44
+    #(TWAIT) check("x on CODE: period kept", period_ns > p0 * 0.999 && period_ns < p0 * 1.001);
+    code = 8'b0z00_1z11;   // likewise
+    #(TWAIT) check("z on CODE: period kept", period_ns > p0 * 0.999 && period_ns < p0 * 1.001);
 `else
     $display("case x and z on CODE: skipped (Verilator is two-state)");
 `endif
     code = 8'h44;
     band = 1'b0;
-    #50.0 check("BAND change while en = 1: range kept", period_ns > p0 * 0.999 && period_ns < p0 * 1.001);
+    #(TWAIT) check("BAND change while en = 1: range kept", period_ns > p0 * 0.999 && period_ns < p0 * 1.001);
     en = 1'b0;
     #5.0 check("en = 0: period 0", period_ns == 0.0);
     band = 1'b1;

@@ -6,15 +6,11 @@
 // one line starting "# FAIL"; the last line is "failures = N".
 // Checks, at each band: a fresh start of each code of the list gives a period, with the clock's
 // mean edge spacing equal to period_ns; frequency rises with code; period_ns is 0 while EN is off;
-// for each code change while running, the period after the logic's `ready` and the model's
-// settling equals the new code's fresh-start period, and no period during the change lies outside
-// the span of the old and new codes' (an intermediate code on the pins would).
-// The model's settling after a code change: BHC_TB_SETTLE_NS (default 200 ns, over the tens of ns
-// of the design failures' entry 9; the model states its own figure).
+// for each code change while running, the period measured from the logic's `ready` on, with no
+// further wait, equals the new code's fresh-start period (design review RV9: the logic and the model
+// share one settling figure, rtl/bhc_timing.svh), and no period during the change lies outside the
+// span of the old and new codes' (an intermediate code on the pins would).
 `timescale 1ns/1fs
-`ifndef BHC_TB_SETTLE_NS
-  `define BHC_TB_SETTLE_NS 200.0
-`endif
 module ctrl_model_tb;
   localparam real TCLK   = 20.0;     // the 50 MHz reference
   localparam int  NMEAS  = 256;      // carrier cycles in each period measurement
@@ -112,7 +108,6 @@ module ctrl_model_tb;
     n = 0;
     while (!ready && n < 100) begin cycles(1); n++; end
     check(ready === 1'b1, "the logic not ready within 100 reference cycles");
-    #(`BHC_TB_SETTLE_NS);
   endtask
 
   function automatic bit close(input real a, input real b);
@@ -158,8 +153,8 @@ module ctrl_model_tb;
   endtask
 
   initial begin
-    $display("# ctrl_model_tb: reference %0.1f ns, model settling allowed %0.1f ns, %0d cycles a measurement",
-             TCLK, `BHC_TB_SETTLE_NS, NMEAS);
+    $display("# ctrl_model_tb: reference %0.1f ns, judged from `ready` with no further wait, %0d cycles a measurement",
+             TCLK, NMEAS);
     #(TCLK * 2.25);
     rst_n = 1'b1;
     cycles(2);

@@ -4,24 +4,28 @@
 // Checks: reset to the mid code; every change of the code pins is one step from the old word to
 // the word written, on a clock edge, with all eight bits together; enable order and delays in
 // reference cycles, both ways, and an enable dropped during start-up; BAND taken while off and
-// refused (held, flagged, an error message) while on; reset in the middle of a run.
+// refused (held, flagged, an error message) while on; reset in the middle of a run; a code's
+// latency, two edges from the write to the pins and not one.
+// The logic runs at its default parameters (design review RV12: a bench that passes its own
+// parameters cannot see a wrong default). The delays checked are the documented ones: ON_CYC 8,
+// OFF_CYC 2, and `ready` at the first reference edge later than the DCO's code-change settling,
+// BHC_SETTLE_NS (rtl/bhc_timing.svh), after the code reached the pins.
 // With +define+GATE it runs on the routed netlist (6_final.v) with the kit's cell models.
 `timescale 1ns/1ps
+`include "bhc_timing.svh"
 module dco_ctrl_tb;
   localparam real TCLK = 20.0;       // the 50 MHz reference
-  localparam int  ON_CYC = 8, OFF_CYC = 2, SETTLE_CYC = 4;
+  localparam int  ON_CYC = 8, OFF_CYC = 2;
+  // the first edge strictly later than the settling: 9 cycles (180 ns) for 170 ns at 20 ns
+  localparam int  SETTLE_CYC = int'($floor(real'(`BHC_SETTLE_NS) / TCLK)) + 1;
 
   logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, wr = 1'b0;
   logic [8:0] wdata = '0;
   logic       en_core, en_lo, band, ready, band_refused;
   logic [7:0] code;
 
-`ifdef GATE
-  // the routed netlist: its delays are the RTL's defaults, the values above
+  // the RTL at its defaults, or the routed netlist (whose delays are the RTL's defaults)
   dco_ctrl dut (
-`else
-  dco_ctrl #(.ON_CYC(ON_CYC), .OFF_CYC(OFF_CYC), .SETTLE_CYC(SETTLE_CYC)) dut (
-`endif
     .clk, .rst_n, .enable, .wr, .wdata, .en_core, .en_lo, .band, .code, .ready, .band_refused);
 
   always #(TCLK / 2) clk = ~clk;
@@ -127,8 +131,12 @@ module dco_ctrl_tb;
   // a write whose code reaches the pins: two edges (staging, then the pin register)
   task automatic write_code(input logic b, input logic [7:0] c);
     int n0;
+    logic [7:0] old;
     n0 = code_changes;
+    old = code;
     write(b, c);
+    check(code === old, $sformatf("code pins 0x%02h one edge after writing 0x%02h, not still 0x%02h (a code one edge early)",
+                                  code, c, old));
     cycles(1);
     check(code === c, $sformatf("code pins 0x%02h two edges after writing 0x%02h", code, c));
     if (c != code_prev || n0 != code_changes)
