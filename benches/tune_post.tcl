@@ -13,6 +13,11 @@
 #                        sec_res_ratio, that over f at 0xFF (the plan keeps it >= 1.4)
 #   cm_loopgain          CM loop gain at its zero-phase frequencies, largest; where its phase never
 #                        crosses zero, its size at the CM impedance peak
+#   h2_dbc_C, h2_phase_deg_C (C = 00 88 ff)
+#                        the drain's (v(DA)) second harmonic against its fundamental in dB, and its
+#                        phase to the fundamental, phi2 - 2 phi1 in degrees: near 0 it flattens the
+#                        clipped trough (the class-F2 restore, RV7), near 180 it deepens it; h2_dbc and
+#                        h2_phase_deg, the code whose phase is furthest from 0
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 set spice::prog tune_post
 set dir [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
@@ -25,6 +30,8 @@ foreach c {0 15 16 112 127 128 136 224 239 240 255} {
     set amp($c) [spice::amplitude $t $da [lindex $t 0] [lindex $t end]]
     set dt($c) [expr {[lindex $t 1] - [lindex $t 0]}]
     set vda($c) $da
+    set tt($c) $t
+    set vdd_($c) [spice::diff $da [dict get $d v(xdut.db)]]
 }
 bench::fig f_00_ghz [expr {$f(0) / 1e9}]
 bench::fig f_ff_ghz [expr {$f(255) / 1e9}]
@@ -42,6 +49,16 @@ foreach c {0 7 14} {
     set cover [expr {min($cover, $r)}]
 }
 bench::fig fine_cover $cover
+
+set h2worst ""
+foreach c {0 136 255} name {00 88 ff} {
+    lassign [bench::harmonic2 $tt($c) $vda($c) $vdd_($c) $f($c)] h2 ph
+    bench::fig h2_dbc_$name $h2
+    bench::fig h2_phase_deg_$name $ph
+    if {$h2worst eq "" || abs($ph) > abs([lindex $h2worst 1])} { set h2worst [list $h2 $ph] }
+}
+bench::fig h2_dbc [lindex $h2worst 0]
+bench::fig h2_phase_deg [lindex $h2worst 1]
 
 set tone -1e9; set moderr 0; set mode2 1e9; set cmr 1.0; set lg 1e9; set cmlg 0
 foreach c {0 136 255} {

@@ -160,6 +160,42 @@ proc bench::other_tone_dbc {v dt f0} {
     return [expr {$worst > 0 ? 20.0 * log10($worst / $carrier) : -400.0}]
 }
 
+# Second harmonic of a drain's voltage v against its fundamental, over the whole periods of the
+# differential voltage vd (rising crossings, first to last) at the carrier f0: Fourier sums by the
+# trapezoid rule at f0 and 2 f0. Returns {dbc deg}: |H2| / |H1| in dB, and the phase of H2 against
+# the fundamental, phi2 - 2 phi1, in degrees within -180 to 180. At 0 the second harmonic is at its
+# crest where the fundamental is at its trough (and at its crest), so it flattens the trough (the
+# class-F2 restore); at 180 it deepens it.
+proc bench::harmonic2 {t v vd f0} {
+    set c [spice::crossings $t $vd 1]
+    if {[llength $c] < 3} { spice::die "too few periods for the second harmonic" }
+    set ta [lindex $c 0]; set tb [lindex $c end]
+    set pi 3.14159265358979
+    set w [expr {2 * $pi * $f0}]
+    set s1 0.0; set c1 0.0; set s2 0.0; set c2 0.0
+    set tp ""; set vp ""
+    foreach ti $t vi $v {
+        if {$ti < $ta} { set tp $ti; set vp $vi; continue }
+        if {$ti > $tb} { break }
+        if {$tp ne "" && $tp >= $ta} {
+            set h [expr {$ti - $tp}]
+            foreach {tt vv} [list $tp $vp $ti $vi] {
+                set c1 [expr {$c1 + 0.5 * $h * $vv * cos($w * $tt)}]
+                set s1 [expr {$s1 - 0.5 * $h * $vv * sin($w * $tt)}]
+                set c2 [expr {$c2 + 0.5 * $h * $vv * cos(2 * $w * $tt)}]
+                set s2 [expr {$s2 - 0.5 * $h * $vv * sin(2 * $w * $tt)}]
+            }
+        }
+        set tp $ti; set vp $vi
+    }
+    set a1 [expr {hypot($c1, $s1)}]; set a2 [expr {hypot($c2, $s2)}]
+    if {$a1 <= 0} { spice::die "no fundamental in the drain's voltage" }
+    set d [expr {(atan2($s2, $c2) - 2 * atan2($s1, $c1)) * 180.0 / $pi}]
+    while {$d > 180} { set d [expr {$d - 360}] }
+    while {$d <= -180} { set d [expr {$d + 360}] }
+    return [list [expr {20 * log10($a2 / $a1)}] $d]
+}
+
 # Frequency (rising zero crossings of vd, first to last) and the list of crossings.
 proc bench::freq {t vd} {
     set c [spice::crossings $t $vd 1]
