@@ -171,10 +171,18 @@ proc peaks::device_peaks {devices file} {
 
 # Device classes by their nets, so that the schematic (hierarchical names, xdut.xcore.xgm.xm1) and the
 # core's flat extraction (renumbered devices, nets named xbp_xu_c3_xa for xbp/xu_c3/xa) read alike.
-# A gm device: an sg13_hv_nmos whose gate is not ground (the drawn dummies have every terminal at VSS).
+# A gm device: an sg13_hv_nmos whose gate, drain and source are all off ground (its source is T; the
+# drawn dummies have every terminal at VSS, and the drain split's hv ground switches, bank_pri's
+# bank_gnd_unit, have their source on VSS).
 proc peaks::is_gm {dev} {
     lassign $dev path kind d g s b
-    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0"}
+    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0" && $s ne "0"}
+}
+# An hv ground switch of the drain split (bank_gnd_unit): an sg13_hv_nmos with its source on VSS and
+# its gate and drain off it.
+proc peaks::is_hv_switch {dev} {
+    lassign $dev path kind d g s b
+    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0" && $s eq "0"}
 }
 # A bank switch: an sg13_lv_nmos whose drain and source are both bank nodes (under bank_pri xbp or
 # bank_sec xbs) and neither one of the banks' rails VM and VL: the drivers have a terminal on VDD, VSS,

@@ -339,7 +339,9 @@ set gmgate {}
 foreach d $devices {
     lassign $d path kind dn g sn bn
     if {[peaks::is_gm $d]} { dict set gmgate $g "n.$path.n$kind#gp" }
-    if {[peaks::is_driver $d] || [peaks::is_bank_switch $d]} { continue }
+    # the drain split's hv ground switches, like the bank switches, carry their unit's capacitor
+    # current at a VDS of millivolts when on (entry 89 of the design failures)
+    if {[peaks::is_driver $d] || [peaks::is_bank_switch $d] || [peaks::is_hv_switch $d]} { continue }
     if {$dn eq $g && $g eq $sn} { continue }
     lappend devnames "n.$path.n$kind"
 }
