@@ -14,7 +14,11 @@
 * KLU: on the extracted core the power bench's first 12 ns take 16.2 s with KLU, 20.4 s with the
 * default sparse solver (the schematic 13.5 s). The phase-noise chain keeps the sparse solver: its
 * snapshot reload crashed under KLU.
-.options method=gear klu
+* Solver: the default sparse one, not KLU. With the drain split's cells (24 gm fingers, the hv ground
+* units) KLU left the EN-low operating point unsolved at slow_cold, 1.14 V (gmin and source stepping
+* failed, "Transient op failed" at every code of tune_lo), and the EN operating point at a wrong state
+* (T 0.341 V, NG 0.26 V); the sparse solver converges by gmin stepping (design failures 93).
+.options method=gear
 .control
 set num_threads=1
 set filetype=binary

@@ -12,6 +12,8 @@ source [file join [file dirname [file normalize [info script]]] dco.tcl]
 source [file join [file dirname [file normalize [info script]]] peaks.tcl]
 set spice::prog stress_scan
 
+# The default sparse solver, not KLU: KLU left the EN-low operating point unsolved at slow_cold with
+# the drain split's cells (design failures 93).
 proc one {range ctext cname vdd dir} {
     set c [dco::corner $cname]
     dict set c vdd [spice::need_number VDD $vdd 1]
@@ -20,7 +22,7 @@ proc one {range ctext cname vdd dir} {
     dco::circuit [file join $dir circuit.cir] [dco::band $range] $code "" "" $c
     spice::write_file [file join $dir scan.sp] [join [list \
         "* stress scan: range $range, code [format 0x%02X $code], corner $cname, VDD $vdd" \
-        ".include circuit.cir" ".options method=gear klu" ".control" "set num_threads=1" \
+        ".include circuit.cir" ".options method=gear" ".control" "set num_threads=1" \
         "set filetype=binary" "save v(xdut.dac) v(xdut.dbc) v(xdut.gac) v(xdut.gbc) v(xdut.t)" \
         "tran 4p 40n" "write scan.raw" ".endc" ".end"] \n]\n
     set cwd [pwd]; cd $dir; spice::run scan.sp; cd $cwd
