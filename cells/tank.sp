@@ -4,8 +4,9 @@
 * cross-coupled gm pair closes a positive loop in differential mode.
 *   Lp = 0.3028 nH (the drain split, RV7): with the ground-referred capacitance at the drains (a fixed MIM
 *                  and the BAND ground units) the tank's CM root sits near 2 f0; 0.35 nH put the root
-*                  below the window with the same DM tuning. The secondary's own resonance stays above
-*                  1.4 f_max (tune benches, sec_res_ratio).
+*                  below the window with the same DM tuning. The secondaries' own resonance (Ls with
+*                  the 24-finger pair's gates) reads 4.58 to 4.69 GHz, 1.05 to 1.18 of f at FF (tune
+*                  benches on the schematic, sec_res_ratio), under the plan's 1.4 (DR5): open.
 *   Ls = 4 Lp      (1:2 turns ratio, n = 2)
 *   k  = 0.75      (stated coupling factor)
 *   Qp = 15, Qs = 22 at 4 GHz and 27 C: series R = 2 pi 4 GHz L / Q, referred to ngspice's nominal 27 C.
