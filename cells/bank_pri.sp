@@ -9,7 +9,9 @@
 *   The fixed capacitor (XCFIX, the plan's reserve for re-centring) is now left out, which takes 1.6 pF
 *   a side off both figures: the drawn core's own capacitance took its place (below).
 * Transient, A_d = 1.0 V at 4 GHz: off-switch VDS peak 1.58 V (fast_cold), 1.63 V (slow_hot).
-* Weights by unit count: BAND 6 units, C3 8, C2 4, C1 2, C0 1 (21 units, 2.85 pF a side of dC).
+* Weights by unit count: BAND 5 units, C3 8, C2 4, C1 2, C0 1 (20 units). The unit and bank figures
+* above are the first cut's (MIM 10.5 um); the drain split's units are 10.1 um, about 8% less C (not re-run
+* on the unit bench).
 * The identical units of one bit share their switch nodes, so each bit is one instance of the unit
 * with n = its unit count (every device of the unit gets m = n; the layout draws n copies of the unit).
 
@@ -30,7 +32,7 @@
 * Switch gate fed through rppd 10k: by symmetry the gate is a DM virtual ground, and in CM it
 * follows x, y, so the channel charge adds no capacitance to ground when the unit is on.
 .subckt bank_pri_unit DA DB G BX VSS n=1
-XCA DA XA cap_cmim w=10.5u l=10.5u m={n} $ 165 fF: dC 0.135 pF a side a unit; bottom plate on x
+XCA DA XA cap_cmim w=10.1u l=10.1u m={n} $ 153 fF (10.5 um before the drain split): the high range's span (hi 00 up) against its CM ratio spread at fast_cold, the low range's span against lo FF
 XCB DB XB cap_cmim w=10.5u l=10.5u m={n} $ mirror of XCA
 XM XA GI XB VSS sg13_lv_nmos w=60u l=0.13u ng=8 m={n} $ Ron ~10.5 ohm at VGS = VDD: Q 46 typ, 34 slow_hot; at VGS = 0.9 VDD Q 38.7 typ, 27.3 slow_hot; wider loses Con/Coff
 XRG G GI VSS rppd w=0.5u l=19.2u b=0 m={n} $ 10k >> 1/(w Cgg) 0.5k: gate follows CM
@@ -43,11 +45,12 @@ XRB BX XB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
 * (bank_gnd_unit: D - MIM - x - hv NMOS - VSS, on in the low range, so each range has its own root).
 * An off ground unit's node x follows most of the drain's swing plus its second harmonic (about 2 V peak
 * to peak, design failures 72), beyond the lv window: its switch is an sg13_hv NMOS and its off node sits
-* at VDD (bxg = VDD when off, VSS when on). Sizes: first trial of the review (RV7), to be closed on
-* the cells.
+* at VDD (bxg = VDD when off, VSS when on). Sizes closed on the cells (schematic AC and short
+* transients at the five corners, design failures 92 to 97): two units of 150 fF a drain, hv switch 240 /
+* 0.6 um a unit, fixed MIM 0.64 pF a drain.
 .subckt bank_gnd_unit D G BX VSS n=1
-XC D X cap_cmim w=10.5u l=10.5u m={n} $ 165 fF a unit
-XM X GI VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12 m={n} $ hv: x swings about 2 V peak to peak when off
+XC D X cap_cmim w=10u l=10u m={n} $ 150 fF a unit: with n = 2 it sets the low range's CM root (10.5 um read lo FF 1.5% nearer the window's floor)
+XM X GI VSS VSS sg13_hv_nmos w=240u l=0.6u ng=24 m={n} $ hv, off: x swings about VDD (at most 2.08 V across a terminal pair, stress at slow_cold 1.26 V); L 0.6 um, where process specification 2.4 rates the hv NMOS (VGS 3.3 V); 240 um: lo 00 loop gain at slow_cold (on at VGS = VDD, threshold about 0.7 V)
 XRG G GI VSS rppd w=0.5u l=19.2u b=0 m={n} $ 10k
 XRX BX X VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-node bias
 .ends bank_gnd_unit
@@ -97,12 +100,12 @@ XMN2_c0 bx_c0 g_c0 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP3_band bxg_band g_band VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN3_band bxg_band g_band VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * the drain split: a fixed MIM a drain to VSS, and the BAND-switched ground units
-XCGA DA VSS cap_cmim w=15.7u l=15.7u m=2 $ about 0.74 pF a drain
+XCGA DA VSS cap_cmim w=14.6u l=14.6u m=2 $ about 0.64 pF a drain: sets the CM root of both ranges (0.74 pF put lo and hi FF under the window at slow_hot)
 XCGB DB VSS cap_cmim w=15.7u l=15.7u m=2 $ mirror of XCGA
 XG_bandA DA g_band bxg_band VSS bank_gnd_unit n=2
 XG_bandB DB g_band bxg_band VSS bank_gnd_unit n=2
 * units: one instance a bit, n = its unit count
-XU_band DA DB g_band bx_band VSS bank_pri_unit n=5
+XU_band DA DB g_band bx_band VSS bank_pri_unit n=5 $ 5 units: lo 00 under 3.50 GHz at fast_hot with the ground units on
 XU_c3 DA DB g_c3 bx_c3 VSS bank_pri_unit n=8
 XU_c2 DA DB g_c2 bx_c2 VSS bank_pri_unit n=4
 XU_c1 DA DB g_c1 bx_c1 VSS bank_pri_unit n=2

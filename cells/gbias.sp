@@ -15,9 +15,16 @@ XRB VBD VSS VSS rppd w=0.5u l=22u b=0
 * decoupling: 20 pF of cap_cmim (15 units of 30 um) holds VB quiet against the gates' common-mode current
 XCB VBD VSS cap_cmim w=30u l=30u m=15
 * common-mode damping: the two secondaries' cold ends meet at VB and reach the decoupling through about
-* 20 ohm of rsil (2 um wide; no DC current, the gates draw none). Their DM currents cancel at the joint,
-* so only the gate side's CM sees it: on the drawn core the upper CM mode (about 14.5 GHz) read a CM loop
-* gain of 1.07 to 1.12 at slow_cold, high range, EN op; 5 ohm 0.58, 20 ohm 0.28, 50 ohm 0.18 (design
-* failures 87). Its thermal noise (0.57 nV/rtHz) adds to the top resistor's in VB's pushing.
-XRS VBD VB VSS rsil w=2u l=4.4u b=0
+* 100 ohm of rppd (6 x 2 um; no DC current, the gates draw none). Their DM currents cancel at the joint,
+* so only the gate side's CM sees it. 20 ohm of rsil held the upper CM mode's loop gain under 1 on the
+* drawn core (design failures 87). With the drain split (RV7) it also sets where the lowest CM peak
+* sits at fast_cold, where the gm pair's CM loop is strongest: hi 00 at fast_cold, AC root 9.09 GHz at
+* 30 ohm, 8.41 at 60, 8.23 at 100, while slow_hot moves under 1% (design failures 95). rppd, not rsil:
+* a 60 ohm rsil (2 x 15.8 um) left the EN-low operating point unsolved at slow_cold.
+* Noise: its thermal noise adds to the top resistor's on VB. Design runs at slow_hot, hi FF, the drain
+* split's cells: .noise of v(VB) at the EN operating point, 1 MHz: 1.625 nV/rtHz (this resistor 1.456, the
+* top 0.720); pushing +242 MHz/V (VB offset +-20 mV in series here, two 45 ns transients at 4 ps,
+* carrier 4.3193 and 4.3093 GHz over 25 to 45 ns): -131.1 dBc/Hz at 1 MHz, -131.8 normalised to 4 GHz,
+* within the plan's -130 (design failures 95).
+XRS VBD VB VSS rppd w=6u l=2u b=0
 .ends gbias

@@ -26,7 +26,11 @@ XCF NG VSS cap_cmim w=30u l=30u m=48 $ 48 units of 30 um, 65 pF
 * In oscillation MT's drain sits at about 0.2 V on average (typ), at the edge of saturation.
 * L = 2 um (W 2200 um) cut its 1/f noise 6 dB in a design run, but at VDS 0.2 V it gave 7% less
 * current, four times the gate leakage (16 mV across RF) and twice the drain capacitance at T.
-XMT ND NG VSS VSS sg13_lv_nmos w=1100u l=1u ng=110
+* Drain split (RV7): 90 fingers (900 um, the diode's W/L x 225, about 10.6 mA at typ): the restored drain
+* peaks higher over VDD, and with 110 fingers VDG reached 3.515 V at hi FF, slow_cold, 1.26 V (stress
+* bench on the schematic; row 3.3 V) and the bank's off switches 1.730 V (row 1.65). At the EN operating
+* point MT is in triode, so the start-up loop gain hardly moves (design failures 97).
+XMT ND NG VSS VSS sg13_lv_nmos w=900u l=1u ng=90
 * EN switch in series on the drain side: 320 um at L 0.13 um, about 2 ohm on, 30 mV at 13 mA.
 * On the drain side MT's source never moves; EN still moves NG through MT's channel charge (MCC).
 XME T ENB2 ND VSS sg13_lv_nmos w=320u l=0.13u ng=32
@@ -46,5 +50,5 @@ XI2N ENB2 ENB1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
 * (0.026 nV/rtHz at NG).
 XI3P ENB3 EN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XI3N ENB3 EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XMCC ENB3 NG ENB3 VSS sg13_lv_nmos w=270u l=1u ng=27
+XMCC ENB3 NG ENB3 VSS sg13_lv_nmos w=220u l=1u ng=22 $ scaled with MT (270 um for 1100 um), not re-run on the tail alone
 .ends tail

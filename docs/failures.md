@@ -765,3 +765,77 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     make through MAKEFLAGS, so ORFS ran its steps in parallel, which its Makefile does not support;
     the flow had passed when run alone. Fix: scripts/ctrl_flow.tcl clears MAKEFLAGS, MFLAGS,
     MAKELEVEL and MAKEOVERRIDES before it calls the flow, which then runs as its own make.
+
+## The drain split (issue 4 of the plan, RV7)
+
+Design runs of this section (2026-12-22, the schematic cells, not the extraction): the AC part of the
+tune benches (current into DA, Middlebrook's double injection in DM and CM at the EN operating point) at
+codes 00, 88 and FF, and a transient of each code from the EN-low operating point at 4 ps (32 ns, 20 to
+32 ns kept; the benches' 2 ps reads about 0.2% higher), one ngspice thread a run, scratch decks that
+include cells/*.sp with the corner's kit sections as scripts/dco.tcl writes them. "rAC" is the lowest CM
+impedance peak over twice the AC DM peak; "rb" the same root over twice the transient's carrier, as the
+tune benches judge it (cm_peak_lo/hi, 0.85 to 1.15; aimed at 0.8755 to 1.1155, 3% inside).
+
+92. **The first trial's sizes on the schematic: the CM ratio spread over 1.43 and lo 00 missed the
+    loop gain.** Commit c9716fb's bank_pri with the tank's Lp at 0.3028 nH and the CM damping at 60
+    ohm: rAC 0.785 (lo FF, slow_cold) to 1.177 (hi 00, fast_cold); DM loop gain at lo 00, slow_cold,
+    2.71 (row 3). The ratio moves 17 to 21% across a range with f0 (the root moves under 2% with code)
+    and 9 to 10% across the corners at one code: the root follows the MIM corner (+-5%) and, at
+    fast_cold, the gm pair's CM loop (next entries), while f0 carries the gm devices' Cgs, which moves
+    the other way. Fix: entries 93 to 97.
+93. **A 60 ohm rsil damping left the EN-low operating point unsolved at slow_cold, and KLU found a
+    wrong EN operating point with a wider gm pair.** With rsil 2 x 15.8 um in gbias, the transient's
+    operating point failed ("Transient op failed, timestep too small") at slow_cold, low range, and the
+    AC runs read a shifted EN point (lo 00 f0 3.40 against 3.26 GHz). With 24 gm fingers and KLU, the EN
+    operating point at slow_cold ended after failed gmin and source stepping on T 0.341 V and NG 0.26
+    V (the right point: T 0.062 V, NG 0.55 V), which the AC runs then used silently; the default sparse
+    solver converges (dynamic gmin stepping) to the right one. Fix: the damping is rppd (6 x 2 um, 98
+    ohm at typ); the design runs use the sparse solver and print V(T) at each EN point. The benches
+    met it too: `signoff sim signoff/bhandclip.toml tune_lo --schematic --corner slow_cold` with KLU
+    failed the transient's operating point at every code at 1.14 V ("Transient op failed, timestep
+    too small") and then hung in the AC runs' operating point (stopped after 26 minutes; tune_hi at
+    slow_cold likewise; their 1.26 V runs and the other corners converged). Fix: benches/tune.inc,
+    benches/stress.sp and scripts/stress_scan.tcl take the default sparse solver. Not changed, not
+    run here: the other decks and scripts that set KLU (startup, mc_startup, mc_ac, power, tune.tcl,
+    ds_runs, model_fit, model_settle), of which startup and mc_startup run at slow_cold.
+94. **A wider gm pair raises the ratio as well as the loop gain.** 24 fingers against 20 (scratch AC,
+    slow_cold): lo 00 f0 3.340 against 3.400 GHz (the EN point's Cgs, reflected fourfold), the root
+    unchanged (T is near AC ground in CM, entry 69), so rAC +2.4%; DM loop gain lo 00 3.17 against
+    2.71. The hv ground switch twice as wide (240 um a unit) added 6% at lo 00 (its on resistance at VGS
+    = VDD, slow_cold) and took the high range's root 1.1% lower (its off junction and overlap in series
+    with the MIM). Taken: both.
+95. **fast_cold put the high range's 00 ratio over the window; the gate side's CM damping moves it.**
+    rb at hi 00: 1.131 to 1.168 at fast_cold against 1.07 to 1.10 at the other corners (AC root 8.2 to
+    8.5 GHz against 7.4 to 8.1). At fast_cold (1.26 V, ff, -40 C) the pair's CM loop is strongest (T
+    0.159 V at the EN point, DM loop gain 6 to 8) and the root sits where the gate side's CM resonance
+    pulls it. Damping at VB, hi 00 fast_cold AC root: 30 ohm 9.09 GHz, 60 ohm 8.41, 100 ohm 8.23; hi
+    00 slow_hot 7.54, 7.52, 7.48. Fix: about 100 ohm (rppd 6 x 2 um). Its noise at slow_hot, hi FF
+    (final cells): v(VB) 1.625 nV/rtHz at 1 MHz (.noise at the EN operating point; this resistor 1.456,
+    the divider's top 0.720), pushing +242 MHz/V (VB offset +-20 mV, two 45 ns transients at 4 ps):
+    -131.1 dBc/Hz, -131.8 normalised to 4 GHz, within the plan's -130.
+96. **The low range's span and the high range's CM ratio pull the coarse units apart (variants
+    dropped).** The low range carries the BAND units and the ground units as fixed C, so its span is
+    the smaller; the high range's larger span widens its ratio spread. Coarse units 9.3 um with BAND 8
+    and the fixed MIM 14 um: hi rb 0.896 to 1.132, but lo 00 at fast_hot 3.524 GHz and lo FF at
+    slow_cold 1.26 V 3.869 (span 1.098 against the rows' 1.10). Coarse 10.5 um, BAND 4, fixed MIM 14.3
+    um, damping 80 ohm: lo FF 3.995 GHz at slow_cold 1.26 V (3.8% over its row), lo rb 0.889 to 1.120,
+    but hi rb 0.899 to 1.168. Coarse 10.2 um, BAND 4, fixed MIM 14.6 um, ground unit 10 um, damping 98
+    ohm: lo rb 0.885 to 1.100, hi rb 0.891 to 1.136, loop gain lo 00 slow_cold 3.26, but lo 00 at
+    fast_hot 3.528 GHz (row 3.50). Taken: coarse 10.1 um and BAND 5. The tune benches on the
+    schematic (`signoff sim signoff/bhandclip.toml tune_lo|tune_hi --schematic --corner C`, 2 ps, tail
+    at 110 fingers except slow_cold, which ran after entry 97 with 90) read cm_peak_ratio 0.879 to
+    1.091 (low range) and 0.871 (hi FF, slow_hot) to 1.113 (hi 00, fast_cold): inside the window, but
+    hi FF at slow_hot 0.5% short of the 3% aim; lo 00 at fast_hot 3.4735 GHz, lo FF at slow_cold 1.26
+    V 3.964, hi 00 at fast_hot 3.669, hi FF at slow_cold 1.26 V 4.325.
+97. **The restored drain took VDG and the bank's off switches over their rows at slow_cold, 1.26 V.**
+    `signoff sim signoff/bhandclip.toml stress --schematic --corner slow_cold --at vdd=1.26` with these
+    cells and the tail at 110 fingers: VDG 3.515 V at hi FF (row 3.3; lo FF 3.262, lo E0 3.181, hi 80
+    3.198), sw_pk and lv_pk 1.730 V (row 1.65); VGD 2.723, VGS 2.820, lv_jfwd 0.195 V; the hv ground
+    switches 2.196 V across a terminal pair, VGD 1.862 V. Cause: with the CM root near 2 f0 the drain's
+    second harmonic lifts its crest over VDD (TR1), and on the gm pair VDG + VGS does not depend on VB.
+    Fix: the amplitude, through the tail: MT 90 fingers (MCC scaled with it to 220 um); at the EN
+    operating point MT is in triode and the start-up loop gain barely moves, which the 24 gm fingers
+    (entry 94) carry. Same bench, MT 90: slow_cold VDG 3.166 (hi FF), VGD 2.468, VGS 2.556, sw_pk 1.589,
+    lv_jfwd 0.134, hv switches 2.077 / VGD 1.785 V; fast_cold VDG 2.879, VGD 2.236, VGS 2.315, sw_pk
+    1.467, lv_jfwd 0.121, hv switches 1.949 / 1.694 V. tune_lo at slow_cold (sparse solver, MT 90):
+    loopgain_en 3.057 (lo 00), lo FF 3.964 GHz at 1.26 V.
