@@ -824,9 +824,11 @@ tune benches judge it (cm_peak_lo/hi, 0.85 to 1.15; aimed at 0.8755 to 1.1155, 3
     fast_hot 3.528 GHz (row 3.50). Taken: coarse 10.1 um and BAND 5. The tune benches on the
     schematic (`signoff sim signoff/bhandclip.toml tune_lo|tune_hi --schematic --corner C`, 2 ps, tail
     at 110 fingers except slow_cold, which ran after entry 97 with 90) read cm_peak_ratio 0.879 to
-    1.091 (low range) and 0.871 (hi FF, slow_hot) to 1.113 (hi 00, fast_cold): inside the window, but
-    hi FF at slow_hot 0.5% short of the 3% aim; lo 00 at fast_hot 3.4735 GHz, lo FF at slow_cold 1.26
-    V 3.964, hi 00 at fast_hot 3.669, hi FF at slow_cold 1.26 V 4.325.
+    1.091 (low range) and 0.871 (hi FF, slow_hot) to 1.113 (hi 00, fast_cold); with the tail at 90
+    fingers (entry 97) hi at slow_hot reads 0.865 to 1.052 and at fast_cold 0.933 to 1.102 (less
+    amplitude, a higher carrier). Inside the window, but hi FF at slow_hot 1.8% from its floor against
+    the 3% aimed; lo 00 at fast_hot 3.4735 GHz, lo FF at slow_cold 1.26 V 3.964, hi 00 at fast_hot
+    3.669, hi FF at slow_cold 1.26 V 4.325.
 97. **The restored drain took VDG and the bank's off switches over their rows at slow_cold, 1.26 V.**
     `signoff sim signoff/bhandclip.toml stress --schematic --corner slow_cold --at vdd=1.26` with these
     cells and the tail at 110 fingers: VDG 3.515 V at hi FF (row 3.3; lo FF 3.262, lo E0 3.181, hi 80
