@@ -5,7 +5,9 @@
 * 1.26 V, -40 C); `make stress-scan` scans every coarse code at both fine ends. The scan on the cells
 * of 2026-12-21 (slow_cold, 1.26 V, 40 ns, schematic) found the largest VDG at lo E0 (3.0565 V; C0
 * 3.0553, D0 3.0533) and hi 80 (3.0567 V), where this bench had read lo C3 at 3.0523 V and hi 80 at
-* 3.0577 V (sim stress, slow_cold): lo E0 took lo C3's place.
+* 3.0577 V (sim stress, slow_cold): lo E0 took lo C3's place. With the drain split's cells (2026-12-22,
+* slow_cold, 1.26 V, schematic) the scan finds the end code FF largest in both ranges: lo FF 2.9205 V
+* (EF 2.8871, F0 2.8680), hi FF 3.1661 V (EF 3.1417, DF 3.1126); lo E0 and hi 80 stay as the FC6 codes.
 * Also the design figures sw_pk_v (bank switches), lv_pk_v (every sg13_lv device) and lv_jfwd_v
 * (largest junction forward bias on any lv device). Post script benches/stress_post.tcl reads the raw files.
 * Runs: 6 transients of 60 ns, one ngspice thread, and the peak scan of every device.
