@@ -10,8 +10,9 @@
 *   a side off both figures: the drawn core's own capacitance took its place (below).
 * Transient, A_d = 1.0 V at 4 GHz: off-switch VDS peak 1.58 V (fast_cold), 1.63 V (slow_hot).
 * Weights by unit count: BAND 6 units, C3 8, C2 4, C1 2, C0 1 (21 units, 2.85 pF a side of dC).
-* The identical units of one bit share their switch nodes, so each bit is one instance of the unit
-* with n = its unit count (every device of the unit gets m = n; the layout draws n copies of the unit).
+* Each unit is its own instance, as the layout draws it: a unit's inner nodes (x, y) are its own, a few
+* um long inside its column (RV2, RV6), so LVS sees one instance a unit (the same circuit as one instance
+* of n = the bit's count with shared inner nodes, the units being identical).
 
 * One unit. Off-node bias: x, y at VM = VDD/2 when off (centres the +-0.82 A_d swing between the
 * -0.3 V junction limit and the 1.65 V gate-drain limit); at VL = VDD/10 when on (VGS = 0.9 VDD).
@@ -45,14 +46,14 @@ XRB BX XB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
 * to peak, design failures 72), beyond the lv window: its switch is an sg13_hv NMOS and its off node sits
 * at VDD (bxg = VDD when off, VSS when on). Sizes: first trial of the review (RV7), to be closed on
 * the cells.
-.subckt bank_gnd_unit D G BX VSS n=1
+.subckt bank_gnd_unit D G BX VSS VSSC n=1
 XC D X cap_cmim w=10.5u l=10.5u m={n} $ 165 fF a unit
-XM X GI VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12 m={n} $ hv: x swings about 2 V peak to peak when off
+XM X GI VSSC VSS sg13_hv_nmos w=120u l=0.45u ng=12 m={n} $ hv: x swings about 2 V peak to peak when off
 XRG G GI VSS rppd w=0.5u l=19.2u b=0 m={n} $ 10k
 XRX BX X VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-node bias
 .ends bank_gnd_unit
 
-.subckt bank_pri DA DB BAND C3 C2 C1 C0 VDD VSS
+.subckt bank_pri DA DB BAND C3 C2 C1 C0 VDD VSS VSSC
 * No fixed differential capacitor across DA-DB. It was 0.17 pF (10.6 um square, 0.34 pF a side in DM)
 * and set the top of the high range on the schematic; on the drawn core the units' and routes' own
 * capacitance sits the tank 0.4 to 4.3% lower, most at the top codes (design failures 75 to 78, 86), and
@@ -96,15 +97,34 @@ XMN2_c0 bx_c0 g_c0 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * the drain split's ground driver: bxg_band = VDD when BAND = 1 (ground units off), VSS when BAND = 0
 XMP3_band bxg_band g_band VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN3_band bxg_band g_band VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* the drain split: a fixed MIM a drain to VSS, and the BAND-switched ground units
-XCGA DA VSS cap_cmim w=15.7u l=15.7u m=2 $ about 0.74 pF a drain
-XCGB DB VSS cap_cmim w=15.7u l=15.7u m=2 $ mirror of XCGA
-XG_bandA DA g_band bxg_band VSS bank_gnd_unit n=2
-XG_bandB DB g_band bxg_band VSS bank_gnd_unit n=2
-* units: one instance a bit, n = its unit count
-XU_band DA DB g_band bx_band VSS bank_pri_unit n=5
-XU_c3 DA DB g_c3 bx_c3 VSS bank_pri_unit n=8
-XU_c2 DA DB g_c2 bx_c2 VSS bank_pri_unit n=4
-XU_c1 DA DB g_c1 bx_c1 VSS bank_pri_unit n=2
-XU_c0 DA DB g_c0 bx_c0 VSS bank_pri_unit n=1
+* the drain split: a fixed MIM a drain to VSS, and the BAND-switched ground units. Their return is its
+* own pin VSSC (the MIMs' bottom plates, the hv switches' sources; bodies on VSS), joined to VSS outside
+* the core through the drawn return's L and R (cells/core_routes.sp), which only common mode sees
+XCGA DA VSSC cap_cmim w=15.7u l=15.7u m=2 $ about 0.74 pF a drain
+XCGB DB VSSC cap_cmim w=15.7u l=15.7u m=2 $ mirror of XCGA
+XG_bandA_0 DA g_band bxg_band VSS VSSC bank_gnd_unit
+XG_bandA_1 DA g_band bxg_band VSS VSSC bank_gnd_unit
+XG_bandB_0 DB g_band bxg_band VSS VSSC bank_gnd_unit
+XG_bandB_1 DB g_band bxg_band VSS VSSC bank_gnd_unit
+* units: one instance a unit (a bit of k units is k lines)
+XU_band_0 DA DB g_band bx_band VSS bank_pri_unit
+XU_band_1 DA DB g_band bx_band VSS bank_pri_unit
+XU_band_2 DA DB g_band bx_band VSS bank_pri_unit
+XU_band_3 DA DB g_band bx_band VSS bank_pri_unit
+XU_band_4 DA DB g_band bx_band VSS bank_pri_unit
+XU_c3_0 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_1 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_2 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_3 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_4 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_5 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_6 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_7 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c2_0 DA DB g_c2 bx_c2 VSS bank_pri_unit
+XU_c2_1 DA DB g_c2 bx_c2 VSS bank_pri_unit
+XU_c2_2 DA DB g_c2 bx_c2 VSS bank_pri_unit
+XU_c2_3 DA DB g_c2 bx_c2 VSS bank_pri_unit
+XU_c1_0 DA DB g_c1 bx_c1 VSS bank_pri_unit
+XU_c1_1 DA DB g_c1 bx_c1 VSS bank_pri_unit
+XU_c0_0 DA DB g_c0 bx_c0 VSS bank_pri_unit
 .ends bank_pri

@@ -9,8 +9,8 @@
 * Off, na and nb each swing Ca / (Ca + 2 Cs + parasitics), about a third of the gate swing, in
 * antiphase about VM = VDD/2: the switch sees twice that between drain and source (about 1.3 V at the
 * largest gate swing), and each node stays within -0.3 to 1.65 V (DR4).
-* Weights by unit count: F3 8, F2 4, F1 2, F0 1; each bit is one instance of the unit with n = its
-* unit count (every device gets m = n; the layout draws n copies of the unit).
+* Weights by unit count: F3 8, F2 4, F1 2, F0 1; each unit is its own instance, as the
+* layout draws it (a unit's na and nb are its own; LVS sees one instance a unit).
 
 * One unit. Off-node bias: na, nb at VM when off, at VL = VDD/6 when on (VGS = 5/6 VDD). The switch gate
 * is fed through 50 kohm: in DM it is a virtual ground by symmetry, and in CM it follows na and nb,
@@ -58,9 +58,20 @@ XMP1_f0 g_f0 F0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN1_f0 g_f0 F0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2_f0 bn_f0 g_f0 VM VM sg13_lv_pmos w=2u l=0.13u ng=1
 XMN2_f0 bn_f0 g_f0 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* units: one instance a bit, n = its unit count
-XU_f3 GA GB g_f3 bn_f3 VSS bank_sec_unit n=8
-XU_f2 GA GB g_f2 bn_f2 VSS bank_sec_unit n=4
-XU_f1 GA GB g_f1 bn_f1 VSS bank_sec_unit n=2
-XU_f0 GA GB g_f0 bn_f0 VSS bank_sec_unit n=1
+* units: one instance a unit (a bit of k units is k lines)
+XU_f3_0 GA GB g_f3 bn_f3 VSS bank_sec_unit
+XU_f3_1 GA GB g_f3 bn_f3 VSS bank_sec_unit
+XU_f3_2 GA GB g_f3 bn_f3 VSS bank_sec_unit
+XU_f3_3 GA GB g_f3 bn_f3 VSS bank_sec_unit
+XU_f3_4 GA GB g_f3 bn_f3 VSS bank_sec_unit
+XU_f3_5 GA GB g_f3 bn_f3 VSS bank_sec_unit
+XU_f3_6 GA GB g_f3 bn_f3 VSS bank_sec_unit
+XU_f3_7 GA GB g_f3 bn_f3 VSS bank_sec_unit
+XU_f2_0 GA GB g_f2 bn_f2 VSS bank_sec_unit
+XU_f2_1 GA GB g_f2 bn_f2 VSS bank_sec_unit
+XU_f2_2 GA GB g_f2 bn_f2 VSS bank_sec_unit
+XU_f2_3 GA GB g_f2 bn_f2 VSS bank_sec_unit
+XU_f1_0 GA GB g_f1 bn_f1 VSS bank_sec_unit
+XU_f1_1 GA GB g_f1 bn_f1 VSS bank_sec_unit
+XU_f0_0 GA GB g_f0 bn_f0 VSS bank_sec_unit
 .ends bank_sec

@@ -21,10 +21,24 @@ set S(gm_nf) 20;    set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_u) 10
 set S(mt_nf) 110;   set S(mt_w) 10;   set S(mt_l) 1;    set S(mt_u) 11
 set S(md_w) 4;      set S(md_l) 1
 set S(me_nf) 32;    set S(me_w) 10;   set S(me_l) 0.13
+# primary bank (cells/bank_pri.sp): units a bit; the unit's MIM side, switch (finger width, fingers,
+# length), bias resistors' lengths; the ground units (n a side, MIM, hv switch, resistors); the fixed
+# ground MIM (units a side, side); rails and drivers
+set S(bp_bits) {band 5 c3 8 c2 4 c1 2 c0 1}
+set S(bp_cw) 10.5;  set S(bp_sw_w) 7.5;  set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13
+set S(bp_rg_l) 19.2; set S(bp_rx_l) 96
+set S(bg_n) 2;      set S(bg_cw) 10.5;  set S(bg_sw_w) 10;  set S(bg_sw_nf) 12; set S(bg_sw_l) 0.45
+set S(bg_rg_l) 19.2; set S(bg_rx_l) 96
+set S(bf_n) 2;      set S(bf_cw) 15.7
+set S(bp_rvm1_l) 77; set S(bp_rvm2_l) 61.6; set S(bp_rvl_l) 15.4; set S(bp_cvm) 18.3; set S(bp_cvl) 18.3
+set S(drv_p1) 2;    set S(drv_n1) 1;    set S(drv_p2) 2;    set S(drv_n2) 1   ;# both banks' drivers
+set S(bp_cols) 5                       ;# floating units a row of the array (rows: units / cols)
+# resistors: segments (rppd, w 0.5) at this pitch, none longer than the column allows
+set S(r_pitch) 2.1
 # wiring: gap between units of a row (lv, hv), gap between rows, the slabs' via columns' margin
 set S(gstrap) 2.5;  set S(gap_lv) 3.6;  set S(gap_hv) 2.6; set S(row_gap) 4.0
 
-set PORTS {VDD VSS IBIAS EN NB BAND C3 C2 C1 C0 F3 F2 F1 F0 DA DB GA GB T}
+set PORTS {VDD VSS IBIAS EN NB BAND C3 C2 C1 C0 F3 F2 F1 F0 DA DB GA GB T VSSC}
 
 # ---------------------------------------------------------------- drawing helpers
 # every coordinate on the 5 nm grid
@@ -118,12 +132,13 @@ proc half {d parity side to} {
 # the gate bar (Metal1, on top): widened upward, with Via1 along it to a Metal2 bar; returns its y
 proc gatebar {d {extend 0}} {
     set gy [dict get $d gy]
+    set s [expr {$gy > [dict get $d yc] ? 1 : -1}]
     set xs [dict get $d strips]
     set a [expr {[lindex $xs 0] - 0.2 - $extend}]; set b [expr {[lindex $xs end] + 0.2 + $extend}]
-    rect metal1 $a [expr {$gy - 0.08}] $b [expr {$gy + 0.52}]
-    rect via1 [expr {[lindex $xs 0] + 0.1}] [expr {$gy + 0.12}] [expr {[lindex $xs end] - 0.1}] [expr {$gy + 0.32}]
-    rect metal2 $a [expr {$gy + 0.06}] $b [expr {$gy + 0.38}]
-    expr {$gy + 0.22}
+    rect metal1 $a [expr {$gy - $s * 0.08}] $b [expr {$gy + $s * 0.52}]
+    rect via1 [expr {[lindex $xs 0] + 0.1}] [expr {$gy + $s * 0.12}] [expr {[lindex $xs end] - 0.1}] [expr {$gy + $s * 0.32}]
+    rect metal2 $a [expr {$gy + $s * 0.06}] $b [expr {$gy + $s * 0.38}]
+    expr {$gy + $s * 0.22}
 }
 # a dummy unit: every terminal on VSS (Metal1 over it, a substrate tap beside it on side -1 or +1)
 proc dummy {d side {off 0.9}} {
@@ -269,6 +284,441 @@ rect via6 [expr {-$xbar - $wbar / 2.0 + 0.1}] [expr {$ydb + 0.1}] [expr {-$xbar 
 dict set PORTXY DA [list $xbar [expr {$ytop - 1.0}] metal7]
 dict set PORTXY DB [list [expr {-$xbar}] [expr {$ytop - 1.0}] metal7]
 
+# ---------------------------------------------------------------- the primary bank
+# Each unit a column, u measured from its DA end: DA MIM, switch (its drains' fifth toward the DA MIM,
+# up to that MIM's bottom plate on Metal5; its sources' fifth toward the DB MIM), DB MIM. Its bias and
+# gate resistors beside it as segments in series (rppd); their far ends (the bit's BX and G) at the DB
+# end, where the bits' lines run on Metal3 under the DB strap. Rows of units alternate (DA at the top,
+# then at the bottom), so that each strap (TopMetal1 over the MIMs' top plates, TopMetal2 over the
+# strap) is shared by two rows. DA's and DB's TopMetal2 bars (from the gm pair) cross the rows.
+set cwp [expr {$S(bp_cw) + 1.2}]
+set bgw [expr {$S(bg_sw_nf) * ($S(bg_sw_l) + 0.38) + 0.84}]
+set fwp [expr {$S(bf_cw) + 1.2}]
+set H [expr {max(2 * $cwp + 2.8 + $S(bp_sw_w) + 0.6, 2 * ($S(bg_cw) + 1.2) + 2.8 + $S(bg_sw_w) + 0.6, 2 * $fwp + 3.0)}]
+set lmax [expr {$H - 2.0}]
+proc nseg {l parity} {
+    set n [expr {int(ceil($l / $::lmax))}]
+    if {$n % 2 != $parity} { incr n }
+    return $n
+}
+# u (from the column's DA end) to y, in the current column (C(y0) its bottom, C(flip) 1 when DA is at the bottom)
+proc Y {u} { expr {$::C(flip) ? $::C(y0) + $u : $::C(y0) + $::H - $u} }
+proc yr {u1 u2} { set a [Y $u1]; set b [Y $u2]; list [expr {min($a, $b)}] [expr {max($a, $b)}] }
+set EXTB {}
+# a resistor of length l in n segments from x0 (pitch r_pitch), centred at u = uc; its first end (net a)
+# toward DA (dir -1) or DB (+1); returns {x u} of its a end and of its b end
+proc rchain {name l n x0 uc dir} {
+    set ls [expr {$l / double($n)}]
+    set hp [expr {$ls / 2.0 + 0.24}]
+    set yc [Y $uc]
+    for {set k 0} {$k < $n} {incr k} {
+        set x [expr {$x0 + $k * $::S(r_pitch)}]
+        gen ${name}_$k rppd [list w 0.5 l $ls] [expr {$x - 0.25}] [expr {$yc - $ls / 2.0 - 0.43}]
+        lappend ::EXTB [list [expr {$x - 0.43}] [expr {$yc - $ls / 2.0 - 0.61}] [expr {$x + 0.43}] [expr {$yc + $ls / 2.0 + 0.61}]]
+        # Metal2 on both ends' Via1 pads (the generator's alone are under M2.d's least area)
+        foreach sg {-1 1} { box2 metal2 $x [expr {$yc + $sg * $hp}] 0.36 0.5 }
+        if {$k < $n - 1} {
+            # joined to the next segment at this one's far end
+            set uj [expr {$uc + (($k % 2) ? 1 : -1) * $dir * $hp}]
+            set yj [Y $uj]
+            rect metal1 [expr {$x - 0.23}] [expr {$yj - 0.145}] [expr {$x + $::S(r_pitch) + 0.23}] [expr {$yj + 0.145}]
+        }
+    }
+    set ub [expr {$uc + (($n % 2) ? -$dir : $dir) * $hp}]
+    list [list $x0 [expr {$uc + $dir * $hp}]] [list [expr {$x0 + ($n - 1) * $::S(r_pitch)}] $ub]
+}
+# a MIM of side w centred at x, u
+proc mim {name w x u} {
+    set c [expr {$w + 1.2}]
+    gen $name cap_cmim [list w $w l $w] [expr {$x - $c / 2.0}] [expr {[Y $u] - $c / 2.0}]
+}
+# a resistor end {x u} on Metal2 down to a line at absolute y (Via2 onto the line's Metal3)
+proc toline {end yl} {
+    lassign $end x u
+    set y [Y $u]
+    rect metal2 [expr {$x - 0.1}] [expr {min($y, $yl) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $yl) + 0.15}]
+    box2 via2 $x $yl 0.2 0.2
+}
+# a resistor end {x u} up to Metal5 and across to x2 on Metal5 (an inner node to its MIM's bottom plate)
+proc toplate {end x2} {
+    lassign $end x u
+    set y [Y $u]
+    vstack 2 5 $x $y
+    rect metal5 [expr {min($x, $x2)}] [expr {$y - 0.25}] [expr {max($x, $x2)}] [expr {$y + 0.25}]
+}
+# a switch's terminal fifth (drains toward DA: parity 0, or sources toward DB: 1), Via2 on its strips, a
+# Metal3 to Metal5 bar, Metal5 on to the MIM's plate at u = up
+proc swnode {d parity uf1 uf2 up} {
+    set xs [dict get $d strips]
+    foreach x [strips $d $parity] { vcol 2 3 $x {*}[yr $uf1 $uf2] }
+    lassign [yr $uf1 $uf2] y1 y2
+    set a [expr {[lindex $xs 0] - 0.3}]; set b [expr {[lindex $xs end] + 0.3}]
+    slab 3 5 $a [expr {$y1 - 0.1}] $b [expr {$y2 + 0.1}]
+    rect via3 [expr {$a + 0.15}] $y1 [expr {$b - 0.15}] $y2
+    rect via4 [expr {$a + 0.15}] $y1 [expr {$b - 0.15}] $y2
+    lassign [yr $uf1 $up] y1 y2
+    rect metal5 $a $y1 $b $y2
+}
+# a floating unit (bank_pri_unit) of bit b, its column's left edge at x; lines: net -> y; returns its width
+proc fu {name b x lines} {
+    global S H cwp C
+    set ux [expr {$x + $cwp / 2.0}]
+    set w $S(bp_sw_w)
+    mim ${name}_ca $S(bp_cw) $ux [expr {$cwp / 2.0}]
+    mim ${name}_cb $S(bp_cw) $ux [expr {$H - $cwp / 2.0}]
+    set us [expr {$cwp + 1.4 + $w / 2.0}]
+    set par [list viadrn [lindex {-20 +20} $C(flip)] viasrc [lindex {+20 -20} $C(flip)] topc $C(flip) botc [expr {!$C(flip)}]]
+    set d [mos ${name}_sw sg13_lv_nmos $w $S(bp_sw_l) $S(bp_sw_nf) $ux [Y $us] $par]
+    swnode $d 0 [expr {$us - $w / 2.0 + 0.15}] [expr {$us - 0.3 * $w - 0.1}] [expr {$cwp - 0.6}]
+    swnode $d 1 [expr {$us + 0.3 * $w + 0.1}] [expr {$us + $w / 2.0 - 0.15}] [expr {$H - $cwp + 0.6}]
+    set yg [gatebar $d 1.0]
+    # a substrate tap beside the switch (LU.b)
+    ptap [expr {$x + 1.0}] [Y $us] 0.8 $w
+    # resistors: RA (XA to BX, odd segments), RB (XB to BX, even), RG (G to GI, at the DB end)
+    set x0 [expr {$x + $cwp + 1.6}]
+    set na [nseg $S(bp_rx_l) 1]; set nb [nseg $S(bp_rx_l) 0]
+    lassign [rchain ${name}_ra $S(bp_rx_l) $na $x0 [expr {$H / 2.0}] -1] ea eb
+    toplate $ea [expr {$ux + $cwp / 2.0 - 0.6}]; toline $eb [dict get $lines bx_$b]
+    set x1 [expr {$x0 + $na * $S(r_pitch)}]
+    lassign [rchain ${name}_rb $S(bp_rx_l) $nb $x1 [expr {$H / 2.0}] 1] ea eb
+    toplate $ea [expr {$ux + $cwp / 2.0 - 0.6}]; toline $eb [dict get $lines bx_$b]
+    set x2 [expr {$x1 + $nb * $S(r_pitch)}]
+    set hp [expr {$S(bp_rg_l) / 2.0 + 0.24}]
+    lassign [rchain ${name}_rg $S(bp_rg_l) 1 $x2 [expr {$H - 0.74 - $hp}] 1] ea eb
+    toline $ea [dict get $lines g_$b]
+    # GI: from RG's inner end along Metal2 to the switch's gate bar
+    lassign $eb gx gu
+    set gy [Y $gu]
+    rect metal2 [expr {$gx - 0.1}] [expr {min($gy, $yg) - 0.16}] [expr {$gx + 0.1}] [expr {max($gy, $yg) + 0.16}]
+    rect metal2 [expr {[lindex [dict get $d strips] end]}] [expr {$yg - 0.16}] [expr {$gx + 0.1}] [expr {$yg + 0.16}]
+    expr {$x2 + $S(r_pitch) - 0.5 - $x}
+}
+# the ground units a side pair (two bank_gnd_units, one a drain): DA MIM, the two hv switches side by
+# side (A's drains toward the DA MIM, B's toward the DB MIM, both sources on VSSC, joined by Metal3 in
+# the gap between them), DB MIM; resistors beside; returns its width. vssc: x to take VSSC on to (Metal3)
+proc gu {name x lines vssc} {
+    global S H C bgw
+    set gcw [expr {$S(bg_cw) + 1.2}]
+    set ux [expr {$x + $bgw + 1.3}]
+    set w $S(bg_sw_w)
+    mim ${name}_ca $S(bg_cw) $ux [expr {$gcw / 2.0}]
+    mim ${name}_cb $S(bg_cw) $ux [expr {$H - $gcw / 2.0}]
+    set us [expr {$gcw + 1.4 + $w / 2.0}]
+    set ua1 [expr {$us - $w / 2.0 + 0.12}]; set ua2 [expr {$us - 0.9}]
+    set ub1 [expr {$us + 0.9}]; set ub2 [expr {$us + $w / 2.0 - 0.12}]
+    foreach k {a b} sg {-1 1} {
+        # A: gate bar toward DA, B: toward DB
+        set tc [expr {$k eq "a" ? !$C(flip) : $C(flip)}]
+        set d [mos ${name}_s$k sg13_hv_nmos $w $S(bg_sw_l) $S(bg_sw_nf) [expr {$ux + $sg * ($bgw / 2.0 + 1.3)}] [Y $us] [list topc $tc botc [expr {!$tc}]]]
+        set xs [dict get $d strips]
+        set xa [expr {[lindex $xs 0] - 0.3}]; set xb [expr {[lindex $xs end] + 0.3}]
+        # drains (X) to their MIM's plate on Metal5; sources (VSSC) on Metal3 toward the gap
+        if {$k eq "a"} { set ux1 $ua1; set ux2 $ua2; set uv1 $ub1; set uv2 $ub2; set up [expr {$gcw - 0.6}] } else {
+            set ux1 $ub1; set ux2 $ub2; set uv1 $ua1; set uv2 $ua2; set up [expr {$H - $gcw + 0.6}] }
+        foreach xx [strips $d 0] { vcol 2 5 $xx {*}[yr $ux1 $ux2] }
+        lassign [yr $ux1 $ux2] y1 y2
+        slab 3 5 $xa $y1 $xb $y2
+        lassign [yr $ux1 $up] y1 y2
+        rect metal5 $xa $y1 $xb $y2
+        foreach xx [strips $d 1] { vcol 2 3 $xx {*}[yr $uv1 $uv2] }
+        lassign [yr $uv1 $uv2] y1 y2
+        rect metal3 [expr {$k eq "a" ? $xa : $ux - 0.7}] $y1 [expr {$k eq "a" ? $ux + 0.7 : $xb}] $y2
+        set yg [gatebar $d 0.5]
+        dict set G $k [list $yg [lindex $xs end]]
+    }
+    ptap $ux [Y $us] 0.6 $w
+    # VSSC: the gap's Metal3 joins both sources; A's out to the left on Metal3
+    lassign [yr $ua1 $ub2] y1 y2
+    rect metal3 [expr {$ux - 0.7}] $y1 [expr {$ux + 0.7}] $y2
+    lassign [yr $ub1 $ub2] y1 y2
+    rect metal3 $vssc $y1 [expr {$x + 1.0}] $y2
+    # resistors: RX A (odd), RX B (even), RG A, RG B
+    set x0 [expr {$x + 2 * $bgw + 2.6 + 1.6}]
+    set na [nseg $S(bg_rx_l) 1]; set nb [nseg $S(bg_rx_l) 0]
+    lassign [rchain ${name}_rxa $S(bg_rx_l) $na $x0 [expr {$H / 2.0}] -1] ea eb
+    toplate $ea [expr {$ux + $gcw / 2.0 - 0.6}]; toline $eb [dict get $lines bxg_band]
+    set x1 [expr {$x0 + $na * $S(r_pitch)}]
+    lassign [rchain ${name}_rxb $S(bg_rx_l) $nb $x1 [expr {$H / 2.0}] 1] ea eb
+    toplate $ea [expr {$ux + $gcw / 2.0 - 0.6}]; toline $eb [dict get $lines bxg_band]
+    set x2 [expr {$x1 + $nb * $S(r_pitch)}]
+    set hp [expr {$S(bg_rg_l) / 2.0 + 0.24}]
+    foreach k {a b} {
+        lassign [rchain ${name}_rg$k $S(bg_rg_l) 1 $x2 [expr {$H - 0.74 - $hp}] 1] ea eb
+        toline $ea [dict get $lines g_band]
+        lassign $eb gx gu; set gy [Y $gu]
+        lassign [dict get $G $k] yg xe
+        rect metal2 [expr {$gx - 0.1}] [expr {min($gy, $yg) - 0.16}] [expr {$gx + 0.1}] [expr {max($gy, $yg) + 0.16}]
+        rect metal2 $xe [expr {$yg - 0.16}] [expr {$gx + 0.1}] [expr {$yg + 0.16}]
+        set x2 [expr {$x2 + $S(r_pitch)}]
+    }
+    expr {$x2 - 0.5 - $x}
+}
+# a fixed ground column: XCGA toward DA, XCGB toward DB, their bottom plates joined on Metal5 (VSSC),
+# which goes on to the left to xv; returns its width
+proc fx {name x xv} {
+    global S H fwp
+    set ux [expr {$x + $fwp / 2.0}]
+    mim ${name}_a $S(bf_cw) $ux [expr {$fwp / 2.0}]
+    mim ${name}_b $S(bf_cw) $ux [expr {$H - $fwp / 2.0}]
+    lassign [yr [expr {$fwp - 1.0}] [expr {$H - $fwp + 1.0}]] y1 y2
+    rect metal5 [expr {$ux - $fwp / 2.0 + 0.6}] $y1 [expr {$ux + $fwp / 2.0 - 0.6}] $y2
+    lassign [yr [expr {$fwp + 0.2}] [expr {$H - $fwp - 0.2}]] y1 y2
+    rect metal5 $xv $y1 $ux $y2
+    expr {$fwp}
+}
+
+# the array: rows of floating units on a common centroid (pairs point-mirrored about the array's centre,
+# the bits with an odd count on the two middle slots), the fixed and ground columns at the left of the
+# two middle rows
+set bits {}; set nfu 0
+foreach {b n} $S(bp_bits) { lappend bits $b; incr nfu $n }
+set ncol $S(bp_cols); set nrow [expr {($nfu + $ncol - 1) / $ncol}]
+set slots {}
+for {set r 0} {$r < $nrow} {incr r} { for {set c 0} {$c < $ncol} {incr c} {
+    lappend slots [list [expr {hypot($r - ($nrow - 1) / 2.0, ($c - ($ncol - 1) / 2.0) * 0.8)}] $r $c]
+} }
+set left {}; set odd {}
+foreach {b n} $S(bp_bits) { dict set left $b [expr {$n / 2}]; if {$n % 2} { lappend odd $b } }
+set GRID {}
+foreach sl [lsort -real -index 0 $slots] {
+    lassign $sl - r c
+    if {[dict exists $GRID "$r $c"]} continue
+    set r2 [expr {$nrow - 1 - $r}]; set c2 [expr {$ncol - 1 - $c}]
+    if {[llength $odd] >= 2} {
+        dict set GRID "$r $c" [lindex $odd 0]; dict set GRID "$r2 $c2" [lindex $odd 1]; set odd [lrange $odd 2 end]; continue
+    }
+    set pick ""
+    foreach b $bits { if {[dict get $left $b] > 0 && ($pick eq "" || [dict get $left $b] > [dict get $left $pick])} { set pick $b } }
+    if {$pick eq ""} { if {[llength $odd]} { dict set GRID "$r $c" [lindex $odd 0]; set odd [lrange $odd 1 end] }; continue }
+    dict incr left $pick -1
+    dict set GRID "$r $c" $pick; dict set GRID "$r2 $c2" $pick
+}
+set na [nseg $S(bp_rx_l) 1]; set nb [nseg $S(bp_rx_l) 0]
+set wfu [expr {$cwp + 1.6 + ($na + $nb + 1) * $S(r_pitch) + 1.0}]
+set nag [nseg $S(bg_rx_l) 1]; set nbg [nseg $S(bg_rx_l) 0]
+set wgu [expr {2 * $bgw + 4.2 + ($nag + $nbg + 2) * $S(r_pitch) + 1.0}]
+set wfx [expr {$fwp + 2.0}]
+set lnets {g_band bx_band bxg_band}
+foreach b [lrange $bits 1 end] { lappend lnets g_$b bx_$b }
+set gl [expr {0.9 + 0.6 * [llength $lnets] + 0.3}]
+set gda 3.2
+set xa0 [expr {-$ncol * $wfu / 2.0}]; set xa1 [expr {-$xa0}]
+set xl [expr {$xa0 - $S(bg_n) / 2 * 0 - $wgu - $wfx}]
+set ya0 [expr {$ytop + 2.0}]
+set ROWY {}
+set y [expr {$ya0 + 3.0}]
+for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
+    dict set ROWY $r $y
+    set y [expr {$y + $H + (($r % 2) ? $gl : $gda)}]
+}
+set LINES {}
+for {set r 0} {$r < $nrow} {incr r 2} {
+    set yb [expr {[dict get $ROWY [expr {$r + 1}]] + $H}]
+    set j 0
+    foreach n $lnets {
+        set yl [expr {$yb + 0.9 + 0.6 * $j}]
+        dict set LINES $r $n $yl; dict set LINES [expr {$r + 1}] $n $yl
+        rect metal3 [expr {$xl - 30.0}] [expr {$yl - 0.15}] $xa1 [expr {$yl + 0.15}]
+        incr j
+    }
+}
+set ng 0; set nf 0
+for {set r 0} {$r < $nrow} {incr r} {
+    set C(flip) [expr {$r % 2}]; set C(y0) [dict get $ROWY $r]
+    for {set c 0} {$c < $ncol} {incr c} {
+        if {![dict exists $GRID "$r $c"]} continue
+        fu u${r}_$c [dict get $GRID "$r $c"] [expr {$xa0 + $c * $wfu + ($r % 2) * $S(r_pitch) / 2.0}] [dict get $LINES $r]
+    }
+    if {$r == $nrow / 2 - 1 || $r == $nrow / 2} {
+        set xf [expr {$xa0 - $wgu - $wfx}]
+        fx fx$r $xf [expr {$xf - 4.0}]
+        gu gu$r [expr {$xa0 - $wgu}] [dict get $LINES $r] [expr {$xf + $fwp / 2.0 - 3.5}]
+        # VSSC: the ground units' Metal3 onto the fixed column's Metal5
+        lassign [yr [expr {$S(bg_cw) + 1.2 + 1.4 + $S(bg_sw_w) / 2.0 + 0.9}] [expr {$H - $fwp + 0.9}]] y1 y2
+        if {$y2 > $y1 + 0.6} {
+            rect metal4 [expr {$xf + $fwp / 2.0 - 3.0}] $y1 [expr {$xf + $fwp / 2.0 + 3.0}] $y2
+            rect via3 [expr {$xf + $fwp / 2.0 - 2.8}] [expr {$y1 + 0.1}] [expr {$xf + $fwp / 2.0 + 2.8}] [expr {$y2 - 0.1}]
+            rect via4 [expr {$xf + $fwp / 2.0 - 2.8}] [expr {$y1 + 0.1}] [expr {$xf + $fwp / 2.0 + 2.8}] [expr {$y2 - 0.1}]
+        }
+        lappend VSSCY [Y [expr {$H / 2.0}]]
+    }
+}
+# straps: TopMetal1 over the MIMs' top plates and the gap, TopMetal2 over it (but where the other net's
+# bar crosses), TopVia2 in the gap
+set xsl [expr {$xa0 - $wgu - $wfx}]
+set wb2 [expr {$wbar / 2.0}]
+set bars [list DA $xbar DB [expr {-$xbar}]]
+set ys {}
+for {set r 0} {$r <= $nrow} {incr r} {
+    if {$r == 0} { set y1 [expr {[dict get $ROWY 0] + $H}]; set y2 [expr {$y1 + 3.0}] } elseif {$r == $nrow} {
+        set y2 [dict get $ROWY [expr {$nrow - 1}]]; set y1 [expr {$y2 - 3.0}] } else {
+        set y1 [expr {[dict get $ROWY $r] + $H}]; set y2 [dict get $ROWY [expr {$r - 1}]] }
+    set net [expr {$r % 2 ? "DB" : "DA"}]
+    set other [expr {$net eq "DA" ? "DB" : "DA"}]
+    set x1 [expr {($r == $nrow / 2) ? $xsl : $xa0}]
+    if {$r == $nrow / 2 - 1 || $r == $nrow / 2 + 1} { set x1 $xsl }
+    rect metal6 $x1 [expr {$y1 - 3.0}] $xa1 [expr {$y2 + 3.0}]
+    set xo [dict get $bars $other]
+    rect metal7 $x1 [expr {$y1 - 3.0}] [expr {$xo - $wb2 - 2.2}] [expr {$y2 + 3.0}]
+    rect metal7 [expr {$xo + $wb2 + 2.2}] [expr {$y1 - 3.0}] $xa1 [expr {$y2 + 3.0}]
+    foreach {xa xb} [list [expr {$x1 + 1.0}] [expr {$xo - $wb2 - 3.2}] [expr {$xo + $wb2 + 3.2}] [expr {$xa1 - 1.0}]] {
+        rect via6 $xa [expr {$y1 + 0.3}] $xb [expr {$y2 - 0.3}]
+    }
+    lappend ys $y2
+}
+set yatop [expr {[tcl::mathfunc::max {*}$ys] + 3.0}]
+foreach {net xb} $bars { rect metal7 [expr {$xb - $wb2}] $ytop [expr {$xb + $wb2}] $yatop }
+# VSSC's port: the fixed columns' Metal5 up to TopMetal2 at the array's left edge
+set xv [expr {$xsl - 4.0}]
+lassign [lsort -real $VSSCY] yv1 yv2
+dict set PORTXY VSSC [list [expr {$xv - 0.5}] [expr {($yv1 + $yv2) / 2.0}] metal5]
+rect metal5 [expr {$xv - 1.5}] [expr {$yv1 - 1.0}] [expr {$xv + 0.5}] [expr {$yv2 + 1.0}]
+foreach yv [list $yv1 $yv2] { rect metal5 [expr {$xv - 1.5}] [expr {$yv - $H / 2.0 + $fwp - 1.0}] [expr {$xsl + 1.0}] [expr {$yv + $H / 2.0 - $fwp + 1.0}] }
+# ---------------------------------------------------------------- bank drivers (both banks)
+# One row a bit, lower left at x y: N1 N2 [N3] P1 P2 [P3] (w from the table, L 0.13, one finger);
+# tracks (Metal3) below the row for the strips and ties: VSS VDD VM VL g bx [bxg]; above it for the
+# gates: in g. Returns {x_end {net y ...}}: the tracks' right ends go on to the spines.
+proc term2 {x y yt} {
+    rect metal2 [expr {$x - 0.1}] [expr {min($y, $yt) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $yt) + 0.15}]
+    box2 via2 $x $yt 0.2 0.2
+}
+proc drv {tag in g bx vm vl x y {bxg {}}} {
+    global S
+    set tn [list VSS VDD $vm $vl $g $bx]
+    if {$bxg ne ""} { lappend tn $bxg }
+    set ty {}; set k 0
+    foreach n $tn { dict set ty $n [expr {$y + 0.45 + 0.6 * $k}]; incr k }
+    set yb [expr {$y + 0.45 + 0.6 * $k + 1.0}]
+    set devs [list n1 n $S(drv_n1) $g $in VSS {} n2 n $S(drv_n2) $bx $g $vl {} p1 p $S(drv_p1) $g $in VDD VDD p2 p $S(drv_p2) $bx $g $vm $vm]
+    if {$bxg ne ""} { set devs [linsert $devs 14 n3 n $S(drv_n1) $bxg $g VSS {}]; lappend devs p3 p $S(drv_p1) $bxg $g VDD VDD }
+    set xx [expr {$x + 0.5}]
+    set gts {}; set top 0
+    foreach {k ty_ w dn gn sn bn} $devs {
+        if {$ty_ eq "p"} { set xx [expr {$xx + 3.2}] }
+        set d [mos ${tag}_$k [expr {$ty_ eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}] $w 0.13 1 [expr {$xx + 0.6}] [expr {$yb + $w / 2.0}]]
+        lassign [dict get $d strips] xd xs
+        set ye [expr {$yb + 0.2}]
+        term2 $xd $ye [dict get $ty $dn]; term2 $xs $ye [dict get $ty $sn]
+        set yg [gatebar $d 0.0]
+        lappend gts [list [expr {($xd + $xs) / 2.0}] $yg $gn]
+        set top [expr {max($top, $yg)}]
+        if {$bn ne ""} {
+            # n-well tie on the left
+            set x1 [dict get $d x1]
+            rect nwell [expr {$x1 - 2.0}] [dict get $d y1] [expr {$x1 + 0.3}] [dict get $d y2]
+            set rx [expr {$x1 - 1.0}]; set ry [expr {$yb + $w / 2.0}]
+            box2 nsubdiff $rx $ry 0.6 0.6; box2 nsubdiffcont $rx $ry 0.36 0.36
+            box2 metal1 $rx $ry 0.5 0.5; box2 via1 $rx $ry 0.28 0.28; box2 metal2 $rx $ry 0.38 0.5
+            term2 $rx $ry [dict get $ty $bn]
+        } elseif {$ty_ eq "n"} {
+            ptap [expr {[dict get $d x2] + 0.7}] [expr {$yb + $w / 2.0}] 0.6 [expr {max($w, 0.6)}]
+        }
+        set xx [expr {[dict get $d x2] + 1.6}]
+    }
+    set ya [expr {$top + 1.0}]
+    dict set ty $in.g [expr {$ya}]; dict set ty $g.g [expr {$ya + 0.6}]
+    foreach gt $gts {
+        lassign $gt gx gy gn
+        set yt [dict get $ty $gn.g]
+        rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.15}] [expr {$gx + 0.1}] [expr {$yt + 0.15}]
+        box2 via2 $gx $yt 0.2 0.2
+    }
+    foreach {n yt} $ty { rect metal3 [expr {$n in [list VSS VDD $vm $vl] ? $x - 4.6 : $x}] [expr {$yt - 0.15}] $xx [expr {$yt + 0.15}] }
+    list $xx $ty [expr {$ya + 1.2}]
+}
+# the primary bank's bit lines: a Metal4 spine a net at the array's left, on both bundles of lines;
+# its drivers in a column left of the spines (band's row with the ground units' driver), the rails VDD,
+# VSS, VM, VL on Metal4 left of them, the divider and the rails' MIMs beyond
+proc spines {nets x0 ys} {
+    set sx {}; set k 0
+    foreach n $nets {
+        set x [expr {$x0 - 0.8 * $k}]
+        set y1 [tcl::mathfunc::min {*}[dict get $ys $n]]; set y2 [tcl::mathfunc::max {*}[dict get $ys $n]]
+        rect metal4 [expr {$x - 0.2}] [expr {$y1 - 0.3}] [expr {$x + 0.2}] [expr {$y2 + 0.3}]
+        foreach y [dict get $ys $n] { box2 via3 $x $y 0.2 0.2 }
+        dict set sx $n $x; incr k
+    }
+    return $sx
+}
+proc rails {nets x0 y1 y2} {
+    set rx {}; set k 0
+    foreach n $nets { set x [expr {$x0 - 1.2 * $k}]; rect metal4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2; dict set rx $n $x; incr k }
+    return $rx
+}
+# a rail divider: resistors {name l a b} vertical at x, x - pitch ..., bottoms at y; ends on Metal3 to
+# the rails (Via3), MIMs {name w top} below them
+proc divider {res caps x y rx} {
+    foreach r $res {
+        lassign $r name l a b
+        gen $name rppd [list w 0.5 l $l] [expr {$x - 0.25}] [expr {$y - $l - 0.86}]
+        set yc [expr {$y - $l / 2.0 - 0.43}]
+        lappend ::EXTB [list [expr {$x - 0.43}] [expr {$yc - $l / 2.0 - 0.61}] [expr {$x + 0.43}] [expr {$yc + $l / 2.0 + 0.61}]]
+        foreach n [list $a $b] sg {1 -1} {
+            set ye [expr {$yc + $sg * ($l / 2.0 + 0.24)}]
+            box2 metal2 $x $ye 0.36 0.5
+            set xr [dict get $rx $n]
+            rect metal2 [expr {min($x, $xr) - 0.2}] [expr {$ye - 0.15}] [expr {max($x, $xr) + 0.2}] [expr {$ye + 0.15}]
+            vstack 2 4 $xr $ye
+        }
+        set x [expr {$x - $::S(r_pitch)}]
+        set y [expr {$y - 1.5}]
+    }
+    set x [expr {$x - 2.0}]
+    set yc [expr {$y - 1.0}]
+    foreach c $caps {
+        lassign $c name w top
+        set cw [expr {$w + 1.2}]
+        gen $name cap_cmim [list w $w l $w] [expr {$x - $cw}] [expr {$yc - $cw}]
+        # top plate: TopMetal1 -> TopVia1 -> Metal5 -> down to Metal3 -> rail; bottom plate (VSS) likewise
+        set cx [expr {$x - $cw / 2.0}]; set cy [expr {$yc - $cw / 2.0}]
+        foreach n [list $top VSS] sg {1 -1} {
+            set px [expr {$cx + $sg * ($cw / 2.0 + 1.5)}]
+            if {$n eq $top} {
+                rect metal6 $cx [expr {$cy - 0.82}] $px [expr {$cy + 0.82}]
+                vstack 3 6 $px $cy
+            } else {
+                rect metal5 $px [expr {$cy - 0.5}] $cx [expr {$cy + 0.5}]
+                vstack 3 5 $px $cy
+            }
+            set xr [dict get $rx $n]
+            rect metal3 [expr {min($px, $xr) - 0.2}] [expr {$cy - 0.25 + $sg * 1.5}] [expr {max($px, $xr) + 0.2}] [expr {$cy + 0.25 + $sg * 1.5}]
+            rect metal3 [expr {$px - 0.19}] [expr {$cy - 0.25}] [expr {$px + 0.19}] [expr {$cy + 0.25 + $sg * 1.5}]
+            box2 via3 $xr [expr {$cy + $sg * 1.5}] 0.2 0.2
+        }
+        set yc [expr {$yc - $cw - 6.0}]
+    }
+}
+set bys {}
+foreach r {0 2} { foreach n $lnets { dict lappend bys $n [dict get $LINES $r $n] } }
+set xsp [expr {$xsl - 8.0}]
+set ydr [expr {[dict get $LINES 2 [lindex $lnets end]] + 4.0}]
+set xdr [expr {$xsp - 0.8 * [llength $lnets] - 34.0}]
+set y $ydr
+set DRV {}
+foreach {b n} $S(bp_bits) {
+    lassign [drv bp$b [string toupper $b] g_$b bx_$b VMP VLP $xdr $y [expr {$b eq "band" ? "bxg_band" : ""}]] xe ty yn
+    foreach nn [concat g_$b bx_$b [expr {$b eq "band" ? "bxg_band" : ""}]] {
+        dict lappend bys $nn [dict get $ty $nn]
+        rect metal3 $xe [expr {[dict get $ty $nn] - 0.15}] [expr {$xsp + 0.3}] [expr {[dict get $ty $nn] + 0.15}]
+    }
+    dict lappend bys g_$b [dict get $ty g_$b.g]
+    rect metal3 $xe [expr {[dict get $ty g_$b.g] - 0.15}] [expr {$xsp + 0.3}] [expr {[dict get $ty g_$b.g] + 0.15}]
+    dict set DRV $b $ty
+    dict set PORTXY [string toupper $b] [list [expr {$xdr + 0.2}] [dict get $ty [string toupper $b].g] metal3]
+    set y $yn
+}
+spines $lnets $xsp $bys
+set yrb [expr {$ydr - 8.0 - max($S(bp_rvm1_l), $S(bp_rvm2_l), $S(bp_rvl_l), 2.0 * ($S(bp_cvm) + 7.2))}]
+set RX [rails {VSS VDD VMP VLP} [expr {$xdr - 0.6}] $yrb [expr {$y + 1.0}]]
+dict for {b ty} $DRV { foreach n {VSS VDD VMP VLP} { box2 via3 [dict get $RX $n] [dict get $ty $n] 0.2 0.2 } }
+# VSS: the rail on to the tail's VSS slab (Metal4, 2 um); VDD's port at its rail's foot
+set xr [dict get $RX VSS]
+rect metal4 [expr {$xr - 0.4}] [expr {$yvss - 1.5}] [expr {$xr + 1.0}] [expr {$yrb + 1.0}]
+rect metal4 [expr {$xr - 0.4}] [expr {$yvss - 1.5}] [expr {$mx1 + 5.0}] [expr {$yvss + 0.5}]
+dict set PORTXY VDD [list [dict get $RX VDD] [expr {$yrb + 1.0}] metal4]
+divider [list [list rvm1 $S(bp_rvm1_l) VDD VMP] [list rvm2 $S(bp_rvm2_l) VMP VLP] [list rvl $S(bp_rvl_l) VLP VSS]] \
+    [list [list cvm $S(bp_cvm) VMP] [list cvl $S(bp_cvl) VLP]] [expr {$xdr - 6.0}] [expr {$ydr - 3.0}] $RX
+
 # ---------------------------------------------------------------- labels and write
 set i 1
 foreach p $PORTS {
@@ -280,7 +730,36 @@ foreach p $PORTS {
     port use [expr {$p eq "VDD" ? "power" : ($p eq "VSS" ? "ground" : "signal")}]
     incr i
 }
+# ---------------------------------------------------------------- EXTBlock
+# Magic writes rppd without EXTBlock (111/0) (design failures 31): the rectangles go into a small GDS,
+# read back with 'gds readonly true' and placed in the top cell
+proc gds_rec {f type data} { puts -nonewline $f [binary format SS [expr {4 + [string length $data]}] $type]$data }
+proc gds_rects {file name layer rects} {
+    if {[string length $name] % 2} { append name "\0" }
+    set f [open $file wb]
+    set now [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+    gds_rec $f 0x0002 [binary format S 600]; gds_rec $f 0x0102 $now; gds_rec $f 0x0206 $name
+    gds_rec $f 0x0305 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A53]
+    gds_rec $f 0x0502 $now; gds_rec $f 0x0606 $name
+    foreach r $rects {
+        lassign [lmap v $r {expr {5 * round($v * 200.0)}}] x1 y1 x2 y2
+        gds_rec $f 0x0800 ""; gds_rec $f 0x0D02 [binary format S $layer]; gds_rec $f 0x0E02 [binary format S 0]
+        gds_rec $f 0x1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]
+        gds_rec $f 0x1100 ""
+    }
+    gds_rec $f 0x0700 ""; gds_rec $f 0x0400 ""
+    close $f
+}
 file mkdir build/gds build/mag
+gds readonly true
+foreach {lst cname layer} {EXTB core_extb 111} {
+    if {![llength [set ::$lst]]} continue
+    gds_rects build/gds/$cname.gds $cname $layer [set ::$lst]
+    gds read build/gds/$cname.gds
+    load $TOP
+    box 0 0 0 0
+    getcell $cname child 0 0 parent 0 0
+}
 select top cell
 puts "core.tcl: size [lmap v [box size] {expr {$v * 0.005}}] um"
 cd build/mag
