@@ -21,6 +21,11 @@ set S(gm_nf) 20;    set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_u) 10
 set S(mt_nf) 110;   set S(mt_w) 10;   set S(mt_l) 1;    set S(mt_u) 11
 set S(md_w) 4;      set S(md_l) 1
 set S(me_nf) 32;    set S(me_w) 10;   set S(me_l) 0.13
+set S(mcc_nf) 27;   set S(mcc_w) 10;  set S(mcc_l) 1
+set S(rf_l) 34;     set S(rf_b) 9;    set S(rn_l) 19;   set S(cn_w) 25.5; set S(cn_n) 2
+set S(cf_w) 30;     set S(cf_n) 48;   set S(cf_cols) 8
+# EN buffers: total widths (I2N 2 fingers, I2P 4, I3N 4, I3P 2)
+set S(i1n_w) 2;     set S(i1p_w) 4;   set S(i2n_w) 12;  set S(i2p_w) 24;  set S(i3n_w) 20; set S(i3p_w) 8
 # primary bank (cells/bank_pri.sp): units a bit; the unit's MIM side, switch (finger width, fingers,
 # length), bias resistors' lengths; the ground units (n a side, MIM, hv switch, resistors); the fixed
 # ground MIM (units a side, side); rails and drivers
@@ -719,6 +724,175 @@ dict set PORTXY VDD [list [dict get $RX VDD] [expr {$yrb + 1.0}] metal4]
 divider [list [list rvm1 $S(bp_rvm1_l) VDD VMP] [list rvm2 $S(bp_rvm2_l) VMP VLP] [list rvl $S(bp_rvl_l) VLP VSS]] \
     [list [list cvm $S(bp_cvm) VMP] [list cvl $S(bp_cvl) VLP]] [expr {$xdr - 6.0}] [expr {$ydr - 3.0}] $RX
 
+# ---------------------------------------------------------------- the tail's bias: MCC, RF, RN, CN, CF, EN buffers
+# below the VSS slab: MCC on the axis (its strips all ENB3, its gate NG); RF (rhigh, b bends drawn as b + 1
+# straight segments in series, design failures 39) and RN right of the mirror; NG down the right side
+set ymc [expr {$yvss - 9.0 - $S(mcc_w) / 2.0}]
+set MCC [mos mcc sg13_lv_nmos $S(mcc_w) $S(mcc_l) $S(mcc_nf) 0.0 $ymc]
+set xs [dict get $MCC strips]
+foreach x $xs { vcol 2 3 $x [expr {$ymc - $S(mcc_w) / 2.0 + 0.3}] [expr {$ymc - 0.5}] }
+rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$ymc - $S(mcc_w) / 2.0 + 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$ymc - 0.4}]
+foreach sg {-1 1} { ptap [expr {$sg * ([lindex $xs end] + 1.5)}] $ymc 0.8 $S(mcc_w) }
+set ymg [gatebar $MCC 0.4]
+# NG: the mirror's gate line out to the right, down past the row to MCC's gate and on to RF and CF
+set xng [expr {$mx2 + 3.0}]
+rect metal2 [expr {$mx2 - 1.0}] [expr {$yng - 0.16}] [expr {$xng + 0.2}] [expr {$yng + 0.16}]
+set ycf [expr {min($ymc - $S(mcc_w) / 2.0 - 8.0, $yvss - 12.0 - max($S(rf_l), $S(cn_n) * ($S(cn_w) + 3.2)))}]
+rect metal2 [expr {$xng - 0.2}] [expr {$ycf - 2.0}] [expr {$xng + 0.2}] [expr {$yng + 0.16}]
+rect metal2 [lindex $xs end] [expr {$ymg - 0.16}] [expr {$xng + 0.2}] [expr {$ymg + 0.16}]
+# RF: segments right of the NG line, IBIAS at the first one's top, NG at the last one's
+set nrf [expr {$S(rf_b) + 1}]
+set yrt [expr {$yvss - 6.0}]
+set xr0 [expr {$xng + 3.0}]
+set NSD {}
+for {set k 0} {$k < $nrf} {incr k} {
+    set x [expr {$xr0 + $k * $S(r_pitch)}]
+    gen rf$k rhigh [list w 0.5 l $S(rf_l)] [expr {$x - 0.25}] [expr {$yrt - $S(rf_l) - 0.86}]
+    set yc [expr {$yrt - $S(rf_l) / 2.0 - 0.43}]
+    lappend EXTB [list [expr {$x - 0.43}] [expr {$yc - $S(rf_l) / 2.0 - 0.61}] [expr {$x + 0.43}] [expr {$yc + $S(rf_l) / 2.0 + 0.61}]]
+    lappend NSD [list [expr {$x - 0.45}] [expr {$yc - $S(rf_l) / 2.0}] [expr {$x + 0.45}] [expr {$yc + $S(rf_l) / 2.0}]]
+    foreach sg {-1 1} { box2 metal2 $x [expr {$yc + $sg * ($S(rf_l) / 2.0 + 0.24)}] 0.36 0.5 }
+    if {$k < $nrf - 1} {
+        set yj [expr {$yc + (($k % 2) ? 1 : -1) * ($S(rf_l) / 2.0 + 0.24)}]
+        rect metal1 [expr {$x - 0.23}] [expr {$yj - 0.145}] [expr {$x + $S(r_pitch) + 0.23}] [expr {$yj + 0.145}]
+    }
+}
+set yrtop [expr {$yrt - 0.19}]
+set xrl [expr {$xr0 + ($nrf - 1) * $S(r_pitch)}]
+# IBIAS: MD's line over to RF's first segment and RN; NG from RF's last segment back to the NG line
+rect metal2 [expr {[lindex $mdx 0] - 0.1}] [expr {$yvss - 4.66}] [expr {[lindex $mdx 0] + 0.1}] [expr {$yvss - 3.9}]
+rect metal2 [expr {[lindex $mdx 0] - 0.1}] [expr {$yvss - 4.66}] [expr {$xng - 1.0}] [expr {$yvss - 4.34}]
+vstack 2 3 [expr {$xng - 1.0}] [expr {$yvss - 4.5}]
+rect metal3 [expr {$xng - 1.2}] [expr {$yvss - 4.7}] [expr {$xr0 + 0.2}] [expr {$yvss - 4.3}]
+vstack 2 3 $xr0 [expr {$yvss - 4.5}]
+rect metal2 [expr {$xr0 - 0.1}] [expr {$yvss - 4.6}] [expr {$xr0 + 0.1}] $yrtop
+set ynr [expr {$yrtop + 0.45}]
+rect metal2 [expr {$xrl - 0.1}] $yrtop [expr {$xrl + 0.1}] [expr {$ynr + 0.16}]
+vstack 2 3 $xrl $ynr
+rect metal3 [expr {$xng - 0.2}] [expr {$ynr - 0.2}] [expr {$xrl + 0.2}] [expr {$ynr + 0.2}]
+vstack 2 3 $xng $ynr
+# RN (IBIAS to NB) and CN (NB to VSS) right of RF
+set xrn [expr {$xrl + 3.0}]
+gen rn rppd [list w 0.5 l $S(rn_l)] [expr {$xrn - 0.25}] [expr {$yrt - $S(rn_l) - 0.86}]
+set yc [expr {$yrt - $S(rn_l) / 2.0 - 0.43}]
+lappend EXTB [list [expr {$xrn - 0.43}] [expr {$yc - $S(rn_l) / 2.0 - 0.61}] [expr {$xrn + 0.43}] [expr {$yc + $S(rn_l) / 2.0 + 0.61}]]
+foreach sg {-1 1} { box2 metal2 $xrn [expr {$yc + $sg * ($S(rn_l) / 2.0 + 0.24)}] 0.36 0.5 }
+rect metal3 [expr {$xr0 - 0.2}] [expr {$yvss - 4.7}] [expr {$xrn + 0.2}] [expr {$yvss - 4.3}]
+vstack 2 3 $xrn [expr {$yvss - 4.5}]
+rect metal2 [expr {$xrn - 0.1}] [expr {$yvss - 4.6}] [expr {$xrn + 0.1}] $yrtop
+set ynb [expr {$yc - $S(rn_l) / 2.0 - 0.24}]
+set cnw [expr {$S(cn_w) + 1.2}]
+for {set k 0} {$k < $S(cn_n)} {incr k} {
+    set cx [expr {$xrn + 4.0 + $cnw / 2.0}]; set cy [expr {$yrt - $cnw / 2.0 - $k * ($cnw + 2.0)}]
+    gen cn$k cap_cmim [list w $S(cn_w) l $S(cn_w)] [expr {$cx - $cnw / 2.0}] [expr {$cy - $cnw / 2.0}]
+}
+# CN's top plates (NB) joined on TopMetal1 at the left, down to RN's foot; bottom plates (VSS) on Metal5
+set cx [expr {$xrn + 4.0 + $cnw / 2.0}]
+set cyb [expr {$yrt - $cnw / 2.0 - ($S(cn_n) - 1) * ($cnw + 2.0)}]
+rect metal6 [expr {$cx - 6.0}] $cyb [expr {$cx + 6.0}] [expr {$yrt - $cnw / 2.0}]
+rect metal5 [expr {$cx + $cnw / 2.0 - 3.0}] [expr {$cyb - 2.0}] [expr {$cx + $cnw / 2.0 + 3.0}] [expr {$yrt - 1.0}]
+set xnb [expr {$xrn + 2.0}]
+vstack 2 6 $xnb $ynb
+rect metal2 [expr {$xrn - 0.1}] [expr {$ynb - 0.15}] $xnb [expr {$ynb + 0.15}]
+rect metal6 [expr {$xnb - 0.82}] [expr {$ynb - 0.82}] $cx [expr {$ynb + 0.82}]
+# CN's VSS: its bottom plates' Metal5 up and over to the VSS slab
+rect metal5 [expr {$mx2 - 3.0}] [expr {$yvss - 1.8}] [expr {$cx + $cnw / 2.0 + 3.0}] [expr {$yvss - 0.2}]
+rect metal5 [expr {$cx + $cnw / 2.0 - 3.0}] [expr {$yvss - 1.8}] [expr {$cx + $cnw / 2.0 + 3.0}] [expr {$yrt - 1.0}]
+dict set PORTXY NB [list $cx [expr {$yrt - $cnw / 2.0}] metal6]
+# CF: units in rows under everything; top plates (NG) on TopMetal1 strips a row, joined at the right to
+# the NG line; bottom plates (VSS) on Metal5 bridges, joined to the VSS slab by a Metal5 strap at the left
+set cfw [expr {$S(cf_w) + 1.2}]; set cfp [expr {$cfw + 2.0}]
+set ncf $S(cf_cols); set nrw [expr {($S(cf_n) + $ncf - 1) / $ncf}]
+set cfx0 [expr {-($ncf * $cfp - 2.0) / 2.0}]
+set k 0
+for {set r 0} {$r < $nrw} {incr r} {
+    set cy [expr {$ycf - $cfw / 2.0 - $r * $cfp}]
+    for {set c 0} {$c < $ncf && $k < $S(cf_n)} {incr c; incr k} {
+        gen cf$k cap_cmim [list w $S(cf_w) l $S(cf_w)] [expr {$cfx0 + $c * $cfp}] [expr {$cy - $cfw / 2.0}]
+        if {$c > 0} { rect metal5 [expr {$cfx0 + $c * $cfp - 2.2}] [expr {$cy - 3.0}] [expr {$cfx0 + $c * $cfp + 0.2}] [expr {$cy + 3.0}] }
+    }
+    rect metal6 $cfx0 [expr {$cy - 5.0}] [expr {$cfx0 + $ncf * $cfp + 2.0}] [expr {$cy + 5.0}]
+    if {$r > 0} { rect metal5 [expr {$cfx0 + 2.0}] [expr {$cy + $cfw / 2.0 - 0.2}] [expr {$cfx0 + 8.0}] [expr {$cy + $cfp - $cfw / 2.0 + 0.2}] }
+}
+set cfx1 [expr {$cfx0 + $ncf * $cfp}]
+set cfyb [expr {$ycf - $cfw / 2.0 - ($nrw - 1) * $cfp}]
+rect metal6 $cfx1 [expr {$cfyb - 5.0}] [expr {$cfx1 + 4.0}] [expr {$ycf - $cfw / 2.0 + 5.0}]
+rect metal2 [expr {$xng - 0.2}] [expr {$ycf - 2.0}] [expr {$cfx1 + 2.0}] [expr {$ycf - 1.6}]
+vstack 2 6 [expr {$cfx1 + 2.0}] [expr {$ycf - 1.8}]
+rect metal6 [expr {$cfx1 + 1.0}] [expr {$ycf - 2.5}] [expr {$cfx1 + 4.0}] [expr {$ycf - $cfw / 2.0 + 5.0}]
+# CF's VSS: Metal5 from its top-left unit up to the VSS route (Metal4) at yvss
+set xcv [expr {$cfx0 + 4.0}]
+rect metal5 [expr {$xcv - 2.0}] [expr {$ycf - 3.0}] [expr {$xcv + 2.0}] [expr {$yvss + 0.3}]
+rect via4 [expr {$xcv - 1.8}] [expr {$yvss - 1.3}] [expr {$xcv + 1.8}] [expr {$yvss + 0.3}]
+# EN buffers, left of the mirror: a row of {name type finger-width fingers D G S B}, tracks (Metal3) below
+# for the strips and ties, above for the gates
+proc brow {devs below above x y} {
+    set ty {}; set k 0
+    foreach n $below { dict set ty $n [expr {$y + 0.45 + 0.6 * $k}]; incr k }
+    set yb [expr {$y + 0.45 + 0.6 * $k + 1.0}]
+    set xx [expr {$x + 0.5}]; set top 0; set gts {}
+    foreach {name ty_ w nf dn gn sn bn} $devs {
+        if {$ty_ eq "p"} { set xx [expr {$xx + 3.2}] }
+        set wc [expr {$nf * 0.51 + 0.54}]
+        set d [mos $name [expr {$ty_ eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}] $w 0.13 $nf [expr {$xx + $wc / 2.0}] [expr {$yb + $w / 2.0}]]
+        set i 0
+        foreach xs [dict get $d strips] { term2 $xs [expr {$yb + 0.2}] [dict get $ty [expr {$i % 2 ? $sn : $dn}]]; incr i }
+        set yg [gatebar $d 0.0]
+        set xs [dict get $d strips]
+        lappend gts [list [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $yg $gn]
+        set top [expr {max($top, $yg)}]
+        if {$bn ne ""} {
+            set x1 [dict get $d x1]
+            rect nwell [expr {$x1 - 2.0}] [dict get $d y1] [expr {$x1 + 0.3}] [dict get $d y2]
+            set rx [expr {$x1 - 1.0}]; set ry [expr {$yb + $w / 2.0}]
+            box2 nsubdiff $rx $ry 0.6 0.6; box2 nsubdiffcont $rx $ry 0.36 0.36
+            box2 metal1 $rx $ry 0.5 0.5; box2 via1 $rx $ry 0.28 0.28; box2 metal2 $rx $ry 0.38 0.5
+            term2 $rx $ry [dict get $ty $bn]
+        } else { ptap [expr {[dict get $d x2] + 0.7}] [expr {$yb + $w / 2.0}] 0.6 $w }
+        set xx [expr {[dict get $d x2] + 1.6}]
+    }
+    set k 0
+    foreach n $above { dict set ty $n.g [expr {$top + 1.0 + 0.6 * $k}]; incr k }
+    foreach gt $gts {
+        lassign $gt gx gy gn
+        set yt [dict get $ty $gn.g]
+        rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.15}] [expr {$gx + 0.1}] [expr {$yt + 0.15}]
+        box2 via2 $gx $yt 0.2 0.2
+    }
+    foreach {n yt} $ty { rect metal3 $x [expr {$yt - 0.15}] $xx [expr {$yt + 0.15}] }
+    list $xx $ty
+}
+set xb0 [expr {$mx1 - 60.0}]
+lassign [brow [list i1n n $S(i1n_w) 1 ENB1 EN VSS {} i2n n [expr {$S(i2n_w) / 2.0}] 2 ENB2 ENB1 VSS {} \
+    i3n n [expr {$S(i3n_w) / 4.0}] 4 ENB3 EN VSS {} i1p p $S(i1p_w) 1 ENB1 EN VDD VDD \
+    i2p p [expr {$S(i2p_w) / 4.0}] 4 ENB2 ENB1 VDD VDD i3p p [expr {$S(i3p_w) / 2.0}] 2 ENB3 EN VDD VDD] \
+    {VSS VDD ENB1 ENB2 ENB3} {EN ENB1} $xb0 [expr {$ymt - 8.0}]] xbe bty
+# ENB1: its drains' track and its gates' track joined at the row's end (Metal4)
+set yb1 [dict get $bty ENB1]; set yg1 [dict get $bty ENB1.g]
+rect metal3 [expr {$xbe - 0.4}] [expr {$yb1 - 0.15}] [expr {$xbe + 1.0}] [expr {$yb1 + 0.15}]
+rect metal3 [expr {$xbe - 0.4}] [expr {$yg1 - 0.15}] [expr {$xbe + 1.0}] [expr {$yg1 + 0.15}]
+box2 via3 [expr {$xbe + 0.8}] $yb1 0.2 0.2; box2 via3 [expr {$xbe + 0.8}] $yg1 0.2 0.2
+rect metal4 [expr {$xbe + 0.6}] [expr {$yb1 - 0.2}] [expr {$xbe + 1.0}] [expr {$yg1 + 0.2}]
+# ENB2 up to ME's gate bar (Metal2), ENB3 down to MCC's strips (Metal3)
+set y2 [dict get $bty ENB2]
+rect metal3 $xbe [expr {$y2 - 0.15}] [expr {$xbe + 3.3}] [expr {$y2 + 0.15}]
+box2 via2 [expr {$xbe + 3.0}] $y2 0.2 0.2
+rect metal2 [expr {$xbe + 2.9}] [expr {$y2 - 0.15}] [expr {$xbe + 3.1}] [expr {$yenb + 0.16}]
+rect metal2 [expr {$xbe + 2.9}] [expr {$yenb - 0.16}] [expr {[lindex [dict get $ME strips] 0] - 1.0}] [expr {$yenb + 0.16}]
+set y3 [dict get $bty ENB3]
+rect metal3 $xbe [expr {$y3 - 0.15}] [expr {$xbe + 5.0}] [expr {$y3 + 0.15}]
+rect metal3 [expr {$xbe + 4.7}] [expr {$ymc - 2.7}] [expr {$xbe + 5.0}] [expr {$y3 + 0.15}]
+rect metal3 [expr {$xbe + 4.7}] [expr {$ymc - 2.7}] [expr {[lindex [dict get $MCC strips] 0]}] [expr {$ymc - 2.3}]
+dict set PORTXY EN [list [expr {$xb0 + 0.2}] [dict get $bty EN.g] metal3]
+# VDD and VSS: the tracks out to the primary bank's VDD rail and the VSS route (Metal4)
+foreach n {VDD VSS} {
+    set xr [expr {$n eq "VSS" ? [dict get $RX VSS] + 0.3 : [dict get $RX VDD]}]
+    rect metal3 [expr {$xr - 0.3}] [expr {[dict get $bty $n] - 0.15}] $xb0 [expr {[dict get $bty $n] + 0.15}]
+    box2 via3 $xr [dict get $bty $n] 0.2 0.2
+}
+set xr [dict get $RX VDD]
+rect metal4 [expr {$xr - 0.4}] [expr {$ymt - 10.0}] [expr {$xr + 0.4}] $yrb
+
 # ---------------------------------------------------------------- labels and write
 set i 1
 foreach p $PORTS {
@@ -752,7 +926,7 @@ proc gds_rects {file name layer rects} {
 }
 file mkdir build/gds build/mag
 gds readonly true
-foreach {lst cname layer} {EXTB core_extb 111} {
+foreach {lst cname layer} {EXTB core_extb 111 NSD core_nsd 7} {
     if {![llength [set ::$lst]]} continue
     gds_rects build/gds/$cname.gds $cname $layer [set ::$lst]
     gds read build/gds/$cname.gds
