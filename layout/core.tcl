@@ -37,6 +37,13 @@ set S(bg_rg_l) 19.2; set S(bg_rx_l) 96
 set S(bf_n) 2;      set S(bf_cw) 15.7
 set S(bp_rvm1_l) 77; set S(bp_rvm2_l) 61.6; set S(bp_rvl_l) 15.4; set S(bp_cvm) 18.3; set S(bp_cvl) 18.3
 set S(drv_p1) 2;    set S(drv_n1) 1;    set S(drv_p2) 2;    set S(drv_n2) 1   ;# both banks' drivers
+# secondary bank (cells/bank_sec.sp): units a bit, Ca, Cs, switch (finger width, fingers, length),
+# resistors, rails; units a row of its array
+set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
+set S(bs_ca) 2.9;   set S(bs_cs) 2.31;  set S(bs_sw_w) 4;  set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13
+set S(bs_rg_l) 96;  set S(bs_rx_l) 96
+set S(bs_rvm1_l) 77; set S(bs_rvm2_l) 51; set S(bs_rvl_l) 25.8; set S(bs_cvm) 10; set S(bs_cvl) 10
+set S(bs_cols) 5
 set S(bp_cols) 5                       ;# floating units a row of the array (rows: units / cols)
 # resistors: segments (rppd, w 0.5) at this pitch, none longer than the column allows
 set S(r_pitch) 2.1
@@ -256,7 +263,7 @@ set ygb 0.0
 dict for {i d} $GM { set ygb [gatebar $d 0.2] }
 set yga [expr {$ygb + 1.0 + $S(gstrap) / 2.0}]
 set ygg [expr {$yga + $S(gstrap) + 1.0}]
-foreach net {GA GB} y [list $yga $ygg] sgn {-1 1} {
+foreach net {GA GB} y [list $yga $ygg] sgn {1 1} {
     set xs {}
     dict for {i d} $GM { if {[dict get $GMS $i] eq [string index $net 1]} { lappend xs [expr {([dict get $d x1] + [dict get $d x2]) / 2.0}] } }
     foreach x $xs {
@@ -669,7 +676,7 @@ proc divider {res caps x y rx} {
         set y [expr {$y - 1.5}]
     }
     set x [expr {$x - 2.0}]
-    set yc [expr {$y - 1.0}]
+    set yc [expr {$y - 3.0}]
     foreach c $caps {
         lassign $c name w top
         set cw [expr {$w + 1.2}]
@@ -892,6 +899,194 @@ foreach n {VDD VSS} {
 }
 set xr [dict get $RX VDD]
 rect metal4 [expr {$xr - 0.4}] [expr {$ymt - 10.0}] [expr {$xr + 0.4}] $yrb
+
+# ---------------------------------------------------------------- the secondary (gate) bank
+# As the primary bank, right of it: each unit a column, u from its GA end: GA's MIM Ca, the switch with
+# Cs beside it (na toward GA, nb toward GB on Metal5), GB's Ca; resistors beside; rows alternate; GA's
+# and GB's TopMetal2 bars at the array's left, fed by the gm pair's gate straps
+proc ccgrid {bitcounts nrow ncol} {
+    set bits {}; foreach {b n} $bitcounts { lappend bits $b }
+    set slots {}
+    for {set r 0} {$r < $nrow} {incr r} { for {set c 0} {$c < $ncol} {incr c} {
+        lappend slots [list [expr {hypot($r - ($nrow - 1) / 2.0, ($c - ($ncol - 1) / 2.0) * 0.8)}] $r $c]
+    } }
+    set left {}; set odd {}
+    foreach {b n} $bitcounts { dict set left $b [expr {$n / 2}]; if {$n % 2} { lappend odd $b } }
+    set grid {}
+    foreach sl [lsort -real -index 0 $slots] {
+        lassign $sl - r c
+        if {[dict exists $grid "$r $c"]} continue
+        set r2 [expr {$nrow - 1 - $r}]; set c2 [expr {$ncol - 1 - $c}]
+        if {$r == $r2 && $c == $c2} { if {[llength $odd]} { dict set grid "$r $c" [lindex $odd 0]; set odd [lrange $odd 1 end] }; continue }
+        if {[llength $odd] >= 2} { dict set grid "$r $c" [lindex $odd 0]; dict set grid "$r2 $c2" [lindex $odd 1]; set odd [lrange $odd 2 end]; continue }
+        set pick ""
+        foreach b $bits { if {[dict get $left $b] > 0 && ($pick eq "" || [dict get $left $b] > [dict get $left $pick])} { set pick $b } }
+        if {$pick eq ""} { if {[llength $odd]} { dict set grid "$r $c" [lindex $odd 0]; set odd [lrange $odd 1 end] }; continue }
+        dict incr left $pick -1
+        dict set grid "$r $c" $pick; dict set grid "$r2 $c2" $pick
+    }
+    return $grid
+}
+set cas [expr {$S(bs_ca) + 1.2}]; set css [expr {$S(bs_cs) + 1.2}]
+set swsw [expr {$S(bs_sw_nf) * 0.51 + 0.54}]
+set cws [expr {max($cas, 1.6 + $swsw + 1.0 + $css)}]
+proc su {name b x lines} {
+    global S H C cas css swsw cws
+    set ux [expr {$x + $cws / 2.0}]
+    set w $S(bs_sw_w)
+    mim ${name}_ca $S(bs_ca) $ux [expr {$cas / 2.0}]
+    mim ${name}_cb $S(bs_ca) $ux [expr {$H - $cas / 2.0}]
+    set us [expr {$H / 2.0}]
+    set xsw [expr {$x + 1.6 + $swsw / 2.0}]
+    set par [list viadrn [lindex {-20 +20} $C(flip)] viasrc [lindex {+20 -20} $C(flip)] topc $C(flip) botc [expr {!$C(flip)}]]
+    set d [mos ${name}_sw sg13_lv_nmos $w $S(bs_sw_l) $S(bs_sw_nf) $xsw [Y $us] $par]
+    swnode $d 0 [expr {$us - $w / 2.0 + 0.15}] [expr {$us - 0.3 * $w - 0.05}] [expr {$cas - 0.6}]
+    swnode $d 1 [expr {$us + 0.3 * $w + 0.05}] [expr {$us + $w / 2.0 - 0.15}] [expr {$H - $cas + 0.6}]
+    set yg [gatebar $d 0.3]
+    ptap [expr {$x + 0.6}] [Y $us] 0.6 $w
+    # Cs beside the switch: bottom plate (nb) onto nb's Metal5, top plate (na) on TopMetal1 to na's Metal5
+    set xc [expr {$x + 1.6 + $swsw + 1.0 + $css / 2.0}]
+    mim ${name}_cs $S(bs_cs) $xc $us
+    set xs [dict get $d strips]
+    lassign [yr [expr {$us + 0.3 * $w}] [expr {$us + $css / 2.0 - 0.2}]] y1 y2
+    rect metal5 [expr {[lindex $xs end] + 0.3}] $y1 $xc $y2
+    set yv [Y [expr {$us - $w / 2.0 - 1.6}]]
+    box2 metal5 $xsw $yv 0.82 0.82; box2 via5 $xsw $yv 0.62 0.62
+    rect metal6 [expr {$xsw - 0.82}] [expr {min($yv, [Y $us]) - 0.82}] [expr {$xc + 0.5}] [expr {max($yv, [Y $us]) + 0.82}]
+    set x0 [expr {$x + $cws + 1.6}]
+    set na [nseg $S(bs_rx_l) 1]; set nb [nseg $S(bs_rx_l) 0]; set ng [nseg $S(bs_rg_l) 0]
+    lassign [rchain ${name}_ra $S(bs_rx_l) $na $x0 [expr {$H / 2.0}] -1] ea eb
+    toplate $ea [expr {$ux + $cas / 2.0 - 0.6}]; toline $eb [dict get $lines bn_$b]
+    set x1 [expr {$x0 + $na * $S(r_pitch)}]
+    lassign [rchain ${name}_rb $S(bs_rx_l) $nb $x1 [expr {$H / 2.0}] 1] ea eb
+    toplate $ea [expr {$ux + $cas / 2.0 - 0.6}]; toline $eb [dict get $lines bn_$b]
+    lassign [yr [lindex $ea 1] [expr {$H - $cas + 1.0}]] y1 y2
+    rect metal5 [expr {$ux + $cas / 2.0 - 1.1}] [expr {$y1 - 0.25}] [expr {$ux + $cas / 2.0 - 0.6}] [expr {$y2 + 0.25}]
+    set x2 [expr {$x1 + $nb * $S(r_pitch)}]
+    lassign [rchain ${name}_rg $S(bs_rg_l) $ng $x2 [expr {$H / 2.0 + 1.0}] 1] ea eb
+    toline $ea [dict get $lines g_$b]
+    lassign $eb gx gu
+    set gx [expr {$x2 + ($ng - 1) * $S(r_pitch)}]
+    set gy [Y $gu]
+    rect metal2 [expr {$gx - 0.1}] [expr {min($gy, $yg) - 0.16}] [expr {$gx + 0.1}] [expr {max($gy, $yg) + 0.16}]
+    rect metal2 [lindex $xs end] [expr {$yg - 0.16}] [expr {$gx + 0.1}] [expr {$yg + 0.16}]
+}
+set fbits {}; set nsu 0
+foreach {b n} $S(bs_bits) { lappend fbits $b; incr nsu $n }
+set fcol $S(bs_cols); set frow [expr {($nsu + $fcol - 1) / $fcol}]
+set FGRID [ccgrid $S(bs_bits) $frow $fcol]
+set nas [nseg $S(bs_rx_l) 1]; set nbs [nseg $S(bs_rx_l) 0]; set ngs [nseg $S(bs_rg_l) 0]
+set wsu [expr {$cws + 1.6 + ($nas + $nbs + $ngs) * $S(r_pitch) + 1.0}]
+set flnets {}
+foreach b $fbits { lappend flnets g_$b bn_$b }
+set gls [expr {0.9 + 0.6 * [llength $flnets] + 0.3}]
+# bars: GA's and GB's TopMetal2 at the array's left; the array above the mirror's row
+set wgb 4.0
+set xgab [expr {$mx2 + 16.0}]; set xgbb [expr {$xgab + $wgb + 2.2}]
+set xf0 [expr {$xgbb + $wgb / 2.0 + 4.0}]; set xf1 [expr {$xf0 + $fcol * $wsu}]
+set FROWY {}
+set y [expr {$ygg + 6.0 + $gls + 3.0}]
+for {set r [expr {$frow - 1}]} {$r >= 0} {incr r -1} {
+    dict set FROWY $r $y
+    set y [expr {$y + $H + (($r % 2) ? $gls : $gda)}]
+}
+# lines: between rows 0 and 1, 2 and 3 ...; an odd last row's under it
+set FLINES {}
+for {set r 0} {$r < $frow} {incr r 2} {
+    if {$r + 1 < $frow} { set yb [expr {[dict get $FROWY [expr {$r + 1}]] + $H}] } else { set yb [expr {[dict get $FROWY $r] - $gls}] }
+    set j 0
+    foreach n $flnets {
+        set yl [expr {$yb + 0.9 + 0.6 * $j}]
+        dict set FLINES $r $n $yl; if {$r + 1 < $frow} { dict set FLINES [expr {$r + 1}] $n $yl }
+        rect metal3 $xf0 [expr {$yl - 0.15}] [expr {$xf1 + 20.0}] [expr {$yl + 0.15}]
+        incr j
+    }
+}
+for {set r 0} {$r < $frow} {incr r} {
+    set C(flip) [expr {$r % 2}]; set C(y0) [dict get $FROWY $r]
+    for {set c 0} {$c < $fcol} {incr c} {
+        if {![dict exists $FGRID "$r $c"]} continue
+        su s${r}_$c [dict get $FGRID "$r $c"] [expr {$xf0 + $c * $wsu + ($r % 2) * $S(r_pitch) / 2.0}] [dict get $FLINES $r]
+    }
+}
+set fbars [list GA $xgab GB $xgbb]
+set ys {}
+for {set r 0} {$r <= $frow} {incr r} {
+    if {$r == 0} { set y1 [expr {[dict get $FROWY 0] + $H}]; set y2 [expr {$y1 + 3.0}] } elseif {$r == $frow} {
+        set y2 [dict get $FROWY [expr {$frow - 1}]]; set y1 [expr {$y2 - ($frow % 2 ? $gls : 3.0)}] } else {
+        set y1 [expr {[dict get $FROWY $r] + $H}]; set y2 [dict get $FROWY [expr {$r - 1}]] }
+    set net [expr {$r % 2 ? "GB" : "GA"}]
+    set xo [dict get $fbars [expr {$net eq "GA" ? "GB" : "GA"}]]
+    set xme [dict get $fbars $net]
+    set x1 [expr {$xme - $wgb / 2.0}]
+    rect metal6 $x1 [expr {$y1 - 3.0}] $xf1 [expr {$y2 + 3.0}]
+    if {$net eq "GB"} {
+        rect metal7 $x1 [expr {$y1 - 3.0}] $xf1 [expr {$y2 + 3.0}]
+        rect via6 [expr {$x1 + 0.5}] [expr {$y1 + 0.3}] [expr {$xf1 - 1.0}] [expr {$y2 - 0.3}]
+    } else {
+        rect metal7 $x1 [expr {$y1 - 3.0}] [expr {$xo - $wgb / 2.0 - 2.2}] [expr {$y2 + 3.0}]
+        rect metal7 [expr {$xo + $wgb / 2.0 + 2.2}] [expr {$y1 - 3.0}] $xf1 [expr {$y2 + 3.0}]
+        rect via6 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$xo - $wgb / 2.0 - 2.5}] [expr {$y2 - 0.3}]
+        rect via6 [expr {$xo + $wgb / 2.0 + 2.5}] [expr {$y1 + 0.3}] [expr {$xf1 - 1.0}] [expr {$y2 - 0.3}]
+    }
+    lappend ys [expr {$y1 - 3.0}] [expr {$y2 + 3.0}]
+}
+# the bars from the gm pair's gate straps (Metal3, Metal4, out to the bars) to the top strap
+set fyt [tcl::mathfunc::max {*}$ys]
+foreach net {GA GB} yg [list $yga $ygg] {
+    set xb [dict get $fbars $net]
+    rect metal7 [expr {$xb - $wgb / 2.0}] [expr {$yg - 2.0}] [expr {$xb + $wgb / 2.0}] $fyt
+    slab 3 4 $gmx2 [expr {$yg - $S(gstrap) / 2.0}] [expr {$xb + 1.0}] [expr {$yg + $S(gstrap) / 2.0}]
+    rect via3 [expr {$xb - 1.0}] [expr {$yg - $S(gstrap) / 2.0 + 0.1}] [expr {$xb + 0.8}] [expr {$yg + $S(gstrap) / 2.0 - 0.1}]
+    box2 metal5 $xb $yg 1.9 [expr {$S(gstrap)}]
+    rect via4 [expr {$xb - 0.8}] [expr {$yg - $S(gstrap) / 2.0 + 0.1}] [expr {$xb + 0.8}] [expr {$yg + $S(gstrap) / 2.0 - 0.1}]
+    box2 via5 $xb $yg 0.62 0.62
+    box2 metal6 $xb $yg 2.6 2.6
+    box2 via6 $xb $yg 2.0 2.0
+    dict set PORTXY $net [list $xb $yg metal7]
+}
+# bits' spines right of the array, drivers right of them, rails beyond
+set fbys {}
+foreach {r nets} $FLINES { foreach n $flnets { dict lappend fbys $n [dict get $nets $n] } }
+set xfs [expr {$xf1 + 4.0 + 0.8 * [llength $flnets]}]
+set y [expr {[dict get $FROWY [expr {$frow - 1}]] + 4.0}]
+set ydf $y
+set FDRV {}
+foreach {b n} $S(bs_bits) {
+    lassign [drv bs$b [string toupper $b] g_$b bn_$b VMS VLS [expr {$xfs + 2.0}] $y] xe ty yn
+    foreach nn [list g_$b bn_$b g_$b.g] {
+        set n0 [lindex [split $nn .] 0]
+        dict lappend fbys $n0 [dict get $ty $nn]
+        rect metal3 [expr {$xfs - 0.8 * [llength $flnets]}] [expr {[dict get $ty $nn] - 0.15}] [expr {$xfs + 2.0}] [expr {[dict get $ty $nn] + 0.15}]
+    }
+    dict set FDRV $b [list $ty $xe]
+    dict set PORTXY [string toupper $b] [list [expr {$xfs + 2.2}] [dict get $ty [string toupper $b].g] metal3]
+    set y $yn
+}
+spines $flnets $xfs $fbys
+set xfe 0
+dict for {b v} $FDRV { set xfe [expr {max($xfe, [lindex $v 1])}] }
+set yfb [expr {$ymt - 16.0}]
+set FRX [rails {VLS VMS VDD VSS} [expr {$xfe + 5.2}] $yfb [expr {$y + 1.0}]]
+dict for {b v} $FDRV {
+    lassign $v ty xe
+    foreach n {VSS VDD VMS VLS} {
+        rect metal3 $xe [expr {[dict get $ty $n] - 0.15}] [expr {[dict get $FRX $n] + 0.3}] [expr {[dict get $ty $n] + 0.15}]
+        box2 via3 [dict get $FRX $n] [dict get $ty $n] 0.2 0.2
+    }
+}
+divider [list [list svm1 $S(bs_rvm1_l) VDD VMS] [list svm2 $S(bs_rvm2_l) VMS VLS] [list svl $S(bs_rvl_l) VLS VSS]] \
+    [list [list cvms $S(bs_cvm) VMS] [list cvls $S(bs_cvl) VLS]] [expr {$xfe - 1.0}] [expr {$ydf - 3.0}] $FRX
+# VDD: a TopMetal2 line under the core from the primary bank's VDD rail to this one; VSS: Metal5 from CN's
+set yvd [expr {$ymt - 14.0}]
+rect metal4 [expr {[dict get $RX VDD] - 0.4}] [expr {$yvd - 1.0}] [expr {[dict get $RX VDD] + 0.4}] [expr {$ymt - 9.0}]
+rect metal7 [expr {[dict get $RX VDD] - 2.0}] [expr {$yvd - 1.0}] [expr {[dict get $FRX VDD] + 2.0}] [expr {$yvd + 1.0}]
+foreach xv [list [dict get $RX VDD] [dict get $FRX VDD]] {
+    box2 metal5 $xv $yvd 0.82 2.0; box2 via4 $xv $yvd 0.2 1.6; box2 via5 $xv $yvd 0.62 1.6; box2 metal6 $xv $yvd 1.64 2.0
+    box2 via6 $xv $yvd 1.9 1.9; box2 metal6 $xv $yvd 2.6 2.6
+}
+rect metal5 [expr {$cx + $cnw / 2.0}] [expr {$yvss - 1.8}] [expr {[dict get $FRX VSS] + 0.5}] [expr {$yvss - 0.2}]
+rect via4 [expr {[dict get $FRX VSS] - 0.3}] [expr {$yvss - 1.6}] [expr {[dict get $FRX VSS] + 0.3}] [expr {$yvss - 0.4}]
 
 # ---------------------------------------------------------------- labels and write
 set i 1
