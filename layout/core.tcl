@@ -660,6 +660,7 @@ proc rails {nets x0 y1 y2} {
 # a rail divider: resistors {name l a b} vertical at x, x - pitch ..., bottoms at y; ends on Metal3 to
 # the rails (Via3), MIMs {name w top} below them
 proc divider {res caps x y rx} {
+    set ymin $y
     foreach r $res {
         lassign $r name l a b
         gen $name rppd [list w 0.5 l $l] [expr {$x - 0.25}] [expr {$y - $l - 0.86}]
@@ -672,11 +673,12 @@ proc divider {res caps x y rx} {
             rect metal2 [expr {min($x, $xr) - 0.2}] [expr {$ye - 0.15}] [expr {max($x, $xr) + 0.2}] [expr {$ye + 0.15}]
             vstack 2 4 $xr $ye
         }
+        set ymin [expr {min($ymin, $y - $l - 1.0)}]
         set x [expr {$x - $::S(r_pitch)}]
         set y [expr {$y - 1.5}]
     }
     set x [expr {$x - 2.0}]
-    set yc [expr {$y - 3.0}]
+    set yc [expr {$ymin - 3.0}]
     foreach c $caps {
         lassign $c name w top
         set cw [expr {$w + 1.2}]
@@ -720,7 +722,7 @@ foreach {b n} $S(bp_bits) {
     set y $yn
 }
 spines $lnets $xsp $bys
-set yrb [expr {$ydr - 8.0 - max($S(bp_rvm1_l), $S(bp_rvm2_l), $S(bp_rvl_l), 2.0 * ($S(bp_cvm) + 7.2))}]
+set yrb [expr {$ydr - 12.0 - max($S(bp_rvm1_l), $S(bp_rvm2_l), $S(bp_rvl_l)) - 2.0 * (max($S(bp_cvm), $S(bp_cvl)) + 7.2)}]
 set RX [rails {VSS VDD VMP VLP} [expr {$xdr - 0.6}] $yrb [expr {$y + 1.0}]]
 dict for {b ty} $DRV { foreach n {VSS VDD VMP VLP} { box2 via3 [dict get $RX $n] [dict get $ty $n] 0.2 0.2 } }
 # VSS: the rail on to the tail's VSS slab (Metal4, 2 um); VDD's port at its rail's foot
@@ -1066,7 +1068,7 @@ foreach {b n} $S(bs_bits) {
 spines $flnets $xfs $fbys
 set xfe 0
 dict for {b v} $FDRV { set xfe [expr {max($xfe, [lindex $v 1])}] }
-set yfb [expr {$ymt - 16.0}]
+set yfb [expr {min($ymt - 16.0, $ydf - 12.0 - max($S(bs_rvm1_l), $S(bs_rvm2_l), $S(bs_rvl_l)) - 2.0 * (max($S(bs_cvm), $S(bs_cvl)) + 7.2))}]
 set FRX [rails {VLS VMS VDD VSS} [expr {$xfe + 5.2}] $yfb [expr {$y + 1.0}]]
 dict for {b v} $FDRV {
     lassign $v ty xe
