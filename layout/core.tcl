@@ -583,8 +583,8 @@ foreach {net xb} $bars { rect metal7 [expr {$xb - $wb2}] $ytop [expr {$xb + $wb2
 # VSSC's port: the fixed columns' Metal5 up to TopMetal2 at the array's left edge
 set xv [expr {$xsl - 4.0}]
 lassign [lsort -real $VSSCY] yv1 yv2
-dict set PORTXY VSSC [list [expr {$xv - 0.5}] [expr {($yv1 + $yv2) / 2.0}] metal5]
-rect metal5 [expr {$xv - 1.5}] [expr {$yv1 - 1.0}] [expr {$xv + 0.5}] [expr {$yv2 + 1.0}]
+dict set PORTXY VSSC [list [expr {$xsl - 4.0}] [expr {($yv1 + $yv2) / 2.0}] metal5]
+rect metal5 [expr {$xsl - 7.5}] [expr {$yv1 - 1.0}] [expr {$xsl + 0.5}] [expr {$yv2 + 1.0}]
 foreach yv [list $yv1 $yv2] { rect metal5 [expr {$xv - 1.5}] [expr {$yv - $H / 2.0 + $fwp - 1.0}] [expr {$xsl + 1.0}] [expr {$yv + $H / 2.0 - $fwp + 1.0}] }
 # ---------------------------------------------------------------- bank drivers (both banks)
 # One row a bit, lower left at x y: N1 N2 [N3] P1 P2 [P3] (w from the table, L 0.13, one finger);
@@ -1089,6 +1089,94 @@ foreach xv [list [dict get $RX VDD] [dict get $FRX VDD]] {
 }
 rect metal5 [expr {$cx + $cnw / 2.0}] [expr {$yvss - 1.8}] [expr {[dict get $FRX VSS] + 0.5}] [expr {$yvss - 0.2}]
 rect via4 [expr {[dict get $FRX VSS] - 0.3}] [expr {$yvss - 1.6}] [expr {[dict get $FRX VSS] + 0.3}] [expr {$yvss - 0.4}]
+
+# ---------------------------------------------------------------- the routes' ladder and the figures
+# Straight conductor (Grover): L = 2e-7 l [ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)] H (l, w, t in m);
+# R = Rs l / w (typical sheets of the kit's extraction rules: Metal5 0.088, TopMetal2 0.011 ohm/sq) and
+# 9 / 2.2 / 1.1 ohm a Via1-4 / TopVia1 / TopVia2 cut. A trunk runs from its port (the transformer's
+# terminal) along its TopMetal2 bar to the centre of the first strap of its net, where the array
+# branches; the trunks have no via (bar and straps are one TopMetal2). The return: VSSC's Metal5 from the
+# fixed columns to its port, two branches in parallel.
+proc lg {l w t} {
+    if {$l <= 0} { return 0.0 }
+    set l [expr {$l * 1e-6}]; set wt [expr {($w + $t) * 1e-6}]
+    expr {2e-7 * $l * (log(2.0 * $l / $wt) + 0.5 + $wt / (3.0 * $l))}
+}
+proc cuts {len p s} { expr {max(1, int(($len - $s) / $p) + 1)} }
+proc firststrap {rowy nrow net0} {
+    # the centre of the lowest strap of net0 (straps r = 0 .. nrow from the top; DA/GA on even r)
+    for {set r $nrow} {$r >= 0} {incr r -1} {
+        if {($r % 2 ? "B" : "A") ne [string index $net0 1]} continue
+        if {$r == $nrow} { return [expr {[dict get $rowy [expr {$nrow - 1}]] - 1.5}] }
+        if {$r == 0} { return [expr {[dict get $rowy 0] + $::H + 1.5}] }
+        return [expr {([dict get $rowy $r] + $::H + [dict get $rowy [expr {$r - 1}]]) / 2.0}]
+    }
+}
+set TRUNK {}
+foreach net {DA DB} {
+    lassign [dict get $PORTXY $net] px py
+    set l [expr {[firststrap $ROWY $nrow $net] - $py}]
+    dict set TRUNK $net [list $l $wbar [lg $l $wbar 3.0] [expr {0.011 * $l / $wbar}]]
+}
+foreach net {GA GB} {
+    lassign [dict get $PORTXY $net] px py
+    set l [expr {[firststrap $FROWY $frow $net] - $py}]
+    dict set TRUNK $net [list $l $wgb [lg $l $wgb 3.0] [expr {0.011 * $l / $wgb}]]
+}
+# the return: each fixed column's plate centre to the port (along its Metal5, then the vertical strip)
+set lh [expr {$fwp / 2.0 + 4.0}]; set wh [expr {$H - 2.0 * $fwp + 2.0}]
+set lv [expr {($yv2 - $yv1) / 2.0}]; set wv 7.5
+set Lret [expr {([lg $lh $wh 0.5] + [lg $lv $wv 0.5]) / 2.0}]
+set Rret [expr {0.088 * ($lh / $wh + $lv / $wv) / 2.0}]
+# the tail path: T's via columns (gm lower halves), ME's two halves, MT's two halves: each strip's Via2,
+# Via3, Via4 columns and TopVia1 column in series, the strips in parallel; the slabs (TopMetal1 with
+# Metal3 to Metal5) over their lengths
+proc stackr {d parity} {
+    set len [expr {[dict get $d w] / 2.0 - 1.02}]
+    set n [llength [strips $d $parity]]
+    set r [expr {3 * 9.0 / [cuts $len 0.41 0.19] + 2.2 / [cuts [expr {$len - 0.84}] 0.84 0.42]}]
+    list [expr {$r / $n}] $n [cuts $len 0.41 0.19] [cuts [expr {$len - 0.84}] 0.84 0.42]
+}
+set rs_slab [expr {1.0 / (1.0 / 0.018 + 3.0 / 0.088)}]
+set Rme [expr {[lindex [stackr $ME 0] 0] + [lindex [stackr $ME 1] 0]}]
+set nmt [expr {$mtn * [llength [strips [dict get $MT 0] 0]]}]
+set rmt1 [expr {[lindex [stackr [dict get $MT 0] 0] 0] / $mtn}]; set rmt2 [expr {[lindex [stackr [dict get $MT 0] 1] 0] / $mtn}]
+set Rsl [expr {$rs_slab * (($tb - $ea) / (2.0 * $tx2) + ($na - $mb) / 19.0 + 2.0 * $mx2 / 3.0 / ($mb + 2.0 - $ma) / 4.0 + 2.0 * $mx2 / 3.0 / ($va - $yvss + 2.0) / 4.0)}]
+set Rtail [expr {$Rme + $rmt1 + $rmt2 + $Rsl}]
+# a bank unit's wiring beyond its switch's contacts and Via1: Via2 on its terminal's strips, the Via3
+# and Via4 arrays of the bar, the Metal5 tab to its MIM, both sides
+proc unitr {w nf wv lta ltb} {
+    set nv [expr {($nf / 2 + 1) * [cuts [expr {0.2 * $w - 0.25}] 0.41 0.19]}]
+    set nb [expr {[cuts [expr {$nf * 0.51 + 0.3}] 0.41 0.19] * [cuts [expr {0.2 * $w}] 0.41 0.19]}]
+    expr {2.0 * (9.0 / $nv + 2.0 * 9.0 / $nb) + 0.088 * ($lta + $ltb) / $wv}
+}
+set wsw [expr {$S(bp_sw_nf) * 0.51 + 0.6}]
+set Rpu [unitr $S(bp_sw_w) $S(bp_sw_nf) $wsw [expr {$cwp + 1.4 + 0.2 * $S(bp_sw_w) - $cwp + 0.6}] [expr {$H - $cwp + 0.6 - ($cwp + 1.4 + 0.8 * $S(bp_sw_w))}]]
+set Rsu [unitr $S(bs_sw_w) $S(bs_sw_nf) [expr {$S(bs_sw_nf) * 0.51 + 0.6}] [expr {$H / 2.0 - $cas}] [expr {$H / 2.0 - $cas}]]
+set out [open cells/core_routes.sp w]
+puts $out "* core_routes: the routes' ladder between the transformer terminals and the drawn core (TR2), and the"
+puts $out "* return of the drains' ground capacitors. Generated by layout/core.tcl from the drawn geometry (make"
+puts $out "* layout); not edited by hand. A trunk a tank net, from its port along its TopMetal2 bar to the first"
+puts $out "* strap of its net, where its array branches (straight-conductor L, sheet R; no via on the trunk); the"
+puts $out "* array's own distribution is in the extraction. VSSC: the ground capacitors' Metal5 return to VSS."
+puts $out "* Pins: the tank side (DA_T DB_T GA_T GB_T), the core side (DA DB GA GB), VSS and the core's VSSC."
+puts $out ".subckt core_routes DA_T DB_T GA_T GB_T DA DB GA GB VSS VSSC"
+dict for {net v} $TRUNK {
+    lassign $v l w L R
+    puts $out [format "* %s: %.1f um of a %.2f um TopMetal2 bar" $net $l $w]
+    puts $out [format "L%s %s_T %s_M %.3fp" $net $net $net [expr {$L * 1e12}]]
+    puts $out [format "R%s %s_M %s %.4f" $net $net $net $R]
+    puts [format "core.tcl: trunk %s %.1f um x %.2f um: L = %.2f pH, R = %.4f ohm" $net $l $w [expr {$L * 1e12}] $R]
+}
+puts $out [format "* return: %.1f um of %.1f um Metal5 and %.1f um of %.1f um Metal5, two branches" $lh $wh $lv $wv]
+puts $out [format "LRET VSSC VSSC_M %.3fp" [expr {$Lret * 1e12}]]
+puts $out [format "RRET VSSC_M VSS %.4f" $Rret]
+puts $out ".ends core_routes"
+close $out
+puts [format "core.tcl: return VSSC: L = %.2f pH, R = %.4f ohm" [expr {$Lret * 1e12}] $Rret]
+puts [format "core.tcl: tail path wiring %.3f ohm (ME stacks %.3f, MT stacks %.3f, slabs %.3f)" $Rtail $Rme [expr {$rmt1 + $rmt2}] $Rsl]
+puts [format "core.tcl: ME strip stack %s, MT %s (ohm a side, strips, Via2-4 cuts, TopVia1 cuts a strip)" [stackr $ME 0] [stackr [dict get $MT 0] 0]]
+puts [format "core.tcl: primary unit wiring %.2f ohm (bit of n units: /n), fine unit %.2f ohm" $Rpu $Rsu]
 
 # ---------------------------------------------------------------- labels and write
 set i 1

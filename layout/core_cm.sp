@@ -1,7 +1,7 @@
 core_cm: common-mode capacitance of the drawn core, a drain and a gate
 * The core alone (cells/core.sp, or its extracted netlist under signoff), biased as in the oscillator
 * at its EN operating point: drains at VDD (the primaries' DC), gates at VB = 0.99 VDD (gbias),
-* IBIAS = iref, EN high. Four copies: XD* drive both drains together with 1 V AC and hold the gates at
+* IBIAS = iref, EN high, VSSC (the ground capacitors' return) on ground. Four copies: XD* drive both drains together with 1 V AC and hold the gates at
 * AC ground; XG* drive both gates and hold the drains. Im(I)/(2 pi f) of one side's source is that
 * side's ground-referred capacitance in common mode, routes and every device's share included (Cgd
 * counts whole: the other terminal is held). At all bits 0 (every bank unit on) and all bits 1.
@@ -18,25 +18,25 @@ VDA_D0 DA_D0 0 dc {vdd} ac 1
 VDB_D0 DB_D0 0 dc {vdd} ac 1
 VGA_D0 GA_D0 0 dc {0.99*vdd}
 VGB_D0 GB_D0 0 dc {0.99*vdd}
-XD0 VDD 0 IB_D0 HI NB_D0 0 0 0 0 0 0 0 0 0 DA_D0 DB_D0 GA_D0 GB_D0 T_D0 core
+XD0 VDD 0 IB_D0 HI NB_D0 0 0 0 0 0 0 0 0 0 DA_D0 DB_D0 GA_D0 GB_D0 T_D0 0 core
 I_D1 VDD IB_D1 {iref}
 VDA_D1 DA_D1 0 dc {vdd} ac 1
 VDB_D1 DB_D1 0 dc {vdd} ac 1
 VGA_D1 GA_D1 0 dc {0.99*vdd}
 VGB_D1 GB_D1 0 dc {0.99*vdd}
-XD1 VDD 0 IB_D1 HI NB_D1 HI HI HI HI HI HI HI HI HI DA_D1 DB_D1 GA_D1 GB_D1 T_D1 core
+XD1 VDD 0 IB_D1 HI NB_D1 HI HI HI HI HI HI HI HI HI DA_D1 DB_D1 GA_D1 GB_D1 T_D1 0 core
 I_G0 VDD IB_G0 {iref}
 VDA_G0 DA_G0 0 dc {vdd}
 VDB_G0 DB_G0 0 dc {vdd}
 VGA_G0 GA_G0 0 dc {0.99*vdd} ac 1
 VGB_G0 GB_G0 0 dc {0.99*vdd} ac 1
-XG0 VDD 0 IB_G0 HI NB_G0 0 0 0 0 0 0 0 0 0 DA_G0 DB_G0 GA_G0 GB_G0 T_G0 core
+XG0 VDD 0 IB_G0 HI NB_G0 0 0 0 0 0 0 0 0 0 DA_G0 DB_G0 GA_G0 GB_G0 T_G0 0 core
 I_G1 VDD IB_G1 {iref}
 VDA_G1 DA_G1 0 dc {vdd}
 VDB_G1 DB_G1 0 dc {vdd}
 VGA_G1 GA_G1 0 dc {0.99*vdd} ac 1
 VGB_G1 GB_G1 0 dc {0.99*vdd} ac 1
-XG1 VDD 0 IB_G1 HI NB_G1 HI HI HI HI HI HI HI HI HI DA_G1 DB_G1 GA_G1 GB_G1 T_G1 core
+XG1 VDD 0 IB_G1 HI NB_G1 HI HI HI HI HI HI HI HI HI DA_G1 DB_G1 GA_G1 GB_G1 T_G1 0 core
 .control
 set num_threads=1
 * 7.5 GHz as fcm above (a .control line takes no parameter)
