@@ -3,17 +3,39 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 # (make layout), from the project's root.
 #
-# Floorplan (x = 0 is the axis; y grows upward; um):
-#   the gm pair on the axis, fingers vertical, A B B A units with a dummy at each end; its drains'
-#   via stacks in the upper half of the fingers, up to TopMetal1 islands and TopMetal2 bars, toward the
-#   transformer ports above; its sources (T) in the lower half, down to a T slab
-#   the tail right under it: the EN switch ME (T in its upper half, ND in its lower half), then the
-#   mirror MT (ND up, VSS down) with the diode MD on MT's centroid between two dummy fingers;
-#   T, ND and VSS are slabs of Metal3 to TopMetal1 over the fingers' halves, via columns on every strip
+# Floorplan (x = 0 is the axis; y grows upward; um). The gm pair on the axis, fingers vertical, A B B A
+# units of ten fingers with a dummy at each end, even pitch: its drains' via columns in the upper half of
+# the fingers, up to TopMetal1 islands; DA's islands joined by a TopMetal2 band that turns up as DA's bar,
+# DB's on TopMetal1 to DB's bar; its sources (T) in the lower half, down a T slab. The tail right under
+# it: the EN switch ME (T up, ND down), the mirror MT (ND up, VSS down; units with a tap between them)
+# with MD between two dummies on MT's centroid, its source on its own (Kelvin) line to the VSS port; T,
+# ND and VSS are slabs (Metal3 to TopMetal1) with a via column on every strip. Above the gm pair the
+# primary bank: rows of unit columns (DA MIM, switch, DB MIM; bias and gate resistors beside as rppd
+# segments in series), each bit on a common centroid, rows alternating so that a strap (TopMetal1 over
+# the plates, TopMetal2 over it) serves two rows; DA's and DB's bars cross the rows; the drains' ground
+# capacitors and ground units in two columns at the left, on their own return VSSC. The secondary bank
+# likewise at the right, fed by GA's and GB's bars from the gm pair's gate straps. Drivers, rails and
+# dividers beside each bank; the tail's bias (MCC, RF, RN, CN) under the mirror, CF apart at the bottom.
 # Every size and count is in the table below; every coordinate follows from it.
 #
-# Figures (written by the run; see the report lines "core.tcl:" in build/core_layout.log)
-
+# Figures of this drawing (make layout at c9716fb's cells; computed from the drawn geometry with the kit's
+# typical sheet and via resistances, not from an RC extraction):
+#   area 563 x 504 um (0.284 mm2, signoff's core.area_um2 2.84e5)
+#   tail path wiring (T to the VSS port through ME and MT) 0.59 ohm (ME's via columns 0.39, MT's 0.11,
+#     slabs 0.09): budget 1 ohm
+#   bank unit wiring beyond its switch's contacts and Via1: 2.21 ohm a primary unit (a bit of n units
+#     2.21/n) against Ron 10.5/n, 16.6 ohm a fine unit against 80/n: 21% each, budget 10% (missed)
+#   trunks (port to the first strap of its net, TopMetal2, no via): DA 1.0 pH 0.005 ohm, DB 24.1 pH
+#     0.052 ohm, GA 37.9 pH 0.157 ohm, GB 5.5 pH 0.037 ohm (budget 10 pH, 0.05 ohm: DB and GA missed);
+#     the return VSSC to VSS 7.2 pH 0.227 ohm
+#   current (process specification 2.15, 85 C): T, ND, VSS 13 mA DC: worst via ME's ND strips' Via2 to
+#     Via4, 0.81 mA a strip on 10 cuts, 0.08 mA a cut (0.4); worst track a strip's own Metal1 and Metal2
+#     (ME), at most half its 0.81 mA, 0.41 mA against 0.66; slabs 5.6 um of TopMetal1 and more (84 mA).
+#     Drains: 1.3 mA peak a strip (10 a side), Via2 0.13 mA a cut, TopVia1 0.33 mA (1.4). Tank bars
+#     TopMetal2 9.84 um (157 mA) against about 76 mA peak of the bank's current at lo 00; GA/GB bars
+#     4 um (64 mA) against about 23 mA; the gm pair's gate straps (Metal3 and Metal4, 2.5 um, 10 mA)
+#     against about 17 mA peak (missed); a primary unit's switch 4.1 mA peak on 15 Via2 cuts a side,
+#     0.27 mA a cut. VDD carries the drivers' and rails' microamps.
 # ---------------------------------------------------------------- sizes (um) and counts
 # gm pair (cells/gm_pair.sp): fingers a side, finger width and length, fingers a unit (A B B A units)
 set S(gm_nf) 20;    set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_u) 10

@@ -765,3 +765,46 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     make through MAKEFLAGS, so ORFS ran its steps in parallel, which its Makefile does not support;
     the flow had passed when run alone. Fix: scripts/ctrl_flow.tcl clears MAKEFLAGS, MFLAGS,
     MAKELEVEL and MAKEOVERRIDES before it calls the flow, which then runs as its own make.
+
+## The core drawn once (issue 4 of the plan, RV1 to RV5)
+
+Each checked by `make layout drc lvs` (KLayout DRC on one thread, netgen LVS through signoff/core.toml)
+and, while the core was partly drawn, by LVS against a schematic of the drawn part under build/.
+
+110. **The bank switches' sources came back unconnected (LVS: 101 lv NMOS against 19).** Cause: the
+     generator reads the via coverage's anchor from the first character of its string ("+20" bottom,
+     "-20" top, a bare number centred); the script computed it with `expr`, which returns +20 as the
+     number 20, so the sources' Via1 sat in the middle of the strips, away from the script's Via2
+     columns. Fix: the coverage passed as the strings "+20" and "-20".
+111. **A bit's units did not match the schematic's one instance of m = n.** Cause: the schematic's
+     units of one bit shared their inner nodes (x, y; na, nb), while the drawing keeps each unit's
+     inner nodes inside its column (RV2, RV6). Fix: bank_pri and bank_sec write one instance a unit
+     (the same circuit: the units are identical); the merged extraction now keeps 546 devices (130
+     before), which the benches' cost will show.
+112. **Every body came back on an untied substrate.** Cause: the first taps tied only dummies, through
+     Metal1 islands with no path to the VSS port. Fix: the mirror's taps between its units climb to the
+     VSS slab.
+113. **VDD, VM and VL shorted in the primary bank's divider.** Cause: the three resistors' tops were
+     level, and each one's Metal3 (then Metal2) stub to its rail crossed its neighbours' end pads. Fix:
+     the tops stepped by 1.5 um and the rails' MIMs placed under the lowest resistor end.
+114. **The bits' gate and bias lines merged between two rows of units.** Cause: two rows share one
+     bundle of lines, and their columns stood at the same x, so one row's Metal2 stub down to its line
+     overlapped the other row's stub up to another line. Fix: every second row is shifted by half a
+     resistor pitch.
+115. **GA and GB shorted.** Cause: GB's bar takes the gm pair's gate strap through a TopMetal1 pad,
+     which lay under the secondary bank's lowest GA strap. Fix: the secondary bank starts above the
+     gate straps' stacks.
+116. **RF was bypassed (LVS: rhigh 0 against 1; IBIAS and NG one net).** Cause: the via pad taking NG
+     off RF's last segment overlapped the IBIAS track on Metal3. Fix: the pad moved under the track.
+117. **NB shorted to CN's bottom plate.** Cause: NB's stack up to CN's TopMetal1 stood inside the
+     plates' Metal5. Fix: the stack beside the plates; the plates' Metal5 taken to the VSS slab.
+118. **TopVia1 enclosure (TV1.d) at the slabs' ends.** Cause: Magic places TopVia1 cuts on a grid, so
+     a cut can sit 0.2 um off its strip's centre. Fix: slabs 1.0 um beyond the outer strips.
+119. **What the drawing does not meet yet (computed by `make layout`, not from an RC extraction).**
+     DB's trunk 24.1 pH and 0.052 ohm, GA's 37.9 pH and 0.157 ohm (DA 1.0 pH, GB 5.5 pH; budget
+     10 pH, 0.05 ohm): DA's and GA's bars meet a strap of their own net first, DB's and GB's after a
+     row of units; a bank unit's wiring beyond its switch's contacts and Via1 (its Via2 on a fifth of
+     each strip, the Via3 and Via4 arrays, the Metal5 tabs) 2.21 ohm against a primary unit's Ron of
+     10.5 ohm and 16.6 against a fine unit's 80 (21%, budget 10%); the gm pair's gate straps (Metal3
+     and Metal4, 2.5 um) carry about 17 mA peak of gate current against 10 mA of DC rating; the drawing
+     script is 1,200 lines, not about 400. Not fixed in this pass (the report of this step lists how).
