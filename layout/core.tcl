@@ -20,21 +20,21 @@
 #
 # Figures of this drawing (make layout at c9716fb's cells; computed from the drawn geometry with the kit's
 # typical sheet and via resistances, not from an RC extraction):
-#   area 563 x 504 um (0.284 mm2, signoff's core.area_um2 2.84e5)
+#   area 563 x 505 um (0.285 mm2, signoff's core.area_um2 2.847e5)
 #   tail path wiring (T to the VSS port through ME and MT) 0.59 ohm (ME's via columns 0.39, MT's 0.11,
 #     slabs 0.09): budget 1 ohm
 #   bank unit wiring beyond its switch's contacts and Via1: 2.21 ohm a primary unit (a bit of n units
 #     2.21/n) against Ron 10.5/n, 16.6 ohm a fine unit against 80/n: 21% each, budget 10% (missed)
 #   trunks (port to the first strap of its net, TopMetal2, no via): DA 1.0 pH 0.005 ohm, DB 24.1 pH
-#     0.052 ohm, GA 37.9 pH 0.157 ohm, GB 5.5 pH 0.037 ohm (budget 10 pH, 0.05 ohm: DB and GA missed);
+#     0.052 ohm, GA 38.3 pH 0.158 ohm, GB 5.5 pH 0.037 ohm (budget 10 pH, 0.05 ohm: DB and GA missed);
 #     the return VSSC to VSS 7.2 pH 0.227 ohm
 #   current (process specification 2.15, 85 C): T, ND, VSS 13 mA DC: worst via ME's ND strips' Via2 to
 #     Via4, 0.81 mA a strip on 10 cuts, 0.08 mA a cut (0.4); worst track a strip's own Metal1 and Metal2
 #     (ME), at most half its 0.81 mA, 0.41 mA against 0.66; slabs 5.6 um of TopMetal1 and more (84 mA).
 #     Drains: 1.3 mA peak a strip (10 a side), Via2 0.13 mA a cut, TopVia1 0.33 mA (1.4). Tank bars
 #     TopMetal2 9.84 um (157 mA) against about 76 mA peak of the bank's current at lo 00; GA/GB bars
-#     4 um (64 mA) against about 23 mA; the gm pair's gate straps (Metal3 and Metal4, 2.5 um, 10 mA)
-#     against about 17 mA peak (missed); a primary unit's switch 4.1 mA peak on 15 Via2 cuts a side,
+#     4 um (64 mA) against about 23 mA; the gm pair's gate straps (Metal3 to Metal5, 3 um, 18 mA)
+#     against about 17 mA peak, 12 mA rms; a primary unit's switch 4.1 mA peak on 15 Via2 cuts a side,
 #     0.27 mA a cut. VDD carries the drivers' and rails' microamps.
 # ---------------------------------------------------------------- sizes (um) and counts
 # gm pair (cells/gm_pair.sp): fingers a side, finger width and length, fingers a unit (A B B A units)
@@ -70,7 +70,7 @@ set S(bp_cols) 5                       ;# floating units a row of the array (row
 # resistors: segments (rppd, w 0.5) at this pitch, none longer than the column allows
 set S(r_pitch) 2.1
 # wiring: gap between units of a row (lv, hv), gap between rows, the slabs' via columns' margin
-set S(gstrap) 2.5;  set S(gap_lv) 3.6;  set S(gap_hv) 2.6; set S(row_gap) 4.0
+set S(gstrap) 3.0;  set S(gap_lv) 3.6;  set S(gap_hv) 2.6; set S(row_gap) 4.0
 
 set PORTS {VDD VSS IBIAS EN NB BAND C3 C2 C1 C0 F3 F2 F1 F0 DA DB GA GB T VSSC}
 
@@ -294,8 +294,9 @@ foreach net {GA GB} y [list $yga $ygg] sgn {1 1} {
     }
     set a [expr {$sgn < 0 ? $gmx1 - 2.0 : [tcl::mathfunc::min {*}$xs] - 1.0}]
     set b [expr {$sgn < 0 ? [tcl::mathfunc::max {*}$xs] + 1.0 : $gmx2 + 2.0}]
-    slab 3 4 $a [expr {$y - $S(gstrap) / 2.0}] $b [expr {$y + $S(gstrap) / 2.0}]
+    slab 3 5 $a [expr {$y - $S(gstrap) / 2.0}] $b [expr {$y + $S(gstrap) / 2.0}]
     rect via3 [expr {$a + 0.2}] [expr {$y - $S(gstrap) / 2.0 + 0.1}] [expr {$b - 0.2}] [expr {$y + $S(gstrap) / 2.0 - 0.1}]
+    rect via4 [expr {$a + 0.2}] [expr {$y - $S(gstrap) / 2.0 + 0.1}] [expr {$b - 0.2}] [expr {$y + $S(gstrap) / 2.0 - 0.1}]
     dict set PORTXY $net [list [expr {$sgn < 0 ? $a + 0.5 : $b - 0.5}] $y metal4]
 }
 # drains: DA's islands (A units) joined by a TopMetal2 band over the row, which turns up at the left as
@@ -1060,7 +1061,7 @@ set fyt [tcl::mathfunc::max {*}$ys]
 foreach net {GA GB} yg [list $yga $ygg] {
     set xb [dict get $fbars $net]
     rect metal7 [expr {$xb - $wgb / 2.0}] [expr {$yg - 2.0}] [expr {$xb + $wgb / 2.0}] $fyt
-    slab 3 4 $gmx2 [expr {$yg - $S(gstrap) / 2.0}] [expr {$xb + 1.0}] [expr {$yg + $S(gstrap) / 2.0}]
+    slab 3 5 $gmx2 [expr {$yg - $S(gstrap) / 2.0}] [expr {$xb + 1.0}] [expr {$yg + $S(gstrap) / 2.0}]
     rect via3 [expr {$xb - 1.0}] [expr {$yg - $S(gstrap) / 2.0 + 0.1}] [expr {$xb + 0.8}] [expr {$yg + $S(gstrap) / 2.0 - 0.1}]
     box2 metal5 $xb $yg 1.9 [expr {$S(gstrap)}]
     rect via4 [expr {$xb - 0.8}] [expr {$yg - $S(gstrap) / 2.0 + 0.1}] [expr {$xb + 0.8}] [expr {$yg + $S(gstrap) / 2.0 - 0.1}]

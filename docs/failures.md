@@ -801,10 +801,12 @@ and, while the core was partly drawn, by LVS against a schematic of the drawn pa
 118. **TopVia1 enclosure (TV1.d) at the slabs' ends.** Cause: Magic places TopVia1 cuts on a grid, so
      a cut can sit 0.2 um off its strip's centre. Fix: slabs 1.0 um beyond the outer strips.
 119. **What the drawing does not meet yet (computed by `make layout`, not from an RC extraction).**
-     DB's trunk 24.1 pH and 0.052 ohm, GA's 37.9 pH and 0.157 ohm (DA 1.0 pH, GB 5.5 pH; budget
+     DB's trunk 24.1 pH and 0.052 ohm, GA's 38.3 pH and 0.158 ohm (DA 1.0 pH, GB 5.5 pH; budget
      10 pH, 0.05 ohm): DA's and GA's bars meet a strap of their own net first, DB's and GB's after a
      row of units; a bank unit's wiring beyond its switch's contacts and Via1 (its Via2 on a fifth of
      each strip, the Via3 and Via4 arrays, the Metal5 tabs) 2.21 ohm against a primary unit's Ron of
-     10.5 ohm and 16.6 against a fine unit's 80 (21%, budget 10%); the gm pair's gate straps (Metal3
-     and Metal4, 2.5 um) carry about 17 mA peak of gate current against 10 mA of DC rating; the drawing
-     script is 1,200 lines, not about 400. Not fixed in this pass (the report of this step lists how).
+     10.5 ohm and 16.6 against a fine unit's 80 (21%, budget 10%); the drawing script is 1,200 lines,
+     not about 400. (The gm pair's gate straps, first Metal3 and Metal4 2.5 um wide, 10 mA against
+     about 17 mA peak of gate current, became Metal3 to Metal5 3 um wide, 18 mA.) The core's CM
+     capacitance (core_cm, typ) reads 1.716 pF a drain and 0.607 pF a gate extracted against 1.557
+     and 0.505 on the schematic: the layout adds 0.159 pF (10%) and 0.102 pF (20%). Not fixed in this pass (the report of this step lists how).
