@@ -121,186 +121,41 @@ core) beside the sign-off rather than before it.
 
 ## Layout (drawn core)
 
-`core` (`cells/core.sp`) instantiates the four drawn leaves as their own cells: `gm_pair`, `tail`,
-`bank_pri` and `bank_sec`. Every capacitor of more than one unit is written there as units (`m`, at most
-30 um a side, the kit generator's limit), and every bank unit once as a subcircuit (`bank_pri_unit`,
-`bank_sec_unit`) instantiated per bit with n units; the layout draws each unit and LVS compares unit
-with unit. Pins: `VDD VSS IBIAS EN NB BAND C3..C0 F3..F0 DA DB GA GB T`. `layout/core.tcl` draws it with
-the kit's Magic generators in about 27 s; its sizes, counts and the EN buffers are a table at its top,
-and the rows are lists of devices built from that table.
+`core` (`cells/core.sp`) instantiates the four drawn leaves: `gm_pair`, `tail`, `bank_pri` and
+`bank_sec`. Every capacitor of more than one unit is written as units (`m`, at most 30 um a side, the kit
+generator's limit), and every bank unit is its own instance, as drawn: a unit's inner nodes are its own.
+Pins: `VDD VSS IBIAS EN NB BAND C3..C0 F3..F0 DA DB GA GB T VSSC`; VSSC is the return of the drains'
+ground capacitors (the drain split's fixed MIMs and ground units), joined to VSS outside the core
+through the drawn return's L and R. `layout/core.tcl` draws the core once, as an RF layout, from the
+kit's Magic generators: a size table at its top, then each group at coordinates that follow from the
+table (RV5). Its header gives the floorplan and these figures, which `make layout` prints (computed
+from the drawn geometry with the kit's typical sheet and via resistances, not from an RC extraction):
 
-- Rows of devices, fingers vertical; a Metal3 channel above and below each row, one track a net, every
-  terminal a Metal2 stub to its track; a net on more than one track gets a Metal4 spine on the left. The
-  tank's rows are centred on one axis; wider rows start at the left edge, next to the spines. No general
-  router: the channel order is the net list's.
-- The tank rows are mirrored about the gm row: DA units, GA units, the gm row, GB units, DB units. Each
-  row of one net's capacitor units sits under a TopMetal1 strap (TopMetal2 too on the drain side), a
-  dummy unit at each end (both plates tied to the substrate beside it); the straps of one net are joined
-  into one TopMetal1 sheet over its units, and a TopMetal2 bar joins the sheet with the gm row's band or
-  strap of that net. Each port (transformer terminal) sits on its bar where the worst route is least.
-  The drain-side units stand on a common centroid (each bit's units in point-mirrored pairs about the
-  array's centre), DB's rows the mirror of DA's.
-- gm pair: A B B A units of 10 fingers of 10 um x 0.6 um, a dummy unit at each end; drains DA and DB as
-  TopMetal1 and TopMetal2 bands over the fingers, the sources T as a Metal4 band between them, gates on
-  8 um TopMetal1 straps (GA above, GB below). The EN switch units sit at both ends of the gm row.
-- Tail: mirror MT as 10 units of 11 fingers about the diode, dummies at the ends; MCC as 3 units of 9
-  fingers; the three EN inverters; RF (rhigh, l = 34 um, b = 9) as ten straight 34 um segments in
-  series, which netgen merges into one resistor (Magic extracts the kit generator's bent rhigh as a
-  broken device); CN 2 and CF 48 units of the cell's size. Bank switches in one row a bank (dummies at
-  the ends); the off-node resistors with the switch nodes at their tops, the gate resistors below them,
-  so that the nodes on the tank run short tracks. The secondary bank's rows stand above the DA units
-  (drivers at the top, the Cs row next to the DA units, the off-node resistors turned so that na, nb sit
-  at their bottom ends), nearest the GA and GB units whose inner nodes they take.
-- Bank switches: Via1 and Metal2 on a fifth of each strip only, the drains' at one end and the sources'
-  at the other, so that drain stubs leave the row on one side and source stubs on the other (the gate's
-  Via1 over a strip whose stub leaves on the far side). The banks' inner nodes are kept apart by side:
-  in every channel and among the spines the a side (xa, na) comes first, other nets next, the b side
-  (xb, nb) last, with 2.5 um between the two sides where they meet; their tracks and spines are 0.24 um
-  wide (0.38 for other nets), as they carry no current along them (a bit's units are alike). The rows of switches, resistors,
-  Cs and gate units take the bits smallest first (each row's largest bit at its right end), since every
-  bit's track runs from the spines at the left to its farthest unit.
-- A second floorplan, `set S(plan) groups` (not the one drawn; see below): each primary unit a column
-  (its DA capacitor, its switch under it, its DB capacitor under that), seven units a group of three
-  rows, every second group upside down, the groups above the gm row, xa on a track between the DA
-  capacitors' row and the switches', xb between the switches' and the DB capacitors'; the gm row's gate
-  straps both on the gate side, the GA then the GB units below it, the secondary bank below them; the
-  primary bank's resistors and drivers above the groups. The row engine aligns a row on another's
-  slots (`align`) and lets a row's upward terminals use the channel under the row above (`upto`).
-- Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0): the script writes
-  those rectangles into small GDS files and places them, read with `gds readonly true`, in the top cell.
+- Area 563 x 505 um (signoff's core.area_um2 2.847e5).
+- The gm pair on the axis, A B B A units of ten fingers, a dummy at each end; drains up to TopMetal1
+  islands and DA's and DB's TopMetal2 bars; sources (T) down a slab to the tail right under it: ME, then
+  MT with MD on its centroid between two dummies, MD's source on its own (Kelvin) line to the VSS port.
+  The tail path's wiring (T to the VSS port through ME and MT): 0.59 ohm (budget 1 ohm).
+- The banks: rows of unit columns (DA MIM, switch, DB MIM; GA Ca, switch with Cs beside, GB Ca), the
+  resistors beside each unit as rppd segments in series, every bit on a common centroid (the primary
+  bank's two odd bits, BAND and C0, share the two middle slots). A unit's wiring beyond its switch's
+  contacts and Via1: 2.21 ohm a primary unit and 16.6 a fine unit, 21% of Ron (budget 10%: open).
+- Routes (`cells/core_routes.sp`, written by the script): a trunk a tank net from its port to the first
+  strap of its net, DA 1.0 pH 0.005 ohm, DB 24.1 pH 0.052 ohm, GA 38.3 pH 0.158 ohm, GB 5.5 pH
+  0.037 ohm (budget 10 pH and 0.05 ohm: DB and GA open), and the return VSSC to VSS, 7.2 pH 0.227 ohm.
+  The gm drains' own stacks are not in the ladder (the core has no separate drain pins).
+- Current (process specification 2.15, 85 C): every track and via of T, ND, VSS within its figure
+  (worst via ME's Via2 to Via4 at 0.08 mA a cut; worst track a strip's own Metal1 and Metal2 at 0.41
+  against 0.66 mA); the tank's bars and straps and the gate straps within theirs (script header).
 
-Checks (`make drc lvs pex`, each `signoff run signoff/core.toml --only GROUP`, on the cells listed under
-"Cell version" below): KLayout DRC with the kit's deck, no violation; LVS, 140 devices (parallel units
-merged) and 19 ports match; extraction 6.65 pF of wiring capacitance; area 410,620 um2 (389 x 1057 um,
-the tail's 48 filter units and the banks' 96 um rppd rows the most of it). Fourth pass (`signoff run
-signoff/core.toml` on this commit, 2026-12-21): DRC clean, LVS 2 of 2, pex; rows cm_drain and cm_gate
-open as below (0.679 to 0.712 pF and 0.537 to 0.544 pF). The groups plan (`S(plan) groups`): DRC clean,
-LVS 2 of 2, 389 x 1079 um.
-
-Route parasitics (PR5): extraction is capacitance only, so `layout/core.tcl` computes each tank net's
-route from its port to its farthest unit and writes them as lumped L and R into `cells/core_routes.sp`
-(generated; every bench places them between the tank and the core, through benches/dut.sp). L:
-the straight-conductor formula (Grover, partial self-inductance, no mutual term), summed over the bar
-(from the port to a strap or band, the bar's width) and the strap or band (to the centre of the farthest
-unit: a capacitor plate's centre, or the gm row's farthest finger strip of that net; on a sheet, the
-strap with half of the fill to each neighbouring strap). R: sheet resistance (the kit's typical
-TopMetal1 and TopMetal2, in parallel where both are drawn) over the same path. Each side's worst path by
-L and by R is written:
-
-| side | L | R | farthest unit (by L) | budget |
-|---|---|---|---|---|
-| DA / DB | 28.6 / 25.4 pH | 0.039 / 0.035 ohm | DA: the gm row's farthest DA finger, 51 um of bar, 24 um of band; DB: the outer unit of the outermost DB row, 20 um of bar, 46 um of strap | <= 10 pH, <= 0.05 ohm |
-| GA / GB | 21.0 / 14.5 pH | 0.086 / 0.069 ohm | GA: the outer A finger, 38 um along the gate strap; GB: the gm row's farthest GB finger, 11 um of bar, 26 um of strap (by R the outer unit of the outer GB row) | <= 10 pH, <= 0.05 ohm |
-
-(first pass: 38.5 / 37.3 and 25.7 / 16.5 pH, 0.048 / 0.048 and 0.15 / 0.11 ohm; third pass: 29.0 / 25.7 and
-21.0 / 14.5 pH, 0.040 / 0.035 and 0.086 / 0.068 ohm, the fourth pass's narrower channels moving the
-ports). `cells/core_routes.sp` names each
-worst path's unit and lengths.
-
-No side meets 10 pH, and no floorplan of these units can meet it under this accounting (third pass,
-design failures 65): the accounting (straight conductors, partial self-inductance, the whole current
-carried to the farthest unit) gives at least about 10 pH to the farthest of the 22 drain plates (21 units
-and XCFIX, 15.1 by 17.7 um a unit with its lead and channel) however they are arranged, even with one
-conductor as wide as the whole array from its centre straight to that plate: 10.1 pH in 4 rows of 6
-(121 x 71 um, the plate 46 um from the centre), 10.4 pH in 5 by 5, 12.2 pH in 3 rows of 8; and the gm
-pair's drains and the bars still come on top. What meets it is the differential pair as parallel strips:
-DA on a TopMetal2 sheet over DB on a TopMetal1 sheet, both over the same units, where the route's
-inductance is that of the pair's loop, L = mu0 h l / w (h about 5.3 um between the two sheets' current
-centres): 4.3 pH of loop, 2.2 pH a side, to a plate 46 um from the feed under sheets 71 um wide, about
-twice that with the DB sheet opened round each DA unit's TopMetal1 island (its TopVia2s up to the DA
-sheet). The mirror cannot carry it: DA and DB lie on opposite sides of the gm row. The groups plan
-(fourth pass, design failures 77 and 78) puts each unit's DA capacitor, switch and DB capacitor in one
-column, which a stacked floorplan needs, but it is not stacked yet: DA on a TopMetal2 bar 15 um left
-of the axis, DB on one 15 um right, each crossing the other net's straps (TopMetal1 alone). Its routes
-count 65.8 / 56.5 pH and 0.134 / 0.207 ohm (GA / GB 20.7 / 20.2 pH, 0.087 / 0.087 ohm), twice the
-mirror's, so the mirror stays drawn. Two findings bound the stacked version (computed, not drawn):
-- DB's TopMetal1 sheet is choked in every DA row: each DA plate needs its own TopMetal1 island (the
-  MIM's top plate reaches TopMetal1 by TopVia1) and 1.64 um of space round it. At the 16.75 um pitch
-  that leaves six lanes of about 2.6 um between 10.9 um islands, 15 um of conductor in a row 117 um
-  wide.
-- Counted as parallel strips (loop L = mu0 h sum(l / w), h 5.3 um, half of it a side), crossing one DA
-  row (20 um with its channel) costs 8.7 pH of loop. The run along a group to its farthest column (60
-  um under a DB conductor about 30 um high) costs 13 pH. In 3 groups of 7 that is about 12 pH a side,
-  and 5 groups of 5 do no better (more DA rows to cross).
-- The two sheets' overlap is a capacitor between DA and DB: 13.0 aF/um2 between TopMetal2 and
-  TopMetal1 (the kit's Magic extraction rules, typical), about 0.17 pF over 100 by 130 um. That is as
-  much as XCFIX (0.17 pF), which it would then replace (a cell change).
-
-GA's worst path is its gate strap over the gm row, 38 um from its bar to the outer A finger: the bar
-sits 23 um off the axis, clear of the drain bar.
-
-Common-mode capacitance of the core alone (bench `layout/core_cm.sp`, 7.5 GHz, drains or gates driven
-together with the other side held, largest of all bits 0 and all bits 1; rows `cm_drain`, `cm_gate` of
-`signoff/core.toml`); ngspice runs of the bench on the extracted netlist and on the schematic, with the
-corner's models, temperature and supply:
-
-| figure | budget | extracted: typ, slow_cold, fast_hot | schematic: typ, slow_cold, fast_hot |
-|---|---|---|---|
-| a drain | about 0.55 pF | 0.696, 0.712, 0.679 pF (groups: 0.696, 0.712, 0.680) | 0.546, 0.558, 0.531 pF |
-| a gate | about 0.22 pF | 0.539, 0.537, 0.544 pF (groups: 0.530, 0.527, 0.534) | 0.506, 0.502, 0.513 pF |
-
-(third pass: 0.708, 0.722, 0.692 and 0.544, 0.541, 0.548 pF; the paragraph below is the third pass's.)
-
-The layout adds 0.16 pF a drain and 0.04 pF a gate (typ). On the drain side most of it is wiring on the
-bank's inner nodes (the units' bottom plates xa, xb), 292 fF to VSS in all, which reaches DA through
-each unit's 165 fF: with those capacitances left out of the extracted netlist the drain reads 0.568 pF.
-Their tracks and spines run from the units to the switch row below the DB rows; placing the off-node
-resistors with xa, xb at their tops (above the gate resistors) and the tank rows at the left edge cut
-them from 380 fF, and the drain from 0.739 pF. DA's own wiring: 33 fF to VSS, 25 fF to T (the drain
-bands over the source strips of the gm row), 22 fF to GA (the drain bar over the GA rows and the GA
-strap). The gate's budget of 0.22 pF is far below the schematic's own 0.51 pF (Cgs in series with T;
-second review case 1).
-
-The inner nodes, fourth pass (design failures 75 to 77). Extracted, merged netlist, typ, before / after:
-
-- Couplings across the switches: xa to xb 24.3 / 9.6 fF a BAND unit, 28.4 / 9.7 a C3 unit, 25.3 / 9.5
-  for C0; na to nb 53.3 / 2.1 fF for F0 (one unit), 92.4 / 16.7 fF for F3 (eight units).
-- One 60 um switch extracted alone by Magic, drain to source: 19.8 fF with the generator's full
-  Metal2 strips, 9.35 fF with the vias on a fifth of each strip at opposite ends, 8.7 fF with none
-  (the secondary bank's 8 um switch: 2.60 and 1.23 fF).
-- Fewer, wider fingers do not help: 19.8, 19.9, 20.0 and 20.0 fF in 8, 4, 2 and 1 fingers, because
-  the strips face each other along the whole width.
-- With the contacts on 70% of the width (diffcov 70): 6.5 fF. In a trial on the whole core (the layout
-  before the narrow tracks below, which read -3.36% and -4.46%) it gave lo FF -2.95% and hi FF -3.85%
-  against the schematic. Not taken, because the contacts' resistance is not in the C-only extraction.
-- To VSS: xa and xb 320 / 310 fF in all (the sum counts the couplings under 1 fF that the merge
-  splits to ground), na and nb 252 / 195 fF.
-
-The groups plan shortens the drain units' inner nodes (C0's xa 54 fF in all, against 75 in the
-mirror). With the same routes in the deck, its tank agrees with the mirror's within 0.11% at every code
-measured.
-
-What remains of the tank's shift is all on the inner nodes. Two diagnostic copies of the extracted
-netlist, against the schematic:
-
-- Every capacitance on xa, xb, na and nb taken out: the tank reads +0.32% at lo 00 and +0.12% at lo
-  FF (hi: +0.25% and +0.01%).
-- Only the couplings between a unit's two nodes taken out: -1.74% at lo FF and -2.09% at hi FF,
-  against -3.24% and -4.33% with them.
-
-The across-switch couplings (now mostly the switch's own strips) and the nodes' capacitance to ground
-each cost about half.
-
-The gate's AC conductance at 4 GHz (code 0, gates driven, drains held) is negative: the gm pair in
-common mode is a source follower into the capacitance at T, and such a follower's input gives power. The
-first pass printed its magnitude (0.17 mS) and read it as a loss; the bench now prints it with its sign.
-At typ it reads -0.30 mS a side extracted against -0.10 mS on the schematic (slow_cold -0.016 against
-+0.20, fast_hot -0.27 against -0.066; the gate's susceptance is about 13 mS). Runs of the typ deck with
-parts taken out of the extracted netlist split the difference: the extracted devices carry
-`pre_layout=0`, with which the kit's model shortens its overlap length and drops its fringe capacitance,
-for the extraction to supply, and the wiring: with `pre_layout=1` alone -0.20 mS, with no wiring
-capacitance alone -0.21 mS, with both -0.097 mS (the schematic's -0.10). Of the wiring, the fine bank's
-inner nodes (na, nb: -0.24 mS without theirs) and T's (-0.28 mS without) carry most. Nothing in the gate
-routes: the extraction has no resistance, and the gm fingers come back as 20 instances of 10 um a side
-(each drawn finger one instance, the two strips of a source shared), as the schematic's m = 20.
-
-Cell version: the layout matches this commit's cells (LVS in CI, `signoff run signoff/core.toml`),
-the fine bank's low rail VL included (`set S(bs_vl) {rvm2 51 rvl 25.8 cvl 10}` in the script's table).
+Checks (`make drc lvs pex` on this commit's cells): KLayout DRC clean; LVS by netgen clean (2 of 2);
+the merged extraction keeps 546 devices (each bank unit its own). Design failures 110 to 119 list what
+the drawing met and what it does not meet yet.
 
 ![core layout](docs/core_layout.png)
 
-`docs/core_layout.png` is made by `layout/core_png.py` (KLayout's view of build/gds/core.gds) in `make
-layout`.
+`docs/core_layout.png` is made by `layout/core_png.py` (KLayout's view of build/gds/core.gds, with a
+50 um scale bar and the pins' names) in `make layout`.
 
 ## Extraction: the rows on the drawn core
 
