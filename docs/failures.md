@@ -805,7 +805,7 @@ and, while the core was partly drawn, by LVS against a schematic of the drawn pa
      10 pH, 0.05 ohm): DA's and GA's bars meet a strap of their own net first, DB's and GB's after a
      row of units; a bank unit's wiring beyond its switch's contacts and Via1 (its Via2 on a fifth of
      each strip, the Via3 and Via4 arrays, the Metal5 tabs) 2.21 ohm against a primary unit's Ron of
-     10.5 ohm and 16.6 against a fine unit's 80 (21%, budget 10%); the drawing script is 1,200 lines,
+     10.5 ohm and 16.6 against a fine unit's 80 (21%, budget 10%); the drawing script is 1,250 lines,
      not about 400. (The gm pair's gate straps, first Metal3 and Metal4 2.5 um wide, 10 mA against
      about 17 mA peak of gate current, became Metal3 to Metal5 3 um wide, 18 mA.) The core's CM
      capacitance (core_cm, typ) reads 1.716 pF a drain and 0.607 pF a gate extracted against 1.557
