@@ -12,8 +12,9 @@
 * Weights by unit count: BAND 5 units, C3 8, C2 4, C1 2, C0 1 (20 units). The unit and bank figures
 * above are the first cut's (MIM 10.5 um); the drain split's units are 10.1 um, about 8% less C (not re-run
 * on the unit bench).
-* The identical units of one bit share their switch nodes, so each bit is one instance of the unit
-* with n = its unit count (every device of the unit gets m = n; the layout draws n copies of the unit).
+* Each unit is its own instance, as the layout draws it: a unit's inner nodes (x, y) are its own, a few
+* um long inside its column (RV2, RV6), so LVS sees one instance a unit (the same circuit as one instance
+* of n = the bit's count with shared inner nodes, the units being identical).
 
 * One unit. Off-node bias: x, y at VM = VDD/2 when off (centres the +-0.82 A_d swing between the
 * -0.3 V junction limit and the 1.65 V gate-drain limit); at VL = VDD/10 when on (VGS = 0.9 VDD).
@@ -33,7 +34,7 @@
 * follows x, y, so the channel charge adds no capacitance to ground when the unit is on.
 .subckt bank_pri_unit DA DB G BX VSS n=1
 XCA DA XA cap_cmim w=10.1u l=10.1u m={n} $ 153 fF (10.5 um before the drain split): the high range's span (hi 00 up) against its CM ratio spread at fast_cold, the low range's span against lo FF
-XCB DB XB cap_cmim w=10.5u l=10.5u m={n} $ mirror of XCA
+XCB DB XB cap_cmim w=10.1u l=10.1u m={n} $ mirror of XCA
 XM XA GI XB VSS sg13_lv_nmos w=60u l=0.13u ng=8 m={n} $ Ron ~10.5 ohm at VGS = VDD: Q 46 typ, 34 slow_hot; at VGS = 0.9 VDD Q 38.7 typ, 27.3 slow_hot; wider loses Con/Coff
 XRG G GI VSS rppd w=0.5u l=19.2u b=0 m={n} $ 10k >> 1/(w Cgg) 0.5k: gate follows CM
 XRA BX XA VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-unit Q 56; longer adds C at x
@@ -48,14 +49,14 @@ XRB BX XB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
 * at VDD (bxg = VDD when off, VSS when on). Sizes closed on the cells (schematic AC and short
 * transients at the five corners, design failures 92 to 97): two units of 150 fF a drain, hv switch 240 /
 * 0.6 um a unit, fixed MIM 0.64 pF a drain.
-.subckt bank_gnd_unit D G BX VSS n=1
+.subckt bank_gnd_unit D G BX VSS VSSC n=1
 XC D X cap_cmim w=10u l=10u m={n} $ 150 fF a unit: with n = 2 it sets the low range's CM root (10.5 um read lo FF 1.5% nearer the window's floor)
-XM X GI VSS VSS sg13_hv_nmos w=240u l=0.6u ng=24 m={n} $ hv, off: x swings about VDD (at most 2.08 V across a terminal pair, stress at slow_cold 1.26 V); L 0.6 um, where process specification 2.4 rates the hv NMOS (VGS 3.3 V); 240 um: lo 00 loop gain at slow_cold (on at VGS = VDD, threshold about 0.7 V)
+XM X GI VSSC VSS sg13_hv_nmos w=240u l=0.6u ng=24 m={n} $ hv, off: x swings about VDD (at most 2.08 V across a terminal pair, stress at slow_cold 1.26 V); L 0.6 um, where process specification 2.4 rates the hv NMOS (VGS 3.3 V); 240 um: lo 00 loop gain at slow_cold (on at VGS = VDD, threshold about 0.7 V)
 XRG G GI VSS rppd w=0.5u l=19.2u b=0 m={n} $ 10k
 XRX BX X VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-node bias
 .ends bank_gnd_unit
 
-.subckt bank_pri DA DB BAND C3 C2 C1 C0 VDD VSS
+.subckt bank_pri DA DB BAND C3 C2 C1 C0 VDD VSS VSSC
 * No fixed differential capacitor across DA-DB. It was 0.17 pF (10.6 um square, 0.34 pF a side in DM)
 * and set the top of the high range on the schematic; on the drawn core the units' and routes' own
 * capacitance sits the tank 0.4 to 4.3% lower, most at the top codes (design failures 75 to 78, 86), and
@@ -99,15 +100,34 @@ XMN2_c0 bx_c0 g_c0 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * the drain split's ground driver: bxg_band = VDD when BAND = 1 (ground units off), VSS when BAND = 0
 XMP3_band bxg_band g_band VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMN3_band bxg_band g_band VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* the drain split: a fixed MIM a drain to VSS, and the BAND-switched ground units
-XCGA DA VSS cap_cmim w=14.6u l=14.6u m=2 $ about 0.64 pF a drain: sets the CM root of both ranges (0.74 pF put lo and hi FF under the window at slow_hot)
-XCGB DB VSS cap_cmim w=15.7u l=15.7u m=2 $ mirror of XCGA
-XG_bandA DA g_band bxg_band VSS bank_gnd_unit n=2
-XG_bandB DB g_band bxg_band VSS bank_gnd_unit n=2
-* units: one instance a bit, n = its unit count
-XU_band DA DB g_band bx_band VSS bank_pri_unit n=5 $ 5 units: lo 00 under 3.50 GHz at fast_hot with the ground units on
-XU_c3 DA DB g_c3 bx_c3 VSS bank_pri_unit n=8
-XU_c2 DA DB g_c2 bx_c2 VSS bank_pri_unit n=4
-XU_c1 DA DB g_c1 bx_c1 VSS bank_pri_unit n=2
-XU_c0 DA DB g_c0 bx_c0 VSS bank_pri_unit n=1
+* the drain split: a fixed MIM a drain to VSS, and the BAND-switched ground units. Their return is its
+* own pin VSSC (the MIMs' bottom plates, the hv switches' sources; bodies on VSS), joined to VSS outside
+* the core through the drawn return's L and R (cells/core_routes.sp), which only common mode sees
+XCGA DA VSSC cap_cmim w=14.6u l=14.6u m=2 $ about 0.64 pF a drain: sets the CM root of both ranges (0.74 pF put lo and hi FF under the window at slow_hot)
+XCGB DB VSSC cap_cmim w=14.6u l=14.6u m=2 $ mirror of XCGA
+XG_bandA_0 DA g_band bxg_band VSS VSSC bank_gnd_unit
+XG_bandA_1 DA g_band bxg_band VSS VSSC bank_gnd_unit
+XG_bandB_0 DB g_band bxg_band VSS VSSC bank_gnd_unit
+XG_bandB_1 DB g_band bxg_band VSS VSSC bank_gnd_unit
+* units: one instance a unit (a bit of k units is k lines)
+XU_band_0 DA DB g_band bx_band VSS bank_pri_unit $ BAND 5 units: lo 00 under 3.50 GHz at fast_hot with the ground units on
+XU_band_1 DA DB g_band bx_band VSS bank_pri_unit
+XU_band_2 DA DB g_band bx_band VSS bank_pri_unit
+XU_band_3 DA DB g_band bx_band VSS bank_pri_unit
+XU_band_4 DA DB g_band bx_band VSS bank_pri_unit
+XU_c3_0 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_1 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_2 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_3 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_4 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_5 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_6 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c3_7 DA DB g_c3 bx_c3 VSS bank_pri_unit
+XU_c2_0 DA DB g_c2 bx_c2 VSS bank_pri_unit
+XU_c2_1 DA DB g_c2 bx_c2 VSS bank_pri_unit
+XU_c2_2 DA DB g_c2 bx_c2 VSS bank_pri_unit
+XU_c2_3 DA DB g_c2 bx_c2 VSS bank_pri_unit
+XU_c1_0 DA DB g_c1 bx_c1 VSS bank_pri_unit
+XU_c1_1 DA DB g_c1 bx_c1 VSS bank_pri_unit
+XU_c0_0 DA DB g_c0 bx_c0 VSS bank_pri_unit
 .ends bank_pri
