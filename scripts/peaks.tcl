@@ -173,25 +173,33 @@ proc peaks::device_peaks {devices file} {
 # core's flat extraction (renumbered devices, nets named xbp_xu_c3_xa for xbp/xu_c3/xa) read alike.
 # A gm device: an sg13_hv_nmos whose gate, drain and source are all off ground (its source is T; the
 # drawn dummies have every terminal at VSS, and the drain split's hv ground switches, bank_pri's
-# bank_gnd_unit, have their source on VSS).
+# bank_gnd_unit, have their source on the ground capacitors' return VSSC, the core's own pin, which
+# reaches VSS through the return's L and R of cells/core_routes.sp).
 proc peaks::is_gm {dev} {
     lassign $dev path kind d g s b
-    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0" && $s ne "0"}
+    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0" && $s ne "0" && ![peaks::is_return $s]}
 }
-# An hv ground switch of the drain split (bank_gnd_unit): an sg13_hv_nmos with its source on VSS and
-# its gate and drain off it.
+# the ground return: VSS itself or the core's VSSC (xdut.vssc in the benches, VSSC in the core alone)
+proc peaks::is_return {n} {
+    expr {$n eq "0" || [regexp -nocase {(^|[._])vss[c]?$} $n]}
+}
+# An hv ground switch of the drain split (bank_gnd_unit): an sg13_hv_nmos with its source on the
+# return (VSS or VSSC) and its gate and drain off it.
 proc peaks::is_hv_switch {dev} {
     lassign $dev path kind d g s b
-    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0" && $s eq "0"}
+    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0" && [peaks::is_return $s]}
 }
-# A bank switch: an sg13_lv_nmos whose drain and source are both bank nodes (under bank_pri xbp or
-# bank_sec xbs) and neither one of the banks' rails VM and VL: the drivers have a terminal on VDD, VSS,
-# VM or VL.
+# A bank switch: an sg13_lv_nmos whose drain and source are both bank nodes and neither one of the
+# banks' rails VM and VL (the drivers have a terminal on VDD, VSS, VM or VL). A bank node lies under
+# bank_pri xbp or bank_sec xbs in the schematic (xdut.xcore.xbp.xu_c3_0.xa); in the core's flat
+# extraction it is either named so (xdut.xcore.xbp_xu_c0_0_xa) or, where the extractor names a
+# unit's own inner node by its position, a generated net of the core (xdut.xcore.net_n73_74_167_38):
+# the core's other nets (T, the tail's, the pins) all carry names.
 proc peaks::is_bank_switch {dev} {
     lassign $dev path kind d g s b
-    if {$kind ne "sg13_lv_nmos"} { return 0 }
+    if {$kind ne "sg13_lv_nmos" || $d eq $s} { return 0 }
     foreach n [list $d $s] {
-        if {![regexp {\.xb[ps][._]} $n] || [regexp {[._]v[ml]$} $n]} { return 0 }
+        if {![regexp {\.xb[ps][._]|xcore\.net_|^net_} $n] || [regexp {[._]v[ml]$} $n]} { return 0 }
     }
     return 1
 }
