@@ -39,9 +39,10 @@
 #                                                     input) and its table, build/model/<corner>/table.csv
 #   make layout                                      draw the core (layout/core.tcl): build/gds/core.gds,
 #                                                     cells/core_routes.sp, docs/core_layout.png
-#   make drc | lvs | pex                              the core's KLayout DRC, LVS (Magic and netgen), C-only
-#                                                     extraction, through signoff (signoff/core.toml); pex
-#                                                     also writes the merged netlist the benches simulate
+#   make drc | lvs | pex                              the core's KLayout DRC, LVS (Magic and netgen),
+#                                                     extraction with wire resistance, through signoff
+#                                                     (signoff/core.toml); pex also writes the merged
+#                                                     C-only netlist the benches simulate (make extracted)
 
 RANGE ?= lo
 CODE ?= 0x5A
@@ -129,10 +130,11 @@ pex: build/gds/core.gds
 build/extracted/core_merged.spice:
 	$(MAKE) extracted
 
-# the netlist that the DCO's benches simulate: signoff's extraction of the core with its parallel
-# fingers merged (layout/pex_merge.tcl)
+# the netlist that the DCO's benches simulate: signoff's capacitance-only extraction of the core
+# (signoff/core_c.toml; signoff/core.toml extracts with wire resistance for the core's own rows) with
+# its parallel fingers merged (layout/pex_merge.tcl)
 extracted: build/gds/core.gds
-	signoff extract signoff/core.toml core
+	signoff extract signoff/core_c.toml core
 	$(TCLSH) layout/pex_merge.tcl build/extracted/core.spice build/extracted/core_merged.spice
 
 ctrl-sim:

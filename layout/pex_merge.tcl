@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # pex_merge.tcl: the core's extracted netlist with parallel devices merged, for simulation.
 #   tclsh layout/pex_merge.tcl IN.spice OUT.spice
-# IN is Magic's C-only extraction as `signoff extract signoff/core.toml core` writes it (one flat
+# IN is Magic's C-only extraction as `signoff extract signoff/core_c.toml core` writes it (one flat
 # subcircuit: every finger, unit and dummy its own instance, and every wiring capacitance). Identical
 # devices in parallel (same kind, same nets, same w and l; a MOS's drain and source may be swapped)
 # become one instance with m = their count, as the schematic writes them: the simulation is the same,
