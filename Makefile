@@ -1,6 +1,10 @@
 # bhandclip: make targets. Every target runs from the project's root; runs go under build/.
 #   make tune  [RANGE=lo] [CODE=0x5A] [CORNER=typ]  one code at one corner: frequency, swings,
 #                                                     peak voltages of every device and the worst by type
+#                                                     (60 ns at the benches' 2 ps step)
+# tune, isf, pn, tempcheck and stress-scan simulate the sign-off's netlist (the merged extraction of the
+# core with its routes, made first if missing) and name it in their first line; NETLIST=schematic
+# simulates the cells' schematics instead (RV8).
 #   make isf   [RANGE=hi] [CODE=0xFF] [CORNER=tt]    impulse sensitivity function, charges injected at
 #                                                     all 32 phases (the pn benches inject at 16, see
 #                                                     scripts/pn_chain.tcl)
@@ -47,6 +51,11 @@
 RANGE ?= lo
 CODE ?= 0x5A
 CORNER ?= typ
+# the netlist of make tune, isf, pn, tempcheck and stress-scan (RV8): signoff (the cells as the
+# sign-off simulates them: the merged extraction of the core with the routes), schematic or extracted
+NETLIST ?= signoff
+# the merged extraction, made first where the netlist needs it
+NETDEP = $(if $(filter schematic,$(NETLIST)),,build/extracted/core_merged.spice)
 TCLSH ?= tclsh
 export PDK ?= ihp-sg13g2
 
@@ -56,23 +65,23 @@ PYTHON_EXE ?= python3
 .PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff layout drc lvs pex extracted model ctrl-sim ctrl-flow \
 	datasheet datasheet-runs datasheet-plots datasheet-fcode
 
-tune:
-	$(TCLSH) scripts/tune.tcl $(RANGE) $(CODE) $(CORNER)
+tune: $(NETDEP)
+	$(TCLSH) scripts/tune.tcl --netlist $(NETLIST) $(RANGE) $(CODE) $(CORNER)
 
 isf: RANGE = hi
 isf: CODE = 0xFF
 isf: CORNER = tt
-isf:
-	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER) --isf-only 1 --phase-step 1
+isf: $(NETDEP)
+	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER) --isf-only 1 --phase-step 1 --netlist $(NETLIST)
 
 pn: RANGE = hi
 pn: CODE = 0xFF
-pn:
-	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER)
+pn: $(NETDEP)
+	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER) --netlist $(NETLIST)
 
 stress-scan: CORNER = slow_cold
-stress-scan:
-	$(TCLSH) scripts/stress_scan.tcl $(RANGE) $(CORNER) $(or $(VDD),1.26) $(or $(JOBS),4)
+stress-scan: $(NETDEP)
+	$(TCLSH) scripts/stress_scan.tcl --netlist $(NETLIST) $(RANGE) $(CORNER) $(or $(VDD),1.26) $(or $(JOBS),4)
 
 push: RANGE = hi
 push: CODE = 0xFF
@@ -81,8 +90,8 @@ push:
 
 tempcheck: RANGE = hi
 tempcheck: CODE = 0xFF
-tempcheck:
-	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER) --temp-check-only 1
+tempcheck: $(NETDEP)
+	$(TCLSH) scripts/pn_chain.tcl --range $(RANGE) --code $(CODE) --corner $(CORNER) --temp-check-only 1 --netlist $(NETLIST)
 
 fom:
 	$(TCLSH) scripts/fom.tcl --corner $(CORNER)

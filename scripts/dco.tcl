@@ -145,16 +145,7 @@ proc dco::rundir {dir} {
 proc dco::cellfile {dir {which auto}} {
     variable root
     if {$which ni {auto schematic extracted}} { spice::die "core '$which' is not valid; valid: auto schematic extracted" }
-    if {$which eq "auto"} {
-        set which schematic
-        set text [spice::read_file [file join $root signoff bhandclip.toml]]
-        foreach block [lrange [regsplit $text {\n\[\[cell\]\]}] 1 end] {
-            set block [lindex [regsplit $block {\n\[}] 0]
-            if {[regexp -line {^name\s*=\s*"core"} $block] && [regexp -line {^(layout|extracted)\s*=} $block]} {
-                set which extracted
-            }
-        }
-    }
+    if {$which eq "auto"} { set which [dco::cellfile_kind] }
     if {$which eq "schematic"} { return "" }
     set ext [file join $root build extracted core_merged.spice]
     if {![file readable $ext]} { spice::die "the sign-off simulates the extracted core, and $ext is missing: run make pex first" }
@@ -165,6 +156,42 @@ proc dco::cellfile {dir {which auto}} {
     set path [file join $dir cells_extracted.sp]
     spice::write_file $path $text
     return $path
+}
+
+# The netlist that make tune, isf, pn, push, tempcheck and stress-scan simulate (RV8): which is
+# signoff (the default: the cells as the sign-off simulates them, dco::cellfile auto), schematic
+# (cells/*.sp) or extracted. Returns {cellfile line}: the file for dco::circuit's cellfile ("" for the
+# schematic) written into dir, and the line each tool prints first, naming the netlist.
+proc dco::netlist {which dir} {
+    variable root
+    set map {signoff auto schematic schematic extracted extracted}
+    if {![dict exists $map $which]} { spice::die "NETLIST '$which' is not valid; valid: signoff schematic extracted" }
+    set cellfile [dco::cellfile $dir [dict get $map $which]]
+    if {$cellfile eq ""} {
+        set what "schematic (cells/*.sp)"
+    } else {
+        set ext [file join $root build extracted core_merged.spice]
+        set when [clock format [file mtime $ext] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+        set what "extracted (build/extracted/core_merged.spice of $when, the merged C-only extraction, and the other leaves' schematics)"
+    }
+    set own [expr {$cellfile eq "" ? "schematic" : "extracted"}]
+    set signs [dco::cellfile_kind]
+    set note [expr {$own eq $signs ? "the sign-off's" : "not the sign-off's ($signs)"}]
+    return [list $cellfile "# netlist: $what, with cells/core_routes.sp; $note; NETLIST=$which"]
+}
+
+# What the sign-off simulates for the core: extracted when the core cell of signoff/bhandclip.toml has
+# a `layout` or an `extracted` key, else schematic (dco::cellfile's auto).
+proc dco::cellfile_kind {} {
+    variable root
+    set text [spice::read_file [file join $root signoff bhandclip.toml]]
+    foreach block [lrange [regsplit $text {\n\[\[cell\]\]}] 1 end] {
+        set block [lindex [regsplit $block {\n\[}] 0]
+        if {[regexp -line {^name\s*=\s*"core"} $block] && [regexp -line {^(layout|extracted)\s*=} $block]} {
+            return extracted
+        }
+    }
+    return schematic
 }
 
 # Runs child processes, at most jobs at once (each runs one ngspice at a time with one thread, so

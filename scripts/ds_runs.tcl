@@ -221,7 +221,8 @@ proc worker_pn {dir range code cellfile} {
     global S here tclsh
     file mkdir $dir
     set args [list --corner $S(corner) --codes "$range $code" --out $dir --curve $S(curve)]
-    if {$cellfile ne ""} { lappend args --cells $cellfile }
+    # the chain's own default is the sign-off's netlist: the schematic is asked for by name
+    if {$cellfile ne ""} { lappend args --cells $cellfile } else { lappend args --netlist schematic }
     set rc [catch {exec $tclsh [file join $here fom.tcl] {*}$args 2> [file join $dir fom.err]} res opts]
     set status valid
     if {$rc} {

@@ -33,6 +33,7 @@ set o [spice::parse_opts $argv {
     {codes string "lo 0x00 lo 0xFF hi 0x00 hi 0xFF" "range and code pairs, some of the four end codes"}
     {curve string "" "a .noise sweep (dec N F1 F2): each chain's whole L(f) curve (pn_chain.tcl --curve)"}
     {cells file "" "one file holding every leaf cell (pn_chain.tcl --cells; not under signoff)"}
+    {netlist string signoff "signoff, schematic or extracted (pn_chain.tcl --netlist; not under signoff)"}
 }]
 if {[dict get $o curve] ne ""} { spice::sweep --curve [dict get $o curve] }
 set codes [dict get $o codes]
@@ -51,13 +52,19 @@ if {$signoff} {
     if {[dict get $o corner] ne ""} { spice::die "--corner: not given under signoff (the corner is SIGNOFF_CORNER)" }
     set out [file normalize $::env(SIGNOFF_DIR)]
     if {[dict get $o cells] ne ""} { spice::die "--cells: not given under signoff (the cells are SIGNOFF_NETLIST)" }
+    if {[dict get $o netlist] ne "signoff"} { spice::die "--netlist: not given under signoff (the cells are SIGNOFF_NETLIST)" }
 } else {
     set cname [dict get $o corner]
     if {$cname eq ""} { set cname typ }
     dco::corner $cname
     set out [file join $dco::root build fom $cname]
     lappend chainargs --corner $cname
-    if {[dict get $o cells] ne ""} { lappend chainargs --cells [dict get $o cells] }
+    if {[dict get $o cells] ne ""} {
+        if {[dict get $o netlist] ne "signoff"} { spice::die "--cells and --netlist: give one" }
+        lappend chainargs --cells [dict get $o cells]
+    } else {
+        lappend chainargs --netlist [dict get $o netlist]
+    }
 }
 if {[dict get $o curve] ne ""} { lappend chainargs --curve [dict get $o curve] }
 if {[dict get $o out] ne ""} { set out [dict get $o out] }

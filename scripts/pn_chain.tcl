@@ -7,14 +7,17 @@
 #       [--step-ps 2] [--settle-ns 230] [--dq 2e-14] [--lin-phases 8] [--pulse-frac 0.01] [--power 1]
 #       [--reuse-settle 1] [--coarse-ps 8] [--fine-ns 20] [--node-cycles "xdut.da=12 xdut.t=12"]
 #       [--temp-check-ns 25] [--temp-check-only 1] [--curve "dec 20 1e4 1e7"] [--cells FILE]
+#       [--netlist signoff|schematic|extracted]
 #
 # Under signoff (a command bench; SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set,
 # cwd the project root): the kit header is $SIGNOFF_HEADER, the cells $SIGNOFF_NETLIST, the output
 # folder $SIGNOFF_DIR, and --corner is not given. Otherwise: the header of --corner (default typ)
-# from dco.tcl, the cells from cells/*.sp (or --cells, one file holding every leaf cell as signoff's
-# netlist does: dco::cellfile writes it with the extracted core when the sign-off simulates that),
-# output in build/pn/RANGE_CODE_CORNER. ngspice runs in the output folder, which gets the kit's
-# .spiceinit (OSDI models).
+# from dco.tcl, the cells of --netlist (RV8; dco::netlist): signoff, the default, as the sign-off
+# simulates them (the merged extraction of the core once it has its layout, and the other leaves'
+# schematics, one file as signoff's netlist is), schematic (cells/*.sp) or extracted; or --cells, one
+# file holding every leaf cell. Output in build/pn/RANGE_CODE_CORNER (with _schematic or _extracted
+# for another --netlist). The first line printed names the netlist. ngspice runs in the output
+# folder, which gets the kit's .spiceinit (OSDI models).
 # --curve SWEEP (e.g. "dec 20 1e4 1e7"): pn.tcl also writes the whole estimated curve L(df) over that
 # .noise sweep into OUT/pn/curve.csv (scripts/ds_runs.tcl, the datasheet); the printed figures do not
 # change.
@@ -176,7 +179,8 @@ set spec {
     {temp-check-ns posnumber 25 "transient of the temperature check in ns (corners away from 27 C)"}
     {temp-check-only int 0 "1: the temperature check alone"}
     {curve string "" "a .noise sweep (dec N F1 F2): the whole L(f) curve in OUT/pn/curve.csv"}
-    {cells file "" "one file holding every leaf cell (not under signoff; default cells/*.sp)"}
+    {cells file "" "one file holding every leaf cell (not under signoff; default: --netlist)"}
+    {netlist string signoff "signoff, schematic or extracted: the cells simulated (not under signoff; dco::netlist)"}
 }
 set o [spice::parse_opts $argv $spec]
 if {[dict get $o curve] ne ""} { spice::sweep --curve [dict get $o curve] }
@@ -192,6 +196,7 @@ if {$signoff} {
         spice::die "--corner: not given under signoff (the corner is SIGNOFF_CORNER, $::env(SIGNOFF_CORNER))"
     }
     if {[dict get $o cells] ne ""} { spice::die "--cells: not given under signoff (the cells are SIGNOFF_NETLIST)" }
+    if {[dict get $o netlist] ne "signoff"} { spice::die "--netlist: not given under signoff (the cells are SIGNOFF_NETLIST)" }
     set cname $::env(SIGNOFF_CORNER)
     set header [file normalize $::env(SIGNOFF_HEADER)]
     set cellfile [file normalize $::env(SIGNOFF_NETLIST)]
@@ -218,8 +223,21 @@ if {$signoff} {
     set header ""
     set cellfile [dict get $o cells]
     set out [file join $dco::root build pn [format %s_%02X_%s $range $code $cname]]
+    if {[dict get $o netlist] ne "signoff"} { append out _[dict get $o netlist] }
 }
 if {[dict get $o out] ne ""} { set out [dict get $o out] }
+# the netlist, named in the first line printed (RV8)
+if {$signoff} {
+    set netline "# netlist: the sign-off's, \$SIGNOFF_NETLIST ($cellfile)"
+} elseif {$cellfile ne ""} {
+    if {[dict get $o netlist] ne "signoff"} { spice::die "--cells and --netlist: give one" }
+    set netline "# netlist: the cells of --cells $cellfile"
+} else {
+    file mkdir $out
+    lassign [dco::netlist [dict get $o netlist] $out] cellfile netline
+}
+puts $netline
+flush stdout
 set isfonly [dict get $o isf-only]
 if {$isfonly ni {0 1}} { spice::die "--isf-only: '$isfonly' is not valid; valid: 0 1" }
 set power [dict get $o power]
