@@ -15,7 +15,11 @@ test tune-corner {tune.tcl: unknown CORNER} -body {
     one_line_error [run_script tune.tcl lo 0x5A nokit] {unknown CORNER 'nokit'; valid: typ slow_cold slow_hot fast_cold fast_hot tt ss ff}
 } -result 1
 test tune-arguments {tune.tcl: too few arguments} -body {
-    one_line_error [run_script tune.tcl lo] {usage: tune.tcl RANGE CODE CORNER}
+    one_line_error [run_script tune.tcl lo] {usage: tune.tcl \[--netlist signoff\|schematic\|extracted\] RANGE CODE CORNER}
+} -result 1
+
+test tune-netlist {tune.tcl: an unknown --netlist (RV8: signoff, schematic or extracted)} -body {
+    one_line_error [run_script tune.tcl --netlist layout lo 0x5A typ [file join $::work tn]] {NETLIST 'layout' is not valid; valid: signoff schematic extracted}
 } -result 1
 
 cleanupTests
