@@ -765,3 +765,68 @@ runs; the root moves under 2% with code while 2 f0 moves 17 to 26% across a rang
     make through MAKEFLAGS, so ORFS ran its steps in parallel, which its Makefile does not support;
     the flow had passed when run alone. Fix: scripts/ctrl_flow.tcl clears MAKEFLAGS, MFLAGS,
     MAKELEVEL and MAKEOVERRIDES before it calls the flow, which then runs as its own make.
+
+## The core's resistance judged (issue 4 of the plan, RV1, RV2, RV8)
+
+All figures below are at typ on the drawing of 290f8a3 (the old layout, whose cells, layout and
+extraction agree), from the benches on the core alone under signoff/core.toml (`signoff sim
+signoff/core.toml BENCH --corner typ`) unless a line says otherwise.
+
+130. **`make extracted` would have merged an RC netlist.** `signoff extract CONFIG core` writes
+    build/extracted/core.spice with the configuration's own parasitics; once signoff/core.toml
+    extracts with wire resistance (parasitics = "rc": 5,297 resistors, 4,323 capacitors and 760
+    devices on this drawing, against 125 floating-net resistors in the C-only netlist), that file
+    would have replaced the C-only netlist that layout/pex_merge.tcl merges and the DCO's benches
+    simulate. Fix: signoff/core_c.toml (kind analog, parasitics "c", no rows), which `make extracted`
+    uses; its netlist equals the earlier C-only one byte for byte (cmp).
+131. **The tail path carries a quarter of the schematic's current.** core_tail: 3.174 mA extracted
+    against 12.689 mA on the schematic with EN high and T held at 0.207 V (tail_err_pct 74.99, row
+    1%). Cause: RV1's wiring, read by a resistance solve of the RC extraction (scripts/rsolve.tcl,
+    sources held, sinks grounded): T 2.41 ohm (the gm sources to ME's drains), ND 28.7 ohm (ME's
+    sources to MT's drains), VSS 18.4 ohm (MT's sources to the VSS pin), about 49 ohm against the
+    plan's 1 ohm. At this T an ohm in series costs 2.88% of the current (the schematic with 1 ohm
+    added, ngspice at typ), so the row's 1% is about 0.35 ohm. Fix: the new drawing (the tail under
+    the gm pair, wide straps with via arrays); the row stays.
+132. **Every bank bit's on-state Q collapses on the RC extraction.** core_bitq: schematic 35.97 to
+    35.98 (BAND, C3 to C0) and 27.74 (F3 to F0); extracted BAND -0.10, C3 -0.38, C2 0.20, C1 0.80,
+    C0 0.99, F3 0.93, F2 1.72, F1 3.69, F0 3.89 (q_ratio_min -0.010, row 0.85; the two largest bits
+    read negative: turning them on adds loss and takes capacitance away, their inner nodes' wiring
+    standing well above the MIMs' reactance). Cause: RV2's inner-node wiring, read by the solve from
+    a node's MIM terminals to its switch terminals: 58.6 to 153.8 ohm a node on BAND and C3 to C0 (C3
+    124.5 and 75.4, C0 153.8 and 109.2), 65.8 to 100.7 ohm on F3 to F0, against a switch Ron of 1.3 to
+    10.5 ohm. Fix: the new drawing (each unit a compact column); the row stays.
+133. **The gates' CM capacitance read 24.6% under the schematic.** core_cm on the RC extraction:
+    0.379 pF a gate against the schematic's 0.505 (the C-only extraction read 0.539), and the gate's
+    AC conductance at 4 GHz +1.53 mS against the schematic's -0.096. Cause: 22.8 ohm from the GA pin
+    to the twenty gm gates together (about 60 ohm to each alone: one contact and one via stack a
+    finger) in series with the gate capacitance, so Im(Y)/w at 7.5 GHz falls. A negative "addition"
+    would have met the row's lone max; signoff fails such a figure unless the bench lists it in
+    as_printed, and core_cm does not, so the row catches wiring resistance that hides capacitance.
+    The drains read +5.9% (0.563 pF against 0.531). Fix: the new drawing (gate straps with via
+    arrays).
+134. **The drains' ground capacitance has a Q of 3 at 2 f0.** core_gndq (8 GHz, gm pair off): 0.489
+    pF a drain extracted against 0.497 on the schematic, Q 3.15 (BAND 0) and 3.23 (BAND 1) against
+    22.3 and 22.2. Cause: this drawing has no ground capacitors yet (the drain split came after it);
+    a drain's ground capacitance is the floating units' bottom-plate and switch-junction capacitance,
+    reached through the same inner-node wiring as in 132. No row yet (the plan has no figure); the
+    new drawing's figure is to be read against a bound proposed with it.
+135. **Kilo-ohm resistors in the RC extraction are not wrong paths.** DA's 180 resistors have a
+    median of 1.44 kohm and a largest of 36.7 kohm, and VSS holds resistors up to 6.7e14 ohm: these
+    are the mesh terms of Magic's network reduction between the terminals of one strip, in parallel
+    with low-resistance paths. The solve between terminals reads 31.9 ohm from the DA pin to each gm
+    drain strip alone and 3.23 ohm to the ten together, in line with one contact and Via1 to Via4
+    and TopVia1 a strip (process specification 2.14: about 9 ohm a Via1 to Via4); ND's 28.7 ohm
+    against about 38 for 700 um of a 1.6 um Metal3 track alone (88 mohm/sq) with Metal4 beside part
+    of it. No resistance on the paths the rows judge read clearly wrong, so no 'tool:' row stands;
+    scripts/rsolve.tcl is kept for the new drawing.
+136. **The bit Q bench did not reach its operating point.** core_bitq as first written, 22 copies of
+    the core (11 extracted) in one deck: after ten minutes the operating point was still in gmin
+    stepping. Cause: on the RC extraction ngspice's direct Newton attempt fails after its iterations
+    and gmin stepping follows, and its cost grows faster than the circuit. Fix: four copies, the
+    code stepped by alterparam (ten operating points, 229 s standalone at typ), and `.options
+    noopiter` in the four decks, which goes straight to gmin stepping: core_tail 9.6 s against 25.6 s,
+    core_cm 110 s against 360 s, the same figures to eight digits.
+137. **The stepped bench lost its reference.** core_bitq's first stepped run printed `RHS "(-i(vda_e)
+    + i(vdb_e))/2 - yd_e" invalid` for every bit: a vector made by `let` lives in the plot of its
+    analysis, and each new AC run makes a new current plot. Fix: the reference is read as ac1.yd_e,
+    and the figures are gathered in the first plot (setplot ac1) before they are printed.
