@@ -788,8 +788,8 @@ signoff/core.toml BENCH --corner typ`) unless a line says otherwise.
     added, ngspice at typ), so the row's 1% is about 0.35 ohm. Fix: the new drawing (the tail under
     the gm pair, wide straps with via arrays); the row stays.
 132. **Every bank bit's on-state Q collapses on the RC extraction.** core_bitq: schematic 35.97 to
-    35.98 (BAND, C3 to C0) and 27.74 (F3 to F0); extracted BAND -0.10, C3 -0.38, C2 0.20, C1 0.80,
-    C0 0.99, F3 0.93, F2 1.72, F1 3.69, F0 3.89 (q_ratio_min -0.010, row 0.85; the two largest bits
+    35.98 (BAND, C3 to C0) and 27.74 (F3 to F0); extracted BAND -0.10, C3 -0.38, C2 0.20, C1 0.68,
+    C0 1.23, F3 0.93, F2 1.72, F1 3.71, F0 3.90 (q_ratio_min -0.010, row 0.85; the two largest bits
     read negative: turning them on adds loss and takes capacitance away, their inner nodes' wiring
     standing well above the MIMs' reactance). Cause: RV2's inner-node wiring, read by the solve from
     a node's MIM terminals to its switch terminals: 58.6 to 153.8 ohm a node on BAND and C3 to C0 (C3
@@ -823,9 +823,10 @@ signoff/core.toml BENCH --corner typ`) unless a line says otherwise.
     the core (11 extracted) in one deck: after ten minutes the operating point was still in gmin
     stepping. Cause: on the RC extraction ngspice's direct Newton attempt fails after its iterations
     and gmin stepping follows, and its cost grows faster than the circuit. Fix: four copies, the
-    code stepped by alterparam (ten operating points, 229 s standalone at typ), and `.options
-    noopiter` in the four decks, which goes straight to gmin stepping: core_tail 9.6 s against 25.6 s,
-    core_cm 110 s against 360 s, the same figures to eight digits.
+    code stepped by alterparam (ten operating points: 248 s for the whole `signoff sim` at typ,
+    extraction included), and `.options noopiter` in the four decks, which goes straight to gmin
+    stepping: core_tail 9.6 s against 25.6 s, core_cm 110 s against 360 s, the same figures to
+    eight digits.
 137. **The stepped bench lost its reference.** core_bitq's first stepped run printed `RHS "(-i(vda_e)
     + i(vdb_e))/2 - yd_e" invalid` for every bit: a vector made by `let` lives in the plot of its
     analysis, and each new AC run makes a new current plot. Fix: the reference is read as ac1.yd_e,
