@@ -14,6 +14,13 @@
 # Several specs in one set are comma-separated. The terminals of a set are held together (each
 # finger's contact at one potential), which is what a path's R between two device groups means here.
 #   tclsh scripts/rsolve.tcl NETLIST NET FROM TO [DIR]
+# On the core's RC extraction (build/extracted/core.spice after `signoff extract signoff/core.toml
+# core`), the drawing of 290f8a3 (design failures 131 to 135):
+#   T    sg13_hv_nmos sg13_lv_nmos:xtail_enb2             2.41 ohm  the gm sources to ME's drains
+#   xtail_nd sg13_lv_nmos:xtail_enb2 sg13_lv_nmos:xtail_ng  28.7 ohm  ME's sources to MT's drains
+#   VSS  sg13_lv_nmos:xtail_ng:1u port                    18.4 ohm  MT's sources to the VSS pin
+#   xbp_xu_c3_xa cap_cmim sg13_lv_nmos                    124.5 ohm C3's x node, MIMs to switch
+#   GA   port sg13_hv_nmos.g                              22.8 ohm  the GA pin to the gm gates
 # Prints r_ohm, then the counts: from_terminals, to_terminals, resistors (in the part of the net
 # that joins FROM and TO), and largest_r_ohm with its two pieces (a comment line). DIR: where the
 # deck and its log go (default a folder under build/rsolve). Exit 1 (one line on stderr) when the
