@@ -671,6 +671,9 @@ by up to 0.28% between the ranges. lo 00 misses 0.5% by 0.01% (design failures 8
     make tune                 # low range, code 0x5A, typical corner: frequency, drain and gate swing,
                               # peak voltages of every device and the worst by type
     make tune RANGE=hi CODE=0xFF CORNER=fast_cold
+    make tune NETLIST=schematic   # tune, isf, pn, tempcheck and stress-scan simulate the sign-off's
+                                  # netlist (the core's merged extraction with its routes) unless
+                                  # NETLIST=schematic; the first line printed names the netlist (RV8)
     make isf RANGE=hi CORNER=tt
     make pn RANGE=hi CODE=0xFF    # phase noise at 100 kHz, 1 MHz, 3 MHz: an estimate (ISF method),
                                   # with each device's share (attribution)
