@@ -235,6 +235,7 @@ if {$signoff} {
 } else {
     file mkdir $out
     lassign [dco::netlist [dict get $o netlist] $out] cellfile netline
+    if {$cellfile ne ""} { set cellfile [file normalize $cellfile] }
 }
 puts $netline
 flush stdout
