@@ -831,3 +831,10 @@ signoff/core.toml BENCH --corner typ`) unless a line says otherwise.
     + i(vdb_e))/2 - yd_e" invalid` for every bit: a vector made by `let` lives in the plot of its
     analysis, and each new AC run makes a new current plot. Fix: the reference is read as ac1.yd_e,
     and the figures are gathered in the first plot (setplot ac1) before they are printed.
+138. **On the new drawing the tail path still reads 2.5% low.** A scratch merge of this branch with
+    the layout's drawing of c00b050 (LVS clean through signoff): core_tail at typ 12.374 mA extracted
+    against 12.689 (tail_err_pct 2.49, row 1%). Cause: the resistance solve of its RC extraction
+    reads T 0.351 ohm, ND 0.342 and VSS 0.268 (0.96 ohm, against 0.593 that layout/core.tcl
+    prints for the same path from its own via and sheet figures), and at 2.88% an ohm the row's 1%
+    leaves about 0.35 ohm: the plan's 1 ohm budget is three times looser than the row. Not fixed
+    here: the drawing's straps and via arrays are the layout's.
