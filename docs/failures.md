@@ -842,6 +842,17 @@ tune benches judge it (cm_peak_lo/hi, 0.85 to 1.15; aimed at 0.8755 to 1.1155, 3
     1.467, lv_jfwd 0.121, hv switches 1.949 / 1.694 V. tune_lo at slow_cold (sparse solver, MT 90):
     loopgain_en 3.057 (lo 00), lo FF 3.964 GHz at 1.26 V.
 
+98. **The design runs of entries 94 to 97 carried a lopsided tank.** The sizing changed bank_pri's A
+    sides alone: the units' DA capacitor XCA went 10.5 to 10.1 um and the fixed MIM XCGA 15.7 to 14.6 um
+    while XCB and XCGB, each written "mirror of" the other, kept 10.5 and 15.7 um; every figure of
+    entries 94 to 97 is of that tank (how far it moved them was not run). Found when the cells were merged with the drawing, whose table has one
+    value a pair. Fix: XCB 10.1 and XCGB 14.6 um, as the comments meant; the figures on the drawn core
+    come from runs after that (README, Results).
+99. **The gm pair at 24 fingers failed LU.b (N+ active more than 20 um from a substrate tie).** With
+    units of 12 fingers (A B B A) the middle units' active lay 20 to 21 um from the ties beside the end
+    dummies (KLayout, `make drc`, at x = -7.9 and 7.3 um). Fix: a tie on the axis between the middle
+    units, the middle gap widened 0.6 um (gm_ctap in layout/core.tcl's table); DRC and LVS clean.
+
 ## The core drawn once (issue 4 of the plan, RV1 to RV5)
 
 Each checked by `make layout drc lvs` (KLayout DRC on one thread, netgen LVS through signoff/core.toml)
