@@ -838,3 +838,8 @@ signoff/core.toml BENCH --corner typ`) unless a line says otherwise.
     prints for the same path from its own via and sheet figures), and at 2.88% an ohm the row's 1%
     leaves about 0.35 ohm: the plan's 1 ohm budget is three times looser than the row. Not fixed
     here: the drawing's straps and via arrays are the layout's.
+    The same merge's other rows at typ: bit_q 0.525 (C3; 0.52 to 0.67 over the nine bits, the
+    extracted Q 17.3 to 20.1 against the schematic's 27.7 to 36.0, BAND 10.0 against 15.2),
+    cm_drain +13.7% (1.685 pF against 1.557), cm_gate +6.8% (0.540 against 0.505), and the ground Q
+    9.67 / 18.65 at BAND 0 / 1 against 13.77 / 40.54 (ratio 0.46); core_bitq took 19.8 minutes there
+    (ten operating points of a 1,013-device extraction with 6,570 resistors).
