@@ -171,23 +171,25 @@ proc peaks::device_peaks {devices file} {
 
 # Device classes by their nets, so that the schematic (hierarchical names, xdut.xcore.xgm.xm1) and the
 # core's flat extraction (renumbered devices, nets named xbp_xu_c3_xa for xbp/xu_c3/xa) read alike.
-# A gm device: an sg13_hv_nmos whose gate, drain and source are all off ground (its source is T; the
+# A gm device: an sg13_hv_nmos whose gate, drain and source are all off ground and off the return
+# VSSC, in whatever order the extraction writes drain and source (its source is T; the
 # drawn dummies have every terminal at VSS, and the drain split's hv ground switches, bank_pri's
 # bank_gnd_unit, have their source on the ground capacitors' return VSSC, the core's own pin, which
 # reaches VSS through the return's L and R of cells/core_routes.sp).
 proc peaks::is_gm {dev} {
     lassign $dev path kind d g s b
-    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0" && $s ne "0" && ![peaks::is_return $s]}
+    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && ![peaks::is_return $d] && ![peaks::is_return $s]}
 }
 # the ground return: VSS itself or the core's VSSC (xdut.vssc in the benches, VSSC in the core alone)
 proc peaks::is_return {n} {
     expr {$n eq "0" || [regexp -nocase {(^|[._])vss[c]?$} $n]}
 }
-# An hv ground switch of the drain split (bank_gnd_unit): an sg13_hv_nmos with its source on the
-# return (VSS or VSSC) and its gate and drain off it.
+# An hv ground switch of the drain split (bank_gnd_unit): an sg13_hv_nmos with one of its drain and
+# source on the return (VSS or VSSC), the other and its gate off it. The extraction writes a finger's
+# drain and source in either order, so neither is taken for the source by its place.
 proc peaks::is_hv_switch {dev} {
     lassign $dev path kind d g s b
-    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && $d ne "0" && [peaks::is_return $s]}
+    expr {$kind eq "sg13_hv_nmos" && $g ne "0" && ([peaks::is_return $d] != [peaks::is_return $s])}
 }
 # A bank switch: an sg13_lv_nmos whose drain and source are both bank nodes and neither one of the
 # banks' rails VM and VL (the drivers have a terminal on VDD, VSS, VM or VL). A bank node lies under

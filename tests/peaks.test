@@ -9,14 +9,16 @@ proc classes {d} { list [peaks::is_gm $d] [peaks::is_hv_switch $d] [peaks::is_ba
 
 test peaks-gm {a gm finger, schematic and extraction: gm only} -body {
     list [classes {xdut.xcore.xgm.xm1 sg13_hv_nmos xdut.dac xdut.gac xdut.t 0}] \
-         [classes {xdut.xcore.xm12 sg13_hv_nmos xdut.dac xdut.gac xdut.t 0}]
-} -result {{1 0 0} {1 0 0}}
+         [classes {xdut.xcore.xm12 sg13_hv_nmos xdut.dac xdut.gac xdut.t 0}] \
+         [classes {xdut.xcore.xm13 sg13_hv_nmos xdut.t xdut.gbc xdut.dbc 0}]
+} -result {{1 0 0} {1 0 0} {1 0 0}}
 
 test peaks-hv-switch {an hv ground switch, its source on the core's return VSSC or on VSS: not a gm device} -body {
     list [classes {xdut.xcore.xm40 sg13_hv_nmos xdut.xcore.net_10_2_3 xdut.xcore.net_11_2_3 xdut.vssc 0}] \
          [classes {xdut.xcore.xbp.xg_banda_0.xm sg13_hv_nmos xdut.xcore.xbp.xg_banda_0.x xdut.xcore.xbp.xg_banda_0.gi 0 0}] \
-         [classes {xm40 sg13_hv_nmos net_10_2_3 net_11_2_3 VSSC VSS}]
-} -result {{0 1 0} {0 1 0} {0 1 0}}
+         [classes {xm40 sg13_hv_nmos net_10_2_3 net_11_2_3 VSSC VSS}] \
+         [classes {xdut.xcore.xm15 sg13_hv_nmos xdut.vssc xdut.xcore.net_n122_27_78_41 xdut.xcore.net_n122_61_78_78 0}]
+} -result {{0 1 0} {0 1 0} {0 1 0} {0 1 0}}
 
 test peaks-dummy {a drawn hv dummy, every terminal on VSS: none} -body {
     classes {xdut.xcore.xm2 sg13_hv_nmos 0 0 0 0}
