@@ -66,6 +66,7 @@ set S(bs_ca) 2.9;   set S(bs_cs) 2.31;  set S(bs_sw_w) 4;  set S(bs_sw_nf) 2;  s
 set S(bs_rg_l) 96;  set S(bs_rx_l) 96
 set S(bs_rvm1_l) 77; set S(bs_rvm2_l) 51; set S(bs_rvl_l) 25.8; set S(bs_cvm) 10; set S(bs_cvl) 10
 set S(bs_cols) 5
+set S(fbar_w) 6.0                      ;# GA's and GB's TopMetal2 bars (trunks)
 set S(bp_cols) 5                       ;# floating units a row of the array (rows: units / cols)
 # resistors: segments (rppd, w 0.5) at this pitch, none longer than the column allows
 set S(r_pitch) 2.1
@@ -289,7 +290,7 @@ set ygb 0.0
 dict for {i d} $GM { set ygb [gatebar $d 0.2] }
 set yga [expr {$ygb + 1.0 + $S(gstrap) / 2.0}]
 set ygg [expr {$yga + $S(gstrap) + 1.0}]
-foreach net {GA GB} y [list $yga $ygg] sgn {1 1} {
+foreach net {GA GB} y [list $ygg $yga] sgn {1 1} {
     set xs {}
     dict for {i d} $GM { if {[dict get $GMS $i] eq [string index $net 1]} { lappend xs [expr {([dict get $d x1] + [dict get $d x2]) / 2.0}] } }
     foreach x $xs {
@@ -1010,11 +1011,13 @@ set flnets {}
 foreach b $fbits { lappend flnets g_$b bn_$b }
 set gls [expr {0.9 + 0.6 * [llength $flnets] + 0.3}]
 # bars: GA's and GB's TopMetal2 at the array's left; the array above the mirror's row
-set wgb 4.0
+set wgb $S(fbar_w)
 set xgab [expr {$mx2 + 16.0}]; set xgbb [expr {$xgab + $wgb + 2.2}]
 set xf0 [expr {$xgbb + $wgb / 2.0 + 4.0}]; set xf1 [expr {$xf0 + $fcol * $wsu}]
+# the array centred on the gm pair's gate straps: GA's strap above the bottom row, GB's strap under it,
+# their centres equally far above and below the middle of the two straps (short trunks both)
 set FROWY {}
-set y [expr {$ygg + 6.0 + $gls + 3.0}]
+set y [expr {($yga + $ygg) / 2.0 - ($H + $gda / 2.0 - $gls / 2.0) / 2.0}]
 for {set r [expr {$frow - 1}]} {$r >= 0} {incr r -1} {
     dict set FROWY $r $y
     set y [expr {$y + $H + (($r % 2) ? $gls : $gda)}]
@@ -1039,7 +1042,7 @@ for {set r 0} {$r < $frow} {incr r} {
     }
 }
 set fbars [list GA $xgab GB $xgbb]
-set ys {}
+set ys {}; set FSTRAPY {}
 for {set r 0} {$r <= $frow} {incr r} {
     if {$r == 0} { set y1 [expr {[dict get $FROWY 0] + $H}]; set y2 [expr {$y1 + 3.0}] } elseif {$r == $frow} {
         set y2 [dict get $FROWY [expr {$frow - 1}]]; set y1 [expr {$y2 - ($frow % 2 ? $gls : 3.0)}] } else {
@@ -1059,12 +1062,14 @@ for {set r 0} {$r <= $frow} {incr r} {
         rect via6 [expr {$xo + $wgb / 2.0 + 2.5}] [expr {$y1 + 0.3}] [expr {$xf1 - 1.0}] [expr {$y2 - 0.3}]
     }
     lappend ys [expr {$y1 - 3.0}] [expr {$y2 + 3.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    if {![dict exists $FSTRAPY $net] || abs($yc - $yga) < abs([dict get $FSTRAPY $net] - $yga)} { dict set FSTRAPY $net $yc }
 }
 # the bars from the gm pair's gate straps (Metal3, Metal4, out to the bars) to the top strap
-set fyt [tcl::mathfunc::max {*}$ys]
-foreach net {GA GB} yg [list $yga $ygg] {
+set fyt [tcl::mathfunc::max {*}$ys]; set fyb [tcl::mathfunc::min {*}$ys]
+foreach net {GA GB} yg [list $ygg $yga] {
     set xb [dict get $fbars $net]
-    rect metal7 [expr {$xb - $wgb / 2.0}] [expr {$yg - 2.0}] [expr {$xb + $wgb / 2.0}] $fyt
+    rect metal7 [expr {$xb - $wgb / 2.0}] $fyb [expr {$xb + $wgb / 2.0}] $fyt
     slab 3 5 $gmx2 [expr {$yg - $S(gstrap) / 2.0}] [expr {$xb + 1.0}] [expr {$yg + $S(gstrap) / 2.0}]
     rect via3 [expr {$xb - 1.0}] [expr {$yg - $S(gstrap) / 2.0 + 0.1}] [expr {$xb + 0.8}] [expr {$yg + $S(gstrap) / 2.0 - 0.1}]
     box2 metal5 $xb $yg 1.9 [expr {$S(gstrap)}]
@@ -1147,7 +1152,7 @@ foreach net {DA DB} {
 }
 foreach net {GA GB} {
     lassign [dict get $PORTXY $net] px py
-    set l [expr {[firststrap $FROWY $frow $net] - $py}]
+    set l [expr {abs([dict get $FSTRAPY $net] - $py)}]
     dict set TRUNK $net [list $l $wgb [lg $l $wgb 3.0] [expr {0.011 * $l / $wgb}]]
 }
 # the return: each fixed column's plate centre to the port (along its Metal5, then the vertical strip)
