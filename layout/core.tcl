@@ -66,6 +66,7 @@ set S(bs_ca) 2.9;   set S(bs_cs) 2.31;  set S(bs_sw_w) 4;  set S(bs_sw_nf) 2;  s
 set S(bs_rg_l) 96;  set S(bs_rx_l) 96
 set S(bs_rvm1_l) 77; set S(bs_rvm2_l) 51; set S(bs_rvl_l) 25.8; set S(bs_cvm) 10; set S(bs_cvl) 10
 set S(bs_cols) 5
+set S(strap_in) 1.0                    ;# how far a strap reaches into its rows over the MIMs' plates
 set S(fbar_w) 6.0                      ;# GA's and GB's TopMetal2 bars (trunks)
 set S(bp_cols) 5                       ;# floating units a row of the array (rows: units / cols)
 # resistors: segments (rppd, w 0.5) at this pitch, none longer than the column allows
@@ -597,10 +598,10 @@ for {set r 0} {$r <= $nrow} {incr r} {
     set other [expr {$net eq "DA" ? "DB" : "DA"}]
     set x1 [expr {($r == $nrow / 2) ? $xsl : $xa0}]
     if {$r == $nrow / 2 - 1 || $r == $nrow / 2 + 1} { set x1 $xsl }
-    rect metal6 $x1 [expr {$y1 - 3.0}] $xa1 [expr {$y2 + 3.0}]
+    rect metal6 $x1 [expr {$y1 - $S(strap_in)}] $xa1 [expr {$y2 + $S(strap_in)}]
     set xo [dict get $bars $other]
-    rect metal7 $x1 [expr {$y1 - 3.0}] [expr {$xo - $wb2 - 2.2}] [expr {$y2 + 3.0}]
-    rect metal7 [expr {$xo + $wb2 + 2.2}] [expr {$y1 - 3.0}] $xa1 [expr {$y2 + 3.0}]
+    rect metal7 $x1 [expr {$y1 - $S(strap_in)}] [expr {$xo - $wb2 - 2.2}] [expr {$y2 + $S(strap_in)}]
+    rect metal7 [expr {$xo + $wb2 + 2.2}] [expr {$y1 - $S(strap_in)}] $xa1 [expr {$y2 + $S(strap_in)}]
     foreach {xa xb} [list [expr {$x1 + 1.0}] [expr {$xo - $wb2 - 3.2}] [expr {$xo + $wb2 + 3.2}] [expr {$xa1 - 1.0}]] {
         rect via6 $xa [expr {$y1 + 0.3}] $xb [expr {$y2 - 0.3}]
     }
@@ -1051,17 +1052,17 @@ for {set r 0} {$r <= $frow} {incr r} {
     set xo [dict get $fbars [expr {$net eq "GA" ? "GB" : "GA"}]]
     set xme [dict get $fbars $net]
     set x1 [expr {$xme - $wgb / 2.0}]
-    rect metal6 $x1 [expr {$y1 - 3.0}] $xf1 [expr {$y2 + 3.0}]
+    rect metal6 $x1 [expr {$y1 - $S(strap_in)}] $xf1 [expr {$y2 + $S(strap_in)}]
     if {$net eq "GB"} {
-        rect metal7 $x1 [expr {$y1 - 3.0}] $xf1 [expr {$y2 + 3.0}]
+        rect metal7 $x1 [expr {$y1 - $S(strap_in)}] $xf1 [expr {$y2 + $S(strap_in)}]
         rect via6 [expr {$x1 + 0.5}] [expr {$y1 + 0.3}] [expr {$xf1 - 1.0}] [expr {$y2 - 0.3}]
     } else {
-        rect metal7 $x1 [expr {$y1 - 3.0}] [expr {$xo - $wgb / 2.0 - 2.2}] [expr {$y2 + 3.0}]
-        rect metal7 [expr {$xo + $wgb / 2.0 + 2.2}] [expr {$y1 - 3.0}] $xf1 [expr {$y2 + 3.0}]
+        rect metal7 $x1 [expr {$y1 - $S(strap_in)}] [expr {$xo - $wgb / 2.0 - 2.2}] [expr {$y2 + $S(strap_in)}]
+        rect metal7 [expr {$xo + $wgb / 2.0 + 2.2}] [expr {$y1 - $S(strap_in)}] $xf1 [expr {$y2 + $S(strap_in)}]
         rect via6 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$xo - $wgb / 2.0 - 2.5}] [expr {$y2 - 0.3}]
         rect via6 [expr {$xo + $wgb / 2.0 + 2.5}] [expr {$y1 + 0.3}] [expr {$xf1 - 1.0}] [expr {$y2 - 0.3}]
     }
-    lappend ys [expr {$y1 - 3.0}] [expr {$y2 + 3.0}]
+    lappend ys [expr {$y1 - $S(strap_in)}] [expr {$y2 + $S(strap_in)}]
     set yc [expr {($y1 + $y2) / 2.0}]
     if {![dict exists $FSTRAPY $net] || abs($yc - $yga) < abs([dict get $FSTRAPY $net] - $yga)} { dict set FSTRAPY $net $yc }
 }
