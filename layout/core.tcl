@@ -39,6 +39,7 @@
 # ---------------------------------------------------------------- sizes (um) and counts
 # gm pair (cells/gm_pair.sp): fingers a side, finger width and length, fingers a unit (A B B A units)
 set S(gm_nf) 24;    set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_u) 12; set S(gm_ctap) 0.6
+set S(gm_in) 1.8   ;# drains' via columns from yc + gm_in up, T's from yc - gm_in down (the islands' gap to the T slab)
 # tail (cells/tail.sp): MT fingers, finger width, length, fingers a unit; MD; ME fingers, width, length
 set S(mt_nf) 90;    set S(mt_w) 10;   set S(mt_l) 1;    set S(mt_u) 9
 set S(md_w) 4;      set S(md_l) 1
@@ -159,9 +160,9 @@ proc strips {d parity} {
     return $o
 }
 # via columns on a device's D (0) or S (1) strips over its upper (up) or lower (dn) half, up to Metal(to)
-proc half {d parity side to} {
+proc half {d parity side to {in 0.9}} {
     set yc [dict get $d yc]; set h [expr {[dict get $d w] / 2.0 - 0.12}]
-    lassign [expr {$side eq "up" ? [list [expr {$yc + 0.9}] [expr {$yc + $h}]] : [list [expr {$yc - $h}] [expr {$yc - 0.9}]]}] y1 y2
+    lassign [expr {$side eq "up" ? [list [expr {$yc + $in}] [expr {$yc + $h}]] : [list [expr {$yc - $h}] [expr {$yc - $in}]]}] y1 y2
     foreach x [strips $d $parity] { vcol 2 $to $x $y1 $y2 }
     list $y1 $y2
 }
@@ -215,13 +216,13 @@ set gmx1 [expr {$x0 - $up / 2.0 - $dw}]; set gmx2 [expr {-$gmx1}]
 # drains (S strips) up to TopMetal1 islands over the upper halves; T (D strips) down over the lower halves
 set isl {}
 dict for {i d} $GM {
-    lassign [half $d 1 up 6] ya yb
+    lassign [half $d 1 up 6 $S(gm_in)] ya yb
     set xs [dict get $d strips]
     set a [expr {[lindex $xs 1] - 1.0}]; set b [expr {[lindex $xs end-1] + 1.0}]
     slab 3 6 $a $ya $b $yb
     dict set isl $i [list $a $b]
     dict set GMY $i [list $ya $yb]
-    lassign [half $d 0 dn 6] ta tb
+    lassign [half $d 0 dn 6 $S(gm_in)] ta tb
 }
 # the T slab (Metal3 to TopMetal1) over the lower halves
 set tx1 [expr {[lindex [dict get $GM 0 strips] 0] - 1.0}]; set tx2 [expr {-$tx1}]
