@@ -14,26 +14,33 @@
 # segments in series), each bit on a common centroid, rows alternating so that a strap (TopMetal1 over
 # the plates, TopMetal2 over it) serves two rows; DA's and DB's bars cross the rows; the drains' ground
 # capacitors and ground units in two columns at the left, on their own return VSSC. The secondary bank
-# likewise at the right, fed by GA's and GB's bars from the gm pair's gate straps. Drivers, rails and
-# dividers beside each bank; the tail's bias (MCC, RF, RN, CN) under the mirror, CF apart at the bottom.
+# likewise at the right, centred in height on the gm pair's gate straps, so that GA's strap over its
+# bottom row and GB's strap under that row lie equally near the ports (short trunks both). Straps reach
+# strap_in into their rows, only as far as the MIMs' top plates need (design failures 121). Drivers,
+# rails and dividers beside each bank; the tail's bias (MCC, RF, RN, CN) under the mirror, CF apart at the bottom.
 # Every size and count is in the table below; every coordinate follows from it.
 #
-# Figures of this drawing (make layout at c9716fb's cells; computed from the drawn geometry with the kit's
+# Figures of this drawing (make layout at 1f0cb8b's cells; computed from the drawn geometry with the kit's
 # typical sheet and via resistances, not from an RC extraction):
-#   area 563 x 505 um (0.285 mm2, signoff's core.area_um2 2.847e5)
-#   tail path wiring (T to the VSS port through ME and MT) 0.59 ohm (ME's via columns 0.39, MT's 0.11,
-#     slabs 0.09): budget 1 ohm
-#   bank unit wiring beyond its switch's contacts and Via1: 2.21 ohm a primary unit (a bit of n units
-#     2.21/n) against Ron 10.5/n, 16.6 ohm a fine unit against 80/n: 21% each, budget 10% (missed)
-#   trunks (port to the first strap of its net, TopMetal2, no via): DA 1.0 pH 0.005 ohm, DB 24.1 pH
-#     0.052 ohm, GA 38.3 pH 0.158 ohm, GB 5.5 pH 0.037 ohm (budget 10 pH, 0.05 ohm: DB and GA missed);
-#     the return VSSC to VSS 7.2 pH 0.227 ohm
+#   area 578 x 501 um (0.290 mm2, signoff's core.area_um2 2.896e5)
+#   tail path wiring (T to the VSS port through ME and MT) 0.61 ohm (ME's via columns 0.39, MT's 0.13,
+#     slabs 0.08): budget 1 ohm
+#   bank unit wiring beyond its switch's contacts and Via1: 2.20 ohm a primary unit (a bit of n units
+#     2.20/n) against Ron 10.5/n, 16.5 ohm a fine unit against 80/n: 21% each, budget 10% (missed)
+#   trunks (port to the nearest strap of its net, TopMetal2, no via): DA 1.0 pH 0.004 ohm, DB 22.2 pH
+#     0.043 ohm (missed: DB's first strap is a row above DA's), GA 7.5 pH 0.033 ohm, GB 7.5 pH 0.033
+#     ohm (budget 10 pH, 0.05 ohm); the return VSSC to VSS 6.7 pH 0.199 ohm
+#   wiring capacitance (signoff extract signoff/core_c.toml core, capacitors summed a net, at 1f0cb8b's
+#     cells): DA 234 fF (111 to VSS, 35 to T, 25 to DB), DB 268 fF (101 to VSS, 34 to T), GA 174 fF
+#     (105 to VSS, 27 to GB), GB 189 fF (99 to VSS); the drawing before read DA 256, DB 289, GA 188,
+#     GB 203 fF (design failures 120 to 122)
 #   current (process specification 2.15, 85 C): T, ND, VSS 13 mA DC: worst via ME's ND strips' Via2 to
 #     Via4, 0.81 mA a strip on 10 cuts, 0.08 mA a cut (0.4); worst track a strip's own Metal1 and Metal2
 #     (ME), at most half its 0.81 mA, 0.41 mA against 0.66; slabs 5.6 um of TopMetal1 and more (84 mA).
-#     Drains: 1.3 mA peak a strip (10 a side), Via2 0.13 mA a cut, TopVia1 0.33 mA (1.4). Tank bars
-#     TopMetal2 9.84 um (157 mA) against about 76 mA peak of the bank's current at lo 00; GA/GB bars
-#     4 um (64 mA) against about 23 mA; the gm pair's gate straps (Metal3 to Metal5, 3 um, 18 mA)
+#     Drains: 1.3 mA peak a strip (10 a side), Via2 0.16 mA a cut (8 a column), TopVia1 0.43 mA (1.4).
+#     Tank bars TopMetal2 9.84 um (157 mA), straps 5.2 um and more of TopMetal1 and TopMetal2 (161 mA),
+#     against about 76 mA peak of the bank's current at lo 00; GA/GB bars
+#     6 um (96 mA) against about 23 mA; the gm pair's gate straps (Metal3 to Metal5, 3 um, 18 mA)
 #     against about 17 mA peak, 12 mA rms; a primary unit's switch 4.1 mA peak on 15 Via2 cuts a side,
 #     0.27 mA a cut. VDD carries the drivers' and rails' microamps.
 # ---------------------------------------------------------------- sizes (um) and counts
@@ -286,8 +293,9 @@ dict set PORTXY IBIAS [list [lindex $mdx 0] [expr {$yvss - 3.9}] metal2]
 dict set PORTXY T [list 0.0 [expr {($ea + $tb) / 2.0}] metal6]
 
 # ---------------------------------------------------------------- the gm pair's gates and drains
-# gates: each unit's bar on Metal2; GA's strap (Metal3, Metal4) above the row to the left, GB's above it
-# to the right; Metal2 risers from the bars, Via2 and Via3 at the straps
+# gates: each unit's bar on Metal2; GB's strap (Metal3 to Metal5) above the row, GA's above it (GA's
+# port the upper, as GA's first strap in the secondary bank is the upper); Metal2 risers from the bars,
+# Via2 and Via3 at the straps
 set ygb 0.0
 dict for {i d} $GM { set ygb [gatebar $d 0.2] }
 set yga [expr {$ygb + 1.0 + $S(gstrap) / 2.0}]
@@ -1012,9 +1020,11 @@ set wsu [expr {$cws + 1.6 + ($nas + $nbs + $ngs) * $S(r_pitch) + 1.0}]
 set flnets {}
 foreach b $fbits { lappend flnets g_$b bn_$b }
 set gls [expr {0.9 + 0.6 * [llength $flnets] + 0.3}]
-# bars: GA's and GB's TopMetal2 at the array's left; the array above the mirror's row
+# bars: GA's and GB's TopMetal2 at the array's left; the array right of the mirror, centred in height on
+# the gm pair's gate straps
 set wgb $S(fbar_w)
-set xgab [expr {$mx2 + 16.0}]; set xgbb [expr {$xgab + $wgb + 2.2}]
+# GA's bar just right of the primary array (the gm pair's gate straps reach it over the shortest run)
+set xgab [expr {max($xa1, $gmx2) + 4.0 + $wgb / 2.0}]; set xgbb [expr {$xgab + $wgb + 2.2}]
 set xf0 [expr {$xgbb + $wgb / 2.0 + 4.0}]; set xf1 [expr {$xf0 + $fcol * $wsu}]
 # the array centred on the gm pair's gate straps: GA's strap above the bottom row, GB's strap under it,
 # their centres equally far above and below the middle of the two straps (short trunks both)
