@@ -76,6 +76,7 @@ set S(bs_rvm1_l) 77; set S(bs_rvm2_l) 51; set S(bs_rvl_l) 25.8; set S(bs_cvm) 10
 set S(bs_cols) 5
 set S(strap_in) 1.0                    ;# how far a strap reaches into its rows over the MIMs' plates
 set S(fbar_w) 6.0                      ;# GA's and GB's TopMetal2 bars (trunks)
+set S(fbar_gap) 5.0                    ;# between the two bars (their coupling counts twice in DM)
 set S(bp_cols) 5                       ;# floating units a row of the array (rows: units / cols)
 # resistors: segments (rppd, w 0.5) at this pitch, none longer than the column allows
 set S(r_pitch) 2.1
@@ -1024,7 +1025,7 @@ set gls [expr {0.9 + 0.6 * [llength $flnets] + 0.3}]
 # the gm pair's gate straps
 set wgb $S(fbar_w)
 # GA's bar just right of the primary array (the gm pair's gate straps reach it over the shortest run)
-set xgab [expr {max($xa1, $gmx2) + 4.0 + $wgb / 2.0}]; set xgbb [expr {$xgab + $wgb + 2.2}]
+set xgab [expr {max($xa1, $gmx2) + 4.0 + $wgb / 2.0}]; set xgbb [expr {$xgab + $wgb + $S(fbar_gap)}]
 set xf0 [expr {$xgbb + $wgb / 2.0 + 4.0}]; set xf1 [expr {$xf0 + $fcol * $wsu}]
 # the array centred on the gm pair's gate straps: GA's strap above the bottom row, GB's strap under it,
 # their centres equally far above and below the middle of the two straps (short trunks both)
