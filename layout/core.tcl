@@ -22,7 +22,7 @@
 #
 # Figures of this drawing (make layout at 1f0cb8b's cells; computed from the drawn geometry with the kit's
 # typical sheet and via resistances, not from an RC extraction):
-#   area 578 x 501 um (0.290 mm2, signoff's core.area_um2 2.896e5)
+#   area 558 x 501 um (0.280 mm2, signoff's core.area_um2 2.799e5)
 #   tail path wiring (T to the VSS port through ME and MT) 0.61 ohm (ME's via columns 0.39, MT's 0.13,
 #     slabs 0.08): budget 1 ohm
 #   bank unit wiring beyond its switch's contacts and Via1: 2.20 ohm a primary unit (a bit of n units
@@ -31,9 +31,9 @@
 #     0.043 ohm (missed: DB's first strap is a row above DA's), GA 7.5 pH 0.033 ohm, GB 7.5 pH 0.033
 #     ohm (budget 10 pH, 0.05 ohm); the return VSSC to VSS 6.7 pH 0.199 ohm
 #   wiring capacitance (signoff extract signoff/core_c.toml core, capacitors summed a net, at 1f0cb8b's
-#     cells): DA 234 fF (111 to VSS, 35 to T, 25 to DB), DB 268 fF (101 to VSS, 34 to T), GA 174 fF
-#     (105 to VSS, 27 to GB), GB 189 fF (99 to VSS); the drawing before read DA 256, DB 289, GA 188,
-#     GB 203 fF (design failures 120 to 122)
+#     cells): DA 234 fF (110 to VSS, 35 to T, 25 to DB, 14 to GA), DB 268 fF (100 to VSS, 34 to T, 20
+#     to GB), GA 166 fF (103 to VSS, 21 to GB), GB 181 fF (97 to VSS); the drawing before read DA 256,
+#     DB 289, GA 188, GB 203 fF (design failures 120 to 124)
 #   current (process specification 2.15, 85 C): T, ND, VSS 13 mA DC: worst via ME's ND strips' Via2 to
 #     Via4, 0.81 mA a strip on 10 cuts, 0.08 mA a cut (0.4); worst track a strip's own Metal1 and Metal2
 #     (ME), at most half its 0.81 mA, 0.41 mA against 0.66; slabs 5.6 um of TopMetal1 and more (84 mA).

@@ -887,6 +887,45 @@ and, while the core was partly drawn, by LVS against a schematic of the drawn pa
      capacitance (core_cm, typ) reads 1.716 pF a drain and 0.607 pF a gate extracted against 1.557
      and 0.505 on the schematic: the layout adds 0.159 pF (10%) and 0.102 pF (20%). Not fixed in this pass (the report of this step lists how).
 
+Entries 120 to 124: the tank nets' wiring capacitance and the trunks, on 1f0cb8b's cells. Each figure
+is `make layout` (trunks, area) or `make extracted` (signoff extract signoff/core_c.toml core) with
+the capacitors of build/extracted/core.spice summed a net; each step `make drc lvs` clean. Before the
+steps: DA 256.4 fF (114.3 to VSS, 38.5 to T, 30.4 to DB, 13.4 to GA), DB 289.4 (102.4 to VSS, 37.7 to
+T, 15.1 to GB), GA 187.5 (105.2 to VSS, 29.5 to GB, 10.1 to T), GB 203.0 (105.8 to VSS, 9.8 to T).
+
+120. **GA's trunk 37.5 pH and 0.155 ohm (budget 10 pH, 0.05 ohm).** Cause: the secondary bank sat
+     above the gm pair's gate straps with GB's strap lowest, so GA's bar crossed a row of units (56 um)
+     before its first strap. Fix: the array centred in height on the gate straps, GA's strap over its
+     bottom row and GB's under it; the gate straps' order swapped (GA's upper), so each port lies
+     18.2 um from its strap; bars 6 um wide (96 mA against about 23 mA): GA and GB 7.5 pH, 0.033 ohm.
+     The bars moved from 16 um right of the mirror to 4 um right of the primary array (the gate
+     straps' Metal3 to Metal5 run 24 um shorter: GA -5.7, GB -6.0 fF) and 5 um apart instead of 2.2
+     (GA-GB 24.2 to 21.4 fF; a coupling between the sides counts twice in DM).
+121. **The straps reached 3 um into their rows on TopMetal1 and TopMetal2.** Cause: the strap was
+     drawn as the gap plus 3 um a side, over the resistors' ends and the lines beside the MIMs, while
+     the MIMs' own TopMetal1 starts 0.6 um into the row. Fix: strap_in 1.0 um (straps 5.2 um and more
+     of TopMetal1 and TopMetal2, 161 mA against about 76 mA peak): DA -18.0, DB -16.8, GA -14.9, GB
+     -14.5 fF (DA-DB 30.4 to 25.5).
+122. **The gm pair's drain islands faced the T slab across 1.8 um on four layers.** Fix: the drains'
+     and T's via columns start 1.8 um off the fingers' middle (gm_in), 3.6 um apart: drain to T 38.5
+     to 34.7 fF (DA), 37.7 to 34.2 (DB); Via2 0.16 mA a cut (8 a column, 0.4), TopVia1 0.43 mA (1.4).
+123. **A TopMetal1 neck under the other net's bar broke DRC and LVS.** The DA-DB coupling (25 fF) is
+     likely mostly each strap's TopMetal1 passing under the other net's TopMetal2 bar (11.8 um by 5.2
+     to 9.8 um a crossing; not measured apart). A neck of 2.4 um there, made by erasing the strap's
+     TopMetal1 over the bar's width plus 1 um, also erased the strap's reach over the MIMs under the
+     bar: LVS lost two MIMs' top plates from DA, and DRC found TM1.a, TM1.b and MIM.e. Not kept; a
+     neck has to stay inside the gap (only the line gaps, 7.8 um, leave room for TM1.b's 1.64 um notch).
+124. **What the drawing does not meet yet.** DB's trunk 22.2 pH, 0.043 ohm: the primary rows
+     alternate, so DB's first strap is a row (45.7 um) above the bars' foot while DA's is 4.5 um; a
+     wider bar does not reach 10 pH (30 um: about 14 pH); feeding both from the array's middle or a DB
+     strap under the lowest row is a floorplan change not made in this pass. After entries 120 to 122:
+     DA 233.9 fF (110.4 to VSS, 34.7 to T, 25.0 to DB, 13.9 to GA), DB 268.2 (100.3 to VSS, 34.2 to T,
+     19.9 to GB), GA 166.4 (102.7 to VSS, 21.4 to GB, 9.9 to T), GB 181.3 (97.4 to VSS, 10.0 to T):
+     -9 to -11% a net. The rest to VSS is the straps' and bars' edges (TopMetal1 37 aF/um of edge in
+     the kit's extraction rules, against 5.6 aF/um2 of area) along rows about 150 um long, and the
+     gate straps; shorter rows (fewer columns, more rows, each net fed from the middle) are the next
+     step. The units' inner nodes (item 3) were not shortened.
+
 ## The core's resistance judged (issue 4 of the plan, RV1, RV2, RV8)
 
 All figures below are at typ on the drawing of 290f8a3 (the old layout, whose cells, layout and
