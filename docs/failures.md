@@ -926,8 +926,8 @@ T, 15.1 to GB), GA 187.5 (105.2 to VSS, 29.5 to GB, 10.1 to T), GB 203.0 (105.8 
      gate straps; shorter rows (fewer columns, more rows, each net fed from the middle) are the next
      step. The units' inner nodes (item 3) were not shortened. Frequency (make tune's script,
      `tclsh scripts/tune.tcl --netlist extracted|schematic hi 0x00 tt`, 60 ns at 2 ps, one run each):
-     schematic 3.677 GHz; extracted 3.486 (-5.2%) on 1f0cb8b's drawing, 3.504 (-4.7%) after entries
-     120 to 122, 3.517 (-4.4%) after all of 120 to 122 and the bars' moves. tune_hi was not rerun.
+     schematic 3.677 GHz; extracted 3.486 (-5.2%) on 1f0cb8b's drawing, 3.504 (-4.7%) with 120 to
+     122 but the bars not yet moved, 3.517 (-4.4%) with the bars moved. tune_hi was not rerun.
 
 ## The core's resistance judged (issue 4 of the plan, RV1, RV2, RV8)
 
