@@ -14,31 +14,39 @@
 # segments in series), each bit on a common centroid, rows alternating so that a strap (TopMetal1 over
 # the plates, TopMetal2 over it) serves two rows; DA's and DB's bars cross the rows; the drains' ground
 # capacitors and ground units in two columns at the left, on their own return VSSC. The secondary bank
-# likewise at the right, fed by GA's and GB's bars from the gm pair's gate straps. Drivers, rails and
-# dividers beside each bank; the tail's bias (MCC, RF, RN, CN) under the mirror, CF apart at the bottom.
+# likewise at the right, centred in height on the gm pair's gate straps, so that GA's strap over its
+# bottom row and GB's strap under that row lie equally near the ports (short trunks both). Straps reach
+# strap_in into their rows, only as far as the MIMs' top plates need (design failures 121). Drivers,
+# rails and dividers beside each bank; the tail's bias (MCC, RF, RN, CN) under the mirror, CF apart at the bottom.
 # Every size and count is in the table below; every coordinate follows from it.
 #
-# Figures of this drawing (make layout at c9716fb's cells; computed from the drawn geometry with the kit's
+# Figures of this drawing (make layout at 1f0cb8b's cells; computed from the drawn geometry with the kit's
 # typical sheet and via resistances, not from an RC extraction):
-#   area 563 x 505 um (0.285 mm2, signoff's core.area_um2 2.847e5)
-#   tail path wiring (T to the VSS port through ME and MT) 0.59 ohm (ME's via columns 0.39, MT's 0.11,
-#     slabs 0.09): budget 1 ohm
-#   bank unit wiring beyond its switch's contacts and Via1: 2.21 ohm a primary unit (a bit of n units
-#     2.21/n) against Ron 10.5/n, 16.6 ohm a fine unit against 80/n: 21% each, budget 10% (missed)
-#   trunks (port to the first strap of its net, TopMetal2, no via): DA 1.0 pH 0.005 ohm, DB 24.1 pH
-#     0.052 ohm, GA 38.3 pH 0.158 ohm, GB 5.5 pH 0.037 ohm (budget 10 pH, 0.05 ohm: DB and GA missed);
-#     the return VSSC to VSS 7.2 pH 0.227 ohm
+#   area 558 x 501 um (0.280 mm2, signoff's core.area_um2 2.799e5)
+#   tail path wiring (T to the VSS port through ME and MT) 0.61 ohm (ME's via columns 0.39, MT's 0.13,
+#     slabs 0.08): budget 1 ohm
+#   bank unit wiring beyond its switch's contacts and Via1: 2.20 ohm a primary unit (a bit of n units
+#     2.20/n) against Ron 10.5/n, 16.5 ohm a fine unit against 80/n: 21% each, budget 10% (missed)
+#   trunks (port to the nearest strap of its net, TopMetal2, no via): DA 1.0 pH 0.004 ohm, DB 22.2 pH
+#     0.043 ohm (missed: DB's first strap is a row above DA's), GA 7.5 pH 0.033 ohm, GB 7.5 pH 0.033
+#     ohm (budget 10 pH, 0.05 ohm); the return VSSC to VSS 6.7 pH 0.199 ohm
+#   wiring capacitance (signoff extract signoff/core_c.toml core, capacitors summed a net, at 1f0cb8b's
+#     cells): DA 234 fF (110 to VSS, 35 to T, 25 to DB, 14 to GA), DB 268 fF (100 to VSS, 34 to T, 20
+#     to GB), GA 166 fF (103 to VSS, 21 to GB), GB 181 fF (97 to VSS); the drawing before read DA 256,
+#     DB 289, GA 188, GB 203 fF (design failures 120 to 124)
 #   current (process specification 2.15, 85 C): T, ND, VSS 13 mA DC: worst via ME's ND strips' Via2 to
 #     Via4, 0.81 mA a strip on 10 cuts, 0.08 mA a cut (0.4); worst track a strip's own Metal1 and Metal2
 #     (ME), at most half its 0.81 mA, 0.41 mA against 0.66; slabs 5.6 um of TopMetal1 and more (84 mA).
-#     Drains: 1.3 mA peak a strip (10 a side), Via2 0.13 mA a cut, TopVia1 0.33 mA (1.4). Tank bars
-#     TopMetal2 9.84 um (157 mA) against about 76 mA peak of the bank's current at lo 00; GA/GB bars
-#     4 um (64 mA) against about 23 mA; the gm pair's gate straps (Metal3 to Metal5, 3 um, 18 mA)
+#     Drains: 1.3 mA peak a strip (10 a side), Via2 0.16 mA a cut (8 a column), TopVia1 0.43 mA (1.4).
+#     Tank bars TopMetal2 9.84 um (157 mA), straps 5.2 um and more of TopMetal1 and TopMetal2 (161 mA),
+#     against about 76 mA peak of the bank's current at lo 00; GA/GB bars
+#     6 um (96 mA) against about 23 mA; the gm pair's gate straps (Metal3 to Metal5, 3 um, 18 mA)
 #     against about 17 mA peak, 12 mA rms; a primary unit's switch 4.1 mA peak on 15 Via2 cuts a side,
 #     0.27 mA a cut. VDD carries the drivers' and rails' microamps.
 # ---------------------------------------------------------------- sizes (um) and counts
 # gm pair (cells/gm_pair.sp): fingers a side, finger width and length, fingers a unit (A B B A units)
 set S(gm_nf) 24;    set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_u) 12; set S(gm_ctap) 0.6
+set S(gm_in) 1.8   ;# drains' via columns from yc + gm_in up, T's from yc - gm_in down (the islands' gap to the T slab)
 # tail (cells/tail.sp): MT fingers, finger width, length, fingers a unit; MD; ME fingers, width, length
 set S(mt_nf) 90;    set S(mt_w) 10;   set S(mt_l) 1;    set S(mt_u) 9
 set S(md_w) 4;      set S(md_l) 1
@@ -66,6 +74,9 @@ set S(bs_ca) 2.9;   set S(bs_cs) 2.31;  set S(bs_sw_w) 4;  set S(bs_sw_nf) 2;  s
 set S(bs_rg_l) 96;  set S(bs_rx_l) 96
 set S(bs_rvm1_l) 77; set S(bs_rvm2_l) 51; set S(bs_rvl_l) 25.8; set S(bs_cvm) 10; set S(bs_cvl) 10
 set S(bs_cols) 5
+set S(strap_in) 1.0                    ;# how far a strap reaches into its rows over the MIMs' plates
+set S(fbar_w) 6.0                      ;# GA's and GB's TopMetal2 bars (trunks)
+set S(fbar_gap) 5.0                    ;# between the two bars (their coupling counts twice in DM)
 set S(bp_cols) 5                       ;# floating units a row of the array (rows: units / cols)
 # resistors: segments (rppd, w 0.5) at this pitch, none longer than the column allows
 set S(r_pitch) 2.1
@@ -157,9 +168,9 @@ proc strips {d parity} {
     return $o
 }
 # via columns on a device's D (0) or S (1) strips over its upper (up) or lower (dn) half, up to Metal(to)
-proc half {d parity side to} {
+proc half {d parity side to {in 0.9}} {
     set yc [dict get $d yc]; set h [expr {[dict get $d w] / 2.0 - 0.12}]
-    lassign [expr {$side eq "up" ? [list [expr {$yc + 0.9}] [expr {$yc + $h}]] : [list [expr {$yc - $h}] [expr {$yc - 0.9}]]}] y1 y2
+    lassign [expr {$side eq "up" ? [list [expr {$yc + $in}] [expr {$yc + $h}]] : [list [expr {$yc - $h}] [expr {$yc - $in}]]}] y1 y2
     foreach x [strips $d $parity] { vcol 2 $to $x $y1 $y2 }
     list $y1 $y2
 }
@@ -213,13 +224,13 @@ set gmx1 [expr {$x0 - $up / 2.0 - $dw}]; set gmx2 [expr {-$gmx1}]
 # drains (S strips) up to TopMetal1 islands over the upper halves; T (D strips) down over the lower halves
 set isl {}
 dict for {i d} $GM {
-    lassign [half $d 1 up 6] ya yb
+    lassign [half $d 1 up 6 $S(gm_in)] ya yb
     set xs [dict get $d strips]
     set a [expr {[lindex $xs 1] - 1.0}]; set b [expr {[lindex $xs end-1] + 1.0}]
     slab 3 6 $a $ya $b $yb
     dict set isl $i [list $a $b]
     dict set GMY $i [list $ya $yb]
-    lassign [half $d 0 dn 6] ta tb
+    lassign [half $d 0 dn 6 $S(gm_in)] ta tb
 }
 # the T slab (Metal3 to TopMetal1) over the lower halves
 set tx1 [expr {[lindex [dict get $GM 0 strips] 0] - 1.0}]; set tx2 [expr {-$tx1}]
@@ -283,13 +294,14 @@ dict set PORTXY IBIAS [list [lindex $mdx 0] [expr {$yvss - 3.9}] metal2]
 dict set PORTXY T [list 0.0 [expr {($ea + $tb) / 2.0}] metal6]
 
 # ---------------------------------------------------------------- the gm pair's gates and drains
-# gates: each unit's bar on Metal2; GA's strap (Metal3, Metal4) above the row to the left, GB's above it
-# to the right; Metal2 risers from the bars, Via2 and Via3 at the straps
+# gates: each unit's bar on Metal2; GB's strap (Metal3 to Metal5) above the row, GA's above it (GA's
+# port the upper, as GA's first strap in the secondary bank is the upper); Metal2 risers from the bars,
+# Via2 and Via3 at the straps
 set ygb 0.0
 dict for {i d} $GM { set ygb [gatebar $d 0.2] }
 set yga [expr {$ygb + 1.0 + $S(gstrap) / 2.0}]
 set ygg [expr {$yga + $S(gstrap) + 1.0}]
-foreach net {GA GB} y [list $yga $ygg] sgn {1 1} {
+foreach net {GA GB} y [list $ygg $yga] sgn {1 1} {
     set xs {}
     dict for {i d} $GM { if {[dict get $GMS $i] eq [string index $net 1]} { lappend xs [expr {([dict get $d x1] + [dict get $d x2]) / 2.0}] } }
     foreach x $xs {
@@ -596,10 +608,10 @@ for {set r 0} {$r <= $nrow} {incr r} {
     set other [expr {$net eq "DA" ? "DB" : "DA"}]
     set x1 [expr {($r == $nrow / 2) ? $xsl : $xa0}]
     if {$r == $nrow / 2 - 1 || $r == $nrow / 2 + 1} { set x1 $xsl }
-    rect metal6 $x1 [expr {$y1 - 3.0}] $xa1 [expr {$y2 + 3.0}]
+    rect metal6 $x1 [expr {$y1 - $S(strap_in)}] $xa1 [expr {$y2 + $S(strap_in)}]
     set xo [dict get $bars $other]
-    rect metal7 $x1 [expr {$y1 - 3.0}] [expr {$xo - $wb2 - 2.2}] [expr {$y2 + 3.0}]
-    rect metal7 [expr {$xo + $wb2 + 2.2}] [expr {$y1 - 3.0}] $xa1 [expr {$y2 + 3.0}]
+    rect metal7 $x1 [expr {$y1 - $S(strap_in)}] [expr {$xo - $wb2 - 2.2}] [expr {$y2 + $S(strap_in)}]
+    rect metal7 [expr {$xo + $wb2 + 2.2}] [expr {$y1 - $S(strap_in)}] $xa1 [expr {$y2 + $S(strap_in)}]
     foreach {xa xb} [list [expr {$x1 + 1.0}] [expr {$xo - $wb2 - 3.2}] [expr {$xo + $wb2 + 3.2}] [expr {$xa1 - 1.0}]] {
         rect via6 $xa [expr {$y1 + 0.3}] $xb [expr {$y2 - 0.3}]
     }
@@ -1009,12 +1021,16 @@ set wsu [expr {$cws + 1.6 + ($nas + $nbs + $ngs) * $S(r_pitch) + 1.0}]
 set flnets {}
 foreach b $fbits { lappend flnets g_$b bn_$b }
 set gls [expr {0.9 + 0.6 * [llength $flnets] + 0.3}]
-# bars: GA's and GB's TopMetal2 at the array's left; the array above the mirror's row
-set wgb 4.0
-set xgab [expr {$mx2 + 16.0}]; set xgbb [expr {$xgab + $wgb + 2.2}]
+# bars: GA's and GB's TopMetal2 at the array's left; the array right of the mirror, centred in height on
+# the gm pair's gate straps
+set wgb $S(fbar_w)
+# GA's bar just right of the primary array (the gm pair's gate straps reach it over the shortest run)
+set xgab [expr {max($xa1, $gmx2) + 4.0 + $wgb / 2.0}]; set xgbb [expr {$xgab + $wgb + $S(fbar_gap)}]
 set xf0 [expr {$xgbb + $wgb / 2.0 + 4.0}]; set xf1 [expr {$xf0 + $fcol * $wsu}]
+# the array centred on the gm pair's gate straps: GA's strap above the bottom row, GB's strap under it,
+# their centres equally far above and below the middle of the two straps (short trunks both)
 set FROWY {}
-set y [expr {$ygg + 6.0 + $gls + 3.0}]
+set y [expr {($yga + $ygg) / 2.0 - ($H + $gda / 2.0 - $gls / 2.0) / 2.0}]
 for {set r [expr {$frow - 1}]} {$r >= 0} {incr r -1} {
     dict set FROWY $r $y
     set y [expr {$y + $H + (($r % 2) ? $gls : $gda)}]
@@ -1039,7 +1055,7 @@ for {set r 0} {$r < $frow} {incr r} {
     }
 }
 set fbars [list GA $xgab GB $xgbb]
-set ys {}
+set ys {}; set FSTRAPY {}
 for {set r 0} {$r <= $frow} {incr r} {
     if {$r == 0} { set y1 [expr {[dict get $FROWY 0] + $H}]; set y2 [expr {$y1 + 3.0}] } elseif {$r == $frow} {
         set y2 [dict get $FROWY [expr {$frow - 1}]]; set y1 [expr {$y2 - ($frow % 2 ? $gls : 3.0)}] } else {
@@ -1048,23 +1064,25 @@ for {set r 0} {$r <= $frow} {incr r} {
     set xo [dict get $fbars [expr {$net eq "GA" ? "GB" : "GA"}]]
     set xme [dict get $fbars $net]
     set x1 [expr {$xme - $wgb / 2.0}]
-    rect metal6 $x1 [expr {$y1 - 3.0}] $xf1 [expr {$y2 + 3.0}]
+    rect metal6 $x1 [expr {$y1 - $S(strap_in)}] $xf1 [expr {$y2 + $S(strap_in)}]
     if {$net eq "GB"} {
-        rect metal7 $x1 [expr {$y1 - 3.0}] $xf1 [expr {$y2 + 3.0}]
+        rect metal7 $x1 [expr {$y1 - $S(strap_in)}] $xf1 [expr {$y2 + $S(strap_in)}]
         rect via6 [expr {$x1 + 0.5}] [expr {$y1 + 0.3}] [expr {$xf1 - 1.0}] [expr {$y2 - 0.3}]
     } else {
-        rect metal7 $x1 [expr {$y1 - 3.0}] [expr {$xo - $wgb / 2.0 - 2.2}] [expr {$y2 + 3.0}]
-        rect metal7 [expr {$xo + $wgb / 2.0 + 2.2}] [expr {$y1 - 3.0}] $xf1 [expr {$y2 + 3.0}]
+        rect metal7 $x1 [expr {$y1 - $S(strap_in)}] [expr {$xo - $wgb / 2.0 - 2.2}] [expr {$y2 + $S(strap_in)}]
+        rect metal7 [expr {$xo + $wgb / 2.0 + 2.2}] [expr {$y1 - $S(strap_in)}] $xf1 [expr {$y2 + $S(strap_in)}]
         rect via6 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$xo - $wgb / 2.0 - 2.5}] [expr {$y2 - 0.3}]
         rect via6 [expr {$xo + $wgb / 2.0 + 2.5}] [expr {$y1 + 0.3}] [expr {$xf1 - 1.0}] [expr {$y2 - 0.3}]
     }
-    lappend ys [expr {$y1 - 3.0}] [expr {$y2 + 3.0}]
+    lappend ys [expr {$y1 - $S(strap_in)}] [expr {$y2 + $S(strap_in)}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    if {![dict exists $FSTRAPY $net] || abs($yc - $yga) < abs([dict get $FSTRAPY $net] - $yga)} { dict set FSTRAPY $net $yc }
 }
 # the bars from the gm pair's gate straps (Metal3, Metal4, out to the bars) to the top strap
-set fyt [tcl::mathfunc::max {*}$ys]
-foreach net {GA GB} yg [list $yga $ygg] {
+set fyt [tcl::mathfunc::max {*}$ys]; set fyb [tcl::mathfunc::min {*}$ys]
+foreach net {GA GB} yg [list $ygg $yga] {
     set xb [dict get $fbars $net]
-    rect metal7 [expr {$xb - $wgb / 2.0}] [expr {$yg - 2.0}] [expr {$xb + $wgb / 2.0}] $fyt
+    rect metal7 [expr {$xb - $wgb / 2.0}] $fyb [expr {$xb + $wgb / 2.0}] $fyt
     slab 3 5 $gmx2 [expr {$yg - $S(gstrap) / 2.0}] [expr {$xb + 1.0}] [expr {$yg + $S(gstrap) / 2.0}]
     rect via3 [expr {$xb - 1.0}] [expr {$yg - $S(gstrap) / 2.0 + 0.1}] [expr {$xb + 0.8}] [expr {$yg + $S(gstrap) / 2.0 - 0.1}]
     box2 metal5 $xb $yg 1.9 [expr {$S(gstrap)}]
@@ -1147,7 +1165,7 @@ foreach net {DA DB} {
 }
 foreach net {GA GB} {
     lassign [dict get $PORTXY $net] px py
-    set l [expr {[firststrap $FROWY $frow $net] - $py}]
+    set l [expr {abs([dict get $FSTRAPY $net] - $py)}]
     dict set TRUNK $net [list $l $wgb [lg $l $wgb 3.0] [expr {0.011 * $l / $wgb}]]
 }
 # the return: each fixed column's plate centre to the port (along its Metal5, then the vertical strip)
