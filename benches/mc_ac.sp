@@ -16,8 +16,8 @@
 * benches), one ngspice thread.
 .param band=0 code=0
 .include benches/dut.sp
-* KLU, as the transient benches
-.options klu
+* the default sparse solver, as the transient benches (KLU found a wrong EN operating point at
+* slow_cold with the drain split's cells: design failures 93)
 .control
 set num_threads=1
 set wr_singlescale

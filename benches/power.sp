@@ -7,10 +7,11 @@
 * Runs: 1 transient of 60 ns, one ngspice thread. Measured cost (signoff run of 2026-12-20): 86 s.
 .param band=1 code=255
 .include benches/dut.sp
-* KLU: on the extracted core the power bench's first 12 ns take 16.2 s with KLU, 20.4 s with the
-* default sparse solver (the schematic 13.5 s). The phase-noise chain keeps the sparse solver: its
-* snapshot reload crashed under KLU.
-.options method=gear klu
+* The default sparse solver, not KLU: with the drain split's cells KLU left the EN-low operating point
+* unsolved at slow_cold or settled on a wrong one (design failures 93), and this bench's hi FF run at
+* slow_cold on the drawn core ran over 23 minutes without ending under KLU (the lo 00 run: 7 minutes).
+* KLU was about 20% faster where it worked (the power bench's first 12 ns: 16.2 s against 20.4 s).
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale

@@ -14,10 +14,11 @@
 * 0.0020, 0.0004 at reltol 1e-4).
 .param band=0 code=0
 .include benches/dut.sp
-* KLU: on the extracted core the power bench's first 12 ns take 16.2 s with KLU, 20.4 s with the
-* default sparse solver (the schematic 13.5 s). The phase-noise chain keeps the sparse solver: its
-* snapshot reload crashed under KLU.
-.options method=gear reltol=1e-4 klu
+* The default sparse solver, not KLU: with the drain split's cells KLU left the EN-low operating point
+* unsolved at slow_cold or settled on a wrong one (design failures 93), and this bench's hi FF run at
+* slow_cold on the drawn core ran over 23 minutes without ending under KLU (the lo 00 run: 7 minutes).
+* KLU was about 20% faster where it worked (the power bench's first 12 ns: 16.2 s against 20.4 s).
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

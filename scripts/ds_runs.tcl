@@ -110,7 +110,7 @@ proc worker_push {dir range code vdd cellfile} {
     dict set c vdd $vdd
     circuit $dir [dco::band $range] [dco::code $code] $c $cellfile
     deck $dir [list "* datasheet, supply pushing: $range $code at VDD $vdd V, corner $S(corner) (written by ds_runs.tcl)" \
-        ".include circuit.cir" ".options method=gear klu" ".control" "set num_threads=1" "set wr_singlescale" \
+        ".include circuit.cir" ".options method=gear" ".control" "set num_threads=1" "set wr_singlescale" \
         "set wr_vecnames" "option numdgt=10" "save v(xdut.da) v(xdut.db) i(vdd)" \
         "tran $S(push_step) $S(push_stop) $S(push_from)" "linearize v(xdut.da) v(xdut.db) i(vdd)" \
         "wrdata push v(xdut.da) v(xdut.db) i(vdd)" ".endc" ".end"]
@@ -133,7 +133,7 @@ proc worker_startup {dir cellfile} {
     set c [dco::corner $S(corner)]
     circuit $dir 1 255 $c $cellfile
     deck $dir [list "* datasheet, start-up: hi 0xFF, corner $S(corner), the startup bench's set-up (written by ds_runs.tcl)" \
-        ".include circuit.cir" ".options method=gear reltol=1e-4 klu" ".control" "set num_threads=1" \
+        ".include circuit.cir" ".options method=gear reltol=1e-4" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10" "save v(xdut.da) v(xdut.db)" \
         "tran $S(su_step) [format %g $S(su_stop)]" "linearize v(xdut.da) v(xdut.db)" \
         "wrdata su v(xdut.da) v(xdut.db)" ".endc" ".end"]
@@ -174,7 +174,7 @@ proc worker_standby {dir cellfile} {
         if {![regsub {(?n)^(VEN EN ENDC dc 0) pwl\([^)]*\)} $text {\1} text]} { spice::die "standby: the fixture's VEN line is not in the circuit" }
         spice::write_file $cir $text
         deck $sub [list "* datasheet, standby current: hi 0xFF, corner $cname at $v V (written by ds_runs.tcl)" \
-            ".include circuit.cir" ".options method=gear klu" ".control" "set num_threads=1" "set wr_singlescale" \
+            ".include circuit.cir" ".options method=gear" ".control" "set num_threads=1" "set wr_singlescale" \
             "set wr_vecnames" "option numdgt=10" \
             "alterparam en_ac=0" "reset" "op" "echo ds_off" "print i(vdd) v(en) v(xdut.da)" \
             "alterparam en_ac=1" "reset" "op" "echo ds_on" "print i(vdd) v(en) v(xdut.t)" \

@@ -174,7 +174,7 @@ proc fit::run_all {dir decks jobs} {
 
 # Deck text: header lines of a deck including circuit.cir
 proc fit::deck_head {title} {
-    return [list "* $title" ".include circuit.cir" ".options method=gear klu" ".control" \
+    return [list "* $title" ".include circuit.cir" ".options method=gear" ".control" \
         "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"]
 }
 

@@ -50,7 +50,7 @@ foreach line [split [spice::read_file [file join $dir circuit.cir]] \n] {
 spice::write_file [file join $dir circuit.cir] [join $lines \n]\n
 foreach {deck cir ts} [list ref ref.cir 45 long circuit.cir $tstop] {
     spice::write_file [file join $dir $deck.sp] [join [list "* model_settle $deck" ".include $cir" \
-        ".options method=gear klu" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        ".options method=gear" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "option numdgt=10" "save v(xdut.da) v(xdut.db)" "tran ${step}p ${ts}n 5n" \
         "linearize v(xdut.da) v(xdut.db)" "wrdata $deck v(xdut.da) v(xdut.db)" ".endc" ".end"] \n]\n
 }

@@ -170,7 +170,7 @@ foreach sgn {1 -1} {
     set d [file join $out push_$tag.cir]
     set txt [file join $out push_$tag.txt]
     set a [expr {$sgn * $dv}]
-    spice::write_file $d "* frequency pushing, gate of $gate stepped by $a V at [dict get $o settle-ns] ns (written by push.tcl)\n.include [file join $out circuit_push.cir]\n.param push_t0=$ts push_t1=[expr {$ts + 1e-10}] push_dv=$a\n.options method=gear klu\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\nsave [join $sv { }]\ntran [expr {$stepps * 1e-12}] $tend 0 [expr {$stepps * 1e-12}]\nwrdata $txt [join $sv { }]\nquit\n.endc\n.end\n"
+    spice::write_file $d "* frequency pushing, gate of $gate stepped by $a V at [dict get $o settle-ns] ns (written by push.tcl)\n.include [file join $out circuit_push.cir]\n.param push_t0=$ts push_t1=[expr {$ts + 1e-10}] push_dv=$a\n.options method=gear\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\nsave [join $sv { }]\ntran [expr {$stepps * 1e-12}] $tend 0 [expr {$stepps * 1e-12}]\nwrdata $txt [join $sv { }]\nquit\n.endc\n.end\n"
     spice::run $d
     set w [spice::read_wrdata $txt $tend $sv]
     set t [dict get $w time]

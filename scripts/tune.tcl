@@ -30,7 +30,7 @@ dco::circuit [file join $outdir circuit.cir] $band $code "" $cellfile $c
 spice::write_file [file join $outdir tune.sp] [join [list \
     "* tune: range $range, code [format 0x%02X $code], corner $cname" \
     ".include circuit.cir" \
-    ".options method=gear klu" \
+    ".options method=gear" \
     ".control" \
     "set num_threads=1" \
     "set filetype=binary" \
