@@ -18,7 +18,7 @@
 #                                                    peak gm stress at every coarse code, both fine ends
 #   make test                                        tcltests, then the sign-off (make signoff)
 #   make signoff                                     draws the core, then signoff run of the core alone
-#                                                     (signoff/core.toml) and of the DCO
+#                                                     (signoff/core.toml) beside that of the DCO
 #   make ctrl-sim                                    the control logic's bench (rtl/dco_ctrl.sv) in Verilator
 #                                                     and Icarus, and against the model where it exists:
 #                                                     failures (scripts/ctrl_sim.tcl)
@@ -62,7 +62,7 @@ export PDK ?= ihp-sg13g2
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff layout drc lvs pex extracted model ctrl-sim ctrl-flow \
+.PHONY: tune isf pn push tempcheck fom stress-scan test tcltest signoff signoff-core signoff-dco layout drc lvs pex extracted model ctrl-sim ctrl-flow \
 	datasheet datasheet-runs datasheet-plots datasheet-fcode
 
 tune: $(NETDEP)
@@ -104,7 +104,15 @@ tcltest:
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	$(MAKE) -j2 --output-sync=target signoff-core signoff-dco
+
+# the core alone (DRC, LVS, the extraction with wire resistance and its rows) beside the DCO: the
+# core's RC benches took about 25 minutes of their own on the drawn core (core_bitq the longest), which
+# beside the DCO's rows add no wall time of their own
+signoff-core:
 	signoff run signoff/core.toml
+
+signoff-dco:
 	$(MAKE) extracted
 	signoff run signoff/bhandclip.toml
 
