@@ -23,95 +23,6 @@ lassign $argv in out
 if {[catch {open $in} f]} { die "cannot read $in" }
 set lines [split [read $f] \n]; close $f
 set mos {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
-# Units of one bank bit folded into one. The drawing gives each bank unit its own inner nodes (RV2: a
-# few um inside its column), so a bit of n units comes back as n switches, 2n or 3n MIMs and 3n resistors
-# on n sets of inner nets, which no parallel merge can join. Those units are one circuit n times over,
-# driven alike (the same drain or gate nets, the same gate line and bias line), so their inner nodes
-# move together and joining them is exact for the units as drawn alike; their wiring capacitances add up
-# (a coupling between two units of one bit becomes a loop and goes). Which inner nets are alike is found
-# by colour refinement: every net that is a port or has a name given by the layout keeps its name as its
-# colour; every inner net (named net_* by the extractor, or *_xu_* / *_xg_* after a unit's instance)
-# starts with one colour and takes, round by round, the colour of what it touches: each device terminal
-# on it (the device's kind and sizes, the terminal's role, a MOS's drain and source as one role, and a
-# resistor's two ends) with the
-# colours of that device's other terminals. Nets still of one colour when the colours stop splitting are
-# joined into the first of them by name. Wiring capacitances do not colour (the units' small differences
-# there would keep them apart); devices and ports alone do.
-proc inner_net {n} { regexp {^net_|_xu_|_xg_} $n }
-set devs {}
-set inbody 0
-foreach line $lines {
-    set w [regexp -all -inline {\S+} $line]
-    set t0 [string tolower [lindex $w 0]]
-    if {$t0 eq ".subckt"} { set inbody 1; set fports [lrange $w 2 end]; continue }
-    if {$t0 eq ".ends"} { set inbody 0; continue }
-    if {!$inbody || [string toupper [string index $line 0]] ne "X"} continue
-    set nets {}; set geo {}
-    foreach t [lrange $w 1 end] {
-        if {[regexp {^([^=]+)=(.*)$} $t -> k v]} {
-            if {[string tolower $k] ni {ad as pd ps}} { lappend geo [string tolower $k]=$v }
-        } else { lappend nets $t }
-    }
-    set kind [lindex $nets end]; set nets [lrange $nets 0 end-1]
-    # roles: a MOS's drain and source are one role, as are a resistor's two ends (its third terminal is
-    # its body); a MIM's plates are not (top and bottom)
-    if {$kind in $mos} { set roles {ds g ds b} } elseif {$kind in {rppd rhigh rsil}} { set roles {r r b} } else {
-        set roles {}; for {set k 0} {$k < [llength $nets]} {incr k} { lappend roles p$k }
-    }
-    lappend devs [list "$kind [lsort $geo]" $nets $roles]
-}
-set colour [dict create]
-set innerl {}
-foreach d $devs {
-    foreach n [lindex $d 1] {
-        if {[dict exists $colour $n]} continue
-        if {[inner_net $n] && $n ni $fports} { dict set colour $n u; lappend innerl $n } else { dict set colour $n "=$n" }
-    }
-}
-set nclass 1
-for {set round 0} {$round < 64} {incr round} {
-    set sig [dict create]
-    foreach n $innerl { dict set sig $n {} }
-    foreach d $devs {
-        lassign $d kg nets roles
-        for {set k 0} {$k < [llength $nets]} {incr k} {
-            set n [lindex $nets $k]
-            if {![dict exists $sig $n]} continue
-            set others {}
-            for {set j 0} {$j < [llength $nets]} {incr j} {
-                if {$j != $k} { lappend others "[lindex $roles $j]:[dict get $colour [lindex $nets $j]]" }
-            }
-            dict lappend sig $n [list $kg [lindex $roles $k] [lsort $others]]
-        }
-    }
-    set intern [dict create]; set newc [dict create]
-    foreach n $innerl {
-        set key [list [dict get $colour $n] [lsort [dict get $sig $n]]]
-        if {![dict exists $intern $key]} { dict set intern $key "u[dict size $intern]" }
-        dict set newc $n [dict get $intern $key]
-    }
-    set done [expr {[dict size $intern] == $nclass}]
-    set nclass [dict size $intern]
-    foreach n $innerl { dict set colour $n [dict get $newc $n] }
-    if {$done} break
-}
-set fold [dict create]
-set byc [dict create]
-foreach n [lsort $innerl] { dict lappend byc [dict get $colour $n] $n }
-set nfolded 0
-dict for {c ns} $byc {
-    if {[llength $ns] < 2} continue
-    foreach n [lrange $ns 1 end] { dict set fold $n [lindex $ns 0]; incr nfolded }
-}
-# rename the folded nets on every line of the body (devices and capacitors)
-set inbody 0
-set lines [lmap line $lines {
-    set w [regexp -all -inline {\S+} $line]
-    set t0 [string tolower [lindex $w 0]]
-    if {$t0 eq ".subckt"} { set inbody 1; set line } elseif {$t0 eq ".ends"} { set inbody 0; set line } elseif {!$inbody || ![dict size $fold] || [string index $line 0] eq "*"} { set line } else {
-        join [lmap t $w { expr {[dict exists $fold $t] ? [dict get $fold $t] : $t} }] " "
-    }
-}]
 set order {}; set groups [dict create]; set body {}; set head {}; set tail {}; set where head
 set nsub 0; set ndev 0
 foreach line $lines {
@@ -338,7 +249,7 @@ set nc $i
 set body $kept
 set outl [concat $outl $body $tail]
 set o [open $out w]
-puts $o "* [file tail $out]: [file tail $in] with $nfolded inner nets of alike bank units folded, its $ndev devices merged into $ndevout, its $ncap capacitors into $nc, $nfloat floating nets taken out, $split couplings under 1 fF and $quiet between static nets or to a stiff one split to ground (layout/pex_merge.tcl; generated, not committed)"
+puts $o "* [file tail $out]: [file tail $in] with its $ndev devices merged into $ndevout, its $ncap capacitors into $nc, $nfloat floating nets taken out, $split couplings under 1 fF and $quiet between static nets or to a stiff one split to ground (layout/pex_merge.tcl; generated, not committed)"
 puts $o [join $outl \n]
 close $o
-puts "pex_merge: $nfolded inner nets of alike units folded; $ndev devices in, $ndevout out; $ncap capacitors in, $nc out; $nfloat floating nets taken out; $split couplings under 1 fF and $quiet static or stiff ones split to ground; written $out"
+puts "pex_merge: $ndev devices in, $ndevout out; $ncap capacitors in, $nc out; $nfloat floating nets taken out; $split couplings under 1 fF and $quiet static or stiff ones split to ground; written $out"
