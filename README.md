@@ -12,13 +12,17 @@ restores it (the clip-and-restore oscillator).
 The datasheet: [docs/datasheet.md](docs/datasheet.md) (pins, operating conditions, the rows, the
 curves; `make datasheet` makes its runs and plots).
 
-State: the plan's second and third issues. The cells are redesigned for phase-noise margin, the chain
-gives an estimate at every corner with each source's share, and the drawn core (`core`: gm pair, tail
-and both banks) has its DRC, LVS and capacitance extraction; every row of `signoff/bhandclip.toml`
-simulates that extraction (merged, with the layout's routes), after the tank was re-centred on it
-(Results; Extraction). The real-number model (`model/bhandclip_dco.sv`), the control logic
-(`rtl/dco_ctrl.sv`, its bench and its ORFS flow) and the datasheet are built. What is not met or not
-built stands in `signoff/pending`, with its best figure.
+State: the plan's fourth issue, first part. The class-F2 drain split is in the cells (a fixed MIM a
+drain and BAND-switched hv ground units, sized on the schematic), and the core (`core`: gm pair, tail
+and both banks) is drawn once as an RF layout: DRC and LVS clean, a capacitance-only extraction that
+every row of `signoff/bhandclip.toml` simulates (merged, with the layout's ladder of routes), and an
+extraction with wire resistance on which `signoff/core.toml` judges the core's own rows (tail path,
+each bit's Q, the layout's addition to the CM capacitance). The tank is not yet re-centred on this
+drawing: its extraction runs about 4 to 9% below the schematic, so range rows that the schematic meets
+stand open on it (Results). The real-number model (`model/bhandclip_dco.sv`), the control logic
+(`rtl/dco_ctrl.sv`, its bench and its ORFS flow) and the datasheet are built; the model's constants and
+the datasheet's figures are still those of the previous drawing. What is not met or not built stands
+in `signoff/pending`, with its best figure.
 
 Tools it needs: the machine's sign-off command `signoff` (it judges every row; only a run whose last
 line reads SIGNOFF PASS is signed off), ngspice 45, Magic, netgen, KLayout, Icarus Verilog, Verilator,
