@@ -940,8 +940,8 @@ T, 15.1 to GB), GA 187.5 (105.2 to VSS, 29.5 to GB, 10.1 to T), GB 203.0 (105.8 
      schematic 3.677 GHz; extracted 3.486 (-5.2%) on 1f0cb8b's drawing, 3.504 (-4.7%) with 120 to
      122 but the bars not yet moved, 3.517 (-4.4%) with the bars moved. tune_hi was not rerun.
 
-125. **The drawn core's merged extraction costs about 1.6 times the previous drawing's, and signoff
-    refuses a fold of each bit's units.** Each unit's inner nodes are its own (RV2), so the parallel
+125. **The drawn core's merged extraction keeps every unit, and signoff refuses a fold of each bit's
+    units.** Each unit's inner nodes are its own (RV2), so the parallel
     merge keeps every unit: 546 devices against 130. `make tune RANGE=hi CODE=0xFF CORNER=typ` on this
     drawing: 697 s wall (294 s user on a loaded machine). A fold of the units of one bit into one
     instance (their inner nets joined by colour refinement: 250 nets, 255 devices) read 437 s and a
