@@ -125,6 +125,17 @@ proc ptap {x y w h} {
     box2 metal1 $x $y [expr {max(0.5, $w - 0.3)}] [expr {$h - 0.1}]
 }
 
+# an n-well tie on the left of PMOS d (n-well over it), its contact at height ry, taken by a Metal2
+# stub to the track at y = ytrack
+proc ntie {d ry ytrack} {
+    set x1 [dict get $d x1]
+    rect nwell [expr {$x1 - 2.0}] [dict get $d y1] [expr {$x1 + 0.3}] [dict get $d y2]
+    set rx [expr {$x1 - 1.0}]
+    box2 nsubdiff $rx $ry 0.6 0.6; box2 nsubdiffcont $rx $ry 0.36 0.36
+    box2 metal1 $rx $ry 0.5 0.5; box2 via1 $rx $ry 0.28 0.28; box2 metal2 $rx $ry 0.38 0.5
+    term2 $rx $ry $ytrack
+}
+
 # generate a device with its lower left at x y; its cell name and box
 proc gen {inst gen par x y} {
     set p {m 1}
@@ -654,13 +665,7 @@ proc drv {tag in g bx vm vl x y {bxg {}}} {
         lappend gts [list [expr {($xd + $xs) / 2.0}] $yg $gn]
         set top [expr {max($top, $yg)}]
         if {$bn ne ""} {
-            # n-well tie on the left
-            set x1 [dict get $d x1]
-            rect nwell [expr {$x1 - 2.0}] [dict get $d y1] [expr {$x1 + 0.3}] [dict get $d y2]
-            set rx [expr {$x1 - 1.0}]; set ry [expr {$yb + $w / 2.0}]
-            box2 nsubdiff $rx $ry 0.6 0.6; box2 nsubdiffcont $rx $ry 0.36 0.36
-            box2 metal1 $rx $ry 0.5 0.5; box2 via1 $rx $ry 0.28 0.28; box2 metal2 $rx $ry 0.38 0.5
-            term2 $rx $ry [dict get $ty $bn]
+            ntie $d [expr {$yb + $w / 2.0}] [dict get $ty $bn]
         } elseif {$ty_ eq "n"} {
             ptap [expr {[dict get $d x2] + 0.7}] [expr {$yb + $w / 2.0}] 0.6 [expr {max($w, 0.6)}]
         }
@@ -890,12 +895,7 @@ proc brow {devs below above x y} {
         lappend gts [list [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $yg $gn]
         set top [expr {max($top, $yg)}]
         if {$bn ne ""} {
-            set x1 [dict get $d x1]
-            rect nwell [expr {$x1 - 2.0}] [dict get $d y1] [expr {$x1 + 0.3}] [dict get $d y2]
-            set rx [expr {$x1 - 1.0}]; set ry [expr {$yb + $w / 2.0}]
-            box2 nsubdiff $rx $ry 0.6 0.6; box2 nsubdiffcont $rx $ry 0.36 0.36
-            box2 metal1 $rx $ry 0.5 0.5; box2 via1 $rx $ry 0.28 0.28; box2 metal2 $rx $ry 0.38 0.5
-            term2 $rx $ry [dict get $ty $bn]
+            ntie $d [expr {$yb + $w / 2.0}] [dict get $ty $bn]
         } else { ptap [expr {[dict get $d x2] + 0.7}] [expr {$yb + $w / 2.0}] 0.6 $w }
         set xx [expr {[dict get $d x2] + 1.6}]
     }
