@@ -135,33 +135,40 @@ kit's Magic generators: a size table at its top, then each group at coordinates 
 table (RV5). Its header gives the floorplan and these figures, which `make layout` prints (computed
 from the drawn geometry with the kit's typical sheet and via resistances, not from an RC extraction):
 
-- Area 563 x 505 um (signoff's core.area_um2 2.847e5).
-- The gm pair on the axis, A B B A units of ten fingers, a dummy at each end; drains up to TopMetal1
+- Area 558 x 501 um (`make layout`; signoff's core.area_um2 2.799e5 on the previous pass of this drawing).
+- The gm pair on the axis, A B B A units of twelve fingers with a substrate tie on the axis between the
+  middle units, a dummy at each end; drains up to TopMetal1
   islands and DA's and DB's TopMetal2 bars; sources (T) down a slab to the tail right under it: ME, then
   MT with MD on its centroid between two dummies, MD's source on its own (Kelvin) line to the VSS port.
-  The tail path's wiring (T to the VSS port through ME and MT): 0.59 ohm (budget 1 ohm).
+  The tail path's wiring (T to the VSS port through ME and MT): 0.605 ohm (budget 1 ohm).
 - The banks: rows of unit columns (DA MIM, switch, DB MIM; GA Ca, switch with Cs beside, GB Ca), the
   resistors beside each unit as rppd segments in series, every bit on a common centroid (the primary
   bank's two odd bits, BAND and C0, share the two middle slots). A unit's wiring beyond its switch's
-  contacts and Via1: 2.21 ohm a primary unit and 16.6 a fine unit, 21% of Ron (budget 10%: open).
+  contacts and Via1: 2.20 ohm a primary unit and 16.5 a fine unit, 21% of Ron (budget 10%: open). The
+  secondary bank sits centred on the gm pair's gate straps, GA's strap above GB's.
 - Routes (`cells/core_routes.sp`, written by the script): a trunk a tank net from its port to the first
-  strap of its net, DA 1.0 pH 0.005 ohm, DB 24.1 pH 0.052 ohm, GA 38.3 pH 0.158 ohm, GB 5.5 pH
-  0.037 ohm (budget 10 pH and 0.05 ohm: DB and GA open), and the return VSSC to VSS, 7.2 pH 0.227 ohm.
+  strap of its net, DA 0.99 pH 0.0042 ohm, DB 22.2 pH 0.0426 ohm, GA and GB 7.51 pH 0.0334 ohm (budget
+  10 pH and 0.05 ohm: DB open), and the return VSSC to VSS, 6.66 pH 0.199 ohm.
   The gm drains' own stacks are not in the ladder (the core has no separate drain pins).
 - Current (process specification 2.15, 85 C): every track and via of T, ND, VSS within its figure
   (worst via ME's Via2 to Via4 at 0.08 mA a cut; worst track a strip's own Metal1 and Metal2 at 0.41
   against 0.66 mA); the tank's bars and straps and the gate straps within theirs (script header).
 
 Checks (`make drc lvs pex` on this commit's cells): KLayout DRC clean; LVS by netgen clean (2 of 2);
-the merged extraction keeps 546 devices (each bank unit its own). Design failures 110 to 119 list what
-the drawing met and what it does not meet yet.
+the merged extraction keeps 546 devices (each bank unit its own; a fold of each bit's units is refused
+by signoff, design failures 125). Design failures 99 and 110 to 125 list what the drawing met and what it
+does not meet yet. Extracted wiring capacitance a tank net (C-only, summed; design failures 120 to 124):
+DA 234 fF, DB 268, GA 166, GB 181, about 100 fF of each to VSS.
 
 ![core layout](docs/core_layout.png)
 
 `docs/core_layout.png` is made by `layout/core_png.py` (KLayout's view of build/gds/core.gds, with a
 50 um scale bar and the pins' names) in `make layout`.
 
-## Extraction: the rows on the drawn core
+## Extraction: the rows on the previous drawing (issues 2 and 3 of the plan, kept as the design record)
+
+This section and the three after it describe the drawing before this one and the cells before the drain
+split; their figures are those runs', not this drawing's.
 
 Every row now simulates the merged extraction (signoff/bhandclip.toml: the core's `layout` and
 `extracted` keys; `make signoff` draws, checks and extracts the core first). Three changes came with
