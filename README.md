@@ -135,7 +135,7 @@ kit's Magic generators: a size table at its top, then each group at coordinates 
 table (RV5). Its header gives the floorplan and these figures, which `make layout` prints (computed
 from the drawn geometry with the kit's typical sheet and via resistances, not from an RC extraction):
 
-- Area 558 x 501 um (`make layout`; signoff's core.area_um2 2.799e5 on the previous pass of this drawing).
+- Area 558 x 501 um (`make layout`; signoff's core.area_um2 2.799e5).
 - The gm pair on the axis, A B B A units of twelve fingers with a substrate tie on the axis between the
   middle units, a dummy at each end; drains up to TopMetal1
   islands and DA's and DB's TopMetal2 bars; sources (T) down a slab to the tail right under it: ME, then
@@ -167,7 +167,7 @@ DA 234 fF, DB 268, GA 166, GB 181, about 100 fF of each to VSS.
 
 ## Extraction: the rows on the previous drawing (issues 2 and 3 of the plan, kept as the design record)
 
-This section and the three after it describe the drawing before this one and the cells before the drain
+This section and the next (Phase-noise margin) describe the drawing before this one and the cells before the drain
 split; their figures are those runs', not this drawing's.
 
 Every row now simulates the merged extraction (signoff/bhandclip.toml: the core's `layout` and
@@ -355,8 +355,9 @@ buffer and divider, and the reverse on disable. Synthesisable SystemVerilog, one
 - BAND: taken only while the core is off and stays off on that edge (`enable` 0). Otherwise the band
   held so far stays, `band_refused` is 1 for one cycle, and the simulation prints an `$error`; the
   code of that write is still taken.
-- `ready` falls for 4 reference cycles (80 ns) after each code reaches the pins: the bank units'
-  code-change settling of some tens of ns (design failures, entry 9).
+- `ready` falls for 9 reference cycles (180 ns) after each code reaches the pins: the first edge past
+  the DCO's code-change settling, 170 ns (`rtl/bhc_timing.svh`, the figure the model takes too: RV9;
+  the transistors within 0.5% from 161 ns, design failures 84).
 
 Proposal for the top (no cell changed): `cells/bhandclip.sp` has one EN for the tail, buffer and
 divider. To use `en_lo`, the top would get a second pin, EN_LO, to the buffer's and divider's EN,
@@ -452,7 +453,8 @@ chain with its held-op check mended, design failures 89):
 | fast_cold | -124.49 | -120.67 | 2.22e-20 / 5.36e-20 |
 | fast_hot | -124.93 | -123.03 | 2.01e-20 / 3.11e-20 |
 
-**Code changes.** A code written takes effect 160 ns after the write (`BHC_T_SETTLE_NS`), at the
+**Code changes.** A code written takes effect 170 ns after the write (`BHC_T_SETTLE_NS`, from
+`BHC_SETTLE_NS` of `rtl/bhc_timing.svh`, which the logic's `ready` shares), at the
 first rising edge after that. The figure is measured by `tclsh scripts/model_settle.tcl` at typ (hi
 0x00 to 0xFF written while running, 4 ps, 520 ns, against a fresh start at hi 0xFF; design failures
 84): +1.24% 20 ns after the write, within 1% from 66 ns, within 0.5% from 161 ns, then a slow
@@ -482,7 +484,8 @@ Use in a PLL bench:
     iverilog -g2012 -I model -DBHC_CORNER_SLOW_HOT -o pll.vvp model/bhandclip_dco.sv pll_tb.sv
     verilator --binary --timing -j 2 -Imodel +define+BHC_CORNER_SLOW_HOT model/bhandclip_dco.sv pll_tb.sv
 
-Change BAND only with en = 0. Wait 160 ns after a code write before reading the new frequency.
+Change BAND only with en = 0. Wait 170 ns after a code write before reading the new frequency (the
+control logic's `ready` does).
 
 **Figures on the extraction** (the rows' netlist): freq_err_pct 1.26% at typ, 1.24 at slow_cold,
 0.86 at slow_hot, 1.94 at fast_cold and 1.18 at fast_hot, fine_cover 1.107 to 1.197 (the CI run of

@@ -189,9 +189,9 @@ Running, for comparison: 20.18 mA at hi 0x88 and 20.27 mA at lo 0x88, typ, 1.20 
   the nodes return to VDD/2 through 50 kohm (design failures, entry 9: 22 ns after a switch to hi FF the
   carrier read 4.452 GHz where a fresh start settles at 4.380 GHz). Measured at typ (hi 00 to FF
   written while running; `scripts/model_settle.tcl`, design failures 84): within 1 % from 66 ns and
-  within 0.5 % from 161 ns after the write. The model takes a code 160 ns after its write, and the
-  control logic's `ready` (80 ns after the code reaches the pins) is shorter than that: a loop that
-  reads the frequency should allow the 160 ns.
+  within 0.5 % from 161 ns after the write. The model takes a code 170 ns after its write, and the
+  control logic's `ready` rises 180 ns after the code reaches the pins (one settling figure for both,
+  `rtl/bhc_timing.svh`): a loop that reads the frequency at `ready` reads the new code's.
 
 ## How to use it
 
