@@ -9,8 +9,12 @@ class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled through two 1
 transformers clips the drain waveform, and the tank's common-mode peak near the second harmonic
 restores it.
 
-**State of this sheet.** Every figure below is of the drawn core's merged extraction (with the layout's
-routes), the netlist that the sign-off simulates. The rows table is the clean-clone CI run named
+**State of this sheet.** Every figure below is of the previous drawing's merged extraction, before the
+class-F2 drain split and the core drawn once as an RF layout (the plan's fourth issue): the sheet has
+not been re-run on this drawing, whose rows stand in the README's Results and in `signoff/pending`
+(datasheet). The pins add none; the settling figure is this step's (code changes, below). Of that
+drawing: every figure is of the drawn core's merged extraction (with the layout's routes), the netlist
+that the sign-off simulated. The rows table is the clean-clone CI run named
 there; the curves come from one `make datasheet-runs` on a clean clone of the same design (each
 table and plot names its run; the runs' records, build/datasheet/run_RUN.txt, are not committed, and
 each PNG carries its run in its metadata). `make datasheet` makes the runs and the plots again.
