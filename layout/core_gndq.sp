@@ -9,7 +9,8 @@ core_gndq: the Q of the drains' capacitance to ground at 2 f0, the extracted cor
 * extraction with wire resistance under signoff/core.toml), *_S the schematic.
 * Figures: c_gnd_lo_pf, c_gnd_hi_pf (extracted, a drain), q_gnd_lo_ext, q_gnd_hi_ext, q_gnd_lo_sch,
 * q_gnd_hi_sch, q_gnd_ext (the lesser extracted Q) and q_gnd_ratio (the lesser ratio extracted over
-* schematic). No row yet: the plan has no figure for this Q (architecture, "Layout").
+* schematic). Row gnd_q (signoff/core.toml): q_gnd_ratio at least 0.85, bounded as bit_q is; the plan
+* has no figure of its own for this Q (architecture, "Layout").
 * vdd and iref are the corner's, written by signoff ahead of this deck.
 * noopiter: the operating point goes straight to gmin stepping, which the extraction with wire
 * resistance needs anyway (the direct attempt fails after its iterations): 9.6 s against 25.6 s for
