@@ -17,7 +17,7 @@ core_bitq: each bank bit's on-state Q at 4 GHz, the extracted core against its s
 * extraction anyway (the direct attempt fails): 9.6 s against 25.6 s for layout/core_tail.sp, the
 * same figures.
 * Figures: q_BIT_ext, q_BIT_sch, q_ratio_BIT = q_BIT_ext / q_BIT_sch for each bit, and q_ratio_min,
-* the least ratio (row bit_q, >= 0.85).
+* the least ratio (the row bit_q, >= 0.85, open in signoff/pending: not run in CI for its cost).
 * vdd and iref are the corner's, written by signoff ahead of this deck.
 .options noopiter
 .param vt_mean=0.207
