@@ -23,6 +23,8 @@ set band [dco::band $range]
 set code [dco::code $ctext]
 set c [dco::corner $cname]
 if {$outdir eq ""} { set outdir [file join $dco::root build tune ${range}_[format %02X $code]_${cname}_$netlist] }
+# the deck includes its netlists from the run folder by absolute path: a relative OUTDIR is taken from here
+set outdir [file normalize $outdir]
 dco::rundir $outdir
 lassign [dco::netlist $netlist $outdir] cellfile nline
 puts $nline
