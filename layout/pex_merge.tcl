@@ -23,106 +23,6 @@ lassign $argv in out
 if {[catch {open $in} f]} { die "cannot read $in" }
 set lines [split [read $f] \n]; close $f
 set mos {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
-# SPICE numbers with a scale suffix (1.9p, 10.38u) to a double
-proc num {v} {
-    array set s {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-    if {[regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])?$} $v -> x suf]} {
-        if {$suf eq ""} { return [expr {double($x)}] }
-        return [expr {$x * $s([string tolower $suf])}]
-    }
-    die "cannot read the number '$v'"
-}
-# Resistor segments in series. The drawing lays a long bias resistor (rppd, the tail's rhigh) as
-# straight segments joined by metal, each its own device with its own heads; the schematic has one. A
-# net that only two segments' ends touch (same kind, width, body and other sizes; no other device, not
-# a port) is taken out and the two become one of their summed length: fewer OSDI resistors (the kit's
-# rppd is an r3_cmc device) and nodes in every run. The net's wiring capacitances go half to each of the
-# two ends it joined (a coupling between the two ends stays as one). The heads inside the chain (a few
-# ohm each against kilo-ohm segments) are not counted.
-proc series_merge {linesVar} {
-    upvar $linesVar lines
-    set ports {}; set res [dict create]; set use [dict create]; set caps {}; set keep {}; set inbody 0; set k 0
-    foreach line $lines {
-        set w [regexp -all -inline {\S+} $line]
-        set t0 [string tolower [lindex $w 0]]
-        if {$t0 eq ".subckt"} { set inbody 1; set ports [lrange $w 2 end]; lappend keep $line; continue }
-        if {$t0 eq ".ends"} { set inbody 0; lappend keep $line; continue }
-        set c0 [string toupper [string index $line 0]]
-        if {$inbody && $c0 eq "C" && [llength $w] == 4} { lappend caps [lrange $w 1 3]; lappend keep "#CAP"; continue }
-        if {!$inbody || $c0 ne "X"} { lappend keep $line; continue }
-        set nets {}; set par {}
-        foreach t [lrange $w 1 end] { if {[string first = $t] >= 0} { lappend par $t } else { lappend nets $t } }
-        set kind [lindex $nets end]; set nets [lrange $nets 0 end-1]
-        foreach n $nets { dict incr use $n }
-        if {$kind in {rppd rhigh} && [llength $nets] == 3} {
-            set l ""; set rest {}
-            foreach t $par { if {[regexp {^l=(.*)$} $t -> v]} { set l [num $v] } else { lappend rest $t } }
-            if {$l ne ""} { dict set res $k [list $kind [lindex $nets 0] [lindex $nets 1] [lindex $nets 2] $l [lsort $rest]]; lappend keep "#RES $k"; incr k; continue }
-        }
-        lappend keep $line
-    }
-    # each end net -> resistors on it
-    set ends [dict create]
-    dict for {i r} $res { lassign $r kind a b bd; dict lappend ends $a $i; dict lappend ends $b $i }
-    set cap [dict create]
-    foreach c $caps { lassign $c a b v; set key [lsort [list $a $b]]; dict set cap $key [expr {([dict exists $cap $key] ? [dict get $cap $key] : 0.0) + [num $v]}] }
-    set byn [dict create]
-    dict for {key v} $cap { foreach n $key { dict lappend byn $n $key } }
-    set gone 0
-    foreach n [dict keys $ends] {
-        if {$n in $ports || $n in {VSS VDD 0} || [dict get $use $n] != 2} continue
-        set rs [dict get $ends $n]
-        if {[llength $rs] != 2} continue
-        lassign $rs i j
-        if {$i == $j} continue
-        lassign [dict get $res $i] k1 a1 b1 bd1 l1 r1
-        lassign [dict get $res $j] k2 a2 b2 bd2 l2 r2
-        if {$k1 ne $k2 || $bd1 ne $bd2 || $r1 ne $r2 || $bd1 eq $n} continue
-        set x [expr {$a1 eq $n ? $b1 : $a1}]; set y [expr {$a2 eq $n ? $b2 : $a2}]
-        if {$x eq $n || $y eq $n} continue
-        # resistor i becomes x - y; j goes
-        dict set res $i [list $k1 $x $y $bd1 [expr {$l1 + $l2}] $r1]
-        dict unset res $j
-        dict set ends $y [lmap q [dict get $ends $y] { expr {$q == $j ? $i : $q} }]
-        dict unset ends $n
-        # n's capacitances, half to x and half to y
-        if {[dict exists $byn $n]} {
-            foreach key [dict get $byn $n] {
-                if {![dict exists $cap $key]} continue
-                set v [dict get $cap $key]; dict unset cap $key
-                set o [expr {[lindex $key 0] eq $n ? [lindex $key 1] : [lindex $key 0]}]
-                foreach e [list $x $y] {
-                    if {$e eq $o} continue
-                    set k2 [lsort [list $e $o]]
-                    if {![dict exists $cap $k2]} { dict lappend byn $e $k2; dict lappend byn $o $k2 }
-                    dict set cap $k2 [expr {([dict exists $cap $k2] ? [dict get $cap $k2] : 0.0) + $v / 2.0}]
-                }
-            }
-        }
-        incr gone
-    }
-    set out {}; set capdone 0; set ci 0
-    foreach line $keep {
-        if {$line eq "#CAP"} {
-            if {!$capdone} {
-                dict for {key v} $cap { lassign $key a b; lappend out [format "Cs%d %s %s %.6g" $ci $a $b $v]; incr ci }
-                set capdone 1
-            }
-            continue
-        }
-        if {[regexp {^#RES (\d+)$} $line -> i]} {
-            if {[dict exists $res $i]} {
-                lassign [dict get $res $i] kind a b bd l rest
-                lappend out "XR$i $a $b $bd $kind l=[format %.6gu [expr {$l * 1e6}]] [join $rest]"
-            }
-            continue
-        }
-        lappend out $line
-    }
-    set lines $out
-    return $gone
-}
-set nseries [series_merge lines]
 set order {}; set groups [dict create]; set body {}; set head {}; set tail {}; set where head
 set nsub 0; set ndev 0
 foreach line $lines {
@@ -158,6 +58,15 @@ foreach line $lines {
     incr ndev
 }
 if {$nsub != 1} { die "$in holds $nsub subcircuits, not one" }
+# SPICE numbers with a scale suffix (1.9p, 10.38u) to a double
+proc num {v} {
+    array set s {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {[regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])?$} $v -> x suf]} {
+        if {$suf eq ""} { return [expr {double($x)}] }
+        return [expr {$x * $s([string tolower $suf])}]
+    }
+    die "cannot read the number '$v'"
+}
 set outl $head
 set i 0; set ndrop 0
 foreach key $order {
@@ -340,7 +249,7 @@ set nc $i
 set body $kept
 set outl [concat $outl $body $tail]
 set o [open $out w]
-puts $o "* [file tail $out]: [file tail $in] with $nseries resistor segments joined in series, its $ndev devices merged into $ndevout, its $ncap capacitors into $nc, $nfloat floating nets taken out, $split couplings under 1 fF and $quiet between static nets or to a stiff one split to ground (layout/pex_merge.tcl; generated, not committed)"
+puts $o "* [file tail $out]: [file tail $in] with its $ndev devices merged into $ndevout, its $ncap capacitors into $nc, $nfloat floating nets taken out, $split couplings under 1 fF and $quiet between static nets or to a stiff one split to ground (layout/pex_merge.tcl; generated, not committed)"
 puts $o [join $outl \n]
 close $o
-puts "pex_merge: $nseries resistor segments joined in series; $ndev devices in, $ndevout out; $ncap capacitors in, $nc out; $nfloat floating nets taken out; $split couplings under 1 fF and $quiet static or stiff ones split to ground; written $out"
+puts "pex_merge: $ndev devices in, $ndevout out; $ncap capacitors in, $nc out; $nfloat floating nets taken out; $split couplings under 1 fF and $quiet static or stiff ones split to ground; written $out"

@@ -68,32 +68,4 @@ test pex-switching {EN's buffers keep their couplings, even to a stiff net} -bod
     format %.4g [expr {[dict get $caps "NB xtail_enb1"] * 1e15}]
 } -result 7
 
-# resistor segments in series: DA - 24u - net_a - 24u - net_b - 24u - BX joins into one of 72u; a
-# segment of another width (net_b - 30u wide, to C0) would stop it, so it is its own chain to a port
-set in2 [file join $::work in2.spice]
-set out2 [file join $::work out2.spice]
-set f [open $in2 w]
-puts $f {* core, extracted by Magic
-.subckt core VDD VSS DA DB C0 BX NX
-X0 DA net_a VSS rppd l=24u w=0.5u
-X1 net_b net_a VSS rppd l=24u w=0.5u
-X2 net_b BX VSS rppd l=24u w=0.5u
-X3 C0 net_c VSS rppd l=10u w=0.5u
-X4 net_c NX VSS rppd l=10u w=1u
-X5 NX DB VSS rppd l=5u w=0.5u
-X6 DB VSS cap_cmim l=10u w=10u
-Cw0 net_a DB 2e-15
-Cw1 net_b VSS 4e-15
-.ends core}
-close $f
-set res2 [catch {exec tclsh [file join $::root layout pex_merge.tcl] $in2 $out2} msg2]
-set f [open $out2]; set text2 [read $f]; close $f
-
-test pex-series {three segments in series become one of their summed length, their inner nets gone} -body {
-    list $res2 [regexp {DA BX VSS rppd l=72u w=0.5u|BX DA VSS rppd l=72u w=0.5u} $text2] [regexp {net_a|net_b} $text2]
-} -result {0 1 0}
-test pex-series-kept {segments of another width, or joined at a port, stay apart} -body {
-    list [regexp -all { rppd } $text2] [regexp {net_c} $text2]
-} -result {4 1}
-
 cleanupTests

@@ -950,6 +950,15 @@ T, 15.1 to GB), GA 187.5 (105.2 to VSS, 29.5 to GB, 10.1 to T), GB 203.0 (105.8 
     one)", since the schematic has each unit as drawn. The fold was taken back out; the cost stands
     (chain_cost in pending).
 
+126. **Joining the bias resistors' segments in series moved the carrier 0.5%.** The drawing lays each
+    long rppd as segments (350 rppd in the merged netlist against the schematic's 120); joining them
+    (239 inner nets, their capacitance moved to the end that carries no RF) cut `make tune RANGE=hi
+    CODE=0xFF CORNER=typ` from 452 to 280 s, and signoff accepted the netlist, but it read 4.02205 GHz
+    and a drain swing of 0.8347 V against 4.04316 GHz and 0.8161 V unjoined (the tune_hi bench at typ
+    in the clean-clone run of 8bb793b: 4.04318 GHz). The cause was not found in the time there was
+    (the segments' heads, the capacitance's place along them, or couplings that then stay over 1 fF);
+    not adopted.
+
 ## The core's resistance judged (issue 4 of the plan, RV1, RV2, RV8)
 
 All figures below are at typ on the drawing of 290f8a3 (the old layout, whose cells, layout and
