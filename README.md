@@ -53,75 +53,76 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 
 ## Results
 
-Every row of `signoff/bhandclip.toml` simulates the drawn core's merged extraction, with the layout's
-routes (Extraction, below). "The CI run" is a clean-clone `.ci/run` of e2df2cb, 2026-12-21 20:43 to
-22:08 UTC, nothing else running: exit 0, SIGNOFF OPEN for the core and for the DCO, every row met or
-failing only where `signoff/pending` lists it (cm_peak_lo, cm_peak_hi, model_freq; the core's cm_drain
-and cm_gate). Its figures match those of the clean-clone runs of 78f8d60 and 88b8965 at every row those
-runs finished; the run of 88b8965 ended SIGNOFF FAIL on the logic's flow alone, stopped by `make
-test`'s job server (design failures 91). "Schematic" is the clean-clone `.ci/run` of 516073e (the cells before
-XCFIX came out, the CM damping went in and the buffer's Cc changed: design failures 86 to 88).
-"Worst" is the worst corner.
+Every row of `signoff/bhandclip.toml` simulates the core drawn once (this step's layout) through its
+merged C-only extraction, with the layout's ladder of routes. "The CI run" is a clean-clone `.ci/run`
+of 8bb793b, 2026-12-22 05:53 to 07:45 UTC, with other design runs of this step beside it part of the
+time: SIGNOFF FAIL (the four range tops and model_freq at slow_cold, then in pending as they are now, and the two CM-root rows that pending still listed though they were met; pending is now exact) for the DCO, SIGNOFF OPEN for the core. The commits after 8bb793b change the core's
+configuration (its bit-Q bench out of CI, the ground-Q row in), the documents and tools outside the
+benches; the drawing is the same (`make layout` writes an identical GDS). "Schematic" is the design
+runs on the cells' schematics (design failures 92 to 97; `signoff sim ... --schematic`, tail at 90
+fingers where it says so). "Worst" is the worst corner.
 
-| row (specification) | limit | extraction: worst (at) | extraction: typ | schematic: worst (at) | status |
+| row (specification) | limit | extraction: worst (at) | extraction: typ | schematic | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -124.49 (fast_cold); hi FF: -120.67 (fast_cold) | -126.42 / -124.39 | -120.11 / -118.30 (fast_cold) | met: 4.67 dB in hand at the worst |
-| low range reaches down (lo 00) | <= 3.50 GHz | 3.470 GHz (fast_hot) | 3.366 GHz | 3.389 (fast_hot) | met (0.9%) |
-| low range reaches up (lo FF) | >= 3.85 GHz | 3.927 GHz (slow_cold, 1.26 V); 3.945 at 1.14 V | 3.988 GHz | 3.890 (slow_cold, 1.26 V) | met (2.0%) |
-| high range reaches down (hi 00) | <= 3.80 GHz | 3.647 GHz (fast_hot) | 3.555 GHz | 3.604 (fast_hot) | met (4.0%) |
-| high range reaches up (hi FF) | >= 4.20 GHz | 4.262 GHz (slow_cold, 1.26 V); 4.272 (fast_cold) | 4.294 GHz | 4.280 (slow_cold, 1.26 V) | met (1.5%) |
-| fine span over the coarse steps, lo / hi | >= 1 | 1.523 (slow_hot) / 1.477 (fast_cold) | 1.565 / 1.736 | 1.294 / 1.476 | met |
-| no other tone within 20 dB, lo / hi | <= -20 dBc | -58.73 (fast_cold) / -58.86 (slow_hot) | -59.68 / -59.50 | -58.5 / -58.4 | met |
-| carrier at the main resonance (AC), lo / hi | <= 10 % | 3.55 / 4.78 % (fast_cold) | 2.32 / 2.72 % | 2.99 / 4.78 % | met |
-| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.30 ns (fast_hot); 8.42 (slow_cold) | | 9.28 (slow_cold) | met |
-| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 3.215 / 3.271 / 3.289 V (slow_cold) | 2.874 / 2.966 / 2.970 | 3.034 / 3.044 / 3.101 | met, 11 mV in hand on VGS |
-| power, hi FF, typ | <= 30 mW | | 24.12 mW | 24.84 | met |
-| model against transistors (end and mid codes) | <= 0.5 % | 1.94 % (fast_cold); slow_cold 1.24, slow_hot 0.86, fast_hot 1.18 | 1.26 % (hi FF) | not built | missed (pending, model_freq) |
-| the model's fine cover over all 15 steps | >= 1 | 1.107 (slow_hot); 1.131 to 1.197 at the other three | 1.140 | not built | met |
-| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi FF -120.67 (fast_cold); hi 00 -124.49 | | -118.30 | missed at fast_cold by 0.33 dB |
-| stretch: FoM spread, typ | <= 2 dB | | 1.75 dB (`make datasheet-runs`, four chains; datasheet) | | met |
+| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -124.71 (fast_hot); hi FF: -122.76 (fast_hot) | -125.53 / -123.01 | not run | met: 6.8 dB in hand at the worst |
+| low range reaches down (lo 00) | <= 3.50 GHz | 3.443 GHz (fast_cold) | 3.358 GHz | 3.4735 (fast_hot) | met (1.6%) |
+| low range reaches up (lo FF) | >= 3.85 GHz | 3.776 GHz (slow_cold, 1.26 V); 3.780 at 1.14 V | 3.826 GHz | 3.964 (slow_cold, 1.26 V) | missed by 1.9% (pending: re-centring) |
+| high range reaches down (hi 00) | <= 3.80 GHz | 3.593 GHz (fast_cold) | 3.517 GHz | 3.669 (fast_hot) | met (5.4%) |
+| high range reaches up (hi FF) | >= 4.20 GHz | 4.009 GHz (slow_cold); 4.013 at 1.26 V | 4.043 GHz | 4.325 (slow_cold, 1.26 V) | missed by 4.5% (pending: re-centring) |
+| fine span over the coarse steps, lo / hi | >= 1 | 1.707 (slow_cold, 1.26 V) / 1.810 (slow_cold, 1.26 V) | 1.756 / 1.860 | 1.43 to 1.71 | met |
+| no other tone within 20 dB, lo / hi | <= -20 dBc | -58.25 (fast_cold) / -58.25 (slow_hot) | -60.11 / -59.10 | -58 to -64 | met |
+| carrier at the main resonance (AC), lo / hi | <= 10 % | 6.07 / 6.93 % (fast_cold) | 4.16 / 4.64 % | at most 8.3 | met |
+| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 8.63 ns (slow_cold); 8.47 (fast_hot) | | | met |
+| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 2.534 / 3.225 / 2.624 V (slow_cold) | 2.311 / 2.878 / 2.426 | 2.468 / 3.166 / 2.556 (slow_cold) | met, 75 mV in hand on VDG |
+| power, hi FF, typ | <= 30 mW | | 23.61 mW | | met |
+| model against transistors (end and mid codes) | <= 0.5 % | 0.705 % (slow_cold); slow_hot 0.311, fast_cold 0.147, fast_hot 0.145 | 0.213 % | | missed at slow_cold (pending, model_freq) |
+| the model's fine cover over all 15 steps | >= 1 | 1.748 (slow_hot) | 1.800 | | met |
+| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi FF -122.76 (fast_hot); hi 00 -124.71 | | | met |
+| stretch: FoM spread, typ | <= 2 dB | | not measured (the bench 'fom' is not in CI; not run on this drawing) | | open (fom_spread) |
 
-Every chain of the CI run is a valid estimate: held op within 0.73 to 1.87%, settled 0.002 to
-0.053%.
+The class-F2 drain split on the drawn core (the CI run): the lowest CM peak over twice the carrier
+reads 0.904 to 1.063 (low range) and 0.895 to 1.076 (high range) over the five corners and the end and
+mid codes, inside the plan's 0.85 to 1.15; the CM loop gain 0.049 to 0.072. The drain's second
+harmonic (h2_dbc, h2_phase_deg: the code whose phase is furthest from 0 of 00, 88 and FF) reads -11.3
+to -15.0 dBc at 86 to 166 degrees to the fundamental; at FF, where the root sits near 2 f0, the
+schematic's design runs read 24 to 42 degrees (design failures 96), at 00, where the root sits above 2
+f0, 100 to 176 degrees: the clip is flattened at the upper codes of each range and not yet at the
+lower ones. The rows judge the root's place; the phase is a printed figure.
 
-Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz, from the chain's per-device attribution
-(the CI run, extraction; the extracted core's names: xm2 is the tail device MT, xm0 and xm28 the gm
-devices; each source's white part near f0 and true 1/f apart, design failures 46 and the chain's header):
-
-| source | typ | slow_hot | fast_cold (the worst corner) |
-|---|---|---|---|
-| tail device MT (white near f0 / 1/f) | -129.32 (-131.90 / -132.56) | -131.79 (-132.98 / -137.36) | -124.29 (-128.72 / -126.26) |
-| gm device M1 (DA, GA) | -131.61 (-134.19 / -134.96) | -131.50 (-132.96 / -136.52) | -129.62 (-134.45 / -131.32) |
-| gm device M2 (DB, GB) | -131.57 (-134.07 / -135.03) | -131.43 (-132.86 / -136.53) | -129.68 (-134.41 / -131.43) |
-| next: the primaries' series R; at slow_hot VB's damping resistor | -136.40, -136.63 | -136.48 (gbias XRS), -137.80 | -133.54, -133.73 |
-| white part near f0 / true 1/f / low-frequency excess of white sources / all | -126.63 / -129.21 / -135.69 / -124.39 | -125.63 / -131.85 / none / -125.06 | -125.64 / -124.17 / -126.96 / -120.67 |
-
-At fast_cold MT's 1/f part (-126.26) leads: the tail's flicker rises at -40 C. The plan's -130 a term
-(PR3) is met by every term at slow_hot, where it is budgeted, and missed by MT at typ (-129.32) and
-fast_cold (pending, mt_noise).
+Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz (the CI run; the extracted core's names: xm1 is
+the tail device MT, xm30 and xm40 the gm devices): MT -126.24 dBc/Hz at typ (white near f0 -130.41,
+true 1/f -128.20), -126.10 at fast_cold, -128.95 at slow_hot; the gm devices -131.16 / -131.29 at typ.
+MT misses the plan's -130 a term at every corner (pending, mt_noise), the total meets the row with 6.8
+dB in hand.
 
 The design figures of the plan (the project's own rows; the CI run, extraction):
 
-| figure | budget | extraction | schematic (516073e) | status |
-|---|---|---|---|---|
-| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | 3.63 / 4.16 (typ 3.63 / 4.16; least at slow_hot, 1.90 / 2.20, a corner the plan does not budget) | 3.41 / 3.94 | met |
-| the same under mismatch, typ, 30 samples | >= 3 | 3.607 to 3.650 / 4.126 to 4.190 | 3.371 to 3.402 / 3.881 to 3.943 | met |
-| fine cover under mismatch, typ, 30 samples, AC resonances | >= 1 | 1.562 to 1.580 / 1.661 to 1.680 | 1.606 to 1.625 / 1.730 to 1.749 | met |
-| start-up under mismatch, slow_cold, 30 samples | <= 50 ns | 7.76 to 9.10 ns | 8.31 to 9.92 ns | met |
-| CM peak over 2 f0 (DR6), lo / hi | 0.85 to 1.15 | 0.699 (fast_cold) to 2.032 (slow_cold) / 0.653 to 1.926: with VB's damping the gate side's CM root is gone at every corner but fast_cold, and the lowest peak is the upper mode | 0.720 to 0.743 / 0.663 to 0.678 | open after three attempts (design failures 69 to 72) |
-| CM loop gain (DR6), lo / hi | < 1 | 0.446 / 0.445 (fast_cold); 0.21 to 0.35 elsewhere | 0.983 / 0.984 | met (damped: design failures 87) |
-| second DM mode over f0, lo / hi | >= 2.5 | 2.740 / 2.736 (slow_hot) | 2.766 / 2.763 | met |
-| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.027 % (slow_cold) | 0.020 % | met |
-| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.520 / 1.582 V (slow_cold; the buffer's input pair) | 1.630 / 1.630 V | met |
-| lv junction forward bias, 1.26 V | <= 0.3 V | 0.141 V (slow_cold) | 0.283 V | met |
-| control logic: bench failures, setup and hold slack, DRC (rows ctrl_*) | 0, >= 0, >= 0, 0 | 0; 12.319 ns; 0.1036 ns; 0 (and the routed netlist's bench 0) | | met |
+| figure | budget | extraction | status |
+|---|---|---|---|
+| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | 3.30 / 3.98 (least at slow_hot, 1.96 / 2.36, a corner the plan does not budget) | met |
+| the same under mismatch, typ, 30 samples | >= 3 | 3.452 to 3.531 / 3.987 to 4.096 | met |
+| fine cover under mismatch, typ, 30 samples, AC resonances | >= 1 | 1.884 to 1.895 / 1.988 to 1.999 | met |
+| start-up under mismatch, slow_cold, 30 samples | <= 50 ns | 8.02 to 8.98 ns | met |
+| CM peak over 2 f0 (DR6, RV7), lo / hi | 0.85 to 1.15 | 0.904 to 1.063 / 0.895 to 1.076 | met |
+| CM loop gain (DR6), lo / hi | < 1 | 0.063 / 0.072 at most | met |
+| second DM mode over f0, lo / hi | >= 2.5 | 2.776 / 2.762 at least | met |
+| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.054 % (slow_cold), 0.017 % (fast_hot) | met |
+| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.543 / 1.574 V (slow_cold) | met |
+| lv junction forward bias, 1.26 V | <= 0.3 V | 0.117 V (slow_cold) | met |
+| the drain split's hv ground switches, 1.26 V (TR1; printed) | process specification 2.4 | terminal pair 1.943 V, junction 0.088 V forward at most | within the hv NMOS's ratings |
+| control logic: bench failures, setup and hold slack, DRC (rows ctrl_*) | 0, >= 0, >= 0, 0 | 0 (with the model, one settling figure); 12.294 ns; 0.1239 ns; 0 (the routed netlist's bench 0) | met |
 
-Costs (DR10, PR4), from the CI run (8 cores; each figure a run's own count beside the run's other
-workers): a phase-noise chain 1270 to 1786 core-seconds (its settling stage 459 to 752 s), the model
-bench 400 to 468 s a corner (its fit 780 to 897 core-seconds), the logic's flow 3 to 6 minutes on two
-cores; the sign-off's rows (its check spec) 5019 s, `make test` 5089 s, the whole run 85 minutes.
-PR4's 60 minutes is not met (pending, chain_cost). `make test` runs the tcltests (about 8 minutes, one
-core) beside the sign-off rather than before it.
+The core alone (`signoff/core.toml`, the extraction with wire resistance; the CI run): the tail path's
+current 1.97% under the schematic's at typ (1.59 to 2.16% over three corners; row 1%: open), the
+layout's addition to the CM capacitance 13.4 to 14.9% a drain (row 5%: open) and 4.1 to 4.6% a gate
+(met); the drains' ground capacitance's Q at 2 f0 0.591 of the schematic's at typ (a design run; row
+gnd_q, proposed 0.85: open); each bit's Q not judged in CI (its bench runs past the time-out; pending,
+bit_q).
+
+Costs (DR10, PR4), from the CI run (8 cores, with this step's other design runs beside it part of the
+time): a phase-noise chain 1886 to 2811 core-seconds; the model bench about 700 core-seconds a corner;
+the core's sign-off 31 minutes beside the DCO's (its bit-Q bench's 30-minute time-outs most of it; that bench is out of CI since); the DCO's rows (its check spec) 6664 s; the whole `.ci/run` 111.9 minutes, 856 core-minutes of user time. PR4's 60 minutes is not
+met (pending, chain_cost).
 
 ## Layout (drawn core)
 
