@@ -1036,3 +1036,30 @@ signoff/core.toml BENCH --corner typ`) unless a line says otherwise.
     cm_drain +13.7% (1.685 pF against 1.557), cm_gate +6.8% (0.540 against 0.505), and the ground Q
     9.67 / 18.65 at BAND 0 / 1 against 13.77 / 40.54 (ratio 0.46); core_bitq took 19.8 minutes there
     (ten operating points of a 1,013-device extraction with 6,570 resistors).
+
+## Re-centring the tank on the drawing (issue 4 of the plan, TR5)
+
+Design runs on scratch copies of 90d1f7c's tree (cells and layout/core.tcl's size table edited there,
+`make layout` and `make extracted` in the copy, then a short bench of the tune decks' kind: 00 and FF
+transients of 32 ns at 2 ps, frequency over 17 to 32 ns, and the AC figures at the EN operating point;
+`signoff sim` at one corner a run). On 90d1f7c's own cells that bench reads what the CI run of 8bb793b
+read (lo FF 3.7797 GHz at slow_cold, lo 00 3.4426 at fast_cold, hi FF 4.0088 at slow_cold, hi 00 3.593
+at fast_cold). The limits bind at two corners: a range's top at slow_cold (1.26 V lowest), its bottom
+at fast_cold. Corner-scaled, the low range needs its top over its bottom at least 3.85 / 3.50 = 1.100
+from slow_cold to fast_cold and has 1.097; the high range needs 1.105 and has 1.116, 4.8% too low.
+
+139. **Attempt 1: a larger coarse unit and a smaller Lp lose the low range's loop gain.** The coarse
+    and BAND units' MIM from 10.1 to 11.95 um and their switch from 60 to 84 um (1.4 times the
+    capacitance, the same Q), Lp 0.3028 to 0.2659 nH: lo FF 3.8459 GHz (slow_cold, 1.26 V), lo 00
+    3.4131 (fast_cold), hi FF 4.1486 (slow_cold, 1.26 V), hi 00 3.591 (fast_cold): the spans are now
+    1.127 and 1.155 against 1.100 and 1.105, and a further 1.8% up (Lp about 0.257 nH) would meet all
+    four with 0.7% or more in hand. But the DM loop gain at the EN operating point fell from 3.30 to
+    2.65 at lo 00, slow_cold (budget 3): Lp's 12% and the units' wiring, which did not grow with the
+    switch (RV2: 21% of Ron before), took the tank's parallel resistance down. The CM root moved to
+    0.891 to 1.091 of 2 f0 (window 0.85 to 1.15). Not adopted.
+140. **Attempt 2: a wider gm pair buys the loop gain back at the range tops' cost.** As 139 with the
+    gm pair at 28 fingers a side (24) and Lp 0.2634 nH: loop gain 3.01 at lo 00, slow_cold, but hi FF
+    4.0579 GHz (slow_cold, 1.26 V), 2.2% under attempt 1: the four added fingers' gate capacitance
+    reaches the drains through the 1:2 transformers at about four times its size, so the gain costs
+    about 5% more tank capacitance, and the Lp that would restore the tops takes the gain back. Not
+    adopted; the range-top rows stay open with the CI run's figures.
