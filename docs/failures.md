@@ -1063,3 +1063,20 @@ from slow_cold to fast_cold and has 1.097; the high range needs 1.105 and has 1.
     reaches the drains through the 1:2 transformers at about four times its size, so the gain costs
     about 5% more tank capacitance, and the Lp that would restore the tops takes the gain back. Not
     adopted; the range-top rows stay open with the CI run's figures.
+141. **Attempt 3: the span and the loop gain cannot both be had on this drawing.** Three more design
+    runs (same bench): (a) coarse and BAND units at 1.2 times (MIM 11.05 um, switch 72 um), Lp 0.265
+    nH, MT at 100 fingers (MCC 24): hi FF 4.2072 GHz, hi 00 3.710, lo FF 3.9315, lo 00 3.5391 (top at
+    slow_cold 1.26 V, bottom at fast_cold), loop gain 2.96 at lo 00, slow_cold; (b) the same with MT
+    at 90: hi FF 4.2249, loop gain 2.91, the drain swing at hi FF 6% under (a)'s, whose extra swing
+    would cost VDG; (c) units at 1.3 times (11.5 um, 78 um), BAND 7 units (six a row, LVS and DRC
+    clean through `signoff run signoff/core.toml --only drc,lvs`), Lp 0.265 nH: lo FF 3.7690, lo 00
+    3.3986 (span 1.109 against 1.100 plus the margins), hi FF 4.1336, hi 00 3.6221, loop gain 2.64.
+    Every setting that puts both range tops over their limits at slow_cold with their bottoms under
+    theirs at fast_cold leaves the DM loop gain at the EN operating point between 2.5 and 2.95 at lo
+    00, slow_cold, against the plan's 3 (DR1); the start-up row itself (50 ns) had 8.6 ns on the CI
+    run's cells. Cause: the drawing's fixed capacitance, above all the gate nets' wiring (GA 166 fF,
+    GB 181 fF, entry 124), which the 1:2 transformers bring to the drains at about four times its
+    size: a smaller Lp has to pay for it, and the tank's parallel resistance falls with Lp. Next step
+    (not made here): the gate nets' wiring shortened (the secondary bank's rows fed from their middle,
+    entry 124), then the units and Lp of attempt (a) again. The range-top rows stay open with the CI
+    run's figures.
