@@ -19,7 +19,10 @@ every row of `signoff/bhandclip.toml` simulates (merged, with the layout's ladde
 extraction with wire resistance on which `signoff/core.toml` judges the core's own rows (tail path,
 each bit's Q, the layout's addition to the CM capacitance). The tank is not yet re-centred on this
 drawing: its extraction runs about 4 to 9% below the schematic, so range rows that the schematic meets
-stand open on it (Results). The real-number model (`model/bhandclip_dco.sv`), the control logic
+stand open on it (Results). Three re-centring attempts on this drawing (design failures 139 to 141:
+larger coarse units, a smaller Lp, a wider gm pair or tail) met all four range limits only with the
+start-up loop gain at 2.5 to 2.95 against the plan's 3; the gate nets' wiring capacitance, which the
+1:2 transformers bring to the drains about four times over, is the next step. The real-number model (`model/bhandclip_dco.sv`), the control logic
 (`rtl/dco_ctrl.sv`, its bench and its ORFS flow) and the datasheet are built; the model's constants and
 the datasheet's figures are still those of the previous drawing. What is not met or not built stands
 in `signoff/pending`, with its best figure.
