@@ -1,13 +1,14 @@
 # bhandclip
 
 bhandclip is a transformer-coupled LC digitally controlled oscillator (DCO) on IHP SG13G2 for the
-local-oscillator path of a cellular base-station receiver. It covers 3.50 to 4.20 GHz in two ranges
-(BAND), each tuned by four coarse and four fine capacitor bits (CODE = {C3..C0, F3..F0}), and gives
-quadrature LO outputs at half the carrier from a CML divide-by-two. Its headline figure is -116 dBc/Hz
-at 1 MHz from a 4 GHz carrier at the worst corner, after extraction (specification). The technique is a
-class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled through two 1:2 step-up
-transformers clips the drain waveform, and the tank's common-mode peak near the second harmonic
-restores it (the clip-and-restore oscillator).
+local-oscillator path of a cellular base-station receiver. It is specified for 3.50 to 4.20 GHz in two
+ranges (BAND), each tuned by four coarse and four fine capacitor bits (CODE = {C3..C0, F3..F0}), and
+gives quadrature LO outputs at half the carrier from a CML divide-by-two; on the present drawing the
+top of each range falls short (lo FF 3.776 GHz, hi FF 4.009 GHz at slow_cold: Results). Its headline
+figure is -116 dBc/Hz at 1 MHz from a 4 GHz carrier at the worst corner, after extraction
+(specification). The technique is a class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled
+through two 1:2 step-up transformers clips the drain waveform, and the tank's common-mode peak near
+the second harmonic restores it (the clip-and-restore oscillator).
 
 The datasheet: [docs/datasheet.md](docs/datasheet.md) (pins, operating conditions, the rows, the
 curves; `make datasheet` makes its runs and plots).
@@ -479,6 +480,12 @@ unless run with `+verilator+error+limit+N`.
 `scripts/model_fit.tcl`, which its first line names). `+define+BHC_CORNER_SLOW_COLD` (and
 `_SLOW_HOT`, `_FAST_COLD`, `_FAST_HOT`) picks another corner; `+define+BHC_PARAMS=\"path\"` picks
 any file that the fit wrote. With no define the corner is typ. Give `-I model`.
+
+The committed constants are the previous drawing's fit (Lp 0.35 nH against the tank's 0.3028 nH) and
+put the top codes several percent above this drawing's transistors: the model's equation with
+model/params_typ.svh gives hi FF 4.24 GHz, where the transistors reach 4.043 GHz at typ (Results;
+its model_freq is the fit that the bench 'model' makes afresh at each corner). Run `make model
+CORNER=...` before using the model.
 
 Use in a PLL bench:
 

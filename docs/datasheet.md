@@ -1,23 +1,25 @@
 # bhandclip datasheet
 
 bhandclip is a transformer-coupled LC digitally controlled oscillator (DCO) on IHP SG13G2 for the
-local-oscillator path of a cellular base-station receiver. It tunes 3.50 to 4.20 GHz in two ranges
-(BAND), each with four coarse and four fine capacitor bits (CODE = {C3..C0, F3..F0}), and gives
-quadrature LO outputs at half the carrier from a CML divide-by-two. Its specified headline figure is
--116 dBc/Hz at 1 MHz from a 4 GHz carrier at the worst corner, after extraction. The technique is a
-class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled through two 1:2 step-up
-transformers clips the drain waveform, and the tank's common-mode peak near the second harmonic
-restores it.
+local-oscillator path of a cellular base-station receiver. It is specified for 3.50 to 4.20 GHz in
+two ranges (BAND), each with four coarse and four fine capacitor bits (CODE = {C3..C0, F3..F0}), and
+gives quadrature LO outputs at half the carrier from a CML divide-by-two; on the present drawing the
+top of each range falls short (lo FF 3.776 GHz, hi FF 4.009 GHz at slow_cold: Limitations). Its
+specified headline figure is -116 dBc/Hz at 1 MHz from a 4 GHz carrier at the worst corner, after
+extraction. The technique is a class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled
+through two 1:2 step-up transformers clips the drain waveform, and the tank's common-mode peak near
+the second harmonic restores it.
 
-**State of this sheet.** Every figure below is of the previous drawing's merged extraction, before the
-class-F2 drain split and the core drawn once as an RF layout (the plan's fourth issue): the sheet has
-not been re-run on this drawing, whose rows stand in the README's Results and in `signoff/pending`
-(datasheet). The pins add none; the settling figure is this step's (code changes, below). Of that
-drawing: every figure is of the drawn core's merged extraction (with the layout's routes), the netlist
-that the sign-off simulated. The rows table is the clean-clone CI run named
-there; the curves come from one `make datasheet-runs` on a clean clone of the same design (each
-table and plot names its run; the runs' records, build/datasheet/run_RUN.txt, are not committed, and
-each PNG carries its run in its metadata). `make datasheet` makes the runs and the plots again.
+**State of this sheet.** Every figure below but the range tops' rows and the Limitations, which are
+the present drawing's, is of the previous drawing's merged extraction, before the class-F2 drain split
+and the core drawn once as an RF layout (the plan's fourth issue): the sheet has not been re-run on
+this drawing, whose rows stand in the README's Results and in `signoff/pending` (datasheet). The pins
+add none; the settling figure is this step's (code changes, below). Of that drawing: every figure is
+of the drawn core's merged extraction (with the layout's routes), the netlist that the sign-off
+simulated. The rows table is the clean-clone CI run named there; the curves come from one `make
+datasheet-runs` on a clean clone of the same design (each table and plot names its run; the runs'
+records, build/datasheet/run_RUN.txt, are not committed, and each PNG carries its run in its
+metadata). `make datasheet` makes the runs and the plots again.
 
 ## Block diagram
 
@@ -73,16 +75,18 @@ a side about VDD - 0.3 V, from the cell's sizing comments); every bench loads ea
 ## Rows: every locked row at its worst corner
 
 The drawn core's merged extraction with the layout's routes. Run: the clean-clone `.ci/run` of
-e2df2cb, 2026-12-21 ("the CI run"; README, Results). Margin: how far the worst figure sits inside its limit.
+e2df2cb, 2026-12-21, on the previous drawing; the range tops' rows are the present drawing's, from the
+clean-clone `.ci/run` of 8bb793b, 2026-12-22 (README, Results). Margin: how far the worst figure sits
+inside its limit.
 
 | row | limit | worst (corner) | margin | status |
 |---|---|---|---|---|
 | pn_hi_00: phase noise at 1 MHz, hi 00, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | -124.49 (fast_cold) | 8.49 dB | met |
 | pn_hi_ff: the same, hi FF | <= -116 dBc/Hz | -120.67 (fast_cold) | 4.67 dB | met |
 | f_lo_bottom: lo 00 | <= 3.50 GHz | 3.470 GHz (fast_hot) | 30 MHz | met |
-| f_lo_top, f_lo_top_hv: lo FF | >= 3.85 GHz | 3.927 GHz (slow_cold, 1.26 V) | 77 MHz | met |
+| f_lo_top, f_lo_top_hv: lo FF | >= 3.85 GHz | 3.776 GHz (slow_cold, 1.26 V) | -74 MHz | missed (pending) |
 | f_hi_bottom: hi 00 | <= 3.80 GHz | 3.647 GHz (fast_hot) | 153 MHz | met |
-| f_hi_top, f_hi_top_hv: hi FF | >= 4.20 GHz | 4.262 GHz (slow_cold, 1.26 V) | 62 MHz | met |
+| f_hi_top, f_hi_top_hv: hi FF | >= 4.20 GHz | 4.009 GHz (slow_cold) | -191 MHz | missed (pending) |
 | fine_cover_lo / fine_cover_hi: fine span over the coarse steps | >= 1 | 1.523 (slow_hot) / 1.477 (fast_cold) | 0.523 / 0.477 | met |
 | fine_cover_model: the same over all 15 steps (model) | >= 1 | 1.107 (slow_hot) | 0.107 | met |
 | tone_lo / tone_hi: no other tone within 20 dB | <= -20 dBc | -58.73 (fast_cold) / -58.86 (slow_hot) | 38.7 / 38.9 dB | met |
@@ -223,19 +227,29 @@ The drawn core (`core`: gm pair, tail, both banks), 389 x 1057 um, from `layout/
 layout`, which makes this picture); KLayout DRC clean, LVS by netgen (README, Layout). The transformers,
 gbias, buffer and divider are not drawn.
 
-## Limitations (the pending list, signoff/pending)
+## Limitations (from the pending list, signoff/pending)
 
-- The real-number model reads up to 1.94 % off the transistors at the end and mid codes (model_freq,
-  0.5 %): the coupled equation with one capacitance a bit does not hold the drawn banks (a bit's
-  toggle differs by up to 12 % between the ranges), and the carrier's offset from the AC root grows
-  with code and swing.
-- The common-mode resonance is not near 2 f0 (cm_peak_lo, cm_peak_hi, after three recorded attempts):
-  the lowest CM peak reads 0.65 to 0.70 of 2 f0 at fast_cold and the upper mode (about 2 f0 x 1.7 to 2.0)
-  at the other corners, since the CM damping at VB; the core's CM capacitance a drain and a gate exceeds
-  the plan's budget (cm_drain, cm_gate).
-- The routes to the farthest bank units read 14.5 to 28.4 pH against the plan's 10 pH (core_routes).
-- The phase-noise chain costs more than the plan's 600 core-seconds (chain_cost); the tail device's
-  own noise term misses the plan's -130 dBc/Hz a term at typ and fast_cold (mt_noise).
-- The stretch phase-noise row is missed at fast_cold, hi FF, by 0.33 dB.
+Figures of the present drawing, from the clean-clone `.ci/run` of 8bb793b (README, Results).
+
+- Neither range reaches its top: lo FF 3.776 GHz against 3.85 GHz, hi FF 4.009 GHz against 4.20 GHz,
+  both at slow_cold (f_lo_top, f_hi_top and their 1.26 V rows; lo FF is met at fast_cold and
+  fast_hot). The extraction runs 4 to 9% below the schematic, which meets both; three re-centring
+  attempts met the range tops only with the start-up loop gain under the plan's 3.
+- The real-number model reads up to 0.705% off the transistors at slow_cold against 0.5% (model_freq;
+  met at the other corners), as fitted afresh at each corner by the bench 'model'. The committed
+  constants are the previous drawing's fit and put the top codes several percent above this drawing's
+  transistors (hi FF 4.24 GHz by the model's equation with params_typ.svh, against 4.043 GHz at typ):
+  run `make model CORNER=...` before using the model.
+- The core's rows with wire resistance: the tail current 1.59 to 2.16% under the schematic's against
+  1% (tail_path), the layout's addition to a drain's CM capacitance 13.4 to 14.9% against 5%
+  (cm_drain), the drains' ground Q at 2 f0 0.591 of the schematic's at typ against 0.85 (gnd_q); each
+  bit's Q is not judged in CI (bit_q).
+- The DB trunk reads 22.2 pH against the plan's 10 pH (core_routes); a unit's wiring is 21% of its
+  switch's Ron against 10% (core_units).
+- The tail device's own noise term misses the plan's -130 dBc/Hz a term at every corner (-126.10 to
+  -128.95 at 1 MHz, hi FF; mt_noise); the total meets its row with 6.8 dB in hand.
+- A phase-noise chain costs 1886 to 2811 core-seconds against the plan's 600 (chain_cost); the FoM
+  spread is not measured on this drawing (fom_spread).
 - The control logic's en_lo (buffer and divider enable after the core) has no pin on the top, whose pin
   list has one EN (dco_ctrl).
+- The plan's other items (sec_res, core_mirror, core_script, recentre, datasheet) stand in the list.

@@ -126,3 +126,4 @@ cost).
 | TR3 | the CM root judged on an ideal ground | the return VSSC's L and R in the ladder (6.7 pH, 0.199 ohm); layout/core_gndq.sp prints the ground capacitance's Q at 2 f0 (no row: the plan has no figure) | printed (gnd_q in pending) |
 | TR4 | 10% of Ron sits on the contact and via floor | the drawing's count leaves out the switch's own contacts and Via1; row bit_q judges each bit's Q | open with RV2 |
 | TR5 | the order of work forced rework | cells first (design failures 92 to 98), then the drawing, then the rows on the new extraction | the rows on the new extraction at every corner in the CI run: the range tops and model_freq at slow_cold open (the tank runs 4 to 9% below the schematic on this drawing); re-centring on it is the next step |
+| documents | the openings of the README and datasheet, the datasheet's rows and Limitations stated the range tops met and the committed model constants as this drawing's | each states the present drawing's misses; pending model_params: run `make model` first | covered |
