@@ -229,7 +229,8 @@ gbias, buffer and divider are not drawn.
 
 ## Limitations (from the pending list, signoff/pending)
 
-Figures of the present drawing, from the clean-clone `.ci/run` of 8bb793b (README, Results).
+Figures of the present drawing, from the clean-clone `.ci/run` of 8bb793b (README, Results) unless a
+bullet names another run.
 
 - Neither range reaches its top: lo FF 3.776 GHz against 3.85 GHz, hi FF 4.009 GHz against 4.20 GHz,
   both at slow_cold (f_lo_top, f_hi_top and their 1.26 V rows; lo FF is met at fast_cold and
@@ -242,10 +243,11 @@ Figures of the present drawing, from the clean-clone `.ci/run` of 8bb793b (READM
   run `make model CORNER=...` before using the model.
 - The core's rows with wire resistance: the tail current 1.59 to 2.16% under the schematic's against
   1% (tail_path), the layout's addition to a drain's CM capacitance 13.4 to 14.9% against 5%
-  (cm_drain), the drains' ground Q at 2 f0 0.591 of the schematic's at typ against 0.85 (gnd_q); each
-  bit's Q is not judged in CI (bit_q).
+  (cm_drain), the drains' ground Q at 2 f0 0.591 of the schematic's at typ against the proposed 0.85
+  (gnd_q; a design run, `signoff sim signoff/core.toml core_gndq --corner typ`); each bit's Q is not
+  judged in CI (bit_q).
 - The DB trunk reads 22.2 pH against the plan's 10 pH (core_routes); a unit's wiring is 21% of its
-  switch's Ron against 10% (core_units).
+  switch's Ron against 10% (core_units); both are `make layout`'s count.
 - The tail device's own noise term misses the plan's -130 dBc/Hz a term at every corner (-126.10 to
   -128.95 at 1 MHz, hi FF; mt_noise); the total meets its row with 6.8 dB in hand.
 - A phase-noise chain costs 1886 to 2811 core-seconds against the plan's 600 (chain_cost); the FoM
