@@ -487,6 +487,9 @@ proc gu {name x lines vssc} {
         rect metal3 [expr {$k eq "a" ? $xa : $ux - 0.7}] $y1 [expr {$k eq "a" ? $ux + 0.7 : $xb}] $y2
         set yg [gatebar $d 0.5]
         dict set G $k [list $yg [lindex $xs end]]
+        # a substrate tap beyond the switch's outer end as well as the one in the gap (LU.b: each part
+        # of the 24 um of N+ active within 20 um of a tie), 0.33 um outside its thick oxide (TGO.b 0.27)
+        ptap [expr {$k eq "a" ? [dict get $d x1] - 0.9 : [dict get $d x2] + 0.9}] [Y $us] 0.6 $w
     }
     ptap $ux [Y $us] 0.6 $w
     # VSSC: the gap's Metal3 joins both sources; A's out to the left on Metal3

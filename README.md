@@ -62,7 +62,9 @@ merged C-only extraction, with the layout's ladder of routes. "The CI run" is a 
 of 8bb793b, 2026-12-22 05:53 to 07:45 UTC, with other design runs of this step beside it part of the
 time: SIGNOFF FAIL (the four range tops and model_freq at slow_cold, then in pending as they are now, and the two CM-root rows that pending still listed though they were met; pending is now exact) for the DCO, SIGNOFF OPEN for the core. The commits after 8bb793b change the core's
 configuration (its bit-Q bench out of CI, the ground-Q row in), the documents and tools outside the
-benches; the drawing is the same (`make layout` writes an identical GDS). "Schematic" is the design
+benches, and four substrate ties in the drawing beside the ground units' hv switches (LU.b, design
+failures 142), which move the C-only extraction by 0.3 fF on the switches' nodes and on VSSC and by
+under 0.01 fF on DA and DB; the drawing is otherwise the same. "Schematic" is the design
 runs on the cells' schematics (design failures 92 to 97; `signoff sim ... --schematic`, tail at 90
 fingers where it says so). "Worst" is the worst corner.
 
@@ -148,9 +150,11 @@ from the drawn geometry with the kit's typical sheet and via resistances, not fr
   The tail path's wiring (T to the VSS port through ME and MT): 0.605 ohm (budget 1 ohm).
 - The banks: rows of unit columns (DA MIM, switch, DB MIM; GA Ca, switch with Cs beside, GB Ca), the
   resistors beside each unit as rppd segments in series, every bit on a common centroid (the primary
-  bank's two odd bits, BAND and C0, share the two middle slots). A unit's wiring beyond its switch's
-  contacts and Via1: 2.20 ohm a primary unit and 16.5 a fine unit, 21% of Ron (budget 10%: open). The
-  secondary bank sits centred on the gm pair's gate straps, GA's strap above GB's.
+  bank's two odd bits, BAND and C0, share the two middle slots); a substrate tie beside every switch,
+  the ground units' hv switches (24 um of N+ active each) one at each outer end and one between the
+  pair, so that each part of the N+ active lies within 20 um of a tie (LU.b). A unit's wiring beyond
+  its switch's contacts and Via1: 2.20 ohm a primary unit and 16.5 a fine unit, 21% of Ron (budget
+  10%: open). The secondary bank sits centred on the gm pair's gate straps, GA's strap above GB's.
 - Routes (`cells/core_routes.sp`, written by the script): a trunk a tank net from its port to the first
   strap of its net, DA 0.99 pH 0.0042 ohm, DB 22.2 pH 0.0426 ohm, GA and GB 7.51 pH 0.0334 ohm (budget
   10 pH and 0.05 ohm: DB open), and the return VSSC to VSS, 6.66 pH 0.199 ohm.

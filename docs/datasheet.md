@@ -230,7 +230,8 @@ gbias, buffer and divider are not drawn.
 ## Limitations (from the pending list, signoff/pending)
 
 Figures of the present drawing, from the clean-clone `.ci/run` of 8bb793b (README, Results) unless a
-bullet names another run.
+bullet names another run; the drawing has since gained four substrate ties beside the ground units'
+switches (LU.b), which move its C-only extraction by at most 0.3 fF (README, Results).
 
 - Neither range reaches its top: lo FF 3.776 GHz against 3.85 GHz, hi FF 4.009 GHz against 4.20 GHz,
   both at slow_cold (f_lo_top, f_hi_top and their 1.26 V rows; lo FF is met at fast_cold and

@@ -1080,3 +1080,14 @@ from slow_cold to fast_cold and has 1.097; the high range needs 1.105 and has 1.
     (not made here): the gate nets' wiring shortened (the secondary bank's rows fed from their middle,
     entry 124), then the units and Lp of attempt (a) again. The range-top rows stay open with the CI
     run's figures.
+
+## Latch-up ties
+142. **The ground units' hv switches had N+ active more than 20 um from a substrate tie (LU.b).** Each
+    pair of 24-finger switches (24.4 um each) had one tie, in the gap between them, so the outer 5 um
+    of each switch lay 20 to 25.4 um from it, at both middle rows (four places, x = -149.6 to -98.8
+    um). The kit's deck passes a shape that any part of it brings within 20 um of a tie, and so did
+    not show it; the rule asks it of every part. Fix: a tie beyond each switch's outer end as well
+    (gu in layout/core.tcl, 0.33 um outside the thick oxide); with it every N+ active outside the
+    n-well lies within 20 um of a tie (KLayout's region operations on build/gds/core.gds, a one-off
+    run), and `signoff run signoff/core.toml --only drc` and `--only lvs` pass. The C-only extraction
+    moves by 0.3 fF on the switches' nodes and on VSSC, and by under 0.01 fF on DA and DB.

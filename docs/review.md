@@ -110,7 +110,7 @@ cost).
 | RV2 | the bank switches far from their capacitors | each unit a column (DA MIM, switch, DB MIM; GA Ca, switch, GB Ca) with its resistors beside it; row bit_q of signoff/core.toml (layout/core_bitq.sp: each bit's on-state Q at 4 GHz, extracted over schematic, >= 0.85) | bit_q not judged in CI: its bench ran past the time-out at every corner in the CI run (open, bit_q; 0.525 at typ on the drawing's first pass); a unit's wiring beyond its switch's contacts and Via1 is 2.20 ohm a primary unit, 16.5 a fine unit, 21% of Ron against 10% (the drawing's count: open, core_units) |
 | RV3 | the route figures leave out the vias | cells/core_routes.sp as a ladder (TR2): a trunk a tank net with every via layer counted, and the drains' ground return VSSC | DA 1.0 pH / 0.004 ohm, GA and GB 7.5 pH / 0.033 ohm met; DB 22.2 pH / 0.043 ohm open (core_routes); the gm drains' own stacks are not in the ladder (the core has no pins of their own) |
 | RV4 | the mirror and the fine bank unmatched | MD on MT's centroid between two dummies with a Kelvin VSS line; every bank bit on a common centroid (layout/core.tcl) | drawn; MD is 4 um wide, not MT's 10 um finger (the mirror ratio would change: open, core_mirror) |
-| RV5 | the layout script is a general place-and-route engine | layout/core.tcl rewritten: a size table, each group at coordinates that follow from it, straps drawn explicitly; no channel router, spine engine, placement search or GDS writer of its own | drawn once, DRC and LVS clean; 1,274 lines against the plan's about 400 (open, core_script) |
+| RV5 | the layout script is a general place-and-route engine | layout/core.tcl rewritten: a size table, each group at coordinates that follow from it, straps drawn explicitly; no channel router, spine engine, placement search or GDS writer of its own | drawn once, DRC and LVS clean; 1,277 lines against the plan's about 400 (open, core_script) |
 | RV6 | the model's miss is the layout's bit-to-bit coupling | each unit's inner nodes its own and a few um long (RV2); the model's pair terms and the large-signal factor | the drawing: done; the model is refitted in the plan's fifth issue (later; model_freq open) |
 | RV7 | class-F2 not realised | the drain split in bank_pri (a fixed MIM a drain on the return VSSC, two BAND-switched hv ground units a drain), Lp 0.3028 nH, the CM damping 98 ohm of rppd (gbias); `tune_*` print h2_dbc and h2_phase_deg; rows cm_peak_lo/hi, cm_loopgain_lo/hi; cm_drain and cm_gate now the layout's addition to the schematic's CM capacitance (<= 5%) | on the schematic (design failures 92 to 97) every corner's cm_peak_ratio inside 0.85 to 1.15 and the drain's second harmonic at 24 to 42 degrees at FF; on the drawn core (the CI run): cm_peak_ratio 0.904 to 1.063 (lo) and 0.895 to 1.076 (hi) at every corner, CM loop gain at most 0.072, the drain's H2 at 86 to 166 degrees at the code furthest from 0 (the lower codes, whose root sits above 2 f0): met; cm_drain 13.4 to 14.9% against 5% (open), cm_gate 4.1 to 4.6% (met) |
 | RV8 | the tools simulate the schematic silently | `make tune`, `isf`, `pn`, `tempcheck` and the stress scan simulate the sign-off's netlist by default and name it in their first line; NETLIST=schematic; tune at 2 ps; tcltest tune.test | covered: `make tune RANGE=hi CODE=0xFF CORNER=typ` read within 0.001% of the tune_hi bench's frequency on the previous drawing |
