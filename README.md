@@ -128,7 +128,8 @@ bit_q).
 Costs (DR10, PR4), from the CI run (8 cores, with this step's other design runs beside it part of the
 time): a phase-noise chain 1886 to 2811 core-seconds; the model bench about 700 core-seconds a corner;
 the core's sign-off 31 minutes beside the DCO's (its bit-Q bench's 30-minute time-outs most of it; that bench is out of CI since); the DCO's rows (its check spec) 6664 s; the whole `.ci/run` 111.9 minutes, 856 core-minutes of user time. PR4's 60 minutes is not
-met (pending, chain_cost).
+met (pending, chain_cost). On a machine that runs these simulations at about half that speed, the
+clean-clone `.ci/run` of 7e6856f took 13203 s for `make test`, past CI's 120 minutes (design failures 143).
 
 ## Layout (drawn core)
 

@@ -1091,3 +1091,20 @@ from slow_cold to fast_cold and has 1.097; the high range needs 1.105 and has 1.
     n-well lies within 20 um of a tie (KLayout's region operations on build/gds/core.gds, a one-off
     run), and `signoff run signoff/core.toml --only drc` and `--only lvs` pass. The C-only extraction
     moves by 0.3 fF on the switches' nodes and on VSSC, and by under 0.01 fF on DA and DB.
+
+## CI time
+143. **The clean-clone `.ci/run` of 7e6856f ran past CI's 7200 s.** `make test` took 13203 s on a
+    clean clone here, against 5368 s for a9f0b30 (5716 s in CI) on the same drawing: the merged
+    extraction has the same 546 devices and 599 capacitors, and its values moved by 0.3 fF at most.
+    Cause: the machine. `make tune RANGE=hi CODE=0xFF CORNER=typ` took 592 s of user time here (an
+    AMD EPYC of family 23, 8 virtual cores, one other run beside it) against 294 s in entry 125; a
+    4 ns transient of the same circuit took 17.8 s alone, about 22 s each with four at once, 33.6 s
+    each with eight and 66 s each with sixteen, so the eight cores give about 4.3 simulations' worth.
+    On such a machine the sign-off needs about twice CI's time. Fix: not made (chain_cost, RV15).
+    Two levers, measured on the 45 ns run of that circuit (hi FF, typ) outside the project: the
+    fixture's kick, a trrandom source with a new value every 10 ps for the whole run, costs 36084 time
+    points against 25109 when the kick ends at 8 ns (272 s against 176 s), but the carrier then read
+    0.045% lower (4.041283 against 4.043116 GHz), so every frequency figure would move; and the 350
+    rppd segments take about 40% of the device evaluation (an 8 ns run 46.5 s, 28.6 s with each
+    segment as a plain resistor with its capacitance split to its ends, a profile and not a netlist
+    to sign off).
