@@ -129,7 +129,10 @@ Costs (DR10, PR4), from the CI run (8 cores, with this step's other design runs 
 time): a phase-noise chain 1886 to 2811 core-seconds; the model bench about 700 core-seconds a corner;
 the core's sign-off 31 minutes beside the DCO's (its bit-Q bench's 30-minute time-outs most of it; that bench is out of CI since); the DCO's rows (its check spec) 6664 s; the whole `.ci/run` 111.9 minutes, 856 core-minutes of user time. PR4's 60 minutes is not
 met (pending, chain_cost). On a machine that runs these simulations at about half that speed, the
-clean-clone `.ci/run` of 7e6856f took 13203 s for `make test`, past CI's 120 minutes (design failures 143).
+clean-clone `.ci/run` of 7e6856f took 13203 s for `make test`, past CI's 120 minutes (design failures 143). With the
+far segments of the long bias resistors joined in the merged netlist (design failures 144), the
+clean-clone run of 9aa0532 on the same machine took 12938 s: the sign-off does not fit CI's time on
+such a machine.
 
 ## Layout (drawn core)
 
@@ -165,8 +168,9 @@ from the drawn geometry with the kit's typical sheet and via resistances, not fr
   against 0.66 mA); the tank's bars and straps and the gate straps within theirs (script header).
 
 Checks (`make drc lvs pex` on this commit's cells): KLayout DRC clean; LVS by netgen clean (2 of 2);
-the merged extraction keeps 546 devices (each bank unit its own; a fold of each bit's units is refused
-by signoff, design failures 125). Design failures 99 and 110 to 125 list what the drawing met and what it
+the merged extraction keeps 496 devices (each bank unit its own, the far segments of the long bias
+resistors joined, design failures 144; a fold of each bit's units is refused by signoff, design
+failures 125). Design failures 99 and 110 to 125 list what the drawing met and what it
 does not meet yet. Extracted wiring capacitance a tank net (C-only, summed; design failures 120 to 124):
 DA 234 fF, DB 268, GA 166, GB 181, about 100 fF of each to VSS.
 

@@ -957,7 +957,7 @@ T, 15.1 to GB), GA 187.5 (105.2 to VSS, 29.5 to GB, 10.1 to T), GB 203.0 (105.8 
     and a drain swing of 0.8347 V against 4.04316 GHz and 0.8161 V unjoined (the tune_hi bench at typ
     in the clean-clone run of 8bb793b: 4.04318 GHz). The cause was not found in the time there was
     (the segments' heads, the capacitance's place along them, or couplings that then stay over 1 fF);
-    not adopted.
+    not adopted. The cause, found later: entry 144.
 
 ## The core's resistance judged (issue 4 of the plan, RV1, RV2, RV8)
 
@@ -1108,3 +1108,35 @@ from slow_cold to fast_cold and has 1.097; the high range needs 1.105 and has 1.
     rppd segments take about 40% of the device evaluation (an 8 ns run 46.5 s, 28.6 s with each
     segment as a plain resistor with its capacitance split to its ends, a profile and not a netlist
     to sign off).
+144. **Joining the bias resistors' far segments keeps the figures but saves little, and one joined
+    segment too many moves the swing 0.55%.** The drawing lays each 96 um bank bias resistor as three or four rppd
+    segments (319 in 89 chains, 350 rppd in the merged netlist), and the kit's rppd is an r3_cmc
+    device that puts half of its area and edge capacitance at each end: about 0.7 fF an end for a
+    24 um segment, about 3 fF for one of 72 um (ngspice AC at 4 GHz on one device, typ). At the top
+    codes of a range the units are off and each unit's inner node is held by its bias resistor alone,
+    so the capacitance behind the first segment (12.5 kohm from the node, about 10 kohm of reactance
+    at 4 GHz) is part of the off unit's loss. Scratch runs on the merged netlist of 7e6856f (hi FF
+    and lo 00 at typ, 45 ns at 2 ps with the kick as a PWL over the first 8 ns, the swing the peak of
+    v(DA,DB) over 35 to 45 ns, six to eight runs side by side): as drawn, hi FF 1.602144 V and
+    4.041283 GHz in 227.7 s, lo 00 1.339803 V in 220.9 s; every chain joined into one device, its
+    inner nets' capacitance at the static end, 1.651652 V (+3.09%) and 4.021673 GHz (-0.485%: the
+    whole device's end capacitance now sits on the inner node, and the resistors' distributed loss is
+    gone), 143 s, which is the 0.5% of entry 126; all but the segment at the inner node joined,
+    1.593122 V (-0.56%) and 4.041600 GHz (+0.008%), 160 s, lo 00 +0.025%; all but the two segments
+    at the inner node joined, 1.601803 V (-0.021%) and 4.041389 GHz (+0.0026%), 203 s (-11%), lo 00
+    1.339865 V (+0.005%), 207 s (-6%). Fix: layout/pex_merge.tcl joins the segments of a chain of four
+    or more from a static net beyond the two at the non-static end (50 chains, 350 rppd to 300,
+    599 capacitors to 549 on this drawing); chains of three and chains between two static nets stay
+    as drawn. The phase-noise chains, the longest runs, are listed first in signoff/bhandclip.toml
+    (signoff starts the benches in that order). No cut in cost that keeps the figures halves the
+    work: the kick ending early moves the carrier (entry 143), and the chain's settling, its
+    injections and the tune decks' step follow their own accuracy rules (the chain's header, FC8).
+    The clean-clone `.ci/run` of 9aa0532 (this join, the same drawing, on the machine of entry 143):
+    the phase-noise chains took 3755 to 4611 core-seconds under load, pn_1m_dbc
+    hi 00 typ -125.49 and fast_hot -124.68, hi FF typ -123.00 (the README's figures -125.53, -124.71,
+    -123.01); tune_hi at typ hi FF 4.04323 GHz and a drain swing of 0.815865 V (4.04318 GHz and
+    0.8161 V in entry 126's run), tune_lo at typ 3.35802 / 3.82587 GHz, fine cover 1.75635.
+    The same rows failed as before, each in pending (the range tops 4.0088 GHz hi FF and 3.77976 lo FF
+    at slow_cold, model_freq 0.7042% at slow_cold), SIGNOFF OPEN for both, exit 0; but `make test`
+    took 12938 s against 13203, 2% less: under eight runs at once the segments were not what bounds
+    the cost. Not fixed: the sign-off does not fit CI's 120 minutes on this machine (chain_cost).

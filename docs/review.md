@@ -120,7 +120,7 @@ cost).
 | RV12 | tests that cannot fail | tests/model/badinput_tb.sv reads each case after the settling, with bad codes whose x or z bits read either way differ from the held code; tests/rtl/dco_ctrl_tb.sv runs the logic at its default parameters and checks that a code is not on the pins one edge after its write | covered for the bad-input test and the logic bench: in copies, the logic with its pins loaded on the write's own edge read 16 failures, and with ON_CYC 2 as its default 6; code skew and pin cone are ctrl_flow's figures; the jitter test is later |
 | RV13 | en_lo drives no pin | | later (dco_ctrl in pending) |
 | RV14 | the README is a design notebook | | later; this step updates its state, results and layout |
-| RV15 | CI cannot survive a smaller machine | `make test` runs the core's sign-off beside the DCO's | open (chain_cost); a fold of each bit's units into one instance in the merged netlist (546 to 255 devices, `make tune` hi FF typ 437 against 697 s) is refused by signoff as no extraction of the cell, and was taken back out; the clean-clone `.ci/run` of 7e6856f ran past CI's 120 minutes on a machine at about half the speed (`make test` 13203 s, design failures 143) |
+| RV15 | CI cannot survive a smaller machine | `make test` runs the core's sign-off beside the DCO's | open (chain_cost); a fold of each bit's units into one instance in the merged netlist (546 to 255 devices, `make tune` hi FF typ 437 against 697 s) is refused by signoff as no extraction of the cell, and was taken back out; the clean-clone `.ci/run` of 7e6856f ran past CI's 120 minutes on a machine at about half the speed (`make test` 13203 s, design failures 143); the far segments of the long bias resistors joined in the merged netlist (design failures 144, figures within 0.03%), and the clean-clone run of 9aa0532 on the same machine still took 12938 s |
 | TR1 | the drain split's stress budgeted on the gm pair alone | the hv ground switches (240 / 0.6 um a unit, off node at VDD); stress prints hv_sw_pk_v, hv_sw_vgd_pk_v, hv_sw_jfwd_v and tells them apart from the gm devices by drain and source in either order (scripts/peaks.tcl, tcltest peaks.test); MT 90 fingers for the amplitude | the CI run: VDG 3.225 V, sw_pk 1.543 V, lv_jfwd 0.117 V, the hv switches' terminal pair 1.943 V at slow_cold (the worst), every corner met |
 | TR2 | one lump of routes would stop the netlist's oscillator | the ladder (RV3) | covered |
 | TR3 | the CM root judged on an ideal ground | the return VSSC's L and R in the ladder (6.7 pH, 0.199 ohm); layout/core_gndq.sp prints the ground capacitance's Q at 2 f0 (no row: the plan has no figure) | printed (gnd_q in pending) |
