@@ -193,12 +193,17 @@ set switching {EN *_enb1 *_enb2 *_enb3}
 proc matches {n pats} { foreach p $pats { if {[string match $p $n]} { return 1 } }; return 0 }
 set static [dict create]; set stiff [dict create]
 set mim [dict create]; set rnets [dict create]; set other [dict create]
-foreach o $outl {
-    set w [regexp -all -inline {\S+} $o]
-    if {[string toupper [string index $o 0]] ne "X"} continue
+# a merged device line: {kind nets params}, params a dict of its key=value words
+proc devline {o} {
     set nets {}; set par [dict create]
-    foreach t [lrange $w 1 end] { if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set par $k $v } else { lappend nets $t } }
-    set kind [lindex $nets end]; set nets [lrange $nets 0 end-1]
+    foreach t [lrange [regexp -all -inline {\S+} $o] 1 end] {
+        if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set par $k $v } else { lappend nets $t }
+    }
+    list [lindex $nets end] [lrange $nets 0 end-1] $par
+}
+foreach o $outl {
+    if {[string toupper [string index $o 0]] ne "X"} continue
+    lassign [devline $o] kind nets par
     if {$kind eq "cap_cmim"} {
         lassign $nets a b
         set c [expr {1.5e-15 * [num [dict get $par w]] * 1e6 * [num [dict get $par l]] * 1e6 * ([dict exists $par m] ? [dict get $par m] : 1)}]
@@ -257,20 +262,17 @@ foreach k [dict keys $cap] {
 # 45 ns run of the high range's top code at typ read 0.55% less swing; keeping two: -0.02% swing,
 # +0.003% carrier; the low range's bottom code: +0.005%, design failures 144). Chains between two
 # static nets (the tail's filter resistor) stay as drawn.
-set rseg [dict create]      ;# line index in outl -> {a b body kind l w}
+set rseg [dict create]      ;# line index in outl -> {a b bulk l w}
 set ends [dict create]      ;# net -> line indices of segments ending on it
 set uses [dict create]      ;# net -> terminals on it, every device
 set ix 0
 foreach o $outl {
-    set w [regexp -all -inline {\S+} $o]
     if {[string toupper [string index $o 0]] eq "X"} {
-        set nets {}; set par [dict create]
-        foreach t [lrange $w 1 end] { if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set par $k $v } else { lappend nets $t } }
-        set kind [lindex $nets end]; set nets [lrange $nets 0 end-1]
+        lassign [devline $o] kind nets par
         foreach n $nets { dict incr uses $n }
         if {$kind eq "rppd" && [llength $nets] == 3 && [lsort [dict keys $par]] eq {l w}} {
             lassign $nets a b bd
-            dict set rseg $ix [list $a $b $bd $kind [num [dict get $par l]] [dict get $par w]]
+            dict set rseg $ix [list $a $b $bd [num [dict get $par l]] [dict get $par w]]
             dict lappend ends $a $ix; dict lappend ends $b $ix
         }
     }
@@ -305,9 +307,9 @@ dict for {k r} $rseg {
     for {set j 1} {$j < [llength $chain]} {incr j 2} { lappend segs [lindex $chain $j]; lappend nets [lindex $chain [expr {$j + 1}]] }
     if {[llength $segs] < 4} continue
     set js [lrange $segs 0 end-2]
-    set bulk [lindex [dict get $rseg [lindex $js 0]] 2]; set wd [lindex [dict get $rseg [lindex $js 0]] 5]
+    lassign [dict get $rseg [lindex $js 0]] - - bulk - wd
     set ok 1; set len 0.0
-    foreach s $js { lassign [dict get $rseg $s] - - bd - l w; if {$bd ne $bulk || $w ne $wd} { set ok 0 }; set len [expr {$len + $l}] }
+    foreach s $js { lassign [dict get $rseg $s] - - bd l w; if {$bd ne $bulk || $w ne $wd} { set ok 0 }; set len [expr {$len + $l}] }
     if {!$ok} continue
     set jend [lindex $nets [expr {[llength $js] - 1}]]
     set first [lindex $js 0]
@@ -327,14 +329,13 @@ if {[dict size $dropl]} {
     foreach o $outl { if {![dict exists $dropl $ix]} { lappend keep $o }; incr ix }
     set outl $keep
 }
-set ndevout [expr {$ndevout - $nseries}]
 set i 0
 dict for {k v} $cap { lassign $k a b; lappend kept [format "Cw%d %s %s %.6g" $i $a $b $v]; incr i }
 set nc $i
 set body $kept
 set outl [concat $outl $body $tail]
 set o [open $out w]
-puts $o "* [file tail $out]: [file tail $in] with its $ndev devices merged into [expr {$ndevout + $nseries}] and $nseries bias-resistor segments joined ($njoined chains), its $ncap capacitors into $nc, $nfloat floating nets taken out, $split couplings under 1 fF and $quiet between static nets or to a stiff one split to ground (layout/pex_merge.tcl; generated, not committed)"
+puts $o "* [file tail $out]: [file tail $in] with its $ndev devices merged into $ndevout and $nseries bias-resistor segments joined ($njoined chains), its $ncap capacitors into $nc, $nfloat floating nets taken out, $split couplings under 1 fF and $quiet between static nets or to a stiff one split to ground (layout/pex_merge.tcl; generated, not committed)"
 puts $o [join $outl \n]
 close $o
-puts "pex_merge: $ndev devices in, $ndevout out ($nseries resistor segments joined in $njoined chains); $ncap capacitors in, $nc out; $nfloat floating nets taken out; $split couplings under 1 fF and $quiet static or stiff ones split to ground; written $out"
+puts "pex_merge: $ndev devices in, [expr {$ndevout - $nseries}] out ($nseries resistor segments joined in $njoined chains); $ncap capacitors in, $nc out; $nfloat floating nets taken out; $split couplings under 1 fF and $quiet static or stiff ones split to ground; written $out"
