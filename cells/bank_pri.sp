@@ -18,7 +18,7 @@
 
 * One unit. Off-node bias: x, y at VM = VDD/2 when off (centres the +-0.82 A_d swing between the
 * -0.3 V junction limit and the 1.65 V gate-drain limit); at VL = VDD/10 when on (VGS = 0.9 VDD).
-* On, x and y reach VSS only through the 50k bias resistors, so they follow the drains' common mode
+* On, x and y reach VSS only through the bias resistors (65k typ), so they follow the drains' common mode
 * (the second harmonic, about 2 f0) through the MIMs; held at 0 V they forward-biased the switch
 * junctions by 0.348 V (slow_cold, 1.26 V; stress bench). VL lifts them by VDD/10 (0.126 V at 1.26 V):
 * 0.226 V at slow_cold and 0.214 V at fast_cold (lo 00, stress bench at 1.26 V).
@@ -37,8 +37,8 @@ XCA DA XA cap_cmim w=10.1u l=10.1u m={n} $ 153 fF (10.5 um before the drain spli
 XCB DB XB cap_cmim w=10.1u l=10.1u m={n} $ mirror of XCA
 XM XA GI XB VSS sg13_lv_nmos w=60u l=0.13u ng=8 m={n} $ Ron ~10.5 ohm at VGS = VDD: Q 46 typ, 34 slow_hot; at VGS = 0.9 VDD Q 38.7 typ, 27.3 slow_hot; wider loses Con/Coff
 XRG G GI VSS rppd w=0.5u l=19.2u b=0 m={n} $ 10k >> 1/(w Cgg) 0.5k: gate follows CM
-XRA BX XA VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-unit Q 56; longer adds C at x
-XRB BX XB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
+XRA BX XA VSS rhigh w=0.5u l=20u b=0 m={n} $ 65k typ, 43k at fast_hot (rppd's 96 um: 49k, 44k): off-unit Q (56 at 49k) grows with R, 4% less at fast_hot; rhigh: a fifth of rppd's area and C at x, one device
+XRB BX XB VSS rhigh w=0.5u l=20u b=0 m={n} $ mirror of XRA
 .ends bank_pri_unit
 
 * The drain split (RV7, the specification's technique): ground-referred capacitance at each drain puts the
@@ -53,7 +53,7 @@ XRB BX XB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
 XC D X cap_cmim w=10u l=10u m={n} $ 150 fF a unit: with n = 2 it sets the low range's CM root (10.5 um read lo FF 1.5% nearer the window's floor)
 XM X GI VSSC VSS sg13_hv_nmos w=240u l=0.6u ng=24 m={n} $ hv, off: x swings about VDD (at most 2.08 V across a terminal pair, stress at slow_cold 1.26 V); L 0.6 um, where process specification 2.4 rates the hv NMOS (VGS 3.3 V); 240 um: lo 00 loop gain at slow_cold (on at VGS = VDD, threshold about 0.7 V)
 XRG G GI VSS rppd w=0.5u l=19.2u b=0 m={n} $ 10k
-XRX BX X VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-node bias
+XRX BX X VSS rhigh w=0.5u l=20u b=0 m={n} $ 65k typ, 43k at fast_hot: off-node bias
 .ends bank_gnd_unit
 
 .subckt bank_pri DA DB BAND C3 C2 C1 C0 VDD VSS VSSC

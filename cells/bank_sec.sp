@@ -13,16 +13,16 @@
 * layout draws it (a unit's na and nb are its own; LVS sees one instance a unit).
 
 * One unit. Off-node bias: na, nb at VM when off, at VL = VDD/6 when on (VGS = 5/6 VDD). The switch gate
-* is fed through 50 kohm: in DM it is a virtual ground by symmetry, and in CM it follows na and nb,
+* is fed through 65 kohm (typ): in DM it is a virtual ground by symmetry, and in CM it follows na and nb,
 * so the channel adds no capacitance to ground when the unit is on.
 .subckt bank_sec_unit GA GB G BN VSS n=1
 XCA GA NA cap_cmim w=2.9u l=2.9u m={n} $ Ca 12.6 fF: dC about 4 fF a side a unit at 4 GHz; bottom plate on na
 XCB GB NB cap_cmim w=2.9u l=2.9u m={n} $ mirror of XCA
 XCS NA NB cap_cmim w=2.31u l=2.31u m={n} $ Cs 8 fF across the switch: 2 Cs = the first cut's Cb 16 fF a side, so na, nb swing a third of the gate
 XM NA GI NB VSS sg13_lv_nmos w=8u l=0.13u ng=2 m={n} $ Ron ~80 ohm, 40 ohm a side in DM: Q(on) above the first cut's 48 (typ)
-XRG G GI VSS rppd w=0.5u l=96u b=0 m={n} $ 50k >> 1/(w Cgg) 2.5k at 4 GHz: gate follows CM
-XRA BN NA VSS rppd w=0.5u l=96u b=0 m={n} $ 50k: off-unit Q about 50
-XRB BN NB VSS rppd w=0.5u l=96u b=0 m={n} $ mirror of XRA
+XRG G GI VSS rhigh w=0.5u l=20u b=0 m={n} $ 65k typ, 43k at fast_hot >> 1/(w Cgg) 2.5k at 4 GHz: gate follows CM
+XRA BN NA VSS rhigh w=0.5u l=20u b=0 m={n} $ 65k typ, 43k at fast_hot (rppd's 96 um: 49k, 44k): off-unit Q (about 50 at 49k) grows with R, 4% less at fast_hot; rhigh: a fifth of rppd's area and C
+XRB BN NB VSS rhigh w=0.5u l=20u b=0 m={n} $ mirror of XRA
 .ends bank_sec_unit
 
 .subckt bank_sec GA GB F3 F2 F1 F0 VDD VSS
@@ -39,8 +39,8 @@ XRVL VL VSS VSS rppd w=0.5u l=25.8u b=0 $ 13.4k: VL = VDD/6, 0.2 V at 1.2 V
 XCVM VM VSS cap_cmim w=10u l=10u $ 0.15 pF holds VM while off nodes recharge at a code change
 XCVL VL VSS cap_cmim w=10u l=10u $ 0.15 pF holds VL at a code change
 * driver for F3: g_f3 = NOT F3 (switch gates), bn_f3 = VM when F3 = 1 (off), VL when F3 = 0 (on)
-XMP1_f3 g_f3 F3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ static load is rppd gates only
-XMN1_f3 g_f3 F3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ static load is rppd gates only
+XMP1_f3 g_f3 F3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ static load is resistor-fed gates only
+XMN1_f3 g_f3 F3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ static load is resistor-fed gates only
 XMP2_f3 bn_f3 g_f3 VM VM sg13_lv_pmos w=2u l=0.13u ng=1 $ source at VM, own n-well; supplies junction leakage only
 XMN2_f3 bn_f3 g_f3 VL VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ holds on-unit nodes at VL
 * driver for F2: g_f2 = NOT F2 (switch gates), bn_f2 = VM when F2 = 1 (off), VL when F2 = 0 (on)

@@ -20,9 +20,10 @@
 # rails and dividers beside each bank; the tail's bias (MCC, RF, RN, CN) under the mirror, CF apart at the bottom.
 # Every size and count is in the table below; every coordinate follows from it.
 #
-# Figures of this drawing (make layout at 1f0cb8b's cells; computed from the drawn geometry with the kit's
-# typical sheet and via resistances, not from an RC extraction):
-#   area 558 x 501 um (0.280 mm2, signoff's core.area_um2 2.799e5)
+# Figures of this drawing (make layout with the units' bias resistors in rhigh; computed from the drawn
+# geometry with the kit's typical sheet and via resistances, not from an RC extraction):
+#   area 445 x 501 um (0.223 mm2, signoff's core.area_um2 2.230e5; 558 x 501 um with the bias
+#     resistors in rppd, 96 um a resistor in three or four segments)
 #   tail path wiring (T to the VSS port through ME and MT) 0.61 ohm (ME's via columns 0.39, MT's 0.13,
 #     slabs 0.08): budget 1 ohm
 #   bank unit wiring beyond its switch's contacts and Via1: 2.20 ohm a primary unit (a bit of n units
@@ -30,10 +31,10 @@
 #   trunks (port to the nearest strap of its net, TopMetal2, no via): DA 1.0 pH 0.004 ohm, DB 22.2 pH
 #     0.043 ohm (missed: DB's first strap is a row above DA's), GA 7.5 pH 0.033 ohm, GB 7.5 pH 0.033
 #     ohm (budget 10 pH, 0.05 ohm); the return VSSC to VSS 6.7 pH 0.199 ohm
-#   wiring capacitance (signoff extract signoff/core_c.toml core, capacitors summed a net, at 1f0cb8b's
-#     cells): DA 234 fF (110 to VSS, 35 to T, 25 to DB, 14 to GA), DB 268 fF (100 to VSS, 34 to T, 20
-#     to GB), GA 166 fF (103 to VSS, 21 to GB), GB 181 fF (97 to VSS); the drawing before read DA 256,
-#     DB 289, GA 188, GB 203 fF (design failures 120 to 124)
+#   wiring capacitance (signoff extract signoff/core_c.toml core, capacitors summed a net): DA 209 fF
+#     (87 to VSS, 35 to T, 28 to DB, 14 to GA), DB 248 fF (86 to VSS, 34 to T, 20 to GB), GA 139 fF
+#     (80 to VSS, 19 to GB), GB 147 fF (75 to VSS); with the rppd bias resistors (their columns 8.4 um
+#     wider a primary unit) DA 234, DB 268, GA 166, GB 181 fF (design failures 145)
 #   current (process specification 2.15, 85 C): T, ND, VSS 13 mA DC: worst via ME's ND strips' Via2 to
 #     Via4, 0.81 mA a strip on 10 cuts, 0.08 mA a cut (0.4); worst track a strip's own Metal1 and Metal2
 #     (ME), at most half its 0.81 mA, 0.41 mA against 0.66; slabs 5.6 um of TopMetal1 and more (84 mA).
@@ -61,9 +62,9 @@ set S(i1n_w) 2;     set S(i1p_w) 4;   set S(i2n_w) 12;  set S(i2p_w) 24;  set S(
 # ground MIM (units a side, side); rails and drivers
 set S(bp_bits) {band 5 c3 8 c2 4 c1 2 c0 1}
 set S(bp_cw) 10.1;  set S(bp_sw_w) 7.5;  set S(bp_sw_nf) 8;  set S(bp_sw_l) 0.13
-set S(bp_rg_l) 19.2; set S(bp_rx_l) 96
+set S(bp_rg_l) 19.2; set S(bp_rx_l) 20
 set S(bg_n) 2;      set S(bg_cw) 10;    set S(bg_sw_w) 10;  set S(bg_sw_nf) 24; set S(bg_sw_l) 0.6
-set S(bg_rg_l) 19.2; set S(bg_rx_l) 96
+set S(bg_rg_l) 19.2; set S(bg_rx_l) 20
 set S(bf_n) 2;      set S(bf_cw) 14.6
 set S(bp_rvm1_l) 77; set S(bp_rvm2_l) 61.6; set S(bp_rvl_l) 15.4; set S(bp_cvm) 18.3; set S(bp_cvl) 18.3
 set S(drv_p1) 2;    set S(drv_n1) 1;    set S(drv_p2) 2;    set S(drv_n2) 1   ;# both banks' drivers
@@ -71,14 +72,16 @@ set S(drv_p1) 2;    set S(drv_n1) 1;    set S(drv_p2) 2;    set S(drv_n2) 1   ;#
 # resistors, rails; units a row of its array
 set S(bs_bits) {f3 8 f2 4 f1 2 f0 1}
 set S(bs_ca) 2.9;   set S(bs_cs) 2.31;  set S(bs_sw_w) 4;  set S(bs_sw_nf) 2;  set S(bs_sw_l) 0.13
-set S(bs_rg_l) 96;  set S(bs_rx_l) 96
+set S(bs_rg_l) 20;  set S(bs_rx_l) 20
 set S(bs_rvm1_l) 77; set S(bs_rvm2_l) 51; set S(bs_rvl_l) 25.8; set S(bs_cvm) 10; set S(bs_cvl) 10
 set S(bs_cols) 5
 set S(strap_in) 1.0                    ;# how far a strap reaches into its rows over the MIMs' plates
 set S(fbar_w) 6.0                      ;# GA's and GB's TopMetal2 bars (trunks)
 set S(fbar_gap) 5.0                    ;# between the two bars (their coupling counts twice in DM)
 set S(bp_cols) 5                       ;# floating units a row of the array (rows: units / cols)
-# resistors: segments (rppd, w 0.5) at this pitch, none longer than the column allows
+# resistors: segments (w 0.5) at this pitch, none longer than the column allows. The units' 50k-class
+# bias resistors (bp_rx_l, bg_rx_l, bs_rx_l, bs_rg_l) are rhigh, one or two segments; the 10k gate
+# resistors (bp_rg_l, bg_rg_l) are rppd
 set S(r_pitch) 2.1
 # wiring: gap between units of a row (lv, hv), gap between rows, the slabs' via columns' margin
 set S(gstrap) 3.0;  set S(gap_lv) 3.6;  set S(gap_hv) 2.6; set S(row_gap) 4.0
@@ -367,16 +370,20 @@ proc nseg {l parity} {
 proc Y {u} { expr {$::C(flip) ? $::C(y0) + $u : $::C(y0) + $::H - $u} }
 proc yr {u1 u2} { set a [Y $u1]; set b [Y $u2]; list [expr {min($a, $b)}] [expr {max($a, $b)}] }
 set EXTB {}
-# a resistor of length l in n segments from x0 (pitch r_pitch), centred at u = uc; its first end (net a)
-# toward DA (dir -1) or DB (+1); returns {x u} of its a end and of its b end
-proc rchain {name l n x0 uc dir} {
+# rhigh bodies' nSD (the units' bias resistors and the tail's RF), added with EXTBlock at the end
+set NSD {}
+# a resistor (rppd or rhigh) of length l in n segments from x0 (pitch r_pitch), centred at u = uc; its
+# first end (net a) toward DA (dir -1) or DB (+1); returns {x u} of its a end and of its b end
+proc rchain {name type l n x0 uc dir} {
     set ls [expr {$l / double($n)}]
     set hp [expr {$ls / 2.0 + 0.24}]
     set yc [Y $uc]
     for {set k 0} {$k < $n} {incr k} {
         set x [expr {$x0 + $k * $::S(r_pitch)}]
-        gen ${name}_$k rppd [list w 0.5 l $ls] [expr {$x - 0.25}] [expr {$yc - $ls / 2.0 - 0.43}]
+        gen ${name}_$k $type [list w 0.5 l $ls] [expr {$x - 0.25}] [expr {$yc - $ls / 2.0 - 0.43}]
         lappend ::EXTB [list [expr {$x - 0.43}] [expr {$yc - $ls / 2.0 - 0.61}] [expr {$x + 0.43}] [expr {$yc + $ls / 2.0 + 0.61}]]
+        # rhigh's body also takes nSD, which the generator leaves out (as the tail's RF)
+        if {$type eq "rhigh"} { lappend ::NSD [list [expr {$x - 0.45}] [expr {$yc - $ls / 2.0}] [expr {$x + 0.45}] [expr {$yc + $ls / 2.0}]] }
         # Metal2 on both ends' Via1 pads (the generator's alone are under M2.d's least area)
         foreach sg {-1 1} { box2 metal2 $x [expr {$yc + $sg * $hp}] 0.36 0.5 }
         if {$k < $n - 1} {
@@ -439,14 +446,15 @@ proc fu {name b x lines} {
     # resistors: RA (XA to BX, odd segments), RB (XB to BX, even), RG (G to GI, at the DB end)
     set x0 [expr {$x + $cwp + 1.6}]
     set na [nseg $S(bp_rx_l) 1]; set nb [nseg $S(bp_rx_l) 0]
-    lassign [rchain ${name}_ra $S(bp_rx_l) $na $x0 [expr {$H / 2.0}] -1] ea eb
+    lassign [rchain ${name}_ra rhigh $S(bp_rx_l) $na $x0 [expr {$H / 2.0}] -1] ea eb
     toplate $ea [expr {$ux + $cwp / 2.0 - 0.6}]; toline $eb [dict get $lines bx_$b]
     set x1 [expr {$x0 + $na * $S(r_pitch)}]
-    lassign [rchain ${name}_rb $S(bp_rx_l) $nb $x1 [expr {$H / 2.0}] 1] ea eb
+    # RB's XB end where the 96 um rppd had it, over the DB MIM's plate (its joint clear of the gate bar)
+    lassign [rchain ${name}_rb rhigh $S(bp_rx_l) $nb $x1 [expr {$H / 2.0 + 7.0}] 1] ea eb
     toplate $ea [expr {$ux + $cwp / 2.0 - 0.6}]; toline $eb [dict get $lines bx_$b]
     set x2 [expr {$x1 + $nb * $S(r_pitch)}]
     set hp [expr {$S(bp_rg_l) / 2.0 + 0.24}]
-    lassign [rchain ${name}_rg $S(bp_rg_l) 1 $x2 [expr {$H - 0.74 - $hp}] 1] ea eb
+    lassign [rchain ${name}_rg rppd $S(bp_rg_l) 1 $x2 [expr {$H - 0.74 - $hp}] 1] ea eb
     toline $ea [dict get $lines g_$b]
     # GI: from RG's inner end along Metal2 to the switch's gate bar
     lassign $eb gx gu
@@ -500,15 +508,16 @@ proc gu {name x lines vssc} {
     # resistors: RX A (odd), RX B (even), RG A, RG B
     set x0 [expr {$x + 2 * $bgw + 2.6 + 1.6}]
     set na [nseg $S(bg_rx_l) 1]; set nb [nseg $S(bg_rx_l) 0]
-    lassign [rchain ${name}_rxa $S(bg_rx_l) $na $x0 [expr {$H / 2.0}] -1] ea eb
+    lassign [rchain ${name}_rxa rhigh $S(bg_rx_l) $na $x0 [expr {$H / 2.0}] -1] ea eb
     toplate $ea [expr {$ux + $gcw / 2.0 - 0.6}]; toline $eb [dict get $lines bxg_band]
     set x1 [expr {$x0 + $na * $S(r_pitch)}]
-    lassign [rchain ${name}_rxb $S(bg_rx_l) $nb $x1 [expr {$H / 2.0}] 1] ea eb
+    # RX B's X end over the DB MIM's plate, its joint clear of the gate bars' Metal2 runs
+    lassign [rchain ${name}_rxb rhigh $S(bg_rx_l) $nb $x1 [expr {$H / 2.0 + 7.0}] 1] ea eb
     toplate $ea [expr {$ux + $gcw / 2.0 - 0.6}]; toline $eb [dict get $lines bxg_band]
     set x2 [expr {$x1 + $nb * $S(r_pitch)}]
     set hp [expr {$S(bg_rg_l) / 2.0 + 0.24}]
     foreach k {a b} {
-        lassign [rchain ${name}_rg$k $S(bg_rg_l) 1 $x2 [expr {$H - 0.74 - $hp}] 1] ea eb
+        lassign [rchain ${name}_rg$k rppd $S(bg_rg_l) 1 $x2 [expr {$H - 0.74 - $hp}] 1] ea eb
         toline $ea [dict get $lines g_band]
         lassign $eb gx gu; set gy [Y $gu]
         lassign [dict get $G $k] yg xe
@@ -800,7 +809,6 @@ rect metal2 [lindex $xs end] [expr {$ymg - 0.16}] [expr {$xng + 0.2}] [expr {$ym
 set nrf [expr {$S(rf_b) + 1}]
 set yrt [expr {$yvss - 6.0}]
 set xr0 [expr {$xng + 3.0}]
-set NSD {}
 for {set k 0} {$k < $nrf} {incr k} {
     set x [expr {$xr0 + $k * $S(r_pitch)}]
     gen rf$k rhigh [list w 0.5 l $S(rf_l)] [expr {$x - 0.25}] [expr {$yrt - $S(rf_l) - 0.86}]
@@ -999,15 +1007,16 @@ proc su {name b x lines} {
     rect metal6 [expr {$xsw - 0.82}] [expr {min($yv, [Y $us]) - 0.82}] [expr {$xc + 0.5}] [expr {max($yv, [Y $us]) + 0.82}]
     set x0 [expr {$x + $cws + 1.6}]
     set na [nseg $S(bs_rx_l) 1]; set nb [nseg $S(bs_rx_l) 0]; set ng [nseg $S(bs_rg_l) 0]
-    lassign [rchain ${name}_ra $S(bs_rx_l) $na $x0 [expr {$H / 2.0}] -1] ea eb
+    # RA's NA end over Ca's small plate at the column's DA end, where the 96 um rppd had it
+    lassign [rchain ${name}_ra rhigh $S(bs_rx_l) $na $x0 [expr {1.9 + $S(bs_rx_l) / $na / 2.0}] -1] ea eb
     toplate $ea [expr {$ux + $cas / 2.0 - 0.6}]; toline $eb [dict get $lines bn_$b]
     set x1 [expr {$x0 + $na * $S(r_pitch)}]
-    lassign [rchain ${name}_rb $S(bs_rx_l) $nb $x1 [expr {$H / 2.0}] 1] ea eb
+    lassign [rchain ${name}_rb rhigh $S(bs_rx_l) $nb $x1 [expr {$H / 2.0}] 1] ea eb
     toplate $ea [expr {$ux + $cas / 2.0 - 0.6}]; toline $eb [dict get $lines bn_$b]
     lassign [yr [lindex $ea 1] [expr {$H - $cas + 1.0}]] y1 y2
     rect metal5 [expr {$ux + $cas / 2.0 - 1.1}] [expr {$y1 - 0.25}] [expr {$ux + $cas / 2.0 - 0.6}] [expr {$y2 + 0.25}]
     set x2 [expr {$x1 + $nb * $S(r_pitch)}]
-    lassign [rchain ${name}_rg $S(bs_rg_l) $ng $x2 [expr {$H / 2.0 + 1.0}] 1] ea eb
+    lassign [rchain ${name}_rg rhigh $S(bs_rg_l) $ng $x2 [expr {$H / 2.0 + 1.0}] 1] ea eb
     toline $ea [dict get $lines g_$b]
     lassign $eb gx gu
     set gx [expr {$x2 + ($ng - 1) * $S(r_pitch)}]

@@ -8,8 +8,7 @@
 # with one device model instead of many (the gm pair's 2 x 20 fingers, the tail's 110 fingers, the bank
 # switches' fingers), which is what made the raw extraction several times slower than the schematic.
 # A merged MOS takes the mean of its instances' junction areas and perimeters (ad as pd ps), so that m
-# times them is their sum. Resistors pass through unchanged but for the long bias resistors' far
-# segments, joined as described below; every other line passes through unchanged; the wiring
+# times them is their sum. Resistors and every other line pass through unchanged; the wiring
 # capacitance is merged as described below it (one capacitor a pair of nets, floating nets taken out,
 # couplings that carry no signal split to ground). Run by `make pex`; the output stays under build/
 # (never committed).
@@ -193,17 +192,12 @@ set switching {EN *_enb1 *_enb2 *_enb3}
 proc matches {n pats} { foreach p $pats { if {[string match $p $n]} { return 1 } }; return 0 }
 set static [dict create]; set stiff [dict create]
 set mim [dict create]; set rnets [dict create]; set other [dict create]
-# a merged device line: {kind nets params}, params a dict of its key=value words
-proc devline {o} {
-    set nets {}; set par [dict create]
-    foreach t [lrange [regexp -all -inline {\S+} $o] 1 end] {
-        if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set par $k $v } else { lappend nets $t }
-    }
-    list [lindex $nets end] [lrange $nets 0 end-1] $par
-}
 foreach o $outl {
+    set w [regexp -all -inline {\S+} $o]
     if {[string toupper [string index $o 0]] ne "X"} continue
-    lassign [devline $o] kind nets par
+    set nets {}; set par [dict create]
+    foreach t [lrange $w 1 end] { if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set par $k $v } else { lappend nets $t } }
+    set kind [lindex $nets end]; set nets [lrange $nets 0 end-1]
     if {$kind eq "cap_cmim"} {
         lassign $nets a b
         set c [expr {1.5e-15 * [num [dict get $par w]] * 1e6 * [num [dict get $par l]] * 1e6 * ([dict exists $par m] ? [dict get $par m] : 1)}]
@@ -249,93 +243,13 @@ foreach k [dict keys $cap] {
         if {$v < 1e-15} { incr split } else { incr quiet }
     }
 }
-# Bias resistors drawn in segments. The drawing lays each long rppd (a bank unit's 50 kohm from its
-# static bias net to its switch's inner node) as straight segments joined by metal, each its own
-# device with its own heads (319 segments in 89 chains on the drawing of 7e6856f): the kit's rppd is
-# an r3_cmc device, about 40% of a transient's device evaluation. Where a chain has four segments or
-# more from a static net to a net that is not static, the segments beyond the two nearest the
-# non-static end are joined into one device of their summed length (its heads at the two ends it
-# joins; the inner heads, a few ohm each against 12.5 kohm segments, are not counted), and the
-# nets taken out keep their capacitance, all of it to ground, at the static end. The two segments at
-# the inner node stay as drawn: the node behind the first one sees its own heads' capacitance through
-# 12.5 kohm, which a joined device would lump there three times larger (keeping one segment: the
-# 45 ns run of the high range's top code at typ read 0.55% less swing; keeping two: -0.02% swing,
-# +0.003% carrier; the low range's bottom code: +0.005%, design failures 144). Chains between two
-# static nets (the tail's filter resistor) stay as drawn.
-set rseg [dict create]      ;# line index in outl -> {a b bulk l w}
-set ends [dict create]      ;# net -> line indices of segments ending on it
-set uses [dict create]      ;# net -> terminals on it, every device
-set ix 0
-foreach o $outl {
-    if {[string toupper [string index $o 0]] eq "X"} {
-        lassign [devline $o] kind nets par
-        foreach n $nets { dict incr uses $n }
-        if {$kind eq "rppd" && [llength $nets] == 3 && [lsort [dict keys $par]] eq {l w}} {
-            lassign $nets a b bd
-            dict set rseg $ix [list $a $b $bd [num [dict get $par l]] [dict get $par w]]
-            dict lappend ends $a $ix; dict lappend ends $b $ix
-        }
-    }
-    incr ix
-}
-proc inner_net {n} {
-    global uses ends ports rails
-    expr {$n ni $ports && $n ni $rails && [dict get $uses $n] == 2 && [dict exists $ends $n]
-          && [llength [dict get $ends $n]] == 2}
-}
-set seen [dict create]; set dropl [dict create]; set nseries 0; set njoined 0
-dict for {k r} $rseg {
-    if {[dict exists $seen $k]} continue
-    lassign $r a b
-    # walk from an end that is not an inner net: start, segment, net, segment, net, ...
-    set st [expr {![inner_net $a] ? $a : (![inner_net $b] ? $b : "")}]
-    if {$st eq ""} continue
-    set chain [list $st]; set cur $k; set n $st
-    while 1 {
-        dict set seen $cur 1
-        lassign [dict get $rseg $cur] a b
-        set nx [expr {$a eq $n ? $b : $a}]
-        lappend chain $cur $nx
-        if {![inner_net $nx]} break
-        set cur [lsearch -inline -not [dict get $ends $nx] $cur]
-        set n $nx
-    }
-    set x [lindex $chain 0]; set y [lindex $chain end]
-    if {[dict exists $static $y] && ![dict exists $static $x]} { set chain [lreverse $chain]; lassign [list $y $x] x y }
-    if {![dict exists $static $x] || [dict exists $static $y]} continue
-    set segs {}; set nets {}
-    for {set j 1} {$j < [llength $chain]} {incr j 2} { lappend segs [lindex $chain $j]; lappend nets [lindex $chain [expr {$j + 1}]] }
-    if {[llength $segs] < 4} continue
-    set js [lrange $segs 0 end-2]
-    lassign [dict get $rseg [lindex $js 0]] - - bulk - wd
-    set ok 1; set len 0.0
-    foreach s $js { lassign [dict get $rseg $s] - - bd l w; if {$bd ne $bulk || $w ne $wd} { set ok 0 }; set len [expr {$len + $l}] }
-    if {!$ok} continue
-    set jend [lindex $nets [expr {[llength $js] - 1}]]
-    set first [lindex $js 0]
-    set nm [lindex [regexp -all -inline {\S+} [lindex $outl $first]] 0]
-    lset outl $first "$nm $x $jend $bulk rppd l=[format %.6gu [expr {$len * 1e6}]] w=$wd"
-    foreach s [lrange $js 1 end] { dict set dropl $s 1 }
-    foreach n [lrange $nets 0 [expr {[llength $js] - 2}]] {
-        if {[dict exists $adj $n]} {
-            foreach j [dict get $adj $n] { set v [getc $n $j]; dropc $n $j; addc $x $j $v }
-            dict unset adj $n
-        }
-    }
-    incr nseries [expr {[llength $js] - 1}]; incr njoined
-}
-if {[dict size $dropl]} {
-    set keep {}; set ix 0
-    foreach o $outl { if {![dict exists $dropl $ix]} { lappend keep $o }; incr ix }
-    set outl $keep
-}
 set i 0
 dict for {k v} $cap { lassign $k a b; lappend kept [format "Cw%d %s %s %.6g" $i $a $b $v]; incr i }
 set nc $i
 set body $kept
 set outl [concat $outl $body $tail]
 set o [open $out w]
-puts $o "* [file tail $out]: [file tail $in] with its $ndev devices merged into $ndevout and $nseries bias-resistor segments joined ($njoined chains), its $ncap capacitors into $nc, $nfloat floating nets taken out, $split couplings under 1 fF and $quiet between static nets or to a stiff one split to ground (layout/pex_merge.tcl; generated, not committed)"
+puts $o "* [file tail $out]: [file tail $in] with its $ndev devices merged into $ndevout, its $ncap capacitors into $nc, $nfloat floating nets taken out, $split couplings under 1 fF and $quiet between static nets or to a stiff one split to ground (layout/pex_merge.tcl; generated, not committed)"
 puts $o [join $outl \n]
 close $o
-puts "pex_merge: $ndev devices in, [expr {$ndevout - $nseries}] out ($nseries resistor segments joined in $njoined chains); $ncap capacitors in, $nc out; $nfloat floating nets taken out; $split couplings under 1 fF and $quiet static or stiff ones split to ground; written $out"
+puts "pex_merge: $ndev devices in, $ndevout out; $ncap capacitors in, $nc out; $nfloat floating nets taken out; $split couplings under 1 fF and $quiet static or stiff ones split to ground; written $out"

@@ -68,56 +68,4 @@ test pex-switching {EN's buffers keep their couplings, even to a stiff net} -bod
     format %.4g [expr {[dict get $caps "NB xtail_enb1"] * 1e15}]
 } -result 7
 
-# Bias resistors drawn in segments: a chain of five from a static bias net to a unit's inner node
-# (its switch on it), a chain of three, and a chain between two static nets.
-set in2 [file join $::work in2.spice]
-set out2 [file join $::work out2.spice]
-set f [open $in2 w]
-puts $f {* core, extracted by Magic
-.subckt core VDD VSS DA
-X0 XA G VSS VSS sg13_lv_nmos l=0.13u w=10u
-X1 DA XA cap_cmim l=10u w=10u
-X2 xbp_bx_c0 net_1 VSS rppd l=24u w=0.5u
-X3 net_2 net_1 VSS rppd l=24u w=0.5u
-X4 net_2 net_3 VSS rppd l=24u w=0.5u
-X5 net_3 net_4 VSS rppd l=24u w=0.5u
-X6 net_4 XA VSS rppd l=24u w=0.5u
-X7 xbp_bx_c1 net_5 VSS rppd l=32u w=0.5u
-X8 net_5 net_6 VSS rppd l=32u w=0.5u
-X9 net_6 XB VSS rppd l=32u w=0.5u
-X10 XB G VSS VSS sg13_lv_nmos l=0.13u w=10u
-X11 xbp_vm net_7 VSS rppd l=24u w=0.5u
-X12 net_7 net_8 VSS rppd l=24u w=0.5u
-X13 net_8 net_9 VSS rppd l=24u w=0.5u
-X14 net_9 xbp_vl VSS rppd l=24u w=0.5u
-Cw0 net_1 VSS 2e-15
-Cw1 net_2 VSS 3e-15
-Cw2 net_3 VSS 4e-15
-Cw3 net_4 VSS 5e-15
-Cw4 xbp_bx_c0 VSS 1e-15
-Cw5 net_5 VSS 2e-15
-.ends core}
-close $f
-set res2 [catch {exec tclsh [file join $::root layout pex_merge.tcl] $in2 $out2} msg2]
-set f [open $out2]; set text2 [read $f]; close $f
-
-test pex-series-runs {the merge runs on the segmented resistors} -body { set res2 } -result 0
-test pex-series-join {five segments from a static net: the three beyond the two at the inner node become one of 72 um} -body {
-    list [regexp {X\S+ xbp_bx_c0 net_3 VSS rppd l=72u w=0.5u} $text2] \
-        [regexp {net_3 net_4 VSS rppd l=24u} $text2] [regexp {net_4 XA VSS rppd l=24u} $text2] \
-        [regexp {net_1\M} $text2] [regexp {net_2\M} $text2]
-} -result {1 1 1 0 0}
-test pex-series-caps {the nets taken out keep their capacitance at the static end; the kept ones keep theirs} -body {
-    set d [dict create]
-    foreach l [split $text2 \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[string index $l 0] eq "C" && [llength $w] == 4} { dict set d [lsort [lrange $w 1 2]] [lindex $w 3] }
-    }
-    lmap k {{VSS xbp_bx_c0} {VSS net_3} {VSS net_4}} { format %.4g [expr {[dict get $d $k] * 1e15}] }
-} -result {6 4 5}
-test pex-series-short {a chain of three, and a chain between two static nets, stay as drawn} -body {
-    set dev [lmap l [split $text2 \n] { if {[string index $l 0] eq "X"} { lrange [regexp -all -inline {\S+} $l] 1 end } else continue }]
-    list [llength [lsearch -all $dev {* rppd l=32u w=0.5u}]] [llength [lsearch -all $dev {* rppd l=24u w=0.5u}]]
-} -result {3 6}
-
 cleanupTests

@@ -146,14 +146,16 @@ kit's Magic generators: a size table at its top, then each group at coordinates 
 table (RV5). Its header gives the floorplan and these figures, which `make layout` prints (computed
 from the drawn geometry with the kit's typical sheet and via resistances, not from an RC extraction):
 
-- Area 558 x 501 um (`make layout`; signoff's core.area_um2 2.799e5).
+- Area 445 x 501 um (`make layout`; signoff's core.area_um2 2.230e5; 558 x 501 um with the units' bias
+  resistors in rppd, design failures 145).
 - The gm pair on the axis, A B B A units of twelve fingers with a substrate tie on the axis between the
   middle units, a dummy at each end; drains up to TopMetal1
   islands and DA's and DB's TopMetal2 bars; sources (T) down a slab to the tail right under it: ME, then
   MT with MD on its centroid between two dummies, MD's source on its own (Kelvin) line to the VSS port.
   The tail path's wiring (T to the VSS port through ME and MT): 0.605 ohm (budget 1 ohm).
 - The banks: rows of unit columns (DA MIM, switch, DB MIM; GA Ca, switch with Cs beside, GB Ca), the
-  resistors beside each unit as rppd segments in series, every bit on a common centroid (the primary
+  resistors beside each unit (its bias resistors rhigh, 20 um in one segment or two in series; the
+  primary units' gate resistors rppd), every bit on a common centroid (the primary
   bank's two odd bits, BAND and C0, share the two middle slots); a substrate tie beside every switch,
   the ground units' hv switches (24 um of N+ active each) one at each outer end and one between the
   pair, so that each part of the N+ active lies within 20 um of a tie (LU.b). A unit's wiring beyond
@@ -168,11 +170,11 @@ from the drawn geometry with the kit's typical sheet and via resistances, not fr
   against 0.66 mA); the tank's bars and straps and the gate straps within theirs (script header).
 
 Checks (`make drc lvs pex` on this commit's cells): KLayout DRC clean; LVS by netgen clean (2 of 2);
-the merged extraction keeps 496 devices (each bank unit its own, the far segments of the long bias
-resistors joined, design failures 144; a fold of each bit's units is refused by signoff, design
-failures 125). Design failures 99 and 110 to 125 list what the drawing met and what it
-does not meet yet. Extracted wiring capacitance a tank net (C-only, summed; design failures 120 to 124):
-DA 234 fF, DB 268, GA 166, GB 181, about 100 fF of each to VSS.
+the merged extraction keeps 368 devices (each bank unit its own, 151 rhigh and 31 rppd among them,
+design failures 145; a fold of each bit's units is refused by signoff, design failures 125). Design
+failures 99 and 110 to 125 list what the drawing met and what it does not meet yet. Extracted wiring
+capacitance a tank net (C-only, summed; design failures 120 to 124, 145): DA 209 fF, DB 248, GA 139,
+GB 147, 75 to 87 fF of each to VSS.
 
 ![core layout](docs/core_layout.png)
 

@@ -1140,3 +1140,23 @@ from slow_cold to fast_cold and has 1.097; the high range needs 1.105 and has 1.
     at slow_cold, model_freq 0.7042% at slow_cold), SIGNOFF OPEN for both, exit 0; but `make test`
     took 12938 s against 13203, 2% less: under eight runs at once the segments were not what bounds
     the cost. Not fixed: the sign-off does not fit CI's 120 minutes on this machine (chain_cost).
+145. **The units' bias resistors in rppd were most of the simulation's cost and a fifth of the
+    arrays' width.** Each bank unit's 50 kohm bias resistors (a primary unit's two, a ground unit's
+    one, a fine unit's two and its gate resistor) were 96 um of rppd, drawn as three or four
+    segments (300 rppd in the merged netlist, each an r3_cmc device with its own thermal node): a
+    profile of the 8 ns run of hi FF at typ put 14% of the time in r3_cmc's own code, and with every
+    rppd of the merged netlist as a plain resistor (a scratch netlist, not a design) the 60 ns run of
+    `make tune` took 94 s against 161 s. Fix: those resistors are rhigh, 20 um (one segment, or two
+    in series where both ends lie at the column's DB end): 65 kohm at typ, 43 kohm at fast_hot, 95
+    kohm at slow_cold, against the rppd's 49, 44 and 53 kohm (ngspice op on one device at each
+    corner), so the off units' Q, which grows with R, is as before or higher at every corner but
+    fast_hot (4% less); rhigh's area and capacitance are a fifth of the rppd's. The merged netlist
+    has 151 rhigh and 31 rppd (182 r3_cmc against 310) and 368 devices against 496; the segment
+    join of entry 144 had no chain left to join and is taken out. The unit columns narrow (8.4 um a
+    primary unit, 12.6 um a fine unit): the core is 445 x 501 um against 558 x 501, and the tank
+    nets' wiring capacitance falls (DA 209 against 234 fF, DB 248 against 268, GA 139 against 166,
+    GB 147 against 181). The routes' trunks and the unit wiring are unchanged (make layout). Design
+    runs (signoff sim, typ, this machine, with up to eight other simulations): tune_lo's 45 ns run
+    of code 00 took 109 s against 131 s and a 28 ns run 60 s against 76 s; tune_lo at typ reads 00
+    / FF 3.38754 / 3.87608 GHz against 3.35802 / 3.82587 (+0.9%, +1.3%: the wiring's capacitance),
+    fine cover 1.7727 against 1.7564, DM loop gain at the EN op 3.42.
