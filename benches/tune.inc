@@ -3,7 +3,7 @@
 * thermal-level kick), at 2 ps: the fine-cover codes run 28 ns and keep 18 to 28 ns for their
 * frequency; 00, 88 and FF run 45 ns and keep 25 to 45 ns for frequency and spectrum. Start-up takes
 * about 12 ns (startup bench). Each code starts afresh: a code reached from another code while
-* running is not settled for tens of ns (a unit switched off recovers its off-node bias through 50 kohm).
+* running is not settled for tens of ns (a unit switched off recovers its off-node bias through its bias resistor, 65 kohm at typ).
 * Time step (FC8), measured at hi FF, typ (cells of 2026-12-21 01:10, the 45 ns run, 25 to 45 ns):
 *   1 ps 4.365435 GHz (217 s), 1.5 ps 4.365171 (138 s), 2 ps 4.365031 (-0.009%, 133 s), 4 ps 4.355961
 *   (-0.217%, 51 s). Every code runs at 2 ps: one step for all, since the fine cover is a ratio of

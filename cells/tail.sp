@@ -8,8 +8,11 @@
 * noise 3.2 of it), about -116 dBc/Hz by pushing; MT's drain noise 54 pA/rtHz (39 of it 1/f),
 * about -127 dBc/Hz.
 .subckt tail T NB IBIAS EN VDD VSS
-* reference diode: 50 uA at about 0.51 V (typ); L = 1 um for matching and low flicker noise
-XMD IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+* reference diode: 50 uA at about 0.51 V (typ); L = 1 um for matching and low flicker noise. W 4.3 um
+* (4 before): with the units' bias resistors in rhigh the tank's wiring capacitance fell and the swing
+* rose, VDG to 3.339 V at hi FF, slow_cold, 1.26 V (row 3.3); W 4.2 and 4.4 um read 3.25 and 3.17 V
+* there (stress bench, hi FF alone, design failures 146)
+XMD IBIAS IBIAS VSS VSS sg13_lv_nmos w=4.3u l=1u ng=1
 * NB, the bias for the buffer and divider branches: rppd 10 kohm and 2 pF (8 MHz) keep their
 * switching off the reference
 XRN IBIAS NB VSS rppd w=0.5u l=19u b=0
@@ -26,7 +29,7 @@ XCF NG VSS cap_cmim w=30u l=30u m=48 $ 48 units of 30 um, 65 pF
 * In oscillation MT's drain sits at about 0.2 V on average (typ), at the edge of saturation.
 * L = 2 um (W 2200 um) cut its 1/f noise 6 dB in a design run, but at VDS 0.2 V it gave 7% less
 * current, four times the gate leakage (16 mV across RF) and twice the drain capacitance at T.
-* Drain split (RV7): 90 fingers (900 um, the diode's W/L x 225, about 10.6 mA at typ): the restored drain
+* Drain split (RV7): 90 fingers (900 um, the diode's W/L x 209 with MD at 4.3 um; x 225, about 10.6 mA at typ, with MD at 4 um): the restored drain
 * peaks higher over VDD, and with 110 fingers VDG reached 3.515 V at hi FF, slow_cold, 1.26 V (stress
 * bench on the schematic; row 3.3 V) and the bank's off switches 1.730 V (row 1.65). At the EN operating
 * point MT is in triode, so the start-up loop gain hardly moves (design failures 97).

@@ -50,7 +50,7 @@ set S(gm_nf) 24;    set S(gm_w) 10;   set S(gm_l) 0.6;  set S(gm_u) 12; set S(gm
 set S(gm_in) 1.8   ;# drains' via columns from yc + gm_in up, T's from yc - gm_in down (the islands' gap to the T slab)
 # tail (cells/tail.sp): MT fingers, finger width, length, fingers a unit; MD; ME fingers, width, length
 set S(mt_nf) 90;    set S(mt_w) 10;   set S(mt_l) 1;    set S(mt_u) 9
-set S(md_w) 4;      set S(md_l) 1
+set S(md_w) 4.3;    set S(md_l) 1
 set S(me_nf) 32;    set S(me_w) 10;   set S(me_l) 0.13
 set S(mcc_nf) 22;   set S(mcc_w) 10;  set S(mcc_l) 1
 set S(rf_l) 34;     set S(rf_b) 9;    set S(rn_l) 19;   set S(cn_w) 25.5; set S(cn_n) 2
@@ -370,7 +370,7 @@ proc nseg {l parity} {
 proc Y {u} { expr {$::C(flip) ? $::C(y0) + $u : $::C(y0) + $::H - $u} }
 proc yr {u1 u2} { set a [Y $u1]; set b [Y $u2]; list [expr {min($a, $b)}] [expr {max($a, $b)}] }
 set EXTB {}
-# rhigh bodies' nSD (the units' bias resistors and the tail's RF), added with EXTBlock at the end
+# nSD over each rhigh body (the units' bias resistors and the tail's RF), placed with EXTBlock at the end
 set NSD {}
 # a resistor (rppd or rhigh) of length l in n segments from x0 (pitch r_pitch), centred at u = uc; its
 # first end (net a) toward DA (dir -1) or DB (+1); returns {x u} of its a end and of its b end
@@ -382,7 +382,7 @@ proc rchain {name type l n x0 uc dir} {
         set x [expr {$x0 + $k * $::S(r_pitch)}]
         gen ${name}_$k $type [list w 0.5 l $ls] [expr {$x - 0.25}] [expr {$yc - $ls / 2.0 - 0.43}]
         lappend ::EXTB [list [expr {$x - 0.43}] [expr {$yc - $ls / 2.0 - 0.61}] [expr {$x + 0.43}] [expr {$yc + $ls / 2.0 + 0.61}]]
-        # rhigh's body also takes nSD, which the generator leaves out (as the tail's RF)
+        # Magic writes rhigh without nSD (7/0) over its body: the rectangle goes in at the end (as the tail's RF)
         if {$type eq "rhigh"} { lappend ::NSD [list [expr {$x - 0.45}] [expr {$yc - $ls / 2.0}] [expr {$x + 0.45}] [expr {$yc + $ls / 2.0}]] }
         # Metal2 on both ends' Via1 pads (the generator's alone are under M2.d's least area)
         foreach sg {-1 1} { box2 metal2 $x [expr {$yc + $sg * $hp}] 0.36 0.5 }
@@ -1247,8 +1247,9 @@ foreach p $PORTS {
     incr i
 }
 # ---------------------------------------------------------------- EXTBlock
-# Magic writes rppd without EXTBlock (111/0) (design failures 31): the rectangles go into a small GDS,
-# read back with 'gds readonly true' and placed in the top cell
+# Magic writes rppd and rhigh without EXTBlock (111/0) (design failures 31), rhigh also without nSD
+# (7/0): the rectangles go into a small GDS a layer, read back with 'gds readonly true' and placed in
+# the top cell
 proc gds_rec {f type data} { puts -nonewline $f [binary format SS [expr {4 + [string length $data]}] $type]$data }
 proc gds_rects {file name layer rects} {
     if {[string length $name] % 2} { append name "\0" }

@@ -21,7 +21,7 @@
 // Code changes. A CODE written takes effect BHC_T_SETTLE_NS after it is written (at the first rising
 // edge after that), the settling that the transistors show when units switch while running (design
 // failures, entry 9: a unit switched off leaves its switch nodes at 0 V, which return to their bias
-// through 50 kohm, and a slower tail follows); the figure (170 ns, shared with the logic) and its run are stated at
+// through the unit's bias resistors (50 kohm then, 65 kohm rhigh at typ now), and a slower tail follows); the figure (170 ns, shared with the logic) and its run are stated at
 // BHC_T_SETTLE_NS below. The first valid code
 // ever written takes effect at once (the transistors start settled from the EN-low operating point,
 // as every bench does). Start-up (about 9 ns to 90% of the amplitude, the startup bench) is not

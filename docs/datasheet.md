@@ -194,7 +194,7 @@ Running, for comparison: 20.18 mA at hi 0x88 and 20.27 mA at lo 0x88, typ, 1.20 
   runs' code.
 - Code-change settling: a code changed while running is not settled for some tens of ns. A unit
   switched off leaves its switch nodes at 0 V; the swing then forward-biases the switch junction and
-  the nodes return to VDD/2 through 50 kohm (design failures, entry 9: 22 ns after a switch to hi FF the
+  the nodes return to VDD/2 through the units' bias resistors (65 kohm of rhigh at typ; design failures, entry 9, with 50 kohm: 22 ns after a switch to hi FF the
   carrier read 4.452 GHz where a fresh start settles at 4.380 GHz). Measured at typ (hi 00 to FF
   written while running; `scripts/model_settle.tcl`, design failures 84): within 1 % from 66 ns and
   within 0.5 % from 161 ns after the write. The model takes a code 170 ns after its write, and the
