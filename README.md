@@ -4,7 +4,7 @@ bhandclip is a transformer-coupled LC digitally controlled oscillator (DCO) on I
 local-oscillator path of a cellular base-station receiver. It is specified for 3.50 to 4.20 GHz in two
 ranges (BAND), each tuned by four coarse and four fine capacitor bits (CODE = {C3..C0, F3..F0}), and
 gives quadrature LO outputs at half the carrier from a CML divide-by-two; on the present drawing the
-top of each range falls short (lo FF 3.776 GHz, hi FF 4.009 GHz at slow_cold: Results). Its headline
+top of each range falls short (lo FF 3.833 GHz, hi FF 4.077 GHz at slow_cold: Results). Its headline
 figure is -116 dBc/Hz at 1 MHz from a 4 GHz carrier at the worst corner, after extraction
 (specification). The technique is a class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled
 through two 1:2 step-up transformers clips the drain waveform, and the tank's common-mode peak near
@@ -19,8 +19,10 @@ and both banks) is drawn once as an RF layout: DRC and LVS clean, a capacitance-
 every row of `signoff/bhandclip.toml` simulates (merged, with the layout's ladder of routes), and an
 extraction with wire resistance on which `signoff/core.toml` judges the core's own rows (tail path,
 each bit's Q, the layout's addition to the CM capacitance). The tank is not yet re-centred on this
-drawing: its extraction runs about 4 to 9% below the schematic, so range rows that the schematic meets
-stand open on it (Results). Three re-centring attempts on this drawing (design failures 139 to 141:
+drawing: its extraction runs below the schematic, so range rows that the schematic meets stand open
+on it (Results). The units' bias resistors are rhigh since design failures 145 (a fifth of a
+transient's cost and 20 to 34 fF of each tank net's wiring capacitance gone; the low range's top now
+met but at slow process). Three re-centring attempts on the previous drawing (design failures 139 to 141:
 larger coarse units, a smaller Lp, a wider gm pair or tail) met all four range limits only with the
 start-up loop gain at 2.5 to 2.95 against the plan's 3; the gate nets' wiring capacitance, which the
 1:2 transformers bring to the drains about four times over, is the next step. The real-number model (`model/bhandclip_dco.sv`), the control logic
@@ -59,80 +61,80 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 
 Every row of `signoff/bhandclip.toml` simulates the core drawn once (this step's layout) through its
 merged C-only extraction, with the layout's ladder of routes. "The CI run" is a clean-clone `.ci/run`
-of 8bb793b, 2026-12-22 05:53 to 07:45 UTC, with other design runs of this step beside it part of the
-time: SIGNOFF FAIL (the four range tops and model_freq at slow_cold, then in pending as they are now, and the two CM-root rows that pending still listed though they were met; pending is now exact) for the DCO, SIGNOFF OPEN for the core. The commits after 8bb793b change the core's
-configuration (its bit-Q bench out of CI, the ground-Q row in), the documents and tools outside the
-benches, and four substrate ties in the drawing beside the ground units' hv switches (LU.b, design
-failures 142), which move the C-only extraction by 0.3 fF on the switches' nodes and on VSSC and by
-under 0.01 fF on DA and DB; the drawing is otherwise the same. "Schematic" is the design
-runs on the cells' schematics (design failures 92 to 97; `signoff sim ... --schematic`, tail at 90
-fingers where it says so). "Worst" is the worst corner.
+of 7109333, 2026-12-25 01:30 to 02:41 UTC, on a machine of 8 cores (AMD EPYC of family 25) with no
+other run beside it: SIGNOFF OPEN for the DCO and for the core, every failure on the pending list
+(the four range tops and model_freq at slow_cold; the core's tail path, CM capacitance a drain and
+ground Q), exit 0, `make test` 4232 s. The commits after 7109333 change documents only. "Schematic"
+is the design runs on the cells' schematics of the drain split (design failures 92 to 97;
+`signoff sim ... --schematic`, tail at 90 fingers where it says so), before the bias resistors went
+to rhigh. "Worst" is the worst corner.
 
 | row (specification) | limit | extraction: worst (at) | extraction: typ | schematic | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -124.71 (fast_hot); hi FF: -122.76 (fast_hot) | -125.53 / -123.01 | not run | met: 6.8 dB in hand at the worst |
-| low range reaches down (lo 00) | <= 3.50 GHz | 3.443 GHz (fast_cold) | 3.358 GHz | 3.4735 (fast_hot) | met (1.6%) |
-| low range reaches up (lo FF) | >= 3.85 GHz | 3.776 GHz (slow_cold, 1.26 V); 3.780 at 1.14 V | 3.826 GHz | 3.964 (slow_cold, 1.26 V) | missed by 1.9% (pending: re-centring) |
-| high range reaches down (hi 00) | <= 3.80 GHz | 3.593 GHz (fast_cold) | 3.517 GHz | 3.669 (fast_hot) | met (5.4%) |
-| high range reaches up (hi FF) | >= 4.20 GHz | 4.009 GHz (slow_cold); 4.013 at 1.26 V | 4.043 GHz | 4.325 (slow_cold, 1.26 V) | missed by 4.5% (pending: re-centring) |
-| fine span over the coarse steps, lo / hi | >= 1 | 1.707 (slow_cold, 1.26 V) / 1.810 (slow_cold, 1.26 V) | 1.756 / 1.860 | 1.43 to 1.71 | met |
-| no other tone within 20 dB, lo / hi | <= -20 dBc | -58.25 (fast_cold) / -58.25 (slow_hot) | -60.11 / -59.10 | -58 to -64 | met |
-| carrier at the main resonance (AC), lo / hi | <= 10 % | 6.07 / 6.93 % (fast_cold) | 4.16 / 4.64 % | at most 8.3 | met |
-| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 8.63 ns (slow_cold); 8.47 (fast_hot) | | | met |
-| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 2.534 / 3.225 / 2.624 V (slow_cold) | 2.311 / 2.878 / 2.426 | 2.468 / 3.166 / 2.556 (slow_cold) | met, 75 mV in hand on VDG |
-| power, hi FF, typ | <= 30 mW | | 23.61 mW | | met |
-| model against transistors (end and mid codes) | <= 0.5 % | 0.705 % (slow_cold); slow_hot 0.311, fast_cold 0.147, fast_hot 0.145 | 0.213 % | | missed at slow_cold (pending, model_freq) |
-| the model's fine cover over all 15 steps | >= 1 | 1.748 (slow_hot) | 1.800 | | met |
-| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi FF -122.76 (fast_hot); hi 00 -124.71 | | | met |
+| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -124.03 (fast_hot); hi FF: -122.15 (fast_hot) | -125.08 / -122.55 | not run | met: 6.2 dB in hand at the worst |
+| low range reaches down (lo 00) | <= 3.50 GHz | 3.481 GHz (fast_cold) | 3.393 GHz | 3.4735 (fast_hot) | met (0.5%) |
+| low range reaches up (lo FF) | >= 3.85 GHz | 3.833 GHz (slow_cold, 1.26 V); 3.838 at 1.14 V, 3.844 at slow_hot | 3.886 GHz | 3.964 (slow_cold, 1.26 V) | missed by 0.4% at slow process (pending: re-centring) |
+| high range reaches down (hi 00) | <= 3.80 GHz | 3.638 GHz (fast_cold) | 3.558 GHz | 3.669 (fast_hot) | met (4.3%) |
+| high range reaches up (hi FF) | >= 4.20 GHz | 4.077 GHz (slow_cold); 4.082 at 1.26 V | 4.115 GHz | 4.325 (slow_cold, 1.26 V) | missed by 2.9% (pending: re-centring) |
+| fine span over the coarse steps, lo / hi | >= 1 | 1.725 (slow_cold) / 1.825 (slow_cold) | 1.771 / 1.877 | 1.43 to 1.71 | met |
+| no other tone within 20 dB, lo / hi | <= -20 dBc | -58.26 (fast_cold) / -58.56 (typ) | -58.71 / -58.56 | -58 to -64 | met |
+| carrier at the main resonance (AC), lo / hi | <= 10 % | 6.25 / 7.14 % (fast_cold) | 4.39 / 4.88 % | at most 8.3 | met |
+| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.18 ns (slow_cold); 8.72 (fast_hot) | | | met |
+| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 2.498 / 3.206 / 2.573 V (slow_cold) | 2.275 / 2.860 / 2.371 | 2.468 / 3.166 / 2.556 (slow_cold) | met, 94 mV in hand on VDG (design failures 146) |
+| power, hi FF, typ | <= 30 mW | | 22.12 mW | | met |
+| model against transistors (end and mid codes) | <= 0.5 % | 0.851 % (slow_cold); slow_hot 0.387, fast_cold 0.169, fast_hot 0.149 | 0.277 % | | missed at slow_cold (pending, model_freq) |
+| the model's fine cover over all 15 steps | >= 1 | 1.775 (slow_hot) | 1.829 | | met |
+| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi FF -122.15 (fast_hot); hi 00 -124.03 | | | met |
 | stretch: FoM spread, typ | <= 2 dB | | not measured (the bench 'fom' is not in CI; not run on this drawing) | | open (fom_spread) |
 
 The class-F2 drain split on the drawn core (the CI run): the lowest CM peak over twice the carrier
-reads 0.904 to 1.063 (low range) and 0.895 to 1.076 (high range) over the five corners and the end and
-mid codes, inside the plan's 0.85 to 1.15; the CM loop gain 0.049 to 0.072. The drain's second
-harmonic (h2_dbc, h2_phase_deg: the code whose phase is furthest from 0 of 00, 88 and FF) reads -11.3
-to -15.0 dBc at 86 to 166 degrees to the fundamental; at FF, where the root sits near 2 f0, the
+reads 0.903 to 1.067 (low range) and 0.894 to 1.080 (high range) over the five corners and the end and
+mid codes, inside the plan's 0.85 to 1.15; the CM loop gain 0.053 to 0.084. The drain's second
+harmonic (h2_dbc, h2_phase_deg: the code whose phase is furthest from 0 of 00, 88 and FF) reads -11.4
+to -14.7 dBc at 93 to 172 degrees to the fundamental; at FF, where the root sits near 2 f0, the
 schematic's design runs read 24 to 42 degrees (design failures 96), at 00, where the root sits above 2
 f0, 100 to 176 degrees: the clip is flattened at the upper codes of each range and not yet at the
 lower ones. The rows judge the root's place; the phase is a printed figure.
 
-Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz (the CI run; the extracted core's names: xm1 is
-the tail device MT, xm30 and xm40 the gm devices): MT -126.24 dBc/Hz at typ (white near f0 -130.41,
-true 1/f -128.20), -126.10 at fast_cold, -128.95 at slow_hot; the gm devices -131.16 / -131.29 at typ.
-MT misses the plan's -130 a term at every corner (pending, mt_noise), the total meets the row with 6.8
+Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz (the CI run; the extracted core's names: xm0 is
+the tail device MT, xm23 and xm28 the gm devices): MT -125.66 dBc/Hz at typ (white near f0 -129.78,
+true 1/f -127.62), -125.40 at fast_cold, -127.57 at slow_hot; the gm devices -130.59 / -130.77 at typ.
+MT misses the plan's -130 a term at every corner (pending, mt_noise), the total meets the row with 6.2
 dB in hand.
 
 The design figures of the plan (the project's own rows; the CI run, extraction):
 
 | figure | budget | extraction | status |
 |---|---|---|---|
-| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | 3.30 / 3.98 (least at slow_hot, 1.96 / 2.36, a corner the plan does not budget) | met |
-| the same under mismatch, typ, 30 samples | >= 3 | 3.452 to 3.531 / 3.987 to 4.096 | met |
-| fine cover under mismatch, typ, 30 samples, AC resonances | >= 1 | 1.884 to 1.895 / 1.988 to 1.999 | met |
-| start-up under mismatch, slow_cold, 30 samples | <= 50 ns | 8.02 to 8.98 ns | met |
-| CM peak over 2 f0 (DR6, RV7), lo / hi | 0.85 to 1.15 | 0.904 to 1.063 / 0.895 to 1.076 | met |
-| CM loop gain (DR6), lo / hi | < 1 | 0.063 / 0.072 at most | met |
-| second DM mode over f0, lo / hi | >= 2.5 | 2.776 / 2.762 at least | met |
-| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.054 % (slow_cold), 0.017 % (fast_hot) | met |
-| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.543 / 1.574 V (slow_cold) | met |
-| lv junction forward bias, 1.26 V | <= 0.3 V | 0.117 V (slow_cold) | met |
+| DM loop gain at the EN operating point (DR1), lo / hi, slow_cold | >= 3 | 3.24 / 3.97 (least at slow_hot, 1.89 / 2.37, a corner the plan does not budget) | met |
+| the same under mismatch, typ, 30 samples | >= 3 | 3.355 to 3.462 / 3.902 to 4.080 | met |
+| fine cover under mismatch, typ, 30 samples, AC resonances | >= 1 | 1.924 to 1.936 / 2.028 to 2.041 | met |
+| start-up under mismatch, slow_cold, 30 samples | <= 50 ns | 8.54 to 9.50 ns | met |
+| CM peak over 2 f0 (DR6, RV7), lo / hi | 0.85 to 1.15 | 0.903 to 1.067 / 0.894 to 1.080 | met |
+| CM loop gain (DR6), lo / hi | < 1 | 0.067 / 0.084 at most | met |
+| second DM mode over f0, lo / hi | >= 2.5 | 2.779 / 2.766 at least | met |
+| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.026 % (slow_cold), 0.014 % (fast_hot) | met |
+| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.545 / 1.588 V (slow_cold) | met |
+| lv junction forward bias, 1.26 V | <= 0.3 V | 0.110 V (slow_cold) | met |
 | the drain split's hv ground switches, 1.26 V (TR1; printed) | process specification 2.4 | terminal pair 1.943 V, junction 0.088 V forward at most | within the hv NMOS's ratings |
 | control logic: bench failures, setup and hold slack, DRC (rows ctrl_*) | 0, >= 0, >= 0, 0 | 0 (with the model, one settling figure); 12.294 ns; 0.1239 ns; 0 (the routed netlist's bench 0) | met |
 
 The core alone (`signoff/core.toml`, the extraction with wire resistance; the CI run): the tail path's
-current 1.97% under the schematic's at typ (1.59 to 2.16% over three corners; row 1%: open), the
-layout's addition to the CM capacitance 13.4 to 14.9% a drain (row 5%: open) and 4.1 to 4.6% a gate
-(met); the drains' ground capacitance's Q at 2 f0 0.591 of the schematic's at typ (a design run; row
-gnd_q, proposed 0.85: open); each bit's Q not judged in CI (its bench runs past the time-out; pending,
+current 1.66% under the schematic's at typ (1.23 to 1.91% over three corners; row 1%: open), the
+layout's addition to the CM capacitance 15.7 to 17.4% a drain (row 5%: open; 13.4 to 14.9% with the
+rppd bias resistors, whose capacitance sat in both figures, design failures 145) and 3.4 to 4.4% a
+gate (met); the drains' ground capacitance's Q at 2 f0 0.610 to 0.697 of the schematic's (row gnd_q,
+proposed 0.85: open); each bit's Q not judged in CI (its bench runs past the time-out; pending,
 bit_q).
 
-Costs (DR10, PR4), from the CI run (8 cores, with this step's other design runs beside it part of the
-time): a phase-noise chain 1886 to 2811 core-seconds; the model bench about 700 core-seconds a corner;
-the core's sign-off 31 minutes beside the DCO's (its bit-Q bench's 30-minute time-outs most of it; that bench is out of CI since); the DCO's rows (its check spec) 6664 s; the whole `.ci/run` 111.9 minutes, 856 core-minutes of user time. PR4's 60 minutes is not
-met (pending, chain_cost). On a machine that runs these simulations at about half that speed, the
-clean-clone `.ci/run` of 7e6856f took 13203 s for `make test`, past CI's 120 minutes (design failures 143). With the
-far segments of the long bias resistors joined in the merged netlist (design failures 144), the
-clean-clone run of 9aa0532 on the same machine took 12938 s: the sign-off does not fit CI's time on
-such a machine.
+Costs (DR10, PR4), from the CI run (8 cores, nothing else running): a phase-noise chain 1242 to 1581
+core-seconds; the DCO's rows (its check spec) 4213 s, the core's 534 s beside them; `make test` 4232 s,
+the whole `.ci/run` 71 minutes. PR4's 60 minutes is not met (pending, chain_cost). The units' bias
+resistors in rhigh (design failures 145: 182 r3_cmc devices in the merged netlist against 310) took
+about a fifth off each transient; the clean-clone run of a3b6660 (rhigh, the diode at 4 um) on the same
+machine took 73 minutes. On a machine that runs these simulations at about half the speed, the
+clean-clone run of 9aa0532 (the rppd drawing) took 12938 s for `make test` (design failures 143, 144):
+with a fifth off, the sign-off would still run past CI's 120 minutes on such a machine.
 
 ## Layout (drawn core)
 
@@ -494,7 +496,7 @@ any file that the fit wrote. With no define the corner is typ. Give `-I model`.
 
 The committed constants are the previous drawing's fit (Lp 0.35 nH against the tank's 0.3028 nH) and
 put the top codes several percent above this drawing's transistors: the model's equation with
-model/params_typ.svh gives hi FF 4.24 GHz, where the transistors reach 4.043 GHz at typ (Results;
+model/params_typ.svh gives hi FF 4.24 GHz, where the transistors reach 4.115 GHz at typ (Results;
 its model_freq is the fit that the bench 'model' makes afresh at each corner). Run `make model
 CORNER=...` before using the model.
 

@@ -229,29 +229,27 @@ gbias, buffer and divider are not drawn.
 
 ## Limitations (from the pending list, signoff/pending)
 
-Figures of the present drawing, from the clean-clone `.ci/run` of 8bb793b (README, Results) unless a
-bullet names another run; the drawing has since gained four substrate ties beside the ground units'
-switches (LU.b), which move its C-only extraction by at most 0.3 fF (README, Results).
+Figures of the present drawing (the units' bias resistors in rhigh, the reference diode 4.3 um wide),
+from the clean-clone `.ci/run` of 7109333 (README, Results) unless a bullet names another run.
 
-- Neither range reaches its top: lo FF 3.776 GHz against 3.85 GHz, hi FF 4.009 GHz against 4.20 GHz,
-  both at slow_cold (f_lo_top, f_hi_top and their 1.26 V rows; lo FF is met at fast_cold and
-  fast_hot). The extraction runs 4 to 9% below the schematic, which meets both; three re-centring
-  attempts met the range tops only with the start-up loop gain under the plan's 3.
-- The real-number model reads up to 0.705% off the transistors at slow_cold against 0.5% (model_freq;
+- Neither range reaches its top: lo FF 3.833 GHz against 3.85 GHz, hi FF 4.077 GHz against 4.20 GHz,
+  both at slow_cold (f_lo_top, f_hi_top and their 1.26 V rows; lo FF is met at typ, fast_cold and
+  fast_hot). The extraction runs below the schematic, which meets both; three re-centring attempts
+  on the previous drawing met the range tops only with the start-up loop gain under the plan's 3.
+- The real-number model reads up to 0.851% off the transistors at slow_cold against 0.5% (model_freq;
   met at the other corners), as fitted afresh at each corner by the bench 'model'. The committed
   constants are the previous drawing's fit and put the top codes several percent above this drawing's
-  transistors (hi FF 4.24 GHz by the model's equation with params_typ.svh, against 4.043 GHz at typ):
+  transistors (hi FF 4.24 GHz by the model's equation with params_typ.svh, against 4.115 GHz at typ):
   run `make model CORNER=...` before using the model.
-- The core's rows with wire resistance: the tail current 1.59 to 2.16% under the schematic's against
-  1% (tail_path), the layout's addition to a drain's CM capacitance 13.4 to 14.9% against 5%
-  (cm_drain), the drains' ground Q at 2 f0 0.591 of the schematic's at typ against the proposed 0.85
-  (gnd_q; a design run, `signoff sim signoff/core.toml core_gndq --corner typ`); each bit's Q is not
-  judged in CI (bit_q).
+- The core's rows with wire resistance: the tail current 1.23 to 1.91% under the schematic's against
+  1% (tail_path), the layout's addition to a drain's CM capacitance 15.7 to 17.4% against 5%
+  (cm_drain), the drains' ground Q at 2 f0 0.610 to 0.697 of the schematic's against the proposed
+  0.85 (gnd_q); each bit's Q is not judged in CI (bit_q).
 - The DB trunk reads 22.2 pH against the plan's 10 pH (core_routes); a unit's wiring is 21% of its
   switch's Ron against 10% (core_units); both are `make layout`'s count.
-- The tail device's own noise term misses the plan's -130 dBc/Hz a term at every corner (-126.10 to
-  -128.95 at 1 MHz, hi FF; mt_noise); the total meets its row with 6.8 dB in hand.
-- A phase-noise chain costs 1886 to 2811 core-seconds against the plan's 600 (chain_cost); the FoM
+- The tail device's own noise term misses the plan's -130 dBc/Hz a term at every corner (-125.40 to
+  -127.57 at 1 MHz, hi FF; mt_noise); the total meets its row with 6.2 dB in hand.
+- A phase-noise chain costs 1242 to 1581 core-seconds against the plan's 600 (chain_cost); the FoM
   spread is not measured on this drawing (fom_spread).
 - The control logic's en_lo (buffer and divider enable after the core) has no pin on the top, whose pin
   list has one EN (dco_ctrl).

@@ -1160,3 +1160,28 @@ from slow_cold to fast_cold and has 1.097; the high range needs 1.105 and has 1.
     of code 00 took 109 s against 131 s and a 28 ns run 60 s against 76 s; tune_lo at typ reads 00
     / FF 3.38754 / 3.87608 GHz against 3.35802 / 3.82587 (+0.9%, +1.3%: the wiring's capacitance),
     fine cover 1.7727 against 1.7564, DM loop gain at the EN op 3.42.
+    Code-change settling (scripts/model_settle.tcl at typ, hi 00 to FF, on the schematic): within
+    0.5% from 6.0 ns after the write against 6.1 with the rppd, within 0.2% from 394 against 413 ns.
+    The core's rows on its RC extraction (the clean-clone `.ci/run` of a3b6660): tail_path as
+    before (1.59 to 2.16%), gnd_q 0.610 to 0.697 against 0.573 to 0.606, cm_drain 15.7 to 17.3%
+    against 13.4 to 14.9%: the layout's and the schematic's CM capacitance a drain both fall (at typ,
+    units on, 1.604 to 1.559 pF extracted and 1.464 to 1.407 pF schematic, `signoff sim
+    signoff/core.toml core_cm` on both drawings), the schematic's more, so the ratio rises; cm_gate
+    3.3 to 4.5%, met. That run took 73 minutes on this machine (8 cores, AMD EPYC of family 25), the
+    DCO's rows 4356 s, a phase-noise chain 1423 to 1706 core-seconds (eight of the ten read), and it
+    failed one locked row (entry 146).
+146. **With the rhigh bias resistors the gm devices' VDG went over 3.3 V.** The clean-clone `.ci/run`
+    of a3b6660 read vdg_pk 3.3388 V at slow_cold, 1.26 V (hi FF), against 3.225 V on the rppd
+    drawing: the tank's wiring capacitance fell and the swing rose (at that point the gate swings
+    from -0.89 to 3.12 V and the drain from 0.54 to 2.44 V). Every other row that was met stayed met.
+    Fix: the reference diode MD 4.3 um wide instead of 4, which lowers MT's current by the mirror
+    ratio (x 209 against x 225). The stress deck at hi FF alone (slow_cold, 1.26 V; max of v(DA) -
+    v(GA) over the 60 ns run, the node voltages, which read 27 mV under the bench's device-level
+    figure at 4 um): 3.312 V at 4 um, 3.224 at 4.2 and 3.141 at 4.4; lo FF 2.968, 2.882, 2.800.
+    The clean-clone `.ci/run` of 7109333 (this diode, the same machine, nothing else running): vdg_pk
+    3.2064 V at slow_cold, 1.26 V (2.5072 to 2.9188 at the other corners), exit 0, SIGNOFF OPEN for
+    both configurations, every failure on the pending list; `make test` 4232 s. The lower current
+    moved hi FF's phase noise by up to 0.7 dB either way against the run of a3b6660 (the diode at 4
+    um): typ -122.55 dBc/Hz against -122.81, slow_cold -123.13 against -123.82, fast_hot, the worst,
+    -122.15 against -121.71; and it cost 0.04 of DM loop gain (lo at slow_cold 3.24 against
+    3.28), and took the tail path's row from 1.59 to 2.16% to 1.23 to 1.91% (still open).

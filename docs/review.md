@@ -109,7 +109,7 @@ cost).
 | RV1 | the tail's current on narrow tracks: drop and electromigration | the tail right under the gm pair on slabs of Metal3 to TopMetal1 with via arrays (layout/core.tcl); `make layout` prints the tail path's wiring; row tail_path of signoff/core.toml (bench layout/core_tail.sp: the tail current at T held at its oscillation mean, extracted with wire resistance against the schematic, within 1%); scripts/rsolve.tcl solves an extracted net's resistance | the drawing's own count 0.61 ohm (budget 1 ohm); tail_path 1.59 to 2.16% over three corners against 1% (the CI run: open) |
 | RV2 | the bank switches far from their capacitors | each unit a column (DA MIM, switch, DB MIM; GA Ca, switch, GB Ca) with its resistors beside it; row bit_q of signoff/core.toml (layout/core_bitq.sp: each bit's on-state Q at 4 GHz, extracted over schematic, >= 0.85) | bit_q not judged in CI: its bench ran past the time-out at every corner in the CI run (open, bit_q; 0.525 at typ on the drawing's first pass); a unit's wiring beyond its switch's contacts and Via1 is 2.20 ohm a primary unit, 16.5 a fine unit, 21% of Ron against 10% (the drawing's count: open, core_units) |
 | RV3 | the route figures leave out the vias | cells/core_routes.sp as a ladder (TR2): a trunk a tank net with every via layer counted, and the drains' ground return VSSC | DA 1.0 pH / 0.004 ohm, GA and GB 7.5 pH / 0.033 ohm met; DB 22.2 pH / 0.043 ohm open (core_routes); the gm drains' own stacks are not in the ladder (the core has no pins of their own) |
-| RV4 | the mirror and the fine bank unmatched | MD on MT's centroid between two dummies with a Kelvin VSS line; every bank bit on a common centroid (layout/core.tcl) | drawn; MD is 4 um wide, not MT's 10 um finger (the mirror ratio would change: open, core_mirror) |
+| RV4 | the mirror and the fine bank unmatched | MD on MT's centroid between two dummies with a Kelvin VSS line; every bank bit on a common centroid (layout/core.tcl) | drawn; MD is 4.3 um wide (design failures 146), not MT's 10 um finger (the mirror ratio would change: open, core_mirror) |
 | RV5 | the layout script is a general place-and-route engine | layout/core.tcl rewritten: a size table, each group at coordinates that follow from it, straps drawn explicitly; no channel router, spine engine, placement search or GDS writer of its own | drawn once, DRC and LVS clean; 1,277 lines against the plan's about 400 (open, core_script) |
 | RV6 | the model's miss is the layout's bit-to-bit coupling | each unit's inner nodes its own and a few um long (RV2); the model's pair terms and the large-signal factor | the drawing: done; the model is refitted in the plan's fifth issue (later; model_freq open) |
 | RV7 | class-F2 not realised | the drain split in bank_pri (a fixed MIM a drain on the return VSSC, two BAND-switched hv ground units a drain), Lp 0.3028 nH, the CM damping 98 ohm of rppd (gbias); `tune_*` print h2_dbc and h2_phase_deg; rows cm_peak_lo/hi, cm_loopgain_lo/hi; cm_drain and cm_gate now the layout's addition to the schematic's CM capacitance (<= 5%) | on the schematic (design failures 92 to 97) every corner's cm_peak_ratio inside 0.85 to 1.15 and the drain's second harmonic at 24 to 42 degrees at FF; on the drawn core (the CI run): cm_peak_ratio 0.904 to 1.063 (lo) and 0.895 to 1.076 (hi) at every corner, CM loop gain at most 0.072, the drain's H2 at 86 to 166 degrees at the code furthest from 0 (the lower codes, whose root sits above 2 f0): met; cm_drain 13.4 to 14.9% against 5% (open), cm_gate 4.1 to 4.6% (met) |
@@ -120,7 +120,7 @@ cost).
 | RV12 | tests that cannot fail | tests/model/badinput_tb.sv reads each case after the settling, with bad codes whose x or z bits read either way differ from the held code; tests/rtl/dco_ctrl_tb.sv runs the logic at its default parameters and checks that a code is not on the pins one edge after its write | covered for the bad-input test and the logic bench: in copies, the logic with its pins loaded on the write's own edge read 16 failures, and with ON_CYC 2 as its default 6; code skew and pin cone are ctrl_flow's figures; the jitter test is later |
 | RV13 | en_lo drives no pin | | later (dco_ctrl in pending) |
 | RV14 | the README is a design notebook | | later; this step updates its state, results and layout |
-| RV15 | CI cannot survive a smaller machine | `make test` runs the core's sign-off beside the DCO's | open (chain_cost); a fold of each bit's units into one instance in the merged netlist (546 to 255 devices, `make tune` hi FF typ 437 against 697 s) is refused by signoff as no extraction of the cell, and was taken back out; the clean-clone `.ci/run` of 7e6856f ran past CI's 120 minutes on a machine at about half the speed (`make test` 13203 s, design failures 143); the far segments of the long bias resistors joined in the merged netlist (design failures 144, figures within 0.03%), and the clean-clone run of 9aa0532 on the same machine still took 12938 s |
+| RV15 | CI cannot survive a smaller machine | `make test` runs the core's sign-off beside the DCO's | open (chain_cost); a fold of each bit's units into one instance in the merged netlist (546 to 255 devices, `make tune` hi FF typ 437 against 697 s) is refused by signoff as no extraction of the cell, and was taken back out; the clean-clone `.ci/run` of 7e6856f ran past CI's 120 minutes on a machine at about half the speed (`make test` 13203 s, design failures 143); the far segments of the long bias resistors joined in the merged netlist (design failures 144, figures within 0.03%), and the clean-clone run of 9aa0532 on the same machine still took 12938 s; the units' bias resistors in rhigh (design failures 145: 300 rppd segments to 151 rhigh, 182 r3_cmc devices against 310, a fifth off each transient, the diode widened for VDG, 146): the clean-clone run of 7109333 took `make test` 4232 s on a machine of family 25 (8 cores, nothing else running); on the half-speed machine the sign-off would still run past 120 minutes |
 | TR1 | the drain split's stress budgeted on the gm pair alone | the hv ground switches (240 / 0.6 um a unit, off node at VDD); stress prints hv_sw_pk_v, hv_sw_vgd_pk_v, hv_sw_jfwd_v and tells them apart from the gm devices by drain and source in either order (scripts/peaks.tcl, tcltest peaks.test); MT 90 fingers for the amplitude | the CI run: VDG 3.225 V, sw_pk 1.543 V, lv_jfwd 0.117 V, the hv switches' terminal pair 1.943 V at slow_cold (the worst), every corner met |
 | TR2 | one lump of routes would stop the netlist's oscillator | the ladder (RV3) | covered |
 | TR3 | the CM root judged on an ideal ground | the return VSSC's L and R in the ladder (6.7 pH, 0.199 ohm); layout/core_gndq.sp prints the ground capacitance's Q at 2 f0 (no row: the plan has no figure) | printed (gnd_q in pending) |
