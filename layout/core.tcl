@@ -1008,7 +1008,7 @@ proc su {name b x lines} {
     set x0 [expr {$x + $cws + 1.6}]
     set na [nseg $S(bs_rx_l) 1]; set nb [nseg $S(bs_rx_l) 0]; set ng [nseg $S(bs_rg_l) 0]
     # RA's NA end over Ca's small plate at the column's DA end, where the 96 um rppd had it
-    lassign [rchain ${name}_ra rhigh $S(bs_rx_l) $na $x0 [expr {1.9 + $S(bs_rx_l) / $na / 2.0}] -1] ea eb
+    lassign [rchain ${name}_ra rhigh $S(bs_rx_l) $na $x0 [expr {1.9 + $S(bs_rx_l) / double($na) / 2.0}] -1] ea eb
     toplate $ea [expr {$ux + $cas / 2.0 - 0.6}]; toline $eb [dict get $lines bn_$b]
     set x1 [expr {$x0 + $na * $S(r_pitch)}]
     lassign [rchain ${name}_rb rhigh $S(bs_rx_l) $nb $x1 [expr {$H / 2.0}] 1] ea eb
