@@ -5,7 +5,9 @@
 * (first cut's cells, slow_cold: 11.1 ns against 6.8 at hi FF in the startup bench, and 9.7 to 10.3 ns
 * against 5.3 to 5.8 in two samples of an earlier version of this bench that ran both). Post script benches/mc_startup_post.tcl:
 * t90_ns from EN to the first cycle at 90% of the amplitude of the last 20 cycles (35 to 40 ns; the
-* startup bench, 262 ns, finds 90% at about 11 ns at slow_cold).
+* startup bench, 262 ns, finds 90% at about 11 ns at slow_cold); lo_div, the carrier over the I output's
+* frequency over 25 to 40 ns (2 where the divider divides), and ck_pp_v, the buffer's clock, least
+* peak-to-peak of a carrier cycle over the same window (the divider's margin under mismatch).
 * Runs: 1 transient of 40 ns, one ngspice thread.
 .param band=0 code=0
 .include benches/dut.sp
@@ -22,9 +24,10 @@ option numdgt=10
 alterparam band=0
 alterparam code=0
 reset
-save v(xdut.da) v(xdut.db)
+save v(xdut.da) v(xdut.db) v(loip) v(loin) v(xdut.ckp) v(xdut.ckn)
 tran 4p 40n
-linearize v(xdut.da) v(xdut.db)
+linearize v(xdut.da) v(xdut.db) v(loip) v(loin) v(xdut.ckp) v(xdut.ckn)
 wrdata su_lo_0 v(xdut.da) v(xdut.db)
+wrdata lo_lo_0 v(loip) v(loin) v(xdut.ckp) v(xdut.ckn)
 .endc
 .end

@@ -9,6 +9,8 @@
 *   (-0.217%, 51 s). Every code runs at 2 ps: one step for all, since the fine cover is a ratio of
 *   differences of about 40 MHz between codes, which a 0.2% (9 MHz) error at some codes and not at
 *   others spoils: with 00 at 2 ps and 0F, 10 at 4 ps, hi typ read fine_cover_c0 2.016, all at 2 ps 1.759.
+* At 00 and FF the same runs give the divider's figures: the LO outputs and the buffer's clock over
+* 25 to 45 ns (file lo_C).
 * At 00, 88 and FF, after the transients: AC at the EN operating point of that code with a current
 * into DA (DM and CM impedance), and the DM and CM loop gains by Middlebrook's double injection at the
 * loop probes, and the secondaries' own resonance with the primaries opened and the drains at AC ground.
@@ -29,14 +31,17 @@ foreach c 0 15 16 112 127 128 136 224 239 240 255
   alterparam code=$c
   alterparam en_ac=0
   reset
-  save v(xdut.da) v(xdut.db)
+  save v(xdut.da) v(xdut.db) v(loip) v(loin) v(xdut.ckp) v(xdut.ckn)
   if $c = 0 or $c = 136 or $c = 255
     tran 2p 45n 25n
   else
     tran 2p 28n 18n
   end
-  linearize v(xdut.da) v(xdut.db)
+  linearize v(xdut.da) v(xdut.db) v(loip) v(loin) v(xdut.ckp) v(xdut.ckn)
   wrdata tr_$c v(xdut.da) v(xdut.db)
+  if $c = 0 or $c = 255
+    wrdata lo_$c v(loip) v(loin) v(xdut.ckp) v(xdut.ckn)
+  end
   destroy all
 end
 foreach c 0 136 255

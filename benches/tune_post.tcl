@@ -13,6 +13,11 @@
 #                        sec_res_ratio, that over f at 0xFF (the plan keeps it >= 1.4)
 #   cm_loopgain          CM loop gain at its zero-phase frequencies, largest; where its phase never
 #                        crosses zero, its size at the CM impedance peak
+#   lo_div               carrier over the I output's frequency (rising crossings of v(DA)-v(DB) and
+#                        v(LOIP)-v(LOIN) over 25 to 45 ns): 2 where the divider divides; the one
+#                        furthest from 2 of 00 and FF (lo_div_00, lo_div_ff each)
+#   ck_pp_v_C, lo_pp_v_C  (C = 00 ff) the buffer's clock v(CKP)-v(CKN) and the I output, least
+#                        peak-to-peak of a cycle of the carrier or of the LO over the same window
 #   h2_dbc_C, h2_phase_deg_C (C = 00 88 ff)
 #                        the drain's (v(DA)) second harmonic against its fundamental in dB, and its
 #                        phase to the fundamental, phi2 - 2 phi1 in degrees: near 0 it flattens the
@@ -38,6 +43,20 @@ bench::fig f_ff_ghz [expr {$f(255) / 1e9}]
 bench::fig f_88_ghz [expr {$f(136) / 1e9}]
 bench::fig ad_00_v $amp(0)
 bench::fig ad_ff_v $amp(255)
+
+set lodiv 2.0
+foreach c {0 255} name {00 ff} {
+    set d [spice::read_wrdata [file join $dir lo_$c] {} {v(loip) v(loin) v(xdut.ckp) v(xdut.ckn)}]
+    set t [dict get $d time]
+    set lo [spice::diff [dict get $d v(loip)] [dict get $d v(loin)]]
+    set ck [spice::diff [dict get $d v(xdut.ckp)] [dict get $d v(xdut.ckn)]]
+    set r [expr {$f($c) / [bench::freq $t $lo]}]
+    bench::fig lo_div_$name $r %.6f
+    if {abs($r - 2.0) > abs($lodiv - 2.0)} { set lodiv $r }
+    bench::fig ck_pp_v_$name [bench::least_pp $t $ck] %.4f
+    bench::fig lo_pp_v_$name [bench::least_pp $t $lo] %.4f
+}
+bench::fig lo_div $lodiv %.6f
 
 set cover 1e9
 foreach c {0 7 14} {

@@ -2,12 +2,12 @@
 * CKP, CKN: differential clock from buffer (DC-coupled, CM about VDD - 0.2 V)
 * latch A tracks while CKP is high: data = Q inverted (LOQN, LOQP), out = I (LOIP, LOIN)
 * latch B tracks while CKN is high: data = I, out = Q (LOQP, LOQN)
-* NB: gate of the oscillator's reference diode (sg13_lv_nmos w=4u l=1u, 50 uA)
+* NB: gate of the oscillator's reference diode (sg13_lv_nmos w=4.3u l=1u, 50 uA)
 * EN: CMOS level, high = on; low = no current
 .subckt div2 CKP CKN LOIP LOIN LOQP LOQN NB EN VDD VSS
 
 * local bias branch: NB drives one small copy; the two tails sit on the local node NT
-XMB0  PB NB VSS VSS   sg13_lv_nmos w=4u l=1u ng=1     ; k=1 copy of the reference diode: 50 uA
+XMB0  PB NB VSS VSS   sg13_lv_nmos w=4.3u l=1u ng=1   ; k=1 copy of the reference diode MD (its W and L): 50 uA
 XMB0E PD EN PB VSS    sg13_lv_nmos w=4u l=0.13u ng=1  ; EN switch on the copy's drain: the copy's channel barely changes at EN
 XP0   PD PD VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=1   ; PMOS diode, 50 uA
 XP1   NT PD VDD VDD   sg13_lv_pmos w=16u l=0.5u ng=4  ; x4: 200 uA into the local diode; NT within 1.2% 4 ns after EN (typ)

@@ -287,6 +287,13 @@ proc bench::cycle_amps {t vd} {
     return [list $ends $amps $cr]
 }
 
+# Least peak-to-peak of vd over a cycle (between rising zero crossings) of its own
+proc bench::least_pp {t vd} {
+    set amps [lindex [cycle_amps $t $vd] 1]
+    if {[llength $amps] < 2} { spice::die "fewer than 3 rising crossings: no cycle to measure" }
+    return [expr {2.0 * [tcl::mathfunc::min {*}$amps]}]
+}
+
 # Time from EN (ten) to the end of the first cycle whose amplitude reaches frac of settled, in ns.
 proc bench::t_reach_ns {ends amps settled ten {frac 0.9}} {
     foreach a $amps m $ends { if {$a >= $frac * $settled} { return [expr {($m - $ten) * 1e9}] } }
