@@ -13,7 +13,9 @@
 #    read 25 to 45 ns: the same carrier to 5 digits at typ, lo 00 3.2652 GHz in both; hi FF at
 #    fast_cold, one 45 ns run: 4.311840 GHz over 18 to 28 ns, 4.311823 over 25 to 45 ns).
 # 3. The model in Icarus (tests/model/table_tb.sv) with that params file, at every band and code.
-# Prints freq_err_pct (worst |f_model - f_tran| / f_tran over the six codes, %), fine_cover (least
+# 4. The same with the committed model/params_<corner>.svh, the constants a user gets with the model.
+# Prints freq_err_pct (worst |f_model - f_tran| / f_tran over the six codes, %), committed_err_pct (the
+# same with the committed params file; each code's committed_err_<code>_pct), fine_cover (least
 # over the 15 coarse steps of both ranges of (f(c,F) - f(c,0)) / (f(c+1,0) - f(c,0)), on the model),
 # each code's figures, the fit's, and bench_core_seconds. Writes <run folder>/table.csv
 # (band,code,f_model_ghz,f_tran_ghz; f_tran_ghz where a transient ran). Exits non-zero when a
@@ -69,6 +71,19 @@ foreach bc $codes {
     bench::fig err_${tag}_pct $e %.4f
     set worst [expr {max($worst, abs($e))}]
 }
+# the committed constants, as a user gets them, against the same transients
+set committed [file join $dco::root model params_$cname.svh]
+if {![file readable $committed]} { spice::die "no committed params file $committed" }
+set tc [msim::table icarus $committed [file join $dir icarus_committed]]
+set cworst 0
+foreach bc $codes {
+    lassign $bc b code
+    set ft [dict get $tran $b,$code]
+    set e [expr {([dict get $tc $b,$code] - $ft) / $ft * 100.0}]
+    bench::fig committed_err_[format %s_%02X [expr {$b ? "hi" : "lo"}] $code]_pct $e %.4f
+    set cworst [expr {max($cworst, abs($e))}]
+}
+bench::fig committed_err_pct $cworst %.4f
 foreach key {kls_lo kls_hi ac_err_pct bit_spread_pct} { bench::fig $key [dict get $r $key] }
 bench::fig fit_core_seconds [dict get $r core_seconds] %.1f
 bench::fig bench_wall_seconds [expr {([clock milliseconds] - $t0) / 1000.0}] %.1f

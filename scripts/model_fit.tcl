@@ -51,7 +51,7 @@
 # Transients: from the EN-low op, 28 ns at --step-ps (FC8: 2 ps reads 0.009% under 1 ps at hi FF),
 # the carrier over 18 to 28 ns (rising crossings of v(DA,DB)), as the tune benches' fine-cover codes.
 # Jitter constant c = L(1 MHz) df^2 / f0^2 with L normalised to 4 GHz: c = L_4G df^2 / (4 GHz)^2, the
-# same at every carrier; L from the phase-noise chains (README, Results: "the final sims", hi 00 and
+# same at every carrier; L from the phase-noise chains (README, Model: hi 00 and
 # hi FF at each corner; the table below). Between hi 00's and hi FF's carrier c follows L linearly in
 # frequency; the low range (no chain ran there) takes the high range's figure at the same carrier,
 # held at hi 00's below it.
@@ -62,18 +62,17 @@ source [file join [file dirname [file normalize [info script]]] dco.tcl]
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval fit {
-    # L(1 MHz) normalised to 4 GHz, dBc/Hz, hi 00 / hi FF, from the phase-noise chains on the extracted
-    # core (the clean-clone `.ci/run` of 78f8d60, 2026-12-21; README Results). hi 00 at fast_hot: that
-    # run's chain printed -124.93 and stopped on its held-op check (design failures 89); the figure of
-    # the same chain with the check mended is README's.
+    # L(1 MHz) normalised to 4 GHz, dBc/Hz, hi 00 / hi FF, from the phase-noise chains on the drawn
+    # core's merged extraction: `signoff sim signoff/bhandclip.toml pn_hi_00 pn_hi_ff` at each corner
+    # on 8944a2d, 2026-12-25 (README, Model)
     variable pn {
-        typ       {-126.42 -124.39}
-        slow_cold {-128.42 -126.43}
-        slow_hot  {-125.67 -125.06}
-        fast_cold {-124.49 -120.67}
-        fast_hot  {-124.93 -123.03}
+        typ       {-125.08 -122.56}
+        slow_cold {-126.78 -123.24}
+        slow_hot  {-125.58 -123.53}
+        fast_cold {-125.72 -122.58}
+        fast_hot  {-124.03 -122.12}
     }
-    variable pn_run "the phase-noise chains of the clean-clone .ci/run of 78f8d60 (pn_hi_00, pn_hi_ff at each corner, the extracted core), 2026-12-21 (README Results)"
+    variable pn_run "the phase-noise chains pn_hi_00 and pn_hi_ff at each corner on the drawn core's merged extraction (signoff sim on 8944a2d, 2026-12-25; README, Model)"
     variable seconds 0.0
     variable runs 0
     variable reuse 0    ;# 1: a deck whose run ended well in the folder before is not run again
