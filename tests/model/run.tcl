@@ -49,7 +49,7 @@ foreach sim {icarus verilator} {
     check "$sim bad input, behaviour" $ok [expr {$ok ? "$n checks right" : "[regexp -all -line {WRONG} $log] wrong"}]
     set expect [list {BAND changed to 0 at [0-9.]+ ns while en = 1: refused}]
     if {$sim eq "icarus"} {
-        lappend expect {CODE = 010001x0 has x or z bits at [0-9.]+ ns: refused} {CODE = 0100z100 has x or z bits at [0-9.]+ ns: refused} \
+        lappend expect {CODE = 1x110x00 has x or z bits at [0-9.]+ ns: refused} {CODE = 0z001z11 has x or z bits at [0-9.]+ ns: refused} \
             {CODE = xxxx0000 has x or z bits at en's rise}
     }
     foreach e $expect {
