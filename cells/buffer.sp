@@ -20,15 +20,15 @@ XRUP  VDD VGB VSS     rppd w=0.5u l=4.2u b=0          ; 2.3 kohm
 
 * AC coupling: Cc with the gate-side capacitance makes a divider of about 0.33, so that the
 * largest drain swing (hi FF at slow_cold, 1.26 V, on the drawn core) keeps the gate below 1.65 V
-* to VSS (the worst lv pair; 1.582 V, where 28 fF read 1.686: design failures 88), 0.5 V per side at
-* slow_hot still steers the tail (clock 0.72 V pp at hi 00 and hi FF, the divider dividing), and
-* each drain sees about 15 fF
+* to VSS (the worst lv pair; 1.582 V, where 28 fF read 1.686: design failures 88), the least drain
+* swing (00 at fast_hot) still gives the divider its clock (below), and each drain sees about 15 fF
 XCA   DA GA cap_cmim w=3.6u l=3.6u                    ; 20 fF, top plate (PLUS) on the tank side
 XCB   DB GB cap_cmim w=3.6u l=3.6u                    ; 20 fF, matched to XCA
 XRGA  GA VGB VSS rppd w=0.5u l=15u b=0                ; 7.8 kohm: high-pass corner near 300 MHz with Cc and the gate (hand figure)
 XRGB  GB VGB VSS rppd w=0.5u l=15u b=0                ; 7.8 kohm, matched to XRGA
 
-* differential pair: 0.5 V per side at slow_hot, 4.6 GHz still gives 0.73 V pp of clock
+* differential pair and loads: the least clock, lo 00 at fast_hot, is 0.71 V pp (a cycle's least, the
+* tune bench), where div2 alone needs 0.55 V pp of sine at that carrier (design failures 147)
 XM1   CKN GA CS VSS   sg13_lv_nmos w=24u l=0.13u ng=8 ; 1.5 mA per side at balance with the tail node near 0.2 V at slow_cold
 XM2   CKP GB CS VSS   sg13_lv_nmos w=24u l=0.13u ng=8 ; matched to XM1
 XRL1  VDD CKN VSS     rppd w=4u l=2.6u b=0            ; 186 ohm (typ): 0.56 V steered swing, clock CM near VDD - 0.26 V

@@ -20,7 +20,7 @@ XMA1  LOIN LOQN XA1 VSS sg13_lv_nmos w=24u l=0.13u ng=6 ; track pair: wide, so X
 XMA2  LOIP LOQP XA1 VSS sg13_lv_nmos w=24u l=0.13u ng=6 ; matched to XMA1
 XMA3  LOIN LOIP XA2 VSS sg13_lv_nmos w=32u l=0.13u ng=8 ; hold pair: 12u with 250 ohm stayed metastable at typ; 32u regenerates
 XMA4  LOIP LOIN XA2 VSS sg13_lv_nmos w=32u l=0.13u ng=8 ; matched to XMA3
-XMA5  XA1 CKP TA VSS sg13_lv_nmos w=32u l=0.13u ng=8    ; clock pair: wide for a small overdrive; 0.73 V pp of clock divides at fast_hot
+XMA5  XA1 CKP TA VSS sg13_lv_nmos w=32u l=0.13u ng=8    ; clock pair: wide for a small overdrive; divides from 0.55 V pp of sine clock at 3.47 GHz, fast_hot
 XMA6  XA2 CKN TA VSS sg13_lv_nmos w=32u l=0.13u ng=8    ; matched to XMA5
 XMAE  TA EN CTA VSS  sg13_lv_nmos w=80u l=0.13u ng=16   ; EN switch: 40u dropped 20 mV in a first run, 80u halves it
 XMAT  CTA NT VSS VSS sg13_lv_nmos w=120u l=0.5u ng=12   ; 10 x XMD: 2 mA

@@ -113,6 +113,8 @@ The design figures of the plan (the project's own rows; the CI run, extraction):
 | CM peak over 2 f0 (DR6, RV7), lo / hi | 0.85 to 1.15 | 0.903 to 1.067 / 0.894 to 1.080 | met |
 | CM loop gain (DR6), lo / hi | < 1 | 0.067 / 0.084 at most | met |
 | second DM mode over f0, lo / hi | >= 2.5 | 2.779 / 2.766 at least | met |
+| the divide-by-two divides (lo_div: carrier over the I output), 00 and FF of both ranges | 1.999 to 2.001 | 2.000001 to 2.000007 at every corner; least clock 0.708 V pp (lo 00, fast_hot) against the 0.55 V pp div2 needs there (`signoff sim` on 8944a2d; design failures 147) | met |
+| the same under mismatch, lo 00, 30 samples | 1.999 to 2.001 | fast_hot (design run): 1.999999 to 2.000003, clock 0.688 to 0.733 V pp | met |
 | amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.026 % (slow_cold), 0.014 % (fast_hot) | met |
 | bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.545 / 1.588 V (slow_cold) | met |
 | lv junction forward bias, 1.26 V | <= 0.3 V | 0.110 V (slow_cold) | met |
@@ -459,17 +461,17 @@ estimate normalised to 4 GHz, so c = L_4G (1 MHz)^2 / (4 GHz)^2 holds at every c
 linearly with frequency between hi 00's and hi FF's figures and is held beyond them; the low range
 takes the high range's c at the same carrier (no chain ran on it). The draws are `$dist_normal` from a
 seed variable started at SEED, so each simulator repeats its own sequence (Icarus and Verilator
-differ). The params file holds L at hi 00 and hi FF of its corner, from the phase-noise chains of
-the clean-clone `.ci/run` of 78f8d60 on the extracted core (Results; hi 00 at fast_hot from the same
-chain with its held-op check mended, design failures 89):
+differ). The params file holds L at hi 00 and hi FF of its corner, from the phase-noise chains
+pn_hi_00 and pn_hi_ff on the drawn core's merged extraction (`signoff sim signoff/bhandclip.toml
+pn_hi_00 pn_hi_ff` at each corner on 8944a2d, 2026-12-25):
 
 | corner | hi 00 | hi FF | c at hi 00 / hi FF |
 |---|---|---|---|
-| typ | -126.42 | -124.39 dBc/Hz | 1.43e-20 / 2.27e-20 s |
-| slow_cold | -128.42 | -126.43 | 8.99e-21 / 1.42e-20 |
-| slow_hot | -125.67 | -125.06 | 1.69e-20 / 1.95e-20 |
-| fast_cold | -124.49 | -120.67 | 2.22e-20 / 5.36e-20 |
-| fast_hot | -124.93 | -123.03 | 2.01e-20 / 3.11e-20 |
+| typ | -125.08 | -122.56 dBc/Hz | 1.94e-20 / 3.47e-20 s |
+| slow_cold | -126.78 | -123.24 | 1.31e-20 / 2.96e-20 |
+| slow_hot | -125.58 | -123.53 | 1.73e-20 / 2.77e-20 |
+| fast_cold | -125.72 | -122.58 | 1.67e-20 / 3.45e-20 |
+| fast_hot | -124.03 | -122.12 | 2.47e-20 / 3.84e-20 |
 
 **Code changes.** A code written takes effect 170 ns after the write (`BHC_T_SETTLE_NS`, from
 `BHC_SETTLE_NS` of `rtl/bhc_timing.svh`, which the logic's `ready` shares), at the
@@ -494,11 +496,10 @@ unless run with `+verilator+error+limit+N`.
 `_SLOW_HOT`, `_FAST_COLD`, `_FAST_HOT`) picks another corner; `+define+BHC_PARAMS=\"path\"` picks
 any file that the fit wrote. With no define the corner is typ. Give `-I model`.
 
-The committed constants are the previous drawing's fit (Lp 0.35 nH against the tank's 0.3028 nH) and
-put the top codes several percent above this drawing's transistors: the model's equation with
-model/params_typ.svh gives hi FF 4.24 GHz, where the transistors reach 4.115 GHz at typ (Results;
-its model_freq is the fit that the bench 'model' makes afresh at each corner). Run `make model
-CORNER=...` before using the model.
+The committed files are this drawing's fit: each is the file that the bench 'model' wrote at its
+corner (`signoff sim signoff/bhandclip.toml model` on 8944a2d with the bench of 4583c7b, 2026-12-25),
+and the row model_committed judges the committed files against the transistors in every sign-off
+(figures below). `make model CORNER=...` writes the same file afresh from `scripts/model_fit.tcl`.
 
 Use in a PLL bench:
 
@@ -511,11 +512,12 @@ Use in a PLL bench:
 Change BAND only with en = 0. Wait 170 ns after a code write before reading the new frequency (the
 control logic's `ready` does).
 
-**Figures on the extraction** (the rows' netlist): freq_err_pct 1.26% at typ, 1.24 at slow_cold,
-0.86 at slow_hot, 1.94 at fast_cold and 1.18 at fast_hot, fine_cover 1.107 to 1.197 (the CI run of
-e2df2cb; Results). On the extraction the fit's check against the AC roots reads up
-to 1.40% and a bit's toggle differs by up to 12% between the ranges (model/params_typ.svh), so the
-equation with one C a bit holds the drawn banks less well than the schematic's (pending, model_freq).
+**Figures on the extraction** (the rows' netlist; the bench 'model' on 8944a2d, 2026-12-25, which
+also wrote the committed files, so model_committed reads as model_freq): freq_err_pct 0.277% at typ,
+0.849 at slow_cold (missed; pending, model_freq and model_committed), 0.386 at slow_hot, 0.169 at
+fast_cold and 0.149 at fast_hot; the model's fine cover 1.775 to 1.901. The fit's check against the AC
+roots reads 0.036 to 0.095% at worst over the corners. Each corner's fit and check cost 579 to 636 core-seconds (two
+ngspice at a time, beside other runs).
 
 **Figures on the schematic** (the model's own commit, before the tank was re-centred on the
 extraction). The bench 'model' (`signoff sim signoff/bhandclip.toml model --corner CORNER`, schematic

@@ -4,14 +4,15 @@ bhandclip is a transformer-coupled LC digitally controlled oscillator (DCO) on I
 local-oscillator path of a cellular base-station receiver. It is specified for 3.50 to 4.20 GHz in
 two ranges (BAND), each with four coarse and four fine capacitor bits (CODE = {C3..C0, F3..F0}), and
 gives quadrature LO outputs at half the carrier from a CML divide-by-two; on the present drawing the
-top of each range falls short (lo FF 3.776 GHz, hi FF 4.009 GHz at slow_cold: Limitations). Its
+top of each range falls short (lo FF 3.833 GHz at slow_cold, 1.26 V and hi FF 4.077 GHz at slow_cold:
+Limitations). Its
 specified headline figure is -116 dBc/Hz at 1 MHz from a 4 GHz carrier at the worst corner, after
 extraction. The technique is a class-F2 common-mode resonance: an sg13_hv NMOS pair cross-coupled
 through two 1:2 step-up transformers clips the drain waveform, and the tank's common-mode peak near
 the second harmonic restores it.
 
-**State of this sheet.** Every figure below but the range tops' rows and the Limitations, which are
-the present drawing's, is of the previous drawing's merged extraction, before the class-F2 drain split
+**State of this sheet.** Every figure below but the range tops' and the model's rows and the
+Limitations, which are the present drawing's, is of the previous drawing's merged extraction, before the class-F2 drain split
 and the core drawn once as an RF layout (the plan's fourth issue): the sheet has not been re-run on
 this drawing, whose rows stand in the README's Results and in `signoff/pending` (datasheet). The pins
 add none; the settling figure is this step's (code changes, below). Of that drawing: every figure is
@@ -75,8 +76,9 @@ a side about VDD - 0.3 V, from the cell's sizing comments); every bench loads ea
 ## Rows: every locked row at its worst corner
 
 The drawn core's merged extraction with the layout's routes. Run: the clean-clone `.ci/run` of
-e2df2cb, 2026-12-21, on the previous drawing; the range tops' rows are the present drawing's, from the
-clean-clone `.ci/run` of 8bb793b, 2026-12-22 (README, Results). Margin: how far the worst figure sits
+e2df2cb, 2026-12-21, on the previous drawing; the range tops' rows are the present drawing's, from
+`signoff sim signoff/bhandclip.toml tune_lo tune_hi` at each corner on 8944a2d, 2026-12-25, and the
+model's row from the bench 'model' at each corner on the same circuit (README, Model). Margin: how far the worst figure sits
 inside its limit.
 
 | row | limit | worst (corner) | margin | status |
@@ -84,9 +86,9 @@ inside its limit.
 | pn_hi_00: phase noise at 1 MHz, hi 00, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | -124.49 (fast_cold) | 8.49 dB | met |
 | pn_hi_ff: the same, hi FF | <= -116 dBc/Hz | -120.67 (fast_cold) | 4.67 dB | met |
 | f_lo_bottom: lo 00 | <= 3.50 GHz | 3.470 GHz (fast_hot) | 30 MHz | met |
-| f_lo_top, f_lo_top_hv: lo FF | >= 3.85 GHz | 3.776 GHz (slow_cold, 1.26 V) | -74 MHz | missed (pending) |
+| f_lo_top, f_lo_top_hv: lo FF | >= 3.85 GHz | 3.833 GHz (slow_cold, 1.26 V) | -17 MHz | missed (pending) |
 | f_hi_bottom: hi 00 | <= 3.80 GHz | 3.647 GHz (fast_hot) | 153 MHz | met |
-| f_hi_top, f_hi_top_hv: hi FF | >= 4.20 GHz | 4.009 GHz (slow_cold) | -191 MHz | missed (pending) |
+| f_hi_top, f_hi_top_hv: hi FF | >= 4.20 GHz | 4.077 GHz (slow_cold) | -123 MHz | missed (pending) |
 | fine_cover_lo / fine_cover_hi: fine span over the coarse steps | >= 1 | 1.523 (slow_hot) / 1.477 (fast_cold) | 0.523 / 0.477 | met |
 | fine_cover_model: the same over all 15 steps (model) | >= 1 | 1.107 (slow_hot) | 0.107 | met |
 | tone_lo / tone_hi: no other tone within 20 dB | <= -20 dBc | -58.73 (fast_cold) / -58.86 (slow_hot) | 38.7 / 38.9 dB | met |
@@ -94,7 +96,7 @@ inside its limit.
 | startup: EN to 90 % amplitude (slow_cold, fast_hot) | <= 50 ns | 9.30 ns (fast_hot) | 40.7 ns | met |
 | vgd_pk / vdg_pk / vgs_pk: gm devices at 1.26 V | <= 3.3 V | 3.215 / 3.271 / 3.289 V (slow_cold) | 85 / 29 / 11 mV | met |
 | power: hi FF, typ | <= 30 mW | 24.12 mW (typ) | 5.88 mW | met |
-| model_freq: model against transistors | <= 0.5 % | 1.94 % (fast_cold) | -1.44 points | missed (pending) |
+| model_freq: model against transistors | <= 0.5 % | 0.849 % (slow_cold) | -0.349 points | missed (pending) |
 | stretch pn_hi_00_stretch / pn_hi_ff_stretch | <= -121 dBc/Hz | -124.49 / -120.67 (fast_cold) | 3.49 / -0.33 dB | hi FF missed at fast_cold |
 | stretch fom_spread: FoM at the end codes, highest less lowest, typ | <= 2 dB | 1.75 dB (typ; `make datasheet-runs`, below) | 0.25 dB | met |
 
@@ -236,11 +238,9 @@ from the clean-clone `.ci/run` of 7109333 (README, Results) unless a bullet name
   both at slow_cold (f_lo_top, f_hi_top and their 1.26 V rows; lo FF is met at typ, fast_cold and
   fast_hot). The extraction runs below the schematic, which meets both; three re-centring attempts
   on the previous drawing met the range tops only with the start-up loop gain under the plan's 3.
-- The real-number model reads up to 0.851% off the transistors at slow_cold against 0.5% (model_freq;
-  met at the other corners), as fitted afresh at each corner by the bench 'model'. The committed
-  constants are the previous drawing's fit and put the top codes several percent above this drawing's
-  transistors (hi FF 4.24 GHz by the model's equation with params_typ.svh, against 4.115 GHz at typ):
-  run `make model CORNER=...` before using the model.
+- The real-number model reads up to 0.849% off the transistors at slow_cold against 0.5% (model_freq
+  and model_committed; met at the other corners, 0.149 to 0.386%; the bench 'model' on 8944a2d). The
+  committed constants are this drawing's fit at each corner.
 - The core's rows with wire resistance: the tail current 1.23 to 1.91% under the schematic's against
   1% (tail_path), the layout's addition to a drain's CM capacitance 15.7 to 17.4% against 5%
   (cm_drain), the drains' ground Q at 2 f0 0.610 to 0.697 of the schematic's against the proposed

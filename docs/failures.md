@@ -1185,3 +1185,45 @@ from slow_cold to fast_cold and has 1.097; the high range needs 1.105 and has 1.
     um): typ -122.55 dBc/Hz against -122.81, slow_cold -123.13 against -123.82, fast_hot, the worst,
     -122.15 against -121.71; and it cost 0.04 of DM loop gain (lo at slow_cold 3.24 against
     3.28), and took the tail path's row from 1.59 to 2.16% to 1.23 to 1.91% (still open).
+
+## The LO divider's bias and clock
+
+147. **The divide-by-two ran at 1.48 instead of 2 at fast_hot, lo 00.** No row judged the division:
+    the power bench printed lo_div at hi FF, typ only, and entry 146 checked only the rows. The tune
+    benches now write the LO outputs and the buffer's clock at 00 and FF and print lo_div (rows
+    lo_div_lo and lo_div_hi, 1.999 to 2.001, every corner). On 03e8033 tune_lo at fast_hot read lo_div
+    1.4805 at lo 00 (clock 0.549 V pp at its least cycle, LO 0.365 V pp; FF divided, clock 0.606).
+    Cause: entry 146 widened the reference diode MD to 4.3 um, and the k=1 copies XMB0 in buffer and
+    div2 stayed at 4 um, so they and the buffer's and divider's tails carried about 7% less.
+    Fix, in two parts. XMB0 is 4.3 um in both cells: tune_lo at fast_hot then read 1.99997 at lo 00,
+    clock 0.565 V pp. That left little margin: div2 alone (design run: the cell with its own diode,
+    a sine clock at CM VDD - 0.2 V, 50 fF a LO output, 30 ns at 2 ps) divides at fast_hot, 3.4735 GHz
+    from 0.550 V pp of clock (0.545: 1.645), at slow_hot, 3.31 GHz and typ, 3.39 GHz from between 0.4
+    and 0.5 V pp, so 0.565 held 3%. The buffer's loads went from 134 to 186 ohm (rppd 4 x 1.8 um to
+    4 x 2.6 um). Design runs of the top at lo 00, fast_hot read a clock of 0.565, 0.676, 0.708 and
+    0.764 V pp with loads of 1.8, 2.4, 2.6 and 3.0 um; 2.6 um gives 29% over 0.55 and keeps the clock
+    CM at about VDD - 0.26 V.
+    Runs of 8944a2d (`signoff sim` tune_lo and tune_hi at each corner; the 1.26 V runs of the high
+    range at typ, slow_cold and slow_hot only, read from their files): lo_div 2.000001 to 2.000007 at
+    00 and FF; the least clock 0.708 V pp (lo 00, fast_hot), then 0.734
+    (hi 00, fast_hot) and 0.772 (lo 00, slow_hot). Under mismatch (mc_startup at fast_hot, lo 00, 30
+    samples, a design run): every sample divides (lo_div 1.999999 to 2.000003), the clock 0.688 to
+    0.733 V pp, 25% over 0.55 at the least. The phase-noise chains on 8944a2d read as the clean-clone
+    run of 7109333 to 0.03 dB (hi 00 at typ -125.08 in both, hi FF at fast_hot -122.12 against
+    -122.15); lo FF 3.837 GHz at slow_cold (3.838 before), hi FF 4.077 (4.077); power 22.58 mW at
+    typ against 22.12, the copies' 7% back.
+
+## The model's committed constants
+
+148. **The committed model constants were an earlier drawing's, and missed 0.5% where a fresh fit
+    met it.** The bench 'model' judged only the fit it made afresh at each corner; the committed
+    model/params_*.svh, the constants a user gets, were the fit of the drawing before the drain split
+    (Lp 0.35 nH against the tank's 0.3028 nH). The bench now runs the model with the committed files
+    too (committed_err_pct, row model_committed, 0.5% at every corner). With those files, the bench on
+    8944a2d read 3.03% at typ, 3.63 at slow_cold, 5.05 at slow_hot, 1.68 at fast_cold and 3.13 at
+    fast_hot. Fix: the committed files are the ones that bench wrote at each corner, with the jitter
+    constants from the chains run on 8944a2d (model_fit.tcl's table). They read as the fresh fit:
+    0.277% at typ, 0.849 at slow_cold (missed, as model_freq), 0.386 at slow_hot, 0.169 at fast_cold,
+    0.149 at fast_hot. `tests/model/run.tcl` at every corner: 10 of 10, once its two bad-input message
+    checks named the codes that its bench has driven since the settling change (they failed with the
+    old constants too).

@@ -126,4 +126,6 @@ cost).
 | TR3 | the CM root judged on an ideal ground | the return VSSC's L and R in the ladder (6.7 pH, 0.199 ohm); layout/core_gndq.sp prints the ground capacitance's Q at 2 f0 (no row: the plan has no figure) | printed (gnd_q in pending) |
 | TR4 | 10% of Ron sits on the contact and via floor | the drawing's count leaves out the switch's own contacts and Via1; row bit_q judges each bit's Q | open with RV2 |
 | TR5 | the order of work forced rework | cells first (design failures 92 to 98), then the drawing, then the rows on the new extraction | the rows on the new extraction at every corner in the CI run: the range tops and model_freq at slow_cold open (the tank runs 4 to 9% below the schematic on this drawing); re-centring on it is the next step |
-| documents | the openings of the README and datasheet, the datasheet's rows and Limitations stated the range tops met and the committed model constants as this drawing's | each states the present drawing's misses; pending model_params: run `make model` first | covered |
+| documents | the openings of the README and datasheet, the datasheet's rows and Limitations stated the range tops met and the committed model constants as this drawing's | each states the present drawing's misses; the committed constants are this drawing's fit (row model_committed) | covered |
+| LO divider | no row judged the division; it failed at fast_hot, lo 00 after MD widened | rows lo_div_lo, lo_div_hi, lo_div_mc; bias copies follow MD; buffer loads 186 ohm | met: least clock 0.708 V pp against 0.55 (design failures 147) |
+| model constants | the committed params were an earlier drawing's fit, up to 5% off | row model_committed; refitted at each corner with this drawing's chains | met but slow_cold, 0.849% (pending; design failures 148) |
