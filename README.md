@@ -61,45 +61,46 @@ high range. One supply, 1.14 to 1.26 V, -40 to 85 C; the reference current (50 u
 
 Every row of `signoff/bhandclip.toml` simulates the core drawn once (this step's layout) through its
 merged C-only extraction, with the layout's ladder of routes. "The CI run" is a clean-clone `.ci/run`
-of 7109333, 2026-12-25 01:30 to 02:41 UTC, on a machine of 8 cores (AMD EPYC of family 25) with no
+of bf573ee, 2026-12-25 09:45 to 10:27 UTC, on a machine of 8 cores (AMD EPYC of family 26) with no
 other run beside it: SIGNOFF OPEN for the DCO and for the core, every failure on the pending list
-(the four range tops and model_freq at slow_cold; the core's tail path, CM capacitance a drain and
-ground Q), exit 0, `make test` 4232 s. The commits after 7109333 change documents only. "Schematic"
+(the four range tops, model_freq and model_committed at slow_cold; the core's tail path, CM
+capacitance a drain and ground Q), exit 0, `make test` 2545 s. The commit after bf573ee changes
+documents only. "Schematic"
 is the design runs on the cells' schematics of the drain split (design failures 92 to 97;
 `signoff sim ... --schematic`, tail at 90 fingers where it says so), before the bias resistors went
 to rhigh. "Worst" is the worst corner.
 
 | row (specification) | limit | extraction: worst (at) | extraction: typ | schematic | status |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -124.03 (fast_hot); hi FF: -122.15 (fast_hot) | -125.08 / -122.55 | not run | met: 6.2 dB in hand at the worst |
+| phase noise at 1 MHz, hi 00 / hi FF, normalised to 4 GHz (estimate) | <= -116 dBc/Hz | hi 00: -124.03 (fast_hot); hi FF: -122.12 (fast_hot) | -125.08 / -122.56 | not run | met: 6.1 dB in hand at the worst |
 | low range reaches down (lo 00) | <= 3.50 GHz | 3.481 GHz (fast_cold) | 3.393 GHz | 3.4735 (fast_hot) | met (0.5%) |
 | low range reaches up (lo FF) | >= 3.85 GHz | 3.833 GHz (slow_cold, 1.26 V); 3.838 at 1.14 V, 3.844 at slow_hot | 3.886 GHz | 3.964 (slow_cold, 1.26 V) | missed by 0.4% at slow process (pending: re-centring) |
 | high range reaches down (hi 00) | <= 3.80 GHz | 3.638 GHz (fast_cold) | 3.558 GHz | 3.669 (fast_hot) | met (4.3%) |
 | high range reaches up (hi FF) | >= 4.20 GHz | 4.077 GHz (slow_cold); 4.082 at 1.26 V | 4.115 GHz | 4.325 (slow_cold, 1.26 V) | missed by 2.9% (pending: re-centring) |
 | fine span over the coarse steps, lo / hi | >= 1 | 1.725 (slow_cold) / 1.825 (slow_cold) | 1.771 / 1.877 | 1.43 to 1.71 | met |
-| no other tone within 20 dB, lo / hi | <= -20 dBc | -58.26 (fast_cold) / -58.56 (typ) | -58.71 / -58.56 | -58 to -64 | met |
+| no other tone within 20 dB, lo / hi | <= -20 dBc | -58.24 (fast_cold) / -58.59 (typ) | -58.71 / -58.59 | -58 to -64 | met |
 | carrier at the main resonance (AC), lo / hi | <= 10 % | 6.25 / 7.14 % (fast_cold) | 4.39 / 4.88 % | at most 8.3 | met |
-| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 9.18 ns (slow_cold); 8.72 (fast_hot) | | | met |
-| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 2.498 / 3.206 / 2.573 V (slow_cold) | 2.275 / 2.860 / 2.371 | 2.468 / 3.166 / 2.556 (slow_cold) | met, 94 mV in hand on VDG (design failures 146) |
-| power, hi FF, typ | <= 30 mW | | 22.12 mW | | met |
-| model against transistors (end and mid codes) | <= 0.5 % | 0.851 % (slow_cold); slow_hot 0.387, fast_cold 0.169, fast_hot 0.149 | 0.277 % | | missed at slow_cold (pending, model_freq) |
+| start-up to 90% (slow_cold, fast_hot) | <= 50 ns | 8.86 ns (slow_cold); 8.72 (fast_hot) | | | met |
+| gm VGD / VDG / VGS peak at 1.26 V | <= 3.3 V | 2.498 / 3.206 / 2.572 V (slow_cold) | 2.274 / 2.859 / 2.370 | 2.468 / 3.166 / 2.556 (slow_cold) | met, 94 mV in hand on VDG (design failures 146) |
+| power, hi FF, typ | <= 30 mW | | 22.58 mW | | met |
+| model against transistors (end and mid codes) | <= 0.5 % | 0.849 % (slow_cold); slow_hot 0.386, fast_cold 0.169, fast_hot 0.149 | 0.277 % | | missed at slow_cold (pending, model_freq) |
 | the model's fine cover over all 15 steps | >= 1 | 1.775 (slow_hot) | 1.829 | | met |
-| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi FF -122.15 (fast_hot); hi 00 -124.03 | | | met |
+| stretch: phase noise at 1 MHz | <= -121 dBc/Hz | hi FF -122.12 (fast_hot); hi 00 -124.03 | | | met |
 | stretch: FoM spread, typ | <= 2 dB | | not measured (the bench 'fom' is not in CI; not run on this drawing) | | open (fom_spread) |
 
 The class-F2 drain split on the drawn core (the CI run): the lowest CM peak over twice the carrier
 reads 0.903 to 1.067 (low range) and 0.894 to 1.080 (high range) over the five corners and the end and
 mid codes, inside the plan's 0.85 to 1.15; the CM loop gain 0.053 to 0.084. The drain's second
 harmonic (h2_dbc, h2_phase_deg: the code whose phase is furthest from 0 of 00, 88 and FF) reads -11.4
-to -14.7 dBc at 93 to 172 degrees to the fundamental; at FF, where the root sits near 2 f0, the
+to -14.8 dBc at 93 to 172 degrees to the fundamental; at FF, where the root sits near 2 f0, the
 schematic's design runs read 24 to 42 degrees (design failures 96), at 00, where the root sits above 2
 f0, 100 to 176 degrees: the clip is flattened at the upper codes of each range and not yet at the
 lower ones. The rows judge the root's place; the phase is a printed figure.
 
 Phase-noise sources at 1 MHz, hi FF, normalised to 4 GHz (the CI run; the extracted core's names: xm0 is
-the tail device MT, xm23 and xm28 the gm devices): MT -125.66 dBc/Hz at typ (white near f0 -129.78,
-true 1/f -127.62), -125.40 at fast_cold, -127.57 at slow_hot; the gm devices -130.59 / -130.77 at typ.
-MT misses the plan's -130 a term at every corner (pending, mt_noise), the total meets the row with 6.2
+the tail device MT, xm23 and xm28 the gm devices): MT -125.68 dBc/Hz at typ (white near f0 -129.79,
+true 1/f -127.64), -125.63 at fast_cold, -127.68 at slow_hot; the gm devices -130.59 / -130.77 at typ.
+MT misses the plan's -130 a term at every corner (pending, mt_noise), the total meets the row with 6.1
 dB in hand.
 
 The design figures of the plan (the project's own rows; the CI run, extraction):
@@ -113,10 +114,10 @@ The design figures of the plan (the project's own rows; the CI run, extraction):
 | CM peak over 2 f0 (DR6, RV7), lo / hi | 0.85 to 1.15 | 0.903 to 1.067 / 0.894 to 1.080 | met |
 | CM loop gain (DR6), lo / hi | < 1 | 0.067 / 0.084 at most | met |
 | second DM mode over f0, lo / hi | >= 2.5 | 2.779 / 2.766 at least | met |
-| the divide-by-two divides (lo_div: carrier over the I output), 00 and FF of both ranges | 1.999 to 2.001 | 2.000001 to 2.000007 at every corner; least clock 0.708 V pp (lo 00, fast_hot) against the 0.55 V pp div2 needs there (`signoff sim` on 8944a2d; design failures 147) | met |
-| the same under mismatch, lo 00, 30 samples | 1.999 to 2.001 | fast_hot (design run): 1.999999 to 2.000003, clock 0.688 to 0.733 V pp | met |
-| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.026 % (slow_cold), 0.014 % (fast_hot) | met |
-| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.545 / 1.588 V (slow_cold) | met |
+| the divide-by-two divides (lo_div: carrier over the I output), 00 and FF of both ranges | 1.999 to 2.001 | 2.000002 to 2.000007 at every corner; least clock 0.708 V pp (lo 00, fast_hot; 0.772 at slow_hot) against the 0.55 V pp div2 needs at fast_hot (design failures 147) | met |
+| the same under mismatch, lo 00, 30 samples | 1.999 to 2.001 | slow_cold (row lo_div_mc): 1.999998 to 2.000006, clock 0.973 to 1.064 V pp; fast_hot (a design run, `signoff sim` on 8944a2d): 1.999999 to 2.000003, clock 0.688 to 0.733 V pp | met |
+| amplitude settling over 200 ns (DR7) | <= 0.1 % | 0.0055 % (slow_cold), 0.0104 % (fast_hot) | met |
+| bank switches' / every lv device's peak terminal pair (DR4), 1.26 V | <= 1.65 V | 1.545 / 1.545 V (slow_cold) | met |
 | lv junction forward bias, 1.26 V | <= 0.3 V | 0.110 V (slow_cold) | met |
 | the drain split's hv ground switches, 1.26 V (TR1; printed) | process specification 2.4 | terminal pair 1.943 V, junction 0.088 V forward at most | within the hv NMOS's ratings |
 | control logic: bench failures, setup and hold slack, DRC (rows ctrl_*) | 0, >= 0, >= 0, 0 | 0 (with the model, one settling figure); 12.294 ns; 0.1239 ns; 0 (the routed netlist's bench 0) | met |
@@ -129,12 +130,15 @@ gate (met); the drains' ground capacitance's Q at 2 f0 0.610 to 0.697 of the sch
 proposed 0.85: open); each bit's Q not judged in CI (its bench runs past the time-out; pending,
 bit_q).
 
-Costs (DR10, PR4), from the CI run (8 cores, nothing else running): a phase-noise chain 1242 to 1581
-core-seconds; the DCO's rows (its check spec) 4213 s, the core's 534 s beside them; `make test` 4232 s,
-the whole `.ci/run` 71 minutes. PR4's 60 minutes is not met (pending, chain_cost). The units' bias
-resistors in rhigh (design failures 145: 182 r3_cmc devices in the merged netlist against 310) took
-about a fifth off each transient; the clean-clone run of a3b6660 (rhigh, the diode at 4 um) on the same
-machine took 73 minutes. On a machine that runs these simulations at about half the speed, the
+Costs (DR10, PR4), from the CI run (8 cores, nothing else running): a phase-noise chain 742 to 940
+core-seconds; the DCO's rows (its check spec) 2536 s, the core's 381 s beside them; `make test` 2545 s,
+the whole `.ci/run` 42 minutes. On a machine of family 25 the clean-clone run of 7109333 (the
+buffer's and divider's bias before design failures 147) took 1242 to 1581 core-seconds a chain and
+4232 s for `make test`, 71 minutes in all: PR4's 600 core-seconds a chain is met on neither machine
+(pending, chain_cost), its 60 minutes only on the faster one. The units' bias resistors in rhigh
+(design failures 145: 182 r3_cmc devices in the merged netlist against 310) took about a fifth off
+each transient; the clean-clone run of a3b6660 (rhigh, the diode at 4 um) on the family-25 machine
+took 73 minutes. On a machine that runs these simulations at about half the speed, the
 clean-clone run of 9aa0532 (the rppd drawing) took 12938 s for `make test` (design failures 143, 144):
 with a fifth off, the sign-off would still run past CI's 120 minutes on such a machine.
 

@@ -76,9 +76,8 @@ a side about VDD - 0.3 V, from the cell's sizing comments); every bench loads ea
 ## Rows: every locked row at its worst corner
 
 The drawn core's merged extraction with the layout's routes. Run: the clean-clone `.ci/run` of
-e2df2cb, 2026-12-21, on the previous drawing; the range tops' rows are the present drawing's, from
-`signoff sim signoff/bhandclip.toml tune_lo tune_hi` at each corner on 8944a2d, 2026-12-25, and the
-model's row from the bench 'model' at each corner on the same circuit (README, Model). Margin: how far the worst figure sits
+e2df2cb, 2026-12-21, on the previous drawing; the range tops' rows and the model's row are the present drawing's, from
+the clean-clone `.ci/run` of bf573ee, 2026-12-25 (README, Results). Margin: how far the worst figure sits
 inside its limit.
 
 | row | limit | worst (corner) | margin | status |
@@ -232,14 +231,14 @@ gbias, buffer and divider are not drawn.
 ## Limitations (from the pending list, signoff/pending)
 
 Figures of the present drawing (the units' bias resistors in rhigh, the reference diode 4.3 um wide),
-from the clean-clone `.ci/run` of 7109333 (README, Results) unless a bullet names another run.
+from the clean-clone `.ci/run` of bf573ee (README, Results) unless a bullet names another run.
 
 - Neither range reaches its top: lo FF 3.833 GHz against 3.85 GHz, hi FF 4.077 GHz against 4.20 GHz,
   both at slow_cold (f_lo_top, f_hi_top and their 1.26 V rows; lo FF is met at typ, fast_cold and
   fast_hot). The extraction runs below the schematic, which meets both; three re-centring attempts
   on the previous drawing met the range tops only with the start-up loop gain under the plan's 3.
 - The real-number model reads up to 0.849% off the transistors at slow_cold against 0.5% (model_freq
-  and model_committed; met at the other corners, 0.149 to 0.386%; the bench 'model' on 8944a2d). The
+  and model_committed; met at the other corners, 0.149 to 0.386%). The
   committed constants are this drawing's fit at each corner.
 - The core's rows with wire resistance: the tail current 1.23 to 1.91% under the schematic's against
   1% (tail_path), the layout's addition to a drain's CM capacitance 15.7 to 17.4% against 5%
@@ -247,9 +246,10 @@ from the clean-clone `.ci/run` of 7109333 (README, Results) unless a bullet name
   0.85 (gnd_q); each bit's Q is not judged in CI (bit_q).
 - The DB trunk reads 22.2 pH against the plan's 10 pH (core_routes); a unit's wiring is 21% of its
   switch's Ron against 10% (core_units); both are `make layout`'s count.
-- The tail device's own noise term misses the plan's -130 dBc/Hz a term at every corner (-125.40 to
-  -127.57 at 1 MHz, hi FF; mt_noise); the total meets its row with 6.2 dB in hand.
-- A phase-noise chain costs 1242 to 1581 core-seconds against the plan's 600 (chain_cost); the FoM
+- The tail device's own noise term misses the plan's -130 dBc/Hz a term at every corner (-125.63 to
+  -127.68 at 1 MHz, hi FF; mt_noise); the total meets its row with 6.1 dB in hand.
+- A phase-noise chain costs 742 to 940 core-seconds on the CI run's machine (1242 to 1581 on a slower
+  one) against the plan's 600 (chain_cost); the FoM
   spread is not measured on this drawing (fom_spread).
 - The control logic's en_lo (buffer and divider enable after the core) has no pin on the top, whose pin
   list has one EN (dco_ctrl).
