@@ -10,11 +10,12 @@ set spice::prog mc_startup_post
 set dir [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
 set d [spice::read_wrdata [file join $dir su_lo_0] 40e-9 {v(xdut.da) v(xdut.db)}]
 set t [dict get $d time]
-lassign [bench::cycle_amps $t [spice::diff [dict get $d v(xdut.da)] [dict get $d v(xdut.db)]]] ends amps cr
+set vd [spice::diff [dict get $d v(xdut.da)] [dict get $d v(xdut.db)]]
+lassign [bench::cycle_amps $t $vd] ends amps cr
 if {[llength $cr] < 60} { spice::die "lo_0: only [llength $cr] rising crossings in 40 ns: the oscillator does not start" }
 puts "t90_ns = [format %.3f [bench::t_reach_ns $ends $amps [spice::mean [lrange $amps end-19 end]] 1e-9]]"
 set wt {}; set wv {}
-foreach tv $t vv [spice::diff [dict get $d v(xdut.da)] [dict get $d v(xdut.db)]] { if {$tv >= 25e-9} { lappend wt $tv; lappend wv $vv } }
+foreach tv $t vv $vd { if {$tv >= 25e-9} { lappend wt $tv; lappend wv $vv } }
 set fc [bench::freq $wt $wv]
 set l [spice::read_wrdata [file join $dir lo_lo_0] 40e-9 {v(loip) v(loin) v(xdut.ckp) v(xdut.ckn)}]
 set lt {}; set lo {}; set ck {}
