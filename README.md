@@ -64,8 +64,10 @@ merged C-only extraction, with the layout's ladder of routes. "The CI run" is a 
 of bf573ee, 2026-12-25 09:45 to 10:27 UTC, on a machine of 8 cores (AMD EPYC of family 26) with no
 other run beside it: SIGNOFF OPEN for the DCO and for the core, every failure on the pending list
 (the four range tops, model_freq and model_committed at slow_cold; the core's tail path, CM
-capacitance a drain and ground Q), exit 0, `make test` 2545 s. The commit after bf573ee changes
-documents only. "Schematic"
+capacitance a drain and ground Q), exit 0, `make test` 2545 s. After bf573ee, 1601fcd takes the drains'
+difference once in the start-up mismatch bench's post script (the same figures); its clean-clone
+`.ci/run`, 10:38 to 11:21 UTC on the same machine, read the same failures, exit 0, `make test` 2575
+s. The other commits after bf573ee change documents only. "Schematic"
 is the design runs on the cells' schematics of the drain split (design failures 92 to 97;
 `signoff sim ... --schematic`, tail at 90 fingers where it says so), before the bias resistors went
 to rhigh. "Worst" is the worst corner.
